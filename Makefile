@@ -1,0 +1,41 @@
+# DLL with pulse-width control, IHP SG13G2
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists loop line check test signoff leaf clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 even when it writes nothing, so the subckt line is checked
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+loop: netlists
+	signoff sim signoff/dll.toml loop --corner typ
+
+line: netlists
+	signoff sim signoff/dll.toml line --corner typ
+
+# one leaf bench at typ: make leaf BENCH=pfd
+leaf: netlists
+	signoff sim signoff/dll.toml $(BENCH) --corner $(or $(CORNER),typ)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build
