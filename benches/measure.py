@@ -1,0 +1,201 @@
+"""Waveform measurements for the loop and line benches (seconds, volts, amperes, watts)."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+EDGES = ("rise", "fall")
+
+
+def read_wrdata(path, names=None):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    ngspice 45 heads each column with the vector exactly as typed in the wrdata
+    command (v(a), i(vdd), v(a,b)), so names are given the same way. They match
+    without regard to case. Returns a dict of the vectors, keyed as asked, plus
+    "time", and every vector in the file when names is None.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].split():
+        raise ValueError(f"{path}: empty file")
+
+    header = lines[0].split()
+    if header[0].lower() != "time":
+        raise ValueError(f"{path}: first column is {header[0]!r}, not time")
+    body = [line for line in lines[1:] if line.strip()]
+    if not body:
+        raise ValueError(f"{path}: header but no data rows")
+
+    for number, line in enumerate(lines[1:], start=2):
+        width = len(line.split())
+        if width and width != len(header):
+            raise ValueError(f"{path}:{number}: {width} fields, header has {len(header)}")
+    try:
+        data = np.loadtxt(body, ndmin=2, comments=None)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value in the data")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: time goes backwards (more than one run in the file?)")
+
+    columns = {}
+    for index, name in enumerate(header):
+        columns.setdefault(name.lower(), index)
+    wanted = header[1:] if names is None else list(names)
+    result = {"time": data[:, 0]}
+    for name in wanted:
+        if name.lower() not in columns:
+            raise ValueError(f"{path}: no vector {name!r} (have {', '.join(header[1:])})")
+        result[name] = data[:, columns[name.lower()]]
+    return result
+
+
+def _trace(time_s, values):
+    time_s = np.asarray(time_s, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != values.shape:
+        raise ValueError(f"time and values differ in shape: {time_s.shape} and {values.shape}")
+    if time_s.size < 2:
+        raise ValueError("need at least two samples")
+    return time_s, values
+
+
+def crossings(time_s, values, level, edge):
+    """Times where values cross level on the given edge, linearly interpolated."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time_s, values = _trace(time_s, values)
+
+    # A sample exactly at level counts as high, so rises and falls always alternate
+    high = values >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+
+    t0, t1 = time_s[index], time_s[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _cycles(time_s, values, level):
+    rises = crossings(time_s, values, level, "rise")
+    falls = crossings(time_s, values, level, "fall")
+    if rises.size < 2:
+        raise ValueError(f"need two rising edges for a full cycle, found {rises.size}")
+    # the first fall after each rise, which alternation makes unique
+    after = np.searchsorted(falls, rises[:-1], side="right")
+    return rises, falls[after]
+
+
+def duty_cycles(time_s, values, level):
+    """High time over period for every full cycle, rise to next rise, as a fraction."""
+    rises, falls = _cycles(time_s, values, level)
+    return (falls - rises[:-1]) / np.diff(rises)
+
+
+def pulse_widths(time_s, values, level):
+    """High widths (rise to fall) and low widths (fall to next rise), each in time order."""
+    rises, falls = _cycles(time_s, values, level)
+    return falls - rises[:-1], rises[1:] - falls
+
+
+def phase_error(ref_edges_s, fb_edges_s, period_s, min_pairs=4):
+    """Mean of fb - ref over feedback edges paired with their nearest reference edge.
+
+    Positive when the feedback is late. The result wraps at half a period.
+    Reference edges before the first or after the last feedback edge are left
+    unpaired, but one between them without a feedback edge is an error.
+    """
+    ref = np.sort(np.asarray(ref_edges_s, dtype=float))
+    fb = np.sort(np.asarray(fb_edges_s, dtype=float))
+    if period_s <= 0:
+        raise ValueError(f"period must be positive, not {period_s}")
+    if ref.size == 0 or fb.size < min_pairs:
+        raise ValueError(f"{fb.size} feedback and {ref.size} reference edges, need {min_pairs} pairs")
+
+    # nearest reference edge for each feedback edge
+    right = np.clip(np.searchsorted(ref, fb), 0, ref.size - 1)
+    left = np.maximum(right - 1, 0)
+    nearest = np.where(np.abs(fb - ref[left]) <= np.abs(fb - ref[right]), left, right)
+    offset = fb - ref[nearest]
+
+    far = np.abs(offset) > period_s / 2
+    if np.any(far):
+        raise ValueError(f"feedback edge at {fb[far][0]:.6e} s has no reference edge within half a period")
+    if np.unique(nearest).size != nearest.size:
+        raise ValueError("two feedback edges share one reference edge")
+    inner = np.arange(nearest.min(), nearest.max() + 1)
+    if inner.size != nearest.size:
+        missing = ref[np.setdiff1d(inner, nearest)[0]]
+        raise ValueError(f"reference edge at {missing:.6e} s has no feedback edge")
+    return float(np.mean(offset))
+
+
+def tie_pp(edges_s, period_s=None):
+    """Peak-to-peak time-interval error of edges against a straight-line fit.
+
+    With period_s given, the ideal edges are spaced by exactly that period and
+    only their offset is free, so a frequency error shows as a ramp.
+    """
+    edges = np.asarray(edges_s, dtype=float)
+    if edges.ndim != 1 or edges.size < (2 if period_s else 3):
+        raise ValueError(f"too few edges for a time-interval error: {edges.size}")
+    intervals = np.diff(edges)
+    nominal = period_s if period_s else float(np.median(intervals))
+    if nominal <= 0 or np.any(np.abs(intervals / nominal - 1) > 0.5):
+        raise ValueError("edge intervals stray over half a period (missing, extra or unsorted edge)")
+
+    count = np.arange(edges.size)
+    if period_s:
+        error = edges - count * period_s
+    else:
+        slope, intercept = np.polyfit(count, edges, 1)
+        error = edges - (intercept + slope * count)
+    return float(np.ptp(error))
+
+
+def average_power(time_s, supply_current_a, vdd_v, start_s, stop_s):
+    """Mean power drawn from a supply over [start_s, stop_s], in watts.
+
+    ngspice reports a source's current flowing into its positive node, so a
+    supply that delivers power reads a negative current. The sign is turned
+    here and a cell drawing power gives a positive result.
+    """
+    time_s, current = _trace(time_s, supply_current_a)
+    if not start_s < stop_s:
+        raise ValueError(f"empty window: {start_s} to {stop_s}")
+    if start_s < time_s[0] or stop_s > time_s[-1]:
+        raise ValueError(f"window {start_s} to {stop_s} lies outside the data, {time_s[0]} to {time_s[-1]}")
+
+    inside = (time_s > start_s) & (time_s < stop_s)
+    window = np.concatenate(([start_s], time_s[inside], [stop_s]))
+    sampled = np.interp(window, time_s, current)
+    charge = np.sum(np.diff(window) * (sampled[1:] + sampled[:-1]) / 2)
+    return float(-vdd_v * charge / (stop_s - start_s))
+
+
+def worst(values, key=None, mode="max"):
+    """Name and value of the worst entry of a mapping, the largest or the smallest.
+
+    Entries are numbers, or mappings from which key picks the number.
+    The first entry wins a tie.
+    """
+    if mode not in ("max", "min"):
+        raise ValueError(f"mode must be 'max' or 'min', not {mode!r}")
+    if not values:
+        raise ValueError("no values to pick from")
+
+    picked = None
+    for name, entry in values.items():
+        number = float(entry if key is None else entry[key])
+        if math.isnan(number):
+            raise ValueError(f"{name}: value is NaN")
+        if picked is None or (number > picked[1] if mode == "max" else number < picked[1]):
+            picked = (name, number)
+    return picked

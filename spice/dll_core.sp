@@ -1,0 +1,45 @@
+* dll_core: the whole loop, leaves connected
+* Wire loads are estimates (0.2 fF/um of route plus 1 fF a fanout) until the line is drawn.
+
+.subckt dll_core ref_in clk_out clk_div preset cp_en sel_corr out_en pwcl_en missing b0 b1 b2
++ early lock_det vctrl vc1 clk_corr vdd vss
+
+* bias
+xbias icp idp vpreset vmid vdd vss bias
+
+* receiver
+xrx ref_in rxo vdd vss rx
+Cwrxo rxo vss 14f
+
+* reference path: matched mux, start gate
+xgmuxd rxo rxo vss refm vdd vss gmux
+xstart refm rxo fbm preset ref_g line_g fb_g early vdd vss start_ctl
+Cwrefg ref_g vss 8f
+Cwfbg fb_g vss 8f
+
+* detector and pump
+xpfd ref_g fb_g preset up upb dn dnb vdd vss pfd
+xcp up upb dn dnb icp preset cp_en vpreset vctrl vdd vss cp
+Cwvctrl vctrl vss 40f
+
+* line and pulse-width loop
+xline line_g t4 t8 vctrl vc1 b0 b1 b2 vdd vss vcdl
+xpwcl t4 t8 preset vctrl b0 b1 b2 clk_out pwcl_en idp vmid vc1 clk_corr p4 vdd vss pwcl
+Cwcorr clk_corr vss 10f
+
+* feedback replica of pgen and the htd set path
+xpgenr t8 p8r vdd vss pgen
+xhtdr p8r p4 preset vctrl b0 b1 b2 fb_rep vdd vss htd
+xgmux fb_rep clk_corr sel_corr fbm vdd vss gmux
+Cwfbm fbm vss 8f
+
+* lock detector
+xlock ref_g fb_g vctrl b0 b1 b2 preset lock_det vdd vss lockdet
+
+* output
+xgate clk_corr out_en missing gated vdd vss outgate
+xobuf gated clk_out vdd vss obuf
+
+* divider for the logic
+xdiv rxo clk_div vdd vss div8
+.ends dll_core

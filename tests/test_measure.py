@@ -1,0 +1,209 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import (average_power, crossings, duty_cycles, phase_error, pulse_widths,
+                     read_wrdata, tie_pp, worst)
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1 / 600e6
+RAMP = 50e-12
+PS = 1e-12
+
+
+def square(period=PERIOD, duty=0.3, cycles=6, start=0.2e-9, step=3e-12):
+    """Square wave of 0 to 1.2 V with linear edges, duty measured at 0.6 V."""
+    corners_t, corners_v = [0.0], [0.0]
+    for k in range(cycles):
+        rise = start + k * period
+        fall = rise + duty * period
+        corners_t += [rise, rise + RAMP, fall, fall + RAMP]
+        corners_v += [0.0, 1.2, 1.2, 0.0]
+    time = np.arange(0, start + cycles * period, step)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def write(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+# wrdata reader
+
+def test_read_real_wrdata():
+    data = read_wrdata(CASES / "wrdata_small.txt", ["v(a)", "V(B)"])
+    assert set(data) == {"time", "v(a)", "V(B)"}
+    assert data["time"].size == 78
+    assert data["time"][-1] == pytest.approx(2e-9)
+    assert data["v(a)"][-1] == pytest.approx(1.2)
+    assert data["V(B)"][0] == pytest.approx(0.6)
+    rises = crossings(data["time"], data["v(a)"], 0.6, "rise")
+    assert rises == pytest.approx([0.125e-9, 1.792e-9], abs=0.01 * PS)
+
+
+def test_read_all_columns(tmp_path):
+    path = write(tmp_path, " time v(x) i(vdd)\n 0 1 -1e-3\n 1e-9 2 -2e-3\n")
+    data = read_wrdata(path)
+    assert list(data) == ["time", "v(x)", "i(vdd)"]
+    assert data["i(vdd)"] == pytest.approx([-1e-3, -2e-3])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" time v(a)\n", "no data"),
+    (" time v(a)\n 0 1\n 1e-9 1 2\n", "fields"),
+    (" time v(a)\n 0 1\n 1e-9\n", "fields"),
+    (" time v(a)\n 0 1\n 1e-9 high\n", "convert"),
+    (" time v(a)\n 0 nan\n", "non-finite"),
+    (" time v(a)\n 1e-9 1\n 0 1\n", "backwards"),
+    (" frequency v(a)\n 0 1\n", "not time"),
+])
+def test_read_garbled(tmp_path, text, message):
+    with pytest.raises(ValueError, match=message):
+        read_wrdata(write(tmp_path, text), ["v(a)"])
+
+
+def test_read_missing(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+    with pytest.raises(ValueError, match="no vector"):
+        read_wrdata(CASES / "wrdata_small.txt", ["v(a)", "v(c)"])
+
+
+# edges and duty
+
+def test_crossings():
+    time, wave = square()
+    rises = crossings(time, wave, 0.6, "rise")
+    falls = crossings(time, wave, 0.6, "fall")
+    expected = 0.2e-9 + RAMP / 2 + PERIOD * np.arange(6)
+    assert rises == pytest.approx(expected, abs=1e-3 * PS)
+    assert falls == pytest.approx(expected + 0.3 * PERIOD, abs=1e-3 * PS)
+
+
+def test_crossings_bad_edge():
+    time, wave = square()
+    with pytest.raises(ValueError, match="edge"):
+        crossings(time, wave, 0.6, "rising")
+
+
+def test_duty_and_widths():
+    time, wave = square(duty=0.3)
+    assert duty_cycles(time, wave, 0.6) == pytest.approx([0.3] * 5, abs=1e-6)
+    high, low = pulse_widths(time, wave, 0.6)
+    assert high == pytest.approx([0.3 * PERIOD] * 5, abs=1e-3 * PS)
+    assert low == pytest.approx([0.7 * PERIOD] * 5, abs=1e-3 * PS)
+
+    # starting high must not shift the cycles
+    assert duty_cycles(time, 1.2 - wave, 0.6) == pytest.approx([0.7] * 5, abs=1e-6)
+
+
+def test_duty_too_short():
+    time, wave = square(cycles=1)
+    with pytest.raises(ValueError, match="two rising"):
+        duty_cycles(time, wave, 0.6)
+    with pytest.raises(ValueError, match="shape"):
+        pulse_widths(time, wave[:-1], 0.6)
+
+
+# phase error
+
+def test_phase_error_sign():
+    ref = 1e-9 + PERIOD * np.arange(10)
+    assert phase_error(ref, ref + 37 * PS, PERIOD) == pytest.approx(37 * PS, abs=1e-3 * PS)
+    assert phase_error(ref, ref - 37 * PS, PERIOD) == pytest.approx(-37 * PS, abs=1e-3 * PS)
+
+
+def test_phase_error_pairs_nearest():
+    ref = 1e-9 + PERIOD * np.arange(12)
+    # unequal offsets in both orders, and spare reference edges at both ends
+    fb = ref[2:10] + np.array([30, 44, 44, 30, 30, 44, 44, 30]) * PS
+    assert phase_error(ref, fb, PERIOD) == pytest.approx(37 * PS, abs=1e-3 * PS)
+    assert phase_error(ref[::-1], fb[::-1], PERIOD) == pytest.approx(37 * PS, abs=1e-3 * PS)
+    late = ref[2:10] + 0.4 * PERIOD
+    assert phase_error(ref, late, PERIOD) == pytest.approx(0.4 * PERIOD, abs=1e-3 * PS)
+    assert phase_error(ref, ref[2:10] - 0.4 * PERIOD, PERIOD) == pytest.approx(-0.4 * PERIOD, abs=1e-3 * PS)
+
+
+def test_phase_error_bad_edges():
+    ref = 1e-9 + PERIOD * np.arange(10)
+    fb = ref + 20 * PS
+    with pytest.raises(ValueError, match="need 4 pairs"):
+        phase_error(ref, fb[:3], PERIOD)
+    with pytest.raises(ValueError, match="no feedback edge"):
+        phase_error(ref, np.delete(fb, 5), PERIOD)
+    with pytest.raises(ValueError, match="half a period"):
+        phase_error(np.delete(ref, 5), fb, PERIOD)
+    with pytest.raises(ValueError, match="share"):
+        phase_error(ref, np.sort(np.append(fb, ref[5] - 30 * PS)), PERIOD)
+
+
+# jitter
+
+def test_tie_pp():
+    pattern = np.tile([6, -6, -6, 6], 5) * PS
+    count = np.arange(pattern.size)
+    assert tie_pp(1e-9 + count * PERIOD + pattern, PERIOD) == pytest.approx(12 * PS, abs=1e-3 * PS)
+
+    # a frequency offset is fitted out, unless the period is given
+    slow = 1e-9 + count * PERIOD * 1.001
+    assert tie_pp(slow + pattern) == pytest.approx(12 * PS, abs=1e-3 * PS)
+    assert tie_pp(slow, PERIOD) == pytest.approx(19 * 0.001 * PERIOD, abs=1e-3 * PS)
+
+
+def test_tie_bad_edges():
+    edges = 1e-9 + PERIOD * np.arange(10)
+    with pytest.raises(ValueError, match="too few"):
+        tie_pp(edges[:2])
+    with pytest.raises(ValueError, match="stray"):
+        tie_pp(np.delete(edges, 4))
+    with pytest.raises(ValueError, match="stray"):
+        tie_pp(edges[::-1], PERIOD)
+
+
+# power
+
+def test_average_power_sign():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full(time.size, -1e-3)
+    assert average_power(time, current, 1.2, 1e-9, 9e-9) == pytest.approx(1.2e-3, rel=1e-9)
+
+
+def test_average_power_window():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.where(time < 5e-9, -1e-3, -3e-3)
+    assert average_power(time, current, 1.2, 0, 4e-9) == pytest.approx(1.2e-3, rel=1e-9)
+    assert average_power(time, current, 1.2, 6e-9, 10e-9) == pytest.approx(3.6e-3, rel=1e-9)
+    # the 0.1 ns step carries a ramp, so the mean over 0 to 10 ns sits 0.01 mA off 2 mA
+    assert average_power(time, current, 1.2, 0, 10e-9) == pytest.approx(1.2 * 2.01e-3, rel=1e-9)
+
+
+def test_average_power_bad_window():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full(time.size, -1e-3)
+    with pytest.raises(ValueError, match="outside"):
+        average_power(time, current, 1.2, 1e-9, 11e-9)
+    with pytest.raises(ValueError, match="empty"):
+        average_power(time, current, 1.2, 5e-9, 5e-9)
+
+
+# worst case
+
+def test_worst_both_orders():
+    for values in ({"typ": 1.0, "slow": 3.0}, {"slow": 3.0, "typ": 1.0}):
+        assert worst(values, mode="max") == ("slow", 3.0)
+        assert worst(values, mode="min") == ("typ", 1.0)
+    records = {"fast": {"duty": 49.0}, "slow": {"duty": 51.5}}
+    assert worst(records, key="duty", mode="max") == ("slow", 51.5)
+    assert worst(dict(reversed(records.items())), key="duty", mode="min") == ("fast", 49.0)
+
+
+def test_worst_bad_input():
+    with pytest.raises(ValueError, match="mode"):
+        worst({"typ": 1.0}, mode="abs")
+    with pytest.raises(ValueError, match="no values"):
+        worst({})
+    with pytest.raises(ValueError, match="NaN"):
+        worst({"typ": 1.0, "slow": float("nan")})
