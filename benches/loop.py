@@ -33,9 +33,9 @@ BANDS = range(8)
 PRESET_END = 1.0e-9
 SEL_CYCLE = 90
 ENABLE_CYCLE = 100
-STEP_CYCLE = 230
+STEP_CYCLE = 220
 STEP = 50e-12
-CYCLES = 330
+CYCLES = 300
 TIMING_CYCLES = 10
 SETTLED = 40
 
@@ -138,7 +138,7 @@ def path_deck(env, vdd, points):
             f"alterparam vc={vctrl:.4f}", f"alterparam vt={vc1:.4f}",
             f"alterparam bz={b0}", f"alterparam bo={b1}", f"alterparam bt={b2}",
             "reset",
-            f"tran 2p {stop:.4e}",
+            f"tran 20p {stop:.4e}",
             # the line starts empty, so the first feedback edge belongs to the first input edge
             f"meas tran tin0_{index} when v(lin)={vdd / 2} rise=1",
             f"meas tran tfb0_{index} when v(fb_rep)={vdd / 2} rise=1",
@@ -273,7 +273,7 @@ def loop_deck(env, vdd, preset, cycles, data_file):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        f"tran 2p {stop:.4e} 0 5p",
+        f"tran 8p {stop:.4e}",
         f"wrdata {data_file} v(xdll.ref_g) v(xdll.fb_g) v(xdll.fbm) v(clk_out) v(clk_corr) v(vctrl) v(vc1) v(lock_det) v(early) i(vdd) v(sel_corr) v(out_en)",
         ".endc",
         ".end",
@@ -369,6 +369,34 @@ def main():
     for name, value in figures.items():
         print(f"loop.{name} = {value:.4g}")
     (Path(env["dir"]) / "step_response.txt").write_text("\n".join(f"{value:.4e}" for value in response) + "\n")
+    plot_lock(wave, vdd, Path(env["dir"]) / "loop_lock.png", env["corner"])
+
+
+def plot_lock(wave, vdd, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = wave["time"]
+    ref = crossings(t, wave["v(xdll.ref_g)"], vdd / 2, "rise")
+    fb = crossings(t, wave["v(xdll.fb_g)"], vdd / 2, "rise")
+    errors = [(edge, fb[np.argmin(np.abs(fb - edge))] - edge) for edge in ref if len(fb)]
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
+    axes[0].plot(t * 1e9, wave["v(vctrl)"], label="vctrl")
+    axes[0].plot(t * 1e9, wave["v(vc1)"], label="vc1")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="best", fontsize=8)
+    axes[1].plot([edge * 1e9 for edge, _ in errors], [error * 1e12 for _, error in errors], ".", markersize=2)
+    axes[1].set_ylabel("fb - ref (ps)")
+    axes[1].set_xlabel("time (ns)")
+    axes[1].set_ylim(-300, 300)
+    for axis in axes:
+        for cycle, label in ((SEL_CYCLE, "hand-off"), (ENABLE_CYCLE, "duty loop on"), (STEP_CYCLE, "phase step")):
+            axis.axvline((0.2e-9 + cycle * PERIOD) * 1e9, color="grey", linewidth=0.5)
+    axes[0].set_title(f"Transistor loop, 600 MHz, 30% input, {corner} corner", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 if __name__ == "__main__":

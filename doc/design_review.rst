@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+requirements and the plan. Each finding below is a case worked through the plan
+that broke a requirement. The fixes are in the plan and in the circuits, and none
+eases a limit. A second reading of the plan added the cases SR-1 to SR-3, which
+came after the first closed loop was started.
+
+"Pending" in the last column means the part that covers the case is not built
+yet and stands in ``signoff/pending`` with the rule it must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With a bare tap-8 feedback, handing off to clk_corr steps the phase by the
+       corrected-clock path (about 300 ps at 600 MHz, slow). The line must then
+       lock 300 ps shorter than the band search assumed, vctrl rails and the step
+       alone trips the lock window.
+     - breaks phase error, lock at corners, lock time
+     - Input 0 of gmux is tap 8 through a copy of pgen and of htd's set path, so
+       search, acquisition and lock see one feedback delay and the hand-off step
+       is replica mismatch only.
+     - line bench (whole feedback path, band_fmax and band_fmin); loop bench
+       figure ``loop.handoff_step_ps``
+   * - DR-2
+     - With a fixed cell on tap 8 and the trimmed cell on tap 4, 50% duty needs
+       the trimmed cell at 0.1 to 0.5 of its neighbours, but a series starving
+       device can only slow it. vc1 rails and the duty stays near 58%.
+     - breaks duty, duty_model
+     - The trimmed cell is the eighth stage and taps 4 and 8 drive identical
+       pulse generators. Untrimmed duty is 50% + p/2T, and 50% needs the cell
+       at d + p, a slow-down inside its 1.0 to 2.2 d range.
+     - tcell bench (range at 300 and 600 MHz on every band); loop bench
+       ``loop.duty_err_pct``
+   * - DR-3
+     - When the reference stops, clk_corr rises once more from tap 8 and never
+       gets its tap-4 reset, and outgate only closes while clk_corr is low, so
+       clk_out stays high. A preset with out_en high does the same.
+     - breaks gate_time
+     - preset and the missing flag force htd low, and the logic drops out_en
+       before it raises preset.
+     - htd bench (``htd.force_low``); the reference stop in the loop run is
+       pending with the missing-edge detector
+   * - DR-4
+     - A reference parked high at an odd phase, or a runt reaching tap 4, puts a
+       0.1 T pulse on clk_out long before any missing-edge time-out.
+     - breaks min_pulse and the glitch-free strobe
+     - htd has a hold-off of about 0.44 T from replica stages on vctrl and band,
+       so each phase of clk_corr lasts at least 0.4 T.
+     - htd bench, park-high at 0.55 to 0.9 T and a runt, 300 and 600 MHz
+       (``htd.min_phase_pct``)
+   * - DR-5
+     - The sticky missing flag closed the clock gate after div8, and only logic
+       on clk_div could clear it, so after a reference stop the IP stays dead
+       with ready high.
+     - breaks recovery after a reference stop
+     - The clock gate follows medet's live output. The sticky flag goes to the
+       logic, which drops ready, re-acquires with the band held and clears it.
+     - pending: missing-edge detector and logic bench
+   * - DR-6
+     - The band search read early through a two-flop synchronizer two clk_div
+       edges after release and saw the value from before release, so every
+       trial failed and the band was always 000.
+     - breaks lock_time, logic_bench
+     - The logic decides on the third clk_div edge after release, and early
+       holds until the next preset.
+     - start_ctl bench (``start_ctl.early`` holds); the logic bench is pending
+   * - DR-7
+     - With a loop gain up to a = 0.3 the exact bandwidth of the sampled loop is
+       0.057 fref, over fref/20.
+     - breaks bandwidth
+     - a stays within 0.02 to 0.25 (0.046 fref at 0.25), and the model computes
+       bandwidth from the sampled response.
+     - loop gain table from the block benches (``make gain``); the bandwidth row
+       of the model is pending
+   * - DR-8
+     - A time-out from an rsil current into a fixed capacitor spreads 2.8 to 3.1
+       times over the crossings, reaching 13 ns (gate_time) or a 0.3 T last pulse.
+     - breaks gate_time or min_pulse at the crossings
+     - medet mirrors the line's starving current into a band-switched copy of the
+       stage load, so its time-out tracks T.
+     - pending: missing-edge detector and its bench
+   * - DR-9
+     - A continuous transistor run with the duty loop starting from mid-trim needs
+       about 970 cycles, 6 to 23 minutes a corner, which puts the 30-minute CI
+       at risk.
+     - degrades CI margin
+     - band, vctrl and vc1 are preset from the open feedback path at that corner,
+       the phase step is taken while the duty loop settles, and the run stays
+       under 500 cycles with 10 cycles timed first.
+     - loop bench (``loop.ten_cycles_s``, ``loop.run_s``); run times in the README
+   * - SR-1
+     - The band search keeps a band whose loop delay at vpreset is just under T
+       (slow, 2.00 ns against 1.99 ns). The duty loop then slows the trimmed
+       cell by about p and the line, already at its fastest, is left 70 ps
+       slow while lock_det stays high.
+     - breaks phase_error once the logic searches
+     - The search must decide with vctrl slower than vpreset by more than the
+       duty trim plus drift, and acquire from vpreset. The line bench already
+       credits a frequency to a band only 60 ps inside its range.
+     - pending: logic (band search) and the model run through duty settling
+   * - SR-2
+     - With the sticky missing flag holding pfd and both pumps off, re-lock never
+       comes after the reference returns. With the live flag instead, an
+       unlocked clock reaches the strobe while out_en is still high.
+     - breaks recovery after a reference stop
+     - The live output controls htd, pfd and the pumps. The sticky flag only
+       holds outgate shut, and is cleared after re-lock and before out_en
+       rises. In dll_core the ``missing`` input already reaches only outgate.
+     - pending: missing-edge detector and a reference stop-and-return run
+   * - SR-3
+     - After a stop at 300 MHz the reference returns at 600 MHz. Re-acquisition
+       keeps the band, feedback lands just before the second reference edge and
+       lock_det rises at two periods.
+     - breaks lock to one period
+     - The logic checks early after every release from preset, re-acquisition
+       included, and searches the band again when it is low.
+     - pending: logic bench case of a frequency change across a stop
