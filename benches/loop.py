@@ -100,7 +100,7 @@ def band_levels(band, vdd):
 
 # open feedback path
 
-def path_deck(env, vdd, points):
+def path_deck(env, vdd, points, period, duty_in):
     """One deck that runs the open feedback path at every (band, vctrl, vc1) point.
 
     The line input is the reference through a kit buffer, so the measured delay is
@@ -112,7 +112,7 @@ def path_deck(env, vdd, points):
         includes(env),
         ".param vc=0.6 vt=0.6 bz=0 bo=0 bt=0",
         f"vdd vdd 0 {vdd}",
-        f"vsrc src 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {DUTY_IN * PERIOD - EDGE} {PERIOD})",
+        f"vsrc src 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {duty_in * period - EDGE} {period})",
         "xdrv lin src vdd 0 sg13g2_buf_4",
         "vctrl vctrl 0 {vc}",
         "vvc1 vc1 0 {vt}",
@@ -120,18 +120,21 @@ def path_deck(env, vdd, points):
         "vb1 b1 0 {bo}",
         "vb2 b2 0 {bt}",
         "vlow low 0 0",
+        # force clears both htd at the start, as preset does in the loop
+        f"vfrc frc 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)",
         "xline lin t4 t8 vctrl vc1 b0 b1 b2 vdd 0 vcdl",
-        "xpwcl t4 t8 low vctrl b0 b1 b2 clk_corr low idp vmid vc1 clk_corr p4 vdd 0 pwcl",
+        "xpwcl t4 t8 frc vctrl b0 b1 b2 clk_corr low idp vmid vc1 clk_corr p4 vdd 0 pwcl",
         "Ridp idp 0 60k",
-        "vvmid vmid 0 {vt}",
+        "Rvmid vmid vc1 100",
         "xpgenr t8 p8r vdd 0 pgen",
-        "xhtdr p8r p4 low vctrl b0 b1 b2 fb_rep vdd 0 htd",
+        "xhtdr p8r p4 frc vctrl b0 b1 b2 fb_rep vdd 0 htd",
         "Cfbrep fb_rep 0 5f",
         ".control",
         "set num_threads=1",
     ]
-    stop = 0.2e-9 + 6 * PERIOD
-    late = 0.2e-9 + 2.5 * PERIOD
+    # the starve mirrors settle over the first edges, so edge 3 is the one timed
+    timed = 0.2e-9 + 2 * period
+    stop = timed + 2.5 * period
     for index, (band, vctrl, vc1) in enumerate(points):
         b0, b1, b2 = band_levels(band, vdd)
         lines += [
@@ -139,38 +142,33 @@ def path_deck(env, vdd, points):
             f"alterparam bz={b0}", f"alterparam bo={b1}", f"alterparam bt={b2}",
             "reset",
             f"tran 20p {stop:.4e}",
-            # the line starts empty, so the first feedback edge belongs to the first input edge
-            f"meas tran tin0_{index} when v(lin)={vdd / 2} rise=1",
-            f"meas tran tfb0_{index} when v(fb_rep)={vdd / 2} rise=1",
-            f"meas tran tin{index} when v(lin)={vdd / 2} rise=4",
-            f"meas tran tfb{index} when v(fb_rep)={vdd / 2} rise=1 td={late:.4e}",
-            f"meas tran ra{index} when v(clk_corr)={vdd / 2} rise=1 td={late:.4e}",
-            f"meas tran rb{index} when v(clk_corr)={vdd / 2} rise=2 td={late:.4e}",
-            f"meas tran fa{index} when v(clk_corr)={vdd / 2} fall=1 td={late:.4e}",
-            f"meas tran fb{index} when v(clk_corr)={vdd / 2} fall=2 td={late:.4e}",
-            f"echo point {index} $&tin0_{index} $&tfb0_{index} $&tin{index} $&tfb{index} $&ra{index} $&rb{index} $&fa{index} $&fb{index}",
+            f"meas tran tin{index} when v(lin)={vdd / 2} rise=3",
+            f"meas tran tfb{index} when v(fb_rep)={vdd / 2} rise=1 td={timed:.4e}",
+            f"meas tran ra{index} when v(clk_corr)={vdd / 2} rise=1 td={timed:.4e}",
+            f"meas tran rb{index} when v(clk_corr)={vdd / 2} rise=2 td={timed:.4e}",
+            f"meas tran fa{index} when v(clk_corr)={vdd / 2} fall=1 td={timed:.4e}",
+            f"meas tran fb{index} when v(clk_corr)={vdd / 2} fall=2 td={timed:.4e}",
+            f"echo point {index} $&tin{index} $&tfb{index} $&ra{index} $&rb{index} $&fa{index} $&fb{index}",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
-def measure_path(env, vdd, points, name):
+def measure_path(env, vdd, points, name, period=5e-9, duty_in=0.5):
+    """Delay at a long input period, where no feedback edge can be taken for another's,
+    and clk_corr's duty, which needs the real period."""
     folder = Path(env["dir"])
     deck = folder / f"{name}.sp"
-    deck.write_text(path_deck(env, vdd, points))
+    deck.write_text(path_deck(env, vdd, points, period, duty_in))
     log, _ = run_ngspice(deck, folder / f"{name}.log")
     results = {}
-    for index, *values in re.findall(r"(?m)^point (\d+)" + 8 * r" (\S+)", log):
+    for index, *values in re.findall(r"(?m)^point (\d+)" + 6 * r" (\S+)", log):
         try:
-            tin0, tfb0, tin, tfb, rise_a, rise_b, fall_a, fall_b = map(float, values)
+            tin, tfb, rise_a, rise_b, fall_a, fall_b = map(float, values)
         except ValueError:
             continue
-        # steady delay modulo T, unwrapped to the first edge's delay
-        first = tfb0 - tin0
-        steady = (tfb - tin) % PERIOD
-        delay = steady + PERIOD * round((first - steady) / PERIOD)
         fall = fall_a if fall_a > rise_a else fall_b
-        results[int(index)] = {"delay": delay, "duty": (fall - rise_a) / (rise_b - rise_a)}
+        results[int(index)] = {"delay": tfb - tin, "duty": (fall - rise_a) / (rise_b - rise_a)}
     if not results:
         raise BenchError(f"{name}: no path point measured anything; see {name}.log")
     return [results.get(index) for index in range(len(points))]
@@ -180,43 +178,39 @@ def choose_preset(env, vdd):
     """Band and vctrl that lock 600 MHz nearest the middle of the window, and vc1 for 50% duty."""
     low, high = 0.35, vdd - 0.35
     vmid = vdd / 2
-    grid = [low, (low + high) / 2, high]
-    points = [(band, vctrl, vmid) for band in BANDS for vctrl in grid]
+    grid = np.linspace(low + 0.05, high, 5)
+    points = [(band, float(vctrl), vmid) for band in BANDS for vctrl in grid]
     found = measure_path(env, vdd, points, "path_bands")
-    table = {}
-    for (band, vctrl, _), result in zip(points, found):
-        table.setdefault(band, []).append((vctrl, result["delay"] if result else np.nan))
     best = None
-    for band, rows in table.items():
-        volts = np.array([vctrl for vctrl, _ in rows])
-        delays = np.array([delay for _, delay in rows])
-        if not delays[-1] < PERIOD < delays[0]:
-            continue
-        vctrl_lock = float(np.interp(PERIOD, delays[::-1], volts[::-1]))
-        margin = min(vctrl_lock - low, high - vctrl_lock)
-        if best is None or margin > best[2]:
-            best = (band, vctrl_lock, margin, volts, delays)
+    for band in BANDS:
+        rows = [(vctrl, result["delay"]) for (each, vctrl, _), result in zip(points, found) if each == band and result]
+        # T falls as vctrl rises: find two neighbours that bracket the period
+        for (v1, t1), (v2, t2) in zip(rows, rows[1:]):
+            if t2 < PERIOD <= t1:
+                vctrl_lock = v1 + (t1 - PERIOD) / (t1 - t2) * (v2 - v1)
+                margin = min(vctrl_lock - low, high - vctrl_lock)
+                if best is None or margin > best[2]:
+                    best = (band, vctrl_lock, margin, (t1 - t2) / (v2 - v1))
     if best is None:
-        raise BenchError("no band locks 600 MHz with vc1 at vmid: " + str({b: [round(d * 1e12) for _, d in r] for b, r in table.items()}))
-    band, vctrl_lock, _, volts, delays = best
-    gain = float((delays[0] - delays[-1]) / (volts[-1] - volts[0]))
+        raise BenchError("no band locks 600 MHz with vc1 at vmid; see path_bands.log")
+    band, vctrl_lock, _, gain = best
 
-    # duty against vc1 at the lock vctrl, then vctrl again at that vc1
+    # duty against vc1 at the lock vctrl, at the real period, then vctrl again at that vc1
     trims = [low, vmid, high]
-    rows = measure_path(env, vdd, [(band, vctrl_lock, vc1) for vc1 in trims], "path_trim")
+    rows = measure_path(env, vdd, [(band, vctrl_lock, vc1) for vc1 in trims], "path_trim", PERIOD, DUTY_IN)
     if None in rows:
         raise BenchError(f"the trim points of band {band} did not all measure; see path_trim.log")
     duties = [row["duty"] for row in rows]
     order = np.argsort(duties)
     vc1_lock = float(np.clip(np.interp(0.5, np.array(duties)[order], np.array(trims)[order]), low, high))
-    near = [vctrl_lock - 0.05, vctrl_lock + 0.05]
+    near = [vctrl_lock - 0.04, vctrl_lock + 0.04]
     rows = measure_path(env, vdd, [(band, vctrl, vc1_lock) for vctrl in near], "path_final")
     if None in rows:
         raise BenchError("the final path points did not both measure; see path_final.log")
-    slope = (rows[0]["delay"] - rows[1]["delay"]) / 0.1
+    slope = (rows[0]["delay"] - rows[1]["delay"]) / 0.08
     vctrl_final = float(near[0] + (rows[0]["delay"] - PERIOD) / slope)
-    return {"band": band, "vctrl": vctrl_final, "vc1": vc1_lock, "kdl": max(gain, slope),
-            "duty_vmid": duties[1], "duties": duties}
+    return {"band": band, "vctrl": vctrl_final, "vc1": vc1_lock, "kdl": slope,
+            "kdl_vmid": gain, "duty_vmid": duties[1], "duties": duties}
 
 
 # closed loop
