@@ -267,14 +267,14 @@ def main():
 
     # figures
     low, high = locked_interval(ranges)
-    print(f"line.fmax_mhz = {1e-6 / low:.2f}")
-    print(f"line.fmin_mhz = {1e-6 / high:.2f}")
-    print(f"line.overlap_pct = {least_overlap(ranges):.2f}")
+    print(f"fmax_mhz = {1e-6 / low:.2f}")
+    print(f"fmin_mhz = {1e-6 / high:.2f}")
+    print(f"overlap_pct = {least_overlap(ranges):.2f}")
 
     # loop gain a = Icp Kdl / C a cycle, with the weaker pump direction and the stronger
     slews = [pump_slew(vdd, paths, direction) for direction in ("up", "down")]
-    print(f"line.pump_slew_up_vus = {slews[0] * 1e-6:.4f}")
-    print(f"line.pump_slew_down_vus = {slews[1] * 1e-6:.4f}")
+    print(f"pump_slew_up_vus = {slews[0] * 1e-6:.4f}")
+    print(f"pump_slew_down_vus = {slews[1] * 1e-6:.4f}")
     gains = []
 
     # T falls as vctrl rises, so the gain is printed as a magnitude
@@ -282,20 +282,20 @@ def main():
     for band in BANDS:
         tmin, tmax = ranges[band]
         fit = np.polyfit(points, curves[band], 3)
-        print(f"line.tmin_b{band}_ns = {tmin * 1e9:.4f}")
-        print(f"line.tmax_b{band}_ns = {tmax * 1e9:.4f}")
-        print(f"line.kdl_b{band}_nsv = {abs(np.polyval(np.polyder(fit), middle)) * 1e9:.4f}")
+        print(f"tmin_b{band}_ns = {tmin * 1e9:.4f}")
+        print(f"tmax_b{band}_ns = {tmax * 1e9:.4f}")
+        print(f"kdl_b{band}_nsv = {abs(np.polyval(np.polyder(fit), middle)) * 1e9:.4f}")
         for mhz in TARGETS_MHZ:
             found = lock_point(points, curves[band], 1e-6 / mhz)
             if found and tmin + SHRINK <= 1e-6 / mhz <= tmax - SHRINK:
-                print(f"line.vlock{mhz}_b{band}_v = {found[0]:.4f}")
-                print(f"line.kdl{mhz}_b{band}_nsv = {abs(found[1]) * 1e9:.4f}")
+                print(f"vlock{mhz}_b{band}_v = {found[0]:.4f}")
+                print(f"kdl{mhz}_b{band}_nsv = {abs(found[1]) * 1e9:.4f}")
                 gains.append(abs(found[1]))
-                print(f"line.gain{mhz}_b{band} = {abs(found[1]) * max(slews):.4f}")
+                print(f"gain{mhz}_b{band} = {abs(found[1]) * max(slews):.4f}")
 
     if gains:
-        print(f"line.gain_max = {max(gains) * max(slews):.4f}")
-        print(f"line.gain_min = {min(gains) * min(slews):.4f}")
+        print(f"gain_max = {max(gains) * max(slews):.4f}")
+        print(f"gain_min = {min(gains) * min(slews):.4f}")
 
     plot(folder / "line_tuning.png", points, curves)
 

@@ -100,7 +100,7 @@ def band_levels(band, vdd):
 
 # open feedback path
 
-def path_deck(env, vdd, points, period, duty_in):
+def path_deck(env, vdd, points, period, duty_in, with_duty):
     """One deck that runs the open feedback path at every (band, vctrl, vc1) point.
 
     The line input is the reference through a kit buffer, so the measured delay is
@@ -132,9 +132,11 @@ def path_deck(env, vdd, points, period, duty_in):
         ".control",
         "set num_threads=1",
     ]
-    # the starve mirrors settle over the first edges, so edge 3 is the one timed
-    timed = 0.2e-9 + 2 * period
-    stop = timed + 2.5 * period
+    # the starve mirrors settle over the first edges, so a later edge is timed
+    settle = 2 if with_duty else 1
+    timed = 0.2e-9 + settle * period
+    # an odd fraction keeps the end off a source breakpoint, which ngspice can fail on
+    stop = timed + (2.37 if with_duty else 0.87) * period
     for index, (band, vctrl, vc1) in enumerate(points):
         b0, b1, b2 = band_levels(band, vdd)
         lines += [
@@ -142,24 +144,29 @@ def path_deck(env, vdd, points, period, duty_in):
             f"alterparam bz={b0}", f"alterparam bo={b1}", f"alterparam bt={b2}",
             "reset",
             f"tran 20p {stop:.4e}",
-            f"meas tran tin{index} when v(lin)={vdd / 2} rise=3",
+            f"meas tran tin{index} when v(lin)={vdd / 2} rise={settle + 1}",
             f"meas tran tfb{index} when v(fb_rep)={vdd / 2} rise=1 td={timed:.4e}",
-            f"meas tran ra{index} when v(clk_corr)={vdd / 2} rise=1 td={timed:.4e}",
-            f"meas tran rb{index} when v(clk_corr)={vdd / 2} rise=2 td={timed:.4e}",
-            f"meas tran fa{index} when v(clk_corr)={vdd / 2} fall=1 td={timed:.4e}",
-            f"meas tran fb{index} when v(clk_corr)={vdd / 2} fall=2 td={timed:.4e}",
-            f"echo point {index} $&tin{index} $&tfb{index} $&ra{index} $&rb{index} $&fa{index} $&fb{index}",
         ]
+        if with_duty:
+            lines += [
+                f"meas tran ra{index} when v(clk_corr)={vdd / 2} rise=1 td={timed:.4e}",
+                f"meas tran rb{index} when v(clk_corr)={vdd / 2} rise=2 td={timed:.4e}",
+                f"meas tran fa{index} when v(clk_corr)={vdd / 2} fall=1 td={timed:.4e}",
+                f"meas tran fb{index} when v(clk_corr)={vdd / 2} fall=2 td={timed:.4e}",
+                f"echo point {index} $&tin{index} $&tfb{index} $&ra{index} $&rb{index} $&fa{index} $&fb{index}",
+            ]
+        else:
+            lines.append(f"echo point {index} $&tin{index} $&tfb{index} 0 1 0.5 0.5")
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
-def measure_path(env, vdd, points, name, period=5e-9, duty_in=0.5):
+def measure_path(env, vdd, points, name, period=5e-9, duty_in=0.5, with_duty=False):
     """Delay at a long input period, where no feedback edge can be taken for another's,
     and clk_corr's duty, which needs the real period."""
     folder = Path(env["dir"])
     deck = folder / f"{name}.sp"
-    deck.write_text(path_deck(env, vdd, points, period, duty_in))
+    deck.write_text(path_deck(env, vdd, points, period, duty_in, with_duty))
     log, _ = run_ngspice(deck, folder / f"{name}.log")
     results = {}
     for index, *values in re.findall(r"(?m)^point (\d+)" + 6 * r" (\S+)", log):
@@ -168,7 +175,7 @@ def measure_path(env, vdd, points, name, period=5e-9, duty_in=0.5):
         except ValueError:
             continue
         fall = fall_a if fall_a > rise_a else fall_b
-        results[int(index)] = {"delay": tfb - tin, "duty": (fall - rise_a) / (rise_b - rise_a)}
+        results[int(index)] = {"delay": tfb - tin, "duty": (fall - rise_a) / (rise_b - rise_a) if with_duty else None}
     if not results:
         raise BenchError(f"{name}: no path point measured anything; see {name}.log")
     return [results.get(index) for index in range(len(points))]
@@ -197,7 +204,7 @@ def choose_preset(env, vdd):
 
     # duty against vc1 at the lock vctrl, at the real period, then vctrl again at that vc1
     trims = [low, vmid, high]
-    rows = measure_path(env, vdd, [(band, vctrl_lock, vc1) for vc1 in trims], "path_trim", PERIOD, DUTY_IN)
+    rows = measure_path(env, vdd, [(band, vctrl_lock, vc1) for vc1 in trims], "path_trim", PERIOD, DUTY_IN, with_duty=True)
     if None in rows:
         raise BenchError(f"the trim points of band {band} did not all measure; see path_trim.log")
     duties = [row["duty"] for row in rows]
@@ -346,22 +353,22 @@ def main():
     env = environment()
     vdd = float(env["vdd"])
     preset = choose_preset(env, vdd)
-    print(f"loop.band = {preset['band']}")
-    print(f"loop.vctrl_preset_v = {preset['vctrl']:.4f}")
-    print(f"loop.vc1_preset_v = {preset['vc1']:.4f}")
-    print(f"loop.kdl_nsv = {preset['kdl'] * 1e9:.4f}")
-    print(f"loop.path_duty_vmid_pct = {preset['duty_vmid'] * 100:.2f}")
+    print(f"band = {preset['band']}")
+    print(f"vctrl_preset_v = {preset['vctrl']:.4f}")
+    print(f"vc1_preset_v = {preset['vc1']:.4f}")
+    print(f"kdl_nsv = {preset['kdl'] * 1e9:.4f}")
+    print(f"path_duty_vmid_pct = {preset['duty_vmid'] * 100:.2f}")
 
     _, seconds = run_loop(env, vdd, preset, TIMING_CYCLES, "loop_ten")
-    print(f"loop.ten_cycles_s = {seconds:.1f}")
+    print(f"ten_cycles_s = {seconds:.1f}")
     if seconds * CYCLES / TIMING_CYCLES > 30 * 60:
         raise BenchError(f"{CYCLES} cycles would take {seconds * CYCLES / TIMING_CYCLES / 60:.0f} minutes")
 
     wave, seconds = run_loop(env, vdd, preset, CYCLES, "loop")
-    print(f"loop.run_s = {seconds:.1f}")
+    print(f"run_s = {seconds:.1f}")
     figures, response = loop_figures(wave, vdd, CYCLES)
     for name, value in figures.items():
-        print(f"loop.{name} = {value:.4g}")
+        print(f"{name} = {value:.4g}")
     (Path(env["dir"]) / "step_response.txt").write_text("\n".join(f"{value:.4e}" for value in response) + "\n")
     plot_lock(wave, vdd, Path(env["dir"]) / "loop_lock.png", env["corner"])
 

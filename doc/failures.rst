@@ -13,3 +13,103 @@ switches back earlier than it switched on. Fix: the behavioural stage ramps at a
 constant current, as a starved inverter does, and passes a pulse as long as the
 high phase exceeds about 2d (2.4d at 600 MHz and 30%). The same margin binds the
 transistor line.
+
+Receiver duty distortion at slow
+--------------------------------
+The first rx sizing distorted the duty by -6.6 ps at slow and a resize overshot
+to +9.4 ps. The rising and falling paths of the two inverters were unbalanced.
+Interpolating between the two sizings left at most 2.1 ps.
+
+Bias current twice too high
+---------------------------
+With 4 x 100 um of rsil the constant-gm core gave 22.7 uA at typ. The core runs
+in moderate inversion, where the current falls more slowly than 1/R^2. The
+resistor went to 4 x 190 um for 9.9 uA.
+
+Glitch-free mux skew of 16 ps
+-----------------------------
+One a22oi_1 had the two inputs on different pins, so one select state charged an
+extra internal node. Two a22oi_1 in parallel with swapped pins bring it to 1.8 ps.
+
+Duty pump offset and mismatch
+-----------------------------
+Self-cascode tops of 2u/0.5u left slow switched nodes whose tails lasted 300 ps
+and gave a +2.2% duty offset. Minimum tops fixed the offset but cut the output
+resistance, and mismatch reached 14% at the window ends. 1u/0.5u tops are the
+compromise. The mismatch at vc1 = vdd - 0.35 V is still 6.6 to 9.6% and stands
+as an open point of the first cut. A separate wide-swing cascode bias is the
+next step.
+
+Duty pump vmid hold at slow
+---------------------------
+1 um hold switches left vc1 5.6 mV off vmid at slow. 2 um switches leave 0.07 mV.
+
+Band capacitors behind pass switches
+------------------------------------
+With the switch between the stage output and the capacitor, the capacitor only
+charged to vdd - Vt and barely slowed the falling edge. In the htd replica the
+same arrangement let the far plate be pushed below vss. The capacitor now sits
+on the output with its switch from the bottom plate to vss, and a small PMOS on
+each bottom plate keeps an unused capacitor from floating.
+
+Starved stage diverged at the bottom of the window
+--------------------------------------------------
+Starving on vctrl alone made the delay grow without bound below threshold near
+0.35 V. Floor devices (an NMOS with its gate on vdd and a PMOS with its gate on
+vss) now set the slow end of each band.
+
+Trimmed cell range too short
+----------------------------
+Series starving devices alone reached only 1.5 to 1.7 d at vc1 = 0.35 V. The cell
+now splits its starving current, one tenth direct and nine tenths behind the vc1
+devices, and a stacked NMOS pair feeds the PMOS series gate to cut leakage at
+low vc1. A wider direct PMOS floor, needed because the rising edge took 2 ns at
+low vctrl and vc1, leaves the range at 1.85 d at slow on band 1 at 300 MHz,
+short of 2.2 d. That is open.
+
+Pump charge after switch-off
+----------------------------
+The first pump switched its current sources at the source. The wide mirror's
+source node kept feeding vctrl for the rest of the cycle, about 190 ps worth of
+charge in lock. The pump now steers each current between vctrl and a dump node
+that a follower holds at vctrl. Steering switches of 0.5 um and 0.3 um dropped up
+to 0.29 V through body effect and went to 2 um and 1 um.
+
+Detector reset pulse
+--------------------
+The first detector reset for 191 ps at typ, because a pass gate loaded the
+output node and the reset gate's pull-up was weak. upb now comes from an
+inverter after up. The three-gate reset spreads 1.91 times from fast to slow,
+more than the 80 to 150 ps window allows, and stands at 77.5 ps at fast.
+
+Lock detector window below setup time
+-------------------------------------
+With a window under about 120 ps the sampling flip-flop's setup time (60 to 90 ps)
+ate the window and lock never rose with aligned inputs. In lock the window is
+one stage, about T/8, which clears the setup time.
+
+Half-transparent detector missed every other set pulse
+------------------------------------------------------
+The first htd hold-off (0.39 to 0.47 T) plus its arming gate outlasted the gap
+from the tap-4 reset to the next tap-8 set, so clk_corr ran at half rate. A
+stronger replica brought the hold-off to about 0.37 T at lock. In the open line
+its replica still did not track the line, so at the fast end of vctrl, where
+acquisition starts, the replica feedback ran at half rate and the line bench
+could not time the path.
+
+Weak pulse on tap 4
+-------------------
+Inside pwcl, p4 drives 14 fF of route and two htd reset inputs. The first pgen
+output reached only 0.82 V and never reset htd, so clk_corr stuck high. A larger
+output stage fixed it for fast tap edges. With the slow tap edges of the line at
+low vctrl the pulse again reached only 0.89 V.
+
+Kit cell pin order
+------------------
+Kit cells list their output first (X A VDD VSS). A bench wired sg13g2_buf_1 and
+sg13g2_inv_1 input first, and the load inverter fought pgen's output.
+
+Line bench time step
+--------------------
+A 2 ps print step caps ngspice's time step, and the line bench did not finish in
+3 minutes. The line and path benches step at 20 ps, and the loop at 8 ps.
