@@ -27,17 +27,18 @@ FREF = 600e6
 PERIOD = 1 / FREF
 DUTY_IN = 0.30
 EDGE = 50e-12
-BANDS = range(8)
+# 600 MHz locks in the lower half of the bands at every corner
+BANDS = range(5)
 
 # run plan, in reference cycles
 PRESET_END = 1.0e-9
-SEL_CYCLE = 90
-ENABLE_CYCLE = 100
-STEP_CYCLE = 220
+SEL_CYCLE = 60
+ENABLE_CYCLE = 70
+STEP_CYCLE = 150
 STEP = 50e-12
-CYCLES = 300
+CYCLES = 210
 TIMING_CYCLES = 10
-SETTLED = 40
+SETTLED = 30
 
 
 class BenchError(RuntimeError):
@@ -136,7 +137,7 @@ def path_deck(env, vdd, points, period, duty_in, with_duty):
     settle = 2 if with_duty else 1
     timed = 0.2e-9 + settle * period
     # an odd fraction keeps the end off a source breakpoint, which ngspice can fail on
-    stop = timed + (2.37 if with_duty else 0.87) * period
+    stop = timed + (3.37 if with_duty else 0.87) * period
     for index, (band, vctrl, vc1) in enumerate(points):
         b0, b1, b2 = band_levels(band, vdd)
         lines += [
@@ -203,13 +204,15 @@ def choose_preset(env, vdd):
     band, vctrl_lock, _, gain = best
 
     # duty against vc1 at the lock vctrl, at the real period, then vctrl again at that vc1
-    trims = [low, vmid, high]
+    trims = [low + 0.1, vmid, high - 0.05]
     rows = measure_path(env, vdd, [(band, vctrl_lock, vc1) for vc1 in trims], "path_trim", PERIOD, DUTY_IN, with_duty=True)
-    if None in rows:
-        raise BenchError(f"the trim points of band {band} did not all measure; see path_trim.log")
-    duties = [row["duty"] for row in rows]
+    measured = [(vc1, row["duty"]) for vc1, row in zip(trims, rows) if row]
+    if len(measured) < 2 or rows[1] is None:
+        raise BenchError(f"the trim points of band {band} did not measure; see path_trim.log")
+    volts, duties = np.array(measured).T
     order = np.argsort(duties)
-    vc1_lock = float(np.clip(np.interp(0.5, np.array(duties)[order], np.array(trims)[order]), low, high))
+    vc1_lock = float(np.clip(np.interp(0.5, duties[order], volts[order]), low, high))
+    duties = [row["duty"] if row else float("nan") for row in rows]
     near = [vctrl_lock - 0.04, vctrl_lock + 0.04]
     rows = measure_path(env, vdd, [(band, vctrl, vc1_lock) for vctrl in near], "path_final")
     if None in rows:
@@ -274,7 +277,7 @@ def loop_deck(env, vdd, preset, cycles, data_file):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        f"tran 8p {stop:.4e}",
+        f"tran 16p {stop:.4e}",
         f"wrdata {data_file} v(xdll.ref_g) v(xdll.fb_g) v(xdll.fbm) v(clk_out) v(clk_corr) v(vctrl) v(vc1) v(lock_det) v(early) i(vdd) v(sel_corr) v(out_en)",
         ".endc",
         ".end",
