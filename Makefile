@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists loop line check test signoff leaf clean
+.PHONY: all netlists loop line plots check test signoff leaf clean
 
 all: netlists
 
@@ -24,6 +24,11 @@ loop: netlists
 
 line: netlists
 	signoff sim signoff/dll.toml line --corner typ
+
+# plots for doc/, from the typical-corner runs
+plots: line loop
+	cp build/signoff/dll.sim.line/spec/line/typ/line_tuning.png doc/line_tuning.png
+	cp build/signoff/dll.sim.loop/spec/loop/typ/loop_lock.png doc/loop_lock.png
 
 # one leaf bench at typ: make leaf BENCH=pfd
 leaf: netlists

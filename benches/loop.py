@@ -39,6 +39,7 @@ STEP = 50e-12
 CYCLES = 210
 TIMING_CYCLES = 10
 SETTLED = 30
+LIMIT_MINUTES = 45
 
 
 class BenchError(RuntimeError):
@@ -278,6 +279,7 @@ def loop_deck(env, vdd, preset, cycles, data_file):
         "set wr_vecnames",
         "option method=trap",
         f"tran 16p {stop:.4e}",
+        "rusage all",
         f"wrdata {data_file} v(xdll.ref_g) v(xdll.fb_g) v(xdll.fbm) v(clk_out) v(clk_corr) v(vctrl) v(vc1) v(lock_det) v(early) i(vdd) v(sel_corr) v(out_en)",
         ".endc",
         ".end",
@@ -362,10 +364,15 @@ def main():
     print(f"kdl_nsv = {preset['kdl'] * 1e9:.4f}")
     print(f"path_duty_vmid_pct = {preset['duty_vmid'] * 100:.2f}")
 
+    # the operating point is paid once, so only the transient scales with the cycles
     _, seconds = run_loop(env, vdd, preset, TIMING_CYCLES, "loop_ten")
+    log = (Path(env["dir"]) / "loop_ten.log").read_text(errors="replace")
+    transient = float(re.search(r"(?m)^Transient analysis time = (\S+)", log)[1])
+    projected = seconds + transient * (CYCLES / TIMING_CYCLES - 1)
     print(f"ten_cycles_s = {seconds:.1f}")
-    if seconds * CYCLES / TIMING_CYCLES > 30 * 60:
-        raise BenchError(f"{CYCLES} cycles would take {seconds * CYCLES / TIMING_CYCLES / 60:.0f} minutes")
+    print(f"projected_run_min = {projected / 60:.1f}")
+    if projected > LIMIT_MINUTES * 60:
+        raise BenchError(f"{CYCLES} cycles would take {projected / 60:.0f} minutes; the two-run form is not built yet")
 
     wave, seconds = run_loop(env, vdd, preset, CYCLES, "loop")
     print(f"run_s = {seconds:.1f}")

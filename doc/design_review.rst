@@ -79,8 +79,9 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - breaks bandwidth
      - a stays within 0.02 to 0.25 (0.046 fref at 0.25), and the model computes
        bandwidth from the sampled response.
-     - loop gain table from the block benches (``make gain``); the bandwidth row
-       of the model is pending
+     - line bench, which measures the pump's slew with the bias leaf and prints
+       a = Icp Kdl / C at every lock point (``gain600_bN``, ``gain300_bN``,
+       ``gain_max``, ``gain_min``); the bandwidth row of the model is pending
    * - DR-8
      - A time-out from an rsil current into a fixed capacitor spreads 2.8 to 3.1
        times over the crossings, reaching 13 ns (gate_time) or a 0.3 T last pulse.

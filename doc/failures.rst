@@ -113,3 +113,47 @@ Line bench time step
 --------------------
 A 2 ps print step caps ngspice's time step, and the line bench did not finish in
 3 minutes. The line and path benches step at 20 ps, and the loop at 8 ps.
+
+Pulse generator truncated slow tap pulses
+-----------------------------------------
+The first pgen fed both its NAND and its delay chain from the raw tap. On a slow
+starved edge the delayed inverse fell before the tap crossed the NAND threshold,
+and p4 peaked at 0.89 V with the line at vctrl = 0.5 V, band 0. The tap is now
+squared by two inverters, the first one n-heavy so it trips early, and the pulse
+is made from the sharp edge. That adds about 90 ps to the tap-to-pulse delay.
+
+htd hold-off copied from the line stage
+---------------------------------------
+The htd hold-off chain is now three copies of the line stage with the band
+load, so it is a fixed number of stage delays at every vctrl. A first rewrite
+still ran at half rate, because the chain driver, an inverter and a NOR added
+almost one more stage. Arming set from the chain output directly fixed it. With
+three stages the park-high cases of the htd bench leave a 31.9% phase at
+600 MHz against 40%, and out stalls wherever the line is slower than T by more
+than about a seventh. Four or five stages broke the 300 MHz lock point. Both
+stand open.
+
+Duty trim lacks range
+---------------------
+In the open feedback path at typ, 600 MHz and 30% input, clk_corr sits at 60%
+duty with vc1 at vmid and moves only to 62% at vc1 = 0.8 V. The falling edge of
+clk_corr comes q after tap 4 (pgen plus the htd reset path, 271 ps) and the
+rising edge p after tap 8 (pgen plus the set path, 229 ps). In lock 50% duty
+needs the trimmed cell at d + 2q - p, which is 3.1 d here, while the cell reaches
+about 2.2 d. Below vc1 = 0.5 V the slowed cell also fails to swing tap 8 within
+the narrow 30% phase. The architecture's d + p assumed p and q under 0.75 d, and
+with the squared pgen they are 1.4 and 1.6 d. The fix needs a faster reset path
+(q well under p) or a trimmed cell that can also speed up, and comes with the
+next revision of the pulse-width loop.
+
+Lock detector lost lock in the closed loop
+------------------------------------------
+In the first closed loop at typ the phase settled within 10 ps, yet lock_det
+rose once and fell 12 ns later for good. The flip-flop that samples ref on the
+delayed fb let its output follow a falling data input with its clock held high,
+and stayed low from then on. ref_g rises in about 300 ps there, because a
+drive-1 AND gate in start_ctl feeds the detector, the lock detector's replica
+stage and the wire. The same leaf held lock on its own bench, where its inputs
+came from kit buffers. Both inputs of the lock detector now pass a matched
+sg13g2_buf_2 first, and lock_det then held for the whole 80 ns check. The root
+cause inside the kit flip-flop was not isolated.

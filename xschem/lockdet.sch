@@ -30,13 +30,13 @@ T {diode, same ratio to the starve pmos as in the line} 340 -70 0 0 0.2 0.2 {}
 T {replica stage on ref, then a plain inverter to restore the sense} 0 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mr1 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l19 lab=rsp}
-C {lab_pin.sym} -20 200 0 0 {name=l20 lab=ref}
+C {lab_pin.sym} -20 200 0 0 {name=l20 lab=ref_b}
 C {lab_pin.sym} 20 230 0 0 {name=l21 lab=ref_x}
 C {lab_pin.sym} 20 200 0 0 {name=l22 lab=vdd}
 T {line stage size, 2x min L} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=Mr2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 0 {name=l23 lab=ref_x}
-C {lab_pin.sym} -20 350 0 0 {name=l24 lab=ref}
+C {lab_pin.sym} -20 350 0 0 {name=l24 lab=ref_b}
 C {lab_pin.sym} 20 380 0 0 {name=l25 lab=rsn}
 C {lab_pin.sym} 20 350 0 0 {name=l26 lab=vss}
 T {line stage size, 2x min L} 40 340 0 0 0.2 0.2 {}
@@ -117,13 +117,13 @@ T {restores polarity, adds one gate} 860 240 0 0 0.2 0.2 {}
 T {replica stage on fb, then a plain inverter to restore the sense} 0 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mf1 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l71 lab=fsp}
-C {lab_pin.sym} -20 1100 0 0 {name=l72 lab=fb}
+C {lab_pin.sym} -20 1100 0 0 {name=l72 lab=fb_b}
 C {lab_pin.sym} 20 1130 0 0 {name=l73 lab=fb_x}
 C {lab_pin.sym} 20 1100 0 0 {name=l74 lab=vdd}
 T {line stage size, 2x min L} 40 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=Mf2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 0 {name=l75 lab=fb_x}
-C {lab_pin.sym} -20 1250 0 0 {name=l76 lab=fb}
+C {lab_pin.sym} -20 1250 0 0 {name=l76 lab=fb_b}
 C {lab_pin.sym} 20 1280 0 0 {name=l77 lab=fsn}
 C {lab_pin.sym} 20 1250 0 0 {name=l78 lab=vss}
 T {line stage size, 2x min L} 40 1240 0 0 0.2 0.2 {}
@@ -207,13 +207,13 @@ C {lab_pin.sym} 1760 0 0 0 {name=l123 lab=rst}
 C {lab_pin.sym} 1840 0 0 0 {name=l124 lab=rst_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1800 150 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1710 130 0 0 {name=l125 lab=ref_d}
-C {lab_pin.sym} 1710 150 0 0 {name=l126 lab=fb}
+C {lab_pin.sym} 1710 150 0 0 {name=l126 lab=fb_b}
 C {lab_pin.sym} 1710 170 0 0 {name=l127 lab=rst_n}
 C {lab_pin.sym} 1890 130 0 0 {name=l128 lab=fb_ok}
 C {lab_pin.sym} 1890 150 0 0 {name=l129 lab=fb_ok_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1800 350 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1710 330 0 0 {name=l130 lab=fb_d}
-C {lab_pin.sym} 1710 350 0 0 {name=l131 lab=ref}
+C {lab_pin.sym} 1710 350 0 0 {name=l131 lab=ref_b}
 C {lab_pin.sym} 1710 370 0 0 {name=l132 lab=rst_n}
 C {lab_pin.sym} 1890 330 0 0 {name=l133 lab=ref_ok}
 C {lab_pin.sym} 1890 350 0 0 {name=l134 lab=ref_ok_n}
@@ -302,3 +302,11 @@ C {lab_pin.sym} 2610 1400 0 0 {name=l197 lab=d7}
 C {lab_pin.sym} 2610 1420 0 0 {name=l198 lab=rst_n}
 C {lab_pin.sym} 2790 1380 0 0 {name=l199 lab=lock}
 C {lab_pin.sym} 2790 1400 0 0 {name=l200 lab=s7_n}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} -200 -200 0 0 {name=xbr VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -240 -200 0 0 {name=l200 lab=ref}
+C {lab_pin.sym} -160 -200 0 0 {name=l201 lab=ref_b}
+T {input buffer: the detector's inputs have slow edges, and the sampling flops need sharp data} -260 -260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} -200 -100 0 0 {name=xbf VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -240 -100 0 0 {name=l202 lab=fb}
+C {lab_pin.sym} -160 -100 0 0 {name=l203 lab=fb_b}
+T {matched buffer on fb} -260 -150 0 0 0.2 0.2 {}
