@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists loop line plots check test signoff leaf clean
+.PHONY: all netlists loop line plots behavioural check test signoff leaf clean
 
 all: netlists
 
@@ -29,6 +29,10 @@ line: netlists
 plots: line loop
 	cp build/signoff/dll.sim.line/spec/line/typ/line_tuning.png doc/line_tuning.png
 	cp build/signoff/dll.sim.loop/spec/loop/typ/loop_lock.png doc/loop_lock.png
+
+# development loop with behavioural blocks, no kit models
+behavioural:
+	cd benches/behavioural && ngspice -b loop.sp
 
 # one leaf bench at typ: make leaf BENCH=pfd
 leaf: netlists

@@ -82,12 +82,12 @@ Cloop vctrl vss 0.5p
 
 * starved stage: a constant-current ramp, clamped near the rails
 .subckt dstage in out vctrl b0 b1 b2 vdd vss
-Bs vss out I=26u*(v(vctrl)+0.275)/1.125/(1+0.25*((v(b0)>0.6)+2*(v(b1)>0.6)+4*(v(b2)>0.6)))*tanh(20*((v(in) < 0.6 ? v(vdd) : 0)-v(out)))
+Bs vss out I=60u*(v(vctrl)+0.275)/1.125/(1+0.25*((v(b0)>0.6)+2*(v(b1)>0.6)+4*(v(b2)>0.6)))*tanh(20*((v(in) < 0.6 ? v(vdd) : 0)-v(out)))
 Cs out vss 5f
 .ends dstage
 
 .subckt tcell in out vctrl vc1 b0 b1 b2 vdd vss
-Bs vss out I=26u*(v(vctrl)+0.275)/1.125*(0.45+1.1*max(min(v(vc1)-0.35,0.5),0))/(1+0.25*((v(b0)>0.6)+2*(v(b1)>0.6)+4*(v(b2)>0.6)))*tanh(20*((v(in) < 0.6 ? v(vdd) : 0)-v(out)))
+Bs vss out I=60u*(v(vctrl)+0.275)/1.125*(0.45+1.1*max(min(v(vc1)-0.35,0.5),0))/(1+0.25*((v(b0)>0.6)+2*(v(b1)>0.6)+4*(v(b2)>0.6)))*tanh(20*((v(in) < 0.6 ? v(vdd) : 0)-v(out)))
 Cs out vss 5f
 .ends tcell
 
