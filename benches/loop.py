@@ -138,7 +138,7 @@ def path_deck(env, vdd, points, period, duty_in, with_duty):
     settle = 2 if with_duty else 1
     timed = 0.2e-9 + settle * period
     # an odd fraction keeps the end off a source breakpoint, which ngspice can fail on
-    stop = timed + (3.37 if with_duty else 0.87) * period
+    stop = timed + (4.37 if with_duty else 0.87) * period
     for index, (band, vctrl, vc1) in enumerate(points):
         b0, b1, b2 = band_levels(band, vdd)
         lines += [
