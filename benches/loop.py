@@ -226,7 +226,7 @@ def choose_preset(env, vdd):
 
 # closed loop
 
-def loop_deck(env, vdd, preset, cycles, data_file):
+def loop_deck(env, vdd, preset, cycles, data_file, uic=False):
     b0, b1, b2 = band_levels(preset["band"], vdd)
     # a slow start makes the feedback late, so the loop has a real phase error to remove
     vctrl_start = preset["vctrl"] - 100e-12 / preset["kdl"]
@@ -278,7 +278,7 @@ def loop_deck(env, vdd, preset, cycles, data_file):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        f"tran 16p {stop:.4e}",
+        f"tran 16p {stop:.4e}" + " uic" * uic,
         "rusage all",
         f"wrdata {data_file} v(xdll.ref_g) v(xdll.fb_g) v(xdll.fbm) v(clk_out) v(clk_corr) v(vctrl) v(vc1) v(lock_det) v(early) i(vdd) v(sel_corr) v(out_en)",
         ".endc",
@@ -286,11 +286,11 @@ def loop_deck(env, vdd, preset, cycles, data_file):
     ])
 
 
-def run_loop(env, vdd, preset, cycles, name):
+def run_loop(env, vdd, preset, cycles, name, uic=False):
     folder = Path(env["dir"])
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.txt"
-    deck.write_text(loop_deck(env, vdd, preset, cycles, data.name))
+    deck.write_text(loop_deck(env, vdd, preset, cycles, data.name, uic))
     _, seconds = run_ngspice(deck, folder / f"{name}.log")
     return read_wrdata(data), seconds
 
@@ -364,8 +364,20 @@ def main():
     print(f"kdl_nsv = {preset['kdl'] * 1e9:.4f}")
     print(f"path_duty_vmid_pct = {preset['duty_vmid'] * 100:.2f}")
 
+    # At slow the operating point can fail to converge. The run then starts from
+    # the preset voltages with every other node at 0 V, and preset clears the
+    # state during its first nanosecond.
+    uic = False
+    try:
+        _, seconds = run_loop(env, vdd, preset, TIMING_CYCLES, "loop_ten")
+    except BenchError:
+        log = (Path(env["dir"]) / "loop_ten.log").read_text(errors="replace")
+        if not re.search(r"initial timepoint|Transient op failed", log):
+            raise
+        uic = True
+        _, seconds = run_loop(env, vdd, preset, TIMING_CYCLES, "loop_ten", uic)
+    print(f"uic = {int(uic)}")
     # the operating point is paid once, so only the transient scales with the cycles
-    _, seconds = run_loop(env, vdd, preset, TIMING_CYCLES, "loop_ten")
     log = (Path(env["dir"]) / "loop_ten.log").read_text(errors="replace")
     transient = float(re.search(r"(?m)^Transient analysis time = (\S+)", log)[1])
     projected = seconds + transient * (CYCLES / TIMING_CYCLES - 1)
@@ -374,7 +386,7 @@ def main():
     if projected > LIMIT_MINUTES * 60:
         raise BenchError(f"{CYCLES} cycles would take {projected / 60:.0f} minutes; the two-run form is not built yet")
 
-    wave, seconds = run_loop(env, vdd, preset, CYCLES, "loop")
+    wave, seconds = run_loop(env, vdd, preset, CYCLES, "loop", uic)
     print(f"run_s = {seconds:.1f}")
     figures, response = loop_figures(wave, vdd, CYCLES)
     for name, value in figures.items():

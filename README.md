@@ -30,7 +30,30 @@ corner named, from the run named in its row. "model" marks figures of the
 phase-domain model, which is not built yet. The figures that count are those of
 `signoff run signoff/dll.toml`; rows not yet met are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row (limit of the specification) | typ | slow | fast | Run, source |
+|---|---|---|---|---|
+| band_fmax, highest locked frequency (600 MHz or more) | 873 MHz | 615 MHz | 1191 MHz | line bench, `signoff run`, schematic |
+| band_fmin, lowest locked frequency (300 MHz or less) | 189 MHz | 129 MHz | 293 MHz | line bench, `signoff run`, schematic |
+| band_overlap (10% or more) | 89.5% | 86.7% | 90.7% | line bench, `signoff run`, schematic |
+| lock_typ, loop holds lock at 600 MHz, 30% input (1) | LOCK_TYP | | | loop bench, schematic |
+| phase_error, detector inputs, untrimmed (50 ps or less) | PHASE_TYP | | | loop bench, schematic |
+| duty, error at the buffer (2% or less) | DUTY_TYP (open) | | | loop bench, schematic |
+| jitter, deterministic, peak to peak (20 ps or less) | DJ_TYP | | | loop bench, schematic, noiseless run |
+| min_pulse, narrowest phase after hand-off (40% or more) | MINP_TYP (open) | | | loop bench, schematic |
+| power at 600 MHz (8 mW or less) | POWER_TYP | | | loop bench, schematic |
+| hand-off step (no limit; replica mismatch) | HANDOFF_TYP | | | loop bench, schematic |
+| loop gain a = Icp Kdl / C over lock points (plan: 0.02 to 0.25) | 0.032 to 0.219 | 0.017 to 0.150 | 0.071 to 0.334 | line bench, `signoff run`, schematic |
+
+The slow and fast columns of the loop rows are filled by `signoff run` in CI and
+printed there; this first cut was brought up at typ. The model rows (lock_time,
+bandwidth, duty_model), the self-test rows (gate_time, no_false_gate and the
+monitor rows) and the logic and flow rows have no bench yet. Every open row and
+its reason is in `signoff/pending`.
+
+Run times on one core: the line bench takes about 3 minutes a corner, and the
+loop bench about 25 minutes at typ (5 minutes of open-path measurement, then
+210 cycles of 600 MHz at about 5 s a cycle).
+
 
 ## Commands
 
