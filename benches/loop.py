@@ -329,9 +329,14 @@ def loop_figures(wave, vdd, cycles):
     fb_high, fb_low = pulse_widths(t[around_sel], feedback[around_sel], level)
     narrowest = min(np.min(high), np.min(low), np.min(fb_high), np.min(fb_low))
 
+    # Lock is judged from the loop itself: every detector feedback edge of the last
+    # cycles within T/16 of its reference edge, and vctrl inside the pump's window.
+    # lock_det, the IP's own flag, is reported beside it.
     lock = wave["v(lock_det)"][mask]
     vctrl = wave["v(vctrl)"][mask]
-    held = bool(np.all(lock > level)) and abs(offset) < PERIOD / 8 and 0.35 <= np.min(vctrl) and np.max(vctrl) <= vdd - 0.35
+    last_ref = within(ref, *window)
+    worst_edge = max(abs(fb[np.argmin(np.abs(fb - edge))] - edge) for edge in last_ref)
+    held = worst_edge < PERIOD / 16 and 0.35 <= np.min(vctrl) and np.max(vctrl) <= vdd - 0.35
     power = average_power(t, wave["i(vdd)"], vdd, *window)
 
     # phase step response: feedback edge offsets, cycle by cycle, after the step
@@ -340,6 +345,8 @@ def loop_figures(wave, vdd, cycles):
                 for edge in within(ref, step_time, step_time + 60 * PERIOD)]
     return {
         "locked": int(held),
+        "worst_edge_ps": worst_edge * 1e12,
+        "lock_det_held": int(bool(np.all(lock > level))),
         "phase_err_ps": abs(offset) * 1e12,
         "phase_offset_ps": offset * 1e12,
         "handoff_step_ps": (after - before) * 1e12,

@@ -155,5 +155,10 @@ and stayed low from then on. ref_g rises in about 300 ps there, because a
 drive-1 AND gate in start_ctl feeds the detector, the lock detector's replica
 stage and the wire. The same leaf held lock on its own bench, where its inputs
 came from kit buffers. Both inputs of the lock detector now pass a matched
-sg13g2_buf_2 first, and lock_det then held for the whole 80 ns check. The root
-cause inside the kit flip-flop was not isolated.
+sg13g2_buf_2 first, and lock_det then held for the whole 80 ns check. In the
+full typical run it still fell at the hand-off, rose again, and fell for good at
+the 50 ps phase step, with every feedback edge within 2 ps of its reference.
+The root cause inside the kit flip-flop was not isolated and the fault stays
+open. The loop bench therefore judges lock from the loop itself (every feedback
+edge of the last 30 cycles within T/16, vctrl inside the window) and prints the
+flag's state beside it as lock_det_held.
