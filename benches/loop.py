@@ -295,7 +295,12 @@ def run_loop(env, vdd, preset, cycles, name, uic=False):
     return read_wrdata(data), seconds
 
 
-def loop_figures(wave, vdd, cycles):
+def nearest_offsets(ref_edges, fb_edges):
+    """fb - ref for each reference edge, against the feedback edge nearest to it."""
+    return np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] - edge for edge in ref_edges])
+
+
+def loop_figures(wave, vdd):
     t = wave["time"]
     level = vdd / 2
     end = t[-1]
@@ -335,14 +340,13 @@ def loop_figures(wave, vdd, cycles):
     lock = wave["v(lock_det)"][mask]
     vctrl = wave["v(vctrl)"][mask]
     last_ref = within(ref, *window)
-    worst_edge = max(abs(fb[np.argmin(np.abs(fb - edge))] - edge) for edge in last_ref)
+    worst_edge = float(np.max(np.abs(nearest_offsets(last_ref, fb))))
     held = worst_edge < PERIOD / 16 and 0.35 <= np.min(vctrl) and np.max(vctrl) <= vdd - 0.35
     power = average_power(t, wave["i(vdd)"], vdd, *window)
 
     # phase step response: feedback edge offsets, cycle by cycle, after the step
     step_time = STEP_CYCLE * PERIOD + 0.2e-9
-    response = [float(np.min(np.abs(fb - edge)) * np.sign(fb[np.argmin(np.abs(fb - edge))] - edge))
-                for edge in within(ref, step_time, step_time + 60 * PERIOD)]
+    response = nearest_offsets(within(ref, step_time, step_time + 60 * PERIOD), fb)
     return {
         "locked": int(held),
         "worst_edge_ps": worst_edge * 1e12,
@@ -395,7 +399,7 @@ def main():
 
     wave, seconds = run_loop(env, vdd, preset, CYCLES, "loop", uic)
     print(f"run_s = {seconds:.1f}")
-    figures, response = loop_figures(wave, vdd, CYCLES)
+    figures, response = loop_figures(wave, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     (Path(env["dir"]) / "step_response.txt").write_text("\n".join(f"{value:.4e}" for value in response) + "\n")
@@ -410,7 +414,7 @@ def plot_lock(wave, vdd, path, corner):
     t = wave["time"]
     ref = crossings(t, wave["v(xdll.ref_g)"], vdd / 2, "rise")
     fb = crossings(t, wave["v(xdll.fb_g)"], vdd / 2, "rise")
-    errors = [(edge, fb[np.argmin(np.abs(fb - edge))] - edge) for edge in ref if len(fb)]
+    errors = list(zip(ref, nearest_offsets(ref, fb)))
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     axes[0].plot(t * 1e9, wave["v(vctrl)"], label="vctrl")
     axes[0].plot(t * 1e9, wave["v(vc1)"], label="vc1")
