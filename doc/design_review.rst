@@ -39,7 +39,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        pulse generators. Untrimmed duty is 50% + p/2T, and 50% needs the cell
        at d + p, a slow-down inside its 1.0 to 2.2 d range.
      - tcell bench (range at 300 and 600 MHz on every band); loop bench
-       ``loop.duty_err_pct``
+       ``loop.duty_err_pct``. Open: with the squared pulse generators the
+       cell would need about 3.1 d (see the design failures)
    * - DR-3
      - When the reference stops, clk_corr rises once more from tap 8 and never
        gets its tap-4 reset, and outgate only closes while clk_corr is low, so
@@ -56,7 +57,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - htd has a hold-off of about 0.44 T from replica stages on vctrl and band,
        so each phase of clk_corr lasts at least 0.4 T.
      - htd bench, park-high at 0.55 to 0.9 T and a runt, 300 and 600 MHz
-       (``htd.min_phase_pct``)
+       (``htd.min_phase_pct``). Open: 31.9% at 600 MHz with a three-stage
+       hold-off
    * - DR-5
      - The sticky missing flag closed the clock gate after div8, and only logic
        on clk_div could clear it, so after a reference stop the IP stays dead
