@@ -25,35 +25,45 @@ rx -> div8 (TSPC) -> clk_div
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), at the
-corner named, from the run named in its row. "model" marks figures of the
-phase-domain model, which is not built yet. The figures that count are those of
-`signoff run signoff/dll.toml`; rows not yet met are listed in `signoff/pending`.
+Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. This first
+revision ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 
-| Row (limit of the specification) | typ | slow | fast | Run, source |
+| Row (limit of the specification) | typ | slow | fast | Met |
 |---|---|---|---|---|
-| band_fmax, highest locked frequency (600 MHz or more) | 873 MHz | 615 MHz | 1191 MHz | line bench, `signoff run`, schematic |
-| band_fmin, lowest locked frequency (300 MHz or less) | 189 MHz | 129 MHz | 293 MHz | line bench, `signoff run`, schematic |
-| band_overlap (10% or more) | 89.5% | 86.7% | 90.7% | line bench, `signoff run`, schematic |
-| lock_typ, loop holds lock at 600 MHz, 30% input (1) | LOCK_TYP | | | loop bench, schematic |
-| phase_error, detector inputs, untrimmed (50 ps or less) | PHASE_TYP | | | loop bench, schematic |
-| duty, error at the buffer (2% or less) | DUTY_TYP (open) | | | loop bench, schematic |
-| jitter, deterministic, peak to peak (20 ps or less) | DJ_TYP | | | loop bench, schematic, noiseless run |
-| min_pulse, narrowest phase after hand-off (40% or more) | MINP_TYP (open) | | | loop bench, schematic |
-| power at 600 MHz (8 mW or less) | POWER_TYP | | | loop bench, schematic |
-| hand-off step (no limit; replica mismatch) | HANDOFF_TYP | | | loop bench, schematic |
-| loop gain a = Icp Kdl / C over lock points (plan: 0.02 to 0.25) | 0.032 to 0.219 | 0.017 to 0.150 | 0.071 to 0.334 | line bench, `signoff run`, schematic |
+| band_fmax, highest locked frequency (600 MHz or more) | 873 MHz | 615 MHz | 1191 MHz | yes |
+| band_fmin, lowest locked frequency (300 MHz or less) | 189 MHz | 129 MHz | 293 MHz | yes |
+| band_overlap (10% or more) | 89.5% | 86.7% | 90.7% | yes |
+| lock_typ and lock_corners, loop holds lock (1) | 1 | 0 | 1 | typ, fast |
+| phase_error, detector inputs, untrimmed (50 ps or less) | 3.5 ps | 132 ps | 1.3 ps | typ, fast |
+| duty, error at the buffer (2% or less) | 8.8% | 9.8% | 6.2% | no |
+| jitter, deterministic, peak to peak (20 ps or less) | 1.1 ps | 1.5 ps | 0.6 ps | yes |
+| min_pulse, narrowest phase after hand-off (40% or more) | 37.6% | 38.4% | 38.9% | no |
+| power at 600 MHz, typical (8 mW or less) | 2.53 mW | | | yes |
+| hand-off step (replica mismatch; plan: under 30 ps) | -3.1 ps | -12.9 ps | -35.0 ps | |
+| loop gain a = Icp Kdl / C over lock points (plan: 0.02 to 0.25) | 0.032 to 0.219 | 0.017 to 0.150 | 0.071 to 0.334 | |
 
-The slow and fast columns of the loop rows are filled by `signoff run` in CI and
-printed there; this first cut was brought up at typ. The model rows (lock_time,
-bandwidth, duty_model), the self-test rows (gate_time, no_false_gate and the
-monitor rows) and the logic and flow rows have no bench yet. Every open row and
-its reason is in `signoff/pending`.
+All figures are from the schematic with estimated wire loads (no layout is drawn
+yet), from one `signoff run signoff/dll.toml` of this revision in a clean clone:
+the line bench for the band rows and the loop gain, the loop bench for the rest.
+The loop bench is a noiseless transient, so its jitter is deterministic jitter
+only. Lock is judged from the loop itself (every feedback edge of the last 30
+cycles within T/16 of its reference edge and vctrl inside the pump's window);
+the lock detector's own flag is printed beside it and is not yet reliable (see
+`signoff/pending`). At slow the duty loop slows the trimmed cell until band 0
+runs out of vctrl, which is the band-search case SR-1 of the design review.
 
-Run times on one core: the line bench takes about 3 minutes a corner, and the
-loop bench about 25 minutes at typ (5 minutes of open-path measurement, then
-210 cycles of 600 MHz at about 5 s a cycle).
+The model rows (lock_time, bandwidth, duty_model), the self-test rows
+(gate_time, no_false_gate and the monitor rows) and the logic and flow rows have
+no bench yet. Every open row and its reason is in `signoff/pending`.
 
+![Line tuning, typical corner](doc/line_tuning.png)
+![Lock transient, typical corner](doc/loop_lock.png)
+
+Run times in that run, one core a simulation: the line bench takes about 3
+minutes a corner. The loop bench spends about 5 minutes on the open feedback
+path, then times 10 cycles (97, 55 and 84 s at typ, slow and fast, operating
+point included) and runs 210 cycles of 600 MHz in 21, 19 and 22 minutes. The
+whole `make check` took 29 minutes on 8 cores.
 
 ## Commands
 
@@ -96,9 +106,12 @@ The loop bench first measures the open feedback path (line, pulse generators
 and the htd replica) at the corner, picks the band whose lock point lies
 nearest the middle of the pump's window, and finds vc1 for 50% duty at that
 point. It then starts the closed loop there with the feedback 100 ps late,
-hands off at cycle 90, enables the output and the duty loop at cycle 100 and
-steps the reference by 50 ps at cycle 220. In this first loop the control steps
-come from the deck at fixed times through kit buffers, not from the logic.
+hands off at cycle 60, enables the output and the duty loop at cycle 70 and
+steps the reference by 50 ps at cycle 150, over 210 cycles in all. Where the
+operating point does not converge (at slow), the run starts from the preset
+voltages with every other node at 0 V and preset clears the state. In this first
+loop the control steps come from the deck at fixed times through kit buffers,
+not from the logic.
 
 Wire loads before layout are capacitors named `Cw*`, 0.2 fF per um of expected
 route plus 1 fF a fanout.
