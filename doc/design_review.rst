@@ -109,7 +109,10 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - The search must decide with vctrl slower than vpreset by more than the
        duty trim plus drift, and acquire from vpreset. The line bench already
        credits a frequency to a band only 60 ps inside its range.
-     - pending: logic (band search) and the model run through duty settling
+     - pending: logic (band search) and the model run through duty settling.
+       The loop bench shows the case at slow, where 600 MHz locks only in
+       band 0 and the feedback ends 132 ps late once the duty loop slows the
+       trimmed cell
    * - SR-2
      - With the sticky missing flag holding pfd and both pumps off, re-lock never
        comes after the reference returns. With the live flag instead, an
