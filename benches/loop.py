@@ -199,10 +199,10 @@ def choose_preset(env, vdd):
                 vctrl_lock = v1 + (t1 - PERIOD) / (t1 - t2) * (v2 - v1)
                 margin = min(vctrl_lock - low, high - vctrl_lock)
                 if best is None or margin > best[2]:
-                    best = (band, vctrl_lock, margin, (t1 - t2) / (v2 - v1))
+                    best = (band, vctrl_lock, margin)
     if best is None:
         raise BenchError("no band locks 600 MHz with vc1 at vmid; see path_bands.log")
-    band, vctrl_lock, _, gain = best
+    band, vctrl_lock = best[:2]
 
     # duty against vc1 at the lock vctrl, at the real period, then vctrl again at that vc1
     trims = [low + 0.1, vmid, high - 0.05]
@@ -220,8 +220,7 @@ def choose_preset(env, vdd):
         raise BenchError("the final path points did not both measure; see path_final.log")
     slope = (rows[0]["delay"] - rows[1]["delay"]) / 0.08
     vctrl_final = float(near[0] + (rows[0]["delay"] - PERIOD) / slope)
-    return {"band": band, "vctrl": vctrl_final, "vc1": vc1_lock, "kdl": slope,
-            "kdl_vmid": gain, "duty_vmid": duties[1], "duties": duties}
+    return {"band": band, "vctrl": vctrl_final, "vc1": vc1_lock, "kdl": slope, "duty_vmid": duties[1]}
 
 
 # closed loop
