@@ -70,12 +70,12 @@ vsrc srcv 0 pulse(0 {{vdd}} {0.1 * period:.5e} 50p 50p {0.5 * period - 50e-12:.5
 rsrc srcv src 200
 xdrv in src vdd 0 sg13g2_buf_2
 
-xline in t4 t8 vctrl vc1 b0 b1 b2 vdd 0 vcdl
+xline in t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl
 
-* pulse generators on both taps, the pwcl copy on tap 8 as load
+* pulse generators on tap 4 and after both trimmed cells, the pwcl one as load
 xpgen4 t4 p4 vdd 0 pgen
-xpgen8 t8 p8 vdd 0 pgen
-xpgenr t8 p8r vdd 0 pgen
+xpgen8 tc p8 vdd 0 pgen
+xpgenr tr p8r vdd 0 pgen
 
 * replica htd, set path into gmux input 0, and the pwcl htd as load; force
 * clears both at the start, as preset does in the loop

@@ -124,11 +124,11 @@ def path_deck(env, vdd, points, period, duty_in, with_duty):
         "vlow low 0 0",
         # force clears both htd at the start, as preset does in the loop
         f"vfrc frc 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)",
-        "xline lin t4 t8 vctrl vc1 b0 b1 b2 vdd 0 vcdl",
-        "xpwcl t4 t8 frc vctrl b0 b1 b2 clk_corr low idp vmid vc1 clk_corr p4 vdd 0 pwcl",
+        "xline lin t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl",
+        "xpwcl t4 tc frc vctrl b0 b1 b2 clk_corr low idp vmid vc1 clk_corr p4 vdd 0 pwcl",
         "Ridp idp 0 60k",
         "Rvmid vmid vc1 100",
-        "xpgenr t8 p8r vdd 0 pgen",
+        "xpgenr tr p8r vdd 0 pgen",
         "xhtdr p8r p4 frc vctrl b0 b1 b2 fb_rep vdd 0 htd",
         "Cfbrep fb_rep 0 5f",
         ".control",
@@ -367,6 +367,10 @@ def loop_figures(wave, vdd):
 def main():
     env = environment()
     vdd = float(env["vdd"])
+    if sys.argv[1:] == ["model"]:
+        from blocks import model_bench
+        model_bench(env)
+        return
     preset = choose_preset(env, vdd)
     print(f"band = {preset['band']}")
     print(f"vctrl_preset_v = {preset['vctrl']:.4f}")

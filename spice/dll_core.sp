@@ -23,12 +23,12 @@ xcp up upb dn dnb icp preset cp_en vpreset vctrl vdd vss cp
 Cwvctrl vctrl vss 40f
 
 * line and pulse-width loop
-xline line_g t4 t8 vctrl vc1 b0 b1 b2 vdd vss vcdl
-xpwcl t4 t8 preset vctrl b0 b1 b2 clk_out pwcl_en idp vmid vc1 clk_corr p4 vdd vss pwcl
+xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd vss vcdl
+xpwcl t4 tc preset vctrl b0 b1 b2 clk_out pwcl_en idp vmid vc1 clk_corr p4 vdd vss pwcl
 Cwcorr clk_corr vss 10f
 
-* feedback replica of pgen and the htd set path
-xpgenr t8 p8r vdd vss pgen
+* feedback replica of pgen and the htd set path, after the trimmed cell's copy
+xpgenr tr p8r vdd vss pgen
 xhtdr p8r p4 preset vctrl b0 b1 b2 fb_rep vdd vss htd
 xgmux fb_rep clk_corr sel_corr fbm vdd vss gmux
 Cwfbm fbm vss 8f

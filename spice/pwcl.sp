@@ -1,11 +1,11 @@
-* pwcl: pulse generators on taps 4 and 8, half-transparent detector, duty pump
+* pwcl: pulse generators on tap 4 and the trimmed tap 8, half-transparent detector, duty pump
 * Wire loads are estimates (0.2 fF/um of route plus 1 fF a fanout) until the block is drawn.
 
-.subckt pwcl t4 t8 force vctrl b0 b1 b2 clk_fb en idp vmid vc1 clk_corr p4 vdd vss
+.subckt pwcl t4 tc force vctrl b0 b1 b2 clk_fb en idp vmid vc1 clk_corr p4 vdd vss
 
 * pulse generators
 xpg4 t4 p4 vdd vss pgen
-xpg8 t8 p8 vdd vss pgen
+xpg8 tc p8 vdd vss pgen
 
 * p4 also runs to the replica detector beside the multiplexer, about 60 um away
 Cwp4 p4 vss 14f
