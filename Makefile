@@ -11,13 +11,18 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/vcdl/vcdl.spice
 
 # xschem exits 0 even when it writes nothing, so the subckt line is checked
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# the line's schematic netlist for its analog configuration, leaves first
+build/vcdl/vcdl.spice: build/xschem/dstage.spice build/xschem/tcell.spice spice/vcdl.sp
+	@mkdir -p build/vcdl
+	cat $^ >$@
 
 loop: netlists
 	signoff sim signoff/dll.toml loop --corner typ
