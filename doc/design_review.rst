@@ -5,7 +5,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 requirements and the plan. Each finding below is a case worked through the plan
 that broke a requirement. The fixes are in the plan and in the circuits, and none
 eases a limit. A second reading of the plan added the cases SR-1 to SR-3, which
-came after the first closed loop was started.
+came after the first closed loop was started. The first closed loop then showed
+that the trimmed cell could not reach its duty point as the line's eighth stage.
+The plan was revised, with the trimmed cell moved between tap 8 and its pulse
+generator, and read again by a reviewer who had no part in it. That reading
+added DR-10 to DR-14.
 
 "Pending" in the last column means the part that covers the case is not built
 yet and stands in ``signoff/pending`` with the rule it must follow.
@@ -38,9 +42,10 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - The trimmed cell is the eighth stage and taps 4 and 8 drive identical
        pulse generators. Untrimmed duty is 50% + p/2T, and 50% needs the cell
        at d + p, a slow-down inside its 1.0 to 2.2 d range.
-     - tcell bench (range at 300 and 600 MHz on every band); loop bench
-       ``loop.duty_err_pct``. Open: with the squared pulse generators the
-       cell would need about 3.1 d (see the design failures)
+     - Superseded by the revised plan (DR-10, DR-11): the cell now sits after
+       tap 8, where its duty point is g + 2q - p and does not scale with d.
+       tcell bench (``tcell.move_ps``, ``tcell.margin_low_pct``,
+       ``tcell.margin_high_pct``); loop bench ``loop.duty_err_pct``
    * - DR-3
      - When the reference stops, clk_corr rises once more from tap 8 and never
        gets its tap-4 reset, and outgate only closes while clk_corr is low, so
@@ -56,9 +61,9 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - breaks min_pulse and the glitch-free strobe
      - htd has a hold-off of about 0.44 T from replica stages on vctrl and band,
        so each phase of clk_corr lasts at least 0.4 T.
-     - htd bench, park-high at 0.55 to 0.9 T and a runt, 300 and 600 MHz
-       (``htd.min_phase_pct``). Open: 31.9% at 600 MHz with a three-stage
-       hold-off
+     - htd bench, park-high at 0.55 to 0.9 T and a runt, 300 MHz fast and
+       600 MHz slow (``htd.min_phase_pct``); the hold-off is now the one of
+       DR-14
    * - DR-5
      - The sticky missing flag closed the clock gate after div8, and only logic
        on clk_div could clear it, so after a reference stop the IP stays dead
@@ -66,7 +71,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - breaks recovery after a reference stop
      - The clock gate follows medet's live output. The sticky flag goes to the
        logic, which drops ready, re-acquires with the band held and clears it.
-     - pending: missing-edge detector and logic bench
+     - logic bench: reference stops and returns; the missing-edge detector and
+       the clock gate on transistors are pending
    * - DR-6
      - The band search read early through a two-flop synchronizer two clk_div
        edges after release and saw the value from before release, so every
@@ -74,7 +80,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - breaks lock_time, logic_bench
      - The logic decides on the third clk_div edge after release, and early
        holds until the next preset.
-     - start_ctl bench (``start_ctl.early`` holds); the logic bench is pending
+     - start_ctl bench (``start_ctl.early`` holds); logic bench, band search at
+       300, 450 and 600 MHz with every corner's parameters
    * - DR-7
      - With a loop gain up to a = 0.3 the exact bandwidth of the sampled loop is
        0.057 fref, over fref/20.
@@ -82,8 +89,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - a stays within 0.02 to 0.25 (0.046 fref at 0.25), and the model computes
        bandwidth from the sampled response.
      - line bench, which measures the pump's slew with the bias leaf and prints
-       a = Icp Kdl / C at every lock point (``gain600_bN``, ``gain300_bN``,
-       ``gain_max``, ``gain_min``); the bandwidth row of the model is pending
+       a = Icp Kdl / C at every lock point the search can choose (``gain_max``,
+       ``gain_min``); model bench ``model.bw_ratio`` from the sampled response
    * - DR-8
      - A time-out from an rsil current into a fixed capacitor spreads 2.8 to 3.1
        times over the crossings, reaching 13 ns (gate_time) or a 0.3 T last pulse.
@@ -109,10 +116,10 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - The search must decide with vctrl slower than vpreset by more than the
        duty trim plus drift, and acquire from vpreset. The line bench already
        credits a frequency to a band only 60 ps inside its range.
-     - pending: logic (band search) and the model run through duty settling.
-       The loop bench shows the case at slow, where 600 MHz locks only in
-       band 0 and the feedback ends 132 ps late once the duty loop slows the
-       trimmed cell
+     - The search decides at vsearch (cp and bias clamp), checked in the logic
+       bench's cold starts at every corner's parameters and in the model's
+       ``model.lock_cycles``; the line bench shrinks each band by the trimmed
+       cell's measured move plus 20 ps (DR-11)
    * - SR-2
      - With the sticky missing flag holding pfd and both pumps off, re-lock never
        comes after the reference returns. With the live flag instead, an
@@ -121,7 +128,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - The live output controls htd, pfd and the pumps. The sticky flag only
        holds outgate shut, and is cleared after re-lock and before out_en
        rises. In dll_core the ``missing`` input already reaches only outgate.
-     - pending: missing-edge detector and a reference stop-and-return run
+     - logic bench: sticky flag cleared after lock_det returns and before
+       out_en rises; the missing-edge detector itself is pending
    * - SR-3
      - After a stop at 300 MHz the reference returns at 600 MHz. Re-acquisition
        keeps the band, feedback lands just before the second reference edge and
@@ -129,4 +137,52 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - breaks lock to one period
      - The logic checks early after every release from preset, re-acquisition
        included, and searches the band again when it is low.
-     - pending: logic bench case of a frequency change across a stop
+     - logic bench: the reference stops and returns at 600 MHz after 300 MHz
+       and at 300 MHz after 600 MHz, each followed by a full band search
+   * - DR-10
+     - 50% duty alone sets the loop delay to 2(g + 4d + q). With the first
+       loop's band 0 and reset path the line stops near 520 MHz at slow.
+     - breaks band_fmax, duty
+     - The reset side of htd is one squaring inverter into an edge-set reset,
+       so q stays under 180 ps and g under 40 ps at slow, and band 0 is sized
+       for d = (758 ps - g - q)/4 at slow.
+     - htd bench (``htd.q_ps``, ``htd.g_ps`` at slow, rows of the project's
+       configuration); line bench at 660 MHz slow and 270 MHz fast with the
+       trimmed cell at its duty point
+   * - DR-11
+     - A trimmed cell on a fixed current does not track its duty point, a sum of
+       gate delays, so its move at slow reaches 70 to 125 ps and the line bench's
+       60 ps shrink credits a band that runs out of vctrl.
+     - breaks band_fmax, phase_error at slow
+     - The set path puts the duty point near 90 ps at typ, the cell's delay
+       tracks gate delay, and the line bench shrinks each band by the measured
+       move plus 20 ps, never under 60 ps.
+     - tcell bench (``tcell.move_ps``, a row of the project's configuration);
+       line bench
+   * - DR-12
+     - Locked at 600 MHz, the reference stops and returns at 300 MHz. The held
+       band is still faster than T, so no search runs, vctrl rails and the logic
+       re-acquires without end.
+     - breaks the 300 to 600 MHz range after a stop
+     - Every re-acquisition runs the whole band search, and a failed search is
+       repeated once before cal_fail.
+     - logic bench: reference returns at 300 MHz after 600 MHz and at 600 MHz
+       after 300 MHz; calibration that can't succeed
+   * - DR-13
+     - The lock detector that dropped at the hand-off and at a 50 ps step in the
+       first loop makes the logic drop out_en after every hand-off once the
+       logic drives the hand-off from lock_det.
+     - breaks lock rows, model_agreement, min_pulse
+     - Inputs and window are squared to edges under 60 ps at slow before any
+       flip-flop samples them, and the flip-flops are clocked from squared edges.
+     - lockdet bench with 300 ps input edges, a 30 ps and a 50 ps step
+       (``lockdet.held``, a row of the project's configuration); loop bench
+       ``loop.lock_det_held`` through the hand-off and the period step
+   * - DR-14
+     - A hold-off of N whole line stages cannot stay above 0.4 T at 600 MHz slow
+       and below T/2 at 300 MHz fast.
+     - breaks min_pulse, or clk_corr at 300 MHz fast
+     - The hold-off copies the fall path (line gate, 3.5 replica stages, reset
+       path), which gives T/2 - d/2 in lock at both ends.
+     - htd bench, park-high at 0.55 to 0.9 T and a runt at 300 MHz fast and
+       600 MHz slow (``htd.min_phase_pct``, a row of the project's configuration)
