@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists loop line plots behavioural check test signoff leaf clean
+.PHONY: all netlists loop line plots behavioural check test signoff leaf crossings clean
 
 all: netlists
 
@@ -38,6 +38,10 @@ plots: line loop
 # development loop with behavioural blocks, no kit models
 behavioural:
 	cd benches/behavioural && ngspice -b loop.sp
+
+# each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
+crossings: netlists
+	$(PYTHON) benches/crossings.py
 
 # one leaf bench at typ: make leaf BENCH=pfd
 leaf: netlists
