@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists loop line plots behavioural check test signoff leaf crossings clean
+.PHONY: all netlists loop line logic plots behavioural check test signoff leaf crossings clean
 
 all: netlists
 
@@ -29,6 +29,10 @@ loop: netlists
 
 line: netlists
 	signoff sim signoff/dll.toml line --corner typ
+
+# logic around the model, once, with no transistor corner
+logic:
+	signoff sim signoff/dll.toml logic
 
 # plots for doc/, from the typical-corner runs
 plots: line loop
