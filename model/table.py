@@ -1,0 +1,121 @@
+"""Writes model/corners.json, from the model bench's runs or, before they exist, from an estimate.
+
+    python3 -m model.table collect   # the three corners from build/signoff/dll.sim.model
+    python3 -m model.table estimate  # first estimate, marked as such in the file
+"""
+
+import datetime
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .params import CORNERS, TABLE, ParameterError, Params
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/signoff/dll.sim.model/spec/model"
+RESULT = "model_params.json"
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "model", "benches", "xschem", "spice"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def estimate_corner(scale, vdd):
+    """A first guess from the plan's budgets, scaled by gate delay: bands 1.25 apart, each
+    spanning 1.5 over the window, Icp scaled with band so that a stays near 0.1."""
+    window = (0.35, vdd - 0.35)
+    vctrl = np.linspace(window[0], window[1], 6)
+    fixed = 280e-12 * scale
+    fast = 100e-12 * scale
+    span = (window[1] - vctrl) / (window[1] - window[0])
+    delay = [fixed + 8 * fast * 1.25 ** band * 1.5 ** span for band in range(8)]
+    cap = 0.6e-12
+    kdl_mid = 8 * fast * np.log(1.5) / (window[1] - window[0]) * 1.5 ** 0.5
+    icp0 = 0.1 * cap / kdl_mid
+    compliance = 1 - 0.15 * np.abs(vctrl - vdd / 2) / (vdd / 2 - 0.35)
+    up = [list(icp0 / 1.25 ** band * compliance) for band in range(8)]
+    down = [list(icp0 / 1.25 ** band * compliance * 1.03) for band in range(8)]
+    vc1 = list(np.linspace(window[0], window[1], 5))
+    trim = [140e-12 * scale, 110e-12 * scale, 90e-12 * scale, 78e-12 * scale, 70e-12 * scale]
+    return {
+        "vdd": vdd, "vpreset": window[1], "vsearch": window[1] - 0.1, "vmid": vdd / 2, "window": list(window),
+        "line": {"vctrl": list(vctrl), "delay": [list(row) for row in delay]},
+        "pump": {"vctrl": list(vctrl), "up": up, "down": down, "cap": cap},
+        "trim": {"vc1": vc1, "delay": trim},
+        "dpump": {"fref": [300e6, 600e6], "vc1": vc1,
+                  "source": [[100e-9, 101e-9, 102e-9, 101e-9, 100e-9]] * 2,
+                  "sink": [[103e-9, 102e-9, 101e-9, 99e-9, 97e-9]] * 2, "cap": 1.0e-12},
+        "paths": {"g": 35e-12 * scale, "p": 150e-12 * scale, "q": 110e-12 * scale, "duty_point": 85e-12 * scale},
+        "handoff_step": 5e-12, "output_skew": 0.0, "lock_window": 0.125, "timeout_periods": 2,
+        "run": {"source": "estimate"},
+    }
+
+
+def estimate():
+    corners = {"typ": estimate_corner(1.0, 1.2), "slow": estimate_corner(1.35, 1.14), "fast": estimate_corner(0.75, 1.26)}
+    return {
+        "generated": "python3 -m model.table estimate",
+        "commit": commit(),
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "estimate": True,
+        "schematic": None,
+        "note": "First estimate from the plan's budgets, not from any simulation. Replace it with make model-table.",
+        "corners": corners,
+    }
+
+
+def collect(runs=RUNS):
+    corners = {}
+    for name in CORNERS:
+        path = Path(runs) / name / RESULT
+        try:
+            record = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise ParameterError(f"{path} is missing; run signoff sim signoff/dll.toml model --corner {name}") from None
+        except json.JSONDecodeError as error:
+            raise ParameterError(f"{path} is not JSON: {error}") from None
+        Params(record, name)
+        if record.get("run", {}).get("corner") != name:
+            raise ParameterError(f"{path} was written by a run at another corner")
+        corners[name] = record
+    sources = {record["run"].get("source") for record in corners.values()}
+    return {
+        "generated": "make model-table (python3 -m model.table collect)",
+        "commit": commit(),
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "estimate": False,
+        "schematic": sources == {"schematic"},
+        "note": "Measured by the model bench (signoff sim signoff/dll.toml model) at each corner; "
+                "the run of each corner is recorded under its own key run.",
+        "corners": corners,
+    }
+
+
+def main(argv):
+    if argv == ["estimate"]:
+        table = estimate()
+    elif argv == ["collect"]:
+        table = collect()
+    else:
+        raise SystemExit(__doc__)
+    for name, record in table["corners"].items():
+        Params(record, name)
+    TABLE.write_text(json.dumps(table, indent=1) + "\n")
+    print(f"wrote {TABLE}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except ParameterError as error:
+        print(f"model table: {error}", file=sys.stderr)
+        sys.exit(1)
