@@ -240,8 +240,8 @@ module dll_logic (
       preset      <= state_next == FLUSH || state_next == TRIAL_PRESET || state_next == ACQ_PRESET ||
                      state_next == CAL_FAIL;
       cp_en       <= state_next == ACQ_PRESET || state_next == ACQUIRE || state_next == HANDOFF ||
-                     state_next == RUN;
-      sel_corr    <= state_next == HANDOFF || state_next == RUN;
+                     state_next == RUN || state_next == DROP;
+      sel_corr    <= state_next == HANDOFF || state_next == RUN || state_next == DROP;
       out_en      <= state_next == RUN;
       pwcl_en     <= state_next == RUN;
       arm         <= state_next == RUN;
@@ -279,10 +279,14 @@ module dll_logic (
     end
 
   // register read
+  logic locked;
+
+  assign locked = state == HANDOFF || state == RUN;
+
   always_comb
     case (addr)
       2'd0:    rdata = {4'd0, manual_band, manual};
-      2'd1:    rdata = {retry, band, missing_s, cal_fail, sel_corr, ready};
+      2'd1:    rdata = {retry, band, missing_s, cal_fail, locked, ready};
       2'd2:    rdata = {test_done, test_busy, 3'd0, test_result};
       default: rdata = {phase_s, duty_s, lock_s, early_s, state};
     endcase
