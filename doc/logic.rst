@@ -75,7 +75,9 @@ Writing 1 to control bit 4 starts the self-test, which runs beside the
 sequencer and does not disturb it. It takes 24 cycles, 8 samples each of
 ``duty_flag``, ``phase_flag`` and ``missing`` in that order, and sets a result
 bit when any sample of its flag is high. The self-test register shows ``busy``
-while it runs and ``done`` afterwards.
+while it runs and ``done`` afterwards. Note that the write which starts it also
+writes the override and the manual band, so it should carry their present
+values.
 
 Ports
 -----
@@ -211,6 +213,11 @@ missing flag is high. Each case below is one test, and the bench prints the
 number of cases that fail as ``failures``. The reset test counts the output bits
 that hold x or z during and after reset, with every address read, and prints
 them as ``unknown_outputs``.
+
+The loop run loads the same two files (``rtl/sync2.sv`` and ``rtl/dll_logic.sv``)
+into ngspice through d_cosim with Icarus. There the ports follow the module's
+order, inputs in one list and outputs in the other, and each bus is listed MSB
+first.
 
 .. list-table::
    :header-rows: 1
