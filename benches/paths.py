@@ -1,0 +1,198 @@
+"""Gate delays of the pulse-width loop: line gate g, reset path q and set path p."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop import BenchError, defined_subcircuits, kit_cells, run_ngspice  # noqa: E402
+from measure import crossings, read_wrdata  # noqa: E402
+
+ROOT = Path.cwd()
+EDGE = 50e-12
+PERIOD = 3e-9
+HIGH = 0.2
+SIGNALS = ("v(rxo)", "v(line_g)", "v(t4)", "v(tc)", "v(clk_corr)")
+LOAD_CELLS = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1"]
+
+
+def band_levels(band, vdd):
+    if not 0 <= band <= 7:
+        raise ValueError(f"band {band} is outside 0 to 7")
+    return [vdd if band >> bit & 1 else 0.0 for bit in range(3)]
+
+
+def pwcl_lines(force="force"):
+    """Pulse generators and both detectors with the loop's own wire loads."""
+    return [
+        "xpg8 tc p8 vdd 0 pgen",
+        "xpgr tr p8r vdd 0 pgen",
+        "Cwp8 p8 0 5f",
+        "Cwp8r p8r 0 5f",
+        f"xhtd p8 t4 {force} vctrl b0 b1 b2 clk_corr vdd 0 htd",
+        f"xhtdr p8r t4 {force} vctrl b0 b1 b2 fb_rep vdd 0 htd",
+        f"Cwforce {force} 0 9f",
+        # clk_corr drives gmux and outgate, fb_rep the other gmux input
+        "xlc1 lc1 clk_corr vdd 0 sg13g2_inv_1",
+        "xlc2 lc2 clk_corr vdd 0 sg13g2_inv_1",
+        "xlc3 lc3 clk_corr vdd 0 sg13g2_inv_1",
+        "xlc4 lc4 clk_corr vdd 0 sg13g2_inv_1",
+        "xlc5 lc5 clk_corr vdd 0 sg13g2_inv_1",
+        "Cwcorr clk_corr 0 10f",
+        "xlf1 lf1 fb_rep vdd 0 sg13g2_inv_1",
+        "xlf2 lf2 fb_rep vdd 0 sg13g2_inv_1",
+        "xlf3 fbm fb_rep vdd 0 sg13g2_buf_1",
+        "Cwfbm fbm 0 8f",
+    ]
+
+
+def front_lines(vdd, source):
+    """Receiver, its loads, start control and the line, as in dll_core."""
+    return [
+        f"vsrc src 0 {source}",
+        "xdrv rin src vdd 0 sg13g2_buf_4",
+        "xrx rin rxo vdd 0 rx",
+        # the receiver also drives both gmux inputs of the reference path and the divider
+        "xlr1 lr1 rxo vdd 0 sg13g2_inv_1",
+        "xlr2 lr2 rxo vdd 0 sg13g2_inv_1",
+        "xlr3 lr3 rxo vdd 0 sg13g2_inv_1",
+        "xlr4 refm rxo vdd 0 sg13g2_buf_1",
+        "Cwrxo rxo 0 14f",
+        "xstart refm rxo fbm preset ref_g line_g fb_g early vdd 0 start_ctl",
+        "Cwrefg ref_g 0 8f",
+        "Cwfbg fb_g 0 8f",
+        "xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl",
+    ]
+
+
+def pqg_deck(env, data_file, band, vctrl, vc1, period):
+    """Three line cycles at a long period with a short input pulse.
+
+    The detectors are held low through the first cycle, whose edges are slower
+    than the rest, and released so that the second trimmed-cell edge sets
+    clk_corr and the third tap 4 edge resets it. The short input pulse keeps
+    tap 4 low by the time the reset is armed.
+    """
+    vdd = float(env["vdd"])
+    b0, b1, b2 = band_levels(band, vdd)
+    defined = defined_subcircuits(env["netlist"])
+    start = 0.2e-9
+    release = start + 1.6 * period
+    stop = start + 3.7 * period
+    source = f"pulse(0 {vdd} {start:.4e} {EDGE} {EDGE} {HIGH * period - EDGE:.4e} {period:.4e})"
+    return "\n".join([
+        "* line gate, reset and set paths of the pulse-width loop",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice/vcdl.sp'}",
+        kit_cells(LOAD_CELLS + ["sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_dfrbp_1"], defined),
+        f"vdd vdd 0 {vdd}",
+        f"vctrl vctrl 0 {vctrl:.4f}",
+        f"vvc1 vc1 0 {vc1:.4f}",
+        f"vb0 b0s 0 {b0}",
+        f"vb1 b1s 0 {b1}",
+        f"vb2 b2s 0 {b2}",
+        "xb0 b0 b0s vdd 0 sg13g2_buf_1",
+        "xb1 b1 b1s vdd 0 sg13g2_buf_1",
+        "xb2 b2 b2s vdd 0 sg13g2_buf_1",
+        f"vpre pres 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)",
+        "xpre preset pres vdd 0 sg13g2_buf_1",
+        f"vfrc frcs 0 pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)",
+        "xfrc force frcs vdd 0 sg13g2_buf_1",
+        *front_lines(vdd, source),
+        *pwcl_lines(),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 4p {stop:.4e}",
+        f"wrdata {data_file} " + " ".join(SIGNALS),
+        ".endc",
+        ".end",
+    ])
+
+
+def first_after(edges, time_s, name):
+    later = edges[edges > time_s]
+    if later.size == 0:
+        raise BenchError(f"no {name} edge after {time_s:.4e} s")
+    return float(later[0])
+
+
+def last_before(edges, time_s, name):
+    earlier = edges[edges <= time_s]
+    if earlier.size == 0:
+        raise BenchError(f"no {name} edge before {time_s:.4e} s")
+    return float(earlier[-1])
+
+
+def path_delays(wave, vdd, limit=1e-9):
+    """g, q and p in seconds from the waveforms of pqg_deck.
+
+    p runs from the trimmed cell's rise after line_g's second rising edge to the
+    clk_corr rise after it. g is timed at line_g's third rising edge from the
+    receiver's rise before it, and q from the tap 4 rise after it to clk_corr's fall.
+    """
+    level = vdd / 2
+    missing = [name for name in ("time",) + SIGNALS if name not in wave]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in the waveforms")
+    time_s = wave["time"]
+    edges = {}
+    for name in SIGNALS:
+        for edge in ("rise", "fall"):
+            edges[name, edge] = crossings(time_s, wave[name], level, edge)
+
+    gate_rises = edges["v(line_g)", "rise"]
+    if gate_rises.size < 3:
+        raise BenchError(f"line_g rose {gate_rises.size} times, need 3")
+    trimmed = first_after(edges["v(tc)", "rise"], gate_rises[1], "trimmed cell rise")
+    rise = first_after(edges["v(clk_corr)", "rise"], trimmed, "clk_corr rise")
+
+    gate = float(gate_rises[2])
+    receiver = last_before(edges["v(rxo)", "rise"], gate, "receiver rise")
+    tap = first_after(edges["v(t4)", "rise"], gate, "tap 4 rise")
+    fall = first_after(edges["v(clk_corr)", "fall"], tap, "clk_corr fall")
+
+    delays = {"g": gate - receiver, "q": fall - tap, "p": rise - trimmed}
+    for name, value in delays.items():
+        if not 0 < value < limit:
+            raise BenchError(f"{name} = {value:.4e} s is outside 0 to {limit:.1e} s")
+    delays["duty_point"] = delays["g"] + 2 * delays["q"] - delays["p"]
+    return delays
+
+
+def measure_pqg(env, folder, band=0, vctrl=None, vc1=None, period=PERIOD, name="paths"):
+    """Build and run one deck and return g, q, p and the duty point g + 2q - p in seconds.
+
+    env holds header, netlist and vdd (the SIGNOFF_ values). The line runs at
+    band and vctrl (mid-supply unless given) with the trimmed cell at vc1
+    (vdd/2 unless given), driven through the receiver at a long period.
+    """
+    for key in ("header", "netlist", "vdd"):
+        if key not in env:
+            raise BenchError(f"environment has no {key}")
+    vdd = float(env["vdd"])
+    vctrl = vdd / 2 if vctrl is None else vctrl
+    vc1 = vdd / 2 if vc1 is None else vc1
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    deck.write_text(pqg_deck(env, data.name, band, vctrl, vc1, period))
+    run_ngspice(deck, folder / f"{name}.log")
+    return path_delays(read_wrdata(data, SIGNALS), vdd)
+
+
+def environment():
+    import os
+    try:
+        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "corner")}
+    except KeyError as missing:
+        raise BenchError(f"not run by signoff: {missing} is not set") from None
+
+
+if __name__ == "__main__":
+    env = environment()
+    for key, value in measure_pqg(env, env["dir"]).items():
+        print(f"{key}_ps = {value * 1e12:.1f}")

@@ -1,0 +1,80 @@
+import numpy as np
+import pytest
+
+from loop import BenchError
+from measure import read_wrdata
+from paths import SIGNALS, path_delays
+
+VDD = 1.2
+PS = 1e-12
+PERIOD = 3e-9
+RAMP = 40e-12
+
+
+def pulses(rises, width, step=2e-12, stop=12e-9):
+    """0 to VDD pulses of the given width with linear edges, timed at VDD/2."""
+    corners_t, corners_v = [0.0], [0.0]
+    for rise in rises:
+        fall = rise + width
+        corners_t += [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    time = np.arange(0, stop, step)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def waves(g=30 * PS, q=150 * PS, p=200 * PS):
+    """Three line cycles: clk_corr set by the second trimmed-cell edge, reset by the third tap 4 edge."""
+    receiver = [0.2e-9 + k * PERIOD for k in range(4)]
+    gate = [t + g for t in receiver[1:]]
+    tap = [t + 500 * PS for t in gate]
+    trimmed = [t + 1100 * PS for t in gate]
+    time, rxo = pulses(receiver, 0.6e-9)
+    wave = {"time": time, "v(rxo)": rxo}
+    wave["v(line_g)"] = pulses(gate, 0.6e-9)[1]
+    wave["v(t4)"] = pulses(tap, 0.6e-9)[1]
+    wave["v(tc)"] = pulses(trimmed, 0.6e-9)[1]
+    set_at = trimmed[1] + p
+    wave["v(clk_corr)"] = pulses([set_at], tap[2] + q - set_at)[1]
+    return wave
+
+
+def test_known_answer():
+    found = path_delays(waves(), VDD)
+    assert found["g"] == pytest.approx(30 * PS, abs=1 * PS)
+    assert found["q"] == pytest.approx(150 * PS, abs=1 * PS)
+    assert found["p"] == pytest.approx(200 * PS, abs=1 * PS)
+    assert found["duty_point"] == pytest.approx(30 * PS + 300 * PS - 200 * PS, abs=2 * PS)
+
+
+def test_p_and_q_kept_apart():
+    found = path_delays(waves(q=220 * PS, p=90 * PS), VDD)
+    assert found["q"] == pytest.approx(220 * PS, abs=1 * PS)
+    assert found["p"] == pytest.approx(90 * PS, abs=1 * PS)
+
+
+def test_inverted_output_fails():
+    wave = waves()
+    wave["v(clk_corr)"] = VDD - wave["v(clk_corr)"]
+    with pytest.raises(BenchError):
+        path_delays(wave, VDD)
+
+
+def test_missing_signal_fails():
+    wave = waves()
+    del wave["v(t4)"]
+    with pytest.raises(BenchError, match="t4"):
+        path_delays(wave, VDD)
+
+
+def test_stuck_gate_fails():
+    wave = waves()
+    wave["v(line_g)"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError, match="line_g"):
+        path_delays(wave, VDD)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "paths.txt"
+    path.write_text("time " + " ".join(SIGNALS) + "\n0 0 0 0 0\n1e-9 0 0 x 0 0\n")
+    with pytest.raises(ValueError):
+        read_wrdata(path, SIGNALS)
