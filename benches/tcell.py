@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Trimmed cell bench: rising-edge delay over the vc1 window against the duty point."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop import (BenchError, band_levels, defined_subcircuits, environment,  # noqa: E402
+                  kit_cells, run_ngspice)
+from measure import crossings, read_wrdata  # noqa: E402
+from paths import measure_pqg  # noqa: E402
+
+ROOT = Path.cwd()
+EDGE = 50e-12
+PERIOD = 3e-9
+WINDOW_EDGE = 0.35
+POINTS = 9
+# the starve mirrors settle over the first edges, so a later line edge is timed
+TIMED_EDGE = 2
+SIGNALS = ("v(t8)", "v(tc)", "v(tr)")
+MARGIN_TARGET_PCT = 30
+
+
+def window(vdd, points=POINTS):
+    """vc1 from the bottom to the top of the window, vdd/2 in the middle when points is odd."""
+    return list(np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, points))
+
+
+def trim_deck(env, vc1_points, band, vctrl, files):
+    vdd = float(env["vdd"])
+    b0, b1, b2 = band_levels(band, vdd)
+    stop = 0.2e-9 + (TIMED_EDGE + 1.6) * PERIOD
+    lines = [
+        "* trimmed cell delay against vc1, driven by the line",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice/vcdl.sp'}",
+        kit_cells(["sg13g2_buf_4"], defined_subcircuits(env["netlist"])),
+        ".param vt=0.6",
+        f"vdd vdd 0 {vdd}",
+        f"vsrc src 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        "xdrv lin src vdd 0 sg13g2_buf_4",
+        f"vctrl vctrl 0 {vctrl:.4f}",
+        f"vb0 b0 0 {b0}",
+        f"vb1 b1 0 {b1}",
+        f"vb2 b2 0 {b2}",
+        # vc1 is the duty pump's capacitor node, so both cells kick a real 1 pF
+        "vvc1 vcs 0 {vt}",
+        "Rvc1 vcs vc1 1k",
+        "Cvc1 vc1 0 1p",
+        "xline lin t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl",
+        "xpg4 t4 p4 vdd 0 pgen",
+        "xpg8 tc p8 vdd 0 pgen",
+        "xpgr tr p8r vdd 0 pgen",
+        "Cwp4 p4 0 14f",
+        "Cwp8 p8 0 10f",
+        "Cwp8r p8r 0 10f",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for vc1, name in zip(vc1_points, files):
+        lines += [
+            f"alterparam vt={vc1:.4f}",
+            "reset",
+            f"tran 5p {stop:.4e}",
+            f"wrdata {name} " + " ".join(SIGNALS),
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def edge_delays(wave, vdd, timed_edge=TIMED_EDGE, output="v(tc)"):
+    """Rising and falling delay from tap 8 to the cell output at one line cycle."""
+    level = vdd / 2
+    time_s = wave["time"]
+    rises = crossings(time_s, wave["v(t8)"], level, "rise")
+    if rises.size <= timed_edge:
+        raise BenchError(f"tap 8 rose {rises.size} times, the timed edge is number {timed_edge}")
+    start = rises[timed_edge]
+    falls = crossings(time_s, wave["v(t8)"], level, "fall")
+    falls = falls[falls > start]
+    out_rises = crossings(time_s, wave[output], level, "rise")
+    out_rises = out_rises[out_rises > start]
+    if falls.size == 0 or out_rises.size == 0:
+        raise BenchError(f"no {output} rise or tap 8 fall after the timed edge")
+    out_falls = crossings(time_s, wave[output], level, "fall")
+    out_falls = out_falls[out_falls > falls[0]]
+    if out_falls.size == 0:
+        raise BenchError(f"{output} does not fall after tap 8")
+    rise = float(out_rises[0] - start)
+    fall = float(out_falls[0] - falls[0])
+    # a rise past the tap's own fall means the cell swallowed the pulse
+    if rise >= falls[0] - start:
+        raise BenchError(f"{output} rose {rise:.3e} s after tap 8, past the tap's fall")
+    return rise, fall
+
+
+def trim_curve(env, folder, vc1_points, band=0, vctrl=None, name="tcell", falls=False):
+    """Rising delay of the trimmed cell (s) at each vc1, tap 8 to its output.
+
+    The line runs at band and vctrl (vdd/2 unless given), as paths.measure_pqg
+    runs it, with pulse generators on both cells as in the loop.
+    """
+    for key in ("header", "netlist", "vdd"):
+        if key not in env:
+            raise BenchError(f"environment has no {key}")
+    if len(vc1_points) == 0:
+        raise BenchError("no vc1 points")
+    vdd = float(env["vdd"])
+    vctrl = vdd / 2 if vctrl is None else vctrl
+    folder = Path(folder)
+    files = [f"{name}_{index}.txt" for index in range(len(vc1_points))]
+    for file in files:
+        (folder / file).unlink(missing_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(trim_deck(env, vc1_points, band, vctrl, files))
+    run_ngspice(deck, folder / f"{name}.log")
+    rises, fall_delays = [], []
+    for file in files:
+        rise, fall = edge_delays(read_wrdata(folder / file, SIGNALS), vdd)
+        rises.append(rise)
+        fall_delays.append(fall)
+    return (rises, fall_delays) if falls else rises
+
+
+def trim_figures(vc1_points, delays, vdd, duty_point):
+    """Range, vmid delay and margins of a measured curve around the duty point.
+
+    Every figure is in seconds, volts or percent. The curve must fall as vc1
+    rises and must hold a point at vdd/2. vc1_duty is NaN when the duty point
+    lies outside the range.
+    """
+    vc1 = np.asarray(vc1_points, dtype=float)
+    delay = np.asarray(delays, dtype=float)
+    if vc1.ndim != 1 or vc1.shape != delay.shape or vc1.size < 3:
+        raise ValueError(f"need at least three vc1 points with one delay each, have {vc1.shape} and {delay.shape}")
+    if not (np.all(np.isfinite(vc1)) and np.all(np.isfinite(delay)) and np.isfinite(duty_point)):
+        raise ValueError("non-finite vc1, delay or duty point")
+    if np.any(delay <= 0) or duty_point <= 0:
+        raise ValueError("delays and the duty point must be positive")
+    order = np.argsort(vc1)
+    vc1, delay = vc1[order], delay[order]
+    if np.any(np.diff(vc1) == 0):
+        raise ValueError("two delays at one vc1")
+    if np.any(np.diff(delay) >= 0):
+        raise ValueError("delay does not fall as vc1 rises")
+    middle = np.flatnonzero(np.isclose(vc1, vdd / 2, atol=1e-4))
+    if middle.size != 1:
+        raise ValueError(f"no vc1 point at vdd/2 = {vdd / 2:.4f} V")
+
+    vmid = float(delay[middle[0]])
+    low, high = float(delay.min()), float(delay.max())
+    inside = low <= duty_point <= high
+    # np.interp needs a rising axis, so the falling curve is read backwards
+    vc1_duty = float(np.interp(duty_point, delay[::-1], vc1[::-1])) if inside else float("nan")
+    return {
+        "range_min": low,
+        "range_max": high,
+        "vmid": vmid,
+        "duty_point": float(duty_point),
+        "vc1_duty": vc1_duty,
+        "move": float(duty_point) - vmid,
+        "margin_low_pct": 100 * (duty_point - low) / duty_point,
+        "margin_high_pct": 100 * (high - duty_point) / duty_point,
+    }
+
+
+def duty_trim(env, folder, band=0, vctrl=None, points=POINTS):
+    """Trimmed cell figures at this corner, with the duty point from the path delays."""
+    vdd = float(env["vdd"])
+    vc1_points = window(vdd, points)
+    delays, falls = trim_curve(env, folder, vc1_points, band, vctrl, falls=True)
+    paths = measure_pqg(env, folder, band=band, vctrl=vctrl)
+    figures = trim_figures(vc1_points, delays, vdd, paths["duty_point"])
+    figures["fall_max"] = max(falls)
+    figures["curve"] = list(zip(vc1_points, delays))
+    return figures
+
+
+def main():
+    env = environment()
+    vdd = float(env["vdd"])
+    figures = duty_trim(env, env["dir"])
+    for vc1, delay in figures["curve"]:
+        print(f"# vc1 {vc1:.3f} V: {delay * 1e12:.1f} ps")
+    for key in ("range_min", "range_max", "vmid", "duty_point", "move", "fall_max"):
+        print(f"{key}_ps = {figures[key] * 1e12:.1f}")
+    print(f"vc1_duty_v = {figures['vc1_duty']:.4f}")
+    print(f"margin_low_pct = {figures['margin_low_pct']:.1f}")
+    print(f"margin_high_pct = {figures['margin_high_pct']:.1f}")
+    if not np.isfinite(figures["vc1_duty"]):
+        raise BenchError(f"the duty point lies outside the trim range at {vdd} V")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"tcell bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
