@@ -9,8 +9,7 @@ from measure import crossings, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
 EDGE = 50e-12
-PERIOD = 3e-9
-HIGH = 0.2
+LOCK_PERIOD = 1 / 600e6
 SIGNALS = ("v(rxo)", "v(line_g)", "v(t4)", "v(tc)", "v(clk_corr)")
 LOAD_CELLS = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1"]
 
@@ -22,14 +21,16 @@ def band_levels(band, vdd):
 
 
 def pwcl_lines(force="force"):
-    """Pulse generators and both detectors with the loop's own wire loads."""
+    """Pulse generators and both detectors with the loop's own wire loads, as pwcl and dll_core place them."""
     return [
+        "Rwp4 t4 p4 30",
+        "Cwp4 p4 0 14f",
         "xpg8 tc p8 vdd 0 pgen",
         "xpgr tr p8r vdd 0 pgen",
         "Cwp8 p8 0 5f",
         "Cwp8r p8r 0 5f",
         f"xhtd p8 t4 {force} vctrl b0 b1 b2 clk_corr vdd 0 htd",
-        f"xhtdr p8r t4 {force} vctrl b0 b1 b2 fb_rep vdd 0 htd",
+        f"xhtdr p8r p4 {force} vctrl b0 b1 b2 fb_rep vdd 0 htd",
         f"Cwforce {force} 0 9f",
         # clk_corr drives gmux and outgate, fb_rep the other gmux input
         "xlc1 lc1 clk_corr vdd 0 sg13g2_inv_1",
@@ -64,21 +65,22 @@ def front_lines(vdd, source):
     ]
 
 
-def pqg_deck(env, data_file, band, vctrl, vc1, period):
-    """Three line cycles at a long period with a short input pulse.
+def pqg_deck(env, data_file, band, vctrl, vc1, lock_period):
+    """Three line cycles at twice the lock period, with an input pulse half the lock period wide.
 
     The detectors are held low through the first cycle, whose edges are slower
-    than the rest, and released so that the second trimmed-cell edge sets
-    clk_corr and the third tap 4 edge resets it. The short input pulse keeps
-    tap 4 low by the time the reset is armed.
+    than the rest, and let go as the second begins. Its trimmed-cell edge then
+    sets clk_corr whatever the hold-off, and the third tap 4 edge resets it.
+    The narrow pulse brings tap 4 low again before the reset is armed.
     """
     vdd = float(env["vdd"])
     b0, b1, b2 = band_levels(band, vdd)
     defined = defined_subcircuits(env["netlist"])
+    period = 2 * lock_period
     start = 0.2e-9
-    release = start + 1.6 * period
+    release = start + 2 * period
     stop = start + 3.7 * period
-    source = f"pulse(0 {vdd} {start:.4e} {EDGE} {EDGE} {HIGH * period - EDGE:.4e} {period:.4e})"
+    source = f"pulse(0 {vdd} {start:.4e} {EDGE} {EDGE} {lock_period / 2 - EDGE:.4e} {period:.4e})"
     return "\n".join([
         "* line gate, reset and set paths of the pulse-width loop",
         f".include {env['header']}",
@@ -161,12 +163,13 @@ def path_delays(wave, vdd, limit=1e-9):
     return delays
 
 
-def measure_pqg(env, folder, band=0, vctrl=None, vc1=None, period=PERIOD, name="paths"):
+def measure_pqg(env, folder, band=0, vctrl=None, vc1=None, lock_period=LOCK_PERIOD, name="paths"):
     """Build and run one deck and return g, q, p and the duty point g + 2q - p in seconds.
 
     env holds header, netlist and vdd (the SIGNOFF_ values). The line runs at
     band and vctrl (mid-supply unless given) with the trimmed cell at vc1
-    (vdd/2 unless given), driven through the receiver at a long period.
+    (vdd/2 unless given). lock_period is the period that this band and vctrl
+    lock to, near enough: the deck runs at twice it.
     """
     for key in ("header", "netlist", "vdd"):
         if key not in env:
@@ -179,7 +182,7 @@ def measure_pqg(env, folder, band=0, vctrl=None, vc1=None, period=PERIOD, name="
     data = folder / f"{name}.txt"
     if data.exists():
         data.unlink()
-    deck.write_text(pqg_deck(env, data.name, band, vctrl, vc1, period))
+    deck.write_text(pqg_deck(env, data.name, band, vctrl, vc1, lock_period))
     run_ngspice(deck, folder / f"{name}.log")
     return path_delays(read_wrdata(data, SIGNALS), vdd)
 

@@ -1,18 +1,18 @@
-* pwcl: pulse generators on tap 4 and the trimmed tap 8, half-transparent detector, duty pump
+* pwcl: pulse generator on the trimmed tap 8, half-transparent detector, duty pump
 * Wire loads are estimates (0.2 fF/um of route plus 1 fF a fanout) until the block is drawn.
 
 .subckt pwcl t4 tc force vctrl b0 b1 b2 clk_fb en idp vmid vc1 clk_corr p4 vdd vss
 
-* pulse generators
-xpg4 t4 p4 vdd vss pgen
-xpg8 tc p8 vdd vss pgen
-
-* p4 also runs to the replica detector beside the multiplexer, about 60 um away
+* tap 4 resets both detectors directly, and p4 is its route to the replica beside the multiplexer
+Rwp4 t4 p4 30
 Cwp4 p4 vss 14f
+
+* set pulse from the trimmed cell
+xpg8 tc p8 vdd vss pgen
 Cwp8 p8 vss 5f
 
 * detector
-xhtd p8 p4 force vctrl b0 b1 b2 clk_corr vdd vss htd
+xhtd p8 t4 force vctrl b0 b1 b2 clk_corr vdd vss htd
 Cwforce force vss 9f
 Cwvctrl vctrl vss 7f
 

@@ -4,391 +4,205 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=set}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=rst}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=force}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=vctrl}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=b0}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=b1}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=b2}
-C {opin.sym} -400 280 0 0 {name=p8 lab=out}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=xb}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=sa}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=set}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {set on top, so the arm device below is already on when set arrives} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=sa}
-C {lab_pin.sym} 280 30 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 240 0 0 0 {name=l7 lab=h3}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {set arm, on once out has been low for the hold-off} 290 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=ra}
-C {lab_pin.sym} 540 30 0 0 {name=l10 lab=xb}
-C {lab_pin.sym} 500 0 0 0 {name=l11 lab=rstb}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
-T {rst pull-up, wide because the p stack sets the rst path} 550 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 800 30 0 0 {name=l14 lab=ra}
-C {lab_pin.sym} 760 0 0 0 {name=l15 lab=h3}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdd}
-T {rst arm, on once out has been high for the hold-off} 810 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=rstb}
-C {lab_pin.sym} 1060 30 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=rst}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vss}
-T {rst inverter, skewed for a fast falling rstb} 1070 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 1320 30 0 0 {name=l22 lab=rstb}
-C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=rst}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vdd}
-T {rst inverter, only the late edge} 1330 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 20 250 0 0 {name=l26 lab=xb}
-C {lab_pin.sym} -20 220 0 0 {name=l27 lab=forceb}
-C {lab_pin.sym} 20 220 0 0 {name=l28 lab=vdd}
-T {force pull-up} 30 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 190 0 0 {name=l29 lab=h3}
-C {lab_pin.sym} 280 250 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 240 220 0 0 {name=l31 lab=force}
-C {lab_pin.sym} 280 220 0 0 {name=l32 lab=vss}
-T {force holds h3 low, which disarms set; beats the starved p of the last stage} 290 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M9 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 190 0 0 {name=l33 lab=out}
-C {lab_pin.sym} 540 250 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 500 220 0 0 {name=l35 lab=xb}
-C {lab_pin.sym} 540 220 0 0 {name=l36 lab=vss}
-T {output, drives gmux, outgate and route} 550 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=M10 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 190 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 800 250 0 0 {name=l38 lab=out}
-C {lab_pin.sym} 760 220 0 0 {name=l39 lab=xb}
-C {lab_pin.sym} 800 220 0 0 {name=l40 lab=vdd}
-T {output, a little weaker than 2:1 to even out the set and rst paths} 810 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=M11 l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 1060 250 0 0 {name=l42 lab=xb}
-C {lab_pin.sym} 1020 220 0 0 {name=l43 lab=out}
-C {lab_pin.sym} 1060 220 0 0 {name=l44 lab=vdd}
-T {weak keeper, long L so set and rst win easily} 1070 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=M12 l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 190 0 0 {name=l45 lab=xb}
-C {lab_pin.sym} 1320 250 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} 1280 220 0 0 {name=l47 lab=out}
-C {lab_pin.sym} 1320 220 0 0 {name=l48 lab=vss}
-T {weak keeper} 1330 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 0 {name=l49 lab=hin}
-C {lab_pin.sym} 20 470 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} -20 440 0 0 {name=l51 lab=xb}
-C {lab_pin.sym} 20 440 0 0 {name=l52 lab=vss}
-T {chain driver, keeps the dstage gate load off out} 30 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 410 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 280 470 0 0 {name=l54 lab=hin}
-C {lab_pin.sym} 240 440 0 0 {name=l55 lab=xb}
-C {lab_pin.sym} 280 440 0 0 {name=l56 lab=vdd}
-T {chain driver} 290 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 410 0 0 {name=l57 lab=forceb}
-C {lab_pin.sym} 540 470 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} 500 440 0 0 {name=l59 lab=force}
-C {lab_pin.sym} 540 440 0 0 {name=l60 lab=vss}
-T {force inverter} 550 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 410 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 800 470 0 0 {name=l62 lab=forceb}
-C {lab_pin.sym} 760 440 0 0 {name=l63 lab=force}
-C {lab_pin.sym} 800 440 0 0 {name=l64 lab=vdd}
-T {force inverter} 810 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=M101 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 410 0 0 {name=l65 lab=sp1}
-C {lab_pin.sym} 1060 470 0 0 {name=l66 lab=h1}
-C {lab_pin.sym} 1020 440 0 0 {name=l67 lab=hin}
-C {lab_pin.sym} 1060 440 0 0 {name=l68 lab=vdd}
-T {as dstage M1} 1070 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=M102 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 410 0 0 {name=l69 lab=h1}
-C {lab_pin.sym} 1320 470 0 0 {name=l70 lab=sn1}
-C {lab_pin.sym} 1280 440 0 0 {name=l71 lab=hin}
-C {lab_pin.sym} 1320 440 0 0 {name=l72 lab=vss}
-T {as dstage M2} 1330 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M103 l=0.26u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l73 lab=sn1}
-C {lab_pin.sym} 20 690 0 0 {name=l74 lab=vss}
-C {lab_pin.sym} -20 660 0 0 {name=l75 lab=vctrl}
-C {lab_pin.sym} 20 660 0 0 {name=l76 lab=vss}
-T {as dstage M3, vctrl starve} 30 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=M104 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 630 0 0 {name=l77 lab=sn1}
-C {lab_pin.sym} 280 690 0 0 {name=l78 lab=vss}
-C {lab_pin.sym} 240 660 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 280 660 0 0 {name=l80 lab=vss}
-T {as dstage M4, floor current} 290 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 660 0 0 {name=M105 l=0.26u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 540 690 0 0 {name=l82 lab=sp1}
-C {lab_pin.sym} 500 660 0 0 {name=l83 lab=vp1}
-C {lab_pin.sym} 540 660 0 0 {name=l84 lab=vdd}
-T {as dstage M7, PMOS starve} 550 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=M106 l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 630 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 800 690 0 0 {name=l86 lab=sp1}
-C {lab_pin.sym} 760 660 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 800 660 0 0 {name=l88 lab=vdd}
-T {as dstage M8, PMOS floor} 810 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M107 l=0.26u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 630 0 0 {name=l89 lab=vp1}
-C {lab_pin.sym} 1060 690 0 0 {name=l90 lab=vss}
-C {lab_pin.sym} 1020 660 0 0 {name=l91 lab=vctrl}
-C {lab_pin.sym} 1060 660 0 0 {name=l92 lab=vss}
-T {as dstage M5, mirror input} 1070 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=M108 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 630 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 1320 690 0 0 {name=l94 lab=vp1}
-C {lab_pin.sym} 1280 660 0 0 {name=l95 lab=vp1}
-C {lab_pin.sym} 1320 660 0 0 {name=l96 lab=vdd}
-T {as dstage M6, mirror diode} 1330 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M109 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 0 {name=l97 lab=cb10}
-C {lab_pin.sym} 20 910 0 0 {name=l98 lab=vss}
-C {lab_pin.sym} -20 880 0 0 {name=l99 lab=b0}
-C {lab_pin.sym} 20 880 0 0 {name=l100 lab=vss}
-T {as dstage M20, 1-unit band switch} 30 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=M110 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 850 0 0 {name=l101 lab=cb11}
-C {lab_pin.sym} 280 910 0 0 {name=l102 lab=vss}
-C {lab_pin.sym} 240 880 0 0 {name=l103 lab=b1}
-C {lab_pin.sym} 280 880 0 0 {name=l104 lab=vss}
-T {as dstage M21, 2-unit band switch} 290 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=M111 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 850 0 0 {name=l105 lab=cb12}
-C {lab_pin.sym} 540 910 0 0 {name=l106 lab=vss}
-C {lab_pin.sym} 500 880 0 0 {name=l107 lab=b2}
-C {lab_pin.sym} 540 880 0 0 {name=l108 lab=vss}
-T {as dstage M22, 4-unit band switch} 550 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 880 0 0 {name=C1 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 850 0 0 {name=l109 lab=h1}
-C {lab_pin.sym} 780 910 0 0 {name=l110 lab=cb10}
-T {band unit as in dstage} 810 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 880 0 0 {name=C2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 850 0 0 {name=l111 lab=h1}
-C {lab_pin.sym} 1040 910 0 0 {name=l112 lab=cb11}
-T {band unit as in dstage} 1070 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 880 0 0 {name=C3 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 850 0 0 {name=l113 lab=h1}
-C {lab_pin.sym} 1300 910 0 0 {name=l114 lab=cb11}
-T {band unit as in dstage} 1330 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=C4 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 0 {name=l115 lab=h1}
-C {lab_pin.sym} 0 1130 0 0 {name=l116 lab=cb12}
-T {band unit as in dstage} 30 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1100 0 0 {name=C5 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1070 0 0 {name=l117 lab=h1}
-C {lab_pin.sym} 260 1130 0 0 {name=l118 lab=cb12}
-T {band unit as in dstage} 290 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=C6 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1070 0 0 {name=l119 lab=h1}
-C {lab_pin.sym} 520 1130 0 0 {name=l120 lab=cb12}
-T {band unit as in dstage} 550 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1100 0 0 {name=C7 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 1070 0 0 {name=l121 lab=h1}
-C {lab_pin.sym} 780 1130 0 0 {name=l122 lab=cb12}
-T {band unit as in dstage} 810 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=M112 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1070 0 0 {name=l123 lab=sp2}
-C {lab_pin.sym} 1060 1130 0 0 {name=l124 lab=h2}
-C {lab_pin.sym} 1020 1100 0 0 {name=l125 lab=h1}
-C {lab_pin.sym} 1060 1100 0 0 {name=l126 lab=vdd}
-T {as dstage M1} 1070 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=M113 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1070 0 0 {name=l127 lab=h2}
-C {lab_pin.sym} 1320 1130 0 0 {name=l128 lab=sn2}
-C {lab_pin.sym} 1280 1100 0 0 {name=l129 lab=h1}
-C {lab_pin.sym} 1320 1100 0 0 {name=l130 lab=vss}
-T {as dstage M2} 1330 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=M114 l=0.26u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 0 {name=l131 lab=sn2}
-C {lab_pin.sym} 20 1350 0 0 {name=l132 lab=vss}
-C {lab_pin.sym} -20 1320 0 0 {name=l133 lab=vctrl}
-C {lab_pin.sym} 20 1320 0 0 {name=l134 lab=vss}
-T {as dstage M3, vctrl starve} 30 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=M115 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1290 0 0 {name=l135 lab=sn2}
-C {lab_pin.sym} 280 1350 0 0 {name=l136 lab=vss}
-C {lab_pin.sym} 240 1320 0 0 {name=l137 lab=vdd}
-C {lab_pin.sym} 280 1320 0 0 {name=l138 lab=vss}
-T {as dstage M4, floor current} 290 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1320 0 0 {name=M116 l=0.26u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 540 1350 0 0 {name=l140 lab=sp2}
-C {lab_pin.sym} 500 1320 0 0 {name=l141 lab=vp2}
-C {lab_pin.sym} 540 1320 0 0 {name=l142 lab=vdd}
-T {as dstage M7, PMOS starve} 550 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1320 0 0 {name=M117 l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1290 0 0 {name=l143 lab=vdd}
-C {lab_pin.sym} 800 1350 0 0 {name=l144 lab=sp2}
-C {lab_pin.sym} 760 1320 0 0 {name=l145 lab=vss}
-C {lab_pin.sym} 800 1320 0 0 {name=l146 lab=vdd}
-T {as dstage M8, PMOS floor} 810 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1320 0 0 {name=M118 l=0.26u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1290 0 0 {name=l147 lab=vp2}
-C {lab_pin.sym} 1060 1350 0 0 {name=l148 lab=vss}
-C {lab_pin.sym} 1020 1320 0 0 {name=l149 lab=vctrl}
-C {lab_pin.sym} 1060 1320 0 0 {name=l150 lab=vss}
-T {as dstage M5, mirror input} 1070 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1320 0 0 {name=M119 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1290 0 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 1320 1350 0 0 {name=l152 lab=vp2}
-C {lab_pin.sym} 1280 1320 0 0 {name=l153 lab=vp2}
-C {lab_pin.sym} 1320 1320 0 0 {name=l154 lab=vdd}
-T {as dstage M6, mirror diode} 1330 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=M120 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1510 0 0 {name=l155 lab=cb20}
-C {lab_pin.sym} 20 1570 0 0 {name=l156 lab=vss}
-C {lab_pin.sym} -20 1540 0 0 {name=l157 lab=b0}
-C {lab_pin.sym} 20 1540 0 0 {name=l158 lab=vss}
-T {as dstage M20, 1-unit band switch} 30 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1540 0 0 {name=M121 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1510 0 0 {name=l159 lab=cb21}
-C {lab_pin.sym} 280 1570 0 0 {name=l160 lab=vss}
-C {lab_pin.sym} 240 1540 0 0 {name=l161 lab=b1}
-C {lab_pin.sym} 280 1540 0 0 {name=l162 lab=vss}
-T {as dstage M21, 2-unit band switch} 290 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=M122 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1510 0 0 {name=l163 lab=cb22}
-C {lab_pin.sym} 540 1570 0 0 {name=l164 lab=vss}
-C {lab_pin.sym} 500 1540 0 0 {name=l165 lab=b2}
-C {lab_pin.sym} 540 1540 0 0 {name=l166 lab=vss}
-T {as dstage M22, 4-unit band switch} 550 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1540 0 0 {name=C8 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 1510 0 0 {name=l167 lab=h2}
-C {lab_pin.sym} 780 1570 0 0 {name=l168 lab=cb20}
-T {band unit as in dstage} 810 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1540 0 0 {name=C9 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1510 0 0 {name=l169 lab=h2}
-C {lab_pin.sym} 1040 1570 0 0 {name=l170 lab=cb21}
-T {band unit as in dstage} 1070 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1540 0 0 {name=C10 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1510 0 0 {name=l171 lab=h2}
-C {lab_pin.sym} 1300 1570 0 0 {name=l172 lab=cb21}
-T {band unit as in dstage} 1330 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=C11 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1730 0 0 {name=l173 lab=h2}
-C {lab_pin.sym} 0 1790 0 0 {name=l174 lab=cb22}
-T {band unit as in dstage} 30 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1760 0 0 {name=C12 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1730 0 0 {name=l175 lab=h2}
-C {lab_pin.sym} 260 1790 0 0 {name=l176 lab=cb22}
-T {band unit as in dstage} 290 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1760 0 0 {name=C13 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1730 0 0 {name=l177 lab=h2}
-C {lab_pin.sym} 520 1790 0 0 {name=l178 lab=cb22}
-T {band unit as in dstage} 550 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1760 0 0 {name=C14 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 1730 0 0 {name=l179 lab=h2}
-C {lab_pin.sym} 780 1790 0 0 {name=l180 lab=cb22}
-T {band unit as in dstage} 810 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1760 0 0 {name=M123 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1730 0 0 {name=l181 lab=sp3}
-C {lab_pin.sym} 1060 1790 0 0 {name=l182 lab=h3}
-C {lab_pin.sym} 1020 1760 0 0 {name=l183 lab=h2}
-C {lab_pin.sym} 1060 1760 0 0 {name=l184 lab=vdd}
-T {as dstage M1} 1070 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1760 0 0 {name=M124 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1730 0 0 {name=l185 lab=h3}
-C {lab_pin.sym} 1320 1790 0 0 {name=l186 lab=sn3}
-C {lab_pin.sym} 1280 1760 0 0 {name=l187 lab=h2}
-C {lab_pin.sym} 1320 1760 0 0 {name=l188 lab=vss}
-T {as dstage M2} 1330 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=M125 l=0.26u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 0 {name=l189 lab=sn3}
-C {lab_pin.sym} 20 2010 0 0 {name=l190 lab=vss}
-C {lab_pin.sym} -20 1980 0 0 {name=l191 lab=vctrl}
-C {lab_pin.sym} 20 1980 0 0 {name=l192 lab=vss}
-T {as dstage M3, vctrl starve} 30 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1980 0 0 {name=M126 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1950 0 0 {name=l193 lab=sn3}
-C {lab_pin.sym} 280 2010 0 0 {name=l194 lab=vss}
-C {lab_pin.sym} 240 1980 0 0 {name=l195 lab=vdd}
-C {lab_pin.sym} 280 1980 0 0 {name=l196 lab=vss}
-T {as dstage M4, floor current} 290 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1980 0 0 {name=M127 l=0.26u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1950 0 0 {name=l197 lab=vdd}
-C {lab_pin.sym} 540 2010 0 0 {name=l198 lab=sp3}
-C {lab_pin.sym} 500 1980 0 0 {name=l199 lab=vp3}
-C {lab_pin.sym} 540 1980 0 0 {name=l200 lab=vdd}
-T {as dstage M7, PMOS starve} 550 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1980 0 0 {name=M128 l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1950 0 0 {name=l201 lab=vdd}
-C {lab_pin.sym} 800 2010 0 0 {name=l202 lab=sp3}
-C {lab_pin.sym} 760 1980 0 0 {name=l203 lab=vss}
-C {lab_pin.sym} 800 1980 0 0 {name=l204 lab=vdd}
-T {as dstage M8, PMOS floor} 810 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1980 0 0 {name=M129 l=0.26u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1950 0 0 {name=l205 lab=vp3}
-C {lab_pin.sym} 1060 2010 0 0 {name=l206 lab=vss}
-C {lab_pin.sym} 1020 1980 0 0 {name=l207 lab=vctrl}
-C {lab_pin.sym} 1060 1980 0 0 {name=l208 lab=vss}
-T {as dstage M5, mirror input} 1070 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1980 0 0 {name=M130 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1950 0 0 {name=l209 lab=vdd}
-C {lab_pin.sym} 1320 2010 0 0 {name=l210 lab=vp3}
-C {lab_pin.sym} 1280 1980 0 0 {name=l211 lab=vp3}
-C {lab_pin.sym} 1320 1980 0 0 {name=l212 lab=vdd}
-T {as dstage M6, mirror diode} 1330 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=M131 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 0 {name=l213 lab=cb30}
-C {lab_pin.sym} 20 2230 0 0 {name=l214 lab=vss}
-C {lab_pin.sym} -20 2200 0 0 {name=l215 lab=b0}
-C {lab_pin.sym} 20 2200 0 0 {name=l216 lab=vss}
-T {as dstage M20, 1-unit band switch} 30 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2200 0 0 {name=M132 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2170 0 0 {name=l217 lab=cb31}
-C {lab_pin.sym} 280 2230 0 0 {name=l218 lab=vss}
-C {lab_pin.sym} 240 2200 0 0 {name=l219 lab=b1}
-C {lab_pin.sym} 280 2200 0 0 {name=l220 lab=vss}
-T {as dstage M21, 2-unit band switch} 290 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=M133 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2170 0 0 {name=l221 lab=cb32}
-C {lab_pin.sym} 540 2230 0 0 {name=l222 lab=vss}
-C {lab_pin.sym} 500 2200 0 0 {name=l223 lab=b2}
-C {lab_pin.sym} 540 2200 0 0 {name=l224 lab=vss}
-T {as dstage M22, 4-unit band switch} 550 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 2200 0 0 {name=C15 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 2170 0 0 {name=l225 lab=h3}
-C {lab_pin.sym} 780 2230 0 0 {name=l226 lab=cb30}
-T {band unit as in dstage} 810 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 2200 0 0 {name=C16 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 2170 0 0 {name=l227 lab=h3}
-C {lab_pin.sym} 1040 2230 0 0 {name=l228 lab=cb31}
-T {band unit as in dstage} 1070 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 2200 0 0 {name=C17 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 2170 0 0 {name=l229 lab=h3}
-C {lab_pin.sym} 1300 2230 0 0 {name=l230 lab=cb31}
-T {band unit as in dstage} 1330 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2420 0 0 {name=C18 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2390 0 0 {name=l231 lab=h3}
-C {lab_pin.sym} 0 2450 0 0 {name=l232 lab=cb32}
-T {band unit as in dstage} 30 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 2420 0 0 {name=C19 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 2390 0 0 {name=l233 lab=h3}
-C {lab_pin.sym} 260 2450 0 0 {name=l234 lab=cb32}
-T {band unit as in dstage} 290 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 2420 0 0 {name=C20 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 2390 0 0 {name=l235 lab=h3}
-C {lab_pin.sym} 520 2450 0 0 {name=l236 lab=cb32}
-T {band unit as in dstage} 550 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 2420 0 0 {name=C21 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 2390 0 0 {name=l237 lab=h3}
-C {lab_pin.sym} 780 2450 0 0 {name=l238 lab=cb32}
-T {band unit as in dstage} 810 2460 0 0 0.2 0.2 {}
+C {ipin.sym} -560 -400 0 0 {name=p1 lab=set}
+C {ipin.sym} -560 -370 0 0 {name=p2 lab=rst}
+C {ipin.sym} -560 -340 0 0 {name=p3 lab=force}
+C {ipin.sym} -560 -310 0 0 {name=p4 lab=vctrl}
+C {ipin.sym} -560 -280 0 0 {name=p5 lab=b0}
+C {ipin.sym} -560 -250 0 0 {name=p6 lab=b1}
+C {ipin.sym} -560 -220 0 0 {name=p7 lab=b2}
+C {opin.sym} -560 -190 0 0 {name=p8 lab=out}
+C {iopin.sym} -560 -160 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -560 -130 0 0 {name=p10 lab=vss}
+T {Set and reset stacks on xb, each armed by k once out has held its level for the hold-off} -560 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=Mrp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -160 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -190 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {weak p, only the fall is timed} 40 -148 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=Mrn l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -40 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -10 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {n-heavy: trips early on the slow tap} 40 -28 0 0 0.2 0.2 {}
+N -20 -160 -20 -100 {}
+N -20 -100 -20 -40 {}
+N 20 -130 20 -100 {}
+N 20 -100 20 -70 {}
+C {lab_pin.sym} -20 -100 0 1 {name=l15 sig_type=std_logic lab=rst}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -220 0 0 {name=Mp1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -220 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 -250 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 -220 0 0 {name=l18 sig_type=std_logic lab=k}
+T {arm, wide so the stack stays fast} 340 -208 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=Mp2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -100 0 0 {name=l19 sig_type=std_logic lab=vdd}
+T {reset, next to xb} 340 -88 0 0 0.2 0.2 {}
+N 320 -190 320 -130 {}
+N 20 -100 160 -100 {}
+N 160 -100 280 -100 {}
+C {lab_pin.sym} 160 -100 0 0 {name=l20 sig_type=std_logic lab=rb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=Mn1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 40 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 40 0 0 {name=l22 sig_type=std_logic lab=set}
+T {set pulse, next to xb} 340 52 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=Mn2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 160 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 190 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 160 0 0 {name=l25 sig_type=std_logic lab=k}
+T {arm} 340 172 0 0 0.2 0.2 {}
+N 320 70 320 130 {}
+N 320 -70 320 -30 {}
+N 320 -30 320 10 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -100 0 0 {name=Mf l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -100 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 -130 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -100 0 0 {name=l28 sig_type=std_logic lab=forceb}
+T {force holds xb high} 480 -88 0 0 0.2 0.2 {}
+N 460 -70 460 -30 {}
+N 460 -30 320 -30 {}
+C {lab_pin.sym} 320 -30 0 0 {name=l29 sig_type=std_logic lab=xb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Mfp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 100 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 70 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=Mfn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 250 0 0 {name=l33 sig_type=std_logic lab=vss}
+N -20 100 -20 160 {}
+N -20 160 -20 220 {}
+N 20 130 20 160 {}
+N 20 160 20 190 {}
+C {lab_pin.sym} -20 160 0 1 {name=l34 sig_type=std_logic lab=force}
+C {lab_pin.sym} 20 160 0 0 {name=l35 sig_type=std_logic lab=forceb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -90 0 0 {name=Mop l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 -90 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 -120 0 0 {name=l37 sig_type=std_logic lab=vdd}
+T {drives gmux, outgate and route} 660 -78 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 30 0 0 {name=Mon l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 30 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 60 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {n-heavy: the fall ends q} 660 42 0 0 0.2 0.2 {}
+N 600 -90 600 -30 {}
+N 600 -30 600 30 {}
+N 640 -60 640 -30 {}
+N 640 -30 640 0 {}
+N 460 -30 600 -30 {}
+C {lab_pin.sym} 640 -30 0 0 {name=l40 sig_type=std_logic lab=out}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 160 0 0 {name=Mkp l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 160 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 130 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 280 0 0 {name=Mkn l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 280 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 310 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {weak keeper, long devices} 660 292 0 0 0.2 0.2 {}
+N 600 160 600 220 {}
+N 600 220 600 280 {}
+N 640 190 640 220 {}
+N 640 220 640 250 {}
+C {lab_pin.sym} 600 220 0 1 {name=l45 sig_type=std_logic lab=out}
+C {lab_pin.sym} 640 220 0 0 {name=l46 sig_type=std_logic lab=xb}
+T {Hold-off: copies of the line gate, three and a half line stages and the squaring inverter, T/2 - d/2 in lock} -560 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=Mtp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 440 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 410 0 0 {name=l48 sig_type=std_logic lab=out}
+C {lab_pin.sym} -20 440 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {line gate copy} 40 452 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=Mtn l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 560 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 590 0 0 {name=l51 sig_type=std_logic lab=out}
+C {lab_pin.sym} -20 560 0 0 {name=l52 sig_type=std_logic lab=vdd}
+N 20 470 20 500 {}
+N 20 500 20 530 {}
+C {xschem/dstage.sym} 240 500 0 0 {name=x1}
+C {lab_pin.sym} 200 560 0 0 {name=l53 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 227 560 0 0 {name=l54 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 253 560 0 0 {name=l55 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 280 560 0 0 {name=l56 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 220 440 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 440 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {xschem/dstage.sym} 480 500 0 0 {name=x2}
+C {lab_pin.sym} 440 560 0 0 {name=l59 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 467 560 0 0 {name=l60 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 493 560 0 0 {name=l61 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 520 560 0 0 {name=l62 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 460 440 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 440 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {xschem/dstage.sym} 720 500 0 0 {name=x3}
+C {lab_pin.sym} 680 560 0 0 {name=l65 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 707 560 0 0 {name=l66 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 733 560 0 0 {name=l67 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 760 560 0 0 {name=l68 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 700 440 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 440 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {xschem/dstage.sym} 980 440 0 0 {name=x4a}
+C {lab_pin.sym} 940 500 0 0 {name=l71 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 967 500 0 0 {name=l72 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 993 500 0 0 {name=l73 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1020 500 0 0 {name=l74 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 960 380 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 380 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {xschem/dstage.sym} 980 620 0 0 {name=x4b}
+C {lab_pin.sym} 940 680 0 0 {name=l77 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 967 680 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 993 680 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 680 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 560 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 560 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {band loads off: half a stage} 940 690 0 0 0.2 0.2 {}
+N 20 500 100 500 {}
+N 100 500 160 500 {}
+N 320 500 360 500 {}
+N 360 500 400 500 {}
+N 560 500 600 500 {}
+N 600 500 640 500 {}
+N 800 500 860 500 {}
+N 860 500 860 440 {}
+N 860 440 900 440 {}
+N 860 500 860 620 {}
+N 860 620 900 620 {}
+N 1060 440 1100 440 {}
+N 1100 440 1100 530 {}
+N 1100 530 1100 620 {}
+N 1100 620 1060 620 {}
+C {sg13g2_pr/cap_cmim.sym} 100 730 0 0 {name=Cw0 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 760 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {route of the line} 120 725 0 0 0.2 0.2 {}
+N 100 500 100 700 {}
+C {sg13g2_pr/cap_cmim.sym} 360 730 0 0 {name=Cw1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 760 0 0 {name=l84 sig_type=std_logic lab=vss}
+N 360 500 360 700 {}
+C {sg13g2_pr/cap_cmim.sym} 600 730 0 0 {name=Cw2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 760 0 0 {name=l85 sig_type=std_logic lab=vss}
+N 600 500 600 700 {}
+C {sg13g2_pr/cap_cmim.sym} 860 730 0 0 {name=Cw3 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 760 0 0 {name=l86 sig_type=std_logic lab=vss}
+N 860 620 860 700 {}
+C {lab_pin.sym} 100 500 0 0 {name=l87 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 360 500 0 0 {name=l88 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 600 500 0 0 {name=l89 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 860 500 0 0 {name=l90 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 1100 530 0 0 {name=l91 sig_type=std_logic lab=c4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 420 0 0 {name=Mqp1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 420 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 390 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 520 0 0 {name=Mqp2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 520 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 520 0 0 {name=l95 sig_type=std_logic lab=force}
+T {force disarms the set} 1280 532 0 0 0.2 0.2 {}
+N 1260 450 1260 490 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 660 0 0 {name=Mqn1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 660 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 690 0 0 {name=l97 sig_type=std_logic lab=vss}
+T {copy of the squaring inverter} 1280 672 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 660 0 0 {name=Mqn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 660 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 690 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1360 660 0 0 {name=l100 sig_type=std_logic lab=force}
+N 1260 550 1260 590 {}
+N 1260 590 1260 630 {}
+N 1260 590 1400 590 {}
+N 1400 590 1400 630 {}
+N 1100 530 1180 530 {}
+N 1180 530 1180 420 {}
+N 1180 420 1220 420 {}
+N 1180 530 1180 660 {}
+N 1180 660 1220 660 {}
+C {lab_pin.sym} 1400 590 0 0 {name=l101 sig_type=std_logic lab=k}
