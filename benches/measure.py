@@ -199,3 +199,54 @@ def worst(values, key=None, mode="max"):
         if picked is None or (number > picked[1] if mode == "max" else number < picked[1]):
             picked = (name, number)
     return picked
+
+
+def _response(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 4:
+        raise ValueError(f"{name}: need at least 4 cycles of response, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: non-finite value in the response")
+    return values
+
+
+def response_error_pct(measured_s, model_s, step_s):
+    """RMS difference of two step responses, cycle by cycle, over the step's size, in percent.
+
+    Both are error sequences in seconds from the first comparison after the step, with
+    any static offset already removed. They must have the same length.
+    """
+    measured = _response(measured_s, "measured")
+    modelled = _response(model_s, "model")
+    if measured.size != modelled.size:
+        raise ValueError(f"responses differ in length: {measured.size} and {modelled.size}")
+    if not step_s or not math.isfinite(step_s):
+        raise ValueError(f"step must be finite and not zero, not {step_s}")
+    return float(100 * np.sqrt(np.mean((measured - modelled) ** 2)) / abs(step_s))
+
+
+def response_tau(errors_s, step_s):
+    """Settling time constant in cycles: the error summed over the response, over the step.
+
+    A first-order sampled loop, whose error shrinks by (1 - a) a cycle, gives 1/a. The
+    response must start with the step's sign, and a sum of the other sign is an error.
+    """
+    errors = _response(errors_s, "response")
+    if not step_s or not math.isfinite(step_s):
+        raise ValueError(f"step must be finite and not zero, not {step_s}")
+    tau = float(np.sum(errors) / step_s)
+    if tau <= 0:
+        raise ValueError(f"the response sums to {tau:.3g} steps: it does not follow the step's sign")
+    return tau
+
+
+def narrowest_phase(time_s, values, level, period_at):
+    """Narrowest high or low phase as a share of the reference period in force when it began.
+
+    period_at maps an array of times to the reference period at each.
+    """
+    rises, falls = _cycles(time_s, values, level)
+    highs = falls - rises[:-1]
+    lows = rises[1:] - falls
+    shares = np.concatenate((highs / period_at(rises[:-1]), lows / period_at(falls)))
+    return float(np.min(shares))

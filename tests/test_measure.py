@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (average_power, crossings, duty_cycles, phase_error, pulse_widths,
-                     read_wrdata, tie_pp, worst)
+from measure import (average_power, crossings, duty_cycles, narrowest_phase, phase_error, pulse_widths,
+                     read_wrdata, response_error_pct, response_tau, tie_pp, worst)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 600e6
@@ -207,3 +207,79 @@ def test_worst_bad_input():
         worst({})
     with pytest.raises(ValueError, match="NaN"):
         worst({"typ": 1.0, "slow": float("nan")})
+
+
+# step responses
+
+def geometric(a, step=33 * PS, cycles=40):
+    return step * (1 - a) ** np.arange(cycles)
+
+
+def test_response_error_known_offset():
+    model = geometric(0.1)
+    assert response_error_pct(model + 3.3 * PS, model, 33 * PS) == pytest.approx(10.0)
+    assert response_error_pct(model, model, -33 * PS) == pytest.approx(0.0)
+
+
+def test_response_error_catches_sign_and_gain():
+    model = geometric(0.1)
+    # a swapped sign doubles every sample: 200% of the RMS of 0.9^n over 40 cycles
+    rms = np.sqrt(np.mean(0.81 ** np.arange(40)))
+    assert response_error_pct(-model, model, 33 * PS) == pytest.approx(200 * rms)
+    slow = response_error_pct(geometric(0.05), model, 33 * PS)
+    assert 10 < slow < 40
+    assert response_error_pct(model, geometric(0.05), 33 * PS) == pytest.approx(slow)
+
+
+@pytest.mark.parametrize("measured, model, step", [
+    (geometric(0.1), geometric(0.1, cycles=39), 33 * PS),
+    (geometric(0.1)[:3], geometric(0.1)[:3], 33 * PS),
+    (np.append(geometric(0.1)[:-1], np.nan), geometric(0.1), 33 * PS),
+    (geometric(0.1), geometric(0.1), 0.0),
+])
+def test_response_error_bad_input(measured, model, step):
+    with pytest.raises(ValueError):
+        response_error_pct(measured, model, step)
+
+
+def test_response_tau():
+    assert response_tau(geometric(0.2, cycles=400), 33 * PS) == pytest.approx(5.0)
+    assert response_tau(geometric(0.1, cycles=400), 33 * PS) == pytest.approx(10.0)
+    assert response_tau(-geometric(0.1, cycles=400), -33 * PS) == pytest.approx(10.0)
+
+
+def test_response_tau_wrong_sign():
+    with pytest.raises(ValueError, match="sign"):
+        response_tau(geometric(0.1), -33 * PS)
+    with pytest.raises(ValueError):
+        response_tau([1e-12, 2e-12], 33 * PS)
+
+
+# narrowest phase
+
+def constant(period):
+    return lambda times: np.full(np.shape(times), period)
+
+
+def test_narrowest_phase_both_orders():
+    for duty in (0.3, 0.7):
+        time, values = square(duty=duty)
+        assert narrowest_phase(time, values, 0.6, constant(PERIOD)) == pytest.approx(0.3, abs=0.002)
+
+
+def test_narrowest_phase_uses_period_in_force():
+    time, values = square(duty=0.45)
+    # a period 10% shorter from the third edge on makes those phases 10% wider in share
+    later = 0.2e-9 + 2.5 * PERIOD
+
+    def period_at(times):
+        return np.where(np.asarray(times) < later, PERIOD, 0.9 * PERIOD)
+
+    assert narrowest_phase(time, values, 0.6, period_at) == pytest.approx(0.45, abs=0.002)
+    assert narrowest_phase(time, values, 0.6, constant(2 * PERIOD)) == pytest.approx(0.225, abs=0.002)
+
+
+def test_narrowest_phase_too_short():
+    time, values = square(cycles=1)
+    with pytest.raises(ValueError):
+        narrowest_phase(time, values, 0.6, constant(PERIOD))
