@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists loop line logic plots behavioural check test signoff leaf crossings clean
+.PHONY: all netlists loop line logic plots behavioural check test signoff leaf crossings model-table clean
 
 all: netlists
 
@@ -46,6 +46,11 @@ behavioural:
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
 crossings: netlists
 	$(PYTHON) benches/crossings.py
+
+# the model's parameters from the model bench at every corner, into model/corners.json
+model-table: netlists
+	@for corner in typ slow fast; do signoff sim signoff/dll.toml model --corner $$corner || exit 1; done
+	$(PYTHON) -m model.table collect
 
 # one leaf bench at typ: make leaf BENCH=pfd
 leaf: netlists

@@ -62,16 +62,19 @@ def duty_rest(params, band, fref):
     return vc1, float(net(vc1)[1])
 
 
-def locked_core(params, fref, band, duty_in=0.3, vc1=None):
-    """A Core in lock at fref in band: hand-off done, duty loop on and settled unless vc1 is given."""
+def locked_core(params, fref, band, duty_in=0.3, vc1=None, duty_loop=True):
+    """A Core in lock at fref in band with the hand-off done. The duty loop runs from its rest
+    point, or from vc1 when given; without it vc1 is held at vmid."""
     period = 1.0 / fref
-    if vc1 is None:
+    if not duty_loop:
+        vc1 = params.vmid
+    elif vc1 is None:
         vc1, _ = duty_rest(params, band, fref)
     vctrl = lock_vctrl(params, band, period, vc1)
     if vctrl is None:
         raise ModelError(f"band {band} has no lock point at {fref / 1e6:.1f} MHz")
     core = Core(params, fref, duty_in)
-    controls = dict(LOCKED, band=band)
+    controls = dict(LOCKED, band=band, pwcl_en=duty_loop)
     core.cycle(dict(controls, preset=True))
     core.vctrl, core.vc1 = vctrl, vc1
     for _ in range(2):
@@ -80,17 +83,18 @@ def locked_core(params, fref, band, duty_in=0.3, vc1=None):
     return core, controls
 
 
-def period_step_response(params, fref, band, step_fraction, cycles, vc1=None):
+def period_step_response(params, fref, band, step_fraction, cycles, vc1=None, duty_loop=True):
     """Phase error at the detector (s), one value a reference cycle, after the period steps.
 
     The loop starts in lock at fref in band with the hand-off done and the duty loop on at
-    its rest point (or at vc1 when given). The period then becomes (1 + step_fraction) / fref;
+    its rest point (or at vc1 when given), or off with vc1 at vmid when duty_loop is false.
+    The period then becomes (1 + step_fraction) / fref;
     element 0 is the first comparison at the new period, so it is close to -step_fraction / fref,
     and each later element shrinks by about (1 - a) in the linear range.
     """
     if cycles < 1:
         raise ValueError("cycles must be 1 or more")
-    core, controls = locked_core(params, fref, band, vc1=vc1)
+    core, controls = locked_core(params, fref, band, vc1=vc1, duty_loop=duty_loop)
     core.set_reference(fref / (1 + step_fraction))
     errors = []
     for _ in range(cycles):

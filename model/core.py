@@ -1,7 +1,5 @@
 """The analog core, sampled once a reference cycle."""
 
-import numpy as np
-
 CONTROLS = ("band", "preset", "cp_en", "sel_corr", "out_en", "pwcl_en", "arm", "missing_clr")
 FLAGS = ("early", "lock_det", "missing", "missing_live", "duty_flag", "phase_flag")
 
@@ -147,7 +145,7 @@ class Core:
         self.released += 1
         self.compared = self.launched and self.released >= 2
         if self.compared:
-            self.error = float(np.clip(self.feedback_delay(band, sel_corr) - self.period, -self.period, self.period))
+            self.error = min(max(self.feedback_delay(band, sel_corr) - self.period, -self.period), self.period)
             if self.released == 2:
                 self.early = self.error < 0
             inside = abs(self.error) < params.lock_window * self.period
@@ -158,16 +156,16 @@ class Core:
         # output and duty pump
         gated = not out_en or self.missing
         high = 0.0 if gated else self.high_time(band)
-        self.duty = float(np.clip(high / self.period, 0.0, 1.0))
+        self.duty = min(max(high / self.period, 0.0), 1.0)
         if pwcl_en:
             source, sink = params.duty_pump(1.0 / self.period, self.vc1)
             charge = (source * (1 - self.duty) - sink * self.duty) * self.period
-            self.vc1 = float(np.clip(self.vc1 + charge / params.dpump_cap, 0.0, params.vdd))
+            self.vc1 = min(max(self.vc1 + charge / params.dpump_cap, 0.0), params.vdd)
 
         # main pump
         if cp_en and self.compared:
             current = params.icp(band, self.vctrl, self.error > 0)
-            self.vctrl = float(np.clip(self.vctrl + current * self.error / params.cap, 0.0, params.vdd))
+            self.vctrl = min(max(self.vctrl + current * self.error / params.cap, 0.0), params.vdd)
         return self._flags(out_en)
 
     def _flags(self, out_en):

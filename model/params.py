@@ -2,6 +2,7 @@
 
 import json
 import math
+from bisect import bisect_right
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,17 @@ CORNERS = ("typ", "slow", "fast")
 
 class ParameterError(ValueError):
     pass
+
+
+def interpolate(x, xs, ys):
+    """np.interp for one float on plain lists, which is what the model calls every cycle."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    k = bisect_right(xs, x)
+    share = (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+    return ys[k - 1] + share * (ys[k] - ys[k - 1])
 
 
 def _number(record, key, where, low=-math.inf, high=math.inf):
@@ -102,8 +114,12 @@ class Params:
         if np.any(np.diff(delay, axis=1) >= 0):
             raise ParameterError(f"{where}: delay must fall as vctrl rises in every band")
         self.line_delay = delay
-        self._line = [PchipInterpolator(self.line_vctrl, row, extrapolate=False) for row in delay]
-        self._line_slope = [curve.derivative() for curve in self._line]
+        # a dense table of the monotone cubic keeps each cycle of the model cheap
+        grid = np.linspace(self.line_vctrl[0], self.line_vctrl[-1], 4001)
+        curves = [PchipInterpolator(self.line_vctrl, row) for row in delay]
+        self._grid = grid.tolist()
+        self._line = [curve(grid).tolist() for curve in curves]
+        self._line_slope = [curve.derivative()(grid).tolist() for curve in curves]
 
         where = f"{name}.pump"
         pump = _group(record, "pump", name)
@@ -132,6 +148,10 @@ class Params:
         self.g, self.p, self.q = (_number(paths, key, where, 0, 2e-9) for key in ("g", "p", "q"))
         self.duty_point = _number(paths, "duty_point", where, -2e-9, 2e-9)
 
+        self._lists = {name: getattr(self, name).tolist() for name in (
+            "trim_vc1", "trim_delay", "pump_vctrl", "pump_up", "pump_down",
+            "dpump_fref", "dpump_vc1", "dpump_source", "dpump_sink")}
+
     @staticmethod
     def _rows(group, key, where, rows, columns):
         try:
@@ -148,18 +168,16 @@ class Params:
 
     def line(self, band, vctrl):
         """Feedback delay with vc1 at vmid. Outside the measured vctrl range the end value holds."""
-        vctrl = float(np.clip(vctrl, self.line_vctrl[0], self.line_vctrl[-1]))
-        return float(self._line[band](vctrl))
+        return interpolate(vctrl, self._grid, self._line[band])
 
     def kdl(self, band, vctrl):
         """-dT/dvctrl in s/V, zero outside the measured range."""
         if not self.line_vctrl[0] <= vctrl <= self.line_vctrl[-1]:
             return 0.0
-        return -float(self._line_slope[band](vctrl))
+        return -interpolate(vctrl, self._grid, self._line_slope[band])
 
     def trim(self, vc1):
-        vc1 = float(np.clip(vc1, self.trim_vc1[0], self.trim_vc1[-1]))
-        return float(np.interp(vc1, self.trim_vc1, self.trim_delay))
+        return interpolate(vc1, self._lists["trim_vc1"], self._lists["trim_delay"])
 
     def feedback_delay(self, band, vctrl, vc1):
         """g + 8d + d_t + p through the replica path, at any vc1."""
@@ -168,15 +186,17 @@ class Params:
     # pumps
 
     def icp(self, band, vctrl, up):
-        table = self.pump_up if up else self.pump_down
-        return float(np.interp(vctrl, self.pump_vctrl, table[band]))
+        table = self._lists["pump_up" if up else "pump_down"]
+        return interpolate(vctrl, self._lists["pump_vctrl"], table[band])
 
     def duty_pump(self, fref, vc1):
         """Effective source and sink currents of the duty pump at this reference frequency."""
+        lists = self._lists
+
         def at(table):
-            by_frequency = [np.interp(vc1, self.dpump_vc1, row) for row in table]
-            return float(np.interp(fref, self.dpump_fref, by_frequency))
-        return at(self.dpump_source), at(self.dpump_sink)
+            by_frequency = [interpolate(vc1, lists["dpump_vc1"], row) for row in table]
+            return interpolate(fref, lists["dpump_fref"], by_frequency)
+        return at(lists["dpump_source"]), at(lists["dpump_sink"])
 
     def loop_gain(self, band, vctrl, up=True):
         """a = Icp Kdl / C, the fraction of a phase error removed each cycle."""

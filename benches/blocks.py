@@ -1,0 +1,471 @@
+"""Block measurements that the phase-domain model takes, and the model bench."""
+
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+for folder in (BENCHES, ROOT):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+from loop import BenchError, defined_subcircuits, kit_cells, run_ngspice  # noqa: E402
+from measure import crossings, read_wrdata  # noqa: E402
+
+EDGE = 50e-12
+KIT = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_2"]
+PUMP_WINDOW = 8e-9
+DPUMP_FREQUENCIES = (300e6, 600e6)
+DPUMP_DUTIES = (0.4, 0.6)
+TRIM_EDGES = 4
+TRIM_PERIOD = 5e-9
+AC_FREQUENCY = 10e6
+RESULT = "model_params.json"
+
+
+# netlist access
+
+def subcircuit_ports(netlist_text, cell):
+    """Port names of one subcircuit, continuation lines included."""
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", netlist_text)
+    if not found:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    return found[1].replace("\n+", " ").split()
+
+
+class Deck:
+    """Lines of one deck, with instances wired by port name so that a changed port order
+    or a new port of a leaf is still connected."""
+
+    def __init__(self, env, title):
+        self.env = env
+        self.netlist = Path(env["netlist"]).read_text()
+        self.lines = [title, f".include {env['header']}", f".include {env['netlist']}",
+                      kit_cells(KIT, defined_subcircuits(env["netlist"]))]
+
+    def ports(self, cell):
+        return subcircuit_ports(self.netlist, cell)
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def own_nets(self, cell, label):
+        """A net PORT_LABEL for every port but the supplies, to share between instances."""
+        return {port: f"{port}_{label}" for port in self.ports(cell) if port not in ("vdd", "vss")}
+
+    def instance(self, label, cell, **nets):
+        """Ports not named in nets get a net of their own, PORT_LABEL; vdd and vss are the supplies."""
+        wired = []
+        for port in self.ports(cell):
+            if port in nets:
+                wired.append(str(nets[port]))
+            elif port == "vdd":
+                wired.append("vdd")
+            elif port == "vss":
+                wired.append("0")
+            else:
+                wired.append(f"{port}_{label}")
+        self.lines.append(f"x{label} {' '.join(wired)} {cell}")
+
+    def run(self, folder, name, control):
+        deck = Path(folder) / f"{name}.sp"
+        deck.write_text("\n".join(self.lines + [".control", "set num_threads=1", *control, ".endc", ".end", ""]))
+        log, _ = run_ngspice(deck, Path(folder) / f"{name}.log")
+        return log
+
+
+def echoed(log, name):
+    """Values printed by the deck as 'name index value'."""
+    values = {}
+    for index, text in re.findall(rf"(?m)^{name} (\d+) (\S+)\s*$", log):
+        try:
+            values[int(index)] = float(text)
+        except ValueError:
+            raise BenchError(f"{name} {index} did not measure ({text})") from None
+    return values
+
+
+def wire_load(node, folder=ROOT / "spice"):
+    """Estimated wire capacitance on a node, summed over the Cw* capacitors of the SPICE levels."""
+    total = 0.0
+    for path in sorted(Path(folder).glob("*.sp")):
+        for value in re.findall(rf"(?im)^Cw\S*\s+{node}\s+vss\s+([\d.]+)f\s*$", path.read_text()):
+            total += float(value) * 1e-15
+    return total
+
+
+def band_nets(band, vdd):
+    return {f"b{bit}": vdd if band >> bit & 1 else 0 for bit in range(3)}
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + ")"
+
+
+# main pump: current by band over vctrl, clamp levels
+
+def pump_levels(vdd):
+    return np.round(np.linspace(0.25, vdd - 0.25, 7), 4)
+
+
+def measure_pump(env, folder):
+    vdd = float(env["vdd"])
+    levels = pump_levels(vdd)
+    deck = Deck(env, "main pump current by band, clamp levels")
+    deck.add(f"vdd vdd 0 {vdd}")
+    held, up_drive, down_drive = [(0, levels[0])], [(0, 0)], [(0, 0)]
+    for index, level in enumerate(levels):
+        start = 2 * index * PUMP_WINDOW
+        if index:
+            held += [(start - 20e-12, levels[index - 1]), (start, level)]
+        middle = start + PUMP_WINDOW
+        up_drive += [(start + 0.5e-9, 0), (start + 0.5e-9 + EDGE, vdd), (middle - EDGE, vdd), (middle, 0)]
+        down_drive += [(middle + 0.5e-9, 0), (middle + 0.5e-9 + EDGE, vdd), (middle + PUMP_WINDOW - EDGE, vdd),
+                       (middle + PUMP_WINDOW, 0)]
+    stop = 2 * len(levels) * PUMP_WINDOW
+    deck.add(f"vup_s up_s 0 {pwl(up_drive)}", f"vdn_s dn_s 0 {pwl(down_drive)}",
+             "xbu up up_s vdd 0 sg13g2_buf_2", "xiu upb up vdd 0 sg13g2_inv_2",
+             "xbd dn dn_s vdd 0 sg13g2_buf_2", "xid dnb dn vdd 0 sg13g2_inv_2",
+             f"vheld held 0 {pwl(held)}", f"vhigh high 0 {vdd}")
+    for band in range(8):
+        label = f"p{band}"
+        nets = deck.own_nets("bias", label)
+        deck.instance(f"bias{band}", "bias", **nets)
+        deck.add(f"ridp{band} idp_{label} vdd 60k")
+        deck.add(f"vh{band} held vctrl_{label} 0")
+        deck.instance(label, "cp", up="up", upb="upb", dn="dn", dnb="dnb", preset=0, cp_en="high",
+                      vctrl=f"vctrl_{label}", **band_nets(band, vdd),
+                      **{port: nets[port] for port in ("icp", "vpreset", "vsearch") if port in nets})
+
+    # clamps: preset with cp_en high, and cp_en low
+    for label, preset, enable in (("pre", "high", "high"), ("srch", 0, 0)):
+        nets = deck.own_nets("bias", label)
+        deck.instance(f"bias_{label}", "bias", **nets)
+        deck.add(f"ridp_{label} idp_{label} vdd 60k")
+        deck.instance(label, "cp", up=0, upb="high", dn=0, dnb="high", preset=preset, cp_en=enable,
+                      vctrl=f"vctrl_{label}", **band_nets(0, vdd),
+                      **{port: nets[port] for port in ("icp", "vpreset", "vsearch") if port in nets})
+
+    control = [f"tran 20p {stop:.5e}"]
+    for index in range(len(levels)):
+        start = 2 * index * PUMP_WINDOW
+        for band in range(8):
+            for direction, offset in (("up", 0), ("down", PUMP_WINDOW)):
+                begin = start + offset + 3e-9
+                control += [f"meas tran c{direction}{band}_{index} avg i(vh{band}) from={begin:.5e} to={begin + 4.5e-9:.5e}",
+                            f"echo {direction}{band} {index} $&c{direction}{band}_{index}"]
+    control += [f"meas tran vpre find v(vctrl_pre) at={stop - 1e-9:.5e}", "echo vpreset 0 $&vpre",
+                f"meas tran vsrch find v(vctrl_srch) at={stop - 1e-9:.5e}", "echo vsearch 0 $&vsrch"]
+    log = deck.run(folder, "blocks_pump", control)
+
+    # the held source sits between held and vctrl, so a pump sourcing into vctrl reads negative
+    up = [[echoed(log, f"up{band}").get(index) for index in range(len(levels))] for band in range(8)]
+    down = [[echoed(log, f"down{band}").get(index) for index in range(len(levels))] for band in range(8)]
+    if any(value is None for row in up + down for value in row):
+        raise BenchError("a pump current did not measure; see blocks_pump.log")
+    up = -np.array(up)
+    down = np.array(down)
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise BenchError("a pump current has the wrong sign; see blocks_pump.log")
+    clamps = {name: echoed(log, name).get(0) for name in ("vpreset", "vsearch")}
+    if None in clamps.values():
+        raise BenchError("a clamp level did not measure; see blocks_pump.log")
+    return {"vctrl": levels.tolist(), "up": up.tolist(), "down": down.tolist()}, clamps
+
+
+# capacitance on vctrl and vc1, small signal
+
+def measure_caps(env, folder):
+    """Capacitance on vctrl (pump, line stages, htd and lockdet replicas) and on vc1 (duty pump,
+    both trimmed cells), from the imaginary current of an AC source on each node, plus wires."""
+    vdd = float(env["vdd"])
+    deck = Deck(env, "capacitance on vctrl and vc1")
+    deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}",
+             f"vac1 vctrl 0 dc {vdd / 2:.4f} ac 1", f"vac2 vc1 0 dc {vdd / 2:.4f} ac 1")
+    bias = deck.own_nets("bias", "c")
+    deck.instance("bias", "bias", **bias)
+    deck.instance("cp", "cp", up=0, upb="high", dn=0, dnb="high", preset=0, cp_en="high", vctrl="vctrl",
+                  **band_nets(0, vdd), **{port: bias[port] for port in ("icp", "vpreset", "vsearch") if port in bias})
+    for stage in range(8):
+        deck.instance(f"stage{stage}", "dstage", vctrl="vctrl", **band_nets(0, vdd))
+    for copy in range(2):
+        deck.instance(f"htd{copy}", "htd", set=0, rst=0, force="high", vctrl="vctrl", **band_nets(0, vdd))
+    deck.instance("lockdet", "lockdet", ref=0, fb=0, rst="high", vctrl="vctrl", **band_nets(0, vdd))
+    deck.instance("dpump", "dpump", clk=0, en="high", vc1="vc1", idp=bias["idp"], vmid=bias["vmid"])
+    for copy in range(2):
+        deck.instance(f"tcell{copy}", "tcell", **{"in": 0}, vc1="vc1", vctrl="vctrl", **band_nets(0, vdd))
+    control = [f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}",
+               "let cvctrl = -imag(i(vac1)) / (2 * pi * frequency)",
+               "let cvc1 = -imag(i(vac2)) / (2 * pi * frequency)",
+               "echo cap 0 $&cvctrl", "echo cap 1 $&cvc1"]
+    log = deck.run(folder, "blocks_caps", control)
+    caps = echoed(log, "cap")
+    if set(caps) != {0, 1}:
+        raise BenchError("a node capacitance did not measure; see blocks_caps.log")
+    vctrl, vc1 = abs(caps[0]) + wire_load("vctrl"), abs(caps[1]) + wire_load("vc1")
+    for name, value in (("vctrl", vctrl), ("vc1", vc1)):
+        if not 10e-15 < value < 100e-12:
+            raise BenchError(f"capacitance on {name} of {value:.3e} F is not plausible; see blocks_caps.log")
+    return vctrl, vc1
+
+
+# duty pump: effective currents with clk_out running
+
+def dpump_levels(vdd):
+    return np.round(np.linspace(0.35, vdd - 0.35, 3), 4)
+
+
+def pump_split(duties, currents):
+    """Source and sink currents of a pump whose current into its node is source (1 - D) - sink D,
+    from the currents at two duty cycles."""
+    (d1, d2), (i1, i2) = duties, currents
+    if not 0 < d1 < 1 or not 0 < d2 < 1 or abs(d2 - d1) < 0.02:
+        raise ValueError(f"duty cycles {d1:.3f} and {d2:.3f} do not give a slope")
+    slope = (i2 - i1) / (d2 - d1)
+    if slope >= 0:
+        raise ValueError("the current does not fall as the duty rises")
+    source = i1 - slope * d1
+    sink = -slope - source
+    return source, sink
+
+
+def measure_dpump(env, folder):
+    """Average current into vc1 at two duty cycles, each frequency and vc1, through outgate and
+    obuf into 200 fF as in the loop, and the high time that outgate and obuf add."""
+    vdd = float(env["vdd"])
+    levels = dpump_levels(vdd)
+    deck = Deck(env, "duty pump currents through the output path")
+    deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}")
+    chains, sources = [], []
+    for fref in DPUMP_FREQUENCIES:
+        period = 1 / fref
+        for duty in DPUMP_DUTIES:
+            label = f"s{int(fref / 1e6)}_{int(duty * 100)}"
+            sources.append((fref, label))
+            deck.add(f"v{label} src_{label} 0 pulse(0 {vdd} 0.5n {EDGE} {EDGE} {duty * period - EDGE:.5e} {period:.5e})",
+                     f"r{label} src_{label} drv_{label} 200",
+                     f"xb{label} clk_{label} drv_{label} vdd 0 sg13g2_buf_4")
+            deck.instance(f"g{label}", "outgate", clk=f"clk_{label}", en="high", force=0, out=f"gated_{label}")
+            deck.instance(f"o{label}", "obuf", **{"in": f"gated_{label}"}, out=f"out_{label}")
+            deck.add(f"cl{label} out_{label} 0 200f")
+            for index, level in enumerate(levels):
+                chain = f"{label}_{index}"
+                bias = deck.own_nets("bias", chain)
+                deck.instance(f"bias{chain}", "bias", **bias)
+                deck.add(f"ricp{chain} icp_{chain} vdd 60k", f"vh{chain} vc1_{chain} 0 {level:.4f}")
+                deck.instance(f"d{chain}", "dpump", clk=f"out_{label}", en="high", idp=bias["idp"],
+                              vmid=bias["vmid"], vc1=f"vc1_{chain}")
+                chains.append((fref, index, chain, label))
+    start, span = 8e-9, 10e-9
+    control = [f"tran 10p {start + span + 0.2e-9:.4e}", "let half = v(vdd)[0] / 2"]
+    for fref, label in sources:
+        end = start + int(round(span * fref)) / fref
+        control += [
+            f"meas tran r{label} when v(out_{label})=$&half rise=1 td={start:.5e}",
+            f"meas tran f{label} when v(out_{label})=$&half fall=1 td=$&r{label}",
+            f"meas tran ri{label} when v(clk_{label})=$&half rise=1 td={start:.5e}",
+            f"meas tran fi{label} when v(clk_{label})=$&half fall=1 td=$&ri{label}",
+            f"let h{label} = f{label} - r{label}",
+            f"let hi{label} = fi{label} - ri{label}",
+            f"echo high {len(control)} {label} $&h{label}",
+            f"echo high_in {len(control)} {label} $&hi{label}",
+        ]
+    for number, (fref, index, chain, label) in enumerate(chains):
+        end = start + int(round(span * fref)) / fref
+        control += [f"meas tran i{number} avg i(vh{chain}) from={start:.5e} to={end:.5e}",
+                    f"echo current {number} $&i{number}",
+                    f"meas tran vmid{number} find v(vmid_{chain}) at={end:.5e}",
+                    f"echo vmid {number} $&vmid{number}"]
+    log = deck.run(folder, "blocks_dpump", control)
+    current, vmid = echoed(log, "current"), echoed(log, "vmid")
+    high, high_in = {}, {}
+    for name, found in (("high", high), ("high_in", high_in)):
+        for label, text in re.findall(rf"(?m)^{name} \d+ (\S+) (\S+)\s*$", log):
+            try:
+                found[label] = float(text)
+            except ValueError:
+                raise BenchError(f"{name} of {label} did not measure ({text})") from None
+    if len(current) != len(chains) or len(vmid) != len(chains) or len(high) != len(sources) or len(high_in) != len(sources):
+        raise BenchError("a duty pump chain did not measure; see blocks_dpump.log")
+
+    # I = source (1 - D) - sink D from the two duties at each frequency and vc1
+    source = np.zeros((len(DPUMP_FREQUENCIES), len(levels)))
+    sink = np.zeros_like(source)
+    for row, fref in enumerate(DPUMP_FREQUENCIES):
+        for index in range(len(levels)):
+            picked = [(number, chain[3]) for number, chain in enumerate(chains) if chain[0] == fref and chain[1] == index]
+            duties = [high[label] * fref for _, label in picked]
+            currents = [current[number] for number, _ in picked]
+            try:
+                source[row, index], sink[row, index] = pump_split(duties, currents)
+            except ValueError as error:
+                raise BenchError(f"duty pump at {fref / 1e6:.0f} MHz, vc1 = {levels[index]} V: {error}") from None
+    skew = float(np.mean([high[label] - high_in[label] for _, label in sources]))
+    return ({"fref": list(DPUMP_FREQUENCIES), "vc1": levels.tolist(), "source": source.tolist(), "sink": sink.tolist()},
+            skew, float(np.mean(list(vmid.values()))))
+
+
+# trimmed cell: rising-edge delay over vc1
+
+def trim_levels(vdd):
+    return np.round(np.linspace(0.35, vdd - 0.35, 5), 4)
+
+
+def measure_trim(env, folder):
+    """Delay of the trimmed cell to its output's rising edge, driven by a line stage and
+    loaded by its pulse generator. benches/tcell.py's trim_curve is used where it exists."""
+    vdd = float(env["vdd"])
+    levels = trim_levels(vdd)
+    try:
+        from tcell import trim_curve
+    except ImportError:
+        trim_curve = None
+    if trim_curve is not None:
+        found = trim_curve(env, folder, levels)
+        delays = np.asarray(found["delay"] if isinstance(found, dict) else found, dtype=float)
+        if delays.shape != levels.shape:
+            raise BenchError(f"trim_curve returned {delays.shape} delays for {levels.size} vc1 points")
+        return levels.tolist(), delays.tolist()
+
+    window = TRIM_EDGES * TRIM_PERIOD
+    steps = [(0, levels[0])]
+    for index, level in enumerate(levels[1:], start=1):
+        steps += [(index * window - 20e-12, levels[index - 1]), (index * window, level)]
+    deck = Deck(env, "trimmed cell delay over vc1")
+    deck.add(f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vdd / 2:.4f}", f"vvc1 vc1 0 {pwl(steps)}",
+             f"vsrc src 0 pulse(0 {vdd} 0.3n {EDGE} {EDGE} {TRIM_PERIOD / 2 - EDGE:.4e} {TRIM_PERIOD:.4e})",
+             "rsrc src drv 200", "xdrv a drv vdd 0 sg13g2_buf_2")
+    deck.instance("s7", "dstage", **{"in": "a"}, out="n7", vctrl="vctrl", **band_nets(0, vdd))
+    deck.instance("s8", "dstage", **{"in": "n7"}, out="t8", vctrl="vctrl", **band_nets(0, vdd))
+    deck.instance("tc", "tcell", **{"in": "t8"}, out="tc", vc1="vc1", vctrl="vctrl", **band_nets(0, vdd))
+    deck.instance("tr", "tcell", **{"in": "t8"}, out="tr", vc1="vc1", vctrl="vctrl", **band_nets(0, vdd))
+    deck.instance("pc", "pgen", **{"in": "tc"}, out="pc")
+    deck.instance("pr", "pgen", **{"in": "tr"}, out="pr")
+    deck.add("Cwt8 t8 0 6f", "Cwtc tc 0 9f", "Cwtr tr 0 9f")
+    data = Path(folder) / "blocks_trim.txt"
+    if data.exists():
+        data.unlink()
+    deck.run(folder, "blocks_trim", [f"tran 10p {len(levels) * window:.5e}", "set wr_singlescale", "set wr_vecnames",
+                                     f"wrdata {data.name} v(t8) v(tc)"])
+    wave = read_wrdata(data, ["v(t8)", "v(tc)"])
+    inputs = np.sort(np.concatenate([crossings(wave["time"], wave["v(t8)"], vdd / 2, edge) for edge in ("rise", "fall")]))
+    outputs = crossings(wave["time"], wave["v(tc)"], vdd / 2, "rise")
+    delays = []
+    for index in range(len(levels)):
+        # the last two output edges of each vc1 step, after the cell has settled
+        taken = outputs[(outputs > index * window + 2 * TRIM_PERIOD) & (outputs < (index + 1) * window)]
+        if taken.size < 2:
+            raise BenchError(f"trimmed cell gave {taken.size} rising edges at vc1 = {levels[index]} V")
+        each = [edge - inputs[inputs < edge][-1] for edge in taken[-2:]]
+        if abs(each[0] - each[1]) > 3e-12:
+            raise BenchError(f"trimmed cell edges at vc1 = {levels[index]} V differ by {abs(each[0] - each[1]):.2e} s")
+        delays.append(float(np.mean(each)))
+    return levels.tolist(), delays
+
+
+# line: feedback delay over vctrl for every band
+
+def measure_line(env, folder):
+    import line as line_bench
+    vdd = float(env["vdd"])
+    paths = {"folder": Path(folder), "header": Path(env["header"]).resolve(), "netlist": Path(env["netlist"]).resolve(),
+             "vcdl": ROOT / "spice/vcdl.sp", "cells": line_bench.KIT_CELLS}
+    try:
+        delays = [np.asarray(line_bench.run(band, vdd, paths), dtype=float).tolist() for band in range(8)]
+    except (RuntimeError, ValueError) as error:
+        raise BenchError(f"line: {error}") from None
+    return {"vctrl": np.asarray(line_bench.vctrl_points(vdd), dtype=float).tolist(), "delay": delays}
+
+
+def measure_paths(env, folder):
+    try:
+        from paths import measure_pqg
+    except ImportError:
+        raise BenchError("benches/paths.py has no measure_pqg, so g, p and q are not measured") from None
+    found = measure_pqg(env, folder)
+    return {key: float(found[key]) for key in ("g", "p", "q", "duty_point")}
+
+
+def measure_blocks(env):
+    """Every block parameter of model.Params at the corner of env (the SIGNOFF_ values:
+    dir, header, netlist, vdd, corner), as one record ready for JSON."""
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+    started = time.monotonic()
+    timings = {}
+
+    def timed(name, function):
+        mark = time.monotonic()
+        result = function(env, folder)
+        timings[name] = round(time.monotonic() - mark, 1)
+        return result
+
+    pump, clamps = timed("pump", measure_pump)
+    cap_vctrl, cap_vc1 = timed("caps", measure_caps)
+    dpump, skew, vmid = timed("dpump", measure_dpump)
+    trim_vc1, trim_delay = timed("trim", measure_trim)
+    paths = timed("paths", measure_paths)
+    line = timed("line", measure_line)
+    pump["cap"] = cap_vctrl
+    dpump["cap"] = cap_vc1
+    netlist = Path(env["netlist"]).name
+    return {
+        "vdd": vdd, "vpreset": clamps["vpreset"], "vsearch": clamps["vsearch"], "vmid": vmid,
+        "window": [0.35, vdd - 0.35],
+        "line": line, "pump": pump, "trim": {"vc1": trim_vc1, "delay": trim_delay}, "dpump": dpump,
+        "paths": paths,
+        # the replica mismatch is not measured by any block bench yet, so the hand-off adds no step
+        "handoff_step": 0.0,
+        "output_skew": skew, "lock_window": 0.125, "timeout_periods": 2,
+        "run": {"corner": env["corner"], "command": "signoff sim signoff/dll.toml model --corner " + env["corner"],
+                "netlist": netlist, "source": "schematic" if "schematic" in netlist else "extracted",
+                "handoff_step": "not measured", "seconds": timings,
+                "total_seconds": round(time.monotonic() - started, 1)},
+    }
+
+
+# model bench
+
+def model_bench(env):
+    """Measures the blocks, runs the model at this corner and prints its figures."""
+    import model
+    from model import analysis
+    from model.params import ParameterError
+
+    try:
+        record = measure_blocks(env)
+        (Path(env["dir"]) / RESULT).write_text(json.dumps(record, indent=1) + "\n")
+        params = model.Params(record, env["corner"])
+        started = time.monotonic()
+        lock = analysis.worst_lock_cycles(params)
+        points = analysis.lock_points(params)
+        gains = [params.loop_gain(band, analysis.lock_vctrl(params, band, 1 / fref, vc1), up)
+                 for fref, band, vc1 in points for up in (True, False)]
+        bandwidth = analysis.bandwidth_ratio(params)
+        duty = {int(fref / 1e6): abs(analysis.settled_duty(params, fref, 0.6) - 0.5) * 100 for fref in (300e6, 600e6)}
+        seconds = time.monotonic() - started
+    except (BenchError, ParameterError, analysis.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    print(f"lock_cycles = {lock}")
+    print(f"bw_ratio = {bandwidth:.4f}")
+    print(f"duty_err_pct = {max(duty.values()):.3f}")
+    for mhz, error in duty.items():
+        print(f"duty_err_{mhz}_pct = {error:.3f}")
+    print(f"gain_max = {max(gains):.4f}")
+    print(f"gain_min = {min(gains):.4f}")
+    print(f"vpreset_v = {record['vpreset']:.4f}")
+    print(f"vsearch_v = {record['vsearch']:.4f}")
+    print(f"cap_vctrl_pf = {record['pump']['cap'] * 1e12:.4f}")
+    print(f"cap_vc1_pf = {record['dpump']['cap'] * 1e12:.4f}")
+    for key in ("g", "p", "q", "duty_point"):
+        print(f"{key}_ps = {record['paths'][key] * 1e12:.2f}")
+    print(f"output_skew_ps = {record['output_skew'] * 1e12:.2f}")
+    print(f"measure_s = {record['run']['total_seconds']:.1f}")
+    print(f"model_s = {seconds:.1f}")

@@ -1,0 +1,73 @@
+import os
+
+import pytest
+
+from blocks import Deck, echoed, pump_split, subcircuit_ports, wire_load
+from loop import BenchError
+
+NETLIST = """* two cells
+.subckt cp up upb dn dnb icp preset cp_en
++ vpreset vsearch b0 b1 b2 vctrl vdd vss
+m1 vctrl up vdd vdd pch
+.ends cp
+.subckt bias icp idp vpreset vsearch vmid vdd vss
+.ends bias
+"""
+
+
+@pytest.fixture
+def env(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    return {"dir": str(tmp_path), "header": str(tmp_path / "header.spice"), "netlist": str(netlist),
+            "vdd": "1.2", "corner": "typ"}
+
+
+def test_ports_with_continuation():
+    assert subcircuit_ports(NETLIST, "cp") == ["up", "upb", "dn", "dnb", "icp", "preset", "cp_en", "vpreset",
+                                               "vsearch", "b0", "b1", "b2", "vctrl", "vdd", "vss"]
+    assert subcircuit_ports(NETLIST, "BIAS")[-3:] == ["vmid", "vdd", "vss"]
+    with pytest.raises(BenchError, match="no subcircuit dstage"):
+        subcircuit_ports(NETLIST, "dstage")
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT") and not os.path.isdir("/opt/pdk"), reason="needs the kit's cell library")
+def test_instance_wired_by_port_name(env):
+    deck = Deck(env, "title")
+    shared = deck.own_nets("bias", "p3")
+    assert "vdd" not in shared and shared["vsearch"] == "vsearch_p3"
+    deck.instance("p3", "cp", up="up", dn="dn", vctrl="held", b1=1.2, **{k: shared[k] for k in ("icp", "vsearch")})
+    assert deck.lines[-1] == "xp3 up upb_p3 dn dnb_p3 icp_p3 preset_p3 cp_en_p3 vpreset_p3 vsearch_p3 b0_p3 1.2 b2_p3 held vdd 0 cp"
+
+
+def test_echoed_values():
+    log = "up3 0 1.5E-05\nup3 1 1.4e-05\nup30 0 9\nnoise\n"
+    assert echoed(log, "up3") == {0: 1.5e-05, 1: 1.4e-05}
+    with pytest.raises(BenchError, match="did not measure"):
+        echoed("cap 0 failed\n", "cap")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pump_split_known_answer(order):
+    source, sink = 2.0e-6, 1.8e-6
+    duties = [0.4, 0.6][::order]
+    currents = [source * (1 - d) - sink * d for d in duties]
+    assert pump_split(duties, currents) == pytest.approx((source, sink), rel=1e-9)
+
+
+@pytest.mark.parametrize("duties, currents", [
+    ([0.4, 0.6], [-1e-7, 1e-7]),
+    ([0.5, 0.5], [1e-7, -1e-7]),
+    ([0.4, 1.2], [1e-7, -1e-7]),
+])
+def test_pump_split_rejects_bad_input(duties, currents):
+    with pytest.raises(ValueError):
+        pump_split(duties, currents)
+
+
+def test_wire_load_sums_the_levels(tmp_path):
+    (tmp_path / "a.sp").write_text("Cwvctrl vctrl vss 35f\nCwvc1 vc1 vss 6f\n")
+    (tmp_path / "b.sp").write_text("* level\nCwvctrl vctrl vss 7f\nCwx vctrlx vss 9f\nCw2 vctrl vss 40f\n")
+    assert wire_load("vctrl", tmp_path) == pytest.approx(82e-15)
+    assert wire_load("vc1", tmp_path) == pytest.approx(6e-15)
+    assert wire_load("nothing", tmp_path) == 0

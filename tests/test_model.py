@@ -1,0 +1,224 @@
+import copy
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import model  # noqa: E402
+from model import analysis  # noqa: E402
+from model.params import ParameterError, Params, load_corner  # noqa: E402
+from model.sequence import StartUp, lock_cycles, run  # noqa: E402
+
+VDD = 1.2
+VCTRL = np.linspace(0.35, 0.85, 6)
+FREF = 500e6
+PERIOD = 1 / FREF
+KDL = 1e-9
+CAP = 1e-12
+
+
+def record(gain=0.25, band_gains=None, source=10e-6, sink=10e-6, preset_error=-0.1, lock_band=3):
+    """Bands 0.4 ns apart with a straight T(vctrl) of slope -KDL, so a = Icp KDL / C exactly.
+    At FREF the search keeps lock_band, whose delay at vpreset (0.85 V) is (1 + preset_error) T."""
+    gains = band_gains or [gain] * 8
+    at_preset = PERIOD * (1 + preset_error)
+    delay = [[at_preset + (band - lock_band) * 0.4e-9 + KDL * (0.85 - v) for v in VCTRL] for band in range(8)]
+    currents = [[a * CAP / KDL] * len(VCTRL) for a in gains]
+    return {
+        "vdd": VDD, "vpreset": 0.85, "vsearch": 0.75, "vmid": 0.6, "window": [0.35, 0.85],
+        "line": {"vctrl": VCTRL.tolist(), "delay": delay},
+        "pump": {"vctrl": VCTRL.tolist(), "up": currents, "down": currents, "cap": CAP},
+        "trim": {"vc1": [0.35, 0.6, 0.85], "delay": [250e-12, 100e-12, 5e-12]},
+        "dpump": {"fref": [300e6, 600e6], "vc1": [0.35, 0.85], "source": [[source] * 2] * 2,
+                  "sink": [[sink] * 2] * 2, "cap": 1e-12},
+        "paths": {"g": 30e-12, "p": 150e-12, "q": 110e-12, "duty_point": 100e-12},
+        "handoff_step": 0.0, "output_skew": 0.0, "lock_window": 0.125, "timeout_periods": 2,
+    }
+
+
+def params(**options):
+    return Params(record(**options), "test")
+
+
+# sampled loop
+
+@pytest.mark.parametrize("gain", [0.25, 0.1])
+def test_error_decays_by_one_minus_a(gain):
+    errors = model.period_step_response(params(gain=gain), FREF, 3, 0.02, 12, duty_loop=False)
+    step = 0.02 * PERIOD
+    assert errors[0] == pytest.approx(-step, rel=1e-6)
+    assert errors[1:] / errors[:-1] == pytest.approx(1 - gain, rel=1e-6)
+
+
+def test_longer_period_leaves_the_feedback_early():
+    errors = model.period_step_response(params(), FREF, 3, 0.02, 3, vc1=0.6)
+    assert np.all(errors < 0)
+    errors = model.period_step_response(params(), FREF, 3, -0.02, 3, vc1=0.6)
+    assert np.all(errors > 0)
+
+
+def test_exact_bandwidth_of_the_sampled_loop():
+    assert analysis.exact_bandwidth(0.25) == pytest.approx(0.0462, abs=2e-4)
+    assert analysis.exact_bandwidth(0.268) == pytest.approx(0.050, abs=3e-4)
+
+
+@pytest.mark.parametrize("gain", [0.25, 0.125])
+def test_bandwidth_from_the_sampled_response(gain):
+    errors = model.period_step_response(params(gain=gain), FREF, 3, 0.002, 400, duty_loop=False)
+    found = analysis.bandwidth_from_response(errors, 0.002 * PERIOD)
+    assert found == pytest.approx(analysis.exact_bandwidth(gain), rel=0.01)
+
+
+def test_bandwidth_rejects_an_unsettled_response():
+    errors = model.period_step_response(params(gain=0.01), FREF, 3, 0.002, 20, duty_loop=False)
+    with pytest.raises(model.ModelError):
+        analysis.bandwidth_from_response(errors, 0.002 * PERIOD)
+
+
+def test_worst_bandwidth_in_both_orders():
+    # 500 MHz keeps band 3 and 350 MHz band 5, with different gains
+    gains = [0.05, 0.05, 0.05, 0.1, 0.05, 0.25, 0.05, 0.05]
+    weak = dict(source=1e-9, sink=1e-9)
+    frequencies = [500e6, 350e6]
+    assert [model.search_band(params(), 1 / f) for f in frequencies] == [3, 5]
+    forward = model.bandwidth_ratio(params(band_gains=gains, **weak), frequencies)
+    backward = model.bandwidth_ratio(params(band_gains=gains, **weak), frequencies[::-1])
+    assert forward == backward == pytest.approx(analysis.exact_bandwidth(0.25), rel=0.01)
+
+
+# start-up sequence
+
+def test_cold_start_hand_checked():
+    # flush, three trials and acquisition presets end at clk_div edge 17 (cycle 136); the first
+    # comparison at cycle 138 is already in the window, so lock_det is seen at edges 21 and 22,
+    # and the hand-off runs edges 23 to 30: 240 reference cycles
+    assert lock_cycles(params(), FREF) == 240
+
+
+def test_band_zero_costs_one_more_trial():
+    corner = params(lock_band=0)
+    assert model.search_band(corner, PERIOD) == 0
+    assert lock_cycles(corner, FREF) == 240 + 32
+
+
+def test_slow_acquisition_takes_longer():
+    assert lock_cycles(params(gain=0.02, preset_error=-0.2), FREF) > 240
+
+
+def test_worst_lock_time_in_both_orders():
+    slow = params(band_gains=[0.25, 0.25, 0.25, 0.25, 0.25, 0.02, 0.25, 0.25], preset_error=-0.2)
+    frequencies = [500e6, 350e6]
+    forward = analysis.worst_lock_cycles(slow, frequencies, (0.3,))
+    backward = analysis.worst_lock_cycles(slow, frequencies[::-1], (0.3,))
+    assert forward == backward == max(lock_cycles(slow, f) for f in frequencies)
+    assert forward > 240
+
+
+def test_reference_faster_than_every_band_ends_in_cal_fail():
+    corner = params()
+    assert model.search_band(corner, 1 / 3e9) is None
+    core = model.Core(corner, 3e9)
+    logic = StartUp()
+    run(core, logic, 3000)
+    assert logic.cal_fail
+    assert logic.controls["preset"] and not logic.controls["cp_en"]
+    assert lock_cycles(corner, 3e9) is None
+
+
+def test_reference_stops_and_returns_at_another_frequency():
+    corner = params()
+    core = model.Core(corner, FREF)
+    logic = StartUp()
+    run(core, logic, 3000, lambda logic, core: logic.state == "run")
+    assert logic.band == 3
+    core.set_reference(None)
+    _, flags = run(core, logic, 1)
+    assert not flags["missing_live"]
+    _, flags = run(core, logic, 1)
+    assert flags["missing_live"] and flags["missing"] and not flags["lock_det"]
+    core.set_reference(350e6)
+    states = []
+    run(core, logic, 3000, lambda logic, core: states.append(logic.state) or (logic.state == "run" and "flush" in states))
+    assert logic.state == "run" and logic.band == 5
+    assert not core.missing
+
+
+def test_missing_is_sticky_only_when_armed():
+    core = model.Core(params(), FREF)
+    controls = dict.fromkeys(model.CONTROLS, False)
+    controls["band"] = 3
+    core.set_reference(None)
+    for _ in range(3):
+        flags = core.cycle(controls)
+    assert flags["missing_live"] and not flags["missing"]
+    flags = core.cycle(dict(controls, arm=True))
+    assert flags["missing"]
+    core.set_reference(FREF)
+    assert core.cycle(controls)["missing"]
+    assert not core.cycle(dict(controls, missing_clr=True))["missing"]
+
+
+def test_missing_control_fails():
+    core = model.Core(params(), FREF)
+    with pytest.raises(KeyError):
+        core.cycle({"band": 0, "preset": True})
+    with pytest.raises(ValueError):
+        core.cycle(dict(dict.fromkeys(model.CONTROLS, False), band=8))
+
+
+# duty loop
+
+def test_balanced_pump_settles_at_half():
+    assert analysis.settled_duty(params(), 300e6) == pytest.approx(0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("source, sink", [(10.2e-6, 9.8e-6), (9.8e-6, 10.2e-6)])
+def test_pump_mismatch_sets_the_duty(source, sink):
+    duty = analysis.settled_duty(params(source=source, sink=sink), 300e6)
+    assert duty == pytest.approx(source / (source + sink), abs=1e-4)
+    assert analysis.duty_error_pct(params(source=source, sink=sink), (300e6,)) == pytest.approx(1.0, abs=0.02)
+
+
+# parameter files
+
+def test_committed_table_loads_every_corner():
+    for name in ("typ", "slow", "fast"):
+        assert load_corner(name).name == name
+
+
+def write(tmp_path, table):
+    path = tmp_path / "corners.json"
+    path.write_text(table if isinstance(table, str) else json.dumps(table))
+    return path
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(ParameterError, match="missing"):
+        load_corner("typ", tmp_path / "none.json")
+    with pytest.raises(ParameterError, match="not JSON"):
+        load_corner("typ", write(tmp_path, "{corners: "))
+    with pytest.raises(ParameterError, match="no corners"):
+        load_corner("typ", write(tmp_path, {"typ": record()}))
+    with pytest.raises(ParameterError, match="no corner slow"):
+        load_corner("slow", write(tmp_path, {"corners": {"typ": record()}}))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r.pop("pump"), "pump is missing"),
+    (lambda r: r["pump"].pop("cap"), "cap is missing"),
+    (lambda r: r["line"]["delay"].pop(), "8 rows"),
+    (lambda r: r["line"]["delay"][2].__setitem__(1, float("nan")), "8 rows"),
+    (lambda r: r["line"]["delay"][2].reverse(), "fall as vctrl rises"),
+    (lambda r: r["pump"]["up"][0].__setitem__(0, -1e-6), "positive"),
+    (lambda r: r["trim"].__setitem__("delay", "fast"), "not a list"),
+    (lambda r: r.__setitem__("vsearch", 2.0), "outside"),
+    (lambda r: r["paths"].__setitem__("q", None), "not a number"),
+])
+def test_garbled_corner_fails(change, message):
+    broken = copy.deepcopy(record())
+    change(broken)
+    with pytest.raises(ParameterError, match=message):
+        Params(broken, "test")
