@@ -383,12 +383,36 @@ def measure_line(env, folder):
 
 
 def measure_paths(env, folder):
+    """g, p, q and the duty point from benches/paths.py, and the hand-off step: clk_corr's rise
+    minus the replica's (fb_rep) for the same line edge, both detectors loaded as in the loop."""
     try:
-        from paths import measure_pqg
+        import paths
     except ImportError:
-        raise BenchError("benches/paths.py has no measure_pqg, so g, p and q are not measured") from None
-    found = measure_pqg(env, folder)
-    return {key: float(found[key]) for key in ("g", "p", "q", "duty_point")}
+        raise BenchError("benches/paths.py is missing, so g, p and q are not measured") from None
+    signals = paths.SIGNALS
+    # the replica output is added to the waveforms that the paths deck writes
+    if "v(fb_rep)" not in signals:
+        paths.SIGNALS = tuple(signals) + ("v(fb_rep)",)
+    try:
+        found = paths.measure_pqg(env, folder)
+    finally:
+        paths.SIGNALS = signals
+    result = {key: float(found[key]) for key in ("g", "p", "q", "duty_point")}
+
+    vdd = float(env["vdd"])
+    wave = read_wrdata(Path(folder) / "paths.txt", ["v(line_g)", "v(clk_corr)", "v(fb_rep)"])
+    gate = crossings(wave["time"], wave["v(line_g)"], vdd / 2, "rise")
+    if gate.size <= paths.TIMED_EDGE:
+        raise BenchError("the paths deck has too few line edges for the hand-off step")
+    start = gate[paths.TIMED_EDGE]
+    rises = [crossings(wave["time"], wave[name], vdd / 2, "rise") for name in ("v(clk_corr)", "v(fb_rep)")]
+    rises = [edges[edges > start] for edges in rises]
+    if min(edges.size for edges in rises) == 0:
+        raise BenchError("clk_corr or fb_rep did not rise after the timed line edge")
+    step = float(rises[0][0] - rises[1][0])
+    if abs(step) > 200e-12:
+        raise BenchError(f"hand-off step of {step:.3e} s: the two detector outputs are not from the same edge")
+    return result, step
 
 
 def measure_blocks(env):
@@ -409,7 +433,7 @@ def measure_blocks(env):
     cap_vctrl, cap_vc1 = timed("caps", measure_caps)
     dpump, skew, vmid = timed("dpump", measure_dpump)
     trim_vc1, trim_delay = timed("trim", measure_trim)
-    paths = timed("paths", measure_paths)
+    paths, handoff = timed("paths", measure_paths)
     line = timed("line", measure_line)
     pump["cap"] = cap_vctrl
     dpump["cap"] = cap_vc1
@@ -419,12 +443,11 @@ def measure_blocks(env):
         "window": [0.35, vdd - 0.35],
         "line": line, "pump": pump, "trim": {"vc1": trim_vc1, "delay": trim_delay}, "dpump": dpump,
         "paths": paths,
-        # the replica mismatch is not measured by any block bench yet, so the hand-off adds no step
-        "handoff_step": 0.0,
+        "handoff_step": handoff,
         "output_skew": skew, "lock_window": 0.125, "timeout_periods": 2,
         "run": {"corner": env["corner"], "command": "signoff sim signoff/dll.toml model --corner " + env["corner"],
                 "netlist": netlist, "source": "schematic" if "schematic" in netlist else "extracted",
-                "handoff_step": "not measured", "seconds": timings,
+                "seconds": timings,
                 "total_seconds": round(time.monotonic() - started, 1)},
     }
 
@@ -467,5 +490,6 @@ def model_bench(env):
     for key in ("g", "p", "q", "duty_point"):
         print(f"{key}_ps = {record['paths'][key] * 1e12:.2f}")
     print(f"output_skew_ps = {record['output_skew'] * 1e12:.2f}")
+    print(f"handoff_step_ps = {record['handoff_step'] * 1e12:.2f}")
     print(f"measure_s = {record['run']['total_seconds']:.1f}")
     print(f"model_s = {seconds:.1f}")

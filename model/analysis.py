@@ -160,19 +160,19 @@ def bandwidth_ratio(params, frequencies=FREQUENCIES, step_fraction=0.002, cycles
 
 
 def settled_duty(params, fref, duty_in=0.6, cycles=40000):
-    """Output duty after the duty loop has run from vmid for a number of cycles in lock."""
+    """Output duty after the duty loop has run from vmid for a number of cycles in lock.
+    It must agree with the rest point of duty_rest, or the loop has not settled."""
     band = search_band(params, 1.0 / fref)
     if band is None:
         raise ModelError(f"no band passes the search at {fref / 1e6:.0f} MHz")
     core, controls = locked_core(params, fref, band, duty_in, vc1=params.vmid)
-    history = []
     for _ in range(cycles):
         core.cycle(controls)
-        history.append(core.duty)
-    tail = np.array(history[-200:])
-    if np.ptp(tail) > 0.002:
-        raise ModelError(f"the duty at {fref / 1e6:.0f} MHz still moves by {np.ptp(tail) * 100:.2f}% after {cycles} cycles")
-    return float(tail.mean())
+    _, rest = duty_rest(params, band, fref)
+    if abs(core.duty - rest) > 1e-3:
+        raise ModelError(f"the duty at {fref / 1e6:.0f} MHz is {core.duty * 100:.2f}% after {cycles} cycles "
+                         f"and its rest point {rest * 100:.2f}%")
+    return core.duty
 
 
 def duty_error_pct(params, frequencies=(300e6, 600e6), duties=(0.6,)):
