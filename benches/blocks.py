@@ -19,7 +19,7 @@ from measure import crossings, read_wrdata  # noqa: E402
 
 EDGE = 50e-12
 KIT = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_2"]
-PUMP_WINDOW = 8e-9
+PUMP_WINDOW = 6e-9
 DPUMP_FREQUENCIES = (300e6, 600e6)
 DPUMP_DUTIES = (0.4, 0.6)
 TRIM_EDGES = 4
@@ -110,7 +110,7 @@ def pwl(points):
 # main pump: current by band over vctrl, clamp levels
 
 def pump_levels(vdd):
-    return np.round(np.linspace(0.25, vdd - 0.25, 7), 4)
+    return np.round([0.25, 0.35, vdd / 2, vdd - 0.35, vdd - 0.25], 4)
 
 
 def measure_pump(env, folder):
@@ -156,8 +156,8 @@ def measure_pump(env, folder):
         start = 2 * index * PUMP_WINDOW
         for band in range(8):
             for direction, offset in (("up", 0), ("down", PUMP_WINDOW)):
-                begin = start + offset + 3e-9
-                control += [f"meas tran c{direction}{band}_{index} avg i(vh{band}) from={begin:.5e} to={begin + 4.5e-9:.5e}",
+                begin = start + offset + 2.5e-9
+                control += [f"meas tran c{direction}{band}_{index} avg i(vh{band}) from={begin:.5e} to={begin + 3e-9:.5e}",
                             f"echo {direction}{band} {index} $&c{direction}{band}_{index}"]
     control += [f"meas tran vpre find v(vctrl_pre) at={stop - 1e-9:.5e}", "echo vpreset 0 $&vpre",
                 f"meas tran vsrch find v(vctrl_srch) at={stop - 1e-9:.5e}", "echo vsearch 0 $&vsrch"]

@@ -1,0 +1,47 @@
+# Phase-domain model
+
+The model steps the DLL once a reference cycle. At each rising reference edge the
+detector compares it with the feedback edge that the line launched one edge
+earlier, so the phase error is the feedback delay minus the period:
+
+    error = g + 8d(band, vctrl) + d_t(vc1) + p - T
+
+The pump then moves vctrl by Icp(band) · error / C, up for a late feedback edge.
+Near lock the error shrinks by (1 - a) a cycle, with a = Icp · Kdl / C and Kdl the
+slope of the feedback delay against vctrl. The duty loop moves vc1 by the duty
+pump's net current times T over its capacitance, and clk_corr's high time is
+T/2 + (g + 2q - p - d_t)/2 once the line is locked, so the duty is 50% where the
+trimmed cell's delay equals the duty point g + 2q - p.
+
+`Core` holds that state and takes the logic's outputs each cycle, and
+`sequence.StartUp` is the logic's start-up sequence in Python (flush, band search
+at vsearch, acquisition from vpreset, hand-off, run, loss of lock). The logic
+bench drives `Core` from the RTL instead.
+
+## Parameters
+
+`corners.json` holds one record a corner, read by `load_corner`. The model bench
+(`signoff sim signoff/dll.toml model --corner C`) measures every entry on the
+block schematics and writes it beside its figures, and `make model-table` runs the
+three corners and collects them. The file says how it was made: `estimate` is true
+for the first guess from the plan's budgets, which no simulation made.
+
+| Entry | Measured on |
+|---|---|
+| line delay by band and vctrl, vc1 at vmid | the line bench's deck, line input to the replica detector output |
+| pump up and down current by band and vctrl, vpreset, vsearch | cp with its own bias leaf, vctrl held |
+| capacitance on vctrl and on vc1 | AC current into each node with every block on it, plus the Cw* wire loads |
+| trimmed cell rising delay by vc1 | the tcell bench's deck |
+| duty pump source and sink, output skew | dpump on clk_out through outgate and obuf into 200 fF, at 300 and 600 MHz |
+| g, p, q, duty point, hand-off step | the paths deck |
+
+## Figures
+
+| Figure | How the model gets it |
+|---|---|
+| lock_cycles | reset to the run state with `StartUp`, worst over 300 to 600 MHz in 25 MHz steps and 30 and 60% input |
+| bw_ratio | -3 dB point of the transfer from period to feedback delay, taken from a sampled period step of either sign at every lock point that the search picks, vc1 at vmid and at its rest point |
+| duty_err_pct | output duty after the duty loop settles from vmid, at 300 and 600 MHz, checked against the static rest point |
+
+Only rising reference edges reach the line, so the input duty changes nothing
+in the model. It is swept anyway so that the figure covers the stated range.
