@@ -54,11 +54,18 @@ def duty_rest(params, band, fref):
         source, sink = params.duty_pump(fref, vc1)
         return source * (1 - duty) - sink * duty, duty
 
-    ends = [net(low)[0], net(high)[0]]
-    if ends[0] * ends[1] <= 0:
-        vc1 = brentq(lambda v: net(v)[0], low, high, xtol=1e-7)
-    else:
-        vc1 = high if ends[0] > 0 else low
+    # the main loop may lock over part of the vc1 window only
+    grid = [float(v) for v in np.linspace(low, high, 41) if lock_vctrl(params, band, period, v) is not None]
+    if not grid:
+        raise ModelError(f"band {band} does not lock {fref / 1e6:.0f} MHz anywhere in the vc1 window")
+    currents = [net(v)[0] for v in grid]
+    for (v1, i1), (v2, i2) in zip(zip(grid, currents), zip(grid[1:], currents[1:])):
+        if i1 * i2 <= 0:
+            vc1 = brentq(lambda v: net(v)[0], v1, v2, xtol=1e-7)
+            return vc1, float(net(vc1)[1])
+    vc1 = grid[-1] if currents[0] > 0 else grid[0]
+    if vc1 not in (low, high):
+        raise ModelError(f"the duty loop drives vc1 past {vc1:.3f} V, where band {band} stops locking {fref / 1e6:.0f} MHz")
     return vc1, float(net(vc1)[1])
 
 
@@ -149,10 +156,14 @@ def lock_points(params, frequencies=FREQUENCIES):
     return points
 
 
-def bandwidth_ratio(params, frequencies=FREQUENCIES, step_fraction=0.002, cycles=400):
-    """Highest -3 dB bandwidth over fref across lock points, from steps of both signs."""
+def bandwidth_ratio(params, frequencies=FREQUENCIES, step_fraction=0.002):
+    """Highest -3 dB bandwidth over fref across lock points, from steps of both signs. Each
+    response runs long enough to settle at the lowest pump current of that lock point."""
     worst = 0.0
     for fref, band, vc1 in lock_points(params, frequencies):
+        vctrl = lock_vctrl(params, band, 1 / fref, vc1)
+        gain = min(params.loop_gain(band, vctrl, up) for up in (True, False)) if vctrl is not None else 0.0
+        cycles = int(min(20000, max(400, 10 / max(gain, 1e-4))))
         for sign in (1, -1):
             errors = period_step_response(params, fref, band, sign * step_fraction, cycles, vc1=vc1)
             worst = max(worst, bandwidth_from_response(errors, sign * step_fraction / fref))
