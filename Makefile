@@ -47,9 +47,14 @@ behavioural:
 crossings: netlists
 	$(PYTHON) benches/crossings.py
 
-# the model's parameters from the model bench at every corner, into model/corners.json
+# model/corners.json from the model bench at every corner; each record is copied out
+# at once because the next signoff sim empties the run folder
 model-table: netlists
-	@for corner in typ slow fast; do signoff sim signoff/dll.toml model --corner $$corner || exit 1; done
+	@mkdir -p build/model
+	@for corner in typ slow fast; do \
+	  signoff sim signoff/dll.toml model --corner $$corner || exit 1; \
+	  cp build/signoff/dll.sim.model/spec/model/$$corner/model_params.json build/model/$$corner.json || exit 1; \
+	done
 	$(PYTHON) -m model.table collect
 
 # one leaf bench at typ: make leaf BENCH=pfd

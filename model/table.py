@@ -1,8 +1,4 @@
-"""Writes model/corners.json, from the model bench's runs or, before they exist, from an estimate.
-
-    python3 -m model.table collect   # the three corners from build/signoff/dll.sim.model
-    python3 -m model.table estimate  # first estimate, marked as such in the file
-"""
+"""Writes model/corners.json: "collect" takes the model bench's records from build/model, "estimate" a first guess."""
 
 import datetime
 import json
@@ -15,8 +11,7 @@ import numpy as np
 from .params import CORNERS, TABLE, ParameterError, Params
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/signoff/dll.sim.model/spec/model"
-RESULT = "model_params.json"
+RUNS = ROOT / "build/model"
 
 
 def commit():
@@ -76,11 +71,11 @@ def estimate():
 def collect(runs=RUNS):
     corners = {}
     for name in CORNERS:
-        path = Path(runs) / name / RESULT
+        path = Path(runs) / f"{name}.json"
         try:
             record = json.loads(path.read_text())
         except FileNotFoundError:
-            raise ParameterError(f"{path} is missing; run signoff sim signoff/dll.toml model --corner {name}") from None
+            raise ParameterError(f"{path} is missing; make model-table runs the model bench at every corner") from None
         except json.JSONDecodeError as error:
             raise ParameterError(f"{path} is not JSON: {error}") from None
         Params(record, name)
@@ -106,7 +101,7 @@ def main(argv):
     elif argv == ["collect"]:
         table = collect()
     else:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: python3 -m model.table collect|estimate")
     for name, record in table["corners"].items():
         Params(record, name)
     TABLE.write_text(json.dumps(table, indent=1) + "\n")

@@ -11,6 +11,7 @@ import model  # noqa: E402
 from model import analysis  # noqa: E402
 from model.params import ParameterError, Params, load_corner  # noqa: E402
 from model.sequence import StartUp, lock_cycles, run  # noqa: E402
+from model.table import collect  # noqa: E402
 
 VDD = 1.2
 VCTRL = np.linspace(0.35, 0.85, 6)
@@ -222,3 +223,21 @@ def test_garbled_corner_fails(change, message):
     change(broken)
     with pytest.raises(ParameterError, match=message):
         Params(broken, "test")
+
+
+def test_collect_needs_every_corner_from_its_own_run(tmp_path):
+    for name in ("typ", "slow", "fast"):
+        (tmp_path / f"{name}.json").write_text(json.dumps(dict(record(), run={"corner": name, "source": "schematic"})))
+    table = collect(tmp_path)
+    assert table["estimate"] is False and table["schematic"] is True
+    assert set(table["corners"]) == {"typ", "slow", "fast"}
+
+    (tmp_path / "slow.json").write_text(json.dumps(dict(record(), run={"corner": "typ", "source": "schematic"})))
+    with pytest.raises(ParameterError, match="another corner"):
+        collect(tmp_path)
+    (tmp_path / "slow.json").write_text("{")
+    with pytest.raises(ParameterError, match="not JSON"):
+        collect(tmp_path)
+    (tmp_path / "slow.json").unlink()
+    with pytest.raises(ParameterError, match="missing"):
+        collect(tmp_path)
