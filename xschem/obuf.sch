@@ -4,51 +4,74 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -400 0 0 {name=p1 lab=in}
-C {opin.sym} -600 -360 0 0 {name=p2 lab=out}
-C {iopin.sym} -600 -320 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -600 -280 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=a1}
-C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vdd}
-T {small, loads outgate lightly} 40 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l9 lab=a1}
-C {lab_pin.sym} -20 100 0 0 {name=l10 lab=in}
-C {lab_pin.sym} 20 130 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 280 -100 0 0 {name=l14 lab=a1}
-C {lab_pin.sym} 320 -70 0 0 {name=l15 lab=a2}
-C {lab_pin.sym} 320 -100 0 0 {name=l16 lab=vdd}
-T {taper about 3} 340 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 70 0 0 {name=l17 lab=a2}
-C {lab_pin.sym} 280 100 0 0 {name=l18 lab=a1}
-C {lab_pin.sym} 320 130 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 320 100 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M5 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=a2}
-C {lab_pin.sym} 620 -70 0 0 {name=l23 lab=a3}
-C {lab_pin.sym} 620 -100 0 0 {name=l24 lab=vdd}
-T {taper about 3} 640 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l25 lab=a3}
-C {lab_pin.sym} 580 100 0 0 {name=l26 lab=a2}
-C {lab_pin.sym} 620 130 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 620 100 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M7 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 880 -100 0 0 {name=l30 lab=a3}
-C {lab_pin.sym} 920 -70 0 0 {name=l31 lab=out}
-C {lab_pin.sym} 920 -100 0 0 {name=l32 lab=vdd}
-T {200 fF in under 100 ps at ss, 1.14 V, 125 C} 940 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 70 0 0 {name=l33 lab=out}
-C {lab_pin.sym} 880 100 0 0 {name=l34 lab=a3}
-C {lab_pin.sym} 920 130 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 920 100 0 0 {name=l36 lab=vss}
+N 20 -80 20 -110 {}
+N 20 -110 20 -160 {}
+N 20 80 20 110 {}
+N 20 110 20 160 {}
+N 20 -50 20 50 {}
+N -20 -80 -40 -80 {}
+N -40 -80 -40 80 {}
+N -40 80 -20 80 {}
+N -200 0 -40 0 {}
+N 380 -80 380 -110 {}
+N 380 -110 380 -160 {}
+N 380 80 380 110 {}
+N 380 110 380 160 {}
+N 380 -50 380 50 {}
+N 340 -80 320 -80 {}
+N 320 -80 320 80 {}
+N 320 80 340 80 {}
+N 20 0 320 0 {}
+N 740 -80 740 -110 {}
+N 740 -110 740 -160 {}
+N 740 80 740 110 {}
+N 740 110 740 160 {}
+N 740 -50 740 50 {}
+N 700 -80 680 -80 {}
+N 680 -80 680 80 {}
+N 680 80 700 80 {}
+N 380 0 680 0 {}
+N 1100 -80 1100 -110 {}
+N 1100 -110 1100 -160 {}
+N 1100 80 1100 110 {}
+N 1100 110 1100 160 {}
+N 1100 -50 1100 50 {}
+N 1060 -80 1040 -80 {}
+N 1040 -80 1040 80 {}
+N 1040 80 1060 80 {}
+N 740 0 1040 0 {}
+N 1100 0 1400 0 {}
+N -200 -160 20 -160 {}
+N 20 -160 380 -160 {}
+N 380 -160 740 -160 {}
+N 740 -160 1100 -160 {}
+N -200 160 20 160 {}
+N 20 160 380 160 {}
+N 380 160 740 160 {}
+N 740 160 1100 160 {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
+C {opin.sym} 1400 0 0 0 {name=p2 lab=out}
+C {iopin.sym} -200 -160 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -200 160 0 1 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -80 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 80 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 170 0 0 0 {name=l1 lab=a1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -80 0 0 {name=M5 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 80 0 0 {name=M6 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 530 0 0 0 {name=l2 lab=a2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -80 0 0 {name=M7 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 80 0 0 {name=M8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 890 0 0 0 {name=l3 lab=a3}
+T {small, loads outgate
+lightly} 105 -102 0 0 0.2 0.2 {}
+T {half of M1, the usual
+2:1 ratio} 105 58 0 0 0.2 0.2 {}
+T {taper about 3} 465 -102 0 0 0.2 0.2 {}
+T {taper about 3} 465 58 0 0 0.2 0.2 {}
+T {taper about 3} 825 -102 0 0 0.2 0.2 {}
+T {taper about 3} 825 58 0 0 0.2 0.2 {}
+T {200 fF in under 100 ps
+at ss, 1.14 V, 125 C} 1185 -102 0 0 0.2 0.2 {}
+T {half of M7, same load} 1185 58 0 0 0.2 0.2 {}

@@ -4,30 +4,48 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -400 0 0 {name=p1 lab=clk}
-C {ipin.sym} -600 -360 0 0 {name=p2 lab=en}
-C {ipin.sym} -600 -320 0 0 {name=p3 lab=force}
-C {opin.sym} -600 -280 0 0 {name=p4 lab=out}
-C {iopin.sym} -600 -240 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -600 -200 0 0 {name=p6 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 -200 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -340 -200 0 0 {name=l7 lab=clk}
-C {lab_pin.sym} -260 -200 0 0 {name=l8 lab=clkb}
-T {minimum, flip-flop clock only} -340 -280 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 100 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -340 100 0 0 {name=l9 lab=force}
-C {lab_pin.sym} -260 100 0 0 {name=l10 lab=forceb}
-T {minimum, one gate and a reset} -340 20 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 -100 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -90 -120 0 0 {name=l11 lab=clkb}
-C {lab_pin.sym} -90 -100 0 0 {name=l12 lab=en}
-C {lab_pin.sym} -90 -80 0 0 {name=l13 lab=forceb}
-C {lab_pin.sym} 90 -120 0 0 {name=l14 lab=gate}
-C {lab_pin.sym} 90 -100 0 0 {name=l15 lab=gateb}
-T {takes en on the falling clk edge, so gate moves only while clk is low} -40 -180 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and3_2.sym} 350 -100 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 290 -140 0 0 {name=l16 lab=clk}
-C {lab_pin.sym} 290 -100 0 0 {name=l17 lab=gate}
-C {lab_pin.sym} 290 -60 0 0 {name=l18 lab=forceb}
-C {lab_pin.sym} 410 -100 0 0 {name=l19 lab=out}
-T {x2 drive for the buffer's first stage} 310 -180 0 0 0.2 0.2 {}
+N 0 -140 100 -140 {}
+N 100 -140 640 -140 {}
+N 100 -140 100 -60 {}
+N 100 -60 160 -60 {}
+N 0 140 160 140 {}
+N 240 -60 280 -60 {}
+N 280 -60 280 -20 {}
+N 280 -20 330 -20 {}
+N 0 0 330 0 {}
+N 240 140 280 140 {}
+N 280 140 280 20 {}
+N 280 20 330 20 {}
+N 280 140 620 140 {}
+N 620 140 620 60 {}
+N 620 60 680 60 {}
+N 510 0 530 0 {}
+N 640 -140 640 -20 {}
+N 640 -20 680 -20 {}
+N 510 -20 600 -20 {}
+N 600 -20 600 20 {}
+N 600 20 680 20 {}
+N 800 20 900 20 {}
+C {ipin.sym} 0 -140 0 0 {name=p1 lab=clk}
+C {ipin.sym} 0 0 0 0 {name=p2 lab=en}
+C {ipin.sym} 0 140 0 0 {name=p3 lab=force}
+C {opin.sym} 900 20 0 0 {name=p4 lab=out}
+C {iopin.sym} 0 260 0 1 {name=p5 lab=vdd}
+C {iopin.sym} 0 300 0 1 {name=p6 lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 -60 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 140 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 420 0 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_wire.sym} 320 -20 0 0 {name=l1 lab=clkb}
+C {lab_wire.sym} 450 140 0 0 {name=l2 lab=forceb}
+C {lab_pin.sym} 530 0 0 1 {name=l3 lab=gateb}
+C {sg13g2_stdcells/sg13g2_and3_2.sym} 740 20 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_wire.sym} 580 -20 0 0 {name=l4 lab=gate}
+T {cell supplies} 40 268 0 0 0.2 0.2 {}
+T {minimum, flip-flop
+clock only} 160 -130 0 0 0.2 0.2 {}
+T {minimum, one gate
+and a reset} 160 170 0 0 0.2 0.2 {}
+T {takes en on the falling clk edge,
+so gate moves only while clk is low} 320 50 0 0 0.2 0.2 {}
+T {x2 drive for the buffer's
+first stage} 700 -80 0 0 0.2 0.2 {}
