@@ -19,8 +19,11 @@ WINDOW_EDGE = 0.35
 POINTS = 9
 # the starve mirrors settle over the first edges, so a later line edge is timed
 TIMED_EDGE = 2
-SIGNALS = ("v(t8)", "v(tc)", "v(tr)")
-MARGIN_TARGET_PCT = 30
+SIGNALS = ("v(lin)", "v(t8)", "v(tc)", "v(tr)")
+# set path and line gate, added to the line for a lock period near enough for paths.measure_pqg
+PATH_ALLOWANCE = 0.4e-9
+# 600 MHz less the line gate, the trimmed cell and the set path
+LOCK_LINE_DELAY = 1.0e-9
 
 
 def window(vdd, points=POINTS):
@@ -28,7 +31,8 @@ def window(vdd, points=POINTS):
     return list(np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, points))
 
 
-def trim_deck(env, vc1_points, band, vctrl, files):
+def trim_deck(env, points, band, files):
+    """One run a (vctrl, vc1) point."""
     vdd = float(env["vdd"])
     b0, b1, b2 = band_levels(band, vdd)
     stop = 0.2e-9 + (TIMED_EDGE + 1.6) * PERIOD
@@ -38,11 +42,11 @@ def trim_deck(env, vc1_points, band, vctrl, files):
         f".include {env['netlist']}",
         f".include {ROOT / 'spice/vcdl.sp'}",
         kit_cells(["sg13g2_buf_4"], defined_subcircuits(env["netlist"])),
-        ".param vt=0.6",
+        ".param vt=0.6 vc=0.6",
         f"vdd vdd 0 {vdd}",
         f"vsrc src 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
         "xdrv lin src vdd 0 sg13g2_buf_4",
-        f"vctrl vctrl 0 {vctrl:.4f}",
+        "vctrl vctrl 0 {vc}",
         f"vb0 b0 0 {b0}",
         f"vb1 b1 0 {b1}",
         f"vb2 b2 0 {b2}",
@@ -62,8 +66,9 @@ def trim_deck(env, vc1_points, band, vctrl, files):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for vc1, name in zip(vc1_points, files):
+    for (vctrl, vc1), name in zip(points, files):
         lines += [
+            f"alterparam vc={vctrl:.4f}",
             f"alterparam vt={vc1:.4f}",
             "reset",
             f"tran 5p {stop:.4e}",
@@ -99,6 +104,16 @@ def edge_delays(wave, vdd, timed_edge=TIMED_EDGE, output="v(tc)"):
     return rise, fall
 
 
+def first_line_delay(wave, vdd):
+    """Line input to tap 8 on the first edge, before any other edge is in flight."""
+    level = vdd / 2
+    launched = crossings(wave["time"], wave["v(lin)"], level, "rise")
+    arrived = crossings(wave["time"], wave["v(t8)"], level, "rise")
+    if launched.size == 0 or arrived.size == 0:
+        raise BenchError("no edge at the line input or at tap 8")
+    return float(arrived[0] - launched[0])
+
+
 def trim_curve(env, folder, vc1_points, band=0, vctrl=None, name="tcell", falls=False):
     """Rising delay of the trimmed cell (s) at each vc1, tap 8 to its output.
 
@@ -117,22 +132,54 @@ def trim_curve(env, folder, vc1_points, band=0, vctrl=None, name="tcell", falls=
     for file in files:
         (folder / file).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(trim_deck(env, vc1_points, band, vctrl, files))
+    deck.write_text(trim_deck(env, [(vctrl, vc1) for vc1 in vc1_points], band, files))
     run_ngspice(deck, folder / f"{name}.log")
-    rises, fall_delays = [], []
+    rises, fall_delays, lines = [], [], []
     for file in files:
-        rise, fall = edge_delays(read_wrdata(folder / file, SIGNALS), vdd)
+        wave = read_wrdata(folder / file, SIGNALS)
+        rise, fall = edge_delays(wave, vdd)
         rises.append(rise)
         fall_delays.append(fall)
-    return (rises, fall_delays) if falls else rises
+        lines.append(first_line_delay(wave, vdd))
+    return (rises, fall_delays, lines) if falls else rises
+
+
+def lock_vctrl(env, folder, band=0, target=LOCK_LINE_DELAY, points=6):
+    """vctrl of this band where the line takes target from input to tap 8, held inside the window.
+
+    The trimmed cell's input edge and the duty point both depend on how starved the
+    line runs, so both are taken near a real lock point rather than at a fixed vctrl.
+    """
+    vdd = float(env["vdd"])
+    levels = window(vdd, points)
+    folder = Path(folder)
+    files = [f"lock_{index}.txt" for index in range(points)]
+    for file in files:
+        (folder / file).unlink(missing_ok=True)
+    deck = folder / "lock.sp"
+    deck.write_text(trim_deck(env, [(level, vdd / 2) for level in levels], band, files))
+    run_ngspice(deck, folder / "lock.log")
+    found = []
+    for level, file in zip(levels, files):
+        try:
+            found.append((level, first_line_delay(read_wrdata(folder / file, SIGNALS), vdd)))
+        except BenchError:
+            # the slow end of the window can take longer than the run
+            continue
+    if not found:
+        raise BenchError(f"no edge reached tap 8 in band {band} at any vctrl")
+    levels, delays = np.array(found).T
+    # the line speeds up as vctrl rises, so the axis is read backwards
+    return float(np.interp(target, delays[::-1], levels[::-1])), delays.tolist()
 
 
 def trim_figures(vc1_points, delays, vdd, duty_point):
     """Range, vmid delay and margins of a measured curve around the duty point.
 
-    Every figure is in seconds, volts or percent. The curve must fall as vc1
-    rises and must hold a point at vdd/2. vc1_duty is NaN when the duty point
-    lies outside the range.
+    Every figure is in seconds, volts or percent, and gain (the delay's fall
+    per volt of vc1 at the duty point) in seconds a volt. The curve must fall
+    as vc1 rises and must hold a point at vdd/2. vc1_duty and gain are NaN
+    when the duty point lies outside the range.
     """
     vc1 = np.asarray(vc1_points, dtype=float)
     delay = np.asarray(delays, dtype=float)
@@ -157,6 +204,12 @@ def trim_figures(vc1_points, delays, vdd, duty_point):
     inside = low <= duty_point <= high
     # np.interp needs a rising axis, so the falling curve is read backwards
     vc1_duty = float(np.interp(duty_point, delay[::-1], vc1[::-1])) if inside else float("nan")
+
+    # gain of the segment that holds the duty point, which the duty loop's bandwidth scales with
+    gain = float("nan")
+    if inside:
+        segment = min(int(np.searchsorted(vc1, vc1_duty, side="right")), vc1.size - 1)
+        gain = float((delay[segment - 1] - delay[segment]) / (vc1[segment] - vc1[segment - 1]))
     return {
         "range_min": low,
         "range_max": high,
@@ -166,17 +219,26 @@ def trim_figures(vc1_points, delays, vdd, duty_point):
         "move": float(duty_point) - vmid,
         "margin_low_pct": 100 * (duty_point - low) / duty_point,
         "margin_high_pct": 100 * (high - duty_point) / duty_point,
+        "gain": gain,
     }
 
 
 def duty_trim(env, folder, band=0, vctrl=None, points=POINTS):
-    """Trimmed cell figures at this corner, with the duty point from the path delays."""
+    """Trimmed cell figures at this corner, with the duty point from the path delays.
+
+    Without vctrl the line runs near its 600 MHz lock point in this band.
+    """
     vdd = float(env["vdd"])
+    if vctrl is None:
+        vctrl, _ = lock_vctrl(env, folder, band)
     vc1_points = window(vdd, points)
-    delays, falls = trim_curve(env, folder, vc1_points, band, vctrl, falls=True)
-    paths = measure_pqg(env, folder, band=band, vctrl=vctrl)
+    delays, falls, lines = trim_curve(env, folder, vc1_points, band, vctrl, falls=True)
+    lock_period = max(lines) + max(delays) + PATH_ALLOWANCE
+    paths = measure_pqg(env, folder, band=band, vctrl=vctrl, lock_period=lock_period)
     figures = trim_figures(vc1_points, delays, vdd, paths["duty_point"])
     figures["fall_max"] = max(falls)
+    figures["lock_period"] = lock_period
+    figures["vctrl"] = vctrl
     figures["curve"] = list(zip(vc1_points, delays))
     return figures
 
@@ -187,9 +249,11 @@ def main():
     figures = duty_trim(env, env["dir"])
     for vc1, delay in figures["curve"]:
         print(f"# vc1 {vc1:.3f} V: {delay * 1e12:.1f} ps")
-    for key in ("range_min", "range_max", "vmid", "duty_point", "move", "fall_max"):
+    for key in ("range_min", "range_max", "vmid", "duty_point", "move", "fall_max", "lock_period"):
         print(f"{key}_ps = {figures[key] * 1e12:.1f}")
     print(f"vc1_duty_v = {figures['vc1_duty']:.4f}")
+    print(f"gain_ps_per_v = {figures['gain'] * 1e12:.1f}")
+    print(f"vctrl_v = {figures['vctrl']:.4f}")
     print(f"margin_low_pct = {figures['margin_low_pct']:.1f}")
     print(f"margin_high_pct = {figures['margin_high_pct']:.1f}")
     if not np.isfinite(figures["vc1_duty"]):

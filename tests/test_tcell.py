@@ -22,6 +22,13 @@ def test_known_answer():
     assert figures["vc1_duty"] == pytest.approx(0.6625)
     assert figures["margin_low_pct"] == pytest.approx(100 * 26 / 110)
     assert figures["margin_high_pct"] == pytest.approx(100 * 90 / 110)
+    # 20 ps over 0.125 V
+    assert figures["gain"] == pytest.approx(160 * PS)
+
+
+def test_gain_at_a_measured_point():
+    assert trim_figures(VC1, DELAY, VDD, 160 * PS)["gain"] == pytest.approx(320 * PS)
+    assert trim_figures(VC1, DELAY, VDD, 84 * PS)["gain"] == pytest.approx(128 * PS)
 
 
 def test_move_sign_follows_the_duty_point():
@@ -40,6 +47,7 @@ def test_points_in_either_order():
 def test_duty_point_outside_the_range():
     figures = trim_figures(VC1, DELAY, VDD, 250 * PS)
     assert np.isnan(figures["vc1_duty"])
+    assert np.isnan(figures["gain"])
     assert figures["margin_high_pct"] == pytest.approx(-20)
 
 
