@@ -382,6 +382,17 @@ def measure_line(env, folder):
     return {"vctrl": np.asarray(line_bench.vctrl_points(vdd), dtype=float).tolist(), "delay": delays}
 
 
+def handoff_step(corrected, replica, limit=200e-12):
+    """clk_corr's last rise minus the replica's rise nearest to it, in s."""
+    if len(corrected) == 0 or len(replica) == 0:
+        raise BenchError("clk_corr or fb_rep never rose, so the hand-off step is not measured")
+    last = corrected[-1]
+    nearest = min(replica, key=lambda edge: abs(edge - last))
+    if abs(last - nearest) > limit:
+        raise BenchError(f"no fb_rep rise within {limit:.1e} s of clk_corr's last rise")
+    return float(last - nearest)
+
+
 def measure_paths(env, folder):
     """g, p, q and the duty point from benches/paths.py, and the hand-off step: clk_corr's rise
     minus the replica's (fb_rep) for the same line edge, both detectors loaded as in the loop."""
@@ -400,18 +411,8 @@ def measure_paths(env, folder):
     result = {key: float(found[key]) for key in ("g", "p", "q", "duty_point")}
 
     vdd = float(env["vdd"])
-    wave = read_wrdata(Path(folder) / "paths.txt", ["v(line_g)", "v(clk_corr)", "v(fb_rep)"])
-    gate = crossings(wave["time"], wave["v(line_g)"], vdd / 2, "rise")
-    if gate.size <= paths.TIMED_EDGE:
-        raise BenchError("the paths deck has too few line edges for the hand-off step")
-    start = gate[paths.TIMED_EDGE]
-    rises = [crossings(wave["time"], wave[name], vdd / 2, "rise") for name in ("v(clk_corr)", "v(fb_rep)")]
-    rises = [edges[edges > start] for edges in rises]
-    if min(edges.size for edges in rises) == 0:
-        raise BenchError("clk_corr or fb_rep did not rise after the timed line edge")
-    step = float(rises[0][0] - rises[1][0])
-    if abs(step) > 200e-12:
-        raise BenchError(f"hand-off step of {step:.3e} s: the two detector outputs are not from the same edge")
+    wave = read_wrdata(Path(folder) / "paths.txt", ["v(clk_corr)", "v(fb_rep)"])
+    step = handoff_step(*(crossings(wave["time"], wave[name], vdd / 2, "rise") for name in ("v(clk_corr)", "v(fb_rep)")))
     return result, step
 
 

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from blocks import Deck, echoed, pump_split, subcircuit_ports, wire_load
+from blocks import Deck, echoed, handoff_step, pump_split, subcircuit_ports, wire_load
 from loop import BenchError
 
 NETLIST = """* two cells
@@ -71,3 +71,13 @@ def test_wire_load_sums_the_levels(tmp_path):
     assert wire_load("vctrl", tmp_path) == pytest.approx(82e-15)
     assert wire_load("vc1", tmp_path) == pytest.approx(6e-15)
     assert wire_load("nothing", tmp_path) == 0
+
+
+def test_handoff_step_pairs_the_last_edges():
+    replica = [1.00e-9, 4.00e-9, 7.00e-9]
+    assert handoff_step([1.01e-9, 7.02e-9], replica) == pytest.approx(20e-12)
+    assert handoff_step([6.97e-9], replica) == pytest.approx(-30e-12)
+    with pytest.raises(BenchError):
+        handoff_step([5.5e-9], replica)
+    with pytest.raises(BenchError):
+        handoff_step([], replica)
