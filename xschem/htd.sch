@@ -4,38 +4,39 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -560 -400 0 0 {name=p1 lab=set}
-C {ipin.sym} -560 -370 0 0 {name=p2 lab=rst}
-C {ipin.sym} -560 -340 0 0 {name=p3 lab=force}
-C {ipin.sym} -560 -310 0 0 {name=p4 lab=vctrl}
-C {ipin.sym} -560 -280 0 0 {name=p5 lab=b0}
-C {ipin.sym} -560 -250 0 0 {name=p6 lab=b1}
-C {ipin.sym} -560 -220 0 0 {name=p7 lab=b2}
-C {opin.sym} -560 -190 0 0 {name=p8 lab=out}
-C {iopin.sym} -560 -160 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -560 -130 0 0 {name=p10 lab=vss}
-T {Set and reset stacks on xb, each armed by k once out has held its level for the hold-off} -560 -520 0 0 0.3 0.3 {}
+C {ipin.sym} -300 -400 0 0 {name=p1 lab=set}
+C {ipin.sym} -300 -370 0 0 {name=p2 lab=rst}
+C {ipin.sym} -300 -340 0 0 {name=p3 lab=force}
+C {ipin.sym} -300 -310 0 0 {name=p4 lab=vctrl}
+C {ipin.sym} -300 -280 0 0 {name=p5 lab=b0}
+C {ipin.sym} -300 -250 0 0 {name=p6 lab=b1}
+C {ipin.sym} -300 -220 0 0 {name=p7 lab=b2}
+C {opin.sym} -300 -190 0 0 {name=p8 lab=out}
+C {iopin.sym} -300 -160 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -300 -130 0 0 {name=p10 lab=vss}
+T {Set and reset stacks on xb, each armed by k once out has held its level for the hold-off} -100 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=Mrp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -160 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -190 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {weak p, only the fall is timed} 40 -148 0 0 0.2 0.2 {}
+T {weak p, only the fall is timed} -20 -238 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=Mrn l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -40 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -10 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {n-heavy: trips early on the slow tap} 40 -28 0 0 0.2 0.2 {}
+T {n-heavy: trips early on the slow tap} -20 8 0 0 0.18 0.18 {}
 N -20 -160 -20 -100 {}
 N -20 -100 -20 -40 {}
 N 20 -130 20 -100 {}
 N 20 -100 20 -70 {}
-C {lab_pin.sym} -20 -100 0 1 {name=l15 sig_type=std_logic lab=rst}
+N -20 -100 -60 -100 {}
+C {lab_pin.sym} -60 -100 0 1 {name=l15 sig_type=std_logic lab=rst}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -220 0 0 {name=Mp1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -220 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -250 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -220 0 0 {name=l18 sig_type=std_logic lab=k}
-T {arm, wide so the stack stays fast} 340 -208 0 0 0.2 0.2 {}
+T {arm, wide so the stack stays fast} 280 -298 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=Mp2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -100 0 0 {name=l19 sig_type=std_logic lab=vdd}
-T {reset, next to xb} 340 -88 0 0 0.2 0.2 {}
+T {reset, next to xb} 280 -178 0 0 0.18 0.18 {}
 N 320 -190 320 -130 {}
 N 20 -100 160 -100 {}
 N 160 -100 280 -100 {}
@@ -43,12 +44,12 @@ C {lab_pin.sym} 160 -100 0 0 {name=l20 sig_type=std_logic lab=rb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=Mn1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 40 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 40 0 0 {name=l22 sig_type=std_logic lab=set}
-T {set pulse, next to xb} 340 52 0 0 0.2 0.2 {}
+T {set pulse, next to xb} 280 88 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=Mn2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 160 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 190 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 160 0 0 {name=l25 sig_type=std_logic lab=k}
-T {arm} 340 172 0 0 0.2 0.2 {}
+T {arm} 280 208 0 0 0.18 0.18 {}
 N 320 70 320 130 {}
 N 320 -70 320 -30 {}
 N 320 -30 320 10 {}
@@ -56,55 +57,59 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 440 -100 0 0 {name=Mf l=0.13u w=2u ng=1 m=1 model
 C {lab_pin.sym} 460 -100 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 -130 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -100 0 0 {name=l28 sig_type=std_logic lab=forceb}
-T {force holds xb high} 480 -88 0 0 0.2 0.2 {}
+T {force holds xb high} 420 -178 0 0 0.18 0.18 {}
 N 460 -70 460 -30 {}
 N 460 -30 320 -30 {}
 C {lab_pin.sym} 320 -30 0 0 {name=l29 sig_type=std_logic lab=xb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Mfp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 100 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 70 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=Mfn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 250 0 0 {name=l33 sig_type=std_logic lab=vss}
-N -20 100 -20 160 {}
-N -20 160 -20 220 {}
-N 20 130 20 160 {}
-N 20 160 20 190 {}
-C {lab_pin.sym} -20 160 0 1 {name=l34 sig_type=std_logic lab=force}
-C {lab_pin.sym} 20 160 0 0 {name=l35 sig_type=std_logic lab=forceb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=Mfp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 140 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 110 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Mfn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 260 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 290 0 0 {name=l33 sig_type=std_logic lab=vss}
+N -20 140 -20 200 {}
+N -20 200 -20 260 {}
+N 20 170 20 200 {}
+N 20 200 20 230 {}
+N -20 200 -60 200 {}
+C {lab_pin.sym} -60 200 0 1 {name=l34 sig_type=std_logic lab=force}
+N 20 200 60 200 {}
+C {lab_pin.sym} 60 200 0 0 {name=l35 sig_type=std_logic lab=forceb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -90 0 0 {name=Mop l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -90 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 -120 0 0 {name=l37 sig_type=std_logic lab=vdd}
-T {drives gmux, outgate and route} 660 -78 0 0 0.2 0.2 {}
+T {drives gmux, outgate and route} 600 -168 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 30 0 0 {name=Mon l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 30 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 60 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {n-heavy: the fall ends q} 660 42 0 0 0.2 0.2 {}
+T {n-heavy: the fall ends q} 600 78 0 0 0.18 0.18 {}
 N 600 -90 600 -30 {}
 N 600 -30 600 30 {}
 N 640 -60 640 -30 {}
 N 640 -30 640 0 {}
 N 460 -30 600 -30 {}
 C {lab_pin.sym} 640 -30 0 0 {name=l40 sig_type=std_logic lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 160 0 0 {name=Mkp l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 160 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 130 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 280 0 0 {name=Mkn l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 280 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 310 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {weak keeper, long devices} 660 292 0 0 0.2 0.2 {}
-N 600 160 600 220 {}
-N 600 220 600 280 {}
-N 640 190 640 220 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 190 0 0 {name=Mkp l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 190 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 160 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 310 0 0 {name=Mkn l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 310 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 340 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {weak keeper, long devices} 600 358 0 0 0.18 0.18 {}
+N 600 190 600 250 {}
+N 600 250 600 310 {}
 N 640 220 640 250 {}
-C {lab_pin.sym} 600 220 0 1 {name=l45 sig_type=std_logic lab=out}
-C {lab_pin.sym} 640 220 0 0 {name=l46 sig_type=std_logic lab=xb}
+N 640 250 640 280 {}
+N 600 250 560 250 {}
+C {lab_pin.sym} 560 250 0 1 {name=l45 sig_type=std_logic lab=out}
+N 640 250 680 250 {}
+C {lab_pin.sym} 680 250 0 0 {name=l46 sig_type=std_logic lab=xb}
 T {Hold-off: copies of the line gate, three and a half line stages and the squaring inverter, T/2 - d/2 in lock} -560 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=Mtp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 440 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 410 0 0 {name=l48 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 440 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {line gate copy} 40 452 0 0 0.2 0.2 {}
+T {line gate copy} -20 362 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=Mtn l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 560 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 590 0 0 {name=l51 sig_type=std_logic lab=out}
@@ -186,12 +191,12 @@ C {lab_pin.sym} 1260 390 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 520 0 0 {name=Mqp2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 520 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 520 0 0 {name=l95 sig_type=std_logic lab=force}
-T {force disarms the set} 1280 532 0 0 0.2 0.2 {}
+T {force disarms the set} 1220 442 0 0 0.18 0.18 {}
 N 1260 450 1260 490 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 660 0 0 {name=Mqn1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 660 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 690 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {copy of the squaring inverter} 1280 672 0 0 0.2 0.2 {}
+T {copy of the squaring inverter} 1220 708 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 660 0 0 {name=Mqn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 660 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 690 0 0 {name=l99 sig_type=std_logic lab=vss}

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -560 -400 0 0 {name=p1 lab=ref}
-C {ipin.sym} -560 -370 0 0 {name=p2 lab=line}
-C {ipin.sym} -560 -340 0 0 {name=p3 lab=fb}
-C {ipin.sym} -560 -310 0 0 {name=p4 lab=preset}
-C {opin.sym} -560 -280 0 0 {name=p5 lab=ref_g}
-C {opin.sym} -560 -250 0 0 {name=p6 lab=line_g}
-C {opin.sym} -560 -220 0 0 {name=p7 lab=fb_g}
-C {opin.sym} -560 -190 0 0 {name=p8 lab=early}
-C {iopin.sym} -560 -160 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -560 -130 0 0 {name=p10 lab=vss}
+C {ipin.sym} -300 -400 0 0 {name=p1 lab=ref}
+C {ipin.sym} -300 -370 0 0 {name=p2 lab=line}
+C {ipin.sym} -300 -340 0 0 {name=p3 lab=fb}
+C {ipin.sym} -300 -310 0 0 {name=p4 lab=preset}
+C {opin.sym} -300 -280 0 0 {name=p5 lab=ref_g}
+C {opin.sym} -300 -250 0 0 {name=p6 lab=line_g}
+C {opin.sym} -300 -220 0 0 {name=p7 lab=fb_g}
+C {opin.sym} -300 -190 0 0 {name=p8 lab=early}
+C {iopin.sym} -300 -160 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -300 -130 0 0 {name=p10 lab=vss}
 T {Line gate opens on the first falling line edge after preset, the reference gate one edge later} -560 -500 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -250 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 -250 0 0 {name=l11 sig_type=std_logic lab=preset}
@@ -38,12 +38,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 540 -160 0 0 {name=Mt2 l=0.13u w=8u ng=2 m=1 mode
 C {lab_pin.sym} 560 -160 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 560 -190 0 0 {name=l24 sig_type=std_logic lab=line}
 C {lab_pin.sym} 520 -160 0 0 {name=l25 sig_type=std_logic lab=q1_n}
-T {p twice n for equal rise and fall} 580 -148 0 0 0.2 0.2 {}
+T {p twice n for equal rise and fall} 520 -238 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 -40 0 0 {name=Mt1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 -40 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 -10 0 0 {name=l27 sig_type=std_logic lab=line}
 C {lab_pin.sym} 520 -40 0 0 {name=l28 sig_type=std_logic lab=q1}
-T {pass gate, g under 40 ps at slow} 580 -28 0 0 0.2 0.2 {}
+T {pass gate, g under 40 ps at slow} 520 8 0 0 0.18 0.18 {}
 N 560 -130 560 -100 {}
 N 560 -100 560 -70 {}
 N 560 -100 680 -100 {lab=line_g}
@@ -53,7 +53,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 -40 0 0 {name=Mt3 l=0.13u w=0.5u ng=1 m=1 mod
 C {lab_pin.sym} 720 -40 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 -10 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 -40 0 0 {name=l32 sig_type=std_logic lab=q1_n}
-T {holds the line low while shut} 740 -28 0 0 0.2 0.2 {}
+T {holds the line low while shut} 680 8 0 0 0.18 0.18 {}
 N 720 -70 720 -100 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 520 120 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 460 100 0 0 {name=l33 sig_type=std_logic lab=ref}
