@@ -22,8 +22,7 @@ KIT = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_i
 PUMP_WINDOW = 6e-9
 DPUMP_FREQUENCIES = (300e6, 600e6)
 DPUMP_DUTIES = (0.4, 0.6)
-TRIM_EDGES = 4
-TRIM_PERIOD = 5e-9
+TRIM_POINTS = 5
 AC_FREQUENCY = 10e6
 RESULT = "model_params.json"
 
@@ -310,64 +309,6 @@ def measure_dpump(env, folder):
             skew, float(np.mean(list(vmid.values()))))
 
 
-# trimmed cell: rising-edge delay over vc1
-
-def trim_levels(vdd):
-    return np.round(np.linspace(0.35, vdd - 0.35, 5), 4)
-
-
-def measure_trim(env, folder):
-    """Delay of the trimmed cell to its output's rising edge, driven by a line stage and
-    loaded by its pulse generator. benches/tcell.py's trim_curve is used where it exists."""
-    vdd = float(env["vdd"])
-    levels = trim_levels(vdd)
-    try:
-        from tcell import trim_curve
-    except ImportError:
-        trim_curve = None
-    if trim_curve is not None:
-        found = trim_curve(env, folder, levels)
-        delays = np.asarray(found["delay"] if isinstance(found, dict) else found, dtype=float)
-        if delays.shape != levels.shape:
-            raise BenchError(f"trim_curve returned {delays.shape} delays for {levels.size} vc1 points")
-        return levels.tolist(), delays.tolist()
-
-    window = TRIM_EDGES * TRIM_PERIOD
-    steps = [(0, levels[0])]
-    for index, level in enumerate(levels[1:], start=1):
-        steps += [(index * window - 20e-12, levels[index - 1]), (index * window, level)]
-    deck = Deck(env, "trimmed cell delay over vc1")
-    deck.add(f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vdd / 2:.4f}", f"vvc1 vc1 0 {pwl(steps)}",
-             f"vsrc src 0 pulse(0 {vdd} 0.3n {EDGE} {EDGE} {TRIM_PERIOD / 2 - EDGE:.4e} {TRIM_PERIOD:.4e})",
-             "rsrc src drv 200", "xdrv a drv vdd 0 sg13g2_buf_2")
-    deck.instance("s7", "dstage", **{"in": "a"}, out="n7", vctrl="vctrl", **band_nets(0, vdd))
-    deck.instance("s8", "dstage", **{"in": "n7"}, out="t8", vctrl="vctrl", **band_nets(0, vdd))
-    deck.instance("tc", "tcell", **{"in": "t8"}, out="tc", vc1="vc1", vctrl="vctrl", **band_nets(0, vdd))
-    deck.instance("tr", "tcell", **{"in": "t8"}, out="tr", vc1="vc1", vctrl="vctrl", **band_nets(0, vdd))
-    deck.instance("pc", "pgen", **{"in": "tc"}, out="pc")
-    deck.instance("pr", "pgen", **{"in": "tr"}, out="pr")
-    deck.add("Cwt8 t8 0 6f", "Cwtc tc 0 9f", "Cwtr tr 0 9f")
-    data = Path(folder) / "blocks_trim.txt"
-    if data.exists():
-        data.unlink()
-    deck.run(folder, "blocks_trim", [f"tran 10p {len(levels) * window:.5e}", "set wr_singlescale", "set wr_vecnames",
-                                     f"wrdata {data.name} v(t8) v(tc)"])
-    wave = read_wrdata(data, ["v(t8)", "v(tc)"])
-    inputs = np.sort(np.concatenate([crossings(wave["time"], wave["v(t8)"], vdd / 2, edge) for edge in ("rise", "fall")]))
-    outputs = crossings(wave["time"], wave["v(tc)"], vdd / 2, "rise")
-    delays = []
-    for index in range(len(levels)):
-        # the last two output edges of each vc1 step, after the cell has settled
-        taken = outputs[(outputs > index * window + 2 * TRIM_PERIOD) & (outputs < (index + 1) * window)]
-        if taken.size < 2:
-            raise BenchError(f"trimmed cell gave {taken.size} rising edges at vc1 = {levels[index]} V")
-        each = [edge - inputs[inputs < edge][-1] for edge in taken[-2:]]
-        if abs(each[0] - each[1]) > 3e-12:
-            raise BenchError(f"trimmed cell edges at vc1 = {levels[index]} V differ by {abs(each[0] - each[1]):.2e} s")
-        delays.append(float(np.mean(each)))
-    return levels.tolist(), delays
-
-
 # line: feedback delay over vctrl for every band
 
 def measure_line(env, folder):
@@ -393,27 +334,31 @@ def handoff_step(corrected, replica, limit=200e-12):
     return float(last - nearest)
 
 
-def measure_paths(env, folder):
-    """g, p, q and the duty point from benches/paths.py, and the hand-off step: clk_corr's rise
-    minus the replica's (fb_rep) for the same line edge, both detectors loaded as in the loop."""
+def measure_trim(env, folder):
+    """The trimmed cell's rising delay over vc1 and the duty point, from benches/tcell.py at the
+    line's 600 MHz lock point in band 0; g, p and q and the hand-off step from the paths deck
+    that it runs, with the replica detector's output added to its waveforms."""
     try:
         import paths
-    except ImportError:
-        raise BenchError("benches/paths.py is missing, so g, p and q are not measured") from None
+        from tcell import duty_trim
+    except ImportError as error:
+        raise BenchError(f"the trimmed cell or path bench is missing ({error})") from None
     signals = paths.SIGNALS
-    # the replica output is added to the waveforms that the paths deck writes
     if "v(fb_rep)" not in signals:
         paths.SIGNALS = tuple(signals) + ("v(fb_rep)",)
     try:
-        found = paths.measure_pqg(env, folder)
+        figures = duty_trim(env, folder, points=TRIM_POINTS)
+        wave = read_wrdata(Path(folder) / "paths.txt", paths.SIGNALS)
+        delays = paths.path_delays(wave, float(env["vdd"]))
     finally:
         paths.SIGNALS = signals
-    result = {key: float(found[key]) for key in ("g", "p", "q", "duty_point")}
+    vc1, trim = (list(map(float, column)) for column in zip(*figures["curve"]))
+    result = {key: float(delays[key]) for key in ("g", "p", "q")}
+    result["duty_point"] = float(figures["duty_point"])
 
     vdd = float(env["vdd"])
-    wave = read_wrdata(Path(folder) / "paths.txt", ["v(clk_corr)", "v(fb_rep)"])
     step = handoff_step(*(crossings(wave["time"], wave[name], vdd / 2, "rise") for name in ("v(clk_corr)", "v(fb_rep)")))
-    return result, step
+    return {"vc1": vc1, "delay": trim}, result, step
 
 
 def measure_blocks(env):
@@ -433,8 +378,7 @@ def measure_blocks(env):
     pump, clamps = timed("pump", measure_pump)
     cap_vctrl, cap_vc1 = timed("caps", measure_caps)
     dpump, skew, vmid = timed("dpump", measure_dpump)
-    trim_vc1, trim_delay = timed("trim", measure_trim)
-    paths, handoff = timed("paths", measure_paths)
+    trim, paths, handoff = timed("trim", measure_trim)
     line = timed("line", measure_line)
     pump["cap"] = cap_vctrl
     dpump["cap"] = cap_vc1
@@ -442,7 +386,7 @@ def measure_blocks(env):
     return {
         "vdd": vdd, "vpreset": clamps["vpreset"], "vsearch": clamps["vsearch"], "vmid": vmid,
         "window": [0.35, vdd - 0.35],
-        "line": line, "pump": pump, "trim": {"vc1": trim_vc1, "delay": trim_delay}, "dpump": dpump,
+        "line": line, "pump": pump, "trim": trim, "dpump": dpump,
         "paths": paths,
         "handoff_step": handoff,
         "output_skew": skew, "lock_window": 0.125, "timeout_periods": 2,

@@ -31,9 +31,9 @@ for the first guess from the plan's budgets, which no simulation made.
 | line delay by band and vctrl, vc1 at vmid | the line bench's deck, line input to the replica detector output |
 | pump up and down current by band and vctrl, vpreset, vsearch | cp with its own bias leaf, vctrl held |
 | capacitance on vctrl and on vc1 | AC current into each node with every block on it, plus the Cw* wire loads |
-| trimmed cell rising delay by vc1 | the tcell bench's deck |
+| trimmed cell rising delay by vc1, duty point | the tcell bench at the line's 600 MHz lock point in band 0 |
 | duty pump source and sink, output skew | dpump on clk_out through outgate and obuf into 200 fF, at 300 and 600 MHz |
-| g, p, q, duty point, hand-off step | the paths deck |
+| g, p, q, hand-off step | the paths deck that the tcell bench runs |
 
 ## Figures
 
