@@ -16,12 +16,12 @@ N -160 300 20 300 {lab=vss}
 N 20 300 320 300 {lab=vss}
 N 320 300 720 300 {lab=vss}
 N 720 300 1000 300 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -170 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=M2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M3 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 180 0 0 {name=M4 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -170 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 20 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -170 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=M2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M3 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 180 0 0 {name=M4 l=0.13u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -170 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 20 0 0 {name=M6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -200 20 -280 {lab=vdd}
 N 20 -140 20 -70 {lab=x}
 N 20 -70 20 -10 {lab=x}
@@ -52,7 +52,8 @@ C {lab_pin.sym} 320 180 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 20 2 0 {name=l12 sig_type=std_logic lab=vss}
 T {small, keeps the input trip low} 140 -200 0 0 0.25 0.25 {}
 T {n-heavy, trips early on the slow tap edge;
-two cells load tap 8 like one dstage} 140 0 0 0 0.25 0.25 {}
+the two cells load tap 8 about
+as much as one dstage does} 140 0 0 0 0.25 0.25 {}
 T {floor, sets the slowest
 delay at vc1 = 0.35 V} -200 240 0 0 0.25 0.25 {}
 T {vc1 path, higher vc1 is faster;
