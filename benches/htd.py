@@ -16,7 +16,8 @@ from paths import (EDGE, LOAD_CELLS, ROOT, band_levels, environment, front_lines
 # 300 MHz is the worst case for a hold-off that must stay under T/2, 600 MHz for one over 0.4 T
 FREQUENCIES = {"typ": (600e6, 300e6), "slow": (600e6,), "fast": (300e6,)}
 BANDS = {600e6: (0, 1, 2, 3), 300e6: (5, 6, 4, 7, 3)}
-DUTY_IN = 0.3
+# a 30% pulse can die in a slow line at 300 MHz, which is the line bench's to show, so the cases use a square clock
+DUTY_IN = 0.5
 SEARCH_CYCLES = 2
 # reference stops, as fractions of T after the last normal rising edge
 PARKS = (0.55, 0.7, 0.9)
@@ -62,8 +63,7 @@ def search_deck(env, period, points, vc1):
     and a line longer than the period still measures.
     """
     vdd = float(env["vdd"])
-    # a square clock, since a narrow pulse can die in a slow line before the lock point is found
-    source = f"pulse(0 {vdd} 0.2n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})"
+    source = f"pulse(0 {vdd} 0.2n {EDGE} {EDGE} {DUTY_IN * period - EDGE:.4e} {period:.4e})"
     lines = header(env, "* lock search for the detector bench") + [
         ".param vc=0.6 bz=0 bo=0 bt=0",
         f"vdd vdd 0 {vdd}",
@@ -151,7 +151,7 @@ def lock_point(env, folder, frequency, paths):
 # reference faults
 
 def reference_pwl(vdd, period):
-    """A 30% clock that parks high at each fraction of PARKS in turn, held 1.5 T and let go, then sends a runt.
+    """A square clock that parks high at each fraction of PARKS in turn, held 1.5 T and let go, then sends a runt.
 
     Returns the pwl corners, a window for each case from the last normal edge
     through the recovery, and the stop time.

@@ -23,8 +23,8 @@ def band_levels(band, vdd):
 def pwcl_lines(force="force"):
     """Pulse generators and both detectors with the loop's own wire loads, as pwcl and dll_core place them."""
     return [
-        "Rwp4 t4 p4 30",
-        "Cwp4 p4 0 14f",
+        "Rwp4 t4 p4 10",
+        "Cwp4 p4 0 3f",
         "xpg8 tc p8 vdd 0 pgen",
         "xpgr tr p8r vdd 0 pgen",
         "Cwp8 p8 0 5f",
@@ -66,7 +66,7 @@ def front_lines(vdd, source):
 
 
 def pqg_deck(env, data_file, band, vctrl, vc1, lock_period):
-    """Three line cycles at twice the lock period, with an input pulse half the lock period wide.
+    """Three line cycles at 1.5 times the lock period, with an input pulse half the lock period wide.
 
     The detectors are held low through the first cycle, whose edges are slower
     than the rest, and let go as the second begins. Its trimmed-cell edge then
@@ -76,10 +76,10 @@ def pqg_deck(env, data_file, band, vctrl, vc1, lock_period):
     vdd = float(env["vdd"])
     b0, b1, b2 = band_levels(band, vdd)
     defined = defined_subcircuits(env["netlist"])
-    period = 2 * lock_period
+    period = 1.5 * lock_period
     start = 0.2e-9
     release = start + 2 * period
-    stop = start + 3.7 * period
+    stop = start + 3 * period + lock_period
     source = f"pulse(0 {vdd} {start:.4e} {EDGE} {EDGE} {lock_period / 2 - EDGE:.4e} {period:.4e})"
     return "\n".join([
         "* line gate, reset and set paths of the pulse-width loop",
@@ -169,7 +169,7 @@ def measure_pqg(env, folder, band=0, vctrl=None, vc1=None, lock_period=LOCK_PERI
     env holds header, netlist and vdd (the SIGNOFF_ values). The line runs at
     band and vctrl (mid-supply unless given) with the trimmed cell at vc1
     (vdd/2 unless given). lock_period is the period that this band and vctrl
-    lock to, near enough: the deck runs at twice it.
+    lock to, near enough: the deck runs at 1.5 times it.
     """
     for key in ("header", "netlist", "vdd"):
         if key not in env:

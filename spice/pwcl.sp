@@ -3,9 +3,10 @@
 
 .subckt pwcl t4 tc force vctrl b0 b1 b2 clk_fb en idp vmid vc1 clk_corr p4 vdd vss
 
-* tap 4 resets both detectors directly, and p4 is its route to the replica beside the multiplexer
-Rwp4 t4 p4 30
-Cwp4 p4 vss 14f
+* tap 4 resets both detectors directly. The replica detector sits beside this one, since a
+* starved tap can't drive a long route, and its output runs to the multiplexer instead.
+Rwp4 t4 p4 10
+Cwp4 p4 vss 3f
 
 * set pulse from the trimmed cell
 xpg8 tc p8 vdd vss pgen
