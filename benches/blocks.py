@@ -98,8 +98,9 @@ def wire_load(node, folder=ROOT / "spice"):
     return total
 
 
-def band_nets(band, vdd):
-    return {f"b{bit}": vdd if band >> bit & 1 else 0 for bit in range(3)}
+def band_nets(band):
+    """Band bits on the node high (a vdd source in every deck that sets a band) or ground."""
+    return {f"b{bit}": "high" if band >> bit & 1 else 0 for bit in range(3)}
 
 
 def pwl(points):
@@ -116,7 +117,7 @@ def measure_pump(env, folder):
     vdd = float(env["vdd"])
     levels = pump_levels(vdd)
     deck = Deck(env, "main pump current by band, clamp levels")
-    deck.add(f"vdd vdd 0 {vdd}")
+    deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}")
     held, up_drive, down_drive = [(0, levels[0])], [(0, 0)], [(0, 0)]
     for index, level in enumerate(levels):
         start = 2 * index * PUMP_WINDOW
@@ -130,7 +131,7 @@ def measure_pump(env, folder):
     deck.add(f"vup_s up_s 0 {pwl(up_drive)}", f"vdn_s dn_s 0 {pwl(down_drive)}",
              "xbu up up_s vdd 0 sg13g2_buf_2", "xiu upb up vdd 0 sg13g2_inv_2",
              "xbd dn dn_s vdd 0 sg13g2_buf_2", "xid dnb dn vdd 0 sg13g2_inv_2",
-             f"vheld held 0 {pwl(held)}", f"vhigh high 0 {vdd}")
+             f"vheld held 0 {pwl(held)}")
     for band in range(8):
         label = f"p{band}"
         nets = deck.own_nets("bias", label)
@@ -138,7 +139,7 @@ def measure_pump(env, folder):
         deck.add(f"ridp{band} idp_{label} vdd 60k")
         deck.add(f"vh{band} held vctrl_{label} 0")
         deck.instance(label, "cp", up="up", upb="upb", dn="dn", dnb="dnb", preset=0, cp_en="high",
-                      vctrl=f"vctrl_{label}", **band_nets(band, vdd),
+                      vctrl=f"vctrl_{label}", **band_nets(band),
                       **{port: nets[port] for port in ("icp", "vpreset", "vsearch") if port in nets})
 
     # clamps: preset with cp_en high, and cp_en low
@@ -147,7 +148,7 @@ def measure_pump(env, folder):
         deck.instance(f"bias_{label}", "bias", **nets)
         deck.add(f"ridp_{label} idp_{label} vdd 60k")
         deck.instance(label, "cp", up=0, upb="high", dn=0, dnb="high", preset=preset, cp_en=enable,
-                      vctrl=f"vctrl_{label}", **band_nets(0, vdd),
+                      vctrl=f"vctrl_{label}", **band_nets(0),
                       **{port: nets[port] for port in ("icp", "vpreset", "vsearch") if port in nets})
 
     control = [f"tran 20p {stop:.5e}"]
@@ -189,15 +190,15 @@ def measure_caps(env, folder):
     bias = deck.own_nets("bias", "c")
     deck.instance("bias", "bias", **bias)
     deck.instance("cp", "cp", up=0, upb="high", dn=0, dnb="high", preset=0, cp_en="high", vctrl="vctrl",
-                  **band_nets(0, vdd), **{port: bias[port] for port in ("icp", "vpreset", "vsearch") if port in bias})
+                  **band_nets(0), **{port: bias[port] for port in ("icp", "vpreset", "vsearch") if port in bias})
     for stage in range(8):
-        deck.instance(f"stage{stage}", "dstage", vctrl="vctrl", **band_nets(0, vdd))
+        deck.instance(f"stage{stage}", "dstage", vctrl="vctrl", **band_nets(0))
     for copy in range(2):
-        deck.instance(f"htd{copy}", "htd", set=0, rst=0, force="high", vctrl="vctrl", **band_nets(0, vdd))
-    deck.instance("lockdet", "lockdet", ref=0, fb=0, rst="high", vctrl="vctrl", **band_nets(0, vdd))
+        deck.instance(f"htd{copy}", "htd", set=0, rst=0, force="high", vctrl="vctrl", **band_nets(0))
+    deck.instance("lockdet", "lockdet", ref=0, fb=0, rst="high", vctrl="vctrl", **band_nets(0))
     deck.instance("dpump", "dpump", clk=0, en="high", vc1="vc1", idp=bias["idp"], vmid=bias["vmid"])
     for copy in range(2):
-        deck.instance(f"tcell{copy}", "tcell", **{"in": 0}, vc1="vc1", vctrl="vctrl", **band_nets(0, vdd))
+        deck.instance(f"tcell{copy}", "tcell", **{"in": 0}, vc1="vc1", vctrl="vctrl", **band_nets(0))
     control = [f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}",
                "let cvctrl = -imag(i(vac1)) / (2 * pi * frequency)",
                "let cvc1 = -imag(i(vac2)) / (2 * pi * frequency)",

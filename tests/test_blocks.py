@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from blocks import Deck, echoed, handoff_step, pump_split, subcircuit_ports, wire_load
+from blocks import Deck, band_nets, echoed, handoff_step, pump_split, subcircuit_ports, wire_load
 from loop import BenchError
 
 NETLIST = """* two cells
@@ -36,8 +36,12 @@ def test_instance_wired_by_port_name(env):
     deck = Deck(env, "title")
     shared = deck.own_nets("bias", "p3")
     assert "vdd" not in shared and shared["vsearch"] == "vsearch_p3"
-    deck.instance("p3", "cp", up="up", dn="dn", vctrl="held", b1=1.2, **{k: shared[k] for k in ("icp", "vsearch")})
-    assert deck.lines[-1] == "xp3 up upb_p3 dn dnb_p3 icp_p3 preset_p3 cp_en_p3 vpreset_p3 vsearch_p3 b0_p3 1.2 b2_p3 held vdd 0 cp"
+    deck.instance("p3", "cp", up="up", dn="dn", vctrl="held", b1="high", **{k: shared[k] for k in ("icp", "vsearch")})
+    assert deck.lines[-1] == "xp3 up upb_p3 dn dnb_p3 icp_p3 preset_p3 cp_en_p3 vpreset_p3 vsearch_p3 b0_p3 high b2_p3 held vdd 0 cp"
+
+
+def test_band_bits_on_a_supply_node():
+    assert band_nets(5) == {"b0": "high", "b1": 0, "b2": "high"}
 
 
 def test_echoed_values():
