@@ -251,10 +251,9 @@ def main():
         band, vctrl = lock_point(env, folder, frequency, first)
         print(f"band_{mhz} = {band}")
         print(f"vctrl_{mhz} = {vctrl:.3f}")
-        paths = measure_pqg(env, folder, band=band, vctrl=vctrl, lock_period=1 / frequency, name=f"paths_{mhz}")
-        for key in ("g", "q", "p", "duty_point"):
-            print(f"{key}_ps_{mhz} = {paths[key] * 1e12:.1f}")
+        # the paths are gate delays, so the first lock point alone keeps the run under ten minutes
         if frequency == frequencies[0]:
+            paths = measure_pqg(env, folder, band=band, vctrl=vctrl, lock_period=1 / frequency, name=f"paths_{mhz}")
             for key in ("g", "q", "p", "duty_point"):
                 print(f"{key}_ps = {paths[key] * 1e12:.1f}")
         phases = run_cases(env, folder, band, vctrl, frequency)

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop import BenchError, defined_subcircuits, kit_cells, run_ngspice  # noqa: E402
+from loop import BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
@@ -185,14 +185,6 @@ def measure_pqg(env, folder, band=0, vctrl=None, vc1=None, lock_period=LOCK_PERI
     deck.write_text(pqg_deck(env, data.name, band, vctrl, vc1, lock_period))
     run_ngspice(deck, folder / f"{name}.log")
     return path_delays(read_wrdata(data, SIGNALS), vdd)
-
-
-def environment():
-    import os
-    try:
-        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "corner")}
-    except KeyError as missing:
-        raise BenchError(f"not run by signoff: {missing} is not set") from None
 
 
 if __name__ == "__main__":

@@ -78,3 +78,43 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("time " + " ".join(SIGNALS) + "\n0 0 0 0 0\n1e-9 0 0 x 0 0\n")
     with pytest.raises(ValueError):
         read_wrdata(path, SIGNALS)
+
+
+def test_narrowest_phase_high_or_low():
+    from htd import narrowest_phase
+
+    rises = [0.2e-9 + k * PERIOD for k in range(5)]
+    for high, narrowest in ((0.45, 0.45), (0.58, 0.42)):
+        time, corr = pulses(rises, high * PERIOD)
+        found = narrowest_phase(time, corr, VDD, rises[1], rises[4], PERIOD)
+        assert found == pytest.approx(narrowest, abs=0.005)
+
+
+def test_narrowest_phase_only_inside_the_window():
+    from htd import narrowest_phase
+
+    rises = [0.2e-9 + k * PERIOD for k in range(5)]
+    time, corr = pulses(rises, 0.5 * PERIOD)
+    # a 0.1 T runt before the window is left out, inside it is found
+    runt = pulses([rises[0] + 0.7 * PERIOD], 0.1 * PERIOD)[1]
+    corr = np.maximum(corr, runt)
+    assert narrowest_phase(time, corr, VDD, rises[2], rises[4], PERIOD) == pytest.approx(0.5, abs=0.005)
+    assert narrowest_phase(time, corr, VDD, rises[0], rises[4], PERIOD) == pytest.approx(0.1, abs=0.005)
+
+
+def test_narrowest_phase_without_edges_fails():
+    from htd import narrowest_phase
+
+    time = np.arange(0, 10e-9, 2e-12)
+    with pytest.raises(BenchError):
+        narrowest_phase(time, np.zeros_like(time), VDD, 0, 10e-9, PERIOD)
+
+
+def test_reference_cases_in_time_order():
+    from htd import PARKS, reference_pwl
+
+    points, windows, stop = reference_pwl(VDD, PERIOD)
+    times = [time for time, _ in points]
+    assert np.all(np.diff(times) > 0)
+    assert [name for name, _, _ in windows] == [f"park{round(park * 100)}" for park in PARKS] + ["runt"]
+    assert stop >= windows[-1][2] > windows[0][1]
