@@ -5,23 +5,33 @@ A delay-locked loop for the clock and strobe path of a DDR PHY, in IHP SG13G2
 returns a clock whose rising edge is aligned to the reference and whose duty
 cycle is corrected to 50%. An eight-stage current-starved line locks to one
 reference period. The corrected clock rises on a pulse from tap 8 and falls on a
-pulse from tap 4, so only rising reference edges matter, and a second, slower
-loop trims the eighth stage until the output duty is 50%. Once lock is flagged, a
+pulse from tap 4, so only rising reference edges matter. A trimmed cell sits
+between tap 8 and its pulse generator, outside the line, and a second, slower
+loop sets its delay until the output duty is 50%. Once lock is flagged, a
 glitch-free multiplexer moves the detector's feedback from a replica of the
-corrected clock's rising path to the corrected clock itself.
+corrected clock's rising path to the corrected clock itself. A small
+SystemVerilog block on the reference divided by 8 runs the start-up, the band
+search, lock and loss of lock, the hand-off and a register block.
 
 ```
 ref_in -> rx -+-> gmux (matched) -> start_ctl ------------------> pfd ref
               |                                    pfd fb <----- start_ctl (matched gate) <- gmux <-+
               |                    pfd -> cp -> vctrl (cap_cmim) -> every stage                     |
-              +-> start_ctl -> dstage x7 -> tcell (stage 8, trimmed by vc1)                          |
+              +-> start_ctl -> dstage x8 (band b[2:0])                                               |
                                   | tap 4       | tap 8                                              |
-                                 pgen          pgen -> htd -> clk_corr ------------------------ in 1 |
-                                  +------------------>  ^                                            |
-                                                        | tap 8 -> pgen -> htd replica --------- in 0+
+                                 pgen          tcell (vc1) -> pgen -> htd -> clk_corr --------- in 1 |
+                                  +--------------------------------> ^                               |
+                                                tap 8 -> tcell copy -> pgen -> htd replica ---- in 0-+
               clk_corr -> outgate -> obuf -> clk_out (200 fF) -> dpump -> vc1
-rx -> div8 (TSPC) -> clk_div
+rx -> div8 (TSPC) -> clk_div -> dll_logic (band, preset, cp_en, sel_corr, out_en, pwcl_en)
 ```
+
+In lock the feedback delay is g + 8d + d_t + p = T and the output is at 50%
+when g + 4d + q = T/2, where d is a line stage, g the line gate, q the reset
+path from tap 4, p the set path after the trimmed cell and d_t the trimmed
+cell. Together they give d_t = g + 2q - p, a sum of gate delays that is the
+same at every frequency and band, so the trimmed cell only makes up the
+difference between the set and reset paths.
 
 ## Results
 
