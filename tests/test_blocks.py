@@ -85,3 +85,20 @@ def test_handoff_step_pairs_the_last_edges():
         handoff_step([5.5e-9], replica)
     with pytest.raises(BenchError):
         handoff_step([], replica)
+
+
+def test_model_bench_fails_on_a_failed_or_garbled_measurement(tmp_path, monkeypatch):
+    import blocks
+
+    def failed(env):
+        raise BenchError("ngspice failed on blocks_pump.sp")
+
+    monkeypatch.setattr(blocks, "measure_blocks", failed)
+    with pytest.raises(SystemExit) as stop:
+        blocks.model_bench({"dir": str(tmp_path), "corner": "typ"})
+    assert stop.value.code == 1
+
+    monkeypatch.setattr(blocks, "measure_blocks", lambda env: {"vdd": 1.2, "line": "garbled"})
+    with pytest.raises(SystemExit) as stop:
+        blocks.model_bench({"dir": str(tmp_path), "corner": "typ"})
+    assert stop.value.code == 1
