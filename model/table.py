@@ -26,7 +26,8 @@ def commit():
 
 def estimate_corner(scale, vdd):
     """A first guess from the plan's budgets, scaled by gate delay: bands 1.25 apart, each
-    spanning 1.5 over the window, Icp scaled with band so that a stays near 0.1."""
+    spanning 1.5 over the window, Icp scaled with band so that a stays near 0.1. The duty
+    pump's figures come from one typical-corner run of the model bench's deck."""
     window = (0.35, vdd - 0.35)
     vctrl = np.linspace(window[0], window[1], 6)
     fixed = 280e-12 * scale
@@ -63,7 +64,9 @@ def estimate():
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "estimate": True,
         "schematic": None,
-        "note": "First estimate from the plan's budgets, not from any simulation. Replace it with make model-table.",
+        "note": ("First estimate from the plan's budgets, scaled by gate delay for slow and fast. The duty pump's "
+                 "currents and capacitance are the only entries taken from a simulation (the model bench's duty pump "
+                 "deck at the typical corner), and every corner uses them. Replace the whole table with make model-table."),
         "corners": corners,
     }
 
