@@ -5,7 +5,7 @@
 + early lock_det vctrl vc1 clk_corr vdd vss
 
 * bias
-xbias icp idp vpreset vmid vdd vss bias
+xbias icp idp vpreset vsearch vmid vdd vss bias
 
 * receiver
 xrx ref_in rxo vdd vss rx
@@ -19,7 +19,7 @@ Cwfbg fb_g vss 8f
 
 * detector and pump
 xpfd ref_g fb_g preset up upb dn dnb vdd vss pfd
-xcp up upb dn dnb icp preset cp_en vpreset vctrl vdd vss cp
+xcp up upb dn dnb icp preset cp_en vpreset vsearch b0 b1 b2 vctrl vdd vss cp
 Cwvctrl vctrl vss 40f
 
 * line and pulse-width loop

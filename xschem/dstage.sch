@@ -4,105 +4,136 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -600 0 0 {name=p1 lab=in}
-C {opin.sym} -400 -570 0 0 {name=p2 lab=out}
-C {ipin.sym} -400 -540 0 0 {name=p3 lab=vctrl}
-C {ipin.sym} -400 -510 0 0 {name=p4 lab=b0}
-C {ipin.sym} -400 -480 0 0 {name=p5 lab=b1}
-C {ipin.sym} -400 -450 0 0 {name=p6 lab=b2}
-C {iopin.sym} -400 -420 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -390 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=out}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=sp}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {2x min L for flicker, 2x the NMOS for mobility} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=out}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 280 30 0 0 {name=l7 lab=sn}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {2x min L for flicker} 300 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M3 l=0.26u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=sn}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vctrl}
-C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {vctrl starve, wide so the fast end is reached at the slow corner} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M4 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=sn}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-T {floor current, sets the slow end at vctrl 0.35 V} 820 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M7 l=0.26u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=sp}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vp}
-C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd}
-T {PMOS starve, twice M3 for mobility} 1080 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M8 l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=sp}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 1320 -30 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vdd}
-T {PMOS floor, twice M4} 1340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M5 l=0.26u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l25 lab=vp}
-C {lab_pin.sym} -20 220 0 0 {name=l26 lab=vctrl}
-C {lab_pin.sym} 20 250 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 20 220 0 0 {name=l28 lab=vss}
-T {1/24 of M3, keeps static current low} 40 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=M6 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 250 0 0 {name=l29 lab=vp}
-C {lab_pin.sym} 240 220 0 0 {name=l30 lab=vp}
-C {lab_pin.sym} 280 190 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 280 220 0 0 {name=l32 lab=vdd}
-T {1/24 of M7, diode for the PMOS starve gate} 300 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 190 0 0 {name=l33 lab=cb0}
-C {lab_pin.sym} 500 220 0 0 {name=l34 lab=b0}
-C {lab_pin.sym} 540 250 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 540 220 0 0 {name=l36 lab=vss}
-T {switch for 1 unit} 560 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=M21 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 190 0 0 {name=l37 lab=cb1}
-C {lab_pin.sym} 760 220 0 0 {name=l38 lab=b1}
-C {lab_pin.sym} 800 250 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 800 220 0 0 {name=l40 lab=vss}
-T {switch for 2 units} 820 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 220 0 0 {name=M22 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 0 {name=l41 lab=cb2}
-C {lab_pin.sym} 1020 220 0 0 {name=l42 lab=b2}
-C {lab_pin.sym} 1060 250 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1060 220 0 0 {name=l44 lab=vss}
-T {switch for 4 units} 1080 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 220 0 0 {name=C1 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 190 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 1300 250 0 0 {name=l46 lab=cb0}
-T {unit 2x2 um, about 6.3 fF, over the kit minimum} 1340 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=C2 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 410 0 0 {name=l47 lab=out}
-C {lab_pin.sym} 0 470 0 0 {name=l48 lab=cb1}
-T {unit 2x2 um, about 6.3 fF, over the kit minimum} 40 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 440 0 0 {name=C3 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 410 0 0 {name=l49 lab=out}
-C {lab_pin.sym} 260 470 0 0 {name=l50 lab=cb1}
-T {unit 2x2 um, about 6.3 fF, over the kit minimum} 300 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 440 0 0 {name=C4 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 410 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 520 470 0 0 {name=l52 lab=cb2}
-T {unit 2x2 um, about 6.3 fF, over the kit minimum} 560 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 440 0 0 {name=C5 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {lab_pin.sym} 780 410 0 0 {name=l53 lab=out}
-C {lab_pin.sym} 780 470 0 0 {name=l54 lab=cb2}
-T {unit 2x2 um, about 6.3 fF, over the kit minimum} 820 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 440 0 0 {name=C6 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 410 0 0 {name=l55 lab=out}
-C {lab_pin.sym} 1040 470 0 0 {name=l56 lab=cb2}
-T {unit 2x2 um, about 6.3 fF, over the kit minimum} 1080 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 440 0 0 {name=C7 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 410 0 0 {name=l57 lab=out}
-C {lab_pin.sym} 1300 470 0 0 {name=l58 lab=cb2}
-T {unit 2x2 um, about 6.3 fF, over the kit minimum} 1340 480 0 0 0.2 0.2 {}
+C {ipin.sym} -560 -40 0 0 {name=p1 lab=in}
+C {opin.sym} 900 -75 0 0 {name=p2 lab=out}
+C {ipin.sym} -560 200 0 0 {name=p3 lab=vctrl}
+C {ipin.sym} -560 420 0 0 {name=p4 lab=b0}
+C {ipin.sym} -560 460 0 0 {name=p5 lab=b1}
+C {ipin.sym} -560 500 0 0 {name=p6 lab=b2}
+C {iopin.sym} -560 -480 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -560 620 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 1 {name=M6 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 160 0 1 {name=M5 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -400 -270 -400 130 {}
+N -400 -330 -400 -420 {}
+N -400 190 -400 280 {}
+C {lab_pin.sym} -400 -300 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -400 160 0 0 {name=l2 lab=vss}
+N -360 -300 -320 -300 {}
+N -320 -300 -320 -210 {}
+N -320 -210 -400 -210 {}
+C {lab_pin.sym} -400 -150 0 0 {name=l3 lab=vp}
+N -560 200 -360 200 {}
+N -360 200 -360 160 {}
+T {1/16 of M7: the PMOS starve
+gate follows vctrl} -520 -340 0 0 0.25 0.25 {}
+T {1/16 of M3} -520 220 0 0 0.25 0.25 {}
+N -400 -420 200 -420 {}
+C {lab_pin.sym} -400 -420 2 0 {name=l4 lab=vdd}
+N -560 -480 -520 -480 {}
+C {lab_pin.sym} -520 -480 0 0 {name=l5 lab=vdd}
+N -560 620 -520 620 {}
+C {lab_pin.sym} -520 620 0 0 {name=l6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M7 l=0.26u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=M8 l=1u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M3 l=0.26u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 150 0 0 {name=M4 l=1u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 -330 20 -420 {}
+N 180 -330 180 -420 {}
+N 20 -270 20 -180 {}
+N 180 -270 180 -270 {}
+N 180 -270 20 -270 {}
+N 20 -120 20 -30 {}
+N 20 30 20 120 {}
+N 180 120 180 120 {}
+N 180 120 20 120 {}
+N 20 180 20 280 {}
+N 180 180 180 280 {}
+C {lab_pin.sym} 20 -300 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 180 -300 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 20 -150 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 20 150 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 180 150 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} -20 -300 2 0 {name=l13 lab=vp}
+C {lab_pin.sym} 140 -300 2 0 {name=l14 lab=vss}
+C {lab_pin.sym} 140 150 2 0 {name=l15 lab=vdd}
+C {lab_pin.sym} -20 150 2 0 {name=l16 lab=vctrl}
+C {lab_pin.sym} 20 -250 0 0 {name=l17 lab=sp}
+C {lab_pin.sym} 20 50 0 0 {name=l18 lab=sn}
+N -560 -40 -80 -40 {}
+N -80 -40 -80 -150 {}
+N -80 -150 -20 -150 {}
+N -80 -40 -80 0 {}
+N -80 0 -20 0 {}
+T {floor: sets the slow end
+at vctrl = 0.35 V} 220 -340 0 0 0.25 0.25 {}
+T {min L: the switch pair adds
+little gate load to the
+previous stage} 40 -200 0 0 0.25 0.25 {}
+T {} -200 60 0 0 0.25 0.25 {}
+T {floor, twice M3's
+length for a small
+leak at low vctrl} 220 120 0 0 0.25 0.25 {}
+T {2x min L for flicker; width sets
+band 0 at 105 ps a stage at slow} 40 200 0 0 0.25 0.25 {}
+N 20 -120 20 -75 {}
+N 20 -75 900 -75 {}
+C {sg13g2_pr/cap_cmim.sym} 340 20 0 0 {name=C1 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 340 -75 340 -10 {}
+N 340 50 340 120 {}
+C {sg13g2_pr/cap_cmim.sym} 420 20 0 0 {name=C2 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 420 -75 420 -10 {}
+N 420 50 420 120 {}
+C {sg13g2_pr/cap_cmim.sym} 500 20 0 0 {name=C3 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 500 -75 500 -10 {}
+N 500 50 500 120 {}
+C {sg13g2_pr/cap_cmim.sym} 580 20 0 0 {name=C4 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 580 -75 580 -10 {}
+N 580 50 580 120 {}
+C {sg13g2_pr/cap_cmim.sym} 660 20 0 0 {name=C5 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 660 -75 660 -10 {}
+N 660 50 660 120 {}
+C {sg13g2_pr/cap_cmim.sym} 740 20 0 0 {name=C6 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 740 -75 740 -10 {}
+N 740 50 740 120 {}
+C {sg13g2_pr/cap_cmim.sym} 820 20 0 0 {name=C7 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 820 -75 820 -10 {}
+N 820 50 820 120 {}
+T {} 200 80 0 0 0.25 0.25 {}
+N 340 120 340 170 {}
+N 420 120 500 120 {}
+N 580 120 820 120 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 340 120 340 170 {}
+N 340 230 340 280 {}
+C {lab_pin.sym} 340 200 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 300 200 2 0 {name=l20 lab=b0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 200 0 0 {name=M21 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 460 120 460 170 {}
+N 460 230 460 280 {}
+C {lab_pin.sym} 460 200 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 420 200 2 0 {name=l22 lab=b1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 200 0 0 {name=M22 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 700 120 700 170 {}
+N 700 230 700 280 {}
+C {lab_pin.sym} 700 200 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 660 200 2 0 {name=l24 lab=b2}
+N -560 420 -500 420 {}
+C {lab_pin.sym} -500 420 0 0 {name=l25 lab=b0}
+N -560 460 -500 460 {}
+C {lab_pin.sym} -500 460 0 0 {name=l26 lab=b1}
+N -560 500 -500 500 {}
+C {lab_pin.sym} -500 500 0 0 {name=l27 lab=b2}
+C {lab_pin.sym} 340 120 0 0 {name=l28 lab=cb0}
+C {lab_pin.sym} 460 120 0 0 {name=l29 lab=cb1}
+C {lab_pin.sym} 700 120 0 0 {name=l30 lab=cb2}
+N -400 280 720 280 {}
+C {lab_pin.sym} -400 280 2 0 {name=l31 lab=vss}
+T {7 units of 3.05u square (14 fF):
+bands step by one unit} 860 -20 0 0 0.25 0.25 {}
+T {switches on the bottom plate
+so each cap swings rail to rail;
+width in step with its units} 860 180 0 0 0.25 0.25 {}
