@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -560 -40 0 0 {name=p1 lab=in}
-C {opin.sym} 900 -75 0 0 {name=p2 lab=out}
+C {opin.sym} 1160 -75 0 0 {name=p2 lab=out}
 C {ipin.sym} -560 200 0 0 {name=p3 lab=vctrl}
 C {ipin.sym} -560 420 0 0 {name=p4 lab=b0}
 C {ipin.sym} -560 460 0 0 {name=p5 lab=b1}
@@ -74,38 +74,38 @@ T {min L: the switch pair adds
 little gate load to the
 previous stage} 40 -200 0 0 0.25 0.25 {}
 T {} -200 60 0 0 0.25 0.25 {}
-T {floor, twice M3's
-length for a small
-leak at low vctrl} 220 120 0 0 0.25 0.25 {}
+T {floor: long and narrow,
+a small current that
+sets the slow end} 200 300 0 0 0.25 0.25 {}
 T {2x min L for flicker; width sets
-band 0 at 105 ps a stage at slow} 40 200 0 0 0.25 0.25 {}
+band 0 at 105 ps a stage at slow} -120 300 0 0 0.25 0.25 {}
 N 20 -120 20 -75 {}
-N 20 -75 900 -75 {}
+N 20 -75 1160 -75 {}
 C {sg13g2_pr/cap_cmim.sym} 340 20 0 0 {name=C1 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
 N 340 -75 340 -10 {}
 N 340 50 340 120 {}
-C {sg13g2_pr/cap_cmim.sym} 420 20 0 0 {name=C2 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
-N 420 -75 420 -10 {}
-N 420 50 420 120 {}
-C {sg13g2_pr/cap_cmim.sym} 500 20 0 0 {name=C3 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
-N 500 -75 500 -10 {}
-N 500 50 500 120 {}
-C {sg13g2_pr/cap_cmim.sym} 580 20 0 0 {name=C4 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
-N 580 -75 580 -10 {}
-N 580 50 580 120 {}
-C {sg13g2_pr/cap_cmim.sym} 660 20 0 0 {name=C5 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
-N 660 -75 660 -10 {}
-N 660 50 660 120 {}
-C {sg13g2_pr/cap_cmim.sym} 740 20 0 0 {name=C6 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
-N 740 -75 740 -10 {}
-N 740 50 740 120 {}
-C {sg13g2_pr/cap_cmim.sym} 820 20 0 0 {name=C7 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
-N 820 -75 820 -10 {}
-N 820 50 820 120 {}
+C {sg13g2_pr/cap_cmim.sym} 460 20 0 0 {name=C2 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 460 -75 460 -10 {}
+N 460 50 460 120 {}
+C {sg13g2_pr/cap_cmim.sym} 560 20 0 0 {name=C3 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 560 -75 560 -10 {}
+N 560 50 560 120 {}
+C {sg13g2_pr/cap_cmim.sym} 700 20 0 0 {name=C4 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 700 -75 700 -10 {}
+N 700 50 700 120 {}
+C {sg13g2_pr/cap_cmim.sym} 800 20 0 0 {name=C5 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 800 -75 800 -10 {}
+N 800 50 800 120 {}
+C {sg13g2_pr/cap_cmim.sym} 900 20 0 0 {name=C6 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 900 -75 900 -10 {}
+N 900 50 900 120 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 20 0 0 {name=C7 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+N 1000 -75 1000 -10 {}
+N 1000 50 1000 120 {}
 T {} 200 80 0 0 0.25 0.25 {}
 N 340 120 340 170 {}
-N 420 120 500 120 {}
-N 580 120 820 120 {}
+N 460 120 560 120 {}
+N 700 120 1000 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 340 120 340 170 {}
 N 340 230 340 280 {}
@@ -116,24 +116,24 @@ N 460 120 460 170 {}
 N 460 230 460 280 {}
 C {lab_pin.sym} 460 200 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 420 200 2 0 {name=l22 lab=b1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 200 0 0 {name=M22 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 700 120 700 170 {}
-N 700 230 700 280 {}
-C {lab_pin.sym} 700 200 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 660 200 2 0 {name=l24 lab=b2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M22 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 800 120 800 170 {}
+N 800 230 800 280 {}
+C {lab_pin.sym} 800 200 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 760 200 2 0 {name=l24 lab=b2}
 N -560 420 -500 420 {}
 C {lab_pin.sym} -500 420 0 0 {name=l25 lab=b0}
 N -560 460 -500 460 {}
 C {lab_pin.sym} -500 460 0 0 {name=l26 lab=b1}
 N -560 500 -500 500 {}
 C {lab_pin.sym} -500 500 0 0 {name=l27 lab=b2}
-C {lab_pin.sym} 340 120 0 0 {name=l28 lab=cb0}
-C {lab_pin.sym} 460 120 0 0 {name=l29 lab=cb1}
-C {lab_pin.sym} 700 120 0 0 {name=l30 lab=cb2}
-N -400 280 720 280 {}
+C {lab_pin.sym} 340 150 0 0 {name=l28 lab=cb0}
+C {lab_pin.sym} 460 150 0 0 {name=l29 lab=cb1}
+C {lab_pin.sym} 800 150 0 0 {name=l30 lab=cb2}
+N -400 280 820 280 {}
 C {lab_pin.sym} -400 280 2 0 {name=l31 lab=vss}
 T {7 units of 3.05u square (14 fF):
-bands step by one unit} 860 -20 0 0 0.25 0.25 {}
+bands step by one unit} 1080 -40 0 0 0.25 0.25 {}
 T {switches on the bottom plate
 so each cap swings rail to rail;
-width in step with its units} 860 180 0 0 0.25 0.25 {}
+width in step with its units} 880 200 0 0 0.25 0.25 {}
