@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole transistor DLL at 600 MHz with 30% input duty.
-
-We first measure the open feedback path at this corner (band, vctrl and vc1 for
-lock and 50% duty), then start the loop from those values with a phase error,
-flag lock, hand off to the corrected clock, let the duty loop settle and step
-the reference phase. The control steps come from the deck at fixed times.
-"""
+"""Loop bench: the transistor DLL with its logic in d_cosim, 30% input, a period step onto 600 MHz."""
 
 import os
 import re
@@ -17,29 +11,40 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (average_power, crossings, duty_cycles, phase_error,  # noqa: E402
-                     pulse_widths, read_wrdata, tie_pp)
+from measure import (average_power, crossings, duty_cycles, narrowest_phase, phase_error,  # noqa: E402
+                     read_wrdata, response_error_pct, response_tau, tie_pp)
 
 ROOT = Path.cwd()
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LOGIC_SOURCES = ["benches/cosim/dll_logic_cosim.sv", "rtl/sync2.sv", "rtl/dll_logic.sv"]
 
 FREF = 600e6
 PERIOD = 1 / FREF
+# The reference starts 2% slower and steps onto 600 MHz, so the settled figures are taken at 600 MHz.
+START_PERIOD = 1.02 * PERIOD
 DUTY_IN = 0.30
 EDGE = 50e-12
-# 600 MHz locks in the lower half of the bands at every corner
-BANDS = range(5)
+FIRST_EDGE = 0.2e-9
+RESET_END = 2e-9
 
 # run plan, in reference cycles
-PRESET_END = 1.0e-9
-SEL_CYCLE = 60
-ENABLE_CYCLE = 70
-STEP_CYCLE = 150
-STEP = 50e-12
-CYCLES = 210
+STEP_CYCLE = 260
+RESPONSE = 40
+TAIL = 25
 TIMING_CYCLES = 10
-SETTLED = 30
-LIMIT_MINUTES = 45
+SETTLED = 10
+MAIN_STEP = 33e-12
+FINE_STEP = 8e-12
+# a cycle of the 8 ps segment, its operating point included, costs this many of the 33 ps run (typ)
+FINE_COST = 2.8
+LIMIT_MINUTES = 30
+
+WAVES = ["v(xdll.ref_g)", "v(xdll.fb_g)", "v(xdll.fbm)", "v(clk_out)", "v(clk_corr)", "v(vctrl)", "v(vc1)",
+         "v(lock_det)", "v(early)", "i(vdd)", "v(preset)", "v(cp_en)", "v(sel_corr)", "v(out_en)", "v(clk_div)"]
+
+# logic outputs, their nodes after the bridge and the core pins their kit buffers drive
+CONTROLS = [("preset", "pre_s"), ("cp_en", "cpen_s"), ("sel_corr", "sel_s"), ("out_en", "oe_s"),
+            ("pwcl_en", "pe_s"), ("b0", "b0_s"), ("b1", "b1_s"), ("b2", "b2_s")]
 
 
 class BenchError(RuntimeError):
@@ -78,10 +83,18 @@ def run_ngspice(deck_path, log_path):
     seconds = time.monotonic() - started
     log = log_path.read_text(errors="replace")
     # a failed measure is an answer here, so only a dead run counts
-    if done.returncode != 0 or re.search(r"(?m)(simulation\(s\) aborted|Timestep too small|interrupted due to error|no such command|no such vector)", log):
+    if done.returncode != 0 or re.search(r"(?m)(simulation\(s\) aborted|Timestep too small|interrupted due to error|"
+                                         r"no such command|no such vector|time reversal|[Cc]annot open)", log):
         tail = "\n".join(log.splitlines()[-15:])
         raise BenchError(f"ngspice failed on {deck_path.name}:\n{tail}")
     return log, seconds
+
+
+def transient_seconds(log):
+    found = re.search(r"(?m)^Transient analysis time = (\S+)", log)
+    if not found:
+        raise BenchError("ngspice printed no transient analysis time")
+    return float(found[1])
 
 
 def includes(env, extra=""):
@@ -91,277 +104,291 @@ def includes(env, extra=""):
         f".include {env['netlist']}",
         f".include {ROOT / 'spice/vcdl.sp'}",
         f".include {ROOT / 'spice/pwcl.sp'}",
+        f".include {ROOT / 'spice/dll_core.sp'}",
         extra,
         kit_cells(["sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_buf_1"], defined),
     ])
 
 
-def band_levels(band, vdd):
-    return [vdd if band >> bit & 1 else 0.0 for bit in range(3)]
+# reference
+
+def reference_edges(cycles):
+    """Rising edges of the reference: START_PERIOD up to edge STEP_CYCLE, PERIOD after it."""
+    index = np.arange(cycles + 1)
+    return FIRST_EDGE + np.where(index <= STEP_CYCLE, index * START_PERIOD,
+                                 STEP_CYCLE * START_PERIOD + (index - STEP_CYCLE) * PERIOD)
 
 
-# open feedback path
+def period_at(times):
+    """Reference period in force at each time."""
+    return np.where(np.asarray(times) < FIRST_EDGE + STEP_CYCLE * START_PERIOD, START_PERIOD, PERIOD)
 
-def path_deck(env, vdd, points, period, duty_in, with_duty):
-    """One deck that runs the open feedback path at every (band, vctrl, vc1) point.
 
-    The line input is the reference through a kit buffer, so the measured delay is
-    line input to the replica htd output, the feedback that the detector sees
-    before hand-off. clk_corr's duty is taken from the same run.
-    """
-    lines = [
-        "* open feedback path",
+def reference_source(edges, vdd, shift=0.0):
+    """The reference as a PWL of 50 ps edges and 30% duty, every edge moved earlier by shift."""
+    points = [(0.0, 0.0)]
+    for rise, following in zip(edges, edges[1:]):
+        high = DUTY_IN * (following - rise)
+        for t, v in ((rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)):
+            if t - shift > points[-1][0]:
+                points.append((t - shift, v))
+    body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return f"vref src 0 pwl({body})"
+
+
+# decks
+
+def core_lines(env, vdd, control_sources):
+    return [
         includes(env),
-        ".param vc=0.6 vt=0.6 bz=0 bo=0 bt=0",
-        f"vdd vdd 0 {vdd}",
-        f"vsrc src 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {duty_in * period - EDGE} {period})",
-        "xdrv lin src vdd 0 sg13g2_buf_4",
-        "vctrl vctrl 0 {vc}",
-        "vvc1 vc1 0 {vt}",
-        "vb0 b0 0 {bz}",
-        "vb1 b1 0 {bo}",
-        "vb2 b2 0 {bt}",
-        "vlow low 0 0",
-        # force clears both htd at the start, as preset does in the loop
-        f"vfrc frc 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)",
-        "xline lin t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl",
-        "xpwcl t4 tc frc vctrl b0 b1 b2 clk_corr low idp vmid vc1 clk_corr p4 vdd 0 pwcl",
-        "Ridp idp 0 60k",
-        "Rvmid vmid vc1 100",
-        "xpgenr tr p8r vdd 0 pgen",
-        "xhtdr p8r p4 frc vctrl b0 b1 b2 fb_rep vdd 0 htd",
-        "Cfbrep fb_rep 0 5f",
-        ".control",
-        "set num_threads=1",
-    ]
-    # the starve mirrors settle over the first edges, so a later edge is timed
-    settle = 2 if with_duty else 1
-    timed = 0.2e-9 + settle * period
-    # an odd fraction keeps the end off a source breakpoint, which ngspice can fail on
-    stop = timed + (4.37 if with_duty else 0.87) * period
-    for index, (band, vctrl, vc1) in enumerate(points):
-        b0, b1, b2 = band_levels(band, vdd)
-        lines += [
-            f"alterparam vc={vctrl:.4f}", f"alterparam vt={vc1:.4f}",
-            f"alterparam bz={b0}", f"alterparam bo={b1}", f"alterparam bt={b2}",
-            "reset",
-            f"tran 20p {stop:.4e}",
-            f"meas tran tin{index} when v(lin)={vdd / 2} rise={settle + 1}",
-            f"meas tran tfb{index} when v(fb_rep)={vdd / 2} rise=1 td={timed:.4e}",
-        ]
-        if with_duty:
-            lines += [
-                f"meas tran ra{index} when v(clk_corr)={vdd / 2} rise=1 td={timed:.4e}",
-                f"meas tran rb{index} when v(clk_corr)={vdd / 2} rise=2 td={timed:.4e}",
-                f"meas tran fa{index} when v(clk_corr)={vdd / 2} fall=1 td={timed:.4e}",
-                f"meas tran fb{index} when v(clk_corr)={vdd / 2} fall=2 td={timed:.4e}",
-                f"echo point {index} $&tin{index} $&tfb{index} $&ra{index} $&rb{index} $&fa{index} $&fb{index}",
-            ]
-        else:
-            lines.append(f"echo point {index} $&tin{index} $&tfb{index} 0 1 0.5 0.5")
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
-
-
-def measure_path(env, vdd, points, name, period=5e-9, duty_in=0.5, with_duty=False):
-    """Delay at a long input period, where no feedback edge can be taken for another's,
-    and clk_corr's duty, which needs the real period."""
-    folder = Path(env["dir"])
-    deck = folder / f"{name}.sp"
-    deck.write_text(path_deck(env, vdd, points, period, duty_in, with_duty))
-    log, _ = run_ngspice(deck, folder / f"{name}.log")
-    results = {}
-    for index, *values in re.findall(r"(?m)^point (\d+)" + 6 * r" (\S+)", log):
-        try:
-            tin, tfb, rise_a, rise_b, fall_a, fall_b = map(float, values)
-        except ValueError:
-            continue
-        fall = fall_a if fall_a > rise_a else fall_b
-        results[int(index)] = {"delay": tfb - tin, "duty": (fall - rise_a) / (rise_b - rise_a) if with_duty else None}
-    if not results:
-        raise BenchError(f"{name}: no path point measured anything; see {name}.log")
-    return [results.get(index) for index in range(len(points))]
-
-
-def choose_preset(env, vdd):
-    """Band and vctrl that lock 600 MHz nearest the middle of the window, and vc1 for 50% duty."""
-    low, high = 0.35, vdd - 0.35
-    vmid = vdd / 2
-    grid = np.linspace(low + 0.05, high, 5)
-    points = [(band, float(vctrl), vmid) for band in BANDS for vctrl in grid]
-    found = measure_path(env, vdd, points, "path_bands")
-    best = None
-    for band in BANDS:
-        rows = [(vctrl, result["delay"]) for (each, vctrl, _), result in zip(points, found) if each == band and result]
-        # T falls as vctrl rises: find two neighbours that bracket the period
-        for (v1, t1), (v2, t2) in zip(rows, rows[1:]):
-            if t2 < PERIOD <= t1:
-                vctrl_lock = v1 + (t1 - PERIOD) / (t1 - t2) * (v2 - v1)
-                margin = min(vctrl_lock - low, high - vctrl_lock)
-                if best is None or margin > best[2]:
-                    best = (band, vctrl_lock, margin)
-    if best is None:
-        raise BenchError("no band locks 600 MHz with vc1 at vmid; see path_bands.log")
-    band, vctrl_lock = best[:2]
-
-    # duty against vc1 at the lock vctrl, at the real period, then vctrl again at that vc1
-    trims = [low + 0.1, vmid, high - 0.05]
-    rows = measure_path(env, vdd, [(band, vctrl_lock, vc1) for vc1 in trims], "path_trim", PERIOD, DUTY_IN, with_duty=True)
-    measured = [(vc1, row["duty"]) for vc1, row in zip(trims, rows) if row]
-    if len(measured) < 2 or rows[1] is None:
-        raise BenchError(f"the trim points of band {band} did not measure; see path_trim.log")
-    volts, duties = np.array(measured).T
-    order = np.argsort(duties)
-    vc1_lock = float(np.clip(np.interp(0.5, duties[order], volts[order]), low, high))
-    duties = [row["duty"] if row else float("nan") for row in rows]
-    near = [vctrl_lock - 0.04, vctrl_lock + 0.04]
-    rows = measure_path(env, vdd, [(band, vctrl, vc1_lock) for vctrl in near], "path_final")
-    if None in rows:
-        raise BenchError("the final path points did not both measure; see path_final.log")
-    slope = (rows[0]["delay"] - rows[1]["delay"]) / 0.08
-    vctrl_final = float(near[0] + (rows[0]["delay"] - PERIOD) / slope)
-    return {"band": band, "vctrl": vctrl_final, "vc1": vc1_lock, "kdl": slope, "duty_vmid": duties[1]}
-
-
-# closed loop
-
-def loop_deck(env, vdd, preset, cycles, data_file, uic=False):
-    b0, b1, b2 = band_levels(preset["band"], vdd)
-    # a slow start makes the feedback late, so the loop has a real phase error to remove
-    vctrl_start = preset["vctrl"] - 100e-12 / preset["kdl"]
-    stop = cycles * PERIOD
-    start = 0.2e-9
-    step_at = start + STEP_CYCLE * PERIOD + DUTY_IN * PERIOD + 0.3e-9
-
-    def at_cycle(cycle):
-        return start + cycle * PERIOD + 0.6 * PERIOD
-
-    def step_source(name, node, time_s):
-        return f"{name} {node} 0 pwl(0 0 {time_s:.4e} 0 {time_s + 50e-12:.4e} {vdd})"
-
-    return "\n".join([
-        "* DLL loop, transistors, 600 MHz, 30% input",
-        includes(env, f".include {ROOT / 'spice/dll_core.sp'}"),
         f"vdd vdd 0 {vdd}",
         f"vddx vddx 0 {vdd}",
-        # reference with a phase step: two sources, switched while both are low
-        f"vs1 s1 0 pulse(0 {vdd} {start} {EDGE} {EDGE} {DUTY_IN * PERIOD - EDGE} {PERIOD})",
-        f"vs2 s2 0 pulse(0 {vdd} {start + STEP} {EDGE} {EDGE} {DUTY_IN * PERIOD - EDGE} {PERIOD})",
-        f"bsel src 0 v=time < {step_at:.4e} ? v(s1) : v(s2)",
         "xref ref_in src vddx 0 sg13g2_buf_4",
-        # control lines through kit buffers
-        f"vpre pre_s 0 pwl(0 {vdd} {PRESET_END:.4e} {vdd} {PRESET_END + 50e-12:.4e} 0)",
-        step_source("vsel", "sel_s", at_cycle(SEL_CYCLE)),
-        step_source("voe", "oe_s", at_cycle(ENABLE_CYCLE)),
-        f"vcpen cpen_s 0 {vdd}",
+        *control_sources,
         "vmis mis_s 0 0",
-        f"vb0 b0_s 0 {b0}",
-        f"vb1 b1_s 0 {b1}",
-        f"vb2 b2_s 0 {b2}",
-        "xc1 preset pre_s vddx 0 sg13g2_buf_1",
-        "xc2 sel_corr sel_s vddx 0 sg13g2_buf_1",
-        "xc3 out_en oe_s vddx 0 sg13g2_buf_1",
-        "xc4 pwcl_en oe_s vddx 0 sg13g2_buf_1",
-        "xc5 cp_en cpen_s vddx 0 sg13g2_buf_1",
-        "xc6 missing mis_s vddx 0 sg13g2_buf_1",
-        "xc7 b0 b0_s vddx 0 sg13g2_buf_1",
-        "xc8 b1 b1_s vddx 0 sg13g2_buf_1",
-        "xc9 b2 b2_s vddx 0 sg13g2_buf_1",
+        "xc0 missing mis_s vddx 0 sg13g2_buf_1",
+        *(f"xc{pin} {pin} {node} vddx 0 sg13g2_buf_1" for pin, node in CONTROLS),
         "xdll ref_in clk_out clk_div preset cp_en sel_corr out_en pwcl_en missing b0 b1 b2",
         "+ early lock_det vctrl vc1 clk_corr vdd 0 dll_core",
         "Cload clk_out 0 200f",
         "Cdiv clk_div 0 10f",
-        f".ic v(vctrl)={vctrl_start:.4f} v(vc1)={preset['vc1']:.4f}",
+    ]
+
+
+def logic_sources(vdd, vvp):
+    """Reset, the logic in d_cosim and its bridges. Bridge edges are set, since XSPICE defaults to 1 ns."""
+    outputs = " ".join(node for _, node in CONTROLS)
+    return [
+        f"vrst rst 0 pwl(0 0 {RESET_END:.4e} 0 {RESET_END + EDGE:.4e} {vdd})",
+        "abits [%v(clk_div) %v(rst) %v(early) %v(lock_det)] [clk_div_d rst_d early_d lock_d] bits",
+        f".model bits adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
+        "alogic [clk_div_d rst_d early_d lock_d] [pre_d cpen_d sel_d oe_d pe_d b0_d b1_d b2_d rdy_d] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
+        f"alevels [pre_d cpen_d sel_d oe_d pe_d b0_d b1_d b2_d rdy_d] [{outputs} rdy_s] levels",
+        f".model levels dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
+        # XSPICE lowers trtol to 1 when the deck has A devices, which only adds steps here since
+        # no analog code model is in the deck, so the default of 7 is kept
+        ".option xtrtol=7",
+    ]
+
+
+def main_deck(env, vdd, vvp, vctrl_start, vc1_start, cycles, data_file, names=None):
+    """The run with the logic. Given the node names, the control section echoes every node's
+    last value, from which the steady-state segment starts."""
+    edges = reference_edges(cycles)
+    # stop in a low phase of the reference, where the segment's PWL can begin at 0 V
+    stop = edges[-1] + 0.6 * PERIOD
+    lines = [
+        "* DLL loop with its logic, transistors, 30% input, period step onto 600 MHz",
+        *core_lines(env, vdd, [reference_source(edges, vdd), *logic_sources(vdd, vvp)]),
+        f".ic v(vctrl)={vctrl_start:.4f} v(vc1)={vc1_start:.4f}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        f"tran 16p {stop:.4e}" + " uic" * uic,
+        # every node starts at 0 V but vctrl and vc1, since the operating point can fail to
+        # converge, and the logic's preset clears the core's state
+        f"tran {MAIN_STEP * 1e12:.0f}p {stop:.6e} uic",
         "rusage all",
-        f"wrdata {data_file} v(xdll.ref_g) v(xdll.fb_g) v(xdll.fbm) v(clk_out) v(clk_corr) v(vctrl) v(vc1) v(lock_det) v(early) i(vdd) v(sel_corr) v(out_en)",
+        f"wrdata {data_file} {' '.join(WAVES)}",
+    ]
+    if names is None:
+        lines.append("display")
+    else:
+        lines.append("let last = length(time) - 1")
+        for name in names:
+            lines += [f"let final = v({name})[last]", f"echo state {name} $&final"]
+    return "\n".join(lines + [".endc", ".end"]), stop
+
+
+def tail_deck(env, vdd, states, start, data_file):
+    """The steady-state segment: every node from the end of the run, the logic's outputs held
+    at their final levels, an 8 ps step."""
+    edges = reference_edges(STEP_CYCLE + 1)
+    cycles = int(np.ceil((start - edges[-1]) / PERIOD)) + TAIL + 2
+    edges = np.concatenate((edges, edges[-1] + PERIOD * np.arange(1, cycles + 1)))
+    held = [f"v{node} {node} 0 {round(states[node] / vdd) * vdd:g}" for _, node in CONTROLS]
+    driven = {"vdd", "vddx", "src", "mis_s", "rst", "rdy_s", *(node for _, node in CONTROLS)}
+    ic = [f"+ v({name})={value:.6g}" for name, value in states.items() if name not in driven]
+    stop = TAIL * PERIOD + 0.3 * PERIOD
+    lines = [
+        "* DLL loop, steady-state segment at 600 MHz, continued from the run with the logic",
+        *core_lines(env, vdd, [reference_source(edges, vdd, shift=start), *held]),
+        ".ic", *ic,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        f"tran {FINE_STEP * 1e12:.0f}p {stop:.6e}",
+        "rusage all",
+        f"wrdata {data_file} {' '.join(WAVES)}",
         ".endc",
         ".end",
-    ])
+    ]
+    return "\n".join(lines)
 
 
-def run_loop(env, vdd, preset, cycles, name, uic=False):
-    folder = Path(env["dir"])
-    deck = folder / f"{name}.sp"
-    data = folder / f"{name}.txt"
-    deck.write_text(loop_deck(env, vdd, preset, cycles, data.name, uic))
-    _, seconds = run_ngspice(deck, folder / f"{name}.log")
-    return read_wrdata(data), seconds
+def build_logic(folder, band):
+    vvp = folder / "logic.vvp"
+    command = ["iverilog", "-g2012", "-s", "dll_logic_cosim", f"-Pdll_logic_cosim.BAND={band}", "-o", str(vvp),
+               *(str(ROOT / source) for source in LOGIC_SOURCES)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not vvp.is_file():
+        raise BenchError(f"iverilog failed:\n{done.stdout}{done.stderr}")
+    return vvp
 
+
+def node_names(log):
+    """Node voltages that display lists, leaving out device-internal nodes (with a #)."""
+    names = re.findall(r"(?m)^\s+(\S+)\s+: voltage, real", log)
+    names = [name for name in names if "#" not in name]
+    if len(names) < 50:
+        raise BenchError(f"display listed only {len(names)} node voltages")
+    return names
+
+
+def final_states(log, names):
+    found = dict(re.findall(r"(?m)^state (\S+) (\S+)$", log))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the run echoed no final value for {len(missing)} nodes, {missing[0]} first")
+    return {name: float(found[name]) for name in names}
+
+
+# figures
 
 def nearest_offsets(ref_edges, fb_edges):
     """fb - ref for each reference edge, against the feedback edge nearest to it."""
     return np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] - edge for edge in ref_edges])
 
 
-def loop_figures(wave, vdd):
+def within(edges, low, high):
+    return edges[(edges >= low) & (edges <= high)]
+
+
+def cycle_of(time_s):
+    edges = reference_edges(STEP_CYCLE + 1000)
+    return int(np.searchsorted(edges, time_s))
+
+
+def sequence(wave, vdd):
+    """Release from the acquisition preset, hand-off and output enable, as times or None."""
     t = wave["time"]
     level = vdd / 2
-    end = t[-1]
-    window = (end - SETTLED * PERIOD, end)
+    events = {
+        "release": crossings(t, wave["v(preset)"], level, "fall"),
+        "handoff": crossings(t, wave["v(sel_corr)"], level, "rise"),
+        "enable": crossings(t, wave["v(out_en)"], level, "rise"),
+    }
+    # preset falls once before the logic has driven it, while the buffers power up
+    rises = crossings(t, wave["v(preset)"], level, "rise")
+    events["release"] = events["release"][events["release"] > rises[0]] if rises.size else rises
+    return {name: float(edges[0]) if edges.size else None for name, edges in events.items()}
+
+
+def run_figures(wave, vdd, times):
+    """Hand-off and step response from the run with the logic."""
+    t = wave["time"]
+    level = vdd / 2
     ref = crossings(t, wave["v(xdll.ref_g)"], level, "rise")
     fb = crossings(t, wave["v(xdll.fb_g)"], level, "rise")
+    handoff, enable = times["handoff"], times["enable"]
+    step_at = reference_edges(STEP_CYCLE)[-1]
+    if enable > step_at - 40 * START_PERIOD:
+        raise BenchError(f"out_en rose at cycle {cycle_of(enable)}, too late for the duty loop to settle before "
+                         f"the period step at cycle {STEP_CYCLE}")
 
-    def within(edges, lo, hi):
-        return edges[(edges >= lo) & (edges <= hi)]
+    # the multiplexer switches on a falling edge after sel_corr, so two cycles are left out
+    before = phase_error(within(ref, handoff - 8 * START_PERIOD, handoff),
+                         within(fb, handoff - 8 * START_PERIOD + START_PERIOD / 2, handoff), START_PERIOD)
+    after = phase_error(within(ref, handoff + 3 * START_PERIOD, handoff + 11 * START_PERIOD),
+                        within(fb, handoff + 3 * START_PERIOD, handoff + 11 * START_PERIOD), START_PERIOD)
 
-    step_at = STEP_CYCLE * PERIOD
-    settled_ref = within(ref, step_at - SETTLED * PERIOD, step_at)
-    settled_fb = within(fb, step_at - SETTLED * PERIOD + PERIOD / 2, step_at)
-    offset = phase_error(settled_ref, settled_fb, PERIOD)
+    # the first comparison at the new period is at the reference edge after the step's edge
+    settled = phase_error(within(ref, step_at - SETTLED * START_PERIOD, step_at),
+                          within(fb, step_at - SETTLED * START_PERIOD + START_PERIOD / 2, step_at), START_PERIOD)
+    response_edges = within(ref, step_at + PERIOD / 2, np.inf)[:RESPONSE]
+    if response_edges.size < RESPONSE:
+        raise BenchError(f"only {response_edges.size} reference edges after the period step")
+    response = nearest_offsets(response_edges, fb) - settled
 
-    sel_at = SEL_CYCLE * PERIOD + 0.2e-9 + 0.6 * PERIOD
-    before = phase_error(within(ref, sel_at - 10 * PERIOD, sel_at), within(fb, sel_at - 10 * PERIOD + PERIOD / 2, sel_at), PERIOD)
-    after = phase_error(within(ref, sel_at + 2 * PERIOD, sel_at + 10 * PERIOD), within(fb, sel_at + 2 * PERIOD, sel_at + 10 * PERIOD), PERIOD)
+    out = wave["v(clk_out)"]
+    after_enable = t >= enable
+    around = (t >= handoff - 5 * START_PERIOD) & (t <= handoff + 10 * START_PERIOD)
+    narrowest = min(narrowest_phase(t[after_enable], out[after_enable], level, period_at),
+                    narrowest_phase(t[around], wave["v(xdll.fbm)"][around], level, period_at))
+
+    last = within(ref, t[-1] - SETTLED * PERIOD, t[-1])
+    lock = wave["v(lock_det)"]
+    vc1 = wave["v(vc1)"]
+    before_step = (t >= step_at - 20 * START_PERIOD) & (t <= step_at)
+    return {
+        "handoff_step_ps": (after - before) * 1e12,
+        "step_offset_ps": settled * 1e12,
+        "run_worst_edge_ps": float(np.max(np.abs(nearest_offsets(last, fb)))) * 1e12,
+        "run_lock_det_held": int(bool(np.all(lock[t >= handoff] > level))),
+        "run_min_pulse_pct": narrowest * 100,
+        "duty_before_step_pct": float(np.mean(duty_cycles(t[before_step], out[before_step], level))) * 100,
+        "vc1_drift_mv": float(np.ptp(vc1[before_step])) * 1e3,
+    }, response
+
+
+def tail_figures(wave, vdd, run_end_offset):
+    """Settled figures from the steady-state segment at 600 MHz."""
+    t = wave["time"]
+    level = vdd / 2
+    window = (t[-1] - (TAIL - 2) * PERIOD, t[-1])
+    ref = crossings(t, wave["v(xdll.ref_g)"], level, "rise")
+    fb = crossings(t, wave["v(xdll.fb_g)"], level, "rise")
+    settled_ref = within(ref, *window)
+    offset = phase_error(settled_ref, within(fb, window[0] + PERIOD / 2, window[1]), PERIOD)
+    jump = float(np.mean(nearest_offsets(ref[:3], fb))) - run_end_offset
 
     out = wave["v(clk_out)"]
     mask = (t >= window[0]) & (t <= window[1])
     duty = float(np.mean(duty_cycles(t[mask], out[mask], level)))
-    out_rises = within(crossings(t, out, level, "rise"), *window)
-    jitter = tie_pp(out_rises)
-
-    enable_at = ENABLE_CYCLE * PERIOD + 0.2e-9 + 0.6 * PERIOD
-    after_enable = t >= enable_at
-    high, low = pulse_widths(t[after_enable], out[after_enable], level)
-    feedback = wave["v(xdll.fbm)"]
-    around_sel = (t >= sel_at - 5 * PERIOD) & (t <= sel_at + 10 * PERIOD)
-    fb_high, fb_low = pulse_widths(t[around_sel], feedback[around_sel], level)
-    narrowest = min(np.min(high), np.min(low), np.min(fb_high), np.min(fb_low))
-
-    # Lock is judged from the loop itself: every detector feedback edge of the last
-    # cycles within T/16 of its reference edge, and vctrl inside the pump's window.
-    # lock_det, the IP's own flag, is reported beside it.
-    lock = wave["v(lock_det)"][mask]
+    worst_edge = float(np.max(np.abs(nearest_offsets(settled_ref, fb))))
     vctrl = wave["v(vctrl)"][mask]
-    last_ref = within(ref, *window)
-    worst_edge = float(np.max(np.abs(nearest_offsets(last_ref, fb))))
     held = worst_edge < PERIOD / 16 and 0.35 <= np.min(vctrl) and np.max(vctrl) <= vdd - 0.35
-    power = average_power(t, wave["i(vdd)"], vdd, *window)
-
-    # phase step response: feedback edge offsets, cycle by cycle, after the step
-    step_time = STEP_CYCLE * PERIOD + 0.2e-9
-    response = nearest_offsets(within(ref, step_time, step_time + 60 * PERIOD), fb)
     return {
-        "locked": int(held),
+        "tail_locked": int(held),
         "worst_edge_ps": worst_edge * 1e12,
-        "lock_det_held": int(bool(np.all(lock > level))),
+        "tail_lock_det_held": int(bool(np.all(wave["v(lock_det)"] > level))),
         "phase_err_ps": abs(offset) * 1e12,
         "phase_offset_ps": offset * 1e12,
-        "handoff_step_ps": (after - before) * 1e12,
+        "restart_jump_ps": jump * 1e12,
         "duty_pct": duty * 100,
         "duty_err_pct": abs(duty - 0.5) * 100,
-        "dj_pp_ps": jitter * 1e12,
-        "min_pulse_pct": narrowest / PERIOD * 100,
-        "power_mw": power * 1e3,
+        "dj_pp_ps": tie_pp(within(crossings(t, out, level, "rise"), *window)) * 1e12,
+        "tail_min_pulse_pct": narrowest_phase(t, out, level, lambda times: np.full(np.shape(times), PERIOD)) * 100,
+        "power_mw": average_power(t, wave["i(vdd)"], vdd, *window) * 1e3,
         "vctrl_end_v": float(np.mean(vctrl)),
         "vc1_end_v": float(np.mean(wave["v(vc1)"][mask])),
-        "early": int(wave["v(early)"][-1] > level),
-    }, response
+    }
+
+
+# model
+
+def corner_model(env):
+    from blocks import measure_blocks
+    sys.path.insert(0, str(ROOT))
+    import model
+    from model import analysis
+
+    record = measure_blocks(env)
+    params = model.Params(record, env["corner"])
+    band = analysis.search_band(params, PERIOD)
+    if band is None:
+        raise BenchError("no band is faster than 600 MHz at vsearch in the block benches")
+    vc1, _ = analysis.duty_rest(params, band, FREF)
+    return params, band, vc1
+
+
+def model_response(params, band, vc1):
+    from model import analysis
+    return analysis.period_step_response(params, 1 / START_PERIOD, band, PERIOD / START_PERIOD - 1, RESPONSE, vc1=vc1)
 
 
 def main():
@@ -371,66 +398,92 @@ def main():
         from blocks import model_bench
         model_bench(env)
         return
-    preset = choose_preset(env, vdd)
-    print(f"band = {preset['band']}")
-    print(f"vctrl_preset_v = {preset['vctrl']:.4f}")
-    print(f"vc1_preset_v = {preset['vc1']:.4f}")
-    print(f"kdl_nsv = {preset['kdl'] * 1e9:.4f}")
-    print(f"path_duty_vmid_pct = {preset['duty_vmid'] * 100:.2f}")
+    folder = Path(env["dir"])
 
-    # At slow the operating point can fail to converge. The run then starts from
-    # the preset voltages with every other node at 0 V, and preset clears the
-    # state during its first nanosecond.
-    uic = False
-    try:
-        _, seconds = run_loop(env, vdd, preset, TIMING_CYCLES, "loop_ten")
-    except BenchError:
-        log = (Path(env["dir"]) / "loop_ten.log").read_text(errors="replace")
-        if not re.search(r"initial timepoint|Transient op failed", log):
-            raise
-        uic = True
-        _, seconds = run_loop(env, vdd, preset, TIMING_CYCLES, "loop_ten", uic)
-    print(f"uic = {int(uic)}")
-    # the operating point is paid once, so only the transient scales with the cycles
-    log = (Path(env["dir"]) / "loop_ten.log").read_text(errors="replace")
-    transient = float(re.search(r"(?m)^Transient analysis time = (\S+)", log)[1])
-    projected = seconds + transient * (CYCLES / TIMING_CYCLES - 1)
+    started = time.monotonic()
+    params, band, vc1 = corner_model(env)
+    print(f"blocks_s = {time.monotonic() - started:.1f}")
+    print(f"band = {band}")
+    print(f"vpreset_v = {params.vpreset:.4f}")
+    print(f"vc1_start_v = {vc1:.4f}")
+    vvp = build_logic(folder, band)
+
+    # ten cycles time the run and list the nodes whose final values start the segment
+    cycles = STEP_CYCLE + RESPONSE
+    deck, _ = main_deck(env, vdd, vvp.name, params.vpreset, vc1, TIMING_CYCLES, "loop_ten.txt")
+    (folder / "loop_ten.sp").write_text(deck)
+    log, seconds = run_ngspice(folder / "loop_ten.sp", folder / "loop_ten.log")
+    names = node_names(log)
+    per_cycle = transient_seconds(log) / TIMING_CYCLES
+    projected = per_cycle * (cycles + FINE_COST * TAIL)
     print(f"ten_cycles_s = {seconds:.1f}")
     print(f"projected_run_min = {projected / 60:.1f}")
     if projected > LIMIT_MINUTES * 60:
-        raise BenchError(f"{CYCLES} cycles would take {projected / 60:.0f} minutes; the two-run form is not built yet")
+        raise BenchError(f"the run would take {projected / 60:.0f} minutes, over {LIMIT_MINUTES}; the specification's "
+                         "two-run form is needed and is not built")
 
-    wave, seconds = run_loop(env, vdd, preset, CYCLES, "loop", uic)
+    deck, stop = main_deck(env, vdd, vvp.name, params.vpreset, vc1, cycles, "loop.txt", names)
+    (folder / "loop.sp").write_text(deck)
+    log, seconds = run_ngspice(folder / "loop.sp", folder / "loop.log")
     print(f"run_s = {seconds:.1f}")
-    figures, response = loop_figures(wave, vdd)
+    wave = read_wrdata(folder / "loop.txt", WAVES)
+    times = sequence(wave, vdd)
+    for name, when in times.items():
+        print(f"{name}_cycle = {cycle_of(when) if when is not None else -1}")
+    if times["handoff"] is None or times["enable"] is None:
+        plot_lock(wave, None, stop, vdd, folder / "loop_lock.png", env["corner"])
+        raise BenchError("the logic never handed off or never enabled the output; see loop_lock.png")
+    figures, response = run_figures(wave, vdd, times)
+    states = final_states(log, names)
+
+    (folder / "loop_tail.sp").write_text(tail_deck(env, vdd, states, stop, "loop_tail.txt"))
+    _, seconds = run_ngspice(folder / "loop_tail.sp", folder / "loop_tail.log")
+    print(f"tail_s = {seconds:.1f}")
+    tail = read_wrdata(folder / "loop_tail.txt", WAVES)
+    run_end = within(crossings(wave["time"], wave["v(xdll.ref_g)"], vdd / 2, "rise"), stop - 3.2 * PERIOD, stop)
+    end_offset = float(np.mean(nearest_offsets(run_end, crossings(wave["time"], wave["v(xdll.fb_g)"], vdd / 2, "rise"))))
+    figures.update(tail_figures(tail, vdd, end_offset))
+
+    modelled = model_response(params, band, vc1)
+    step = PERIOD - START_PERIOD
+    figures["tau_cycles"] = response_tau(response, -step)
+    figures["model_tau_cycles"] = response_tau(modelled, -step)
+    figures["model_err_pct"] = response_error_pct(response, modelled, step)
+    figures["locked"] = int(figures["tail_locked"] and figures["run_worst_edge_ps"] < PERIOD / 16 * 1e12)
+    figures["lock_det_held"] = int(figures["run_lock_det_held"] and figures["tail_lock_det_held"])
+    figures["min_pulse_pct"] = min(figures["run_min_pulse_pct"], figures["tail_min_pulse_pct"])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    (Path(env["dir"]) / "step_response.txt").write_text("\n".join(f"{value:.4e}" for value in response) + "\n")
-    plot_lock(wave, vdd, Path(env["dir"]) / "loop_lock.png", env["corner"])
+    (folder / "step_response.txt").write_text("".join(f"{a:.4e} {b:.4e}\n" for a, b in zip(response, modelled)))
+    plot_lock(wave, tail, stop, vdd, folder / "loop_lock.png", env["corner"])
 
 
-def plot_lock(wave, vdd, path, corner):
+def plot_lock(wave, tail, stop, vdd, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    t = wave["time"]
-    ref = crossings(t, wave["v(xdll.ref_g)"], vdd / 2, "rise")
-    fb = crossings(t, wave["v(xdll.fb_g)"], vdd / 2, "rise")
-    errors = list(zip(ref, nearest_offsets(ref, fb)))
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
-    axes[0].plot(t * 1e9, wave["v(vctrl)"], label="vctrl")
-    axes[0].plot(t * 1e9, wave["v(vc1)"], label="vc1")
+    for data, shift in ((wave, 0.0), (tail, stop))[: 1 if tail is None else 2]:
+        t = data["time"] + shift
+        ref = crossings(t, data["v(xdll.ref_g)"], vdd / 2, "rise")
+        fb = crossings(t, data["v(xdll.fb_g)"], vdd / 2, "rise")
+        axes[0].plot(t * 1e9, data["v(vctrl)"], color="C0", label="vctrl" if not shift else None)
+        axes[0].plot(t * 1e9, data["v(vc1)"], color="C1", label="vc1" if not shift else None)
+        axes[1].plot(ref * 1e9, nearest_offsets(ref, fb) * 1e12, ".", color="C0", markersize=2)
     axes[0].set_ylabel("V")
     axes[0].legend(loc="best", fontsize=8)
-    axes[1].plot([edge * 1e9 for edge, _ in errors], [error * 1e12 for _, error in errors], ".", markersize=2)
     axes[1].set_ylabel("fb - ref (ps)")
     axes[1].set_xlabel("time (ns)")
     axes[1].set_ylim(-300, 300)
+    t = wave["time"]
+    times = sequence(wave, vdd)
+    marks = [times["handoff"], times["enable"], reference_edges(STEP_CYCLE)[-1], stop]
     for axis in axes:
-        for cycle, label in ((SEL_CYCLE, "hand-off"), (ENABLE_CYCLE, "duty loop on"), (STEP_CYCLE, "phase step")):
-            axis.axvline((0.2e-9 + cycle * PERIOD) * 1e9, color="grey", linewidth=0.5)
-    axes[0].set_title(f"Transistor loop, 600 MHz, 30% input, {corner} corner", fontsize=9)
+        for mark in marks:
+            if mark is not None and mark <= t[-1] + 1e-12:
+                axis.axvline(mark * 1e9, color="grey", linewidth=0.5)
+    axes[0].set_title(f"Transistor loop with its logic, 588 to 600 MHz, 30% input, {corner} corner", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
