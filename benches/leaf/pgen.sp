@@ -72,9 +72,15 @@ foreach band 0 7
       let delay_ps = delay*1e12
       let width_ps = width*1e12
       echo "band $band, vctrl $vname: delay $&delay_ps ps, width $&width_ps ps"
-      let min_width = width < min_width ? width : min_width
-      let max_width = width > max_width ? width : max_width
-      let max_delay = delay > max_delay ? delay : max_delay
+      if width < min_width
+        let min_width = width
+      end
+      if width > max_width
+        let max_width = width
+      end
+      if delay > max_delay
+        let max_delay = delay
+      end
     end
   end
 end
