@@ -119,38 +119,38 @@ N 20 500 20 530 {}
 C {xschem/dstage.sym} 240 500 0 0 {name=x1}
 C {lab_pin.sym} 200 560 0 0 {name=l53 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 227 560 0 0 {name=l54 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 253 560 0 0 {name=l55 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 280 560 0 0 {name=l56 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 253 560 0 1 {name=l55 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 280 560 0 1 {name=l56 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 220 440 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 440 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 440 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {xschem/dstage.sym} 480 500 0 0 {name=x2}
 C {lab_pin.sym} 440 560 0 0 {name=l59 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 467 560 0 0 {name=l60 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 493 560 0 0 {name=l61 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 520 560 0 0 {name=l62 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 493 560 0 1 {name=l61 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 520 560 0 1 {name=l62 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 460 440 0 0 {name=l63 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 440 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 440 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {xschem/dstage.sym} 720 500 0 0 {name=x3}
 C {lab_pin.sym} 680 560 0 0 {name=l65 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 707 560 0 0 {name=l66 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 733 560 0 0 {name=l67 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 760 560 0 0 {name=l68 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 733 560 0 1 {name=l67 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 760 560 0 1 {name=l68 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 700 440 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 440 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 440 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {xschem/dstage.sym} 980 440 0 0 {name=x4a}
 C {lab_pin.sym} 940 500 0 0 {name=l71 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 967 500 0 0 {name=l72 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 993 500 0 0 {name=l73 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 1020 500 0 0 {name=l74 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 993 500 0 1 {name=l73 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1020 500 0 1 {name=l74 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 960 380 0 0 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1000 380 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 380 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {xschem/dstage.sym} 980 620 0 0 {name=x4b}
 C {lab_pin.sym} 940 680 0 0 {name=l77 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 967 680 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 993 680 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 680 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 993 680 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 680 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 560 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1000 560 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 560 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {band loads off: half a stage} 940 690 0 0 0.2 0.2 {}
 N 20 500 100 500 {}
 N 100 500 160 500 {}
