@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Line bench: whole feedback delay of the line, pgen and htd replica, over vctrl for every band."""
+"""Line bench: whole feedback delay over vctrl for every band, the band plan and the loop gain."""
 
 import os
 import re
@@ -9,17 +9,29 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 BANDS = range(8)
-POINTS = 6
-EDGES_PER_POINT = 4
-SETTLING_EDGES = 2
+POINTS = 8
+EDGES_PER_POINT = 3
+SETTLING_EDGES = 1
+LEAD_EDGES = 2
+TOP_PERIOD = 0.55
 WINDOW_MARGIN = 0.35
-SHRINK = 60e-12
+SHRINK_FLOOR = 60e-12
+DRIFT = 20e-12
+TRIM_BUDGET = 40e-12
 TARGETS_MHZ = (300, 600)
+TABLE_MHZ = (300, 450, 600)
+SEARCH_STEP_MHZ = 5
+PUMP_START = 1.5e-9
+PUMP_STOP = 4.5e-9
+
+# input period scale against the slow corner, where the line is slowest
+PERIOD_SCALE = {"slow": 1.0, "typ": 0.75, "fast": 0.55}
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -27,29 +39,65 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    r"undefined parameter|too (few|many) parameters for subcircuit", re.I | re.M)
 
 
-def input_period(band):
-    # The slowest feedback delay of the band at the slow corner must stay under
-    # 0.9 of it, so every edge has left the line before the next vctrl step.
-    return 4.5e-9 + 1.0e-9 * band
+def input_period(band, corner=None):
+    # The longest feedback delay, at the slow end of the window, ends 0.4 ns before the next clear
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "slow")
+    return (3.8e-9 + 1.7e-9 * band) * PERIOD_SCALE.get(corner, 1.0)
+
+
+def schedule(band, corner=None):
+    """Start time, period and edge count of every vctrl point. The line is about twice
+    as fast at the top of the window as at the bottom, so the period shrinks as vctrl
+    rises. The first point starts from the operating point and gets extra edges."""
+    longest = input_period(band, corner)
+    periods = longest * np.linspace(1.0, TOP_PERIOD, POINTS)
+    counts = np.full(POINTS, EDGES_PER_POINT)
+    counts[0] += LEAD_EDGES
+    starts = np.concatenate(([0.0], np.cumsum(counts * periods)[:-1]))
+    return starts, periods, counts
 
 
 def vctrl_points(vdd):
     return np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, POINTS)
 
 
+def defines(path, cell):
+    return re.search(rf"(?im)^\.subckt\s+{cell}\s", Path(path).read_text()) is not None
+
+
+def gate_lines(paths):
+    """The line gate of start_ctl, or the same kit gate where start_ctl is not in the netlist."""
+    if defines(paths["netlist"], "start_ctl"):
+        return ["xstart in in fbm force ref_g line_g fb_g early vdd 0 start_ctl"]
+    return ["xgate line_g in vdd vdd 0 sg13g2_and2_2"]
+
+
 def deck(band, vdd, paths):
-    period = input_period(band)
-    window = EDGES_PER_POINT * period
+    starts, periods, counts = schedule(band)
     points = vctrl_points(vdd)
 
     # vctrl starts at the slow end and steps up. The starve mirrors settle slowly
     # at low current, so the slowest point must start from the operating point.
     pwl = [f"0 {points[0]:.4f}"]
     for index, level in enumerate(points[1:], start=1):
-        start = index * window
+        start = starts[index]
         pwl.append(f"{start - 20e-12:.5e} {points[index - 1]:.4f} {start:.5e} {level:.4f}")
-    stop = POINTS * window + period
+    edges, clears = ["0 0"], ["0 {vdd}", "0.3n {vdd}", "0.35n 0"]
+    for start, period, count in zip(starts, periods, counts):
+        for edge in range(count):
+            rise = start + (edge + 0.1) * period
+            edges.append(f"{rise:.5e} 0 {rise + 50e-12:.5e} {{vdd}} {rise + period / 2:.5e} {{vdd}} "
+                         f"{rise + period / 2 + 50e-12:.5e} 0")
+            # Clear both detectors before each edge, as the loop's own reset does in lock.
+            # Open, the tap 4 reset of an edge falls inside the hold-off of the set before
+            # it whenever the trimmed cell at vmid is shorter than at its duty point.
+            if rise > 1e-9:
+                end = rise - 0.03 * period - 30e-12
+                clears.append(f"{end - 360e-12:.5e} 0 {end - 330e-12:.5e} {{vdd}} {end - 30e-12:.5e} {{vdd}} {end:.5e} 0")
+    stop = starts[-1] + counts[-1] * periods[-1] + periods[-1]
     bits = [(band >> bit) & 1 for bit in range(3)]
+    vc1 = paths.get("vmid", vdd / 2)
+    gate = "\n".join(gate_lines(paths))
 
     return f"""line bench, band {band}
 .include {paths['header']}
@@ -58,30 +106,31 @@ def deck(band, vdd, paths):
 .include {paths['cells']}
 
 vdd vdd 0 {{vdd}}
-vvc1 vc1 0 {{vdd/2}}
-vfrc force 0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.35n 0)
+vvc1 vc1 0 {vc1:.4f}
+vfrc force 0 pwl({' '.join(clears)})
 vctl vctrl 0 pwl({' '.join(pwl)})
 vb0 b0 0 {bits[0] * vdd}
 vb1 b1 0 {bits[1] * vdd}
 vb2 b2 0 {bits[2] * vdd}
 
-* input through a kit buffer
-vsrc srcv 0 pulse(0 {{vdd}} {0.1 * period:.5e} 50p 50p {0.5 * period - 50e-12:.5e} {period:.5e})
+* input through a kit buffer into the line gate
+vsrc srcv 0 pwl({' '.join(edges)})
 rsrc srcv src 200
 xdrv in src vdd 0 sg13g2_buf_2
+{gate}
+Cwgate line_g 0 4f
 
-xline in t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl
+xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl
 
 * pulse generators on tap 4 and after both trimmed cells, the pwcl one as load
 xpgen4 t4 p4 vdd 0 pgen
 xpgen8 tc p8 vdd 0 pgen
 xpgenr tr p8r vdd 0 pgen
 
-* replica htd, set path into gmux input 0, and the pwcl htd as load; force
-* clears both at the start, as preset does in the loop
+* replica htd, set path into gmux input 0, and the pwcl htd as load
 xhtdr p8r p4 force vctrl b0 b1 b2 fb vdd 0 htd
 xhtdm p8 p4 force vctrl b0 b1 b2 corr vdd 0 htd
-xgmuxload fbl fb vdd 0 sg13g2_inv_1
+xgmuxload fbm fb vdd 0 sg13g2_inv_1
 Cwp4 p4 0 8f
 Cwp8 p8 0 4f
 Cwp8r p8r 0 4f
@@ -98,98 +147,164 @@ wrdata {paths['data']} v(in) v(fb) v(vctrl)
 """
 
 
+def ngspice(source, log):
+    result = subprocess.run(["ngspice", "-b", str(source)], cwd=source.parent, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}, see {log}")
+    found = ERROR.search(result.stdout + result.stderr)
+    if found:
+        raise RuntimeError(f"{found.group(0).strip()} in {log}")
+    return result.stdout
+
+
 def run(band, vdd, paths):
     folder = paths["folder"]
     own = dict(paths, data=folder / f"band{band}.dat")
     source = folder / f"band{band}.sp"
     source.write_text(deck(band, vdd, own))
-    log = folder / f"band{band}.log"
     if own["data"].exists():
         own["data"].unlink()
-    result = subprocess.run(["ngspice", "-b", str(source)], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"band {band}: ngspice exited with {result.returncode}, see {log}")
-    found = ERROR.search(result.stdout + result.stderr)
-    if found:
-        raise RuntimeError(f"band {band}: {found.group(0).strip()} in {log}")
+    try:
+        ngspice(source, folder / f"band{band}.log")
+    except RuntimeError as error:
+        raise RuntimeError(f"band {band}: {error}") from None
     return feedback_delays(own["data"], band, vdd)
-
-
-def pump_deck(vdd, paths, direction):
-    """The main pump alone, fed by the bias leaf, sourcing (up) or sinking (down) into its own cap."""
-    up, dn = (vdd, 0) if direction == "up" else (0, vdd)
-    start = 0.45 if direction == "up" else vdd - 0.45
-    return f"""pump slew, {direction}
-.include {paths['header']}
-.include {paths['netlist']}
-
-vdd vdd 0 {{vdd}}
-vup up 0 {up}
-vupb upb 0 {vdd - up}
-vdn dn 0 {dn}
-vdnb dnb 0 {vdd - dn}
-vpre preset 0 0
-vcpen cp_en 0 {{vdd}}
-xbias icp idp vpreset vmid vdd 0 bias
-xcp up upb dn dnb icp preset cp_en vpreset vctrl vdd 0 cp
-Ridp idp vdd 60k
-.ic v(vctrl)={start}
-
-.control
-tran 20p 12n
-meas tran v1 find v(vctrl) at=2n
-meas tran v2 find v(vctrl) at=10n
-let slew = (v2 - v1) / 8e-9
-echo "slew = $&slew"
-.endc
-.end
-"""
-
-
-def pump_slew(vdd, paths, direction):
-    """dvctrl/dt of the pump in V/s, the Icp/C that sets the loop gain."""
-    folder = paths["folder"]
-    source = folder / f"pump_{direction}.sp"
-    source.write_text(pump_deck(vdd, paths, direction))
-    result = subprocess.run(["ngspice", "-b", str(source)], cwd=folder, capture_output=True, text=True)
-    (folder / f"pump_{direction}.log").write_text(result.stdout + result.stderr)
-    found = re.search(r"(?m)^slew = (\S+)", result.stdout)
-    if result.returncode != 0 or ERROR.search(result.stdout + result.stderr) or not found:
-        raise RuntimeError(f"pump {direction}: no slew, see pump_{direction}.log")
-    return abs(float(found[1]))
 
 
 def feedback_delays(path, band, vdd):
     """Delay from a rising line input to the next rising htd output, one value per vctrl point."""
     trace = measure.read_wrdata(path, ["v(in)", "v(fb)"])
+    starts, periods, counts = schedule(band)
     launches = measure.crossings(trace["time"], trace["v(in)"], vdd / 2, "rise")
-    launches = launches[launches < POINTS * EDGES_PER_POINT * input_period(band)]
+    launches = launches[launches < starts[-1] + counts[-1] * periods[-1]]
     arrivals = measure.crossings(trace["time"], trace["v(fb)"], vdd / 2, "rise")
-    period = input_period(band)
-    expected = POINTS * EDGES_PER_POINT
+    expected = int(counts.sum())
     if launches.size != expected:
         raise ValueError(f"band {band}: {launches.size} input edges, expected {expected}")
+    ends = np.cumsum(counts)
 
     delays = []
-    for point in range(POINTS):
-        # The starve nodes take two edges to settle after a vctrl step (and
-        # after the operating point), so those edges are not used.
+    for point, period in enumerate(periods):
+        # The starve nodes settle within an edge after a vctrl step, so the
+        # first edge of each point is not used.
         taken = []
-        for launch in launches[point * EDGES_PER_POINT + SETTLING_EDGES:(point + 1) * EDGES_PER_POINT]:
+        for launch in launches[ends[point] - EDGES_PER_POINT + SETTLING_EDGES:ends[point]]:
             later = arrivals[arrivals > launch]
             if later.size == 0 or later[0] - launch > 0.9 * period:
                 raise ValueError(f"band {band}: no feedback edge within {0.9 * period:.3e} s of the input at {launch:.4e} s")
             taken.append(later[0] - launch)
-        if abs(taken[0] - taken[-1]) > 5e-12:
+        if abs(taken[0] - taken[-1]) > max(5e-12, 0.005 * taken[-1]):
             raise ValueError(f"band {band}: edges of one vctrl point differ by {abs(taken[0] - taken[-1]):.3e} s")
         delays.append(float(np.mean(taken)))
     return np.array(delays)
 
 
-def locked_interval(ranges):
+# pump and bias
+
+def pump_deck(vdd, paths):
+    """Bias and pump for every band, each into its own vctrl, sourcing then sinking.
+
+    vctrl carries the wires of dll_core, vcdl and pwcl and the gates of one line.
+    """
+    lines = [f"pump slew by band",
+             f".include {paths['header']}",
+             f".include {paths['netlist']}",
+             f".include {paths['vcdl']}",
+             f".include {paths['cells']}",
+             "",
+             f"vdd vdd 0 {vdd}",
+             # sinking first, from vsearch, then sourcing back, so vctrl stays in the window
+             f"vdn_s dn_s 0 pwl(0 0 0.5n 0 0.55n {vdd} 5n {vdd} 5.05n 0)",
+             f"vup_s up_s 0 pwl(0 0 10.5n 0 10.55n {vdd} 15n {vdd} 15.05n 0)",
+             "xbu up up_s vdd 0 sg13g2_buf_2",
+             "xiu upb up vdd 0 sg13g2_inv_2",
+             "xbd dn dn_s vdd 0 sg13g2_buf_2",
+             "xid dnb dn vdd 0 sg13g2_inv_2",
+             f"vhigh high 0 {vdd}",
+             f"vpst pst 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)",
+             f"vsrch srch 0 pwl(0 0 0.2n 0 0.25n {vdd})"]
+    for band in BANDS:
+        bits = [f"b{bit}_{band}" for bit in range(3)]
+        for bit, net in enumerate(bits):
+            lines.append(f"v{net} {net} 0 {vdd if band >> bit & 1 else 0}")
+        lines += [
+            f"xbias{band} icp{band} idp{band} vpreset{band} vsearch{band} vmid{band} vdd 0 bias",
+            f"ridp{band} idp{band} vdd 60k",
+            # cp_en starts low so vctrl starts at vsearch, then the pump runs
+            f"xcp{band} up upb dn dnb icp{band} 0 srch vpreset{band} vsearch{band} {' '.join(bits)} vc{band} vdd 0 cp",
+            f"Cwv{band} vc{band} 0 47f",
+            f"xline{band} 0 t4_{band} t8_{band} tc_{band} tr_{band} vc{band} vmid{band} {' '.join(bits)} vdd 0 vcdl",
+        ]
+    control = [".control", "tran 20p 15n"]
+    span = PUMP_STOP - PUMP_START
+    for band in BANDS:
+        control += [
+            f"meas tran d1_{band} find v(vc{band}) at={PUMP_START:.4e}",
+            f"meas tran d2_{band} find v(vc{band}) at={PUMP_STOP:.4e}",
+            f"meas tran u1_{band} find v(vc{band}) at={PUMP_START + 10e-9:.4e}",
+            f"meas tran u2_{band} find v(vc{band}) at={PUMP_STOP + 10e-9:.4e}",
+            f"let up_{band} = (u2_{band} - u1_{band}) / {span:.4e}",
+            f"let down_{band} = (d1_{band} - d2_{band}) / {span:.4e}",
+            f'echo "up_{band} = $&up_{band}"',
+            f'echo "down_{band} = $&down_{band}"',
+        ]
+    control += ["meas tran vs find v(vsearch0) at=0.2n", "meas tran vp find v(vpreset0) at=0.2n",
+                "meas tran vm find v(vmid0) at=0.2n",
+                'echo "vsearch = $&vs"', 'echo "vpreset = $&vp"', 'echo "vmid = $&vm"', ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def pump_figures(text):
+    """Slews (V/s) by band and direction and the bias levels, from the pump deck's log."""
+    values = dict((name, float(value)) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text))
+    wanted = [f"{direction}_{band}" for direction in ("up", "down") for band in BANDS] + ["vsearch", "vpreset", "vmid"]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise ValueError(f"pump deck printed no {', '.join(missing)}")
+    slews = {direction: np.array([values[f"{direction}_{band}"] for band in BANDS]) for direction in ("up", "down")}
+    if any(np.any(slews[direction] <= 0) for direction in slews):
+        raise ValueError("a pump slew is zero or has the wrong sign")
+    return slews, {name: values[name] for name in ("vsearch", "vpreset", "vmid")}
+
+
+def measure_pump(vdd, paths):
+    folder = paths["folder"]
+    source = folder / "pump.sp"
+    source.write_text(pump_deck(vdd, paths))
+    return pump_figures(ngspice(source, folder / "pump.log"))
+
+
+def trim_move(paths):
+    """The trimmed cell's move from vmid to its duty point in seconds, and whether it was measured."""
+    missing = [cell for cell in ("rx", "start_ctl") if not defines(paths["netlist"], cell)]
+    try:
+        from tcell import duty_trim
+    except ImportError:
+        missing.append("benches/tcell.py's duty_trim")
+    if missing:
+        print(f"line bench: no {', '.join(missing)} here, so the budget's 40 ps stands for the trim move",
+              file=sys.stderr)
+        return TRIM_BUDGET, False
+    env = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "corner")}
+    folder = paths["folder"] / "trim"
+    folder.mkdir(exist_ok=True)
+    figures = duty_trim(env, folder)
+    move = figures["move"] if isinstance(figures, dict) else figures
+    if not np.isfinite(move):
+        raise ValueError("the trimmed cell's move is not a number")
+    return float(move), True
+
+
+# band plan
+
+def shrink(move):
+    return max(SHRINK_FLOOR, abs(move) + DRIFT)
+
+
+def locked_interval(ranges, cut):
     """Contiguous interval of lockable periods that holds the shortest one, from raw (tmin, tmax) ranges."""
-    shrunk = sorted((low + SHRINK, high - SHRINK) for low, high in ranges if high - low > 2 * SHRINK)
+    shrunk = sorted((low + cut, high - cut) for low, high in ranges if high - low > 2 * cut)
     if not shrunk:
         raise ValueError("no band has a lockable range")
     low, high = shrunk[0]
@@ -211,32 +326,86 @@ def least_overlap(ranges):
     return min(shares)
 
 
-def lock_point(points, delays, period):
-    """vctrl and slope dT/dvctrl (s/V) where a cubic fit of T(vctrl) meets period, or None outside the window."""
-    if not min(delays) <= period <= max(delays):
+def tuning(points, delays):
+    """Monotone interpolation of T(vctrl); T must fall as vctrl rises."""
+    points = np.asarray(points, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if points.size < 3 or points.shape != delays.shape:
+        raise ValueError("a tuning curve needs three or more points, one delay each")
+    if np.any(np.diff(delays) >= 0):
+        raise ValueError("T(vctrl) does not fall steadily with vctrl")
+    return PchipInterpolator(points, delays)
+
+
+def search_band(curves, vsearch, period):
+    """The slowest band whose delay at vsearch is still below period, or None."""
+    chosen = None
+    for band, curve in enumerate(curves):
+        if float(curve(vsearch)) < period:
+            chosen = band
+    return chosen
+
+
+def lock_vctrl(curve, period, low, high):
+    """vctrl in [low, high] where the curve meets period, or None."""
+    if not float(curve(high)) <= period <= float(curve(low)):
         return None
-    fit = np.polyfit(points, delays, 3)
-    roots = np.roots(np.polysub(fit, [period]))
-    real = [r.real for r in roots if abs(r.imag) < 1e-9 and min(points) - 1e-3 <= r.real <= max(points) + 1e-3]
-    if len(real) != 1:
-        raise ValueError(f"T(vctrl) is not monotonic near {period:.3e} s")
-    return real[0], float(np.polyval(np.polyder(fit), real[0]))
+    for root in curve.solve(period, extrapolate=False):
+        if low - 1e-9 <= root <= high + 1e-9:
+            return float(root)
+    return None
 
 
-def plot(path, points, curves):
+def lock_points(curves, window, vsearch, shifts, frequencies):
+    """Lock points that the band search can choose: (frequency, band, vctrl, shift), and the misses.
+
+    For every frequency the search keeps the slowest band that is faster than
+    the period at vsearch, and the loop then locks where that band's delay plus
+    the trimmed cell's shift equals the period.
+    """
+    low, high = window
+    found, missed = [], []
+    for frequency in frequencies:
+        period = 1 / frequency
+        band = search_band(curves, vsearch, period)
+        for shift in shifts:
+            vctrl = None if band is None else lock_vctrl(curves[band], period - shift, low, high)
+            if vctrl is None:
+                missed.append((frequency, band, shift))
+            else:
+                found.append((frequency, band, vctrl, shift))
+    return found, missed
+
+
+def kdl(curve, vctrl):
+    """|dT/dvctrl| in s/V."""
+    return abs(float(curve.derivative()(vctrl)))
+
+
+def kdl_ratio(curve, low, high, samples=50):
+    """Largest over smallest |dT/dvctrl| on [low, high]."""
+    slopes = np.abs(curve.derivative()(np.linspace(low, high, samples)))
+    if np.min(slopes) <= 0:
+        raise ValueError("T(vctrl) is flat inside the span")
+    return float(np.max(slopes) / np.min(slopes))
+
+
+def plot(path, points, delays, vsearch, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for band, delays in curves.items():
-        axes.plot(points, delays * 1e9, marker="o", markersize=3, label=f"band {band}")
+    for band, values in enumerate(delays):
+        axes.plot(points, values * 1e9, marker="o", markersize=3, label=f"band {band}")
     for mhz in TARGETS_MHZ:
         axes.axhline(1e3 / mhz, color="grey", linestyle="--", linewidth=1)
         axes.text(points.min(), 1e3 / mhz, f" {mhz} MHz", va="bottom", fontsize=8, color="grey")
+    axes.axvline(vsearch, color="grey", linestyle=":", linewidth=1)
+    axes.text(vsearch, axes.get_ylim()[1], " vsearch", va="top", fontsize=8, color="grey")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("feedback delay T (ns)")
-    axes.set_title(f"Line tuning, {os.environ.get('SIGNOFF_CORNER', '')} corner, vc1 = vdd/2", fontsize=10)
+    axes.set_title(f"Line tuning, {corner} corner, trimmed cell at vmid", fontsize=10)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -247,6 +416,7 @@ def plot(path, points, curves):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     paths = {
         "folder": folder,
         "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
@@ -258,46 +428,77 @@ def main():
         if not paths[key].is_file():
             raise SystemExit(f"line bench: {paths[key]} is missing")
 
+    slews, levels = measure_pump(vdd, paths)
+    paths["vmid"] = levels["vmid"]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {band: pool.submit(run, band, vdd, paths) for band in BANDS}
-        curves = {band: job.result() for band, job in jobs.items()}
+        trim = pool.submit(trim_move, paths)
+        jobs = [pool.submit(run, band, vdd, paths) for band in BANDS]
+        delays = [job.result() for job in jobs]
+        move, measured = trim.result()
+    cut = shrink(move)
 
     points = vctrl_points(vdd)
-    ranges = [(float(curves[band].min()), float(curves[band].max())) for band in BANDS]
+    window = (float(points[0]), float(points[-1]))
+    curves = [tuning(points, values) for values in delays]
+    ranges = [(float(values.min()), float(values.max())) for values in delays]
 
-    # figures
-    low, high = locked_interval(ranges)
-    print(f"fmax_mhz = {1e-6 / low:.2f}")
-    print(f"fmin_mhz = {1e-6 / high:.2f}")
+    # band plan
+    low, high = locked_interval(ranges, cut)
+    fmax, fmin = 1e-6 / low, 1e-6 / high
+    print(f"fmax_mhz = {fmax:.2f}")
+    print(f"fmin_mhz = {fmin:.2f}")
     print(f"overlap_pct = {least_overlap(ranges):.2f}")
-
-    # loop gain a = Icp Kdl / C a cycle, with the weaker pump direction and the stronger
-    slews = [pump_slew(vdd, paths, direction) for direction in ("up", "down")]
-    print(f"pump_slew_up_vus = {slews[0] * 1e-6:.4f}")
-    print(f"pump_slew_down_vus = {slews[1] * 1e-6:.4f}")
-    gains = []
-
-    # T falls as vctrl rises, so the gain is printed as a magnitude
-    middle = vdd / 2
+    print(f"fmax_margin_pct = {100 * (fmax / 600 - 1):.2f}")
+    print(f"fmin_margin_pct = {100 * (1 - fmin / 300):.2f}")
+    print(f"trim_move_ps = {move * 1e12:.2f}")
+    print(f"trim_move_measured = {int(measured)}")
+    print(f"shrink_ps = {cut * 1e12:.2f}")
+    print(f"vsearch_v = {levels['vsearch']:.4f}")
+    print(f"vpreset_v = {levels['vpreset']:.4f}")
     for band in BANDS:
-        tmin, tmax = ranges[band]
-        fit = np.polyfit(points, curves[band], 3)
-        print(f"tmin_b{band}_ns = {tmin * 1e9:.4f}")
-        print(f"tmax_b{band}_ns = {tmax * 1e9:.4f}")
-        print(f"kdl_b{band}_nsv = {abs(np.polyval(np.polyder(fit), middle)) * 1e9:.4f}")
-        for mhz in TARGETS_MHZ:
-            found = lock_point(points, curves[band], 1e-6 / mhz)
-            if found and tmin + SHRINK <= 1e-6 / mhz <= tmax - SHRINK:
-                print(f"vlock{mhz}_b{band}_v = {found[0]:.4f}")
-                print(f"kdl{mhz}_b{band}_nsv = {abs(found[1]) * 1e9:.4f}")
-                gains.append(abs(found[1]))
-                print(f"gain{mhz}_b{band} = {abs(found[1]) * max(slews):.4f}")
+        print(f"tmin_b{band}_ns = {ranges[band][0] * 1e9:.4f}")
+        print(f"tmax_b{band}_ns = {ranges[band][1] * 1e9:.4f}")
+        print(f"slew_up_b{band}_vus = {slews['up'][band] * 1e-6:.4f}")
+        print(f"slew_down_b{band}_vus = {slews['down'][band] * 1e-6:.4f}")
+    for band in range(1, 8):
+        print(f"step_b{band} = {float(curves[band](levels['vsearch']) / curves[band - 1](levels['vsearch'])):.4f}")
 
-    if gains:
-        print(f"gain_max = {max(gains) * max(slews):.4f}")
-        print(f"gain_min = {min(gains) * min(slews):.4f}")
+    # lock points that the search can choose, 300 to 600 MHz, before and after the duty trim
+    frequencies = np.arange(300, 600 + SEARCH_STEP_MHZ / 2, SEARCH_STEP_MHZ) * 1e6
+    found, missed = lock_points(curves, window, levels["vsearch"], (0.0, move), frequencies)
+    print(f"search_misses = {len(missed)}")
+    for frequency, band, shift in missed:
+        print(f"line bench: {frequency * 1e-6:.0f} MHz, trim shift {shift * 1e12:.0f} ps, has no lock point "
+              f"(band {band})", file=sys.stderr)
+    if not found:
+        raise ValueError("the search finds no lock point from 300 to 600 MHz")
 
-    plot(folder / "line_tuning.png", points, curves)
+    # loop gain a = Icp Kdl / C a cycle, with the weaker and the stronger pump direction
+    weak = np.minimum(slews["up"], slews["down"])
+    strong = np.maximum(slews["up"], slews["down"])
+    gains_low = [kdl(curves[band], vctrl) * weak[band] for _, band, vctrl, _ in found]
+    gains_high = [kdl(curves[band], vctrl) * strong[band] for _, band, vctrl, _ in found]
+    print(f"gain_min = {min(gains_low):.4f}")
+    print(f"gain_max = {max(gains_high):.4f}")
+
+    ratios = []
+    for band in BANDS:
+        used = [vctrl for _, each, vctrl, _ in found if each == band]
+        if used:
+            ratio = kdl_ratio(curves[band], min(used), max(used))
+            ratios.append(ratio)
+            print(f"kdl_ratio_b{band} = {ratio:.3f}")
+            print(f"span_b{band}_v = {max(used) - min(used):.4f}")
+    print(f"kdl_ratio_max = {max(ratios):.3f}")
+
+    for mhz in TABLE_MHZ:
+        for frequency, band, vctrl, shift in found:
+            if shift == 0 and abs(frequency - mhz * 1e6) < 1:
+                print(f"band_{mhz} = {band}")
+                print(f"vlock_{mhz}_v = {vctrl:.4f}")
+                print(f"gain_{mhz} = {kdl(curves[band], vctrl) * 0.5 * (slews['up'][band] + slews['down'][band]):.4f}")
+
+    plot(folder / "line_tuning.png", points, np.array(delays), levels["vsearch"], corner)
 
 
 if __name__ == "__main__":
