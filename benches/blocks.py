@@ -312,11 +312,12 @@ def measure_dpump(env, folder):
 
 # line: feedback delay over vctrl for every band
 
-def measure_line(env, folder):
+def measure_line(env, folder, vmid):
+    """Feedback delay for every band over vctrl, from the line bench's deck with vc1 at vmid."""
     import line as line_bench
     vdd = float(env["vdd"])
     paths = {"folder": Path(folder), "header": Path(env["header"]).resolve(), "netlist": Path(env["netlist"]).resolve(),
-             "vcdl": ROOT / "spice/vcdl.sp", "cells": line_bench.KIT_CELLS}
+             "vcdl": ROOT / "spice/vcdl.sp", "cells": line_bench.KIT_CELLS, "vmid": vmid}
     try:
         delays = [np.asarray(line_bench.run(band, vdd, paths), dtype=float).tolist() for band in range(8)]
     except (RuntimeError, ValueError) as error:
@@ -380,7 +381,7 @@ def measure_blocks(env):
     cap_vctrl, cap_vc1 = timed("caps", measure_caps)
     dpump, skew, vmid = timed("dpump", measure_dpump)
     trim, paths, handoff = timed("trim", measure_trim)
-    line = timed("line", measure_line)
+    line = timed("line", lambda env, folder: measure_line(env, folder, vmid))
     pump["cap"] = cap_vctrl
     dpump["cap"] = cap_vc1
     netlist = Path(env["netlist"]).name
