@@ -9,11 +9,11 @@ C {opin.sym} -300 -370 0 0 {name=p2 lab=out}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -310 0 0 {name=p4 lab=vss}
 T {Pulse on each rising input edge, as wide as the three-inverter delay} -100 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Map l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Map l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -90 0 0 {name=l6 sig_type=std_logic lab=vdd}
 T {small p keeps the tap load low} -20 -138 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Man l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Man l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 60 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 90 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {n-heavy, trips early on a slow tap} -20 108 0 0 0.18 0.18 {}
@@ -23,9 +23,10 @@ N 20 -30 20 0 {}
 N 20 0 20 30 {}
 N -20 0 -60 0 {}
 C {lab_pin.sym} -60 0 0 1 {name=l9 sig_type=std_logic lab=in}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=Md1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=Md1p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -60 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 -90 0 0 {name=l11 sig_type=std_logic lab=vdd}
+T {p-heavy: turns with the nor on a slow input} 300 -138 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=Md1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 60 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 90 0 0 {name=l13 sig_type=std_logic lab=vss}
@@ -33,13 +34,13 @@ N 300 -60 300 0 {}
 N 300 0 300 60 {}
 N 340 -30 340 0 {}
 N 340 0 340 30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -60 0 0 {name=Md2p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -60 0 0 {name=Md2p l=0.16u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -60 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -90 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=Md2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=Md2n l=0.16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 60 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 90 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {chain sets the pulse width} 540 108 0 0 0.18 0.18 {}
+T {l=0.16 sets the pulse width} 540 108 0 0 0.18 0.18 {}
 N 540 -60 540 0 {}
 N 540 0 540 60 {}
 N 580 -30 580 0 {}
