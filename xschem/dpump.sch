@@ -4,179 +4,217 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -900 -600 0 0 {name=p1 lab=clk}
-C {ipin.sym} -900 -560 0 0 {name=p2 lab=en}
-C {iopin.sym} -900 -520 0 0 {name=p3 lab=idp}
-C {iopin.sym} -900 -480 0 0 {name=p4 lab=vmid}
-C {iopin.sym} -900 -440 0 0 {name=p5 lab=vc1}
-C {iopin.sym} -900 -400 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -900 -360 0 0 {name=p7 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 -300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -640 -300 0 0 {name=l8 lab=clk}
-C {lab_pin.sym} -560 -300 0 0 {name=l9 lab=ck1}
-T {x1 x2: one clock pair drives both steering pairs, so up and down switch together} -640 -380 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 -100 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -640 -100 0 0 {name=l10 lab=ck1}
-C {lab_pin.sym} -560 -100 0 0 {name=l11 lab=ck2}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 100 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -640 100 0 0 {name=l12 lab=en}
-C {lab_pin.sym} -560 100 0 0 {name=l13 lab=enb}
-T {minimum, static} -640 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -400 0 0 {name=MP1 l=4u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -430 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} -320 -400 0 0 {name=l15 lab=idp}
-C {lab_pin.sym} -280 -370 0 0 {name=l16 lab=pr1}
-C {lab_pin.sym} -280 -400 0 0 {name=l17 lab=vdd}
-T {5 units: 10 uA in, 2 uA out; 4 um length for matching} -260 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -250 0 0 {name=MP2 l=0.13u w=0.75u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -280 0 0 {name=l18 lab=pr1}
-C {lab_pin.sym} -320 -250 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} -280 -220 0 0 {name=l20 lab=pr2}
-C {lab_pin.sym} -280 -250 0 0 {name=l21 lab=vdd}
-T {always on, copies the steering switch} -260 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=MP3 l=0.13u w=0.75u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -130 0 0 {name=l22 lab=pr2}
-C {lab_pin.sym} -320 -100 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} -280 -70 0 0 {name=l24 lab=pr3}
-C {lab_pin.sym} -280 -100 0 0 {name=l25 lab=vdd}
-T {always on, copies the enable switch} -260 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 50 0 0 {name=MP4 l=0.5u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 20 0 0 {name=l26 lab=pr3}
-C {lab_pin.sym} -320 50 0 0 {name=l27 lab=idp}
-C {lab_pin.sym} -280 80 0 0 {name=l28 lab=idp}
-C {lab_pin.sym} -280 50 0 0 {name=l29 lab=vdd}
-T {top of the self-cascode, 4 times the W/L of the source; short, so the switched node settles within a few hundred ps} -260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP5 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} -20 -400 0 0 {name=l31 lab=idp}
-C {lab_pin.sym} 20 -370 0 0 {name=l32 lab=xp}
-C {lab_pin.sym} 20 -400 0 0 {name=l33 lab=vdd}
-T {one unit} 40 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MP6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -280 0 0 {name=l34 lab=xp}
-C {lab_pin.sym} -20 -250 0 0 {name=l35 lab=ck2}
-C {lab_pin.sym} 20 -220 0 0 {name=l36 lab=yp1}
-C {lab_pin.sym} 20 -250 0 0 {name=l37 lab=vdd}
-T {steering pair, minimum size to keep switched charge small} 40 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l38 lab=yp1}
-C {lab_pin.sym} -20 -100 0 0 {name=l39 lab=enb}
-C {lab_pin.sym} 20 -70 0 0 {name=l40 lab=zp1}
-C {lab_pin.sym} 20 -100 0 0 {name=l41 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 50 0 0 {name=MP8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 20 0 0 {name=l42 lab=zp1}
-C {lab_pin.sym} -20 50 0 0 {name=l43 lab=idp}
-C {lab_pin.sym} 20 80 0 0 {name=l44 lab=vc1}
-C {lab_pin.sym} 20 50 0 0 {name=l45 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=MP9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -280 0 0 {name=l46 lab=xp}
-C {lab_pin.sym} 280 -250 0 0 {name=l47 lab=ck1}
-C {lab_pin.sym} 320 -220 0 0 {name=l48 lab=yp2}
-C {lab_pin.sym} 320 -250 0 0 {name=l49 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MP10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 0 {name=l50 lab=yp2}
-C {lab_pin.sym} 280 -100 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 320 -70 0 0 {name=l52 lab=zp2}
-C {lab_pin.sym} 320 -100 0 0 {name=l53 lab=vdd}
-T {dump side copies the vc1 side} 340 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 50 0 0 {name=MP11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 20 0 0 {name=l54 lab=zp2}
-C {lab_pin.sym} 280 50 0 0 {name=l55 lab=idp}
-C {lab_pin.sym} 320 80 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 320 50 0 0 {name=l57 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=MP12 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -430 0 0 {name=l58 lab=vdd}
-C {lab_pin.sym} 680 -400 0 0 {name=l59 lab=idp}
-C {lab_pin.sym} 720 -370 0 0 {name=l60 lab=pn1}
-C {lab_pin.sym} 720 -400 0 0 {name=l61 lab=vdd}
-T {one unit for the NMOS reference} 740 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=MP13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -280 0 0 {name=l62 lab=pn1}
-C {lab_pin.sym} 680 -250 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 720 -220 0 0 {name=l64 lab=pn2}
-C {lab_pin.sym} 720 -250 0 0 {name=l65 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MP14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -130 0 0 {name=l66 lab=pn2}
-C {lab_pin.sym} 680 -100 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 720 -70 0 0 {name=l68 lab=pn3}
-C {lab_pin.sym} 720 -100 0 0 {name=l69 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 50 0 0 {name=MP15 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 20 0 0 {name=l70 lab=pn3}
-C {lab_pin.sym} 680 50 0 0 {name=l71 lab=idp}
-C {lab_pin.sym} 720 80 0 0 {name=l72 lab=nbn}
-C {lab_pin.sym} 720 50 0 0 {name=l73 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=MN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 220 0 0 {name=l74 lab=nbn}
-C {lab_pin.sym} 680 250 0 0 {name=l75 lab=nbn}
-C {lab_pin.sym} 720 280 0 0 {name=l76 lab=nr3}
-C {lab_pin.sym} 720 250 0 0 {name=l77 lab=vss}
-T {NMOS diode, same self-cascode form} 740 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 370 0 0 {name=l78 lab=nr3}
-C {lab_pin.sym} 680 400 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 720 430 0 0 {name=l80 lab=nr2}
-C {lab_pin.sym} 720 400 0 0 {name=l81 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 550 0 0 {name=MN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 520 0 0 {name=l82 lab=nr2}
-C {lab_pin.sym} 680 550 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 720 580 0 0 {name=l84 lab=nr1}
-C {lab_pin.sym} 720 550 0 0 {name=l85 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=MN4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 670 0 0 {name=l86 lab=nr1}
-C {lab_pin.sym} 680 700 0 0 {name=l87 lab=nbn}
-C {lab_pin.sym} 720 730 0 0 {name=l88 lab=vss}
-C {lab_pin.sym} 720 700 0 0 {name=l89 lab=vss}
-T {4 um length for matching} 740 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 250 0 0 {name=MN5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 220 0 0 {name=l90 lab=vc1}
-C {lab_pin.sym} 1080 250 0 0 {name=l91 lab=nbn}
-C {lab_pin.sym} 1120 280 0 0 {name=l92 lab=zn1}
-C {lab_pin.sym} 1120 250 0 0 {name=l93 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MN6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 370 0 0 {name=l94 lab=zn1}
-C {lab_pin.sym} 1080 400 0 0 {name=l95 lab=en}
-C {lab_pin.sym} 1120 430 0 0 {name=l96 lab=yn1}
-C {lab_pin.sym} 1120 400 0 0 {name=l97 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 550 0 0 {name=MN7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 520 0 0 {name=l98 lab=yn1}
-C {lab_pin.sym} 1080 550 0 0 {name=l99 lab=ck2}
-C {lab_pin.sym} 1120 580 0 0 {name=l100 lab=xn}
-C {lab_pin.sym} 1120 550 0 0 {name=l101 lab=vss}
-T {steering pair, minimum length} 1140 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MN8 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 670 0 0 {name=l102 lab=xn}
-C {lab_pin.sym} 1080 700 0 0 {name=l103 lab=nbn}
-C {lab_pin.sym} 1120 730 0 0 {name=l104 lab=vss}
-C {lab_pin.sym} 1120 700 0 0 {name=l105 lab=vss}
-T {one unit} 1140 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=MN9 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 220 0 0 {name=l106 lab=vdd}
-C {lab_pin.sym} 1380 250 0 0 {name=l107 lab=nbn}
-C {lab_pin.sym} 1420 280 0 0 {name=l108 lab=zn2}
-C {lab_pin.sym} 1420 250 0 0 {name=l109 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MN10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 0 {name=l110 lab=zn2}
-C {lab_pin.sym} 1380 400 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 1420 430 0 0 {name=l112 lab=yn2}
-C {lab_pin.sym} 1420 400 0 0 {name=l113 lab=vss}
-T {dump side copies the vc1 side} 1440 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 550 0 0 {name=MN11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 520 0 0 {name=l114 lab=yn2}
-C {lab_pin.sym} 1380 550 0 0 {name=l115 lab=ck1}
-C {lab_pin.sym} 1420 580 0 0 {name=l116 lab=xn}
-C {lab_pin.sym} 1420 550 0 0 {name=l117 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MN12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 220 0 0 {name=l118 lab=vc1}
-C {lab_pin.sym} 1780 250 0 0 {name=l119 lab=enb}
-C {lab_pin.sym} 1820 280 0 0 {name=l120 lab=vmid}
-C {lab_pin.sym} 1820 250 0 0 {name=l121 lab=vss}
-T {hold switch, settles 1 pF within 20 ns at ss} 1840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 50 0 0 {name=MP16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 20 0 0 {name=l122 lab=vmid}
-C {lab_pin.sym} 1780 50 0 0 {name=l123 lab=en}
-C {lab_pin.sym} 1820 80 0 0 {name=l124 lab=vc1}
-C {lab_pin.sym} 1820 50 0 0 {name=l125 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 170 0 0 {name=l126 lab=vc1}
-C {lab_pin.sym} 2100 230 0 0 {name=l127 lab=vss}
-T {1 pF: with 2 uA a 10% duty error moves vc1 about 0.7 mV a cycle} 2140 190 0 0 0.2 0.2 {}
+C {ipin.sym} -760 -300 0 0 {name=p1 lab=clk}
+C {ipin.sym} -760 -100 0 0 {name=p2 lab=en}
+C {iopin.sym} -60 -20 0 0 {name=p3 lab=idp}
+C {iopin.sym} 2870 -220 0 0 {name=p4 lab=vmid}
+C {iopin.sym} 3650 0 0 0 {name=p5 lab=vc1}
+C {iopin.sym} -760 -440 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -760 440 0 0 {name=p7 lab=vss}
+N -760 -440 3650 -440 {lab=vdd}
+N -760 440 3650 440 {lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -640 -300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -480 -300 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -640 -100 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
+N -760 -300 -680 -300 {lab=clk}
+N -600 -300 -520 -300 {lab=ck1}
+C {lab_pin.sym} -560 -300 3 0 {name=l8 sig_type=std_logic lab=ck1}
+N -440 -300 -360 -300 {lab=ck2}
+C {lab_pin.sym} -400 -300 3 0 {name=l9 sig_type=std_logic lab=ck2}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -320 -300 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -280 -300 2 0 {name=l10 sig_type=std_logic lab=ck3}
+T {x4 is fast and lags ck2, which puts the
+nmos switch-over level with the pmos one} -500 -240 0 0 0.2 0.2 {}
+N -760 -100 -680 -100 {lab=en}
+C {lab_pin.sym} -600 -100 2 0 {name=l11 sig_type=std_logic lab=enb}
+T {x1 and x2 clock both steering pairs,
+so up and down switch on the same edges} -760 -400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=MP1 l=2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -360 0 0 {name=l12 sig_type=std_logic lab=idp}
+C {lab_pin.sym} 20 -360 2 0 {name=l13 sig_type=std_logic lab=vdd}
+T {5 units, 10 uA from the bias} 150 -372 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -270 0 0 {name=MP2 l=0.13u w=1.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -270 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -270 2 0 {name=l15 sig_type=std_logic lab=vdd}
+T {copies the steering switch} 150 -282 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=MP3 l=0.13u w=1.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -180 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -180 2 0 {name=l17 sig_type=std_logic lab=vdd}
+T {copies the enable switch} 150 -192 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -90 0 0 {name=MP4 l=0.5u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -90 0 0 {name=l18 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 20 -90 2 0 {name=l19 sig_type=std_logic lab=vdd}
+T {5 cascodes} 150 -102 0 0 0.2 0.2 {}
+N 20 -390 20 -440 {lab=vdd}
+N 20 -330 20 -300 {lab=}
+N 20 -240 20 -210 {lab=}
+N 20 -150 20 -120 {lab=}
+N 20 -60 20 -20 {lab=idp}
+N 20 -20 -60 -20 {lab=idp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -360 0 0 {name=MP5 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 -360 0 0 {name=l20 sig_type=std_logic lab=idp}
+C {lab_pin.sym} 470 -360 2 0 {name=l21 sig_type=std_logic lab=vdd}
+N 470 -390 470 -440 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 360 0 0 {name=MN1 l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 470 390 470 440 {lab=vss}
+C {lab_pin.sym} 470 360 2 0 {name=l22 sig_type=std_logic lab=vss}
+N 470 -330 470 240 {lab=vcn}
+N 470 240 470 330 {lab=vcn}
+N 470 240 390 240 {lab=vcn}
+N 390 240 390 360 {lab=vcn}
+N 390 360 430 360 {lab=vcn}
+C {lab_pin.sym} 390 240 1 0 {name=l23 sig_type=std_logic lab=vcn}
+T {long diode, puts the
+cascode sources about
+0.2 V above vss} 600 348 0 0 0.2 0.2 {}
+T {one unit} 600 -372 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -360 0 0 {name=MP6 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 -390 920 -440 {lab=vdd}
+C {lab_pin.sym} 920 -360 2 0 {name=l24 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=MN2 l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 920 390 920 440 {lab=vss}
+C {lab_pin.sym} 920 360 2 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 360 0 0 {name=l26 sig_type=std_logic lab=vcn}
+N 920 -330 920 -240 {lab=vcp}
+N 920 -240 920 330 {lab=vcp}
+N 920 -240 840 -240 {lab=vcp}
+N 840 -240 840 -360 {lab=vcp}
+N 840 -360 880 -360 {lab=vcp}
+C {lab_pin.sym} 840 -240 1 0 {name=l27 sig_type=std_logic lab=vcp}
+T {small diode, puts the
+cascode sources about
+0.15 V below vdd} 1050 -372 0 0 0.2 0.2 {}
+T {copies MN1, one unit} 1050 348 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -360 0 0 {name=MP7 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -360 0 0 {name=l28 sig_type=std_logic lab=idp}
+C {lab_pin.sym} 1320 -360 2 0 {name=l29 sig_type=std_logic lab=vdd}
+T {one unit} 1450 -372 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -270 0 0 {name=MP8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -270 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 -270 2 0 {name=l31 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -180 0 0 {name=MP9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -180 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 -180 2 0 {name=l33 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -90 0 0 {name=MP10 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -90 0 0 {name=l34 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1320 -90 2 0 {name=l35 sig_type=std_logic lab=vdd}
+N 1320 -390 1320 -440 {lab=vdd}
+N 1320 -330 1320 -300 {lab=}
+N 1320 -240 1320 -210 {lab=}
+N 1320 -150 1320 -120 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MN3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 360 0 0 {name=l36 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 1320 360 2 0 {name=l37 sig_type=std_logic lab=vss}
+T {one unit, long for matching} 1450 348 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 270 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 270 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 270 2 0 {name=l39 sig_type=std_logic lab=vss}
+T {copies the steering switch} 1450 258 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 180 0 0 {name=MN5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 180 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 180 2 0 {name=l41 sig_type=std_logic lab=vss}
+T {copies the enable switch} 1450 168 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 90 0 0 {name=MN6 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 90 0 0 {name=l42 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1320 90 2 0 {name=l43 sig_type=std_logic lab=vss}
+T {wide cascode, low gate drive} 1450 78 0 0 0.2 0.2 {}
+N 1320 390 1320 440 {lab=vss}
+N 1320 330 1320 300 {lab=}
+N 1320 240 1320 210 {lab=}
+N 1320 150 1320 120 {lab=}
+N 1320 -60 1320 0 {lab=nbn}
+N 1320 0 1320 60 {lab=nbn}
+C {lab_pin.sym} 1320 0 2 0 {name=l44 sig_type=std_logic lab=nbn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -360 0 0 {name=MP11 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 -360 0 0 {name=l45 sig_type=std_logic lab=idp}
+C {lab_pin.sym} 1920 -360 2 0 {name=l46 sig_type=std_logic lab=vdd}
+T {one unit, 2 uA} 2050 -372 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -270 0 0 {name=MP12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 -270 0 0 {name=l47 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 1920 -270 2 0 {name=l48 sig_type=std_logic lab=vdd}
+T {steers to vc1 while clk is low} 2050 -282 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -180 0 0 {name=MP13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 -180 0 0 {name=l49 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1920 -180 2 0 {name=l50 sig_type=std_logic lab=vdd}
+T {enable} 2050 -192 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -90 0 0 {name=MP14 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 -90 0 0 {name=l51 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1920 -90 2 0 {name=l52 sig_type=std_logic lab=vdd}
+T {cascode, holds 1 percent to 0.35 V from vdd} 2050 -102 0 0 0.2 0.2 {}
+N 1920 -390 1920 -440 {lab=vdd}
+N 1920 -330 1920 -300 {lab=}
+N 1920 -240 1920 -210 {lab=}
+N 1920 -150 1920 -120 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 360 0 0 {name=MN7 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 360 0 0 {name=l53 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 1920 360 2 0 {name=l54 sig_type=std_logic lab=vss}
+T {one unit} 2050 348 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 270 0 0 {name=MN8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 270 0 0 {name=l55 sig_type=std_logic lab=ck2}
+C {lab_pin.sym} 1920 270 2 0 {name=l56 sig_type=std_logic lab=vss}
+T {steers to vc1 while clk is high} 2050 258 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 180 0 0 {name=MN9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 180 0 0 {name=l57 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1920 180 2 0 {name=l58 sig_type=std_logic lab=vss}
+T {enable} 2050 168 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 90 0 0 {name=MN10 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 90 0 0 {name=l59 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1920 90 2 0 {name=l60 sig_type=std_logic lab=vss}
+T {cascode, holds 1 percent to 0.35 V} 2050 78 0 0 0.2 0.2 {}
+N 1920 390 1920 440 {lab=vss}
+N 1920 330 1920 300 {lab=}
+N 1920 240 1920 210 {lab=}
+N 1920 150 1920 120 {lab=}
+N 1920 -60 1920 0 {lab=vc1}
+N 1920 0 1920 60 {lab=vc1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -270 0 0 {name=MP15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -180 0 0 {name=MP16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -90 0 0 {name=MP17 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -270 0 0 {name=l61 sig_type=std_logic lab=ck1}
+C {lab_pin.sym} 2420 -270 2 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 -180 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 -180 2 0 {name=l64 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 -90 0 0 {name=l65 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 2420 -90 2 0 {name=l66 sig_type=std_logic lab=vdd}
+N 1920 -315 2420 -315 {lab=xp}
+N 2420 -315 2420 -300 {lab=xp}
+N 2420 -240 2420 -210 {lab=}
+N 2420 -150 2420 -120 {lab=}
+C {lab_pin.sym} 2420 -60 3 0 {name=l67 sig_type=std_logic lab=vss}
+T {dump side copies the vc1 side} 2550 -192 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 270 0 0 {name=MN11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 180 0 0 {name=MN12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 90 0 0 {name=MN13 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 270 0 0 {name=l68 sig_type=std_logic lab=ck3}
+C {lab_pin.sym} 2420 270 2 0 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 180 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 180 2 0 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 90 0 0 {name=l72 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2420 90 2 0 {name=l73 sig_type=std_logic lab=vss}
+N 1920 315 2420 315 {lab=xn}
+N 2420 315 2420 300 {lab=xn}
+N 2420 240 2420 210 {lab=}
+N 2420 150 2420 120 {lab=}
+C {lab_pin.sym} 2420 60 1 0 {name=l74 sig_type=std_logic lab=vdd}
+N 1920 0 2970 0 {lab=vc1}
+N 2970 0 3500 0 {lab=vc1}
+N 3500 0 3650 0 {lab=vc1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -120 0 0 {name=MP18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 120 0 0 {name=MN14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2930 -120 0 0 {name=l75 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2970 -120 2 0 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2930 120 0 0 {name=l77 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2970 120 2 0 {name=l78 sig_type=std_logic lab=vss}
+N 2970 -90 2970 0 {lab=vc1}
+N 2970 90 2970 0 {lab=vc1}
+N 2970 -150 2970 -220 {lab=vmid}
+N 2970 -220 2870 -220 {lab=vmid}
+N 2970 150 2970 220 {lab=vmid}
+N 2970 220 2870 220 {lab=vmid}
+C {lab_pin.sym} 2870 220 0 0 {name=l79 sig_type=std_logic lab=vmid}
+T {presets vc1 to vmid while en is low} 3100 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 100 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 3500 0 3500 70 {lab=vc1}
+N 3500 130 3500 440 {lab=vss}
+T {1 pF, keeps the duty loop under
+a quarter of the main loop's bandwidth} 3540 150 0 0 0.2 0.2 {}
