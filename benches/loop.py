@@ -382,13 +382,20 @@ def corner_model(env):
     band = analysis.search_band(params, PERIOD)
     if band is None:
         raise BenchError("no band is faster than 600 MHz at vsearch in the block benches")
-    vc1, _ = analysis.duty_rest(params, band, FREF)
+    try:
+        vc1, _ = analysis.duty_rest(params, band, FREF)
+    except analysis.ModelError as error:
+        raise BenchError(f"the model has no duty point: {error}") from None
     return params, band, vc1
 
 
 def model_response(params, band, vc1):
     from model import analysis
-    return analysis.period_step_response(params, 1 / START_PERIOD, band, PERIOD / START_PERIOD - 1, RESPONSE, vc1=vc1)
+    try:
+        return analysis.period_step_response(params, 1 / START_PERIOD, band, PERIOD / START_PERIOD - 1, RESPONSE,
+                                             vc1=vc1)
+    except analysis.ModelError as error:
+        raise BenchError(f"the model has no step response to compare: {error}") from None
 
 
 def main():
@@ -444,18 +451,19 @@ def main():
     end_offset = float(np.mean(nearest_offsets(run_end, crossings(wave["time"], wave["v(xdll.fb_g)"], vdd / 2, "rise"))))
     figures.update(tail_figures(tail, vdd, end_offset))
 
-    modelled = model_response(params, band, vc1)
-    step = PERIOD - START_PERIOD
-    figures["tau_cycles"] = response_tau(response, -step)
-    figures["model_tau_cycles"] = response_tau(modelled, -step)
-    figures["model_err_pct"] = response_error_pct(response, modelled, step)
     figures["locked"] = int(figures["tail_locked"] and figures["run_worst_edge_ps"] < PERIOD / 16 * 1e12)
     figures["lock_det_held"] = int(figures["run_lock_det_held"] and figures["tail_lock_det_held"])
     figures["min_pulse_pct"] = min(figures["run_min_pulse_pct"], figures["tail_min_pulse_pct"])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    (folder / "step_response.txt").write_text("".join(f"{a:.4e} {b:.4e}\n" for a, b in zip(response, modelled)))
     plot_lock(wave, tail, stop, vdd, folder / "loop_lock.png", env["corner"])
+
+    step = PERIOD - START_PERIOD
+    modelled = model_response(params, band, vc1)
+    (folder / "step_response.txt").write_text("".join(f"{a:.4e} {b:.4e}\n" for a, b in zip(response, modelled)))
+    print(f"tau_cycles = {response_tau(response, -step):.4g}")
+    print(f"model_tau_cycles = {response_tau(modelled, -step):.4g}")
+    print(f"model_err_pct = {response_error_pct(response, modelled, step):.4g}")
 
 
 def plot_lock(wave, tail, stop, vdd, path, corner):
