@@ -234,6 +234,10 @@ def duty_trim(env, folder, band=0, vctrl=None, points=POINTS):
     delays, falls, lines = trim_curve(env, folder, vc1_points, band, vctrl, falls=True)
     lock_period = max(lines) + max(delays) + PATH_ALLOWANCE
     paths = measure_pqg(env, folder, band=band, vctrl=vctrl, lock_period=lock_period)
+    if paths["duty_point"] <= 0:
+        found = ", ".join(f"{key} {paths[key] * 1e12:.1f} ps" for key in ("g", "q", "p"))
+        raise BenchError(f"the duty point g + 2q - p is {paths['duty_point'] * 1e12:.1f} ps ({found}), "
+                         f"which no delay can meet; the cell spans {min(delays) * 1e12:.1f} to {max(delays) * 1e12:.1f} ps")
     figures = trim_figures(vc1_points, delays, vdd, paths["duty_point"])
     figures["fall_max"] = max(falls)
     figures["lock_period"] = lock_period
