@@ -34,13 +34,13 @@ N 300 -60 300 0 {}
 N 300 0 300 60 {}
 N 340 -30 340 0 {}
 N 340 0 340 30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -60 0 0 {name=Md2p l=0.16u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -60 0 0 {name=Md2p l=0.17u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -60 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -90 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=Md2n l=0.16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=Md2n l=0.17u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 60 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 90 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {l=0.16 sets the pulse width} 540 108 0 0 0.18 0.18 {}
+T {l=0.17 sets the pulse width} 540 108 0 0 0.18 0.18 {}
 N 540 -60 540 0 {}
 N 540 0 540 60 {}
 N 580 -30 580 0 {}
