@@ -18,7 +18,7 @@ xbr ref ref_s vdd 0 sg13g2_buf_2
 xbf fb fb_s vdd 0 sg13g2_buf_2
 xpfd ref fb clr up upb dn dnb vdd 0 pfd
 iicp icp 0 10u
-xcp up upb dn dnb icp pst vdd vmid vctrl vdd 0 cp
+xcp up upb dn dnb icp pst vdd vmid vmid 0 0 0 vctrl vdd 0 cp
 .ends
 
 vra ra 0 pulse(0 {vdd} 1n {edge} {edge} {t600/2-edge} {t600})
@@ -85,6 +85,7 @@ xg ra fb clr upg dng rstg vcg vdd pst vmid case
 .meas tran dn_900 trig v(dnf) val={vdd/2} rise=8 targ v(dnf) val={vdd/2} fall=8
 .meas tran up_ps_900_ref100 param='up_900*1e12'
 .meas tran dn_ps_900_ref100 param='dn_900*1e12'
+.meas tran gain_900 param='(up_900-dn_900)/100e-12'
 
 * clear
 .meas tran clr_up_max max v(upg) from=1.5n to=7.5n
