@@ -16,8 +16,8 @@ import measure  # noqa: E402
 
 BANDS = range(8)
 POINTS = 8
-EDGES_PER_POINT = 3
-SETTLING_EDGES = 1
+EDGES_PER_POINT = 4
+SETTLING_EDGES = 2
 LEAD_EDGES = 2
 TOP_PERIOD = 0.55
 WINDOW_MARGIN = 0.35
@@ -186,8 +186,8 @@ def feedback_delays(path, band, vdd):
 
     delays = []
     for point, period in enumerate(periods):
-        # The starve nodes settle within an edge after a vctrl step, so the
-        # first edge of each point is not used.
+        # The starve nodes take two edges to settle after a vctrl step, so
+        # those edges are not used.
         taken = []
         for launch in launches[ends[point] - EDGES_PER_POINT + SETTLING_EDGES:ends[point]]:
             later = arrivals[arrivals > launch]
