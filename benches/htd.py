@@ -245,7 +245,7 @@ def main():
     line = line_delays(env, folder, 1 / 600e6, [(0, vdd / 2)], vdd / 2, "search_start")[0]
     if line is None:
         raise BenchError("the line did not run in band 0; see search_start.log")
-    first = measure_pqg(env, folder, lock_period=1.3 * line + 0.3e-9, name="paths_start")
+    first = measure_pqg(env, folder, lock_period=line + 0.2e-9, name="paths_start")
     for frequency in frequencies:
         mhz = int(frequency / 1e6)
         band, vctrl = lock_point(env, folder, frequency, first)

@@ -41,11 +41,11 @@ N 320 -190 320 -130 {}
 N 20 -100 160 -100 {}
 N 160 -100 280 -100 {}
 C {lab_pin.sym} 160 -100 0 0 {name=l20 sig_type=std_logic lab=rb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=Mn1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=Mn1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 40 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 40 0 0 {name=l22 sig_type=std_logic lab=set}
-T {set pulse, next to xb, flips xb in 60 ps} 280 88 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=Mn2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set pulse, next to xb} 280 88 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=Mn2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 160 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 190 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 160 0 0 {name=l25 sig_type=std_logic lab=k}

@@ -23,10 +23,9 @@ N 20 -30 20 0 {}
 N 20 0 20 30 {}
 N -20 0 -60 0 {}
 C {lab_pin.sym} -60 0 0 1 {name=l9 sig_type=std_logic lab=in}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=Md1p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=Md1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -60 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 -90 0 0 {name=l11 sig_type=std_logic lab=vdd}
-T {p-heavy: turns with the nor on a slow input} 300 -138 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=Md1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 60 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 90 0 0 {name=l13 sig_type=std_logic lab=vss}
