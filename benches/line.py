@@ -27,6 +27,7 @@ TRIM_BUDGET = 40e-12
 TARGETS_MHZ = (300, 600)
 TABLE_MHZ = (300, 450, 600)
 SEARCH_STEP_MHZ = 5
+SHORTEST_PERIOD = 1.5e-9
 PUMP_START = 1.5e-9
 PUMP_STOP = 4.5e-9
 
@@ -50,7 +51,8 @@ def schedule(band, corner=None):
     as fast at the top of the window as at the bottom, so the period shrinks as vctrl
     rises. The first point starts from the operating point and gets extra edges."""
     longest = input_period(band, corner)
-    periods = longest * np.linspace(1.0, TOP_PERIOD, POINTS)
+    # the clear before each edge must come after the set pulse, even on band 0 at fast
+    periods = np.maximum(longest * np.linspace(1.0, TOP_PERIOD, POINTS), SHORTEST_PERIOD)
     counts = np.full(POINTS, EDGES_PER_POINT)
     counts[0] += LEAD_EDGES
     starts = np.concatenate(([0.0], np.cumsum(counts * periods)[:-1]))
@@ -68,7 +70,9 @@ def defines(path, cell):
 def gate_lines(paths):
     """The line gate of start_ctl, or the same kit gate where start_ctl is not in the netlist."""
     if defines(paths["netlist"], "start_ctl"):
-        return ["xstart in in fbm force ref_g line_g fb_g early vdd 0 start_ctl"]
+        # start_ctl is released once; the per-edge force clears only the detectors
+        return ["vpre pre 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
+                "xstart in in fbm pre ref_g line_g fb_g early vdd 0 start_ctl"]
     return ["xgate line_g in vdd vdd 0 sg13g2_and2_2"]
 
 
@@ -122,8 +126,9 @@ Cwgate line_g 0 4f
 
 xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl
 
-* pulse generators on tap 4 and after both trimmed cells, the pwcl one as load
-xpgen4 t4 p4 vdd 0 pgen
+* set pulses after both trimmed cells, the pwcl one as load; tap 4 resets both
+* detectors through a short stub, as in pwcl
+Rwp4 t4 p4 10
 xpgen8 tc p8 vdd 0 pgen
 xpgenr tr p8r vdd 0 pgen
 
@@ -131,10 +136,10 @@ xpgenr tr p8r vdd 0 pgen
 xhtdr p8r p4 force vctrl b0 b1 b2 fb vdd 0 htd
 xhtdm p8 p4 force vctrl b0 b1 b2 corr vdd 0 htd
 xgmuxload fbm fb vdd 0 sg13g2_inv_1
-Cwp4 p4 0 8f
+Cwp4 p4 0 3f
 Cwp8 p8 0 4f
 Cwp8r p8r 0 4f
-Cwfb fb 0 8f
+Cwfb fb 0 12f
 Cwcorr corr 0 10f
 
 .control

@@ -27,25 +27,29 @@ cell faster.
      - dynamic phase-frequency detector, three-gate reset; ``up`` while ``ref``
        leads ``fb``; ``clr`` high holds both outputs low
    * - cp
-     - ``up upb dn dnb icp preset cp_en vpreset vctrl vdd vss``
+     - ``up upb dn dnb icp preset cp_en vpreset vsearch b0 b1 b2 vctrl vdd vss``
      - cascoded pump and its cap_cmim on ``vctrl``; ``up`` sources current into
-       ``vctrl``; ``preset`` high or ``cp_en`` low turns the pump off and holds
-       ``vctrl`` at ``vpreset``; ``icp`` sinks the bias current from the pump's own
-       PMOS diode
+       ``vctrl``; the current is ``icp`` scaled by 16/(16 + 8 b) with the band code
+       b; ``cp_en`` low holds ``vctrl`` at ``vsearch``, and ``preset`` with
+       ``cp_en`` high holds it at ``vpreset``
    * - dstage
      - ``in out vctrl b0 b1 b2 vdd vss``
      - inverting current-starved stage with a switched cap_cmim load of 1, 2 and 4 units
    * - tcell
-     - ``in out vctrl vc1 b0 b1 b2 vdd vss``
-     - the eighth stage, a dstage with a series starving pair on ``vc1``
+     - ``in out vc1 vdd vss``
+     - trimmed cell after tap 8, non-inverting; delays only the rising edge of
+       ``out``, by a series device on ``vc1`` beside a floor device
    * - pgen
      - ``in out vdd vss``
-     - inverter and AND pulse generator, a high pulse of 60 to 150 ps from each rising edge of ``in``
+     - inverter and NOR pulse generator with a three-inverter delay, a high
+       pulse of about 80 to 200 ps from each rising edge of ``in``
    * - htd
      - ``set rst force vctrl b0 b1 b2 out vdd vss``
-     - half-transparent detector: ``out`` rises on a ``set`` pulse and falls on a
-       ``rst`` pulse, each ignored for a hold-off of about 0.44 T after the
-       last change of ``out``; ``force`` high holds ``out`` low
+     - half-transparent detector: ``out`` rises on a ``set`` pulse and falls on
+       the rising edge of ``rst`` (tap 4, squared by one inverter), each ignored
+       for a hold-off after the last change of ``out``; the hold-off copies the
+       fall path (a pass gate like the line gate, three and a half dstage and the
+       squaring inverter), about T/2 - d/2 in lock; ``force`` high holds ``out`` low
    * - dpump
      - ``clk en idp vmid vc1 vdd vss``
      - cascoded duty pump and its cap_cmim on ``vc1``; sinks from ``vc1`` while
@@ -59,9 +63,12 @@ cell faster.
      - ``lock`` high after 8 consecutive cycles with ``ref`` and ``fb`` rising
        within one replica stage, low at the first miss; ``rst`` clears it
    * - bias
-     - ``icp idp vpreset vmid vdd vss``
-     - constant-gm reference on an rsil resistor with start-up; ``icp`` and ``idp``
-       sink 10 uA each; ``vpreset`` is the fastest line control, ``vmid`` is ``vdd/2``
+     - ``icp idp vpreset vsearch vmid vdd vss``
+     - constant-gm reference on an rsil resistor with start-up; ``idp`` sinks
+       10 uA; ``icp`` comes from a copy of the line's starve device at
+       ``vsearch``, so the pump current follows the line's speed; ``vpreset``
+       (0.70 vdd) is the fastest line control used, ``vsearch`` (0.60 vdd) the
+       band search's, ``vmid`` is ``vdd/2``
    * - outgate
      - ``clk en force out vdd vss``
      - retimed gate: ``en`` is taken only while ``clk`` is low; ``force`` high
@@ -83,11 +90,13 @@ loads (capacitors named ``Cw*``).
      - Ports, in order
      - Contents
    * - vcdl
-     - ``in t4 t8 vctrl vc1 b0 b1 b2 vdd vss``
-     - seven dstage and the tcell
+     - ``in t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd vss``
+     - eight dstage, the tcell on tap 8 (``tc``) and its replica copy (``tr``)
    * - pwcl
-     - ``t4 t8 force vctrl b0 b1 b2 clk_fb en idp vmid vc1 clk_corr p4 vdd vss``
-     - pgen on tap 4 and tap 8, htd, dpump sensing ``clk_fb`` (the buffer output)
+     - ``t4 tc force vctrl b0 b1 b2 clk_fb en idp vmid vc1 clk_corr p4 vdd vss``
+     - pgen after the trimmed cell, htd reset straight from tap 4 (``p4`` is the
+       tap-4 stub that the replica detector beside it shares), dpump sensing
+       ``clk_fb`` (the buffer output)
    * - dll_core
      - see ``spice/dll_core.sp``
      - the whole loop

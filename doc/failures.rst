@@ -162,3 +162,97 @@ The root cause inside the kit flip-flop was not isolated and the fault stays
 open. The loop bench therefore judges lock from the loop itself (every feedback
 edge of the last 30 cycles within T/16, vctrl inside the window) and prints the
 flag's state beside it as lock_det_held.
+
+The root cause was found later, on the kit flip-flop alone. It is never
+transparent with its clock high. The old window, one lightly loaded replica
+stage of 88 to 128 ps at the typical lock point, left almost nothing after the
+flip-flop's setup time (72 ps with 60 ps data edges, 137 ps with 300 ps edges),
+so the hand-off and the 50 ps step put the sample inside the setup window and
+the master resolved a few hundred picoseconds late. Both inputs are now squared
+by inverter pairs, the window is a dstage copy carrying a line stage's load and
+squared by two gates, and every flip-flop is clocked from a squared edge.
+
+Revised pulse-width loop
+------------------------
+The duty trim failure above led to the revised plan: the trimmed cell moved
+out of the line, between tap 8 and its pulse generator, where its duty point is
+g + 2q - p and no longer scales with d. The failures met while building it
+follow.
+
+- Reset path too long. A pulse generator on tap 4 plus the detector's reset
+  side made q 271 ps at typ. Tap 4 now drives one squaring inverter, an armed
+  stack and the output inverter, and q is 126 to 133 ps at typ and 169 to
+  180 ps at slow.
+- Set pulse too short to flip the latch. A 78 ps pulse pulled the internal node
+  only to 0.49 V and the keeper restored it. A longer delay chain in pgen and a
+  wider set stack fixed it. The pulse now reaches 205 ps on band-7 tap edges at
+  slow (the plan allows 150 ps), and a flatter generator made the fast pulse too
+  short for the latch again, so the wider one stays.
+- Hold-off too short at 300 MHz fast. Tap 4 carried the 60 um route to the
+  replica detector, so the first half of the line ran slower than the hold-off
+  copies and the narrowest phase was 39.5%. The replica detector now sits beside
+  the main one on tap 4 and its output carries the route to the multiplexer,
+  which gives 43.6%.
+- A 30% reference shrinks in the line at 300 MHz fast (band 5, vctrl 0.45 V)
+  until tap 8 never moves. The detector bench uses a square clock for its
+  park-high and runt cases, and the case is open for the line.
+- Trimmed cell too slow at its fast end. The first cut with a 2 um input stack
+  had a fast end of 88 ps at typ against a 96 ps duty point. Wider input and vc1
+  devices bring the fast end to 59 ps at typ. A trim by a vc1 switch onto a
+  cap_cmim gave only 20 to 30 ps of range, because the switch's RC was slower
+  than the edge.
+- Duty pump mismatch. Self-cascoded outputs let the sink current rise 8.7% over
+  the vc1 window. True cascodes with their own gate bias, and copies of the
+  steering switches in the reference legs, bring the mismatch to about 1%.
+- Duty pump rest point. One inverter of skew between the pump's two clock phases
+  moved the rest point by 1.6% at typ. The dump switch now takes a later,
+  stronger phase, which leaves -0.3% at typ but +1.3% at slow and -1.7% at fast.
+  This stays open in the clock splitter.
+
+Line, pump and bias
+-------------------
+- Band 0 too slow at slow. About 420 ps of the feedback delay lies outside the
+  stages at typ, so band 0 first reached only about 600 MHz at slow. Dropping a
+  fixed 3.4 fF load from each stage brings it to 669 MHz.
+- Flat tuning at the top of the window at fast. With a 0.26 um inverter pair the
+  stage was limited by the inverter, not the starve current, and Kdl varied 3.7
+  to 4.3 times over the used spans. A minimum-length pair, lighter starving and
+  larger band units bring the worst used span to 2.96.
+- Loop gain spread over corners. A constant-gm pump current spread Kdl Icp by 12
+  to 16 times over corners. The pump current now comes from a copy of the line's
+  starve device biased at vsearch, and scales with the band code, which keeps
+  a within 0.048 to 0.187 at every lock point the search picks.
+- Replica detector at half rate in the open line. At a long input period each
+  tap-4 reset fell inside the hold-off after the previous set, so the feedback
+  rose on every other edge. The line bench now clears both detectors before each
+  edge, as the loop does in lock.
+- A net label placed where two wires cross joined vctrl to the pump's dump node
+  in the cp schematic, and xschem exited with an error. The label was moved.
+
+Lock detector and phase detector
+--------------------------------
+- The detector's reset pulse spread 1.9 to 2.6 times from fast to slow for every
+  plain delay tried (inverters, a MOS into cap_cmim, an rsil RC). A PMOS gate
+  capacitor on the reset node, charged by strong series pull-ups with swapped
+  inputs, brings the spread to 1.85 and the pulse to 80.5 to 149.1 ps, just
+  inside 80 to 150 ps.
+
+Model, logic and loop bench
+---------------------------
+- Band bits on a number. The model's block decks passed vdd as a literal in an
+  instance line, which SPICE reads as a node named 1.2, so every set band bit
+  went to an unsourced node. The bits now come from a node driven by a source.
+- Duty loop called settled while it still drifted. The first check looked only
+  at the spread of the last cycles, which a weak duty pump passes while still
+  moving. The simulated duty must now agree with the static rest point within
+  0.1%.
+- The logic bench could not import the model, because cocotb's runner replaces
+  PYTHONPATH with its own path. The bench now puts the project on the path
+  before it starts the runner.
+- With d_cosim in the deck, XSPICE lowered trtol to 1 for every device and the
+  transient took many more steps. The deck has no analog code model, so
+  ``xtrtol=7`` keeps the default.
+- The logic never handed off in the first runs with the revised circuits. On the
+  older circuits lock_det never rose (the lock detector fault above), and on an
+  intermediate revision the replica set pulse landed inside the detector's
+  hold-off during acquisition, so the feedback came every second cycle.

@@ -27,9 +27,11 @@ xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd vss vcdl
 xpwcl t4 tc preset vctrl b0 b1 b2 clk_out pwcl_en idp vmid vc1 clk_corr p4 vdd vss pwcl
 Cwcorr clk_corr vss 10f
 
-* feedback replica of pgen and the htd set path, after the trimmed cell's copy
+* feedback replica of pgen and the htd set path, after the trimmed cell's copy; it sits
+* beside the main detector on tap 4, so fb_rep carries the route to the multiplexer
 xpgenr tr p8r vdd vss pgen
 xhtdr p8r p4 preset vctrl b0 b1 b2 fb_rep vdd vss htd
+Cwfbrep fb_rep vss 12f
 xgmux fb_rep clk_corr sel_corr fbm vdd vss gmux
 Cwfbm fbm vss 8f
 
