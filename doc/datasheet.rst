@@ -3,8 +3,8 @@ DLL with pulse-width control: datasheet
 
 The IP aligns a 50% clock to a DDR reference. An eight-stage current-starved
 line locks to one reference period, and the corrected clock clk_corr rises on a
-pulse from tap 8 and falls on a pulse from tap 4. A second loop trims the eighth
-stage from the duty of the buffered output. The measured figures are in the
+pulse from tap 8 and falls on tap 4's rising edge. A second loop trims a cell
+between tap 8 and its pulse generator from the duty of the buffered output. The measured figures are in the
 README's table of results, each with the run that made it.
 
 Operating conditions
@@ -29,8 +29,8 @@ Operating conditions
 Ports of dll_core
 -----------------
 
-In this revision the control inputs come from the testbench. The logic that
-will drive them (start-up, band search, lock and loss of lock) is not built yet.
+The SystemVerilog logic (``rtl/dll_logic.sv``, described in ``doc/logic.rst``)
+drives the control inputs from clk_div.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ will drive them (start-up, band search, lock and loss of lock) is not built yet.
      - high: vctrl clamped to vpreset, line and detector gated, htd forced low, pumps off
    * - cp_en
      - in
-     - main pump enabled; low holds vctrl at vpreset
+     - main pump enabled; low holds vctrl at vsearch for the band search
    * - sel_corr
      - in
      - 0: feedback from the replica path, 1: from clk_corr
@@ -88,8 +88,10 @@ While preset is high the pump holds vctrl at vpreset, the fastest line setting,
 and the line empties. After release the start-control flip-flops open the line
 on the first falling reference edge and the detector's reference input one
 cycle later, so the first detector event is a feedback edge (early goes high)
-and the loop can only move up from below one period. The band must be the
-slowest one whose fastest loop delay is still below T.
+and the loop can only move up from below one period. The logic first searches
+the band from its MSB with vctrl clamped to vsearch, somewhat slower than
+vpreset, and keeps the slowest band whose loop delay there is still below T, so
+the band can still absorb the trimmed cell's move and drift.
 
 Until sel_corr rises, the detector compares the reference with tap 8 through a
 copy of pgen and of htd's set path. That copy has the same delay as clk_corr's
@@ -97,15 +99,15 @@ rising path, so the hand-off to clk_corr moves the phase only by the mismatch
 between the two. out_en and pwcl_en then open the output and start the duty
 loop.
 
-Example: at 600 MHz the line locks with about 150 to 200 ps a stage. The
-pulse generators and the htd set path add about 230 ps at typ, so tap 8 sits
-230 ps ahead of the next reference edge and clk_corr's rising edge lands on it.
+Example: at 600 MHz and typ the set path p is about 196 ps, the reset path q
+about 133 ps and the line gate g about 16 ps, so the trimmed cell's duty point
+g + 2q - p is about 86 ps. The line then runs at about 170 ps a stage, and the
+trimmed cell only has to cover the few tens of picoseconds by which its delay
+at vmid differs from that point.
 
 Known limits of this revision
 -----------------------------
 
-The trimmed cell cannot slow down enough to bring the duty to 50% at 600 MHz,
-because the pulse generators and htd's reset path add more delay than the plan
-assumed (see the design failures). The missing-edge detector, duty monitor,
-logic, model and layout are not built, and their rows stand in
-``signoff/pending``.
+The missing-edge detector, duty monitor and layout are not built, and the
+logic has not been through the flow. Their rows, and every row still missed,
+stand in ``signoff/pending`` with the best figure so far.
