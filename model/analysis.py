@@ -163,7 +163,8 @@ def bandwidth_ratio(params, frequencies=FREQUENCIES, step_fraction=0.002):
     for fref, band, vc1 in lock_points(params, frequencies):
         vctrl = lock_vctrl(params, band, 1 / fref, vc1)
         gain = min(params.loop_gain(band, vctrl, up) for up in (True, False)) if vctrl is not None else 0.0
-        cycles = int(min(20000, max(400, 10 / max(gain, 1e-4))))
+        # the duty loop's coupling leaves a tail of about a thousand cycles
+        cycles = int(min(20000, max(4000, 10 / max(gain, 1e-4))))
         for sign in (1, -1):
             errors = period_step_response(params, fref, band, sign * step_fraction, cycles, vc1=vc1)
             worst = max(worst, bandwidth_from_response(errors, sign * step_fraction / fref))

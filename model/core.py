@@ -160,7 +160,9 @@ class Core:
         if pwcl_en:
             source, sink = params.duty_pump(1.0 / self.period, self.vc1)
             charge = (source * (1 - self.duty) - sink * self.duty) * self.period
-            self.vc1 = min(max(self.vc1 + charge / params.dpump_cap, 0.0), params.vdd)
+            # the pump's cascodes leave compliance at the window's ends, so vc1 stops there
+            low, high = params.window
+            self.vc1 = min(max(self.vc1 + charge / params.dpump_cap, low), high)
 
         # main pump
         if cp_en and self.compared:
