@@ -38,6 +38,10 @@ FINE_STEP = 8e-12
 # a cycle of the 8 ps segment, its operating point included, costs this many of the 33 ps run (typ)
 FINE_COST = 2.8
 LIMIT_MINUTES = 30
+# Cycles of the 33 ps run that fit in LIMIT_MINUTES at about 6.2 s a cycle, as measured on an
+# idle 8-core machine. The choice between one run and the two-run form is made on this count,
+# so it does not depend on the load on the machine; the timed cycles are printed beside it.
+CYCLE_BUDGET = 290
 
 WAVES = ["v(xdll.ref_g)", "v(xdll.fb_g)", "v(xdll.fbm)", "v(clk_out)", "v(clk_corr)", "v(vctrl)", "v(vc1)",
          "v(lock_det)", "v(early)", "i(vdd)", "v(preset)", "v(cp_en)", "v(sel_corr)", "v(out_en)", "v(clk_div)"]
@@ -425,8 +429,10 @@ def main():
     projected = per_cycle * (cycles + FINE_COST * TAIL)
     print(f"ten_cycles_s = {seconds:.1f}")
     print(f"projected_run_min = {projected / 60:.1f}")
-    if projected > LIMIT_MINUTES * 60:
-        raise BenchError(f"the run would take {projected / 60:.0f} minutes, over {LIMIT_MINUTES}; the specification's "
+    planned = cycles + FINE_COST * TAIL
+    print(f"planned_cycles = {planned:.0f}")
+    if planned > CYCLE_BUDGET:
+        raise BenchError(f"the run plans {planned:.0f} cycles, over the {CYCLE_BUDGET} that fit in {LIMIT_MINUTES} minutes; the specification's "
                          "two-run form is needed and is not built")
 
     deck, stop = main_deck(env, vdd, vvp.name, params.vpreset, vc1, cycles, "loop.txt", names)
