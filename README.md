@@ -35,45 +35,55 @@ difference between the set and reset paths.
 
 ## Results
 
-Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. This first
-revision ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
+Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. This revision
+ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 
-| Row (limit of the specification) | typ | slow | fast | Met |
-|---|---|---|---|---|
-| band_fmax, highest locked frequency (600 MHz or more) | 873 MHz | 615 MHz | 1191 MHz | yes |
-| band_fmin, lowest locked frequency (300 MHz or less) | 189 MHz | 129 MHz | 293 MHz | yes |
-| band_overlap (10% or more) | 89.5% | 86.7% | 90.7% | yes |
-| lock_typ and lock_corners, loop holds lock (1) | 1 | 0 | 1 | typ, fast |
-| phase_error, detector inputs, untrimmed (50 ps or less) | 3.5 ps | 132 ps | 1.3 ps | typ, fast |
-| duty, error at the buffer (2% or less) | 8.8% | 9.8% | 6.2% | no |
-| jitter, deterministic, peak to peak (20 ps or less) | 1.1 ps | 1.5 ps | 0.6 ps | yes |
-| min_pulse, narrowest phase after hand-off (40% or more) | 37.6% | 38.4% | 38.9% | no |
-| power at 600 MHz, typical (8 mW or less) | 2.53 mW | | | yes |
-| hand-off step (replica mismatch; plan: under 30 ps) | -3.1 ps | -12.9 ps | -35.0 ps | |
-| loop gain a = Icp Kdl / C over lock points (plan: 0.02 to 0.25) | 0.032 to 0.219 | 0.017 to 0.150 | 0.071 to 0.334 | |
+The figures below come from the benches of this revision, run one corner at a
+time with `signoff sim` on the schematic with estimated wire loads (no layout
+is drawn yet). Model figures come from the model bench's measured parameters
+at that corner; the slow model figures are from a separate run of the same
+bench.
 
-All figures are from the schematic with estimated wire loads (no layout is drawn
-yet), from one `signoff run signoff/dll.toml` of this revision in a clean clone:
-the line bench for the band rows and the loop gain, the loop bench for the rest.
-The loop bench is a noiseless transient, so its jitter is deterministic jitter
-only. Lock is judged from the loop itself (every feedback edge of the last 30
-cycles within T/16 of its reference edge and vctrl inside the pump's window);
-the lock detector's own flag is printed beside it and is not yet reliable (see
-`signoff/pending`). At slow the duty loop slows the trimmed cell until band 0
-runs out of vctrl, which is the band-search case SR-1 of the design review.
+| Row (limit of the specification) | Source | typ | slow | fast | Met |
+|---|---|---|---|---|---|
+| band_fmax, highest locked frequency (600 MHz or more) | line bench, schematic | 974 MHz | 683 MHz | 1340 MHz | yes |
+| band_fmin, lowest locked frequency (300 MHz or less) | line bench, schematic | 126 MHz | 80 MHz | 201 MHz | yes |
+| band_overlap (10% or more) | line bench, schematic | 54.2% | 45.7% | 59.3% | yes |
+| lock_time, cold start with the search (512 cycles or less) | model | 248 | SLOW_LOCK | 248 | MET_LOCK |
+| bandwidth over fref (0.05 or less) | model | 0.024 | SLOW_BW | 0.027 | MET_BW |
+| duty_model, 60% input and 300 MHz (2% or less) | model | 2.36% | SLOW_DUTY | 1.55% | no |
+| logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
+| logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
+| loop rows: lock, duty, phase error, jitter, min_pulse, power, model agreement | loop bench | no figure | no figure | no figure | no |
 
-The model rows (lock_time, bandwidth, duty_model), the self-test rows
-(gate_time, no_false_gate and the monitor rows) and the logic and flow rows have
-no bench yet. Every open row and its reason is in `signoff/pending`.
+The loop bench stops after its ten timed cycles. Its plan of 300 cycles at a
+33 ps step and a 25-cycle segment at 8 ps is over what fits in 30 minutes a
+corner (63 s for ten cycles at typ, projecting 37 minutes), so the
+specification's two-run form is needed, and it is not built yet.
+
+Budgets of the plan held as rows of the project's own configuration:
+
+| Row (budget of the plan) | Source | typ | slow | fast | Met |
+|---|---|---|---|---|---|
+| reset_path, q (180 ps or less at slow) | htd bench, schematic | 132.7 ps | 168.0 ps | 75.7 ps | yes |
+| line_gate, g (40 ps or less at slow) | htd bench, schematic | 16.1 ps | 24.1 ps | 11.1 ps | yes |
+| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench, schematic | 34.7% | 39.0% | 44.1% | no |
+| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench, schematic | 11.5 ps | 9.7 ps | 19.3 ps | yes |
+| lock_hold, lock_det through 30 and 50 ps steps (1) | lockdet bench, schematic | 1 | 1 | 1 | yes |
+| detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench, schematic | 108.0 ps | 149.1 ps | 80.5 ps | yes |
+| duty_pump_match, dpump mismatch (4% or less) | dpump bench, schematic | 0.95% | 1.03% | 1.03% | yes |
+| handoff_step (30 ps or less) | loop bench | no figure | no figure | no figure | no |
+
+The line bench also gives the loop gain a = Icp Kdl / C at every lock point
+that the band search picks: 0.057 to 0.165 at typ, 0.054 to 0.150 at slow and
+0.055 to 0.187 at fast, inside the plan's 0.02 to 0.25. The duty point g + 2q - p
+of the detector bench is 85.6 ps at typ, 93.4 ps at slow and 17.6 ps at fast.
 
 ![Line tuning, typical corner](doc/line_tuning.png)
-![Lock transient, typical corner](doc/loop_lock.png)
 
-Run times in that run, one core a simulation: the line bench takes about 3
-minutes a corner. The loop bench spends about 5 minutes on the open feedback
-path, then times 10 cycles (97, 55 and 84 s at typ, slow and fast, operating
-point included) and runs 210 cycles of 600 MHz in 21, 19 and 22 minutes. The
-whole `make check` took 29 minutes on 8 cores.
+Run times with eight benches sharing the eight cores: the line bench took
+about 30 minutes a corner, the model bench about 45, and the loop bench's block
+measurements 44 minutes at typ before its ten timed cycles.
 
 ## Commands
 
@@ -82,14 +92,20 @@ make loop     # the transistor loop at the typical corner, with its figures
 make check    # the measurement tests and signoff run on every configuration
 ```
 
-`make line`, `make leaf BENCH=pfd CORNER=slow` and `make plots` run single
-benches. `.ci/run` installs the Python packages (`requirements.txt`) and runs
-`make check`, then prints `signoff/pending`.
+`make line`, `make logic`, `make leaf BENCH=pfd CORNER=slow` and `make plots` run
+single benches. `make model-table` runs the model bench at typ, slow and fast and
+writes `model/corners.json`, the parameters that the logic bench closes its
+loops around. `make crossings` runs each block's bench at the crossings of the
+ranges (slow and cold, fast and hot at low supply, passives against
+transistors) and writes `doc/crossings.rst`; it is not part of CI. `.ci/run`
+installs the Python packages (`requirements.txt`) and runs `make check`, then
+prints `signoff/pending`.
 
 The project needs these tools on the machine: `signoff` (the sign-off command;
-only its last line `SIGNOFF PASS` is signed off), ngspice 45 with OSDI, xschem,
-the IHP SG13G2 kit under `PDK_ROOT`, GNU make and Python 3 with NumPy, SciPy,
-Matplotlib and pytest.
+only its last line `SIGNOFF PASS` is signed off), ngspice 45 with OSDI and
+XSPICE d_cosim, Icarus Verilog 13, xschem, the IHP SG13G2 kit under
+`PDK_ROOT`, GNU make and Python 3 with NumPy, SciPy, Matplotlib, pytest and
+cocotb.
 
 ## Layout of the project
 
@@ -97,31 +113,48 @@ Matplotlib and pytest.
 |---|---|
 | `xschem/` | leaf schematics, one block a file |
 | `spice/` | `vcdl`, `pwcl` and `dll_core`, which connect the leaves and add wire loads |
-| `benches/` | the line and loop benches, the measurement code, leaf benches in `leaf/`, the behavioural loop in `behavioural/` |
-| `signoff/` | `dll.toml`, the locked limits copy and `pending` |
-| `doc/` | block ports, design review, design failures, plots |
-| `tests/` | tests of the measurement code |
+| `benches/` | the line, detector, trimmed-cell, model and loop benches, the measurement code, leaf benches in `leaf/`, the d_cosim wrapper in `cosim/`, the behavioural loop in `behavioural/` |
+| `model/` | phase-domain model and its corner table |
+| `rtl/`, `tb/` | SystemVerilog logic and its cocotb bench |
+| `signoff/` | `dll.toml`, `vcdl.toml`, the locked limits copies, `pending`, and the crossings configuration |
+| `doc/` | block ports, logic, design review, design failures, datasheet, plots |
+| `tests/` | tests of the measurement code and the model; planted faults in `faults/` |
 
 ## Design notes
 
-The loop starts from preset, which clamps vctrl to vpreset, the fastest line
-setting. The start-control flip-flops open the line one falling edge after
-release and the detector's reference input one cycle later, so the first
-detector event is a feedback edge and the loop can only move up from below one
-period. Bands switch a binary cap_cmim load on every stage and on the replicas
-in htd and the lock detector, so the hold-off and the lock window track the
-stage delay.
+The logic runs the start-up from rst_n. It flushes the line under preset,
+searches the band from its MSB with vctrl clamped to vsearch and decides each
+bit on the third clk_div edge after release, then presets to vpreset, the
+fastest line setting, and releases. The start-control flip-flops open the line
+one falling edge after release and the detector's reference input one cycle
+later, so the first detector event is a feedback edge and the loop can only
+move up from below one period. Once lock_det has been high for two samples the
+logic hands off to clk_corr, and eight clk_div cycles later it opens the output
+and starts the duty loop. Bands switch a binary cap_cmim load on every stage and
+on the replicas in htd and the lock detector, and scale the pump current, so
+the hold-off, the lock window and the loop gain track the stage delay.
 
-The loop bench first measures the open feedback path (line, pulse generators
-and the htd replica) at the corner, picks the band whose lock point lies
-nearest the middle of the pump's window, and finds vc1 for 50% duty at that
-point. It then starts the closed loop there with the feedback 100 ps late,
-hands off at cycle 60, enables the output and the duty loop at cycle 70 and
-steps the reference by 50 ps at cycle 150, over 210 cycles in all. Where the
-operating point does not converge (at slow), the run starts from the preset
-voltages with every other node at 0 V and preset clears the state. In this first
-loop the control steps come from the deck at fixed times through kit buffers,
-not from the logic.
+The loop bench measures the blocks at the corner first (the same measurements
+as the model bench), picks the band with the model's search and the duty loop's
+rest point for vc1. The logic then runs in the transistor loop through d_cosim
+with that band written to its manual-band register. The reference runs at
+588 MHz (1.7 ns) through lock, hand-off and duty correction, then steps onto
+600 MHz at reference cycle 260, a period 33 ps shorter, and the run goes on for
+40 cycles. The run steps at up to 33 ps. A 25-cycle segment at an 8 ps step (200
+steps a cycle) then continues from every node voltage at the run's end, with
+the logic's outputs held, and gives the duty, phase error, jitter, power and
+lock figures. Hand-off, lock_det and the step response come from the run with
+the logic.
+
+`loop.model_err_pct` compares the transistor loop with the phase-domain model
+on that period step. For each of the 40 reference edges after the step the
+bench takes the detector's phase error (fb_g minus ref_g) less the static
+offset averaged over the 10 cycles before the step. The model gives the same
+sequence at the parameters measured at that corner, for the band the run used.
+`model_err_pct` is the RMS of the cycle-by-cycle difference of the two sequences
+divided by the step (33 ps), in percent. A step of the reference's phase would
+pass the line within one period and leave almost nothing to compare, which is
+why a period step is used.
 
 Wire loads before layout are capacitors named `Cw*`, 0.2 fF per um of expected
 route plus 1 fF a fanout.
