@@ -70,7 +70,7 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        with ready high.
      - breaks recovery after a reference stop
      - The clock gate follows medet's live output. The sticky flag goes to the
-       logic, which drops ready, re-acquires with the band held and clears it.
+       logic, which drops ready, re-acquires with a full band search and clears it.
      - logic bench: reference stops and returns; the missing-edge detector and
        the clock gate on transistors are pending
    * - DR-6
