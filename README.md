@@ -41,17 +41,17 @@ ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 The figures below come from the benches of this revision, run one corner at a
 time with `signoff sim` on the schematic with estimated wire loads (no layout
 is drawn yet). Model figures come from the model bench's measured parameters
-at that corner; the slow model figures are from a separate run of the same
-bench.
+at that corner. The model bench at slow did not finish within this revision's
+runs, so its slow figures are not given.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
 | band_fmax, highest locked frequency (600 MHz or more) | line bench, schematic | 974 MHz | 683 MHz | 1340 MHz | yes |
 | band_fmin, lowest locked frequency (300 MHz or less) | line bench, schematic | 126 MHz | 80 MHz | 201 MHz | yes |
 | band_overlap (10% or more) | line bench, schematic | 54.2% | 45.7% | 59.3% | yes |
-| lock_time, cold start with the search (512 cycles or less) | model | 248 | SLOW_LOCK | 248 | MET_LOCK |
-| bandwidth over fref (0.05 or less) | model | 0.024 | SLOW_BW | 0.027 | MET_BW |
-| duty_model, 60% input and 300 MHz (2% or less) | model | 2.36% | SLOW_DUTY | 1.55% | no |
+| lock_time, cold start with the search (512 cycles or less) | model | 248 | not run | 248 | typ, fast |
+| bandwidth over fref (0.05 or less) | model | 0.024 | not run | 0.027 | typ, fast |
+| duty_model, 60% input and 300 MHz (2% or less) | model | 2.36% | not run | 1.55% | no |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 | loop rows: lock, duty, phase error, jitter, min_pulse, power, model agreement | loop bench | no figure | no figure | no figure | no |
