@@ -1,5 +1,7 @@
 """Block measurements that the phase-domain model takes, and the model bench."""
 
+import fcntl
+import hashlib
 import json
 import re
 import sys
@@ -25,6 +27,10 @@ DPUMP_DUTIES = (0.4, 0.6)
 TRIM_POINTS = 5
 AC_FREQUENCY = 10e6
 RESULT = "model_params.json"
+SHARED = ROOT / "build/blocks"
+# everything that the record depends on besides the netlist and the corner's header
+SOURCES = ["benches/blocks.py", "benches/line.py", "benches/tcell.py", "benches/paths.py", "benches/htd.py",
+           "benches/measure.py", "spice/vcdl.sp", "spice/pwcl.sp", "spice/dll_core.sp"]
 
 
 # netlist access
@@ -399,6 +405,37 @@ def measure_blocks(env):
     }
 
 
+def record_key(env):
+    """A digest of what the block record depends on: netlist, corner header, supply and the
+    measuring code."""
+    digest = hashlib.sha256()
+    for path in [env["netlist"], env["header"], *(ROOT / name for name in SOURCES)]:
+        digest.update(Path(path).read_bytes())
+    digest.update(f"{env['corner']} {env['vdd']}".encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_blocks(env, measure=None):
+    """The block record of this corner, measured once for the model bench and the loop bench.
+    Whichever bench comes first measures under a file lock while the other waits, and a record
+    whose key differs is never read."""
+    measure = measure or measure_blocks
+    SHARED.mkdir(parents=True, exist_ok=True)
+    key = record_key(env)
+    path = SHARED / f"{env['corner']}-{key}.json"
+    with open(SHARED / f"{env['corner']}-{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            try:
+                record = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise BenchError(f"{path} is not JSON: {error}") from None
+            return record, True
+        record = measure(env)
+        path.write_text(json.dumps(record, indent=1) + "\n")
+        return record, False
+
+
 # model bench
 
 def model_bench(env):
@@ -408,7 +445,7 @@ def model_bench(env):
     from model.params import ParameterError
 
     try:
-        record = measure_blocks(env)
+        record, reused = shared_blocks(env, measure_blocks)
         (Path(env["dir"]) / RESULT).write_text(json.dumps(record, indent=1) + "\n")
         params = model.Params(record, env["corner"])
         started = time.monotonic()
@@ -439,4 +476,5 @@ def model_bench(env):
     print(f"output_skew_ps = {record['output_skew'] * 1e12:.2f}")
     print(f"handoff_step_ps = {record['handoff_step'] * 1e12:.2f}")
     print(f"measure_s = {record['run']['total_seconds']:.1f}")
+    print(f"blocks_reused = {int(reused)}")
     print(f"model_s = {seconds:.1f}")

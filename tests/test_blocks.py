@@ -87,18 +87,70 @@ def test_handoff_step_pairs_the_last_edges():
         handoff_step([], replica)
 
 
+def corner_env(tmp_path, corner="typ", netlist="* cells\n"):
+    (tmp_path / "netlist.spice").write_text(netlist)
+    (tmp_path / "header.spice").write_text(f"* {corner} models\n")
+    return {"dir": str(tmp_path), "corner": corner, "vdd": "1.2", "netlist": str(tmp_path / "netlist.spice"),
+            "header": str(tmp_path / "header.spice")}
+
+
 def test_model_bench_fails_on_a_failed_or_garbled_measurement(tmp_path, monkeypatch):
     import blocks
 
     def failed(env):
         raise BenchError("ngspice failed on blocks_pump.sp")
 
+    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
     monkeypatch.setattr(blocks, "measure_blocks", failed)
     with pytest.raises(SystemExit) as stop:
-        blocks.model_bench({"dir": str(tmp_path), "corner": "typ"})
+        blocks.model_bench(corner_env(tmp_path))
     assert stop.value.code == 1
 
     monkeypatch.setattr(blocks, "measure_blocks", lambda env: {"vdd": 1.2, "line": "garbled"})
     with pytest.raises(SystemExit) as stop:
-        blocks.model_bench({"dir": str(tmp_path), "corner": "typ"})
+        blocks.model_bench(corner_env(tmp_path))
     assert stop.value.code == 1
+
+
+def test_block_record_is_measured_once_a_netlist_and_corner(tmp_path, monkeypatch):
+    import blocks
+
+    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
+    runs = []
+
+    def measure(env):
+        runs.append(env["corner"])
+        return {"corner": env["corner"], "count": len(runs)}
+
+    (tmp_path / "a").mkdir()
+    typ = corner_env(tmp_path / "a")
+    assert blocks.shared_blocks(typ, measure) == ({"corner": "typ", "count": 1}, False)
+    assert blocks.shared_blocks(typ, measure) == ({"corner": "typ", "count": 1}, True)
+    (tmp_path / "b").mkdir()
+    slow = corner_env(tmp_path / "b", corner="slow")
+    assert blocks.shared_blocks(slow, measure) == ({"corner": "slow", "count": 2}, False)
+    (tmp_path / "c").mkdir()
+    changed = corner_env(tmp_path / "c", netlist="* cells, one changed\n")
+    assert blocks.shared_blocks(changed, measure)[1] is False
+    assert runs == ["typ", "slow", "typ"]
+
+
+def test_block_record_failed_or_garbled(tmp_path, monkeypatch):
+    import blocks
+
+    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
+    env = corner_env(tmp_path)
+
+    def failed(env):
+        raise BenchError("ngspice failed")
+
+    with pytest.raises(BenchError):
+        blocks.shared_blocks(env, failed)
+    record, reused = blocks.shared_blocks(env, lambda env: {"vdd": 1.2})
+    assert reused is False
+    path = next((tmp_path / "shared").glob("typ-*.json"))
+    path.write_text("{garbled")
+    with pytest.raises(BenchError, match="not JSON"):
+        blocks.shared_blocks(env, lambda env: {"vdd": 1.2})
+    with pytest.raises(FileNotFoundError):
+        blocks.shared_blocks(dict(env, netlist=str(tmp_path / "none.spice")), lambda env: {})
