@@ -409,14 +409,18 @@ def record_key(env):
     """A digest of what the block record depends on: netlist, corner header, supply and the
     measuring code."""
     digest = hashlib.sha256()
-    for path in [env["netlist"], env["header"], *(ROOT / name for name in SOURCES)]:
-        digest.update(Path(path).read_bytes())
+    # signoff heads each bench's copy of the netlist with the bench's name, so comments are left out
+    for path in (env["netlist"], env["header"]):
+        text = Path(path).read_text()
+        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+    for name in SOURCES:
+        digest.update((ROOT / name).read_bytes())
     digest.update(f"{env['corner']} {env['vdd']}".encode())
     return digest.hexdigest()[:16]
 
 
 def shared_blocks(env, measure=None):
-    """The block record of this corner, measured once for the model bench and the loop bench.
+    """The block record of this corner, measured once for the line, model and loop benches.
     Whichever bench comes first measures under a file lock while the other waits, and a record
     whose key differs is never read."""
     measure = measure or measure_blocks

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,7 +22,6 @@ TOP_PERIOD = 0.55
 WINDOW_MARGIN = 0.35
 SHRINK_FLOOR = 60e-12
 DRIFT = 20e-12
-TRIM_BUDGET = 40e-12
 TARGETS_MHZ = (300, 600)
 TABLE_MHZ = (300, 450, 600)
 SEARCH_STEP_MHZ = 5
@@ -280,25 +278,24 @@ def measure_pump(vdd, paths):
     return pump_figures(ngspice(source, folder / "pump.log"))
 
 
-def trim_move(paths):
-    """The trimmed cell's move from vmid to its duty point in seconds, and whether it was measured."""
-    missing = [cell for cell in ("rx", "start_ctl") if not defines(paths["netlist"], cell)]
-    try:
-        from tcell import duty_trim
-    except ImportError:
-        missing.append("benches/tcell.py's duty_trim")
-    if missing:
-        print(f"line bench: no {', '.join(missing)} here, so the budget's 40 ps stands for the trim move",
-              file=sys.stderr)
-        return TRIM_BUDGET, False
+def shared_delays(vdd):
+    """Feedback delays of every band and the trimmed cell's move, from the block record that the
+    model and loop benches share, so that the line is swept once a corner."""
+    from blocks import BenchError, shared_blocks
+    from tcell import trim_figures
     env = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "corner")}
-    folder = paths["folder"] / "trim"
-    folder.mkdir(exist_ok=True)
-    figures = duty_trim(env, folder)
-    move = figures["move"] if isinstance(figures, dict) else figures
+    try:
+        record, _ = shared_blocks(env)
+        delays = np.array(record["line"]["delay"], dtype=float)
+        if not np.allclose(record["line"]["vctrl"], vctrl_points(vdd), atol=1e-6) or delays.shape != (len(BANDS), POINTS):
+            raise ValueError("the block record's line table is not the line bench's grid")
+        trim = record["trim"]
+        move = trim_figures(trim["vc1"], trim["delay"], vdd, record["paths"]["duty_point"])["move"]
+    except (BenchError, KeyError, TypeError) as error:
+        raise RuntimeError(f"block record: {error}") from None
     if not np.isfinite(move):
         raise ValueError("the trimmed cell's move is not a number")
-    return float(move), True
+    return delays, float(move)
 
 
 # band plan
@@ -434,12 +431,7 @@ def main():
             raise SystemExit(f"line bench: {paths[key]} is missing")
 
     slews, levels = measure_pump(vdd, paths)
-    paths["vmid"] = levels["vmid"]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        trim = pool.submit(trim_move, paths)
-        jobs = [pool.submit(run, band, vdd, paths) for band in BANDS]
-        delays = [job.result() for job in jobs]
-        move, measured = trim.result()
+    delays, move = shared_delays(vdd)
     cut = shrink(move)
 
     points = vctrl_points(vdd)
@@ -456,7 +448,6 @@ def main():
     print(f"fmax_margin_pct = {100 * (fmax / 600 - 1):.2f}")
     print(f"fmin_margin_pct = {100 * (1 - fmin / 300):.2f}")
     print(f"trim_move_ps = {move * 1e12:.2f}")
-    print(f"trim_move_measured = {int(measured)}")
     print(f"shrink_ps = {cut * 1e12:.2f}")
     print(f"vsearch_v = {levels['vsearch']:.4f}")
     print(f"vpreset_v = {levels['vpreset']:.4f}")

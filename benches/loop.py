@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Loop bench: the transistor DLL with its logic in d_cosim, 30% input, a period step onto 600 MHz."""
+"""Loop bench: the DLL with its logic in d_cosim, 30% input and a period step onto 600 MHz, in the
+specification's two-run form. The settling run has the line and divider fitted to their benches;
+ten reference cycles on transistors alone then start in lock from its last state."""
 
 import os
 import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,25 +33,32 @@ RESET_END = 2e-9
 # run plan, in reference cycles
 STEP_CYCLE = 260
 RESPONSE = 40
-TAIL = 25
+LOCKED_CYCLES = 10
 TIMING_CYCLES = 10
 SETTLED = 10
 MAIN_STEP = 33e-12
 FINE_STEP = 8e-12
-# a cycle of the 8 ps segment, its operating point included, costs this many of the 33 ps run (typ)
+# a cycle at the 8 ps step, its operating point included, costs this many at 33 ps (typ)
 FINE_COST = 2.8
 LIMIT_MINUTES = 30
-# Cycles of the 33 ps run that fit in LIMIT_MINUTES at about 6.2 s a cycle, as measured on an
-# idle 8-core machine. The choice between one run and the two-run form is made on this count,
-# so it does not depend on the load on the machine; the timed cycles are printed beside it.
+# Cycles of a 33 ps transistor run that fit in LIMIT_MINUTES at about 6.2 s a cycle on an idle
+# 8-core machine. The plan needs more, hence the two-run form; the timed cycles are printed beside it.
 CYCLE_BUDGET = 290
+# the correction run starts with the line this much slower than in lock
+SIGN_OFFSET = 30e-12
 
 WAVES = ["v(xdll.ref_g)", "v(xdll.fb_g)", "v(xdll.fbm)", "v(clk_out)", "v(clk_corr)", "v(vctrl)", "v(vc1)",
-         "v(lock_det)", "v(early)", "i(vdd)", "v(preset)", "v(cp_en)", "v(sel_corr)", "v(out_en)", "v(clk_div)"]
+         "v(lock_det)", "v(early)", "i(vdd)", "v(preset)", "v(cp_en)", "v(sel_corr)", "v(out_en)", "v(clk_div)",
+         "v(xdll.line_g)", "v(xdll.fb_rep)", "v(b0)", "v(b1)", "v(b2)"]
 
 # logic outputs, their nodes after the bridge and the core pins their kit buffers drive
 CONTROLS = [("preset", "pre_s"), ("cp_en", "cpen_s"), ("sel_corr", "sel_s"), ("out_en", "oe_s"),
             ("pwcl_en", "pe_s"), ("b0", "b0_s"), ("b1", "b1_s"), ("b2", "b2_s")]
+DRIVEN = {"vdd", "vddx", "src", "mis_s", "rst", "rdy_s", *(node for _, node in CONTROLS)}
+
+# inner nodes that exist only on transistors, and the fitted stages that stand in for the line's taps
+MODELLED = ("xdll.xline.", "xdll.xdiv.")
+STAGE_NODES = {f"xdll.xline.s{stage}": f"xdll.xline.n{stage}" for stage in (1, 2, 3, 5, 6, 7)}
 
 
 class BenchError(RuntimeError):
@@ -101,15 +111,17 @@ def transient_seconds(log):
     return float(found[1])
 
 
-def includes(env, extra=""):
+def includes(env, models=None):
+    """Kit models, leaves and the core. models is a file with the fitted line and divider and a
+    dll_core that uses them, in place of the transistor line and core."""
     defined = defined_subcircuits(env["netlist"])
+    core = [f".include {models}"] if models else [f".include {ROOT / 'spice/vcdl.sp'}",
+                                                   f".include {ROOT / 'spice/dll_core.sp'}"]
     return "\n".join([
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {ROOT / 'spice/vcdl.sp'}",
         f".include {ROOT / 'spice/pwcl.sp'}",
-        f".include {ROOT / 'spice/dll_core.sp'}",
-        extra,
+        *core,
         kit_cells(["sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_buf_1"], defined),
     ])
 
@@ -142,9 +154,9 @@ def reference_source(edges, vdd, shift=0.0):
 
 # decks
 
-def core_lines(env, vdd, control_sources):
+def core_lines(env, vdd, control_sources, models=None):
     return [
-        includes(env),
+        includes(env, models),
         f"vdd vdd 0 {vdd}",
         f"vddx vddx 0 {vdd}",
         "xref ref_in src vddx 0 sg13g2_buf_4",
@@ -176,15 +188,17 @@ def logic_sources(vdd, vvp):
     ]
 
 
-def main_deck(env, vdd, vvp, vctrl_start, vc1_start, cycles, data_file, names=None):
-    """The run with the logic. Given the node names, the control section echoes every node's
-    last value, from which the steady-state segment starts."""
+def main_deck(env, vdd, vvp, vctrl_start, vc1_start, cycles, data_file, names=None, models=None):
+    """The run with the logic, on transistors or with the fitted line and divider (models).
+    Given node names, the control section echoes each one's last value, which starts the run
+    in lock; without them it lists the nodes."""
     edges = reference_edges(cycles)
-    # stop in a low phase of the reference, where the segment's PWL can begin at 0 V
+    # stop in a low phase of the reference, where the next run's PWL can begin at 0 V
     stop = edges[-1] + 0.6 * PERIOD
+    kind = "fitted line and divider" if models else "transistors"
     lines = [
-        "* DLL loop with its logic, transistors, 30% input, period step onto 600 MHz",
-        *core_lines(env, vdd, [reference_source(edges, vdd), *logic_sources(vdd, vvp)]),
+        f"* DLL loop with its logic, {kind}, 30% input, period step onto 600 MHz",
+        *core_lines(env, vdd, [reference_source(edges, vdd), *logic_sources(vdd, vvp)], models),
         f".ic v(vctrl)={vctrl_start:.4f} v(vc1)={vc1_start:.4f}",
         ".control",
         "set num_threads=1",
@@ -206,20 +220,26 @@ def main_deck(env, vdd, vvp, vctrl_start, vc1_start, cycles, data_file, names=No
     return "\n".join(lines + [".endc", ".end"]), stop
 
 
-def tail_deck(env, vdd, states, start, data_file):
-    """The steady-state segment: every node from the end of the run, the logic's outputs held
-    at their final levels, an 8 ps step."""
+def settling_names(names):
+    """Nodes of the transistor run that the settling run also has, and the fitted stages."""
+    return [name for name in names if not name.startswith(MODELLED)] + list(STAGE_NODES)
+
+
+def lock_deck(env, vdd, states, start, data_file, vctrl, vc1):
+    """Ten cycles on transistors alone from the settling run's last state: every node that both
+    runs share, the fitted stages as the line's inner taps and the logic's outputs held at their
+    final levels, with vctrl and vc1 as given and an 8 ps step."""
     edges = reference_edges(STEP_CYCLE + 1)
-    cycles = int(np.ceil((start - edges[-1]) / PERIOD)) + TAIL + 2
+    cycles = int(np.ceil((start - edges[-1]) / PERIOD)) + LOCKED_CYCLES + 2
     edges = np.concatenate((edges, edges[-1] + PERIOD * np.arange(1, cycles + 1)))
     held = [f"v{node} {node} 0 {round(states[node] / vdd) * vdd:g}" for _, node in CONTROLS]
-    driven = {"vdd", "vddx", "src", "mis_s", "rst", "rdy_s", *(node for _, node in CONTROLS)}
-    ic = [f"+ v({name})={value:.6g}" for name, value in states.items() if name not in driven]
-    stop = TAIL * PERIOD + 0.3 * PERIOD
+    values = {STAGE_NODES.get(name, name): value for name, value in states.items() if name not in DRIVEN}
+    values.update(vctrl=vctrl, vc1=vc1)
+    stop = LOCKED_CYCLES * PERIOD + 0.3 * PERIOD
     lines = [
-        "* DLL loop, steady-state segment at 600 MHz, continued from the run with the logic",
+        "* DLL loop on transistors at 600 MHz, started in lock from the settling run",
         *core_lines(env, vdd, [reference_source(edges, vdd, shift=start), *held]),
-        ".ic", *ic,
+        ".ic", *(f"+ v({name})={value:.6g}" for name, value in values.items()),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -339,11 +359,22 @@ def run_figures(wave, vdd, times):
     }, response
 
 
-def tail_figures(wave, vdd, run_end_offset):
-    """Settled figures from the steady-state segment at 600 MHz."""
+def band_held(wave, vdd, band, after):
+    """The band pins hold band from a time on, since the fitted line knows one band only."""
+    t = wave["time"]
+    for bit in range(3):
+        level = wave[f"v(b{bit})"][t >= after]
+        want = vdd if band >> bit & 1 else 0.0
+        if np.any(np.abs(level - want) > vdd / 4):
+            return False
+    return True
+
+
+def locked_figures(wave, vdd, run_end_offset):
+    """Figures of the ten cycles on transistors in lock at 600 MHz."""
     t = wave["time"]
     level = vdd / 2
-    window = (t[-1] - (TAIL - 2) * PERIOD, t[-1])
+    window = (t[-1] - (LOCKED_CYCLES - 2) * PERIOD, t[-1])
     ref = crossings(t, wave["v(xdll.ref_g)"], level, "rise")
     fb = crossings(t, wave["v(xdll.fb_g)"], level, "rise")
     settled_ref = within(ref, *window)
@@ -373,24 +404,43 @@ def tail_figures(wave, vdd, run_end_offset):
     }
 
 
+def correction_figures(wave, vdd):
+    """The run that starts with the line slow: the feedback must come late, the pump must raise
+    vctrl and the error must shrink."""
+    t = wave["time"]
+    level = vdd / 2
+    ref = crossings(t, wave["v(xdll.ref_g)"], level, "rise")
+    fb = crossings(t, wave["v(xdll.fb_g)"], level, "rise")
+    if min(ref.size, fb.size) < 7:
+        raise BenchError(f"the correction run has {ref.size} reference and {fb.size} feedback edges")
+    errors = nearest_offsets(ref[1:], fb)
+    first, last = float(np.mean(errors[:2])), float(np.mean(errors[-2:]))
+    vctrl = wave["v(vctrl)"]
+    move = float(vctrl[-1] - vctrl[0])
+    right = first > 0 and move > 0 and abs(last) < abs(first)
+    return {"sign_error_first_ps": first * 1e12, "sign_error_last_ps": last * 1e12,
+            "sign_vctrl_move_mv": move * 1e3, "correction_right_sign": int(right)}
+
+
 # model
 
 def corner_model(env):
-    from blocks import measure_blocks
+    from blocks import shared_blocks
     sys.path.insert(0, str(ROOT))
     import model
     from model import analysis
 
-    record = measure_blocks(env)
+    record, reused = shared_blocks(env)
     params = model.Params(record, env["corner"])
     band = analysis.search_band(params, PERIOD)
     if band is None:
         raise BenchError("no band is faster than 600 MHz at vsearch in the block benches")
     try:
         vc1, _ = analysis.duty_rest(params, band, FREF)
+        vctrl = analysis.lock_vctrl(params, band, PERIOD, vc1)
     except analysis.ModelError as error:
-        raise BenchError(f"the model has no duty point: {error}") from None
-    return params, band, vc1
+        raise BenchError(f"the model has no lock point: {error}") from None
+    return params, band, vc1, vctrl, reused
 
 
 def model_response(params, band, vc1):
@@ -400,6 +450,42 @@ def model_response(params, band, vc1):
                                              vc1=vc1)
     except analysis.ModelError as error:
         raise BenchError(f"the model has no step response to compare: {error}") from None
+
+
+# fitted line and divider
+
+def line_loads(env, folder, band, vctrl, vc1):
+    """Capacitance of the transistor line on vctrl, vc1 and its input, wires included, at the
+    lock point, for the fitted line to present."""
+    from blocks import Deck, band_nets, echoed
+    deck = Deck(env, "line loads on vctrl, vc1 and the input")
+    deck.add(f".include {ROOT / 'spice/vcdl.sp'}", f"vdd vdd 0 {env['vdd']}", f"vhigh high 0 {env['vdd']}",
+             f"vac1 vctrl 0 dc {vctrl:.4f} ac 1", f"vac2 vc1 0 dc {vc1:.4f} ac 1", "vac3 in 0 dc 0 ac 1")
+    bits = " ".join(str(net) for net in band_nets(band).values())
+    deck.add(f"xline in t4 t8 tc tr vctrl vc1 {bits} vdd 0 vcdl")
+    control = ["ac lin 1 10meg 10meg"] + [f"let c{k} = -imag(i(vac{k})) / (2 * pi * frequency)" for k in (1, 2, 3)]
+    control += [f"echo load {k} $&c{k}" for k in (1, 2, 3)]
+    loads = echoed(deck.run(folder, "line_loads", control), "load")
+    if set(loads) != {1, 2, 3} or not all(1e-15 < abs(value) < 10e-12 for value in loads.values()):
+        raise BenchError(f"the line's loads did not measure ({loads}); see line_loads.log")
+    return abs(loads[1]), abs(loads[2]), abs(loads[3])
+
+
+def write_models(env, folder, params, band, vctrl, vc1):
+    import fitted
+    try:
+        line = fitted.fit(params, band, folder)
+        core = fitted.core_with_models((ROOT / "spice/dll_core.sp").read_text())
+    except fitted.FitError as error:
+        raise BenchError(f"fitted line: {error}") from None
+    vctrl_load, vc1_load, input_load = line_loads(env, folder, band, vctrl, vc1)
+    print(f"line_vctrl_load_ff = {vctrl_load * 1e15:.2f}")
+    print(f"line_vc1_load_ff = {vc1_load * 1e15:.2f}")
+    path = folder / "models.sp"
+    path.write_text("* generated by benches/loop.py: fitted line and divider, and dll_core with them\n"
+                    + fitted.line_model(line, params.vdd, vctrl_load, vc1_load, input_load)
+                    + fitted.divider_model(params.vdd) + core)
+    return path
 
 
 def main():
@@ -412,60 +498,77 @@ def main():
     folder = Path(env["dir"])
 
     started = time.monotonic()
-    params, band, vc1 = corner_model(env)
+    params, band, vc1, vctrl_lock, reused = corner_model(env)
     print(f"blocks_s = {time.monotonic() - started:.1f}")
+    print(f"blocks_reused = {int(reused)}")
     print(f"band = {band}")
     print(f"vpreset_v = {params.vpreset:.4f}")
     print(f"vc1_start_v = {vc1:.4f}")
     vvp = build_logic(folder, band)
 
-    # ten cycles time the run and list the nodes whose final values start the segment
-    cycles = STEP_CYCLE + RESPONSE
+    # ten cycles on transistors time a one-run form and list the nodes
     deck, _ = main_deck(env, vdd, vvp.name, params.vpreset, vc1, TIMING_CYCLES, "loop_ten.txt")
     (folder / "loop_ten.sp").write_text(deck)
     log, seconds = run_ngspice(folder / "loop_ten.sp", folder / "loop_ten.log")
-    names = node_names(log)
-    per_cycle = transient_seconds(log) / TIMING_CYCLES
-    projected = per_cycle * (cycles + FINE_COST * TAIL)
+    names = settling_names(node_names(log))
+    cycles = STEP_CYCLE + RESPONSE
+    planned = cycles + FINE_COST * LOCKED_CYCLES
     print(f"ten_cycles_s = {seconds:.1f}")
-    print(f"projected_run_min = {projected / 60:.1f}")
-    planned = cycles + FINE_COST * TAIL
+    print(f"projected_one_run_min = {transient_seconds(log) / TIMING_CYCLES * planned / 60:.1f}")
     print(f"planned_cycles = {planned:.0f}")
-    if planned > CYCLE_BUDGET:
-        raise BenchError(f"the run plans {planned:.0f} cycles, over the {CYCLE_BUDGET} that fit in {LIMIT_MINUTES} minutes; the specification's "
-                         "two-run form is needed and is not built")
+    print(f"cycle_budget = {CYCLE_BUDGET}")
 
-    deck, stop = main_deck(env, vdd, vvp.name, params.vpreset, vc1, cycles, "loop.txt", names)
-    (folder / "loop.sp").write_text(deck)
-    log, seconds = run_ngspice(folder / "loop.sp", folder / "loop.log")
-    print(f"run_s = {seconds:.1f}")
-    wave = read_wrdata(folder / "loop.txt", WAVES)
+    # settling run
+    models = write_models(env, folder, params, band, vctrl_lock, vc1)
+    deck, stop = main_deck(env, vdd, vvp.name, params.vpreset, vc1, cycles, "settle.txt", names, models)
+    (folder / "settle.sp").write_text(deck)
+    log, seconds = run_ngspice(folder / "settle.sp", folder / "settle.log")
+    print(f"settle_s = {seconds:.1f}")
+    wave = read_wrdata(folder / "settle.txt", WAVES)
     times = sequence(wave, vdd)
     for name, when in times.items():
         print(f"{name}_cycle = {cycle_of(when) if when is not None else -1}")
     if times["handoff"] is None or times["enable"] is None:
         plot_lock(wave, None, stop, vdd, folder / "loop_lock.png", env["corner"])
         raise BenchError("the logic never handed off or never enabled the output; see loop_lock.png")
+    if not band_held(wave, vdd, band, RESET_END + 2 * START_PERIOD):
+        raise BenchError(f"the logic left band {band}, which the fitted line can't follow")
     figures, response = run_figures(wave, vdd, times)
     states = final_states(log, names)
-
-    (folder / "loop_tail.sp").write_text(tail_deck(env, vdd, states, stop, "loop_tail.txt"))
-    _, seconds = run_ngspice(folder / "loop_tail.sp", folder / "loop_tail.log")
-    print(f"tail_s = {seconds:.1f}")
-    tail = read_wrdata(folder / "loop_tail.txt", WAVES)
     run_end = within(crossings(wave["time"], wave["v(xdll.ref_g)"], vdd / 2, "rise"), stop - 3.2 * PERIOD, stop)
     end_offset = float(np.mean(nearest_offsets(run_end, crossings(wave["time"], wave["v(xdll.fb_g)"], vdd / 2, "rise"))))
-    figures.update(tail_figures(tail, vdd, end_offset))
 
-    figures["locked"] = int(figures["tail_locked"] and figures["run_worst_edge_ps"] < PERIOD / 16 * 1e12)
+    # On transistors, in lock and with the line slowed. The duty loop takes thousands of cycles,
+    # so vc1 starts at its rest point from the block benches, and vctrl moves to keep the
+    # feedback delay that the settling run ended with.
+    vctrl = states["vctrl"] + (params.trim(vc1) - params.trim(states["vc1"])) / params.kdl(band, states["vctrl"])
+    shift = -SIGN_OFFSET / params.kdl(band, vctrl)
+    runs = {"locked": vctrl, "correction": vctrl + shift}
+    print(f"vc1_settled_v = {states['vc1']:.4f}")
+    for name, start_vctrl in runs.items():
+        (folder / f"{name}.sp").write_text(lock_deck(env, vdd, states, stop, f"{name}.txt", start_vctrl, vc1))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_ngspice, folder / f"{name}.sp", folder / f"{name}.log") for name in runs}
+        for name, job in jobs.items():
+            print(f"{name}_s = {job.result()[1]:.1f}")
+    locked = read_wrdata(folder / "locked.txt", WAVES)
+    figures.update(locked_figures(locked, vdd, end_offset))
+    figures.update(correction_figures(read_wrdata(folder / "correction.txt", WAVES), vdd))
+    figures["delay_periods"] = params.feedback_delay(band, figures["vctrl_end_v"], figures["vc1_end_v"]) / PERIOD
+
+    figures["locked"] = int(figures["tail_locked"] and figures["run_worst_edge_ps"] < PERIOD / 16 * 1e12
+                            and figures["correction_right_sign"] and 0.9 < figures["delay_periods"] < 1.1)
     figures["lock_det_held"] = int(figures["run_lock_det_held"] and figures["tail_lock_det_held"])
     figures["min_pulse_pct"] = min(figures["run_min_pulse_pct"], figures["tail_min_pulse_pct"])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    plot_lock(wave, tail, stop, vdd, folder / "loop_lock.png", env["corner"])
+    plot_lock(wave, locked, stop, vdd, folder / "loop_lock.png", env["corner"])
 
+    # the model starts from the settling run's vc1 at the step, since the duty loop is still moving
     step = PERIOD - START_PERIOD
-    modelled = model_response(params, band, vc1)
+    vc1_step = float(np.interp(reference_edges(STEP_CYCLE)[-1], wave["time"], wave["v(vc1)"]))
+    print(f"vc1_step_v = {vc1_step:.4f}")
+    modelled = model_response(params, band, vc1_step)
     (folder / "step_response.txt").write_text("".join(f"{a:.4e} {b:.4e}\n" for a, b in zip(response, modelled)))
     print(f"tau_cycles = {response_tau(response, -step):.4g}")
     print(f"model_tau_cycles = {response_tau(modelled, -step):.4g}")
@@ -497,7 +600,7 @@ def plot_lock(wave, tail, stop, vdd, path, corner):
         for mark in marks:
             if mark is not None and mark <= t[-1] + 1e-12:
                 axis.axvline(mark * 1e9, color="grey", linewidth=0.5)
-    axes[0].set_title(f"Transistor loop with its logic, 588 to 600 MHz, 30% input, {corner} corner", fontsize=9)
+    axes[0].set_title(f"Settling run (fitted line), then transistors in lock; 588 to 600 MHz, 30% input, {corner}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -87,7 +87,7 @@ def test_handoff_step_pairs_the_last_edges():
         handoff_step([], replica)
 
 
-def corner_env(tmp_path, corner="typ", netlist="* cells\n"):
+def corner_env(tmp_path, corner="typ", netlist="* The cells of bench model\n"):
     (tmp_path / "netlist.spice").write_text(netlist)
     (tmp_path / "header.spice").write_text(f"* {corner} models\n")
     return {"dir": str(tmp_path), "corner": corner, "vdd": "1.2", "netlist": str(tmp_path / "netlist.spice"),
@@ -130,9 +130,12 @@ def test_block_record_is_measured_once_a_netlist_and_corner(tmp_path, monkeypatc
     slow = corner_env(tmp_path / "b", corner="slow")
     assert blocks.shared_blocks(slow, measure) == ({"corner": "slow", "count": 2}, False)
     (tmp_path / "c").mkdir()
-    changed = corner_env(tmp_path / "c", netlist="* cells, one changed\n")
+    changed = corner_env(tmp_path / "c", netlist="* The cells of bench model\nR1 a b 1k\n")
     assert blocks.shared_blocks(changed, measure)[1] is False
     assert runs == ["typ", "slow", "typ"]
+    (tmp_path / "d").mkdir()
+    renamed = corner_env(tmp_path / "d", netlist="* The cells of bench loop\n")
+    assert blocks.shared_blocks(renamed, measure) == ({"corner": "typ", "count": 1}, True)
 
 
 def test_block_record_failed_or_garbled(tmp_path, monkeypatch):

@@ -63,3 +63,61 @@ def test_nearest_offsets_sign():
     ref = np.array([1e-9, 2e-9, 3e-9])
     assert loop.nearest_offsets(ref, ref + 5 * PS) == pytest.approx([5 * PS] * 3)
     assert loop.nearest_offsets(ref, ref - 7 * PS) == pytest.approx([-7 * PS] * 3)
+
+
+def test_settling_names_swap_the_line_for_its_fitted_stages():
+    names = loop.settling_names(["vctrl", "xdll.xline.n1", "xdll.xline.x3.sp", "xdll.xdiv.q1", "xdll.p4"])
+    assert names[:2] == ["vctrl", "xdll.p4"]
+    assert set(names[2:]) == set(loop.STAGE_NODES)
+
+
+def fake_env(tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n.subckt sg13g2_buf_4 a x vdd vss\n.ends\n"
+                                          ".subckt sg13g2_buf_2 a x vdd vss\n.ends\n.subckt sg13g2_buf_1 a x vdd vss\n.ends\n")
+    return {"header": "header.spice", "netlist": str(tmp_path / "cells.spice")}
+
+
+def test_lock_deck_starts_from_the_settling_state(tmp_path):
+    states = {"vctrl": 0.6, "xdll.xline.s3": 1.1, "xdll.p4": 0.01, "pre_s": 0.02, "sel_s": 1.19, "b0_s": 1.2,
+              "b1_s": 0.0, "b2_s": 0.0, "cpen_s": 1.2, "oe_s": 1.2, "pe_s": 1.2}
+    start = loop.reference_edges(loop.STEP_CYCLE + 40)[-1] + 0.6 * loop.PERIOD
+    states["vc1"] = 0.7
+    deck = loop.lock_deck(fake_env(tmp_path), 1.2, states, start, "locked.txt", 0.58, 0.81)
+    assert "+ v(vctrl)=0.58\n" in deck and "+ v(vc1)=0.81\n" in deck
+    assert "+ v(xdll.xline.n3)=1.1\n" in deck and "s3" not in deck
+    # the logic's outputs are held at their levels, not set as initial conditions
+    assert "vpre_s pre_s 0 0\n" in deck and "vsel_s sel_s 0 1.2\n" in deck
+    assert "v(sel_s)" not in deck
+
+
+def test_correction_sign():
+    edges = 1e-9 + np.arange(12) * loop.PERIOD
+    time = np.linspace(0, 13 * loop.PERIOD + 1e-9, 40001)
+
+    def wave(errors, vctrl_end):
+        ref = np.zeros_like(time)
+        fb = np.zeros_like(time)
+        for edge, error in zip(edges, errors):
+            ref[(time >= edge) & (time < edge + 0.3 * loop.PERIOD)] = 1.2
+            fb[(time >= edge + error) & (time < edge + error + 0.3 * loop.PERIOD)] = 1.2
+        return {"time": time, "v(xdll.ref_g)": ref, "v(xdll.fb_g)": fb, "v(vctrl)": np.linspace(0.6, vctrl_end, time.size)}
+
+    shrinking = 30 * PS * 0.8 ** np.arange(12)
+    figures = loop.correction_figures(wave(shrinking, 0.62), 1.2)
+    assert figures["correction_right_sign"] == 1
+    assert figures["sign_error_first_ps"] == pytest.approx(30 * (0.8 ** 1 + 0.8 ** 2) / 2, abs=0.5)
+    assert figures["sign_vctrl_move_mv"] == pytest.approx(20, abs=0.1)
+    # the pump moving the wrong way, or an error that grows, is no correction
+    assert loop.correction_figures(wave(shrinking, 0.58), 1.2)["correction_right_sign"] == 0
+    assert loop.correction_figures(wave(shrinking[::-1], 0.62), 1.2)["correction_right_sign"] == 0
+    with pytest.raises(loop.BenchError):
+        loop.correction_figures(wave(shrinking[:3], 0.62) | {"v(xdll.fb_g)": np.zeros_like(time)}, 1.2)
+
+
+def test_band_held():
+    time = np.linspace(0, 10e-9, 101)
+    wave = {"time": time, "v(b0)": np.full(101, 1.2), "v(b1)": np.zeros(101), "v(b2)": np.zeros(101)}
+    assert loop.band_held(wave, 1.2, 1, 2e-9)
+    assert not loop.band_held(wave, 1.2, 2, 2e-9)
+    wave["v(b1)"] = np.where(time > 5e-9, 1.2, 0.0)
+    assert not loop.band_held(wave, 1.2, 1, 2e-9)
