@@ -14,17 +14,17 @@ C {iopin.sym} -760 440 0 0 {name=p7 lab=vss}
 N -760 -440 3650 -440 {lab=vdd}
 N -760 440 3650 440 {lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -640 -300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -480 -300 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -480 -300 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -640 -100 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 N -760 -300 -680 -300 {lab=clk}
 N -600 -300 -520 -300 {lab=ck1}
 C {lab_pin.sym} -560 -300 3 0 {name=l8 sig_type=std_logic lab=ck1}
 N -440 -300 -360 -300 {lab=ck2}
 C {lab_pin.sym} -400 -300 3 0 {name=l9 sig_type=std_logic lab=ck2}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} -320 -300 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -320 -300 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -280 -300 2 0 {name=l10 sig_type=std_logic lab=ck3}
-T {x4 is fast and lags ck2, which puts the
-nmos switch-over level with the pmos one} -500 -240 0 0 0.2 0.2 {}
+T {x2 strong and x4 small keep ck2 sharp. With
+an inv_4 on ck2 the rest point sat 0.4% higher} -500 -240 0 0 0.2 0.2 {}
 N -760 -100 -680 -100 {lab=en}
 C {lab_pin.sym} -600 -100 2 0 {name=l11 sig_type=std_logic lab=enb}
 T {x1 and x2 clock both steering pairs,

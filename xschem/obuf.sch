@@ -53,8 +53,8 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} 1400 0 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -160 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -200 160 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M2 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -80 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 80 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 170 0 0 0 {name=l1 lab=a1}
@@ -64,10 +64,10 @@ C {lab_wire.sym} 530 0 0 0 {name=l2 lab=a2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -80 0 0 {name=M7 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 80 0 0 {name=M8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 890 0 0 0 {name=l3 lab=a3}
-T {small, loads outgate
-lightly} 105 -102 0 0 0.2 0.2 {}
-T {half of M1, the usual
-2:1 ratio} 105 58 0 0 0.2 0.2 {}
+T {weak, widens clk_out's high
+time by about 65 ps at typ} 105 -102 0 0 0.2 0.2 {}
+T {strong against M1. It cancels the
+slow rise through outgate's and3} 105 58 0 0 0.2 0.2 {}
 T {taper about 3} 465 -102 0 0 0.2 0.2 {}
 T {taper about 3} 465 58 0 0 0.2 0.2 {}
 T {taper about 3} 825 -102 0 0 0.2 0.2 {}
