@@ -183,6 +183,27 @@ def test_pump_mismatch_sets_the_duty(source, sink):
     assert analysis.duty_error_pct(params(source=source, sink=sink), (300e6,)) == pytest.approx(1.0, abs=0.02)
 
 
+def skewed(skew):
+    table = record()
+    table["output_skew"] = skew
+    return Params(table, "test")
+
+
+@pytest.mark.parametrize("skew, vc1", [(20e-12, 0.5333), (-20e-12, 0.7053)])
+def test_output_skew_is_inside_the_duty_loop(skew, vc1):
+    # the trimmed cell takes duty_point + 2 skew, read off the test's trim table
+    found, duty = analysis.duty_rest(skewed(skew), 6, 300e6)
+    assert duty == pytest.approx(0.5, abs=1e-6)
+    assert found == pytest.approx(vc1, abs=1e-3)
+
+
+@pytest.mark.parametrize("skew, fref, duty", [(-60e-12, 300e6, 0.49625), (-60e-12, 600e6, 0.4925),
+                                              (90e-12, 300e6, 0.5045), (90e-12, 600e6, 0.509)])
+def test_duty_misses_half_once_the_trim_runs_out(skew, fref, duty):
+    # vc1 stops at the window's end, 5 ps or 250 ps of trim, and the rest is left over
+    assert analysis.settled_duty(skewed(skew), fref) == pytest.approx(duty, abs=1e-5)
+
+
 # parameter files
 
 def test_committed_table_loads_every_corner():
