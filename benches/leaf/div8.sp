@@ -5,6 +5,10 @@
 
 vdd vdd 0 {vdd}
 
+* 1 Tohm from every node to ground, because at ss and -40 C the divider's
+* dynamic nodes leak too little for the operating point to converge
+.option rshunt=1e12
+
 * receiver-driven divider with its clock gate and logic load
 .subckt chain out vdd params: period=3.333n
 vclk src 0 pulse(0 {vdd} {period/4} 50p 50p {period/2-50p} {period})

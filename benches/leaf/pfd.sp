@@ -10,7 +10,11 @@
 vdd vdd 0 {vdd}
 vmid vmid 0 {vmid}
 vpst pst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-vzero zero 0 0
+
+* every detector is cleared for the first 0.5 ns, because at ss and -40 C its
+* dynamic nodes leak too little for an operating point that sets its state
+vclr0 clr0_s 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+xbc0 clr0 clr0_s vdd 0 sg13g2_buf_2
 
 * one detector and its pump for each phase offset, inputs from kit buffers
 .subckt case ref_s fb_s clr up dn rst vctrl vdd pst vmid
@@ -23,24 +27,24 @@ xcp up upb dn dnb icp pst vdd vmid vmid 0 0 0 vctrl vdd 0 cp
 
 vra ra 0 pulse(0 {vdd} 1n {edge} {edge} {t600/2-edge} {t600})
 vfa fa 0 pulse(0 {vdd} 1n {edge} {edge} {t600/2-edge} {t600})
-xa ra fa zero upa dna rsta vca vdd pst vmid case
+xa ra fa clr0 upa dna rsta vca vdd pst vmid case
 
 vfb fb 0 pulse(0 {vdd} 1.1n {edge} {edge} {t600/2-edge} {t600})
-xb ra fb zero upb dnb rstb vcb vdd pst vmid case
+xb ra fb clr0 upb dnb rstb vcb vdd pst vmid case
 
 vrc rc 0 pulse(0 {vdd} 1.1n {edge} {edge} {t600/2-edge} {t600})
-xc rc fa zero upc dnc rstc vcc vdd pst vmid case
+xc rc fa clr0 upc dnc rstc vcc vdd pst vmid case
 
 vfd fd 0 pulse(0 {vdd} 1.01n {edge} {edge} {t600/2-edge} {t600})
-xd ra fd zero upd dnd rstd vcd vdd pst vmid case
+xd ra fd clr0 upd dnd rstd vcd vdd pst vmid case
 
 vre re 0 pulse(0 {vdd} 1.01n {edge} {edge} {t600/2-edge} {t600})
-xe re fa zero upe dne rste vce vdd pst vmid case
+xe re fa clr0 upe dne rste vce vdd pst vmid case
 
 * 900 MHz, reference 100 ps ahead
 vrf rf 0 pulse(0 {vdd} 1n {edge} {edge} {t900/2-edge} {t900})
 vff ff 0 pulse(0 {vdd} 1.1n {edge} {edge} {t900/2-edge} {t900})
-xf rf ff zero upf dnf rstf vcf vdd pst vmid case
+xf rf ff clr0 upf dnf rstf vcf vdd pst vmid case
 
 * clear held for the first 8 ns
 vclr clr_s 0 pwl(0 {vdd} 8n {vdd} 8.05n 0)
@@ -52,7 +56,8 @@ xg ra fb clr upg dng rstg vcg vdd pst vmid case
 * lock, cycle 6 onward
 .meas tran up_lock trig v(upa) val={vdd/2} rise=6 targ v(upa) val={vdd/2} fall=6
 .meas tran dn_lock trig v(dna) val={vdd/2} rise=6 targ v(dna) val={vdd/2} fall=6
-.meas tran rst_lock trig v(xa.xpfd.rst) val={vdd/2} rise=6 targ v(xa.xpfd.rst) val={vdd/2} fall=6
+* rst falls once more, as the opening clear ends
+.meas tran rst_lock trig v(xa.xpfd.rst) val={vdd/2} rise=6 targ v(xa.xpfd.rst) val={vdd/2} fall=7
 .meas tran up_ps param='up_lock*1e12'
 .meas tran dn_ps param='dn_lock*1e12'
 .meas tran reset_ps param='rst_lock*1e12'

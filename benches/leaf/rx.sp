@@ -5,6 +5,10 @@
 
 vdd vdd 0 {vdd}
 
+* 1 Tohm from every node to ground, because at ss and -40 C the divider load's
+* dynamic nodes leak too little for the operating point to converge
+.option rshunt=1e12
+
 * kit buffer drive, and the line gate, dummy gmux and div8 as load
 .subckt chain in out vdd params: duty=0.3
 vsrc src 0 pulse(0 {vdd} 200p 50p 50p {duty*1.6667n-50p} 1.6667n)
