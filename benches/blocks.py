@@ -6,6 +6,7 @@ import json
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -325,7 +326,9 @@ def measure_line(env, folder, vmid):
     paths = {"folder": Path(folder), "header": Path(env["header"]).resolve(), "netlist": Path(env["netlist"]).resolve(),
              "vcdl": ROOT / "spice/vcdl.sp", "cells": line_bench.KIT_CELLS, "vmid": vmid}
     try:
-        delays = [np.asarray(line_bench.run(band, vdd, paths), dtype=float).tolist() for band in range(8)]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(line_bench.run, band, vdd, paths) for band in range(8)]
+            delays = [np.asarray(job.result(), dtype=float).tolist() for job in jobs]
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"line: {error}") from None
     return {"vctrl": np.asarray(line_bench.vctrl_points(vdd), dtype=float).tolist(), "delay": delays}

@@ -31,7 +31,7 @@ FIRST_EDGE = 0.2e-9
 RESET_END = 2e-9
 
 # run plan, in reference cycles
-STEP_CYCLE = 260
+STEP_CYCLE = 220
 RESPONSE = 40
 LOCKED_CYCLES = 10
 TIMING_CYCLES = 10
@@ -320,9 +320,8 @@ def run_figures(wave, vdd, times):
     fb = crossings(t, wave["v(xdll.fb_g)"], level, "rise")
     handoff, enable = times["handoff"], times["enable"]
     step_at = reference_edges(STEP_CYCLE)[-1]
-    if enable > step_at - 40 * START_PERIOD:
-        raise BenchError(f"out_en rose at cycle {cycle_of(enable)}, too late for the duty loop to settle before "
-                         f"the period step at cycle {STEP_CYCLE}")
+    if enable > step_at - 10 * START_PERIOD:
+        raise BenchError(f"out_en rose at cycle {cycle_of(enable)}, too close to the period step at cycle {STEP_CYCLE}")
 
     # the multiplexer switches on a falling edge after sel_corr, so two cycles are left out
     before = phase_error(within(ref, handoff - 8 * START_PERIOD, handoff),

@@ -256,3 +256,14 @@ Model, logic and loop bench
   older circuits lock_det never rose (the lock detector fault above), and on an
   intermediate revision the replica set pulse landed inside the detector's
   hold-off during acquisition, so the feedback came every second cycle.
+- The replica detector still lost every second set pulse after the release from
+  vpreset, with vc1 held at vmid. The hold-off after a reset ends when k rises,
+  and k was pulled up by two 1.2 um PMOS in series under the gates of the arm
+  devices, so it rose 169 ps after c4 fell and the set pulse arrived as k was
+  only starting to rise. The pull-up pair is now 3 um and 4 um, and the set
+  comes about 65 ps after k at typ. Only k's fall is a copy of the reset path,
+  so the hold-off before a reset is unchanged.
+- The fitted line first used a linear ramp with a sharp comparator per stage.
+  Its delay moved by up to 9 ps a stage with the simulator's step, because the
+  step control saw no curvature at the edges. Each stage now slews with soft
+  limits, and its slew is calibrated against delay at the start of the run.
