@@ -42,8 +42,11 @@ FINE_STEP = 8e-12
 FINE_COST = 2.8
 LIMIT_MINUTES = 30
 # Cycles of a 33 ps transistor run that fit in LIMIT_MINUTES at about 6.2 s a cycle on an idle
-# 8-core machine. The plan needs more, hence the two-run form; the timed cycles are printed beside it.
+# 8-core machine. A single run would have to wait for the duty loop to settle too, which takes
+# thousands of cycles, hence the two-run form; the timed cycles are printed beside the count.
 CYCLE_BUDGET = 290
+VC1_SETTLED = 5e-3
+DUTY_LIMIT = 20000
 # the correction run starts with the line this much slower than in lock
 SIGN_OFFSET = 30e-12
 
@@ -442,6 +445,22 @@ def corner_model(env):
     return params, band, vc1, vctrl, reused
 
 
+def duty_settling_cycles(params, band):
+    """Cycles that the model's duty loop takes to bring vc1 from vmid to within VC1_SETTLED of its
+    rest point, in lock at 600 MHz; DUTY_LIMIT if it never gets there."""
+    from model import analysis
+    try:
+        core, controls = analysis.locked_core(params, FREF, band, DUTY_IN, vc1=params.vmid)
+        rest, _ = analysis.duty_rest(params, band, FREF)
+    except analysis.ModelError as error:
+        raise BenchError(f"the model has no duty loop to time: {error}") from None
+    for cycle in range(1, DUTY_LIMIT + 1):
+        core.cycle(controls)
+        if abs(core.vc1 - rest) < VC1_SETTLED:
+            return cycle
+    return DUTY_LIMIT
+
+
 def model_response(params, band, vc1):
     from model import analysis
     try:
@@ -511,11 +530,15 @@ def main():
     log, seconds = run_ngspice(folder / "loop_ten.sp", folder / "loop_ten.log")
     names = settling_names(node_names(log))
     cycles = STEP_CYCLE + RESPONSE
-    planned = cycles + FINE_COST * LOCKED_CYCLES
+    duty_cycles_needed = duty_settling_cycles(params, band)
+    planned = cycles + duty_cycles_needed + FINE_COST * LOCKED_CYCLES
     print(f"ten_cycles_s = {seconds:.1f}")
-    print(f"projected_one_run_min = {transient_seconds(log) / TIMING_CYCLES * planned / 60:.1f}")
+    print(f"duty_settling_cycles = {duty_cycles_needed}")
     print(f"planned_cycles = {planned:.0f}")
+    print(f"projected_one_run_min = {transient_seconds(log) / TIMING_CYCLES * planned / 60:.1f}")
     print(f"cycle_budget = {CYCLE_BUDGET}")
+    if planned <= CYCLE_BUDGET:
+        raise BenchError(f"the plan of {planned:.0f} cycles fits one run, which this bench does not build")
 
     # settling run
     models = write_models(env, folder, params, band, vctrl_lock, vc1)

@@ -1,4 +1,6 @@
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -121,3 +123,17 @@ def test_band_held():
     assert not loop.band_held(wave, 1.2, 2, 2e-9)
     wave["v(b1)"] = np.where(time > 5e-9, 1.2, 0.0)
     assert not loop.band_held(wave, 1.2, 1, 2e-9)
+
+
+def test_duty_settling_scales_with_the_duty_pump():
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from model import analysis
+    from test_model import params
+
+    slow_pump = params(source=10e-6, sink=12e-6)
+    fast_pump = params(source=20e-6, sink=24e-6)
+    band = analysis.search_band(slow_pump, loop.PERIOD)
+    slow_cycles = loop.duty_settling_cycles(slow_pump, band)
+    fast_cycles = loop.duty_settling_cycles(fast_pump, band)
+    assert 10 < slow_cycles < loop.DUTY_LIMIT
+    assert slow_cycles == pytest.approx(2 * fast_cycles, rel=0.1)
