@@ -327,10 +327,10 @@ def run_figures(wave, vdd, times):
         raise BenchError(f"out_en rose at cycle {cycle_of(enable)}, too close to the period step at cycle {STEP_CYCLE}")
 
     # the multiplexer switches on a falling edge after sel_corr, so two cycles are left out
-    before = phase_error(within(ref, handoff - 8 * START_PERIOD, handoff),
-                         within(fb, handoff - 8 * START_PERIOD + START_PERIOD / 2, handoff), START_PERIOD)
-    after = phase_error(within(ref, handoff + 3 * START_PERIOD, handoff + 11 * START_PERIOD),
-                        within(fb, handoff + 3 * START_PERIOD, handoff + 11 * START_PERIOD), START_PERIOD)
+    before = float(np.mean(nearest_offsets(within(ref, handoff - 8 * START_PERIOD, handoff - START_PERIOD), fb)))
+    after = float(np.mean(nearest_offsets(within(ref, handoff + 3 * START_PERIOD, handoff + 11 * START_PERIOD), fb)))
+    around = within(ref, handoff - 2 * START_PERIOD, handoff + 4 * START_PERIOD)
+    missed = int(np.sum(np.abs(nearest_offsets(around, fb)) > START_PERIOD / 2))
 
     # the first comparison at the new period is at the reference edge after the step's edge
     settled = phase_error(within(ref, step_at - SETTLED * START_PERIOD, step_at),
@@ -352,6 +352,7 @@ def run_figures(wave, vdd, times):
     before_step = (t >= step_at - 20 * START_PERIOD) & (t <= step_at)
     return {
         "handoff_step_ps": (after - before) * 1e12,
+        "handoff_missed_edges": missed,
         "step_offset_ps": settled * 1e12,
         "run_worst_edge_ps": float(np.max(np.abs(nearest_offsets(last, fb)))) * 1e12,
         "run_lock_det_held": int(bool(np.all(lock[t >= handoff] > level))),

@@ -263,6 +263,13 @@ Model, logic and loop bench
   only starting to rise. The pull-up pair is now 3 um and 4 um, and the set
   comes about 65 ps after k at typ. Only k's fall is a copy of the reset path,
   so the hold-off before a reset is unchanged.
+- The hand-off lost a feedback edge. The multiplexer was the usual glitch-free
+  clock switch, with each enable clocked by its own input's falling edge and
+  the two enables cross-coupled, so the output stayed low for one cycle of the
+  new input. The detector saw a reference edge with no feedback edge, the pump
+  ran up for a whole period and the loop slipped by about 60 ps at slow. The
+  two inputs are within tens of picoseconds of each other at the hand-off, so
+  both enables are now clocked together when both inputs are low.
 - The fitted line first used a linear ramp with a sharp comparator per stage.
   Its delay moved by up to 9 ps a stage with the simulator's step, because the
   step control saw no curvature at the edges. Each stage now slews with soft

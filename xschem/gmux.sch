@@ -15,10 +15,12 @@ N 260 0 260 180 {}
 N 260 180 340 180 {}
 N 320 -180 340 -180 {}
 N 320 220 340 220 {}
-N 340 -300 520 -300 {}
+N 380 -300 520 -300 {}
+N 260 -300 260 -320 {}
 N 520 -300 520 -220 {}
 N 520 -220 560 -220 {}
-N 340 300 520 300 {}
+N 380 300 520 300 {}
+N 260 300 260 280 {}
 N 520 300 520 220 {}
 N 520 220 560 220 {}
 N 460 -200 560 -200 {}
@@ -47,18 +49,20 @@ C {ipin.sym} 0 0 0 0 {name=p3 lab=sel}
 C {opin.sym} 1300 20 0 0 {name=p4 lab=out}
 C {iopin.sym} 0 440 0 1 {name=p5 lab=vdd}
 C {iopin.sym} 0 480 0 1 {name=p6 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 -300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 300 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 320 -300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 260 -280 0 0 {name=l21 lab=in1}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 320 300 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 260 320 0 0 {name=l22 lab=in0}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 160 0 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 -200 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 200 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_wire.sym} 240 0 0 0 {name=l1 lab=selb}
-C {lab_pin.sym} 320 -180 0 0 {name=l2 lab=en1}
-C {lab_pin.sym} 320 220 0 0 {name=l3 lab=en0}
+C {lab_pin.sym} 320 -180 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} 320 220 0 0 {name=l3 lab=vss}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 650 -200 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 650 200 2 1 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_wire.sym} 440 -300 0 0 {name=l4 lab=in0b}
-C {lab_wire.sym} 440 300 0 0 {name=l5 lab=in1b}
+C {lab_wire.sym} 440 -300 0 0 {name=l4 lab=ck0}
+C {lab_wire.sym} 440 300 0 0 {name=l5 lab=ck1}
 C {lab_wire.sym} 520 -200 0 0 {name=l6 lab=d0}
 C {lab_wire.sym} 520 200 0 0 {name=l7 lab=d1}
 C {lab_pin.sym} 540 -180 0 0 {name=l8 lab=vdd}
@@ -78,20 +82,17 @@ C {lab_pin.sym} 850 300 0 0 {name=l19 lab=in0}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1150 20 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1070 100 0 1 {name=l20 lab=outb}
 T {cell supplies} 40 448 0 0 0.2 0.2 {}
-T {same clock inverter
-on both inputs} 240 -370 0 0 0.2 0.2 {}
-T {same clock inverter
-on both inputs} 240 340 0 0 0.2 0.2 {}
+T {both inputs low, one nor
+input on each} 240 -390 0 0 0.2 0.2 {}
+T {same, pins swapped} 240 350 0 0 0.2 0.2 {}
 T {minimum,
 sel is slow} 110 35 0 0 0.2 0.2 {}
 T {minimum, enable path
-has half a period} 350 -290 0 0 0.2 0.2 {}
-T {minimum, enable path
-has half a period} 350 245 0 0 0.2 0.2 {}
-T {enables move on falling
-input edges} 570 -280 0 0 0.2 0.2 {}
-T {enables move on falling
-input edges} 570 255 0 0 0.2 0.2 {}
+has the common low phase} 400 -150 0 0 0.2 0.2 {}
+
+T {both enables move together while
+both inputs are low, so no edge is lost} 570 -280 0 0 0.2 0.2 {}
+T {en1 follows sel} 570 255 0 0 0.2 0.2 {}
 T {swapped copies in parallel, so
 each clock sees the same stacks} 880 -320 0 0 0.2 0.2 {}
 T {swapped copies in parallel, so
