@@ -9,12 +9,14 @@ import numpy as np
 # Each stage is a node that slews towards the supply or ground, at a rate set by vctrl, with
 # soft limits so that the simulator's step control sees every edge.
 STAGE_CAP = 10e-15
-SWING = 0.5
-INPUT_WIDTH = 0.15
+SWING = 0.25
+INPUT_WIDTH = 0.1
 # the trimmed cell's falling edge, which nothing downstream times
 FALL_SLEW = 2e10
+# each line stage is this many slewing sections, so that a 30% pulse keeps its width
+SECTIONS = 2
 CALIBRATION_STEPS = 16
-CALIBRATION_PERIOD = 8e-9
+CALIBRATION_PERIOD = 10e-9
 TABLE_POINTS = 41
 
 
@@ -46,19 +48,19 @@ def calibration_deck(slews, trim_slews, line_slew, vdd, data):
     probes = []
     for index, slew in enumerate(slews):
         previous = "src"
-        for number in range(1, 9):
+        for number in range(1, 8 * SECTIONS + 1):
             node = f"l{index}_{number}"
             lines += stage(f"l{index}_{number}", previous, node, f"{slew:.6g}", vdd)
             previous = node
-        probes += [f"v(l{index}_8)"]
+        probes += [f"v(l{index}_{8 * SECTIONS})"]
     for index, slew in enumerate(trim_slews):
         previous = "src"
-        for number in range(1, 5):
+        for number in range(1, 4 * SECTIONS + 1):
             node = f"t{index}_{number}"
             lines += stage(f"t{index}_{number}", previous, node, f"{line_slew:.6g}", vdd)
             previous = node
         lines += stage(f"t{index}_c", previous, f"t{index}_c", f"{slew:.6g}", vdd, fall=f"{FALL_SLEW:g}")
-        probes += [f"v(t{index}_4)", f"v(t{index}_c)"]
+        probes += [f"v(t{index}_{4 * SECTIONS})", f"v(t{index}_c)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option method=trap",
               f"tran 2p {2.2 * CALIBRATION_PERIOD:.4e}", f"wrdata {data} v(src) {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -136,10 +138,10 @@ def fit(params, band, folder):
     vc1 = np.linspace(params.trim_vc1[0], params.trim_vc1[-1], TABLE_POINTS)
     trims = np.array([params.trim(v) for v in vc1])
 
-    # a stage of this form takes about 0.55 V / slew
-    slews = np.geomspace(0.3 / stages.max(), 0.9 / stages.min(), CALIBRATION_STEPS)
-    line_slew = 0.55 / float(np.median(stages))
-    trim_slews = np.geomspace(0.3 / trims.max(), 0.9 / trims.min(), CALIBRATION_STEPS)
+    # a section of this form takes about 0.55 V / slew
+    slews = np.geomspace(0.4 * SECTIONS / stages.max(), 0.8 * SECTIONS / stages.min(), CALIBRATION_STEPS)
+    line_slew = 0.55 * SECTIONS / float(np.median(stages))
+    trim_slews = np.geomspace(0.4 / trims.max(), 0.8 / trims.min(), CALIBRATION_STEPS)
     line_delays, trim_delays = calibrate(folder, vdd, slews, trim_slews, line_slew)
     return {
         "band": band,
@@ -160,6 +162,10 @@ def line_model(fitted, vdd, vctrl_cap, vc1_cap, input_cap):
              f"Btrim trim vss V = {table('vc1', fitted['vc1'], fitted['trim_slew'] / 1e9)}"]
     previous = "in"
     for number in range(1, 9):
+        for section in range(1, SECTIONS):
+            node = f"s{number}_{section}"
+            lines += stage(f"s{number}_{section}", previous, node, "1e9*v(slew)", vdd)
+            previous = node
         node = f"s{number}"
         lines += stage(f"s{number}", previous, node, "1e9*v(slew)", vdd)
         previous = node
