@@ -3,7 +3,7 @@ import math
 import pytest
 
 import crossings
-from crossings import CROSSINGS, missed, order, parse_figures, parse_rows, ran, summary
+from crossings import CROSSINGS, log_hint, missed, order, parse_figures, parse_rows, ran, summary
 
 PRINTED = """rx slow_cold: delay_ps=115.18, dcd30_ps=-0.179
 pfd slow_cold: up_ps=131.08, reset_ps=99 and 3 more
@@ -132,7 +132,7 @@ def test_report_lists_faults_and_misses():
     assert "- rx at ``slow_cold``: ngspice: Error: Transient op failed" in page
     assert "- pfd at ``slow_cold``: detector_reset 150.3 ps at slow_cold" in page
     assert "reset_ps = 150.3, gain = none" in page
-    assert "Every row" not in page
+    assert "was met" not in page
     assert "make crossings" in page and "--schematic" in page
 
 
@@ -140,3 +140,18 @@ def test_report_of_clean_runs():
     page = crossings.report({("div8", "slow_cold"): {"figures": {"ratio_600": 8.0}, "rows": []}})
     assert "Every row judged at a crossing was met." in page
     assert "Rows missed" not in page and "did not complete" not in page
+
+
+def test_hint_names_the_failed_deck():
+    log = ("band_600 = 0\nhtd bench: ngspice failed on paths_600.sp:\nvdd#branch nan\n"
+           "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"xb0.net1\"\n")
+    assert log_hint(log) == ("htd bench: ngspice failed on paths_600.sp: doAnalyses: TRAN:  Timestep too small; "
+                             "initial timepoint: trouble with node \"xb0.net1\"")
+    assert log_hint("htd bench: no trimmed cell rise edge after 3.38e-09 s\n") == ""
+
+
+def test_saved_fault_carries_the_hint(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    saved(tmp_path, "pfd slow_cold: the command exited with 1: Error: no such vector v(rxo)\n",
+          "pfd bench failed: ngspice failed on paths.sp:\n")
+    assert crossings.collect("pfd", "slow_cold")["error"].endswith("(log: pfd bench failed: ngspice failed on paths.sp:)")
