@@ -195,9 +195,10 @@ def main_deck(env, vdd, vvp, vctrl_start, vc1_start, cycles, data_file, names=No
     """The run with the logic, on transistors or with the fitted line and divider (models).
     Given node names, the control section echoes each one's last value, which starts the run
     in lock; without them it lists the nodes."""
-    edges = reference_edges(cycles)
+    # one edge more, since a PWL pulse needs the next edge to end it
+    edges = reference_edges(cycles + 1)
     # stop in a low phase of the reference, where the next run's PWL can begin at 0 V
-    stop = edges[-1] + 0.6 * PERIOD
+    stop = edges[-2] + 0.6 * PERIOD
     kind = "fitted line and divider" if models else "transistors"
     lines = [
         f"* DLL loop with its logic, {kind}, 30% input, period step onto 600 MHz",

@@ -103,10 +103,13 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        about 970 cycles, 6 to 23 minutes a corner, which puts the 30-minute CI
        at risk.
      - degrades CI margin
-     - band, vctrl and vc1 are preset from the open feedback path at that corner,
-       the phase step is taken while the duty loop settles, and the run stays
-       under 500 cycles with 10 cycles timed first.
-     - loop bench (``loop.ten_cycles_s``, ``loop.run_s``); run times in the README
+     - The loop bench uses the specification's two-run form. The settling run
+       (line and divider fitted to their benches) covers preset, lock, hand-off
+       and the period step in 260 cycles. Ten cycles on transistors alone then
+       start in lock with vc1 at its rest point from the block benches, and a
+       second ten start with the line 30 ps slow.
+     - loop bench (``loop.ten_cycles_s``, ``loop.duty_settling_cycles``,
+       ``loop.settle_s``, ``loop.locked_s``); run times in the README
    * - SR-1
      - The band search keeps a band whose loop delay at vpreset is just under T
        (slow, 2.00 ns against 1.99 ns). The duty loop then slows the trimmed
@@ -177,7 +180,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        flip-flop samples them, and the flip-flops are clocked from squared edges.
      - lockdet bench with 300 ps input edges, a 30 ps and a 50 ps step
        (``lockdet.held``, a row of the project's configuration); loop bench
-       ``loop.lock_det_held`` through the hand-off and the period step
+       ``loop.lock_det_held`` through the hand-off and the period step (settling
+       run) and the ten cycles in lock (transistors)
    * - DR-14
      - A hold-off of N whole line stages cannot stay above 0.4 T at 600 MHz slow
        and below T/2 at 300 MHz fast.

@@ -274,3 +274,17 @@ Model, logic and loop bench
   Its delay moved by up to 9 ps a stage with the simulator's step, because the
   step control saw no curvature at the edges. Each stage now slews with soft
   limits, and its slew is calibrated against delay at the start of the run.
+
+Crossings
+---------
+- The pfd, rx and div8 benches could not start at ss, 1.14 V and -40 C. The
+  detector's and the divider's dynamic nodes have no DC path and leak too
+  little there, so the operating point failed and every node went to NaN. The
+  pfd bench now clears every detector for the first 0.5 ns, and the rx and div8
+  benches put 1 Tohm from every node to ground. The paths deck of the detector
+  and trimmed-cell benches fails the same way there and is not mended yet.
+- At fast, hot and low supply the detector bench's first estimate runs band 0
+  at vdd/2 with a 0.5 ns pulse every 1.49 ns, and the pulse dies between tap 4
+  and tap 8, so the trimmed cell never rises. The bench's choice of operating
+  point is the first suspect, and whether the line itself loses the pulse there
+  is not settled.
