@@ -555,7 +555,9 @@ def main():
     if times["handoff"] is None or times["enable"] is None:
         plot_lock(wave, None, stop, vdd, folder / "loop_lock.png", env["corner"])
         raise BenchError("the logic never handed off or never enabled the output; see loop_lock.png")
-    if not band_held(wave, vdd, band, RESET_END + 2 * START_PERIOD):
+    # the band register is written on the first clk_div edge after reset, so the pins are
+    # checked from the acquisition's release on
+    if not band_held(wave, vdd, band, times["release"]):
         raise BenchError(f"the logic left band {band}, which the fitted line can't follow")
     figures, response = run_figures(wave, vdd, times)
     states = final_states(log, names)
