@@ -88,7 +88,7 @@ measurements 44 minutes at typ before its ten timed cycles.
 ## Commands
 
 ```
-make loop     # the transistor loop at the typical corner, with its figures
+make loop     # the loop bench at the typical corner: settling run, then transistors in lock
 make check    # the measurement tests and signoff run on every configuration
 ```
 
@@ -113,7 +113,7 @@ cocotb.
 |---|---|
 | `xschem/` | leaf schematics, one block a file |
 | `spice/` | `vcdl`, `pwcl` and `dll_core`, which connect the leaves and add wire loads |
-| `benches/` | the line, detector, trimmed-cell, model and loop benches, the measurement code, leaf benches in `leaf/`, the d_cosim wrapper in `cosim/`, the behavioural loop in `behavioural/` |
+| `benches/` | the line, detector, trimmed-cell, model and loop benches, the fitted line and divider of the settling run (`fitted.py`), the measurement code, leaf benches in `leaf/`, the d_cosim wrapper in `cosim/`, the behavioural loop in `behavioural/` |
 | `model/` | phase-domain model and its corner table |
 | `rtl/`, `tb/` | SystemVerilog logic and its cocotb bench |
 | `signoff/` | `dll.toml`, `vcdl.toml`, the locked limits copies, `pending`, and the crossings configuration |
@@ -134,23 +134,44 @@ and starts the duty loop. Bands switch a binary cap_cmim load on every stage and
 on the replicas in htd and the lock detector, and scale the pump current, so
 the hold-off, the lock window and the loop gain track the stage delay.
 
-The loop bench measures the blocks at the corner first (the same measurements
-as the model bench), picks the band with the model's search and the duty loop's
-rest point for vc1. The logic then runs in the transistor loop through d_cosim
-with that band written to its manual-band register. The reference runs at
-588 MHz (1.7 ns) through lock, hand-off and duty correction, then steps onto
-600 MHz at reference cycle 260, a period 33 ps shorter, and the run goes on for
-40 cycles. The run steps at up to 33 ps. A 25-cycle segment at an 8 ps step (200
-steps a cycle) then continues from every node voltage at the run's end, with
-the logic's outputs held, and gives the duty, phase error, jitter, power and
-lock figures. Hand-off, lock_det and the step response come from the run with
-the logic.
+The loop bench runs in the specification's two-run form. A single run would
+have to wait for the duty loop, which the model puts at 1100 to 3000 cycles
+from vmid to its rest point, against the 290 cycles that fit in 30 minutes a
+corner. The bench takes the block record of its corner, which the line, model
+and loop benches share (it is measured once, by whichever bench starts first),
+picks the band with the model's search and the duty loop's rest point for vc1,
+and times ten cycles of the whole transistor loop with the logic.
 
-`loop.model_err_pct` compares the transistor loop with the phase-domain model
-on that period step. For each of the 40 reference edges after the step the
+The settling run has the logic in d_cosim with that band written to its
+manual-band register, every block on transistors except the line and the
+divider. The line is eight slewing behavioural stages and two trimmed stages,
+whose slew tables are calibrated so that the stage delay matches the line
+bench's feedback delay less g, p and the trimmed cell at vmid, and the trimmed
+stage matches the trimmed cell's curve. It presents the transistor line's
+capacitance on vctrl, vc1 and its input. The divider is three XSPICE toggle
+flip-flops. The reference runs at 588 MHz (1.7 ns) through the preset, lock and
+hand-off, steps onto 600 MHz at reference cycle 220, a period 33 ps shorter,
+and the run goes on for 40 cycles at up to 33 ps a step. The hand-off step,
+lock_det, the narrowest pulse at the hand-off and the step response come from
+this run.
+
+Ten cycles on transistors alone then start in lock from the settling run's last
+node voltages, with the logic's outputs held and an 8 ps step (200 steps a
+cycle). vc1 starts at its rest point from the block benches, and vctrl is moved
+to keep the feedback delay that the settling run ended with. This run gives the
+duty, phase error, jitter, power and lock figures. A second ten-cycle run starts
+with the line 30 ps slow and must show the feedback late, vctrl rising and the
+error shrinking (`loop.correction_right_sign`). `loop.delay_periods`, the line
+bench's feedback delay at the final vctrl and vc1 over T, shows that the loop
+holds one period and not two.
+
+`loop.model_err_pct` compares the settling run with the phase-domain model on
+that period step. For each of the 40 reference edges after the step the
 bench takes the detector's phase error (fb_g minus ref_g) less the static
 offset averaged over the 10 cycles before the step. The model gives the same
-sequence at the parameters measured at that corner, for the band the run used.
+sequence at the parameters measured at that corner, for the band the run used
+and from the settling run's vc1 at the step, since the duty loop is still
+moving.
 `model_err_pct` is the RMS of the cycle-by-cycle difference of the two sequences
 divided by the step (33 ps), in percent. A step of the reference's phase would
 pass the line within one period and leave almost nothing to compare, which is
