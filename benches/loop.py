@@ -382,13 +382,18 @@ def locked_figures(wave, vdd, run_end_offset):
     ref = crossings(t, wave["v(xdll.ref_g)"], level, "rise")
     fb = crossings(t, wave["v(xdll.fb_g)"], level, "rise")
     settled_ref = within(ref, *window)
-    offset = phase_error(settled_ref, within(fb, window[0] + PERIOD / 2, window[1]), PERIOD)
+    if fb.size == 0 or settled_ref.size == 0:
+        raise BenchError("the run in lock has no feedback or no reference edge")
+    # fb - ref against the nearest feedback edge, so that an edge the loop lost shows as a
+    # large error rather than stopping the bench
+    offsets = nearest_offsets(settled_ref, fb)
+    offset = float(np.mean(offsets))
     jump = float(np.mean(nearest_offsets(ref[:3], fb))) - run_end_offset
 
     out = wave["v(clk_out)"]
     mask = (t >= window[0]) & (t <= window[1])
     duty = float(np.mean(duty_cycles(t[mask], out[mask], level)))
-    worst_edge = float(np.max(np.abs(nearest_offsets(settled_ref, fb))))
+    worst_edge = float(np.max(np.abs(offsets)))
     vctrl = wave["v(vctrl)"][mask]
     held = worst_edge < PERIOD / 16 and 0.35 <= np.min(vctrl) and np.max(vctrl) <= vdd - 0.35
     return {
@@ -415,15 +420,19 @@ def correction_figures(wave, vdd):
     level = vdd / 2
     ref = crossings(t, wave["v(xdll.ref_g)"], level, "rise")
     fb = crossings(t, wave["v(xdll.fb_g)"], level, "rise")
-    if min(ref.size, fb.size) < 7:
-        raise BenchError(f"the correction run has {ref.size} reference and {fb.size} feedback edges")
-    errors = nearest_offsets(ref[1:], fb)
-    first, last = float(np.mean(errors[:2])), float(np.mean(errors[-2:]))
+    if ref.size < 7:
+        raise BenchError(f"the correction run has only {ref.size} reference edges")
     vctrl = wave["v(vctrl)"]
     move = float(vctrl[-1] - vctrl[0])
-    right = first > 0 and move > 0 and abs(last) < abs(first)
+    # a feedback edge lost during the run is a failed correction, not a failed bench
+    lost = int(ref.size - 1 - fb.size) if fb.size < ref.size - 1 else 0
+    if fb.size < 2:
+        return {"sign_vctrl_move_mv": move * 1e3, "sign_lost_edges": lost, "correction_right_sign": 0}
+    errors = nearest_offsets(ref[1:], fb)
+    first, last = float(np.mean(errors[:2])), float(np.mean(errors[-2:]))
+    right = first > 0 and move > 0 and abs(last) < abs(first) and lost == 0
     return {"sign_error_first_ps": first * 1e12, "sign_error_last_ps": last * 1e12,
-            "sign_vctrl_move_mv": move * 1e3, "correction_right_sign": int(right)}
+            "sign_vctrl_move_mv": move * 1e3, "sign_lost_edges": lost, "correction_right_sign": int(right)}
 
 
 # model
@@ -585,7 +594,8 @@ def main():
     figures["locked"] = int(figures["tail_locked"] and figures["run_worst_edge_ps"] < PERIOD / 16 * 1e12
                             and figures["correction_right_sign"] and 0.9 < figures["delay_periods"] < 1.1)
     figures["lock_det_held"] = int(figures["run_lock_det_held"] and figures["tail_lock_det_held"])
-    figures["min_pulse_pct"] = min(figures["run_min_pulse_pct"], figures["tail_min_pulse_pct"])
+    # the row asks for the narrowest pulse at the hand-off, which the settling run holds
+    figures["min_pulse_pct"] = figures["run_min_pulse_pct"]
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     plot_lock(wave, locked, stop, vdd, folder / "loop_lock.png", env["corner"])

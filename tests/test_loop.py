@@ -112,8 +112,13 @@ def test_correction_sign():
     # the pump moving the wrong way, or an error that grows, is no correction
     assert loop.correction_figures(wave(shrinking, 0.58), 1.2)["correction_right_sign"] == 0
     assert loop.correction_figures(wave(shrinking[::-1], 0.62), 1.2)["correction_right_sign"] == 0
+    # a run that loses its feedback is a failed correction, with the lost edges counted
+    dead = loop.correction_figures(wave(shrinking, 0.62) | {"v(xdll.fb_g)": np.zeros_like(time)}, 1.2)
+    assert dead["correction_right_sign"] == 0 and dead["sign_lost_edges"] == 11
+    few = wave(shrinking, 0.62)
+    few["v(xdll.ref_g)"] = np.where(time < 3 * loop.PERIOD, few["v(xdll.ref_g)"], 0.0)
     with pytest.raises(loop.BenchError):
-        loop.correction_figures(wave(shrinking[:3], 0.62) | {"v(xdll.fb_g)": np.zeros_like(time)}, 1.2)
+        loop.correction_figures(few, 1.2)
 
 
 def test_band_held():
