@@ -38,28 +38,42 @@ difference between the set and reset paths.
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. This revision
 ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 
-The figures below come from the benches of this revision, run one corner at a
-time with `signoff sim` on the schematic with estimated wire loads (no layout
-is drawn yet). Model figures come from the model bench's measured parameters
-at that corner. The model bench at slow did not finish within this revision's
-runs, so its slow figures are not given.
+All figures are from the schematic with estimated wire loads (no layout is
+drawn yet). Line figures come from the line bench's `signoff sim` runs of the
+previous revision, whose line is unchanged. Model figures come from model bench
+runs, at typ after the output buffer change and at slow and fast before it. The loop figures come from loop bench runs of this revision's circuits
+at each corner, made outside signoff with the bench's code and an earlier block
+record of that corner (typ: the record of the model bench run after the obuf
+change; slow and fast: records from before it), so they are development
+figures until CI's run replaces them.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_fmax, highest locked frequency (600 MHz or more) | line bench, schematic | 974 MHz | 683 MHz | 1340 MHz | yes |
-| band_fmin, lowest locked frequency (300 MHz or less) | line bench, schematic | 126 MHz | 80 MHz | 201 MHz | yes |
-| band_overlap (10% or more) | line bench, schematic | 54.2% | 45.7% | 59.3% | yes |
-| lock_time, cold start with the search (512 cycles or less) | model | 248 | not run | 248 | typ, fast |
-| bandwidth over fref (0.05 or less) | model | 0.024 | not run | 0.027 | typ, fast |
-| duty_model, 60% input and 300 MHz (2% or less) | model | 2.36% | not run | 1.55% | no |
+| band_fmax, highest locked frequency (600 MHz or more) | line bench | 974 MHz | 683 MHz | 1340 MHz | yes |
+| band_fmin, lowest locked frequency (300 MHz or less) | line bench | 126 MHz | 80 MHz | 201 MHz | yes |
+| band_overlap (10% or more) | line bench | 54.2% | 45.7% | 59.3% | yes |
+| lock_time, cold start with the search (512 cycles or less) | model | 248 | 288 | 248 | yes |
+| bandwidth over fref (0.05 or less) | model | 0.025 | 0.024 | 0.027 | yes |
+| duty_model, 60% input (2% or less) | model | 0.25% | 1.16% (estimate) | 0.34% (estimate) | typ |
+| lock_typ, lock_corners (locked) | loop, runs in lock | 0 | 0 | 0 | no |
+| duty (2% or less) | loop, transistors in lock | 2.40% | 0.82% | 2.64% | no |
+| phase_error (50 ps or less) | loop, transistors in lock | 97.2 ps | 35.9 ps | 97.9 ps | no |
+| jitter, peak to peak (20 ps or less) | loop, transistors in lock | 115.8 ps | 58.4 ps | 129.2 ps | no |
+| min_pulse at the hand-off (40% or more) | loop, settling run | 48.4% | 47.0% | 48.6% | yes |
+| power at typ (8 mW or less) | loop, transistors in lock | 2.77 mW | | | yes |
+| model_agreement on the period step (20% or less) | loop, settling run | 13.2% | 7.8% | 15.7% | yes |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
-| loop rows: lock, duty, phase error, jitter, min_pulse, power, model agreement | loop bench | no figure | no figure | no figure | no |
 
-The loop bench stops after its ten timed cycles. Its plan of 300 cycles at a
-33 ps step and a 25-cycle segment at 8 ps is over what fits in 30 minutes a
-corner (63 s for ten cycles at typ, projecting 37 minutes), so the
-specification's two-run form is needed, and it is not built yet.
+The settling run locks, hands off without losing a feedback edge and holds
+lock_det through the hand-off and the period step at every corner; it holds
+-17.7 ps (typ), -29.7 ps (slow) and -19.8 ps (fast) at the detector before the
+step. The ten transistor cycles that follow do not start cleanly from its state.
+Their first edges come 1.7 to 4 ns off and the correction run loses one to
+three feedback edges, so the duty, phase error, jitter and lock figures above
+describe a restart transient, not a settled loop. The slow model figures for
+duty_model are the model bench's estimate with the new duty pump and output
+buffer swapped into the earlier slow record, not a run of the bench.
 
 Budgets of the plan held as rows of the project's own configuration:
 
@@ -67,12 +81,12 @@ Budgets of the plan held as rows of the project's own configuration:
 |---|---|---|---|---|---|
 | reset_path, q (180 ps or less at slow) | htd bench, schematic | 132.7 ps | 168.0 ps | 75.7 ps | yes |
 | line_gate, g (40 ps or less at slow) | htd bench, schematic | 16.1 ps | 24.1 ps | 11.1 ps | yes |
-| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench, schematic | 34.7% | 39.0% | 44.1% | no |
+| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench, schematic | 36.6% | 39.0% (before the k change) | 44.1% (before the k change) | no |
 | trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench, schematic | 11.5 ps | 9.7 ps | 19.3 ps | yes |
 | lock_hold, lock_det through 30 and 50 ps steps (1) | lockdet bench, schematic | 1 | 1 | 1 | yes |
 | detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench, schematic | 108.0 ps | 149.1 ps | 80.5 ps | yes |
 | duty_pump_match, dpump mismatch (4% or less) | dpump bench, schematic | 0.95% | 1.03% | 1.03% | yes |
-| handoff_step (30 ps or less) | loop bench | no figure | no figure | no figure | no |
+| handoff_step (30 ps or less) | loop, settling run | 2.7 ps | 17.1 ps | 11.4 ps | yes |
 
 The line bench also gives the loop gain a = Icp Kdl / C at every lock point
 that the band search picks: 0.057 to 0.165 at typ, 0.054 to 0.150 at slow and
@@ -81,9 +95,12 @@ of the detector bench is 85.6 ps at typ, 93.4 ps at slow and 17.6 ps at fast.
 
 ![Line tuning, typical corner](doc/line_tuning.png)
 
-Run times with eight benches sharing the eight cores: the line bench took
-about 30 minutes a corner, the model bench about 45, and the loop bench's block
-measurements 44 minutes at typ before its ten timed cycles.
+Run times on the eight cores with five other simulations running: the settling
+run took 32 to 35 minutes a corner for 260 cycles, each ten-cycle run on
+transistors about 9 minutes, the ten timed cycles 66 to 84 seconds and the
+calibration of the fitted line about 40 seconds. The block record, which the
+line, model and loop benches share, takes about 25 minutes a corner with the
+line swept two bands at a time.
 
 ## Commands
 
