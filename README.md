@@ -41,7 +41,7 @@ ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 All figures are from the schematic with estimated wire loads (no layout is
 drawn yet). Line figures come from the line bench's `signoff sim` runs of the
 previous revision, whose line is unchanged. Model figures come from model bench
-runs, at typ after the output buffer change and at slow and fast before it. The loop figures come from loop bench runs of this revision's circuits
+runs in CI's run of commit 724652b. The loop figures come from loop bench runs of this revision's circuits
 at each corner, made outside signoff with the bench's code and an earlier block
 record of that corner (typ: the record of the model bench run after the obuf
 change; slow and fast: records from before it), so they are development
@@ -53,8 +53,8 @@ figures until CI's run replaces them.
 | band_fmin, lowest locked frequency (300 MHz or less) | line bench | 126 MHz | 80 MHz | 201 MHz | yes |
 | band_overlap (10% or more) | line bench | 54.2% | 45.7% | 59.3% | yes |
 | lock_time, cold start with the search (512 cycles or less) | model | 248 | 288 | 248 | yes |
-| bandwidth over fref (0.05 or less) | model | 0.025 | 0.024 | 0.027 | yes |
-| duty_model, 60% input (2% or less) | model | 0.25% | 1.16% (estimate) | 0.34% (estimate) | typ |
+| bandwidth over fref (0.05 or less) | model | 0.023 | 0.023 | 0.028 | yes |
+| duty_model, 60% input (2% or less) | model | 0.19% | 0.76% | 0.36% | yes |
 | lock_typ, lock_corners (locked) | loop, runs in lock | 0 | 0 | 0 | no |
 | duty (2% or less) | loop, transistors in lock | 2.40% | 0.82% | 2.64% | no |
 | phase_error (50 ps or less) | loop, transistors in lock | 97.2 ps | 35.9 ps | 97.9 ps | no |
@@ -71,9 +71,7 @@ lock_det through the hand-off and the period step at every corner; it holds
 step. The ten transistor cycles that follow do not start cleanly from its state.
 Their first edges come 1.7 to 4 ns off and the correction run loses one to
 three feedback edges, so the duty, phase error, jitter and lock figures above
-describe a restart transient, not a settled loop. The slow model figures for
-duty_model are the model bench's estimate with the new duty pump and output
-buffer swapped into the earlier slow record, not a run of the bench.
+describe a restart transient, not a settled loop.
 
 Budgets of the plan held as rows of the project's own configuration:
 
@@ -81,7 +79,7 @@ Budgets of the plan held as rows of the project's own configuration:
 |---|---|---|---|---|---|
 | reset_path, q (180 ps or less at slow) | htd bench, schematic | 132.7 ps | 168.0 ps | 75.7 ps | yes |
 | line_gate, g (40 ps or less at slow) | htd bench, schematic | 16.1 ps | 24.1 ps | 11.1 ps | yes |
-| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench, schematic | 36.6% | 39.0% (before the k change) | 44.1% (before the k change) | no |
+| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench, CI run | 36.6% | 41.9% | 44.9% | no |
 | trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench, schematic | 11.5 ps | 9.7 ps | 19.3 ps | yes |
 | lock_hold, lock_det through 30 and 50 ps steps (1) | lockdet bench, schematic | 1 | 1 | 1 | yes |
 | detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench, schematic | 108.0 ps | 149.1 ps | 80.5 ps | yes |
