@@ -41,11 +41,8 @@ ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 All figures are from the schematic with estimated wire loads (no layout is
 drawn yet). Line figures come from the line bench's `signoff sim` runs of the
 previous revision, whose line is unchanged. Model figures come from model bench
-runs in CI's run of commit 724652b. The loop figures come from loop bench runs of this revision's circuits
-at each corner, made outside signoff with the bench's code and an earlier block
-record of that corner (typ: the record of the model bench run after the obuf
-change; slow and fast: records from before it), so they are development
-figures until CI's run replaces them.
+runs in CI's run of commit 724652b, and so do the loop figures (loop bench,
+two-run form).
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -56,19 +53,20 @@ figures until CI's run replaces them.
 | bandwidth over fref (0.05 or less) | model | 0.023 | 0.023 | 0.028 | yes |
 | duty_model, 60% input (2% or less) | model | 0.19% | 0.76% | 0.36% | yes |
 | lock_typ, lock_corners (locked) | loop, runs in lock | 0 | 0 | 0 | no |
-| duty (2% or less) | loop, transistors in lock | 2.40% | 0.82% | 2.64% | no |
-| phase_error (50 ps or less) | loop, transistors in lock | 97.2 ps | 35.9 ps | 97.9 ps | no |
-| jitter, peak to peak (20 ps or less) | loop, transistors in lock | 115.8 ps | 58.4 ps | 129.2 ps | no |
-| min_pulse at the hand-off (40% or more) | loop, settling run | 48.4% | 47.0% | 48.6% | yes |
-| power at typ (8 mW or less) | loop, transistors in lock | 2.77 mW | | | yes |
-| model_agreement on the period step (20% or less) | loop, settling run | 13.2% | 7.8% | 15.7% | yes |
+| duty (2% or less) | loop, transistors in lock | 5.40% | 2.11% | 2.87% | no |
+| phase_error (50 ps or less) | loop, transistors in lock | 204.8 ps | 120.3 ps | 168.2 ps | no |
+| jitter, peak to peak (20 ps or less) | loop, transistors in lock | 71.6 ps | 19.9 ps | 54.4 ps | no |
+| min_pulse at the hand-off (40% or more) | loop, settling run | 48.4% | 47.0% | 48.7% | yes |
+| power at typ (8 mW or less) | loop, transistors in lock | 3.00 mW | | | yes |
+| model_agreement on the period step (20% or less) | loop, settling run | 14.0% | 11.6% | 13.9% | yes |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
 The settling run locks, hands off without losing a feedback edge and holds
 lock_det through the hand-off and the period step at every corner; it holds
 -17.7 ps (typ), -29.7 ps (slow) and -19.8 ps (fast) at the detector before the
-step. The ten transistor cycles that follow do not start cleanly from its state.
+step (development runs of the same code). The ten transistor cycles that follow
+do not start cleanly from its state.
 Their first edges come 1.7 to 4 ns off and the correction run loses one to
 three feedback edges, so the duty, phase error, jitter and lock figures above
 describe a restart transient, not a settled loop.
@@ -84,7 +82,7 @@ Budgets of the plan held as rows of the project's own configuration:
 | lock_hold, lock_det through 30 and 50 ps steps (1) | lockdet bench, schematic | 1 | 1 | 1 | yes |
 | detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench, schematic | 108.0 ps | 149.1 ps | 80.5 ps | yes |
 | duty_pump_match, dpump mismatch (4% or less) | dpump bench, schematic | 0.95% | 1.03% | 1.03% | yes |
-| handoff_step (30 ps or less) | loop, settling run | 2.7 ps | 17.1 ps | 11.4 ps | yes |
+| handoff_step (30 ps or less) | loop, settling run | 6.2 ps | 17.0 ps | 6.5 ps | yes |
 
 The line bench also gives the loop gain a = Icp Kdl / C at every lock point
 that the band search picks: 0.057 to 0.165 at typ, 0.054 to 0.150 at slow and
