@@ -425,7 +425,7 @@ def correction_figures(wave, vdd):
     vctrl = wave["v(vctrl)"]
     move = float(vctrl[-1] - vctrl[0])
     # a feedback edge lost during the run is a failed correction, not a failed bench
-    lost = int(ref.size - 1 - fb.size) if fb.size < ref.size - 1 else 0
+    lost = max(0, int(ref.size - 1 - fb.size))
     if fb.size < 2:
         return {"sign_vctrl_move_mv": move * 1e3, "sign_lost_edges": lost, "correction_right_sign": 0}
     errors = nearest_offsets(ref[1:], fb)

@@ -192,7 +192,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1240 520 0 0 {name=Mqp2 l=0.13u w=4u ng=2 m=1 mod
 C {lab_pin.sym} 1260 520 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 520 0 0 {name=l95 sig_type=std_logic lab=force}
 T {force disarms the set} 1220 442 0 0 0.18 0.18 {}
-T {wide pair: k rises fast, so a set just after the hold-off is kept} 1290 372 0 0 0.18 0.18 {}
+T {wide pair: k rises fast,
+so a set just after
+the hold-off is kept} 1300 300 0 0 0.18 0.18 {}
 N 1260 450 1260 490 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 660 0 0 {name=Mqn1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 660 0 0 {name=l96 sig_type=std_logic lab=vss}

@@ -5,10 +5,9 @@ gmux leaf bench: delays and hand-off pulses at 600 MHz
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* the replica and the corrected clock, 40 ps apart (the hand-off step's budget and some
-* margin), through kit buffers; the enables switch in their common low phase
+* two clocks 0.3 T apart, through kit buffers
 vclk0 c0 0 pulse(0 {vdd} 0.2n 50p 50p {tper/2-50p} {tper})
-vclk1 c1 0 pulse(0 {vdd} {0.2n+40p} 50p 50p {tper/2-50p} {tper})
+vclk1 c1 0 pulse(0 {vdd} {0.2n+0.3*tper} 50p 50p {tper/2-50p} {tper})
 xb0 in0 c0 vdd vss sg13g2_buf_2
 xb1 in1 c1 vdd vss sg13g2_buf_2
 
