@@ -263,6 +263,13 @@ Model, logic and loop bench
   only starting to rise. The pull-up pair is now 3 um and 4 um, and the set
   comes about 65 ps after k at typ. Only k's fall is a copy of the reset path,
   so the hold-off before a reset is unchanged.
+- The corrected duty sat 2.36% (typ) and 3.8% (slow) below 50% at 600 MHz in
+  the model bench. outgate's and3_2 rises through a three-high NMOS stack, so
+  with obuf the output path took 46 to 69 ps off clk_out's high time, and the
+  duty loop needed a trimmed-cell delay below its minimum, with vc1 at the top
+  of its window. An n-heavy first stage in obuf (pmos 0.75 um, nmos 1.3 um)
+  turns the skew into +10 to +23 ps, and vc1 now rests inside its window
+  (0.19% to 0.76% in the model bench).
 - The hand-off lost a feedback edge. The multiplexer was the usual glitch-free
   clock switch, with each enable clocked by its own input's falling edge and
   the two enables cross-coupled, so the output stayed low for one cycle of the
