@@ -394,6 +394,7 @@ def measure_blocks(env):
     pump["cap"] = cap_vctrl
     dpump["cap"] = cap_vc1
     netlist = Path(env["netlist"]).name
+    source = netlist_source(Path(env["netlist"]).read_text())
     return {
         "vdd": vdd, "vpreset": clamps["vpreset"], "vsearch": clamps["vsearch"], "vmid": vmid,
         "window": [0.35, vdd - 0.35],
@@ -402,10 +403,16 @@ def measure_blocks(env):
         "handoff_step": handoff,
         "output_skew": skew, "lock_window": 0.125, "timeout_periods": 2,
         "run": {"corner": env["corner"], "command": "signoff sim signoff/dll.toml model --corner " + env["corner"],
-                "netlist": netlist, "source": "schematic" if "schematic" in netlist else "extracted",
+                "netlist": netlist, "source": source,
                 "seconds": timings,
                 "total_seconds": round(time.monotonic() - started, 1)},
     }
+
+
+def netlist_source(text):
+    """'extracted' when the netlist holds a cell that Magic wrote, else 'schematic'. signoff hands
+    every bench one merged file, so its name does not tell."""
+    return "extracted" if re.search(r"(?im)^\*.*file created from \S+\.ext\b", text) else "schematic"
 
 
 def record_key(env):

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from blocks import Deck, band_nets, echoed, handoff_step, pump_split, subcircuit_ports, wire_load
+from blocks import Deck, band_nets, echoed, handoff_step, netlist_source, pump_split, subcircuit_ports, wire_load
 from loop import BenchError
 
 NETLIST = """* two cells
@@ -157,3 +157,10 @@ def test_block_record_failed_or_garbled(tmp_path, monkeypatch):
         blocks.shared_blocks(env, lambda env: {"vdd": 1.2})
     with pytest.raises(FileNotFoundError):
         blocks.shared_blocks(dict(env, netlist=str(tmp_path / "none.spice")), lambda env: {})
+
+
+def test_netlist_source_from_magic_header():
+    assert netlist_source("* NGSPICE file created from vcdl.ext - technology: ihp-sg13g2\n.subckt vcdl a\n") == "extracted"
+    assert netlist_source("** sch_path: /x/dstage.sch\n.subckt dstage in out\n") == "schematic"
+    # the words in a device comment are not Magic's header
+    assert netlist_source(".subckt a x\nM1 x x 0 0 n w=1u * file created from a.ext\n") == "schematic"
