@@ -70,8 +70,21 @@ def gate_lines(paths):
     if defines(paths["netlist"], "start_ctl"):
         # start_ctl is released once; the per-edge force clears only the detectors
         return ["vpre pre 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
-                "xstart in in fbm pre ref_g line_g fb_g early vdd 0 start_ctl"]
+                "xstart in in fbm t4 pre ref_g line_g fb_g early vdd 0 start_ctl"]
     return ["xgate line_g in vdd vdd 0 sg13g2_and2_2"]
+
+
+def tap_loads():
+    """The line's taps loaded as in the core: set pulses after both trimmed cells, and tap 4
+    resetting both detectors through a short stub, as in pwcl. The replica detector's output fb
+    drives gmux input 0; the detectors' preset is the net force."""
+    return ["Rwp4 t4 p4 10",
+            "xpgen8 tc p8 vdd 0 pgen",
+            "xpgenr tr p8r vdd 0 pgen",
+            "xhtdr p8r p4 force vctrl b0 b1 b2 fb vdd 0 htd",
+            "xhtdm p8 p4 force vctrl b0 b1 b2 corr vdd 0 htd",
+            "xgmuxload fbm fb vdd 0 sg13g2_inv_1",
+            "Cwp4 p4 0 3f", "Cwp8 p8 0 4f", "Cwp8r p8r 0 4f", "Cwfb fb 0 12f", "Cwcorr corr 0 10f"]
 
 
 def deck(band, vdd, paths):
@@ -100,6 +113,7 @@ def deck(band, vdd, paths):
     bits = [(band >> bit) & 1 for bit in range(3)]
     vc1 = paths.get("vmid", vdd / 2)
     gate = "\n".join(gate_lines(paths))
+    loads = "\n".join(tap_loads())
 
     return f"""line bench, band {band}
 .include {paths['header']}
@@ -124,21 +138,8 @@ Cwgate line_g 0 4f
 
 xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl
 
-* set pulses after both trimmed cells, the pwcl one as load; tap 4 resets both
-* detectors through a short stub, as in pwcl
-Rwp4 t4 p4 10
-xpgen8 tc p8 vdd 0 pgen
-xpgenr tr p8r vdd 0 pgen
-
-* replica htd, set path into gmux input 0, and the pwcl htd as load
-xhtdr p8r p4 force vctrl b0 b1 b2 fb vdd 0 htd
-xhtdm p8 p4 force vctrl b0 b1 b2 corr vdd 0 htd
-xgmuxload fbm fb vdd 0 sg13g2_inv_1
-Cwp4 p4 0 3f
-Cwp8 p8 0 4f
-Cwp8r p8r 0 4f
-Cwfb fb 0 12f
-Cwcorr corr 0 10f
+* the taps loaded as in the core
+{loads}
 
 .control
 tran 20p {stop:.5e}

@@ -59,9 +59,12 @@ CONTROLS = [("preset", "pre_s"), ("cp_en", "cpen_s"), ("sel_corr", "sel_s"), ("o
             ("pwcl_en", "pe_s"), ("b0", "b0_s"), ("b1", "b1_s"), ("b2", "b2_s")]
 DRIVEN = {"vdd", "vddx", "src", "mis_s", "rst", "rdy_s", *(node for _, node in CONTROLS)}
 
-# inner nodes that exist only on transistors, and the fitted stages that stand in for the line's taps
-MODELLED = ("xdll.xline.", "xdll.xdiv.")
-STAGE_NODES = {f"xdll.xline.s{stage}": f"xdll.xline.n{stage}" for stage in (1, 2, 3, 5, 6, 7)}
+# inner nodes of the transistor line and divider, which the settling run models
+LINE = "xdll.xline."
+MODELLED = (LINE, "xdll.xdiv.")
+# the line's ports in the core, which the line's own run also sets
+LINE_PORTS = ("t4", "t8", "tc", "tr")
+LINE_RUN_CYCLES = 3
 
 
 class BenchError(RuntimeError):
@@ -225,19 +228,78 @@ def main_deck(env, vdd, vvp, vctrl_start, vc1_start, cycles, data_file, names=No
 
 
 def settling_names(names):
-    """Nodes of the transistor run that the settling run also has, and the fitted stages."""
-    return [name for name in names if not name.startswith(MODELLED)] + list(STAGE_NODES)
+    """Nodes of the transistor run that the settling run also has."""
+    return [name for name in names if not name.startswith(MODELLED)]
+
+
+def line_names(names):
+    """The transistor line's own nodes and its ports in the core, as the line's run calls them."""
+    inner = {name: name[len("xdll."):] for name in names if name.startswith(LINE)}
+    if not inner:
+        raise BenchError("the transistor run lists no node inside the line")
+    return {**inner, **{f"xdll.{port}": port for port in LINE_PORTS}}
+
+
+def line_deck(env, vdd, band, line_g, vctrl, vc1, names):
+    """The transistor line alone with its taps loaded as in the core, driven by the line gate's
+    output (times from 0, volts) at the given vctrl and vc1 for LINE_RUN_CYCLES periods. It echoes
+    the final voltage of every node that names maps, under the core's name.
+
+    The fitted line holds each edge as a slewing ramp between its stages, which no state of the
+    transistor line matches: a run in lock started from it loses the edge in flight and the next
+    one. So the line's state comes from its own run over the last cycles of the settling run."""
+    import line as line_bench
+    from blocks import band_nets
+    times, volts = line_g
+    points = " ".join(f"{t:.5e} {v:.4f}" for t, v in zip(times, volts))
+    bits = [f"vb{bit} b{bit} 0 {vdd if level == 'high' else 0}" for bit, level in enumerate(band_nets(band).values())]
+    defined = defined_subcircuits(env["netlist"])
+    lines = [
+        "* the transistor line alone, for the state that the run in lock starts from",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice/vcdl.sp'}",
+        kit_cells(["sg13g2_inv_1"], defined),
+        f"vdd vdd 0 {vdd}",
+        "vforce force 0 0",
+        f"vvctrl vctrl 0 {vctrl:.5f}",
+        f"vvc1 vc1 0 {vc1:.5f}",
+        *bits,
+        f"vin line_g 0 pwl({points})",
+        "xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl",
+        *line_bench.tap_loads(),
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran {FINE_STEP * 1e12:.0f}p {times[-1]:.6e}",
+        "let last = length(time) - 1",
+    ]
+    for core_name, own in names.items():
+        lines += [f"let final = v({own})[last]", f"echo state {core_name} $&final"]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def line_gate_tail(wave, stop):
+    """The line gate's output over the settling run's last LINE_RUN_CYCLES periods, from 0."""
+    t = wave["time"]
+    begin = stop - LINE_RUN_CYCLES * PERIOD
+    keep = (t > begin) & (t <= stop)
+    times = np.concatenate(([0.0], t[keep] - begin))
+    volts = np.concatenate(([np.interp(begin, t, wave["v(xdll.line_g)"])], wave["v(xdll.line_g)"][keep]))
+    if times[-1] < LINE_RUN_CYCLES * PERIOD * 0.99:
+        raise BenchError("the settling run ends before its last cycles of the line gate")
+    return times, volts
 
 
 def lock_deck(env, vdd, states, start, data_file, vctrl, vc1):
     """Ten cycles on transistors alone from the settling run's last state: every node that both
-    runs share, the fitted stages as the line's inner taps and the logic's outputs held at their
-    final levels, with vctrl and vc1 as given and an 8 ps step."""
+    runs share, the line's nodes from its own run, and the logic's outputs held at their final
+    levels, with vctrl and vc1 as given and an 8 ps step."""
     edges = reference_edges(STEP_CYCLE + 1)
     cycles = int(np.ceil((start - edges[-1]) / PERIOD)) + LOCKED_CYCLES + 2
     edges = np.concatenate((edges, edges[-1] + PERIOD * np.arange(1, cycles + 1)))
     held = [f"v{node} {node} 0 {round(states[node] / vdd) * vdd:g}" for _, node in CONTROLS]
-    values = {STAGE_NODES.get(name, name): value for name, value in states.items() if name not in DRIVEN}
+    values = {name: value for name, value in states.items() if name not in DRIVEN}
     values.update(vctrl=vctrl, vc1=vc1)
     stop = LOCKED_CYCLES * PERIOD + 0.3 * PERIOD
     lines = [
@@ -539,7 +601,8 @@ def main():
     deck, _ = main_deck(env, vdd, vvp.name, params.vpreset, vc1, TIMING_CYCLES, "loop_ten.txt")
     (folder / "loop_ten.sp").write_text(deck)
     log, seconds = run_ngspice(folder / "loop_ten.sp", folder / "loop_ten.log")
-    names = settling_names(node_names(log))
+    listed = node_names(log)
+    names = settling_names(listed)
     cycles = STEP_CYCLE + RESPONSE
     duty_cycles_needed = duty_settling_cycles(params, band)
     planned = cycles + duty_cycles_needed + FINE_COST * LOCKED_CYCLES
@@ -580,8 +643,16 @@ def main():
     shift = -SIGN_OFFSET / params.kdl(band, vctrl)
     runs = {"locked": vctrl, "correction": vctrl + shift}
     print(f"vc1_settled_v = {states['vc1']:.4f}")
+    tail = line_gate_tail(wave, stop)
+    mapped = line_names(listed)
     for name, start_vctrl in runs.items():
-        (folder / f"{name}.sp").write_text(lock_deck(env, vdd, states, stop, f"{name}.txt", start_vctrl, vc1))
+        (folder / f"{name}_line.sp").write_text(line_deck(env, vdd, band, tail, start_vctrl, vc1, mapped))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_ngspice, folder / f"{name}_line.sp", folder / f"{name}_line.log") for name in runs}
+        line_states = {name: final_states(job.result()[0], list(mapped)) for name, job in jobs.items()}
+    for name, start_vctrl in runs.items():
+        start_states = {**states, **line_states[name]}
+        (folder / f"{name}.sp").write_text(lock_deck(env, vdd, start_states, stop, f"{name}.txt", start_vctrl, vc1))
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(run_ngspice, folder / f"{name}.sp", folder / f"{name}.log") for name in runs}
         for name, job in jobs.items():

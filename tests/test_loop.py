@@ -67,10 +67,30 @@ def test_nearest_offsets_sign():
     assert loop.nearest_offsets(ref, ref - 7 * PS) == pytest.approx([-7 * PS] * 3)
 
 
-def test_settling_names_swap_the_line_for_its_fitted_stages():
-    names = loop.settling_names(["vctrl", "xdll.xline.n1", "xdll.xline.x3.sp", "xdll.xdiv.q1", "xdll.p4"])
-    assert names[:2] == ["vctrl", "xdll.p4"]
-    assert set(names[2:]) == set(loop.STAGE_NODES)
+def test_settling_names_leave_out_the_line_and_divider():
+    names = loop.settling_names(["vctrl", "xdll.xline.n1", "xdll.xline.x3.sp", "xdll.xdiv.q1", "xdll.p4", "xdll.t4"])
+    assert names == ["vctrl", "xdll.p4", "xdll.t4"]
+
+
+def test_line_names_map_the_core_onto_the_line_run():
+    mapped = loop.line_names(["vctrl", "xdll.xline.n1", "xdll.xline.x3.sp", "xdll.xdiv.q1"])
+    assert mapped == {"xdll.xline.n1": "xline.n1", "xdll.xline.x3.sp": "xline.x3.sp",
+                      "xdll.t4": "t4", "xdll.t8": "t8", "xdll.tc": "tc", "xdll.tr": "tr"}
+    with pytest.raises(loop.BenchError):
+        loop.line_names(["vctrl", "xdll.p4"])
+
+
+def test_line_gate_tail_starts_at_zero():
+    t = np.linspace(0, 30e-9, 3001)
+    wave = {"time": t, "v(xdll.line_g)": np.where((t % loop.PERIOD) < 0.5e-9, 1.2, 0.0)}
+    # the window opens 0.2 ns into a high phase and closes at stop
+    stop = (10 + loop.LINE_RUN_CYCLES) * loop.PERIOD + 0.2e-9
+    times, volts = loop.line_gate_tail(wave, stop)
+    assert times[0] == 0 and times[-1] == pytest.approx(loop.LINE_RUN_CYCLES * loop.PERIOD, abs=11e-12)
+    assert np.all(np.diff(times) > 0)
+    assert volts[0] == pytest.approx(1.2) and volts[-1] == pytest.approx(1.2)
+    with pytest.raises(loop.BenchError):
+        loop.line_gate_tail({"time": t[:1500], "v(xdll.line_g)": wave["v(xdll.line_g)"][:1500]}, stop)
 
 
 def fake_env(tmp_path):
@@ -79,14 +99,26 @@ def fake_env(tmp_path):
     return {"header": "header.spice", "netlist": str(tmp_path / "cells.spice")}
 
 
+def test_line_deck_echoes_under_the_core_names(tmp_path):
+    tail = (np.array([0.0, 1e-9, 1.05e-9, 5e-9]), np.array([0.0, 0.0, 1.2, 1.2]))
+    deck = loop.line_deck(fake_env(tmp_path), 1.2, 5, tail, 0.61, 0.52, {"xdll.xline.n1": "xline.n1", "xdll.t4": "t4"})
+    assert "vin line_g 0 pwl(0.00000e+00 0.0000 1.00000e-09 0.0000 1.05000e-09 1.2000 5.00000e-09 1.2000)" in deck
+    assert "vvctrl vctrl 0 0.61000\n" in deck and "vvc1 vc1 0 0.52000\n" in deck
+    # band 5: b0 and b2 high
+    assert "vb0 b0 0 1.2\n" in deck and "vb1 b1 0 0\n" in deck and "vb2 b2 0 1.2\n" in deck
+    assert "let final = v(xline.n1)[last]\necho state xdll.xline.n1 $&final" in deck
+    assert "let final = v(t4)[last]\necho state xdll.t4 $&final" in deck
+    assert "tran 8p 5.000000e-09" in deck
+
+
 def test_lock_deck_starts_from_the_settling_state(tmp_path):
-    states = {"vctrl": 0.6, "xdll.xline.s3": 1.1, "xdll.p4": 0.01, "pre_s": 0.02, "sel_s": 1.19, "b0_s": 1.2,
+    states = {"vctrl": 0.6, "xdll.xline.n3": 0.1, "xdll.p4": 0.01, "pre_s": 0.02, "sel_s": 1.19, "b0_s": 1.2,
               "b1_s": 0.0, "b2_s": 0.0, "cpen_s": 1.2, "oe_s": 1.2, "pe_s": 1.2}
     start = loop.reference_edges(loop.STEP_CYCLE + 40)[-1] + 0.6 * loop.PERIOD
     states["vc1"] = 0.7
     deck = loop.lock_deck(fake_env(tmp_path), 1.2, states, start, "locked.txt", 0.58, 0.81)
     assert "+ v(vctrl)=0.58\n" in deck and "+ v(vc1)=0.81\n" in deck
-    assert "+ v(xdll.xline.n3)=1.1\n" in deck and "s3" not in deck
+    assert "+ v(xdll.xline.n3)=0.1\n" in deck and "+ v(xdll.p4)=0.01\n" in deck
     # the logic's outputs are held at their levels, not set as initial conditions
     assert "vpre_s pre_s 0 0\n" in deck and "vsel_s sel_s 0 1.2\n" in deck
     assert "v(sel_s)" not in deck
