@@ -58,7 +58,7 @@ def front_lines(vdd, source):
         "xlr3 lr3 rxo vdd 0 sg13g2_inv_1",
         "xlr4 refm rxo vdd 0 sg13g2_buf_1",
         "Cwrxo rxo 0 14f",
-        "xstart refm rxo fbm preset ref_g line_g fb_g early vdd 0 start_ctl",
+        "xstart refm rxo fbm t4 preset ref_g line_g fb_g early vdd 0 start_ctl",
         "Cwrefg ref_g 0 8f",
         "Cwfbg fb_g 0 8f",
         "xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl",

@@ -13,7 +13,7 @@ Cwrxo rxo vss 14f
 
 * reference path: matched mux, start gate
 xgmuxd rxo rxo vss refm vdd vss gmux
-xstart refm rxo fbm preset ref_g line_g fb_g early vdd vss start_ctl
+xstart refm rxo fbm t4 preset ref_g line_g fb_g early vdd vss start_ctl
 Cwrefg ref_g vss 8f
 Cwfbg fb_g vss 8f
 

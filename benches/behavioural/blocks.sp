@@ -48,7 +48,7 @@ aor [a0 a1] y or
 ao [y] [out] bout
 .ends gmux
 
-.subckt start_ctl ref line fb preset ref_g line_g fb_g early vdd vss
+.subckt start_ctl ref line fb t4 preset ref_g line_g fb_g early vdd vss
 ai [ref line fb preset] [r l f p] bin
 ahi hi one
 alb l lb inv

@@ -1,4 +1,5 @@
-* start_ctl leaf bench: early flag for a short and a long loop, gate matching
+* start_ctl leaf bench: early flag for a short and a long loop, gate matching, and the line
+* pulse cleared by tap 4 for a 30% and a 60% reference
 .include ../../build/xschem/start_ctl.spice
 
 .param t600=1.6667n
@@ -16,11 +17,12 @@ x2 out mid vdd 0 sg13g2_dlygate4sd3_1
 .ends
 
 * the receiver drives ref and line, a buffer gives fb a clock edge, kit inverters load ref_g and fb_g
-.subckt case clk_s fb_d ref ref_g line_g fb_g early vdd preset
+* t4 stands for the line's tap 4, half way along the loop
+.subckt case clk_s fb_d t4 ref ref_g line_g fb_g early vdd preset
 xbr ref clk_s vdd 0 sg13g2_buf_2
 xbl line clk_s vdd 0 sg13g2_buf_2
 xbf fb fb_d vdd 0 sg13g2_buf_2
-xdut ref line fb preset ref_g line_g fb_g early vdd 0 start_ctl
+xdut ref line fb t4 preset ref_g line_g fb_g early vdd 0 start_ctl
 * the detector's inputs are close to a drive-2 inverter each
 xlr ref_load ref_g vdd 0 sg13g2_inv_2
 xlf fb_load fb_g vdd 0 sg13g2_inv_2
@@ -29,21 +31,29 @@ xlf fb_load fb_g vdd 0 sg13g2_inv_2
 v600 c600 0 pulse(0 {vdd} 1n {edge} {edge} {t600/2-edge} {t600})
 v300 c300 0 pulse(0 {vdd} 1n {edge} {edge} {t300/2-edge} {t300})
 
+* one delay cell, for tap 4 at an odd count
+.subckt single in out vdd
+x1 out in vdd 0 sg13g2_dlygate4sd3_1
+.ends
+
 * 600 MHz, loop of 2 cells (short) and 10 cells (long)
-xa c600 fba refa refga linega fbga earlya vdd preset case
+xa c600 fba a0 refa refga linega fbga earlya vdd preset case
+xta linega a0 vdd single
 xda1 linega fba vdd pair
-xb c600 fbb refb refgb linegb fbgb earlyb vdd preset case
+xb c600 fbb b2h refb refgb linegb fbgb earlyb vdd preset case
 xdb1 linegb b1 vdd pair
 xdb2 b1 b2 vdd pair
+xtb b2 b2h vdd single
 xdb3 b2 b3 vdd pair
 xdb4 b3 b4 vdd pair
 xdb5 b4 fbb vdd pair
 
 * 300 MHz, loop of 4 cells (short) and 18 cells (long)
-xc c300 fbc refc refgc linegc fbgc earlyc vdd preset case
+xc c300 fbc c1 refc refgc linegc fbgc earlyc vdd preset case
 xdc1 linegc c1 vdd pair
 xdc2 c1 fbc vdd pair
-xd c300 fbd refd refgd linegd fbgd earlyd vdd preset case
+xd c300 fbd d4h refd refgd linegd fbgd earlyd vdd preset case
+xtd d4 d4h vdd single
 xdd1 linegd d1 vdd pair
 xdd2 d1 d2 vdd pair
 xdd3 d2 d3 vdd pair
@@ -53,6 +63,17 @@ xdd6 d5 d6 vdd pair
 xdd7 d6 d7 vdd pair
 xdd8 d7 d8 vdd pair
 xdd9 d8 fbd vdd pair
+
+* 600 MHz, 30% and 60% reference, loop of 4 cells (about one period) with tap 4 half way:
+* the line pulse must end soon after tap 4's rise whatever the reference's duty
+v30 c30 0 pulse(0 {vdd} 1n {edge} {edge} {0.3*t600-edge} {t600})
+v60 c60 0 pulse(0 {vdd} 1n {edge} {edge} {0.6*t600-edge} {t600})
+xe c30 fbe e1 refe refge linege fbge earlye vdd preset case
+xde1 linege e1 vdd pair
+xde2 e1 fbe vdd pair
+xf c60 fbf f1 reff refgf linegf fbgf earlyf vdd preset case
+xdf1 linegf f1 vdd pair
+xdf2 f1 fbf vdd pair
 
 .tran 20p 30n
 
@@ -80,4 +101,17 @@ xdd9 d8 fbd vdd pair
 .meas tran ref_gate_ps param='(ref_out-ref_in)*1e12'
 .meas tran fb_gate_ps param='(fb_out-fb_in)*1e12'
 .meas tran gate_mismatch_ps param='(ref_out-ref_in-fb_out+fb_in)*1e12'
+
+* line pulse after the start, 30% and 60% reference: its width as a share of the period, and
+* the time from tap 4's rise to its fall
+.meas tran e_rise when v(linege)={vdd/2} rise=10
+.meas tran e_fall when v(linege)={vdd/2} fall=10
+.meas tran e_t4 when v(e1)={vdd/2} rise=10
+.meas tran f_rise when v(linegf)={vdd/2} rise=10
+.meas tran f_fall when v(linegf)={vdd/2} fall=10
+.meas tran f_t4 when v(f1)={vdd/2} rise=10
+.meas tran line_pulse_pct_30 param='(e_fall-e_rise)/t600*100'
+.meas tran line_pulse_pct_60 param='(f_fall-f_rise)/t600*100'
+.meas tran clear_ps_30 param='(e_fall-e_t4)*1e12'
+.meas tran clear_ps_60 param='(f_fall-f_t4)*1e12'
 .end
