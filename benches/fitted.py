@@ -39,6 +39,16 @@ def table(variable, xs, ys):
 
 # calibration: delay against slew, with every stage of a chain alike
 
+def chain(prefix, count, slew, vdd):
+    """count stages of one slew from src, named prefix_1 to prefix_count."""
+    lines, previous = [], "src"
+    for number in range(1, count + 1):
+        node = f"{prefix}_{number}"
+        lines += stage(node, previous, node, f"{slew:.6g}", vdd)
+        previous = node
+    return lines
+
+
 def calibration_deck(slews, trim_slews, line_slew, vdd, data):
     """Lines of eight stages, one a slew, and for the trimmed cell a line at line_slew followed
     by one rising-slew stage, one a trim slew. Every line is driven by the same 50 ps edges."""
@@ -47,19 +57,11 @@ def calibration_deck(slews, trim_slews, line_slew, vdd, data):
              f"vin src 0 pulse(0 {vdd:g} 0.2n 50p 50p {half - 50e-12:.4e} {CALIBRATION_PERIOD:.4e})"]
     probes = []
     for index, slew in enumerate(slews):
-        previous = "src"
-        for number in range(1, 8 * SECTIONS + 1):
-            node = f"l{index}_{number}"
-            lines += stage(f"l{index}_{number}", previous, node, f"{slew:.6g}", vdd)
-            previous = node
+        lines += chain(f"l{index}", 8 * SECTIONS, slew, vdd)
         probes += [f"v(l{index}_{8 * SECTIONS})"]
     for index, slew in enumerate(trim_slews):
-        previous = "src"
-        for number in range(1, 4 * SECTIONS + 1):
-            node = f"t{index}_{number}"
-            lines += stage(f"t{index}_{number}", previous, node, f"{line_slew:.6g}", vdd)
-            previous = node
-        lines += stage(f"t{index}_c", previous, f"t{index}_c", f"{slew:.6g}", vdd, fall=f"{FALL_SLEW:g}")
+        lines += chain(f"t{index}", 4 * SECTIONS, line_slew, vdd)
+        lines += stage(f"t{index}_c", f"t{index}_{4 * SECTIONS}", f"t{index}_c", f"{slew:.6g}", vdd, fall=f"{FALL_SLEW:g}")
         probes += [f"v(t{index}_{4 * SECTIONS})", f"v(t{index}_c)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option method=trap",
               f"tran 2p {2.2 * CALIBRATION_PERIOD:.4e}", f"wrdata {data} v(src) {' '.join(probes)}", ".endc", ".end"]
