@@ -105,12 +105,27 @@ T {clear: armed once tap 4 is low with line_g high, fires on tap 4's rise, ends 
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 880 -240 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 840 -240 0 0 {name=l57 sig_type=std_logic lab=line_g}
 C {lab_pin.sym} 920 -240 0 1 {name=l58 sig_type=std_logic lab=lgn}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 880 -160 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 840 -160 0 0 {name=l59 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 920 -160 0 1 {name=l60 sig_type=std_logic lab=t4n}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 960 -180 0 0 {name=x21 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 900 -200 0 0 {name=l83 sig_type=std_logic lab=t4n}
+C {lab_pin.sym} 900 -160 0 0 {name=l84 sig_type=std_logic lab=line_n}
+T {tap 4 sees one small inverter: each fF on it adds to q} 1040 -60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=Mq1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -80 0 0 {name=Mq2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -170 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -140 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -50 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 -80 0 1 {name=l86 sig_type=std_logic lab=vss}
+N 1060 -110 1080 -110 {lab=t4}
+N 1080 -140 1080 -80 {lab=t4}
+C {lab_pin.sym} 1060 -110 0 0 {name=l87 sig_type=std_logic lab=t4}
+N 1120 -110 1160 -110 {lab=t4n}
+C {lab_pin.sym} 1160 -110 0 1 {name=l88 sig_type=std_logic lab=t4n}
+N 1020 -180 1030 -180 {lab=t4l}
+N 1030 -220 1030 -180 {lab=t4l}
+N 1030 -220 1040 -220 {lab=t4l}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1100 -240 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1040 -260 0 0 {name=l61 sig_type=std_logic lab=lgn}
-C {lab_pin.sym} 1040 -220 0 0 {name=l62 sig_type=std_logic lab=t4}
+T {arms while tap 4 or the line is low, so a line stuck high still clears} 840 -130 0 0 0.18 0.18 {}
 N 1160 -240 1200 -240 {lab=arm_s}
 N 1200 -260 1240 -260 {lab=arm_s}
 N 1200 -260 1200 -240 {lab=arm_s}
