@@ -64,16 +64,16 @@ xdd7 d6 d7 vdd pair
 xdd8 d7 d8 vdd pair
 xdd9 d8 fbd vdd pair
 
-* 600 MHz, 30% and 60% reference, loop of 4 cells (about one period) with tap 4 half way:
-* the line pulse must end soon after tap 4's rise whatever the reference's duty
+* 600 MHz, 30% and 60% reference, loop of 2 cells with tap 4 after the first: the line pulse
+* must end soon after tap 4's rise whatever the reference's duty (a cell is 0.3 to 0.6 ns)
 v30 c30 0 pulse(0 {vdd} 1n {edge} {edge} {0.3*t600-edge} {t600})
 v60 c60 0 pulse(0 {vdd} 1n {edge} {edge} {0.6*t600-edge} {t600})
 xe c30 fbe e1 refe refge linege fbge earlye vdd preset case
-xde1 linege e1 vdd pair
-xde2 e1 fbe vdd pair
+xte linege e1 vdd single
+xde1 linege fbe vdd pair
 xf c60 fbf f1 reff refgf linegf fbgf earlyf vdd preset case
-xdf1 linegf f1 vdd pair
-xdf2 f1 fbf vdd pair
+xtf linegf f1 vdd single
+xdf1 linegf fbf vdd pair
 
 .tran 20p 30n
 
