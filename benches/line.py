@@ -70,7 +70,8 @@ def gate_lines(paths):
     if defines(paths["netlist"], "start_ctl"):
         # start_ctl is released once; the per-edge force clears only the detectors
         return ["vpre pre 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
-                "xstart in in fbm t4 pre ref_g line_g fb_g early vdd 0 start_ctl"]
+                "xstart in in fbm t4 pre ref_g line_g fb_g early vdd 0 start_ctl",
+                "Cwt4s t4 0 5f"]
     return ["xgate line_g in vdd vdd 0 sg13g2_and2_2"]
 
 

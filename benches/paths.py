@@ -61,6 +61,7 @@ def front_lines(vdd, source):
         "xstart refm rxo fbm t4 preset ref_g line_g fb_g early vdd 0 start_ctl",
         "Cwrefg ref_g 0 8f",
         "Cwfbg fb_g 0 8f",
+        "Cwt4s t4 0 5f",
         "xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl",
     ]
 

@@ -16,6 +16,8 @@ xgmuxd rxo rxo vss refm vdd vss gmux
 xstart refm rxo fbm t4 preset ref_g line_g fb_g early vdd vss start_ctl
 Cwrefg ref_g vss 8f
 Cwfbg fb_g vss 8f
+* tap 4 back to start_ctl beside the line's input, about 50 um
+Cwt4s t4 vss 5f
 
 * detector and pump
 xpfd ref_g fb_g preset up upb dn dnb vdd vss pfd
