@@ -83,7 +83,10 @@ def search_deck(env, period, points, vc1):
         ".control",
         "set num_threads=1",
     ]
-    stop = 0.2e-9 + (SEARCH_CYCLES + 2.5) * period
+    # start_ctl lets a reference edge pass only once tap 4 has cleared the line's input, so a line
+    # slower than two periods skips every other edge while its mirrors settle from the operating
+    # point; edges still pair by count, and the run leaves room for two skipped edges
+    stop = 0.2e-9 + (SEARCH_CYCLES + 4.5) * period
     for index, (band, vctrl) in enumerate(points):
         b0, b1, b2 = band_levels(band, vdd)
         lines += [
