@@ -108,9 +108,9 @@ C {lab_pin.sym} 920 -240 0 1 {name=l58 sig_type=std_logic lab=lgn}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 960 -180 0 0 {name=x21 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 900 -200 0 0 {name=l83 sig_type=std_logic lab=t4n}
 C {lab_pin.sym} 900 -160 0 0 {name=l84 sig_type=std_logic lab=line_n}
-T {tap 4 sees one minimum inverter: each fF on it adds to q} 1040 -60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=Mq1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -80 0 0 {name=Mq2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tap 4 sees one small inverter: each fF on it adds to q} 1040 -60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=Mq1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -80 0 0 {name=Mq2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -170 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -140 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -50 0 1 {name=l85 sig_type=std_logic lab=vss}
