@@ -17,9 +17,13 @@ cell faster.
      - ``in out vdd vss``
      - CMOS receiver, non-inverting, drives the line gate, the dummy gmux and div8
    * - start_ctl
-     - ``ref line fb preset ref_g line_g fb_g early vdd vss``
+     - ``ref line fb t4 preset ref_g line_g fb_g early vdd vss``
      - two kit flip-flops on the falling edge of ``line``, cleared by ``preset``;
        ``line_g`` opens one falling edge after release, ``ref_g`` one cycle later;
+       ``line_g`` rises with ``line`` through a pass gate, is held high after a
+       latch shuts the gate, and is cleared by the rise of ``t4`` (tap 4); the
+       gate opens again once ``line`` is low, so the line carries about T/2
+       for any input duty;
        ``fb_g`` is ``fb`` through a matched, always open gate; ``early`` latches
        a feedback edge that comes first after release and holds until the next preset
    * - pfd

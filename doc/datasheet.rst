@@ -99,11 +99,18 @@ rising path, so the hand-off to clk_corr moves the phase only by the mismatch
 between the two. out_en and pwcl_en then open the output and start the duty
 loop.
 
-Example: at 600 MHz and typ the set path p is about 196 ps, the reset path q
-about 133 ps and the line gate g about 16 ps, so the trimmed cell's duty point
-g + 2q - p is about 86 ps. The line then runs at about 170 ps a stage, and the
-trimmed cell only has to cover the few tens of picoseconds by which its delay
-at vmid differs from that point.
+The line carries one pulse for each rising reference edge: start_ctl passes
+the edge, then holds the line's input high until tap 4 rises and clears it,
+so the pulse is about T/2 wide for any reference duty from 30 to 60%, and the
+line never sees the reference's falling edge. A reference that parks high
+leaves the line's input low once tap 4 has cleared it.
+
+Example (detector bench, signoff sim at typ, schematic): at 600 MHz the set
+path p is about 181 ps, the reset path q about 134 ps and the line gate g
+about 20 ps, so the trimmed cell's duty point g + 2q - p is about 108 ps. The
+line then runs at about 170 ps a stage, and the trimmed cell only has to
+cover the few tens of picoseconds by which its delay at vmid differs from
+that point.
 
 Known limits of this revision
 -----------------------------

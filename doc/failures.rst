@@ -281,6 +281,43 @@ Model, logic and loop bench
   Its delay moved by up to 9 ps a stage with the simulator's step, because the
   step control saw no curvature at the edges. Each stage now slews with soft
   limits, and its slew is calibrated against delay at the start of the run.
+- The ten transistor cycles that should start in lock lost the feedback edge in
+  flight and the next ones, and the loop relocked with vctrl 0.1 to 0.15 V
+  higher. Two causes, found in turn:
+
+  - The run started its line from the fitted line's stage voltages. Each
+    dstage inverts and each fitted stage does not, so half the taps started
+    upside down; and no state of the transistor line matches the fitted
+    line's ramps in any case. The line's state now comes from the transistor
+    line's own run, with the core's tap loads, over the settling run's last
+    three cycles of the line gate.
+  - With that state, the line still lost every edge: the transistor line eats
+    the reference's 30% pulse at the lock point the block benches give.
+    Hand runs of the line alone with its tap loads, at typ, band 1, vctrl
+    0.627 V (the loop bench's line deck with a pulse source; schematic): a
+    pulse of 0.3 T never reached tap 8, while 0.4, 0.5 and 0.6 T passed every
+    edge. The front of a narrow pulse is slower than its back in each stage,
+    so it shrinks from 510 ps to nothing in six stages. The line bench
+    measures with a 50% input, and the fitted line passes any pulse, so
+    neither showed it; the behavioural line met the same limit (first entry).
+  - Fix: start_ctl now shapes the line's pulse. The pass gate still passes
+    the reference's rising edge (g unchanged); a latch then shuts it, a weak
+    holder keeps line_g high, and tap 4's rise fires a clear that lasts until
+    line_g is low. The gate opens again once the reference is low. The line
+    carries about T/2 for any input duty: the start_ctl leaf bench gives
+    54.4% for both a 30% and a 60% reference at typ. Two earlier tries in
+    hand runs: a holder alone until tap 4 passed 30% everywhere, but with a
+    60% reference at slow the pulse stayed 0.6 T wide and tap 4 was still
+    high when the next set came, so the detector missed it; a clear on tap
+    4's level shut the pass gate 520 ps after the rise at typ, after the 30%
+    reference had already fallen, and let the fall through.
+  - The first form of the clear armed only while tap 4 was low. In the
+    detector bench at 300 MHz, a reference parked high 0.55 T after its
+    last edge left a gap that died in the line, tap 4 stayed high, and
+    line_g stayed high for good. The clear now also arms while the
+    reference is low, so it recovers on the reference's next fall. The
+    detector bench's narrowest clk_corr phase, with the reference parked
+    high or sending a runt, went from 36.6% to 46.3% at typ.
 
 Crossings
 ---------

@@ -18,7 +18,7 @@ ref_in -> rx -+-> gmux (matched) -> start_ctl ------------------> pfd ref
               |                                    pfd fb <----- start_ctl (matched gate) <- gmux <-+
               |                    pfd -> cp -> vctrl (cap_cmim) -> every stage                     |
               +-> start_ctl -> dstage x8 (band b[2:0])                                               |
-                                  | tap 4       | tap 8                                              |
+                   ^ cleared by tap 4 | tap 4   | tap 8                                              |
                                  pgen          tcell (vc1) -> pgen -> htd -> clk_corr --------- in 1 |
                                   +--------------------------------> ^                               |
                                                 tap 8 -> tcell copy -> pgen -> htd replica ---- in 0-+
@@ -33,16 +33,27 @@ cell. Together they give d_t = g + 2q - p, a sum of gate delays that is the
 same at every frequency and band, so the trimmed cell only makes up the
 difference between the set and reset paths.
 
+The line carries one pulse of about T/2 for each reference edge, whatever the
+input duty: start_ctl passes the reference's rising edge and clears the line's
+input when tap 4 rises. A starved line shrinks a pulse much shorter than that,
+and the 30% reference at 600 MHz (about 2.4 d) died in the line before tap 8
+(doc/failures.rst).
+
 ## Results
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. This revision
 ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 
 All figures are from the schematic with estimated wire loads (no layout is
-drawn yet). Line figures come from the line bench's `signoff sim` runs of the
-previous revision, whose line is unchanged. Model figures come from model bench
-runs in CI's run of commit 724652b, and so do the loop figures (loop bench,
-two-run form).
+drawn yet). Line figures come from the line bench's `signoff sim` runs of an
+earlier revision, and model figures from the model bench in CI's run of commit
+724652b; both came before start_ctl began to clear the line's pulse at tap 4,
+which moves the line's delay a little, and were not repeated for this table.
+Loop figures (loop bench, two-run form) and the trimmed-cell budget come from
+`signoff sim` runs of commit d22bc4a, which has the clear. The detector bench's
+figures come from runs of the same circuits: slow from d22bc4a, typ with the
+bench's longer lock search of commit 306ca8e, and fast from 306ca8e, whose
+tap-4 inverter in start_ctl was at the minimum size (0c203d2 put it back).
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -53,50 +64,52 @@ two-run form).
 | bandwidth over fref (0.05 or less) | model | 0.023 | 0.023 | 0.028 | yes |
 | duty_model, 60% input (2% or less) | model | 0.19% | 0.76% | 0.36% | yes |
 | lock_typ, lock_corners (locked) | loop, runs in lock | 0 | 0 | 0 | no |
-| duty (2% or less) | loop, transistors in lock | 5.40% | 2.11% | 2.87% | no |
-| phase_error (50 ps or less) | loop, transistors in lock | 204.8 ps | 120.3 ps | 168.2 ps | no |
-| jitter, peak to peak (20 ps or less) | loop, transistors in lock | 71.6 ps | 19.9 ps | 54.4 ps | no |
-| min_pulse at the hand-off (40% or more) | loop, settling run | 48.4% | 47.0% | 48.7% | yes |
-| power at typ (8 mW or less) | loop, transistors in lock | 3.00 mW | | | yes |
-| model_agreement on the period step (20% or less) | loop, settling run | 14.0% | 11.6% | 13.9% | yes |
+| duty (2% or less) | loop, transistors in lock | 2.88% | 2.33% | 0.09% | no |
+| phase_error (50 ps or less) | loop, transistors in lock | 126.1 ps | 96.0 ps | 91.0 ps | no |
+| jitter, peak to peak (20 ps or less) | loop, transistors in lock | 6.8 ps | 13.6 ps | 2.7 ps | yes |
+| min_pulse at the hand-off (40% or more) | loop, settling run | 47.4% | 45.8% | 48.1% | yes |
+| power at typ (8 mW or less) | loop, transistors in lock | 3.14 mW | | | yes |
+| model_agreement on the period step (20% or less) | loop, settling run | 16.6% | 11.4% | 16.2% | yes |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
 The settling run locks, hands off without losing a feedback edge and holds
 lock_det through the hand-off and the period step at every corner; it holds
--17.7 ps (typ), -29.7 ps (slow) and -19.8 ps (fast) at the detector before the
-step (development runs of the same code). The ten transistor cycles that follow
-do not start cleanly from its state.
-Their first edges come 1.7 to 4 ns off and the correction run loses one to
-three feedback edges, so the duty, phase error, jitter and lock figures above
-describe a restart transient, not a settled loop.
+-13.2 ps (typ), -24.6 ps (slow) and -13.1 ps (fast) at the detector before the
+step. The ten transistor cycles that follow start from the line's own state
+and lose no edge, but the restart instant falls on clk_corr's fall, inside the
+detector's hold-off, so the first set is missed, the pump runs up for one
+period and the feedback then comes 93 to 147 ps early and recovers at about
+5 ps a cycle. The duty, phase error and lock figures above describe that
+recovery, not a settled loop.
 
 Budgets of the plan held as rows of the project's own configuration:
 
 | Row (budget of the plan) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| reset_path, q (180 ps or less at slow) | htd bench, schematic | 132.7 ps | 168.0 ps | 75.7 ps | yes |
-| line_gate, g (40 ps or less at slow) | htd bench, schematic | 16.1 ps | 24.1 ps | 11.1 ps | yes |
-| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench, CI run | 36.6% | 41.9% | 44.9% | no |
-| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench, schematic | 11.5 ps | 9.7 ps | 19.3 ps | yes |
+| reset_path, q (180 ps or less at slow) | htd bench, schematic | 134.1 ps | 180.6 ps | 77.4 ps | no |
+| line_gate, g (40 ps or less at slow) | htd bench, schematic | 20.2 ps | 28.7 ps | 14.9 ps | yes |
+| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench, schematic | 46.1% | 49.3% | 42.5% | yes |
+| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench, schematic | 20.3 ps | 21.3 ps | 24.6 ps | yes |
 | lock_hold, lock_det through 30 and 50 ps steps (1) | lockdet bench, schematic | 1 | 1 | 1 | yes |
 | detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench, schematic | 108.0 ps | 149.1 ps | 80.5 ps | yes |
 | duty_pump_match, dpump mismatch (4% or less) | dpump bench, schematic | 0.95% | 1.03% | 1.03% | yes |
-| handoff_step (30 ps or less) | loop, settling run | 6.2 ps | 17.0 ps | 6.5 ps | yes |
+| handoff_step (30 ps or less) | loop, settling run | 13.4 ps | 34.0 ps | 15.3 ps | no |
 
 The line bench also gives the loop gain a = Icp Kdl / C at every lock point
 that the band search picks: 0.057 to 0.165 at typ, 0.054 to 0.150 at slow and
 0.055 to 0.187 at fast, inside the plan's 0.02 to 0.25. The duty point g + 2q - p
-of the detector bench is 85.6 ps at typ, 93.4 ps at slow and 17.6 ps at fast.
+of the detector bench is 107.6 ps at typ, 138.6 ps at slow and 26.3 ps at fast
+(signoff sim of 306ca8e).
 
 ![Line tuning, typical corner](doc/line_tuning.png)
 
-Run times on the eight cores with five other simulations running: the settling
-run took 32 to 35 minutes a corner for 260 cycles, each ten-cycle run on
-transistors about 9 minutes, the ten timed cycles 66 to 84 seconds and the
-calibration of the fitted line about 40 seconds. The block record, which the
-line, model and loop benches share, takes about 25 minutes a corner with the
-line swept two bands at a time.
+Run times of the `signoff sim` runs of d22bc4a, three corners at once on eight
+cores beside two other benches: the block record, which the line, model and
+loop benches share, 22 to 29 minutes a corner with the line swept two bands at
+a time; the settling run 21 to 29 minutes for 260 cycles; the ten timed cycles
+46 to 64 seconds; each ten-cycle run on transistors 5.5 to 6.5 minutes, after
+the line's own run of about 20 seconds.
 
 ## Commands
 
