@@ -318,6 +318,10 @@ Model, logic and loop bench
     reference is low, so it recovers on the reference's next fall. The
     detector bench's narrowest clk_corr phase, with the reference parked
     high or sending a runt, went from 36.6% to 46.3% at typ.
+  - Still open: the runs in lock restart 0.6 T after a reference edge, on
+    clk_corr's fall and inside the detector's hold-off, so the main detector
+    misses the first set and the pump runs up for a period. A hand run that
+    restarts 0.15 T after the edge starts cleanly (listed as lock-restart).
 
 Crossings
 ---------

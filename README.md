@@ -45,24 +45,22 @@ Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. This revision
 ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 
 All figures are from the schematic with estimated wire loads (no layout is
-drawn yet). Line figures come from the line bench's `signoff sim` runs of an
-earlier revision, and model figures from the model bench in CI's run of commit
-724652b; both came before start_ctl began to clear the line's pulse at tap 4,
-which moves the line's delay a little, and were not repeated for this table.
-Loop figures (loop bench, two-run form) and the trimmed-cell budget come from
-`signoff sim` runs of commit d22bc4a, which has the clear. The detector bench's
-figures come from runs of the same circuits: slow from d22bc4a, typ with the
-bench's longer lock search of commit 306ca8e, and fast from 306ca8e, whose
-tap-4 inverter in start_ctl was at the minimum size (0c203d2 put it back).
+drawn yet). Line, model and loop figures come from CI's run of commit 49aea1d
+(`.ci/run` on a clean clone); its loop figures equal those of the `signoff sim`
+runs of commit d22bc4a, which the pending list names. The detector bench's
+figures come from `signoff sim` runs of the same circuits: slow from d22bc4a,
+typ with the bench's longer lock search of commit 306ca8e, and fast from
+306ca8e, whose tap-4 inverter in start_ctl was at the minimum size (0c203d2
+put it back); CI's run gave 134.1, 180.6 and 77.2 ps for q.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_fmax, highest locked frequency (600 MHz or more) | line bench | 974 MHz | 683 MHz | 1340 MHz | yes |
-| band_fmin, lowest locked frequency (300 MHz or less) | line bench | 126 MHz | 80 MHz | 201 MHz | yes |
-| band_overlap (10% or more) | line bench | 54.2% | 45.7% | 59.3% | yes |
+| band_fmax, highest locked frequency (600 MHz or more) | line bench | 921 MHz | 647 MHz | 1272 MHz | yes |
+| band_fmin, lowest locked frequency (300 MHz or less) | line bench | 125 MHz | 79 MHz | 198 MHz | yes |
+| band_overlap (10% or more) | line bench | 55.1% | 47.0% | 60.0% | yes |
 | lock_time, cold start with the search (512 cycles or less) | model | 248 | 288 | 248 | yes |
-| bandwidth over fref (0.05 or less) | model | 0.023 | 0.023 | 0.028 | yes |
-| duty_model, 60% input (2% or less) | model | 0.19% | 0.76% | 0.36% | yes |
+| bandwidth over fref (0.05 or less) | model | 0.025 | 0.024 | 0.027 | yes |
+| duty_model, 60% input (2% or less) | model | 0.24% | 1.04% | 0.34% | yes |
 | lock_typ, lock_corners (locked) | loop, runs in lock | 0 | 0 | 0 | no |
 | duty (2% or less) | loop, transistors in lock | 2.88% | 2.33% | 0.09% | no |
 | phase_error (50 ps or less) | loop, transistors in lock | 126.1 ps | 96.0 ps | 91.0 ps | no |
@@ -81,7 +79,13 @@ and lose no edge, but the restart instant falls on clk_corr's fall, inside the
 detector's hold-off, so the first set is missed, the pump runs up for one
 period and the feedback then comes 93 to 147 ps early and recovers at about
 5 ps a cycle. The duty, phase error and lock figures above describe that
-recovery, not a settled loop.
+recovery, not a settled loop. A hand run at typ that stops the settling run
+0.15 T after a reference edge instead, with clk_corr set and no reset under
+way, starts cleanly (dev script outside the project, same benches and
+circuits): phase error 46.1 ps, duty error 0.58%, jitter 3.4 ps, lock_det held
+and tail_locked 1; its correction run still starts 61 ps early, since the
+transistor line restarts about 40 ps faster than the fitted one. The bench
+does not do this yet.
 
 Budgets of the plan held as rows of the project's own configuration:
 
@@ -97,8 +101,8 @@ Budgets of the plan held as rows of the project's own configuration:
 | handoff_step (30 ps or less) | loop, settling run | 13.4 ps | 34.0 ps | 15.3 ps | no |
 
 The line bench also gives the loop gain a = Icp Kdl / C at every lock point
-that the band search picks: 0.057 to 0.165 at typ, 0.054 to 0.150 at slow and
-0.055 to 0.187 at fast, inside the plan's 0.02 to 0.25. The duty point g + 2q - p
+that the band search picks (CI's run of 49aea1d): 0.057 to 0.169 at typ, 0.053
+to 0.155 at slow and 0.054 to 0.177 at fast, inside the plan's 0.02 to 0.25. The duty point g + 2q - p
 of the detector bench is 107.6 ps at typ, 138.6 ps at slow and 26.3 ps at fast
 (signoff sim of 306ca8e).
 
