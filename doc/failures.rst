@@ -317,7 +317,8 @@ Model, logic and loop bench
     line_g stayed high for good. The clear now also arms while the
     reference is low, so it recovers on the reference's next fall. The
     detector bench's narrowest clk_corr phase, with the reference parked
-    high or sending a runt, went from 36.6% to 46.3% at typ.
+    high or sending a runt, went from 36.6% to 46.0% at typ (CI's run of
+    49aea1d).
   - Still open: the runs in lock restart 0.6 T after a reference edge, on
     clk_corr's fall and inside the detector's hold-off, so the main detector
     misses the first set and the pump runs up for a period. A hand run that

@@ -44,7 +44,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 540 -40 0 0 {name=Mt1 l=0.13u w=4u ng=2 m=1 model
 C {lab_pin.sym} 560 -40 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 -10 0 0 {name=l27 sig_type=std_logic lab=line}
 C {lab_pin.sym} 520 -40 0 0 {name=l28 sig_type=std_logic lab=bn}
-T {pass gate, g under 40 ps at slow; shut by bn/bp from line_g's rise until the line is low again} 520 8 0 0 0.18 0.18 {}
+T {pass gate, g under 40 ps at slow} 500 8 0 0 0.18 0.18 {}
+T {bn/bp shut it from line_g's rise until the line is low again} 600 -210 0 0 0.18 0.18 {}
 N 560 -130 560 -100 {}
 N 560 -100 560 -70 {}
 N 560 -100 680 -100 {lab=line_g}
@@ -54,7 +55,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 -40 0 0 {name=Mt3 l=0.13u w=0.5u ng=1 m=1 mod
 C {lab_pin.sym} 720 -40 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 -10 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 -40 0 0 {name=l32 sig_type=std_logic lab=q1_n}
-T {holds the line low while shut} 680 8 0 0 0.18 0.18 {}
+T {holds the line low until start} 660 40 0 0 0.18 0.18 {}
 N 720 -70 720 -100 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 520 120 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 460 100 0 0 {name=l33 sig_type=std_logic lab=ref}
@@ -101,31 +102,31 @@ C {lab_pin.sym} 1390 -360 0 1 {name=l55 sig_type=std_logic lab=bn}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1460 -360 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1500 -360 0 1 {name=l56 sig_type=std_logic lab=bp}
 T {nmos gate bn, pmos gate bp; q1_n keeps it shut until start} 1300 -310 0 0 0.18 0.18 {}
-T {clear: armed once tap 4 is low with line_g high, fires on tap 4's rise, ends when line_g is low} 840 -290 0 0 0.2 0.2 {}
+T {clear: armed once tap 4 is low with line_g high, fires on tap 4's rise, ends when line_g is low} 840 -305 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 880 -240 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 840 -240 0 0 {name=l57 sig_type=std_logic lab=line_g}
 C {lab_pin.sym} 920 -240 0 1 {name=l58 sig_type=std_logic lab=lgn}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 960 -180 0 0 {name=x21 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 900 -200 0 0 {name=l83 sig_type=std_logic lab=t4n}
 C {lab_pin.sym} 900 -160 0 0 {name=l84 sig_type=std_logic lab=line_n}
-T {tap 4 sees one small inverter: each fF on it adds to q} 1040 -60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=Mq1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -80 0 0 {name=Mq2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -170 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1120 -140 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1120 -50 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 -80 0 1 {name=l86 sig_type=std_logic lab=vss}
-N 1060 -110 1080 -110 {lab=t4}
-N 1080 -140 1080 -80 {lab=t4}
-C {lab_pin.sym} 1060 -110 0 0 {name=l87 sig_type=std_logic lab=t4}
-N 1120 -110 1160 -110 {lab=t4n}
-C {lab_pin.sym} 1160 -110 0 1 {name=l88 sig_type=std_logic lab=t4n}
+T {tap 4 sees one small inverter: each fF on it adds to q} 1600 -330 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -260 0 0 {name=Mq1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -200 0 0 {name=Mq2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -290 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 -260 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 -170 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 -200 0 1 {name=l86 sig_type=std_logic lab=vss}
+N 1620 -230 1640 -230 {lab=t4}
+N 1640 -260 1640 -200 {lab=t4}
+C {lab_pin.sym} 1620 -230 0 0 {name=l87 sig_type=std_logic lab=t4}
+N 1680 -230 1720 -230 {lab=t4n}
+C {lab_pin.sym} 1720 -230 0 1 {name=l88 sig_type=std_logic lab=t4n}
 N 1020 -180 1030 -180 {lab=t4l}
 N 1030 -220 1030 -180 {lab=t4l}
 N 1030 -220 1040 -220 {lab=t4l}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1100 -240 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1040 -260 0 0 {name=l61 sig_type=std_logic lab=lgn}
-T {arms while tap 4 or the line is low, so a line stuck high still clears} 840 -130 0 0 0.18 0.18 {}
+T {arms while tap 4 or line is low} 880 -140 0 0 0.18 0.18 {}
 N 1160 -240 1200 -240 {lab=arm_s}
 N 1200 -260 1240 -260 {lab=arm_s}
 N 1200 -260 1200 -240 {lab=arm_s}
@@ -147,7 +148,7 @@ C {lab_pin.sym} 840 -40 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 -10 0 1 {name=l71 sig_type=std_logic lab=vss}
 N 840 -70 840 -100 {lab=line_g}
 N 720 -100 840 -100 {lab=line_g}
-T {clears line_g on tap 4: 2 um beats the holder's 0.3/1 um} 780 8 0 0 0.18 0.18 {}
+T {clears line_g on tap 4: 2 um beats the holder's 0.3/1 um} 760 18 0 0 0.18 0.18 {}
 T {weak holder: keeps line_g while the pass gate is shut} 1580 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -60 0 0 {name=Mh1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 20 0 0 {name=Mh2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
