@@ -17,7 +17,7 @@ for folder in (BENCHES, ROOT):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from loop import BenchError, defined_subcircuits, kit_cells, run_ngspice  # noqa: E402
+from runner import BenchError, defined_subcircuits, kit_cells, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
 
 EDGE = 50e-12

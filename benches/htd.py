@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop import BenchError, defined_subcircuits, kit_cells, run_ngspice  # noqa: E402
+from runner import BenchError, defined_subcircuits, kit_cells, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
 from paths import (EDGE, LOAD_CELLS, ROOT, band_levels, environment, front_lines,  # noqa: E402
                    measure_pqg, pwcl_lines)

@@ -3,7 +3,6 @@
 specification's two-run form. The settling run has the line and divider fitted to their benches;
 ten reference cycles on transistors alone then start in lock from its last state."""
 
-import os
 import re
 import subprocess
 import sys
@@ -14,11 +13,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from runner import (ROOT, BenchError, defined_subcircuits, environment, kit_cells,  # noqa: E402
+                    run_ngspice, transient_seconds)
 from measure import (average_power, crossings, duty_cycles, narrowest_phase, phase_error,  # noqa: E402
                      read_wrdata, response_error_pct, response_tau, tie_pp)
 
-ROOT = Path.cwd()
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LOGIC_SOURCES = ["benches/cosim/dll_logic_cosim.sv", "rtl/sync2.sv", "rtl/dll_logic.sv"]
 
 FREF = 600e6
@@ -65,56 +64,6 @@ MODELLED = (LINE, "xdll.xdiv.")
 # the line's ports in the core, which the line's own run also sets
 LINE_PORTS = ("t4", "t8", "tc", "tr")
 LINE_RUN_CYCLES = 3
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    try:
-        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "corner")}
-    except KeyError as missing:
-        raise BenchError(f"not run by signoff: {missing} is not set") from None
-
-
-def kit_cells(names, defined):
-    """Subcircuits of the kit's standard cells that the deck uses and the netlist lacks."""
-    text = KIT_CELLS.read_text()
-    blocks = []
-    for name in names:
-        if name.lower() in defined:
-            continue
-        found = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends", text)
-        if not found:
-            raise BenchError(f"no {name} in {KIT_CELLS}")
-        blocks.append(found[0])
-    return "\n".join(blocks)
-
-
-def defined_subcircuits(netlist):
-    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
-
-
-def run_ngspice(deck_path, log_path):
-    started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                          stdout=log_path.open("w"), stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-    log = log_path.read_text(errors="replace")
-    # a failed measure is an answer here, so only a dead run counts
-    if done.returncode != 0 or re.search(r"(?m)(simulation\(s\) aborted|Timestep too small|interrupted due to error|"
-                                         r"no such command|no such vector|time reversal|[Cc]annot open)", log):
-        tail = "\n".join(log.splitlines()[-15:])
-        raise BenchError(f"ngspice failed on {deck_path.name}:\n{tail}")
-    return log, seconds
-
-
-def transient_seconds(log):
-    found = re.search(r"(?m)^Transient analysis time = (\S+)", log)
-    if not found:
-        raise BenchError("ngspice printed no transient analysis time")
-    return float(found[1])
 
 
 def includes(env, models=None):

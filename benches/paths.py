@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop import BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
+from runner import BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()

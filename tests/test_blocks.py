@@ -3,7 +3,7 @@ import os
 import pytest
 
 from blocks import Deck, band_nets, echoed, handoff_step, netlist_source, pump_split, subcircuit_ports, wire_load
-from loop import BenchError
+from runner import BenchError
 
 NETLIST = """* two cells
 .subckt cp up upb dn dnb icp preset cp_en

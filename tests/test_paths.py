@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from loop import BenchError
+from runner import BenchError
 from measure import read_wrdata
 from paths import SIGNALS, path_delays
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from loop import BenchError
+from runner import BenchError
 from tcell import edge_delays, trim_curve, trim_figures, window
 
 PS = 1e-12
