@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import curve_fit
 
 EDGES = ("rise", "fall")
 
@@ -210,34 +211,58 @@ def _response(values, name):
     return values
 
 
-def response_error_pct(measured_s, model_s, step_s):
-    """RMS difference of two step responses, cycle by cycle, over the step's size, in percent.
+def decay_fit(errors_s):
+    """Amplitude, ratio a cycle and offset of errors_s as amplitude * ratio**n + offset.
 
-    Both are error sequences in seconds from the first comparison after the step, with
-    any static offset already removed. They must have the same length.
+    The ratio of a first-order sampled loop is 1 - a. Errors that do not decay (ratio
+    outside 0 to 1) or that the fit can't follow are an error.
+    """
+    errors = _response(errors_s, "decay")
+    cycles = np.arange(errors.size, dtype=float)
+    scale = float(np.max(np.abs(errors)))
+    if scale == 0:
+        raise ValueError("decay: the errors are all zero")
+
+    def shape(n, amplitude, ratio, offset):
+        return amplitude * ratio ** n + offset
+
+    # start from the ratio that the first half and the whole give, whichever decays
+    guess = 0.9
+    head = errors[0] - errors[-1]
+    if head != 0:
+        middle = (errors[errors.size // 2] - errors[-1]) / head
+        if 0 < middle < 1:
+            guess = middle ** (1 / (errors.size // 2))
+    try:
+        (amplitude, ratio, offset), _ = curve_fit(shape, cycles, errors / scale, p0=(head / scale, guess, errors[-1] / scale),
+                                                  bounds=((-np.inf, 0.0, -np.inf), (np.inf, 1.0, np.inf)))
+    except (RuntimeError, ValueError) as error:
+        raise ValueError(f"decay: no fit ({error})") from None
+    if not 0 < ratio < 0.999 or abs(amplitude) < 0.05:
+        raise ValueError(f"decay: the errors do not decay (ratio {ratio:.4f} a cycle, amplitude {amplitude * scale:.3g})")
+    return amplitude * scale, float(ratio), offset * scale
+
+
+def decay_agreement_pct(measured_s, model_s):
+    """Model against a measured decay of the phase error, both from the same first comparison.
+
+    The measured decay keeps its static offset, which its own fit takes out. rms_pct is the
+    RMS difference over the measured decay's amplitude, tau_pct the difference of the fitted
+    time constants (-1/ln ratio) over the model's, and error_pct the larger, so a loop gain off
+    by a factor of 2 fails on tau_pct even where the RMS difference stays small.
     """
     measured = _response(measured_s, "measured")
     modelled = _response(model_s, "model")
     if measured.size != modelled.size:
-        raise ValueError(f"responses differ in length: {measured.size} and {modelled.size}")
-    if not step_s or not math.isfinite(step_s):
-        raise ValueError(f"step must be finite and not zero, not {step_s}")
-    return float(100 * np.sqrt(np.mean((measured - modelled) ** 2)) / abs(step_s))
-
-
-def response_tau(errors_s, step_s):
-    """Settling time constant in cycles: the error summed over the response, over the step.
-
-    A first-order sampled loop, whose error shrinks by (1 - a) a cycle, gives 1/a. The
-    response must start with the step's sign, and a sum of the other sign is an error.
-    """
-    errors = _response(errors_s, "response")
-    if not step_s or not math.isfinite(step_s):
-        raise ValueError(f"step must be finite and not zero, not {step_s}")
-    tau = float(np.sum(errors) / step_s)
-    if tau <= 0:
-        raise ValueError(f"the response sums to {tau:.3g} steps: it does not follow the step's sign")
-    return tau
+        raise ValueError(f"decays differ in length: {measured.size} and {modelled.size}")
+    amplitude, ratio, offset = decay_fit(measured)
+    _, model_ratio, _ = decay_fit(modelled)
+    tau, model_tau = -1 / math.log(ratio), -1 / math.log(model_ratio)
+    rms = float(np.sqrt(np.mean((measured - offset - modelled) ** 2)))
+    rms_pct = 100 * rms / abs(amplitude)
+    tau_pct = 100 * abs(tau - model_tau) / model_tau
+    return {"tau": tau, "model_tau": model_tau, "offset": offset, "rms_pct": rms_pct, "tau_pct": tau_pct,
+            "error_pct": max(rms_pct, tau_pct)}
 
 
 def narrowest_phase(time_s, values, level, period_at):

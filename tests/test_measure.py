@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (average_power, crossings, duty_cycles, narrowest_phase, phase_error, pulse_widths,
-                     read_wrdata, response_error_pct, response_tau, tie_pp, worst)
+from measure import (average_power, crossings, decay_agreement_pct, decay_fit, duty_cycles, narrowest_phase, phase_error,
+                     pulse_widths,
+                     read_wrdata, tie_pp, worst)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 600e6
@@ -215,44 +216,48 @@ def geometric(a, step=33 * PS, cycles=40):
     return step * (1 - a) ** np.arange(cycles)
 
 
-def test_response_error_known_offset():
-    model = geometric(0.1)
-    assert response_error_pct(model + 3.3 * PS, model, 33 * PS) == pytest.approx(10.0)
-    assert response_error_pct(model, model, -33 * PS) == pytest.approx(0.0)
+def test_decay_fit_known_answer():
+    amplitude, ratio, offset = decay_fit(geometric(0.1, step=-100 * PS, cycles=30) + 12 * PS)
+    assert ratio == pytest.approx(0.9, abs=1e-4)
+    assert amplitude == pytest.approx(-100 * PS, rel=1e-3)
+    assert offset == pytest.approx(12 * PS, abs=0.05 * PS)
 
 
-def test_response_error_catches_sign_and_gain():
-    model = geometric(0.1)
-    # a swapped sign doubles every sample: 200% of the RMS of 0.9^n over 40 cycles
-    rms = np.sqrt(np.mean(0.81 ** np.arange(40)))
-    assert response_error_pct(-model, model, 33 * PS) == pytest.approx(200 * rms)
-    slow = response_error_pct(geometric(0.05), model, 33 * PS)
-    assert 10 < slow < 40
-    assert response_error_pct(model, geometric(0.05), 33 * PS) == pytest.approx(slow)
+def test_decay_agreement_same_loop():
+    found = decay_agreement_pct(geometric(0.1, -100 * PS, 30) - 15 * PS, geometric(0.1, -100 * PS, 30))
+    assert found["tau"] == pytest.approx(-1 / np.log(0.9), rel=1e-3)
+    assert found["offset"] == pytest.approx(-15 * PS, abs=0.05 * PS)
+    assert found["error_pct"] < 0.5
 
 
-@pytest.mark.parametrize("measured, model, step", [
-    (geometric(0.1), geometric(0.1, cycles=39), 33 * PS),
-    (geometric(0.1)[:3], geometric(0.1)[:3], 33 * PS),
-    (np.append(geometric(0.1)[:-1], np.nan), geometric(0.1), 33 * PS),
-    (geometric(0.1), geometric(0.1), 0.0),
+def test_decay_agreement_fails_a_factor_of_two_either_way():
+    model = geometric(0.1, -100 * PS, 30)
+    faster = decay_agreement_pct(geometric(0.2, -100 * PS, 30), model)
+    slower = decay_agreement_pct(geometric(0.05, -100 * PS, 30), model)
+    # time constants 4.48 and 19.5 cycles against 9.49
+    assert faster["tau_pct"] == pytest.approx(100 * (9.491 - 4.481) / 9.491, abs=0.5)
+    assert slower["tau_pct"] == pytest.approx(100 * (19.50 - 9.491) / 9.491, abs=0.5)
+    assert faster["error_pct"] > 20 and slower["error_pct"] > 20
+    # the same pair the other way round is judged against the other model
+    assert decay_agreement_pct(model, geometric(0.2, -100 * PS, 30))["tau_pct"] == pytest.approx(
+        100 * (9.491 - 4.481) / 4.481, abs=1)
+
+
+def test_decay_agreement_catches_a_swapped_sign():
+    found = decay_agreement_pct(-geometric(0.1, -100 * PS, 30), geometric(0.1, -100 * PS, 30))
+    assert found["rms_pct"] == pytest.approx(200 * np.sqrt(np.mean(0.81 ** np.arange(30))), rel=1e-3)
+
+
+@pytest.mark.parametrize("measured, model", [
+    (geometric(0.1), geometric(0.1, cycles=39)),
+    (geometric(0.1)[:3], geometric(0.1)[:3]),
+    (np.append(geometric(0.1)[:-1], np.nan), geometric(0.1)),
+    (np.full(30, 5 * PS), geometric(0.1, cycles=30)),
+    (PS * 1.05 ** np.arange(30), geometric(0.1, cycles=30)),
 ])
-def test_response_error_bad_input(measured, model, step):
+def test_decay_agreement_bad_input(measured, model):
     with pytest.raises(ValueError):
-        response_error_pct(measured, model, step)
-
-
-def test_response_tau():
-    assert response_tau(geometric(0.2, cycles=400), 33 * PS) == pytest.approx(5.0)
-    assert response_tau(geometric(0.1, cycles=400), 33 * PS) == pytest.approx(10.0)
-    assert response_tau(-geometric(0.1, cycles=400), -33 * PS) == pytest.approx(10.0)
-
-
-def test_response_tau_wrong_sign():
-    with pytest.raises(ValueError, match="sign"):
-        response_tau(geometric(0.1), -33 * PS)
-    with pytest.raises(ValueError):
-        response_tau([1e-12, 2e-12], 33 * PS)
+        decay_agreement_pct(measured, model)
 
 
 # narrowest phase

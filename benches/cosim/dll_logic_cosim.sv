@@ -1,28 +1,41 @@
 `timescale 1ps / 1ps
 
-// dll_logic as the loop bench loads it into d_cosim, with the manual band written after reset
+// dll_logic as the loop bench loads it into d_cosim. The run starts near lock, so while rst_n is low
+// the core is held in acquisition with the band written and preset pulses the analog core's
+// start-up latches; the registers take over from the first clk_div edge after rst_n rises.
 module dll_logic_cosim #(parameter int BAND = 0) (
-  input  logic clk_div, rst_n, early, lock_det,
-  output logic preset, cp_en, sel_corr, out_en, pwcl_en, band0, band1, band2, ready
+  input  logic clk_div, rst_n, early, lock_miss,
+  output logic preset, cp_en, sel_corr, out_en, pwcl_en, miss_clr, band0, band1, band2, ready
 );
 
   logic [2:0] band;
   logic [7:0] rdata;
-  logic       arm, missing_clr, written;
-
-  // register write on the first clk_div edge after reset, before the flush ends
-  always_ff @(posedge clk_div or negedge rst_n)
-    if (!rst_n) written <= 1'b0;
-    else        written <= 1'b1;
+  logic       arm, missing_clr, core_preset;
 
   // missing, duty_flag and phase_flag have no detector in the core yet
   dll_logic logic_core (
-    .clk_div, .rst_n, .early, .lock_det,
+    .clk_div, .rst_n, .early, .lock_miss,
     .missing(1'b0), .duty_flag(1'b0), .phase_flag(1'b0),
-    .addr(2'd0), .wdata({4'd0, 3'(BAND), 1'b1}), .we(rst_n && !written), .rdata,
-    .band, .preset, .cp_en, .sel_corr, .out_en, .pwcl_en, .arm, .missing_clr, .ready
+    .addr(2'd0), .wdata(8'd0), .we(1'b0), .rdata,
+    .band, .preset(core_preset), .cp_en, .sel_corr, .out_en, .pwcl_en, .arm, .missing_clr, .miss_clr, .ready
   );
 
+  // acquisition past its preset, as after ACQ_PRESET with the manual band
+  initial begin
+    force logic_core.state       = logic_core.ACQUIRE;
+    force logic_core.band        = 3'(BAND);
+    force logic_core.manual      = 1'b1;
+    force logic_core.manual_band = 3'(BAND);
+    force logic_core.cp_en       = 1'b1;
+    wait (rst_n === 1'b1);
+    release logic_core.state;
+    release logic_core.band;
+    release logic_core.manual;
+    release logic_core.manual_band;
+    release logic_core.cp_en;
+  end
+
+  assign preset = core_preset | !rst_n;
   assign {band2, band1, band0} = band;
 
 endmodule
