@@ -1,9 +1,8 @@
 """The analog core, sampled once a reference cycle."""
 
-CONTROLS = ("band", "preset", "cp_en", "sel_corr", "out_en", "pwcl_en", "arm", "missing_clr")
-FLAGS = ("early", "lock_det", "missing", "missing_live", "duty_flag", "phase_flag")
+CONTROLS = ("band", "preset", "cp_en", "sel_corr", "out_en", "pwcl_en", "arm", "missing_clr", "miss_clr")
+FLAGS = ("early", "lock_miss", "missing", "missing_live", "duty_flag", "phase_flag")
 
-LOCK_COUNT = 8
 MONITOR_CYCLES = 8
 MONITOR_LOW, MONITOR_HIGH = 0.46, 0.54
 
@@ -24,12 +23,18 @@ class Core:
         T - D_replica / 2 - handoff_step + (duty_point - d_t(vc1)) / 2 + output_skew.
 
     controls is a mapping with every name of CONTROLS (band 0 to 7, the rest true or false);
-    a missing name raises KeyError. The returned flags are the names of FLAGS, as bool:
-    early (the first feedback edge after release came before its reference edge), lock_det
-    (LOCK_COUNT consecutive errors within lock_window * T, cleared by preset), missing (sticky,
-    set while arm is high, cleared by missing_clr), missing_live (no reference edge for
-    timeout_periods periods), duty_flag (clk_out's averaged duty outside the monitor's window)
-    and phase_flag (the last error outside the lock window).
+    a missing name raises KeyError, except miss_clr, which a caller that holds the loop in
+    lock can leave out. The returned flags are the names of FLAGS, as bool: early (the first
+    feedback edge after release came before its reference edge), lock_miss (sticky, set by
+    an error outside lock_window * T or by the lone feedback edge when the reference stops,
+    held set while preset is high, cleared by miss_clr), missing (sticky, set while arm is
+    high, cleared by missing_clr), missing_live (no reference edge for timeout_periods
+    periods), duty_flag (clk_out's averaged duty outside the monitor's window) and
+    phase_flag (the last error outside the lock window).
+
+    Both clears act at the start of the cycle, before its comparison. The logic's miss_clr
+    is clk_div's high phase, which lockdet takes once on its rising edge, so a caller that
+    steps the logic asserts it in the first reference cycle after each clk_div edge only.
 
     Clamps act within the cycle in which they are asserted: cp_en low holds vctrl at
     vsearch, preset with cp_en high holds it at vpreset, and pwcl_en low holds vc1 at vmid.
@@ -52,8 +57,7 @@ class Core:
         self.released = 0
         self.launched = False
         self.early = False
-        self.good = 0
-        self.lock_det = False
+        self.lock_miss = True
         self.missing = False
         self.missing_live = False
         self.idle = 0
@@ -92,11 +96,13 @@ class Core:
         band = int(controls["band"])
         if not 0 <= band <= 7:
             raise ValueError(f"band {band} is outside 0 to 7")
-        preset, cp_en, sel_corr, out_en, pwcl_en, arm, clear = (bool(controls[name]) for name in CONTROLS[1:])
+        preset, cp_en, sel_corr, out_en, pwcl_en, arm, clear = (bool(controls[name]) for name in CONTROLS[1:-1])
         params = self.params
         self.cycles += 1
         if clear:
             self.missing = False
+        if controls.get("miss_clr", False):
+            self.lock_miss = False
 
         # reference stopped
         if self.period is None:
@@ -105,8 +111,7 @@ class Core:
                 self.missing_live = True
                 self.missing = self.missing or arm
             self.launched = False
-            self.good = 0
-            self.lock_det = False
+            self.lock_miss = True
             self.compared = False
             self.duty = 0.0
             return self._flags(out_en)
@@ -134,8 +139,7 @@ class Core:
             self.released = 0
             self.launched = False
             self.early = False
-            self.good = 0
-            self.lock_det = False
+            self.lock_miss = True
             self.compared = False
             self.error = 0.0
             self.duty = 0.0
@@ -148,9 +152,8 @@ class Core:
             self.error = min(max(self.feedback_delay(band, sel_corr) - self.period, -self.period), self.period)
             if self.released == 2:
                 self.early = self.error < 0
-            inside = abs(self.error) < params.lock_window * self.period
-            self.good = self.good + 1 if inside else 0
-            self.lock_det = self.good >= LOCK_COUNT
+            if abs(self.error) >= params.lock_window * self.period:
+                self.lock_miss = True
         self.launched = True
 
         # output and duty pump
@@ -175,7 +178,7 @@ class Core:
         in_window = self.compared and abs(self.error) <= self.params.lock_window * self.last_period
         return {
             "early": self.early,
-            "lock_det": self.lock_det,
+            "lock_miss": self.lock_miss,
             "missing": self.missing,
             "missing_live": self.missing_live,
             "duty_flag": not MONITOR_LOW <= self.monitor <= MONITOR_HIGH,

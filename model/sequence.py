@@ -4,6 +4,7 @@ from .core import FLAGS, Core
 
 DIVIDE = 8
 ACQUIRE_CYCLES = 48
+STALE_SAMPLES = 3
 
 
 class StartUp:
@@ -15,11 +16,17 @@ class StartUp:
     preset with cp_en low, release, decide on the third edge after release and keep the
     bit when early is high), and a result of band 0 gets one more trial of band 0 itself.
     Acquisition presets 2 cycles with cp_en high and releases; early must be high on the
-    third edge after release, 2 samples of lock_det start the hand-off and 48 cycles
-    without lock fail the attempt. After 8 cycles of hand-off the state is "run" (out_en,
-    pwcl_en and arm high). In hand-off and run, 4 samples of lock_det low or the missing
-    flag drop the output and start again from the flush. A failed attempt is repeated
-    once, and a second failure in a row ends in "cal_fail".
+    third edge after release, and 48 cycles without lock fail the attempt.
+
+    miss_clr clears lock_miss after every sample, so each sample covers one clk_div cycle.
+    The samples seen on the first three edges after a release or a hand-off are not
+    counted. From the fourth edge after release, 2 clean samples in a row start the
+    hand-off (sel_corr). From the third edge after it, the first clean sample with the
+    missing flag low opens the output, and the state is "run" (out_en, pwcl_en and arm
+    high). In hand-off from the fourth edge, and in run, 4 samples with a miss in a row
+    or the missing flag drop the output and start again from the flush. "ready" follows
+    8 samples of duty_flag low in run. A failed attempt is repeated once, and a second
+    failure in a row ends in "cal_fail".
     """
 
     def __init__(self):
@@ -34,8 +41,9 @@ class StartUp:
         self.loss_count = 0
         self.quiet_count = 0
         self.ready = False
+        self.clearing = False
         self.controls = {"band": 0, "preset": False, "cp_en": False, "sel_corr": False, "out_en": False,
-                         "pwcl_en": False, "arm": False, "missing_clr": False}
+                         "pwcl_en": False, "arm": False, "missing_clr": False, "miss_clr": False}
 
     @property
     def cal_fail(self):
@@ -46,8 +54,9 @@ class StartUp:
         seen = self.sync[1]
         self.sync = [dict(flags), self.sync[0]]
         state, count = self.state, self.count
-        lock_next = self.lock_count + 1 if state == "acquire" and seen["lock_det"] else 0
-        loss_next = self.loss_count + 1 if state in ("handoff", "run") and not seen["lock_det"] else 0
+        fresh, miss = count >= STALE_SAMPLES, seen["lock_miss"]
+        lock_next = self.lock_count + 1 if state == "acquire" and fresh and not miss else 0
+        loss_next = self.loss_count + 1 if ((state == "handoff" and fresh) or state == "run") and miss else 0
         quiet_next = min(self.quiet_count + 1, 8) if state == "run" and not seen["duty_flag"] else 0
 
         state_next, count_next, band_next, failed = state, count + 1, self.band, False
@@ -91,7 +100,7 @@ class StartUp:
         elif state == "handoff":
             if loss_next == 4:
                 state_next = "drop"
-            elif count == 7:
+            elif count >= STALE_SAMPLES - 1 and not miss:
                 count_next = 0
                 state_next = "drop" if seen["missing"] else "run"
         elif state == "run":
@@ -126,7 +135,10 @@ class StartUp:
             "pwcl_en": state_next == "run",
             "arm": state_next == "run",
             "missing_clr": clear,
+            "miss_clr": self.clearing,
         }
+        # the RTL's clear enable is set on the first falling edge after reset
+        self.clearing = True
         return self.controls
 
 
@@ -134,17 +146,20 @@ def run(core, logic, cycles, until=None):
     """Step core and logic together for a number of reference cycles.
 
     clk_div has an edge every DIVIDE reference edges and stops while missing_live is high.
-    until(logic, core) is asked after every clk_div edge and ends the run when true. The
-    number of reference cycles run and the last flags are returned.
+    The core gets miss_clr in the first reference cycle after each edge only. until(logic,
+    core) is asked after every clk_div edge and ends the run when true. The number of
+    reference cycles run and the last flags are returned.
     """
     flags = dict.fromkeys(FLAGS, False)
+    controls = logic.controls
     edges = 0
     for cycle in range(1, cycles + 1):
-        flags = core.cycle(logic.controls)
+        flags = core.cycle(controls)
+        controls = dict(logic.controls, miss_clr=False)
         if core.period is not None and not flags["missing_live"]:
             edges += 1
             if edges % DIVIDE == 0:
-                logic.step(flags)
+                controls = logic.step(flags)
                 if until and until(logic, core):
                     return cycle, flags
     return cycles, flags
@@ -157,3 +172,12 @@ def lock_cycles(params, fref, duty_in=0.3, limit=2000):
     logic = StartUp()
     cycles, _ = run(core, logic, limit, lambda logic, core: logic.state in ("run", "cal_fail"))
     return cycles if logic.state == "run" else None
+
+
+def ready_cycles(params, fref, duty_in=0.3, limit=2000):
+    """Reference cycles from reset to ready (8 samples of duty_flag low in the state "run"),
+    or None when the sequence ends in cal_fail or ready has not risen within limit cycles."""
+    core = Core(params, fref, duty_in)
+    logic = StartUp()
+    cycles, _ = run(core, logic, limit, lambda logic, core: logic.ready or logic.cal_fail)
+    return cycles if logic.ready else None

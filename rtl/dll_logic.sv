@@ -2,18 +2,19 @@
 
 // Start-up and recovery sequencer of the DLL on clk_div, with its register block and self-test.
 // After reset we flush the line, search the band from the MSB with vctrl at vsearch and acquire from vpreset.
-// Lock hands the detector over to the corrected clock and then opens the output. A loss of lock or a missing
-// reference closes the output and runs the whole search again, and a second failed attempt in a row parks the
-// logic in cal_fail until reset.
+// Lock is counted here from lockdet's sticky miss flag, which we sample and clear once a cycle: two clean
+// cycles hand the detector over to the corrected clock, and the output opens once a sample taken after the
+// hand-off is clean. A loss of lock or a missing reference closes the output and runs the whole search again,
+// and a second failed attempt in a row parks the logic in cal_fail until reset.
 module dll_logic (
   input  logic       clk_div, rst_n,
-  input  logic       early, lock_det, missing, duty_flag, phase_flag,
+  input  logic       early, lock_miss, missing, duty_flag, phase_flag,
   input  logic [1:0] addr,
   input  logic [7:0] wdata,
   input  logic       we,
   output logic [7:0] rdata,
   output logic [2:0] band,
-  output logic       preset, cp_en, sel_corr, out_en, pwcl_en, arm, missing_clr, ready
+  output logic       preset, cp_en, sel_corr, out_en, pwcl_en, arm, missing_clr, miss_clr, ready
 );
 
   typedef enum logic [3:0] {
@@ -30,15 +31,27 @@ module dll_logic (
   } state_t;
 
   localparam logic [5:0] ACQUIRE_CYCLES = 6'd48;
+  localparam logic [5:0] STALE_SAMPLES  = 6'd3;
 
   // analog flags
-  logic early_s, lock_s, missing_s, duty_s, phase_s;
+  logic early_s, miss_s, missing_s, duty_s, phase_s;
 
   sync2 sync_early   (.clk(clk_div), .rst_n, .d(early),      .q(early_s));
-  sync2 sync_lock    (.clk(clk_div), .rst_n, .d(lock_det),   .q(lock_s));
+  sync2 sync_miss    (.clk(clk_div), .rst_n, .d(lock_miss),  .q(miss_s));
   sync2 sync_missing (.clk(clk_div), .rst_n, .d(missing),    .q(missing_s));
   sync2 sync_duty    (.clk(clk_div), .rst_n, .d(duty_flag),  .q(duty_s));
   sync2 sync_phase   (.clk(clk_div), .rst_n, .d(phase_flag), .q(phase_s));
+
+  // lock_miss clear
+  // miss_clr is clk_div's high phase, so lockdet clears its flag just after each sample and every
+  // sample covers one whole cycle. The enable changes on the falling edge to keep the pulse whole.
+  logic clear_en;
+
+  always_ff @(negedge clk_div or negedge rst_n)
+    if (!rst_n) clear_en <= 1'b0;
+    else        clear_en <= 1'b1;
+
+  assign miss_clr = clk_div && clear_en;
 
   // control register
   logic       manual;
@@ -68,10 +81,14 @@ module dll_logic (
   logic [2:0] loss_count, loss_next;
   logic [3:0] quiet_count, quiet_next;
   logic [2:0] trial;
+  logic       fresh;
 
+  // The samples seen on the first three edges after a release or a hand-off were taken before it or
+  // in the cycle where it happened, so neither count takes them. count is 3 on the fourth edge.
   always_comb begin
-    lock_next  = (state == ACQUIRE && lock_s) ? lock_count + 2'd1 : 2'd0;
-    loss_next  = ((state == HANDOFF || state == RUN) && !lock_s) ? loss_count + 3'd1 : 3'd0;
+    fresh      = count >= STALE_SAMPLES;
+    lock_next  = (state == ACQUIRE && fresh && !miss_s) ? lock_count + 2'd1 : 2'd0;
+    loss_next  = (((state == HANDOFF && fresh) || state == RUN) && miss_s) ? loss_count + 3'd1 : 3'd0;
     quiet_next = (state == RUN && !duty_s) ? ((quiet_count == 4'd8) ? 4'd8 : quiet_count + 4'd1) : 4'd0;
   end
 
@@ -154,10 +171,12 @@ module dll_logic (
           failed = 1'b1;
         end
 
+      // The third sample is the first taken after sel_corr rose. The output opens on the first clean
+      // one from there, so a miss while the multiplexer switches keeps it shut.
       HANDOFF:
         if (loss_next == 3'd4) begin
           state_next = DROP;
-        end else if (count == 6'd7) begin
+        end else if (count >= STALE_SAMPLES - 6'd1 && !miss_s) begin
           count_next = 6'd0;
           if (missing_s)
             state_next = DROP;
@@ -288,7 +307,7 @@ module dll_logic (
       2'd0:    rdata = {4'd0, manual_band, manual};
       2'd1:    rdata = {retry, band, missing_s, cal_fail, locked, ready};
       2'd2:    rdata = {test_done, test_busy, 3'd0, test_result};
-      default: rdata = {phase_s, duty_s, lock_s, early_s, state};
+      default: rdata = {phase_s, duty_s, miss_s, early_s, state};
     endcase
 
 endmodule

@@ -7,8 +7,8 @@ from cocotb.triggers import Timer
 import model
 
 DIVIDE = 8
-CONTROLS = ("preset", "cp_en", "sel_corr", "out_en", "pwcl_en", "arm", "missing_clr", "ready")
-INPUTS = ("early", "lock_det", "missing", "duty_flag", "phase_flag")
+CONTROLS = ("preset", "cp_en", "sel_corr", "out_en", "pwcl_en", "arm", "missing_clr", "miss_clr", "ready")
+INPUTS = ("early", "lock_miss", "missing", "duty_flag", "phase_flag")
 STATUS = 1
 
 # The simulated clk_div period is arbitrary, because the model counts reference cycles.
@@ -17,13 +17,14 @@ HALF_NS = 10
 
 @dataclass
 class Edge:
-    """Outputs just after a clk_div edge or a reset, and the model's flags at that time."""
+    """Outputs just after a clk_div edge or a reset, and the model's flags and phase error at that time."""
     cycle: int
     band: int
     outputs: dict
     flags: dict
     status: int
     reference: float = None
+    error: float = 0.0
 
     def __getattr__(self, name):
         outputs = self.__dict__.get("outputs", {})
@@ -48,13 +49,19 @@ class ClosedLoop:
     force: dict = field(default_factory=dict)
     cycle: int = 0
     writes: list = field(default_factory=list)
+    params: object = None
+    # a lock detector that lets its flag fall under preset
+    clean_under_preset: bool = False
+    held_clears: list = field(default_factory=list)
 
     def __post_init__(self):
-        self.params = model.load_corner(self.corner)
+        if self.params is None:
+            self.params = model.load_corner(self.corner)
         self.core = model.Core(self.params, self.fref, duty_in=self.duty_in)
         self.counted = 0
         self.flags = dict.fromkeys(model.FLAGS, False)
         self.reset_cycle = 0
+        self.clear = 0
 
     # DUT access
 
@@ -64,7 +71,12 @@ class ClosedLoop:
         return values
 
     def controls(self):
+        """The model's controls for one reference cycle. miss_clr is clk_div's high phase, so the
+        model takes it in the first reference cycle after an edge only, as lockdet takes its
+        rising edge."""
         values = self.outputs()
+        values["miss_clr"] = self.clear
+        self.clear = 0
         return {name: values[name] for name in model.CONTROLS}
 
     async def read(self, address):
@@ -91,7 +103,8 @@ class ClosedLoop:
         dut.rst_n.value = 0
         await Timer(1, unit="ns")
         self.edges.append(Edge(self.cycle, int(dut.band.value), self.outputs(), dict(self.flags),
-                               int(dut.rdata.value), self.core.fref))
+                               int(dut.rdata.value), self.core.fref, self.core.error))
+        self.clear = 0
         await Timer(HALF_NS, unit="ns")
         for _ in range(cycles):
             self.flags = self.core.cycle(self.controls())
@@ -103,7 +116,10 @@ class ClosedLoop:
     # one reference cycle, with a clk_div edge every DIVIDE reference edges
 
     async def step(self):
-        self.flags = dict(self.core.cycle(self.controls()))
+        controls = self.controls()
+        self.flags = dict(self.core.cycle(controls))
+        if self.clean_under_preset and controls["preset"]:
+            self.flags["lock_miss"] = False
         self.flags.update(self.force)
         self.cycle += 1
         if self.core.period is None or self.flags["missing_live"]:
@@ -129,10 +145,14 @@ class ClosedLoop:
         dut.addr.value = STATUS
         await Timer(1, unit="ns")
         record = Edge(self.cycle, int(dut.band.value), self.outputs(), dict(self.flags),
-                      int(dut.rdata.value), self.core.fref)
+                      int(dut.rdata.value), self.core.fref, self.core.error)
         self.edges.append(record)
-        await Timer(HALF_NS - 2, unit="ns")
+        self.clear = record.miss_clr
+        await Timer(HALF_NS - 3, unit="ns")
         dut.clk_div.value = 0
+        await Timer(1, unit="ns")
+        if int(dut.miss_clr.value):
+            self.held_clears.append(len(self.edges) - 1)
         return record
 
     async def run(self, cycles, until=None):

@@ -27,6 +27,8 @@ CASES = [
     "cold_start_fast_600",
     "calibration_too_slow",
     "calibration_too_fast",
+    "acquisition_slow_gain",
+    "miss_after_handoff",
     "loss_of_lock",
     "reset_in_operation",
     "stop_600_return_300",

@@ -1,5 +1,7 @@
 """Self-checking cases of dll_logic, in Icarus, closed around the phase-domain model."""
 
+import copy
+
 import cocotb
 from cocotb.triggers import Timer
 
@@ -7,9 +9,12 @@ import model
 from closed_loop import DIVIDE, INPUTS, ClosedLoop
 from record import record
 
-OUTPUTS = ("rdata", "band", "preset", "cp_en", "sel_corr", "out_en", "pwcl_en", "arm", "missing_clr", "ready")
+OUTPUTS = ("rdata", "band", "preset", "cp_en", "sel_corr", "out_en", "pwcl_en", "arm", "missing_clr", "miss_clr",
+           "ready")
 LOCK_LIMIT = 512
-HANDOFF_EDGES = 8
+HANDOFF_EDGES = 3
+STALE_SAMPLES = 3
+CLEAN_SAMPLES = 2
 READY_SAMPLES = 8
 LOSS_SAMPLES = 4
 SYNC_EDGES = 2
@@ -69,6 +74,33 @@ def check_preset_after_out_en(loop, misses):
             misses.check(not loop.edges[index - 1].out_en, f"preset rose at edge {index} while out_en was high")
 
 
+def seen(loop, index):
+    """The lock_miss sample that the logic acts on at edge index, taken two edges before."""
+    return loop.edges[index - SYNC_EDGES].flags["lock_miss"]
+
+
+def check_lock(loop, misses, lock, label):
+    """sel_corr rose on two clean samples, both taken after the first edge after release."""
+    edges = loop.edges
+    release = max(index for index in range(1, lock) if edges[index - 1].preset and not edges[index].preset)
+    clean = [lock - count for count in range(CLEAN_SAMPLES)]
+    misses.check(not any(seen(loop, index) for index in clean),
+                 f"{label}: sel_corr rose at edge {lock} on a sample with a miss in the model")
+    misses.check(lock - release >= STALE_SAMPLES + CLEAN_SAMPLES,
+                 f"{label}: sel_corr rose {lock - release} edges after release, on samples from before it")
+    window = loop.params.lock_window / edges[lock].reference
+    misses.check(abs(edges[lock].error) < window,
+                 f"{label}: the model's error is {edges[lock].error * 1e12:.0f} ps at sel_corr, outside the window")
+    return release
+
+
+def check_clears(loop, misses, label):
+    """miss_clr pulses on every edge from the second after reset and is low while clk_div is low."""
+    missed = [index for index in range(2, len(loop.edges)) if not loop.edges[index].miss_clr]
+    misses.check(not missed, f"{label}: no miss_clr pulse at edges {missed[:4]}")
+    misses.check(not loop.held_clears, f"{label}: miss_clr high after clk_div fell at edges {loop.held_clears[:4]}")
+
+
 def check_sequence(loop, misses, start, label, search=True):
     """Search, lock, hand-off, enables and ready in order from edge start; returns their edges."""
     edges = loop.edges
@@ -79,12 +111,12 @@ def check_sequence(loop, misses, start, label, search=True):
     ready = loop.first_rise("ready", start)
     if search:
         misses.check(bool(trials(loop, start, lock)), f"{label}: no band search before lock")
-    misses.check(edges[lock].flags["lock_det"] and edges[lock - 1].flags["lock_det"],
-                 f"{label}: sel_corr rose at edge {lock} without lock_det from the model")
+    check_lock(loop, misses, lock, label)
     if not misses.check(enable is not None, f"{label}: out_en never rose"):
         return lock, None, None
     misses.check(enable - lock == HANDOFF_EDGES,
                  f"{label}: out_en rose {enable - lock} edges after sel_corr, not {HANDOFF_EDGES}")
+    misses.check(not seen(loop, enable), f"{label}: out_en rose on a sample with a miss in the model")
     for name in ("pwcl_en", "arm"):
         misses.check(loop.first_rise(name, start) == enable, f"{label}: {name} did not rise with out_en")
     misses.check(all(edge.sel_corr for edge in edges[lock:enable + 1]), f"{label}: sel_corr fell during hand-off")
@@ -176,6 +208,7 @@ def cold_start_case(corner, mhz):
         await loop.reset()
         found = await lock_and_hold(loop, misses, label)
         check_preset_after_out_en(loop, misses)
+        check_clears(loop, misses, label)
         cycles = cycles_of(loop, found, loop.reset_cycle)
         want = expected_band(loop.params, loop.fref)
         misses.check(loop.edges[-1].band == want, f"{label}: band {loop.edges[-1].band}, the search should pick {want}")
@@ -229,6 +262,92 @@ async def calibration_too_fast(dut):
     await calibration_fails(dut, lambda params: 0.8 * params.line(0, params.line_vctrl[-1]), "reference too fast")
 
 
+# slow acquisition and a miss at the hand-off
+
+def straight_corner(fref, gain, error):
+    """typ's parameters with straight line and pump curves, so the loop gain is exactly gain and
+    band 3, which the search keeps, starts error early at vpreset."""
+    record = copy.deepcopy(model.load_corner("typ").record)
+    period = 1 / fref
+    slope = 1e-9
+    record["line"]["delay"] = [[period - error + (band - 3) * 400e-12 + slope * (record["vpreset"] - vctrl)
+                                for vctrl in record["line"]["vctrl"]] for band in range(8)]
+    current = gain * record["pump"]["cap"] / slope
+    for side in ("up", "down"):
+        record["pump"][side] = [[current] * len(record["pump"]["vctrl"]) for _ in range(8)]
+    return model.Params(record, "typ with straight curves")
+
+
+async def slow_acquisition(dut, misses, clean_under_preset):
+    fref, gain, error = 600e6, 0.02, 400e-12
+    label = "gain 0.02 from 400 ps" + (", flag low under preset" if clean_under_preset else "")
+    params = straight_corner(fref, gain, error)
+    start_error = params.feedback_delay(3, params.vpreset, params.vmid) - 1 / fref
+    misses.check(expected_band(params, fref) == 3, f"{label}: the search would not keep band 3")
+    misses.check(abs(start_error + error) < 1e-13, f"{label}: error at vpreset {start_error * 1e12:.1f} ps")
+    misses.check(abs(params.loop_gain(3, 0.6) - gain) < 1e-6, f"{label}: loop gain {params.loop_gain(3, 0.6):.4f}")
+
+    loop = ClosedLoop(dut, "typ", fref, params=params, clean_under_preset=clean_under_preset)
+    await loop.reset()
+    found = await lock_and_hold(loop, misses, label)
+    check_preset_after_out_en(loop, misses)
+    check_clears(loop, misses, label)
+    misses.check(len(trials(loop)) == 1, f"{label}: {len(trials(loop))} searches, not 1")
+    if found:
+        lock = found[0]
+        release = check_lock(loop, misses, lock, label)
+        taken = [index for index in range(release + 2, lock) if loop.edges[index].flags["lock_miss"]]
+        misses.check(len(taken) >= 3, f"{label}: {len(taken)} samples with a miss after release, the case needs 3 or more")
+        misses.check(seen(loop, lock - CLEAN_SAMPLES), f"{label}: sel_corr rose later than two clean samples")
+    record("cycles", {f"{label}, 600 MHz (band {loop.edges[-1].band})": cycles_of(loop, found, loop.reset_cycle)})
+
+
+@cocotb.test()
+async def acquisition_slow_gain(dut):
+    """Loop gain 0.02 from 400 ps early at 600 MHz, so the detector misses for several clk_div cycles
+    after release. The second run holds lock_miss low under preset, so the samples from before the
+    release look clean and only the logic's discard keeps them out of the count."""
+    misses = Misses(dut)
+    await slow_acquisition(dut, misses, clean_under_preset=False)
+    await slow_acquisition(dut, misses, clean_under_preset=True)
+    misses.done()
+
+
+@cocotb.test()
+async def miss_after_handoff(dut):
+    """A miss in the first sample taken after sel_corr rose keeps the output shut one edge longer."""
+    misses = Misses(dut)
+    label = "miss after hand-off"
+    loop = ClosedLoop(dut, "typ", 450e6)
+    await loop.reset()
+    await loop.run(4 * LOCK_LIMIT, until=lambda edge: edge.sel_corr)
+    lock = len(loop.edges) - 1
+    if not misses.check(loop.edges[lock].sel_corr, f"{label}: sel_corr never rose"):
+        misses.done()
+
+    loop.force["lock_miss"] = True
+    await loop.run(DIVIDE)
+    del loop.force["lock_miss"]
+    await loop.run(4 * LOCK_LIMIT, until=lambda edge: edge.ready)
+    await loop.run(64 * DIVIDE)
+    edges = loop.edges
+    misses.check(edges[lock + 1].flags["lock_miss"], f"{label}: no miss in the sample at edge {lock + 1}")
+    enable = loop.first_rise("out_en", lock)
+    if misses.check(enable is not None, f"{label}: out_en never rose"):
+        misses.check(enable == lock + HANDOFF_EDGES + 1,
+                     f"{label}: out_en rose {enable - lock} edges after sel_corr, not {HANDOFF_EDGES + 1}")
+        misses.check(not seen(loop, enable), f"{label}: out_en rose on a sample with a miss")
+        for name in ("pwcl_en", "arm"):
+            misses.check(loop.first_rise(name, lock) == enable, f"{label}: {name} did not rise with out_en")
+    misses.check(all(edge.sel_corr and not edge.preset for edge in edges[lock:]), f"{label}: the hand-off was dropped")
+    misses.check(edges[-1].ready and edges[-1].out_en, f"{label}: ready or out_en low at the end")
+    check_preset_after_out_en(loop, misses)
+    check_clears(loop, misses, label)
+    record("cycles", {f"{label}, typ 450 MHz": cycles_of(loop, (lock, enable, loop.first_rise("ready", lock)),
+                                                         loop.reset_cycle)})
+    misses.done()
+
+
 # loss of lock and reset in operation
 
 @cocotb.test()
@@ -239,14 +358,14 @@ async def loss_of_lock(dut):
     await lock_and_hold(loop, misses, "first lock")
 
     forced = len(loop.edges)
-    loop.force["lock_det"] = False
+    loop.force["lock_miss"] = True
     await loop.run(16 * DIVIDE, until=lambda edge: edge.preset)
-    del loop.force["lock_det"]
+    del loop.force["lock_miss"]
     drop = loop.first_rise("preset", forced)
     dropped = loop.falls("out_en", forced)
-    if misses.check(drop is not None and dropped, "out_en or preset did not move after lock_det fell"):
+    if misses.check(drop is not None and dropped, "out_en or preset did not move after lock_miss rose"):
         misses.check(dropped[0] - forced <= LOSS_SAMPLES + SYNC_EDGES,
-                     f"out_en fell {dropped[0] - forced} edges after lock_det, over {LOSS_SAMPLES + SYNC_EDGES}")
+                     f"out_en fell {dropped[0] - forced} edges after lock_miss, over {LOSS_SAMPLES + SYNC_EDGES}")
         misses.check(dropped[0] - forced >= LOSS_SAMPLES, f"out_en fell after only {dropped[0] - forced} low samples")
         misses.check(not loop.edges[dropped[0]].ready, "ready stayed high after out_en fell")
         misses.check(drop > dropped[0], "preset rose before out_en fell")
@@ -313,9 +432,10 @@ async def stop_and_return(dut, first_mhz, second_mhz):
     pulses = loop.rises("missing_clr", returned)
     if misses.check(len(pulses) == 1, f"{len(pulses)} missing_clr pulses after the return, not 1") and found and found[1]:
         lock, enable = found[0], found[1]
-        misses.check(edges[pulses[0]].flags["lock_det"], "missing_clr came before lock_det was back")
+        misses.check(not any(seen(loop, pulses[0] - count) for count in range(CLEAN_SAMPLES)),
+                     "missing_clr came before two clean lock_miss samples")
         misses.check(lock <= pulses[0] < enable, "missing_clr not between lock and out_en")
-        misses.check(not edges[enable].flags["missing"], "missing still set when out_en rose")
+        misses.check(not edges[enable - SYNC_EDGES].flags["missing"], "out_en rose on a sample with missing set")
     want = expected_band(loop.params, second_mhz * 1e6)
     misses.check(edges[-1].band == want, f"band {edges[-1].band} after the return, the search should pick {want}")
     record("cycles", {f"return at {second_mhz} MHz after {first_mhz} MHz (band {band_before} to {edges[-1].band})":

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import model  # noqa: E402
 from model import analysis  # noqa: E402
 from model.params import ParameterError, Params, load_corner  # noqa: E402
-from model.sequence import StartUp, lock_cycles, run  # noqa: E402
+from model.sequence import StartUp, lock_cycles, ready_cycles, run  # noqa: E402
 from model.table import collect  # noqa: E402
 
 VDD = 1.2
@@ -94,19 +94,111 @@ def test_worst_bandwidth_in_both_orders():
 
 def test_cold_start_hand_checked():
     # flush, three trials and acquisition presets end at clk_div edge 17 (cycle 136); the first
-    # comparison at cycle 138 is already in the window, so lock_det is seen at edges 21 and 22,
-    # and the hand-off runs edges 23 to 30: 240 reference cycles
-    assert lock_cycles(params(), FREF) == 240
+    # comparison at cycle 138 is already in the window, edges 18 to 20 see discarded samples,
+    # edges 21 and 22 the clean samples of edges 19 and 20, so sel_corr rises at edge 22 and
+    # the output opens at edge 25: 200 reference cycles
+    assert lock_cycles(params(), FREF) == 200
 
 
 def test_band_zero_costs_one_more_trial():
     corner = params(lock_band=0)
     assert model.search_band(corner, PERIOD) == 0
-    assert lock_cycles(corner, FREF) == 240 + 32
+    assert lock_cycles(corner, FREF) == 200 + 32
 
 
-def test_slow_acquisition_takes_longer():
-    assert lock_cycles(params(gain=0.02, preset_error=-0.2), FREF) > 240
+def test_slow_acquisition_counts_only_clean_cycles():
+    # 400 ps early at a = 0.02 stays outside the 250 ps window for comparisons 0 to 23 (cycles
+    # 138 to 161), so edge 21 (cycles 161 to 168) still samples a miss, edges 22 and 23 are clean,
+    # sel_corr rises at edge 25 and the output opens at edge 28
+    assert lock_cycles(params(gain=0.02, preset_error=-0.2), FREF) == 224
+
+
+def test_ready_hand_checked():
+    # the output opens at edge 25 (cycle 200) and the duty monitor's average passes 46% in the
+    # cycle of edge 28, so edges 30 to 37 see 8 samples of duty_flag low: 296 reference cycles
+    assert ready_cycles(params(), FREF) == 296
+
+
+def test_no_ready_without_a_good_duty_or_a_lock():
+    # 500 ps of output skew is a quarter of the period, past the trimmed cell's reach
+    assert lock_cycles(skewed(500e-12), FREF) == 200
+    assert ready_cycles(skewed(500e-12), FREF) is None
+    assert ready_cycles(params(), 3e9) is None
+
+
+def flag_sequence(step_flags, edges):
+    """StartUp stepped on given flags; step_flags(edge, logic) returns lock_miss for that edge.
+    Returns the state after each edge, edge 1 first."""
+    logic = StartUp()
+    states = []
+    for edge in range(1, edges + 1):
+        flags = dict.fromkeys(model.FLAGS, False)
+        flags["early"] = True
+        flags["lock_miss"] = step_flags(edge, logic)
+        logic.step(flags)
+        states.append(logic.state)
+    return states
+
+
+def first(states, name):
+    return states.index(name) + 1
+
+
+def test_stale_samples_are_not_counted():
+    # lock_miss low under preset, so the samples from before the release look clean
+    states = flag_sequence(lambda edge, logic: False, 40)
+    release = first(states, "acquire")
+    assert first(states, "handoff") == release + 5
+    assert first(states, "run") == release + 8
+
+
+@pytest.mark.parametrize("after, opened", [(1, 4), (2, 3)])
+def test_miss_just_after_handoff(after, opened):
+    # a miss in the first sample taken after sel_corr rose (edge H + 1, seen at H + 3) holds the
+    # output one edge longer; one in the next sample is seen after the output has opened
+    handoff = []
+
+    def miss(edge, logic):
+        if logic.state == "handoff" and not handoff:
+            handoff.append(edge - 1)
+        return bool(handoff) and edge == handoff[0] + after
+
+    states = flag_sequence(miss, 40)
+    assert first(states, "run") == handoff[0] + opened
+    assert "drop" not in states
+
+
+def test_four_counted_misses_drop_the_handoff():
+    # misses from edge H + 1 on: the one seen at H + 3 keeps the output shut but is not counted,
+    # and H + 4 to H + 7 make 4
+    handoff = []
+
+    def miss(edge, logic):
+        if logic.state == "handoff" and not handoff:
+            handoff.append(edge - 1)
+        return bool(handoff)
+
+    states = flag_sequence(miss, 40)
+    assert "run" not in states
+    assert first(states, "drop") == handoff[0] + 7
+
+
+def test_lock_miss_is_sticky_until_cleared():
+    core = model.Core(params(preset_error=-0.1), FREF)
+    controls = dict(dict.fromkeys(model.CONTROLS, False), band=3, cp_en=True)
+    clear = dict(controls, miss_clr=True)
+    # held under preset, kept through the release cycle, which has no comparison
+    assert core.cycle(dict(clear, preset=True))["lock_miss"]
+    assert core.cycle(controls)["lock_miss"]
+    assert not core.cycle(clear)["lock_miss"]
+    assert not core.cycle(controls)["lock_miss"]
+
+    # a period a third shorter puts the feedback 467 ps late, outside the 167 ps window
+    core.set_reference(1.5 * FREF)
+    assert core.cycle(clear)["lock_miss"]
+    core.set_reference(FREF)
+    assert core.cycle(controls)["lock_miss"]
+    assert not core.cycle(clear)["lock_miss"]
 
 
 def test_worst_lock_time_in_both_orders():
@@ -115,7 +207,7 @@ def test_worst_lock_time_in_both_orders():
     forward = analysis.worst_lock_cycles(slow, frequencies, (0.3,))
     backward = analysis.worst_lock_cycles(slow, frequencies[::-1], (0.3,))
     assert forward == backward == max(lock_cycles(slow, f) for f in frequencies)
-    assert forward > 240
+    assert forward > 200
 
 
 def test_reference_faster_than_every_band_ends_in_cal_fail():
@@ -139,7 +231,7 @@ def test_reference_stops_and_returns_at_another_frequency():
     _, flags = run(core, logic, 1)
     assert not flags["missing_live"]
     _, flags = run(core, logic, 1)
-    assert flags["missing_live"] and flags["missing"] and not flags["lock_det"]
+    assert flags["missing_live"] and flags["missing"] and flags["lock_miss"]
     core.set_reference(350e6)
     states = []
     run(core, logic, 3000, lambda logic, core: states.append(logic.state) or (logic.state == "run" and "flush" in states))
