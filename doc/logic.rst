@@ -3,10 +3,11 @@ Control logic
 
 ``dll_logic`` (``rtl/dll_logic.sv``) runs the DLL's start-up, band search, lock and
 recovery on ``clk_div``, the reference divided by 8. It has one clock and an
-asynchronous active-low reset, and every output is a flip-flop. Each analog flag
-(``early``, ``lock_det``, ``missing``, ``duty_flag``, ``phase_flag``) passes a
-two-flop synchronizer, so the logic acts on a flag two edges after it was
-sampled. All counts below are in ``clk_div`` cycles unless they say otherwise.
+asynchronous active-low reset, and every output except ``miss_clr`` is a
+flip-flop. Each analog flag (``early``, ``lock_miss``, ``missing``,
+``duty_flag``, ``phase_flag``) passes a two-flop synchronizer, so the logic acts
+on a flag two edges after it was sampled. All counts below are in ``clk_div``
+cycles unless they say otherwise.
 
 Operation
 ---------
@@ -25,21 +26,65 @@ itself, and ``early`` low there means that even the fastest band is too slow.
 
 Acquisition holds ``preset`` with ``cp_en`` high for 2 cycles (``vctrl`` at
 ``vpreset``) and releases it. ``early`` is read again on the third edge after
-this release. Once ``lock_det`` has been high on 2 samples in a row,
-``sel_corr`` rises and the detector's feedback moves to the corrected clock.
-Eight cycles later ``out_en``, ``pwcl_en`` and ``arm`` rise together, and
-``ready`` follows once ``duty_flag`` has been low on 8 samples in a row.
+this release. Lock is counted here, in clean ``clk_div`` cycles. The lock
+detector only keeps a sticky flag, ``lock_miss``, which any detector comparison
+outside the lock window (±T/8) sets and which is held set while ``preset`` is
+high. We clear it with ``miss_clr`` just after every sample, so each
+synchronized sample tells whether the whole cycle before it had a miss. Once 2
+samples in a row show no miss, ``sel_corr`` rises and the detector's feedback
+moves to the corrected clock. The output (``out_en``, ``pwcl_en`` and ``arm``)
+opens on the third edge after that, provided the sample seen there is clean,
+and ``ready`` follows once ``duty_flag`` has been low on 8 samples in a row.
 ``ready`` then stays high until the output closes.
 
+The synchronizer still carries samples from before a release or a hand-off for
+a few edges, so the logic skips them. The table gives the edges from the
+release (R) and from the edge where ``sel_corr`` rises (H).
+
+.. list-table:: Samples after a release and a hand-off
+   :header-rows: 1
+
+   * - Edge
+     - Sample seen
+     - Use
+   * - R+1, R+2
+     - taken under ``preset``
+     - not counted
+   * - R+3
+     - covers the release cycle, where ``preset`` falls as the flag is cleared
+     - not counted (``early`` is decided on this edge)
+   * - R+4 on
+     - whole cycles after the release
+     - lock count, so ``sel_corr`` rises at R+5 at the earliest
+   * - H+1, H+2
+     - taken before ``sel_corr`` rose
+     - not counted
+   * - H+3
+     - the first cycle after ``sel_corr`` rose, with the multiplexer's switch
+     - opens the output when clean, and a miss keeps it shut without counting
+       toward loss of lock
+   * - H+4 on
+     - later cycles
+     - the first clean one opens the output, and misses count toward loss of
+       lock
+
 For example, at 450 MHz with the typical corner's parameters the search keeps
-band 3, ``sel_corr`` rises 176 reference cycles after reset, ``out_en`` at 240
-and ``ready`` at 336.
+band 3, ``sel_corr`` rises 176 reference cycles after reset, ``out_en`` at 200
+and ``ready`` at 296. The model's ``sequence.StartUp`` follows the same rules,
+and ``sequence.lock_cycles`` and ``sequence.ready_cycles`` give the cycles from
+reset to the output's opening and to ``ready``.
+
+``miss_clr`` is ``clk_div``'s high phase, from the second edge after reset on.
+Its enable changes on the falling edge, so every pulse is whole. The lock
+detector must clear its flag once on the rising edge of ``miss_clr`` and keep a
+miss that comes while ``miss_clr`` is high, or part of every cycle would go
+unseen.
 
 Failed attempts and cal_fail
 ----------------------------
 
 An attempt fails when band 0 fails its own trial, when ``early`` is low after
-the acquisition release, or when ``lock_det`` does not come within 48 cycles of
+the acquisition release, or when ``sel_corr`` does not rise within 48 cycles of
 that release. The first failure starts again from the flush with the whole
 search. A second failure in a row sets ``cal_fail``, which holds ``preset``
 high and ``cp_en`` low until reset, with ``sel_corr``, ``out_en``, ``ready`` and
@@ -49,8 +94,8 @@ gets its own repeat.
 Loss of lock and a missing reference
 ------------------------------------
 
-During the hand-off or in lock, 4 samples of ``lock_det`` low close the output.
-In lock, the sticky ``missing`` flag does the same. ``out_en``, ``pwcl_en``,
+During the hand-off (from H+4) or in lock, 4 samples in a row with a miss
+close the output. In lock, the sticky ``missing`` flag does the same. ``out_en``, ``pwcl_en``,
 ``arm`` and ``ready`` fall on one edge, and ``preset`` rises on the next, so the
 output gate is always shut before the line is cleared. The logic then flushes
 and runs the whole search again, because a reference that comes back may have
@@ -58,11 +103,11 @@ another frequency and the band that it held can be too fast or too slow.
 
 While the reference is stopped the analog clock gate stops ``clk_div``, and the
 logic simply sees no edges. When the reference returns, the logic sees the
-sticky flag, closes the output and re-acquires. On the edge where ``lock_det``
-is back (the start of the hand-off) it pulses ``missing_clr`` for one cycle if
-the flag is still set, and the flag has cleared long before ``out_en`` rises 8
-cycles later. A flag that is still set at the end of the hand-off keeps the
-output shut and starts the sequence again.
+sticky flag, closes the output and re-acquires. On the edge where ``sel_corr``
+rises it pulses ``missing_clr`` for one cycle if the flag is still set. The
+sample that opens the output is taken at the end of that cycle, so the
+missing-edge detector must clear its flag within one cycle of the pulse. A flag
+that is still set there keeps the output shut and starts the sequence again.
 
 Manual band and self-test
 -------------------------
@@ -97,9 +142,10 @@ Ports
    * - ``early``
      - in
      - the first detector event after release came from the feedback
-   * - ``lock_det``
+   * - ``lock_miss``
      - in
-     - the lock detector's flag
+     - a detector comparison fell outside the lock window since the last
+       ``miss_clr``, or ``preset`` is high
    * - ``missing``
      - in
      - the missing-edge detector's sticky flag
@@ -130,6 +176,9 @@ Ports
    * - ``missing_clr``
      - out
      - one-cycle pulse that clears the sticky ``missing`` flag
+   * - ``miss_clr``
+     - out
+     - ``clk_div``'s high phase, clears ``lock_miss`` after each sample
    * - ``ready``
      - out
      - locked, output enabled and duty inside the monitor's window
@@ -162,8 +211,11 @@ Registers
    * - 3
      - debug
      - read
-     - 3:0: sequencer state, 4: early, 5: lock_det, 6: duty_flag, 7: phase_flag
-       (all synchronized)
+     - 3:0: sequencer state, 4: early, 5: lock_miss, 6: duty_flag, 7:
+       phase_flag (all synchronized)
+
+Note that debug bit 5 is the synchronized ``lock_miss``, so it reads 0 in a
+clean lock.
 
 .. list-table:: Sequencer states in the debug register
    :header-rows: 1
@@ -209,10 +261,12 @@ The testbench (``tb/``, run by ``make logic``) simulates the logic in Icarus
 through cocotb and closes its loops around the phase-domain model's core. The
 model runs 8 reference cycles for each ``clk_div`` edge with the logic's outputs
 and feeds its flags back, and ``clk_div`` has no edges while the model's live
-missing flag is high. Each case below is one test, and the bench prints the
-number of cases that fail as ``failures``. The reset test counts the output bits
-that hold x or z during and after reset, with every address read, and prints
-them as ``unknown_outputs``.
+missing flag is high. The bench reads ``miss_clr`` while ``clk_div`` is high
+and hands it to the model in the first reference cycle after the edge only, as
+the lock detector takes its rising edge. Each case below is one test, and the
+bench prints the number of cases that fail as ``failures``. The reset test
+counts the output bits that hold x or z during and after reset, with every
+address read, and prints them as ``unknown_outputs``.
 
 The loop run loads the same two files (``rtl/sync2.sv`` and ``rtl/dll_logic.sv``)
 into ngspice through d_cosim with Icarus. There the ports follow the module's
@@ -228,21 +282,35 @@ first.
      - every output bit known during and after reset
    * - cold start, typ, slow and fast at 300, 450 and 600 MHz
      - search before lock, the band that the search must pick from the model's
-       delays at ``vsearch``, ``sel_corr`` only with ``lock_det`` high,
-       enables together 8 cycles later, ``ready`` after 8 quiet samples, output
-       enabled within 512 reference cycles of reset, lock held for 512 more
+       delays at ``vsearch``, ``sel_corr`` only on two clean samples taken
+       after the three skipped ones and with the model's error inside the
+       window, enables together 3 cycles later on a clean sample, ``ready``
+       after 8 quiet samples, a ``miss_clr`` pulse on every edge from the
+       second and none while ``clk_div`` is low, output enabled within 512
+       reference cycles of reset, lock held for 512 more
    * - calibration too slow (128 MHz) and too fast (1157 MHz)
      - exactly two searches, then ``cal_fail`` held, and no ``sel_corr``,
        ``out_en``, ``ready`` or lock status at any time
-   * - loss of lock (``lock_det`` forced low)
+   * - acquisition at a loop gain of 0.02 from 400 ps early (600 MHz, typ with
+       straight line and pump curves), run once with the model's flag and once
+       with ``lock_miss`` forced low under ``preset``
+     - one search, 3 or more samples with a miss after the release, ``sel_corr``
+       on the first two clean samples and never on skipped ones, then the cold
+       start checks
+   * - miss after the hand-off (``lock_miss`` forced high in the first cycle
+       after ``sel_corr`` rose, typ 450 MHz)
+     - ``out_en``, ``pwcl_en`` and ``arm`` rise one edge later than usual, on a
+       clean sample, and the hand-off is kept
+   * - loss of lock (``lock_miss`` forced high)
      - ``out_en`` and ``ready`` fall after 4 to 6 edges, ``preset`` after them,
        full search and a new lock
    * - reset in operation
      - outputs and status cleared at once, then a full cold start
    * - reference stops at 600 MHz and returns at 300 MHz, and the reverse
      - no ``clk_div`` edge while stopped, output closed, full search, one
-       ``missing_clr`` pulse with ``lock_det`` back and before ``out_en``, the
-       new frequency's band
+       ``missing_clr`` pulse after two clean samples and before ``out_en``,
+       ``missing`` clear in the sample that opens the output, the new
+       frequency's band
    * - manual band
      - no search, the manual band throughout, register read-back
    * - status and self-test
@@ -251,6 +319,10 @@ first.
 
 Every case also checks that ``preset`` and ``out_en`` are never high together
 and that ``out_en`` is low on the edge before ``preset`` rises.
+
+The figures below come from the logic bench (``signoff sim signoff/dll.toml
+logic``) at commit ecb8070, around the model's committed corner table, which is
+still the estimate from the plan's budgets and not a schematic measurement.
 
 .. list-table:: Reference cycles from reset or from the reference's return
    :header-rows: 1
@@ -263,55 +335,65 @@ and that ``out_en`` is low on the edge before ``preset`` rises.
    * - typ 300 MHz
      - 5
      - 176
-     - 240
-     - 336
+     - 200
+     - 296
    * - typ 450 MHz
      - 3
      - 176
-     - 240
-     - 336
+     - 200
+     - 296
    * - typ 600 MHz
      - 2
      - 176
-     - 240
-     - 336
+     - 200
+     - 296
    * - slow 300 MHz
      - 4
      - 176
-     - 240
-     - 336
+     - 200
+     - 296
    * - slow 450 MHz
      - 1
      - 176
-     - 240
-     - 336
+     - 200
+     - 296
    * - slow 600 MHz
      - 0
      - 208
-     - 272
-     - 368
+     - 232
+     - 328
    * - fast 300 MHz
      - 7
      - 176
-     - 240
-     - 336
+     - 200
+     - 296
    * - fast 450 MHz
      - 5
      - 176
-     - 240
-     - 336
+     - 200
+     - 296
    * - fast 600 MHz
      - 3
      - 176
-     - 240
-     - 336
+     - 200
+     - 296
+   * - loop gain 0.02 from 400 ps, 600 MHz
+     - 3
+     - 208
+     - 232
+     - 328
+   * - miss after the hand-off, typ 450 MHz
+     - 3
+     - 176
+     - 208
+     - 304
    * - return at 300 MHz after 600 MHz (typ)
      - 5
      - 200
-     - 264
-     - 360
+     - 224
+     - 320
    * - return at 600 MHz after 300 MHz (typ)
      - 2
      - 200
-     - 264
-     - 360
+     - 224
+     - 320
