@@ -43,8 +43,9 @@ module dll_logic (
   sync2 sync_phase   (.clk(clk_div), .rst_n, .d(phase_flag), .q(phase_s));
 
   // lock_miss clear
-  // miss_clr is clk_div's high phase, so lockdet clears its flag just after each sample and every
-  // sample covers one whole cycle. The enable changes on the falling edge to keep the pulse whole.
+  // miss_clr is clk_div's high phase. lockdet clears its flag on the rising edge, just after each
+  // sample, so every sample covers one whole cycle. The enable changes on the falling edge to keep
+  // the pulse whole.
   logic clear_en;
 
   always_ff @(negedge clk_div or negedge rst_n)
