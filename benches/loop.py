@@ -23,8 +23,8 @@ DUTY_IN = 0.30
 EDGE = 50e-12
 # preset clears start_ctl and the detectors until RELEASE, before the first reference edge and
 # too short for the pump's clamp to move vctrl far
-RELEASE = 0.1e-9
-FIRST_EDGE = 0.3e-9
+RELEASE = 0.15e-9
+FIRST_EDGE = 0.5e-9
 # the line starts this much fast, so the first detector event is a feedback edge (early)
 PRESET_ERROR = 100e-12
 
@@ -34,7 +34,10 @@ MAIN_STEP = 33e-12
 FINE_STEP = 8e-12
 # the run stops with the reference high, where the continuation's source can pick it up
 STOP_PHASE = 0.15
-# preset error decay compared with the model, from the first comparison up to the hand-off
+# The line's first pulse after preset is slow by several stage delays, since the starve nodes take
+# two edges to settle, and the replica detector's hold-off then drops the next set pulse. The decay
+# that the model is compared on starts after those comparisons.
+START_EDGES = 3
 DECAY_CYCLES = 30
 SETTLED_CYCLES = 10
 
@@ -45,7 +48,7 @@ WAVES = ["v(xdll.ref_g)", "v(xdll.fb_g)", "v(xdll.fbm)", "v(clk_out)", "v(clk_co
 # logic outputs, their nodes after the bridge and the core pins their kit buffers drive
 CONTROLS = [("preset", "pre_s"), ("cp_en", "cpen_s"), ("sel_corr", "sel_s"), ("out_en", "oe_s"),
             ("pwcl_en", "pe_s"), ("miss_clr", "clr_s"), ("b0", "b0_s"), ("b1", "b1_s"), ("b2", "b2_s")]
-DRIVEN = {"vdd", "vddx", "src", "mis_s", "rst", "rdy_s", *(node for _, node in CONTROLS)}
+DRIVEN = {"vdd", "vddx", "src", "mis_s", "rst", "rdy_s", "boot", *(node for _, node in CONTROLS)}
 
 
 # reference
@@ -81,14 +84,16 @@ def core_lines(env, vdd, sources):
         f".include {ROOT / 'spice/pwcl.sp'}",
         f".include {ROOT / 'spice/vcdl.sp'}",
         f".include {ROOT / 'spice/dll_core.sp'}",
-        kit_cells(["sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_buf_1"], defined),
+        kit_cells(["sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_buf_1", "sg13g2_or2_1"], defined),
         f"vdd vdd 0 {vdd}",
         f"vddx vddx 0 {vdd}",
         "xref ref_in src vddx 0 sg13g2_buf_4",
         *sources,
         "vmis mis_s 0 0",
         "xc0 missing mis_s vddx 0 sg13g2_buf_1",
-        *(f"xc{pin} {pin} {node} vddx 0 sg13g2_buf_1" for pin, node in CONTROLS),
+        # boot holds preset through the operating point, so every latch of the core starts cleared
+        "xcpreset preset pre_s boot vddx 0 sg13g2_or2_1",
+        *(f"xc{pin} {pin} {node} vddx 0 sg13g2_buf_1" for pin, node in CONTROLS if pin != "preset"),
         "xdll ref_in clk_out clk_div preset cp_en sel_corr out_en pwcl_en miss_clr missing b0 b1 b2",
         "+ early lock_miss vctrl vc1 clk_corr vdd 0 dll_core",
         "Cload clk_out 0 200f",
@@ -101,6 +106,7 @@ def logic_sources(vdd, vvp):
     outputs = " ".join(node for _, node in CONTROLS)
     return [
         f"vrst rst 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {vdd})",
+        f"vboot boot 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 20e-12:.4e} 0)",
         "abits [%v(clk_div) %v(rst) %v(early) %v(lock_miss)] [clk_div_d rst_d early_d miss_d] bits",
         f".model bits adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
         "alogic [clk_div_d rst_d early_d miss_d] [pre_d cpen_d sel_d oe_d pe_d clr_d b0_d b1_d b2_d rdy_d] logic",
@@ -153,7 +159,7 @@ def fine_deck(env, vdd, states, data_file):
     edges = reference_edges(MAIN_CYCLES + FINE_CYCLES + 2)
     lines = [
         "* DLL loop on transistors, ten cycles at a fine step continued from the run with the logic",
-        *core_lines(env, vdd, [reference_source(edges[edges > start - PERIOD], vdd, start), *held]),
+        *core_lines(env, vdd, [reference_source(edges[edges > start - PERIOD], vdd, start), *held, "vboot boot 0 0"]),
         ".ic", *(f"+ v({name})={value:.6g}" for name, value in values.items()),
         ".control",
         "set num_threads=1",
@@ -242,6 +248,7 @@ def run_figures(wave, vdd, times):
     t = wave["time"]
     level = vdd / 2
     ref, fb, errors = edge_errors(wave, vdd)
+    ref, errors = ref[START_EDGES:], errors[START_EDGES:]
     handoff, enable = times["handoff"], times["enable"]
     flagged = (handoff is not None and enable is not None and times["handoff_drop"] is None
                and times["enable_drop"] is None and times["preset_again"] is None)

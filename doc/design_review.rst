@@ -9,7 +9,9 @@ came after the first closed loop was started. The first closed loop then showed
 that the trimmed cell could not reach its duty point as the line's eighth stage.
 The plan was revised, with the trimmed cell moved between tap 8 and its pulse
 generator, and read again by a reviewer who had no part in it. That reading
-added DR-10 to DR-14.
+added DR-10 to DR-14. The loop bench's first runs at three corners were then
+read as a review, which added DR-15 to DR-20, and a reading of the second
+revision of the plan added DR-21 to DR-25.
 
 "Pending" in the last column means the part that covers the case is not built
 yet and stands in ``signoff/pending`` with the rule it must follow.
@@ -180,8 +182,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        flip-flop samples them, and the flip-flops are clocked from squared edges.
      - lockdet bench with 300 ps input edges, a 30 ps and a 50 ps step
        (``lockdet.held``, a row of the project's configuration); loop bench
-       ``loop.lock_det_held`` through the hand-off and the period step (settling
-       run) and the ten cycles in lock (transistors)
+       ``loop.miss_after_handoff`` and ``loop.fine_miss`` (lock count now in
+       the logic, DR-20)
    * - DR-14
      - A hold-off of N whole line stages cannot stay above 0.4 T at 600 MHz slow
        and below T/2 at 300 MHz fast.
@@ -190,3 +192,104 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        path), which gives T/2 - d/2 in lock at both ends.
      - htd bench, park-high at 0.55 to 0.9 T and a runt at 300 MHz fast and
        600 MHz slow (``htd.min_phase_pct``, a row of the project's configuration)
+   * - DR-15
+     - The settling run's fitted line cost more than the transistor loop and
+       ended about 40 ps off the transistor line's lock point. Every restart of
+       the transistors from its state failed: restarted 0.6 T after a reference
+       edge, the first set pulse fell in htd's hold-off, the pump ran up for a
+       period and the feedback came 93 to 147 ps early.
+     - breaks lock_typ, lock_corners, phase_error, duty
+     - The loop bench is one run of the whole transistor loop with the logic,
+       started near lock (DR-23). The ten fine cycles continue from every node
+       of its state, with every source at the level it had (DR-22).
+     - loop bench: ``loop.locked``, ``loop.continuation_jump_ps``,
+       ``loop.fine_miss``
+   * - DR-16
+     - vc1 is held at vmid until the output opens, and the duty loop then takes
+       about 5300 cycles (model) to reach its rest point, so no affordable run
+       settles it and ready comes ten times after the lock budget.
+     - breaks duty on transistors, delays ready
+     - A fixed duty-loop gain (DR-25). Note that dpump still presets vc1 to vmid
+       while pwcl_en is low, so the loop run's acquisition runs at vmid
+       whatever vc1 it starts from, and the duty loop moves vc1 after the output
+       opens.
+     - model bench ``model.ready_cycles``; loop bench ``loop.duty_err_pct``
+       after the duty loop has run
+   * - DR-17
+     - The model comparison, an RMS difference over the step, gave 16.6% against
+       a run whose time constant was half the model's, so a loop gain off by a
+       factor of 2 passed.
+     - breaks model_agreement in substance
+     - The model is compared with the transistor run on the decay of its preset
+       error. The figure is the larger of the RMS difference over the decay's
+       amplitude and the difference of the fitted time constants.
+     - ``loop.model_err_pct``; ``tests/test_measure.py`` (factor of 2 either
+       way fails, swapped sign fails)
+   * - DR-18
+     - The line, model and loop benches shared one block record a corner
+       through a file lock, so a bench's figures did not come from its own run,
+       and the record took 18 to 23 minutes a corner.
+     - breaks the independence of benches, CI time
+     - Each bench measures the blocks it uses in its own run folder, within
+       5 CPU-minutes a corner.
+     - each bench's printed measurement time; no bench reads a file that
+       another wrote
+   * - DR-19
+     - The logic bench closed its loops around a corner table estimated from the
+       plan's budgets.
+     - breaks logic_bench in substance
+     - ``make model-table`` writes ``model/corners.json`` from the model bench
+       at every corner, and the table names the commit that made it.
+     - logic bench on the simulated table
+   * - DR-20
+     - CI took 57 minutes and 294 CPU-minutes on 8 cores, about 150 minutes on
+       2 cores. 442 of the core's 1361 MOSFETs were the lock detector's counter.
+     - blocks landing on a small machine
+     - The lock count moves into the logic, and lockdet keeps the window and a
+       sticky miss flag. CI stays within 45 minutes and 130 CPU-minutes on 8
+       cores.
+     - ``.ci/run`` prints its wall and CPU time
+   * - DR-21
+     - The logic read the miss flag through two flops, so the first two samples
+       after a release still came from preset. Lock was flagged before any
+       comparison reached the logic, and the real misses then dropped it.
+     - breaks lock_time, lock_typ, lock_corners
+     - The flag is held set under preset, the logic discards the three samples
+       after each release and each hand-off, and the output opens at the third
+       clk_div edge after sel_corr.
+     - logic bench: acquisition at a = 0.02 from a 400 ps error, and a miss
+       just after the hand-off
+   * - DR-22
+     - Ten fine cycles taken after the reference stop start with medet
+       asserted, and a new transient restarts the logic from reset.
+     - breaks jitter, duty, phase_error, power
+     - The fine cycles come before any stop and continue from the run's state,
+       with the logic's outputs held at their levels.
+     - loop bench: ``loop.continuation_jump_ps`` (the fine cycles' first edges
+       against the run's last)
+   * - DR-23
+     - A run from rst_n through the band search, acquisition from vpreset and
+       the duty loop from vmid needs about 455 cycles, 40 minutes a corner.
+     - breaks the loop-run rule and CI time
+     - The run starts from preset codes and voltages with a phase error: band
+       written, vctrl 100 ps fast of its lock point, vc1 at the duty point and
+       the logic in acquisition past its preset, set up by the bench's d_cosim
+       wrapper. Acquisition from vpreset and the duty loop from vmid are the
+       model's.
+     - loop bench's printed cycles and minutes
+   * - DR-24
+     - Each corner's two-run chain took about 48 minutes, so CI passed 45
+       minutes on 8 cores and 120 on 2.
+     - blocks landing on a small machine
+     - One run a corner of about 25 minutes with its measurements.
+     - ``.ci/run`` prints its wall and CPU time
+   * - DR-25
+     - The two loops share the rising edge, so their sampled loop matrix is
+       [[a, a], [b/2, b]]. A duty-loop gain set as a share of a cannot hold at
+       every lock point, and at a = 0.25 the pair's bandwidth passes fref/20.
+     - breaks bandwidth at the top of the gain budget, duty settling
+     - A fixed b = 2 K_t I_dp / C1 of 0.035 to 0.04 at every corner, the gain
+       budget capped at a = 0.24, and the model's bandwidth and settling taken
+       from both loops together.
+     - model bench ``model.bw_ratio`` and ``model.ready_cycles`` at every
+       corner; dpump leaf bench

@@ -324,6 +324,36 @@ Model, logic and loop bench
     misses the first set and the pump runs up for a period. A hand run that
     restarts 0.15 T after the edge starts cleanly (listed as lock-restart).
 
+Runs in lock restarted from another run
+---------------------------------------
+The two-run loop bench stopped a settling run whose line and divider were
+fitted models, then started ten transistor cycles from its node voltages.
+Every form of that restart failed. The fitted line ended about 40 ps from the
+transistor line's lock point, no state of the transistor line matched the
+fitted stages' ramps, and the restart instant (0.6 T after a reference edge)
+fell on clk_corr's fall, inside the detector's hold-off, so the first set
+pulse was lost and the pump ran up for a whole period. Cause: a state carried
+from one circuit into another, taken at an instant when a latch was busy.
+Fix: the loop bench is one run of the whole transistor loop with the logic.
+It starts from preset codes and voltages with the line about 100 ps fast, and
+the bench's d_cosim wrapper holds the logic in acquisition from time 0. The
+ten fine cycles continue from every node of that same run, stopped 0.15 T
+after a reference edge with clk_corr set and no reset under way, and the
+reference source starts high there.
+
+Line's first pulse after preset
+-------------------------------
+In the first runs of that bench at typ (band 1, line started 100 ps fast), the
+first pulse after release took 1.62 ns from line_g to tap 8 against 1.21 ns
+for the pulses after it. The replica detector then held its high phase for
+the hold-off, so its low-phase hold-off dropped the second set pulse, and the
+main pump ran up for one period (vctrl +60 mV). The first suspect is the
+stages' starve nodes, which the line bench already lets settle for two edges
+after each vctrl step; the cause is not confirmed. The loop recovers in the
+cycles after, and the logic discards those samples anyway, but the product
+does the same after every release from preset. Not fixed yet; the bench's
+decay comparison starts after the first three comparisons.
+
 Crossings
 ---------
 - The pfd, rx and div8 benches could not start at ss, 1.14 V and -40 C. The

@@ -155,10 +155,12 @@ def test_run_figures_correction_sign_and_offset():
     wave = edge_wave(errors, [0.7, 0.65], handoff)
     figures, decay = loop.run_figures(wave, 1.2, loop.sequence(wave, 1.2))
     assert figures["correction_right_sign"] == 1 and figures["lock_flagged"] == 1
-    assert figures["preset_error_ps"] == pytest.approx((-110 - 95) / 2, abs=0.5)
+    # the first START_EDGES comparisons carry the line's first pulse and are left out
+    skip = loop.START_EDGES
+    assert figures["preset_error_ps"] == pytest.approx(np.mean(errors[skip:skip + 2]) / PS, abs=0.5)
     assert figures["run_end_offset_ps"] == pytest.approx(-10, abs=0.5)
     assert figures["handoff_step_ps"] == pytest.approx(0, abs=1)
-    assert decay.size == loop.DECAY_CYCLES and decay[0] == pytest.approx(-110 * PS, abs=1 * PS)
+    assert decay.size == loop.DECAY_CYCLES and decay[0] == pytest.approx(errors[skip], abs=0.5 * PS)
     # the pump running the wrong way, or a late start, is no correction
     wrong = edge_wave(errors, [0.65, 0.7], handoff)
     assert loop.run_figures(wrong, 1.2, loop.sequence(wrong, 1.2))[0]["correction_right_sign"] == 0
