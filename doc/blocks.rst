@@ -63,9 +63,11 @@ cell faster.
      - ``in0 in1 sel out vdd vss``
      - glitch-free 2:1 clock multiplexer, kit flip-flops on falling edges
    * - lockdet
-     - ``ref fb vctrl b0 b1 b2 rst lock vdd vss``
-     - ``lock`` high after 8 consecutive cycles with ``ref`` and ``fb`` rising
-       within one replica stage, low at the first miss; ``rst`` clears it
+     - ``ref fb vctrl b0 b1 b2 rst clr miss vdd vss``
+     - ``miss`` set by any ``ref`` edge whose ``fb`` edge lies more than one
+       replica stage away, cleared by the rising edge of ``clr``, and held set
+       while ``rst`` is high; a clear edge removes a miss only once ``ref``
+       and ``fb`` have both been low since that miss
    * - bias
      - ``icp idp vpreset vsearch vmid vdd vss``
      - constant-gm reference on an rsil resistor with start-up; ``idp`` sinks

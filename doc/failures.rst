@@ -236,6 +236,18 @@ Lock detector and phase detector
   capacitor on the reset node, charged by strong series pull-ups with swapped
   inputs, brings the spread to 1.85 and the pulse to 80.5 to 149.1 ps, just
   inside 80 to 150 ps.
+- The first form of the sticky miss flag took each sample from the input's
+  first inverter, to save the sharp copies. That node also drives the stage's
+  inv_4, and with 300 ps input edges it switched in 106 ps at typ, against
+  60 ps. The inv_2 copies stay, each followed by another inv_2 for the
+  polarity.
+- In the next form a miss held the flag's reset until that side's next
+  comparison. At slow the bench's clear came 360 ps after the comparison that
+  followed a miss, the old miss still held the reset, and the sample after the
+  clear saw it a second time (kept was 0). A miss lasting a whole period is
+  counted twice whenever a clear follows a comparison closely. Both samples
+  now reset while ref and fb are both low, so a miss holds the reset for about
+  0.4 T.
 
 Model, logic and loop bench
 ---------------------------

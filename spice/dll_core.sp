@@ -1,8 +1,8 @@
 * dll_core: the whole loop, leaves connected
 * Wire loads are estimates (0.2 fF/um of route plus 1 fF a fanout) until the line is drawn.
 
-.subckt dll_core ref_in clk_out clk_div preset cp_en sel_corr out_en pwcl_en missing b0 b1 b2
-+ early lock_det vctrl vc1 clk_corr vdd vss
+.subckt dll_core ref_in clk_out clk_div preset cp_en sel_corr out_en pwcl_en miss_clr missing b0 b1 b2
++ early lock_miss vctrl vc1 clk_corr vdd vss
 
 * bias
 xbias icp idp vpreset vsearch vmid vdd vss bias
@@ -37,8 +37,10 @@ Cwfbrep fb_rep vss 12f
 xgmux fb_rep clk_corr sel_corr fbm vdd vss gmux
 Cwfbm fbm vss 8f
 
-* lock detector
-xlock ref_g fb_g vctrl b0 b1 b2 preset lock_det vdd vss lockdet
+* lock detector, with miss_clr and lock_miss routed about 100 um to the logic
+xlock ref_g fb_g vctrl b0 b1 b2 preset miss_clr lock_miss vdd vss lockdet
+Cwmclr miss_clr vss 21f
+Cwlmiss lock_miss vss 21f
 
 * output
 xgate clk_corr out_en missing gated vdd vss outgate

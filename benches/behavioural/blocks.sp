@@ -97,23 +97,19 @@ Bpump vss vc1 I=(v(en) < 0.6) ? (v(vmid)-v(vc1))/2e3 : ((v(clk) > 0.6) ? -1.5u :
 Cduty vc1 vss 1p
 .ends dpump
 
-.subckt lockdet ref fb vctrl b0 b1 b2 rst lock vdd vss
-ai [ref fb rst] [r f x] bin
+.subckt lockdet ref fb vctrl b0 b1 b2 rst clr miss vdd vss
+ai [ref fb rst clr] [r f x c] bin
 ard r rd dly100
 afd f fd dly100
-aa f rd NULL x late lateb dff
-ab fd r NULL x early earlyb dff
-agood [late earlyb] good and
-as1 good rd NULL x g1 g1b dff
-as2 g1 rd NULL x g2 g2b dff
-as3 g2 rd NULL x g3 g3b dff
-as4 g3 rd NULL x g4 g4b dff
-as5 g4 rd NULL x g5 g5b dff
-as6 g5 rd NULL x g6 g6b dff
-as7 g6 rd NULL x g7 g7b dff
-as8 g7 rd NULL x g8 g8b dff
-aall [g1 g2 g3 g4 g5 g6 g7 g8] l and
-ao [l] [lock] bout
+arn r rn inv
+afn f fn inv
+alow [rn fn] low and
+aa fn rd NULL low late lateb dff
+ab rn fd NULL low early earlyb dff
+aany [late early x] any or
+ahi hi one
+aflag hi c NULL any okf flag dff
+ao [flag] [miss] bout
 .ends lockdet
 
 .subckt bias icp idp vpreset vmid vdd vss
