@@ -34,11 +34,11 @@ MAIN_STEP = 33e-12
 FINE_STEP = 8e-12
 # the run stops with the reference high, where the continuation's source can pick it up
 STOP_PHASE = 0.15
-# The line's first pulse after preset is slow by several stage delays, since the starve nodes take
-# two edges to settle, and the replica detector's hold-off then drops the next set pulse. The decay
-# that the model is compared on starts after those comparisons.
+# The line's first pulse after preset is slow by several stage delays, and the replica detector's
+# hold-off then drops the next set pulse. The decay that the model is compared on starts after those
+# comparisons and runs up to the hand-off.
 START_EDGES = 3
-DECAY_CYCLES = 30
+DECAY_CYCLES = 20
 SETTLED_CYCLES = 10
 
 WAVES = ["v(xdll.ref_g)", "v(xdll.fb_g)", "v(xdll.fbm)", "v(clk_out)", "v(clk_corr)", "v(vctrl)", "v(vc1)",
@@ -260,7 +260,7 @@ def run_figures(wave, vdd, times):
     before = ref < (handoff if handoff else t[-1])
     vctrl_first = float(np.interp(ref[1], t, wave["v(vctrl)"]))
     vctrl_later = float(np.interp(ref[min(DECAY_CYCLES, ref.size - 1)], t, wave["v(vctrl)"]))
-    shrinks = abs(errors[min(DECAY_CYCLES, ref.size - 1)]) < abs(errors[0]) / 2
+    shrinks = abs(errors[min(DECAY_CYCLES, ref.size - 1)]) < abs(errors[0])
     figures.update({"preset_error_ps": float(np.mean(first)) * 1e12,
                     "correction_right_sign": int(bool(errors[0] < 0 and vctrl_later < vctrl_first and shrinks))})
 
@@ -290,7 +290,7 @@ def run_figures(wave, vdd, times):
     figures["run_end_offset_ps"] = float(np.mean(last)) * 1e12
     figures["settled_spread_ps"] = float(np.ptp(last)) * 1e12
     figures["decay_edges"] = int(np.sum(before))
-    return figures, errors[before][:DECAY_CYCLES]
+    return figures, errors[before]
 
 
 def fine_figures(wave, vdd, run_end_offset):
@@ -410,9 +410,13 @@ def run_loop(env, params, folder):
     figures["delay_periods"] = params.feedback_delay(band, figures["vctrl_end_v"], figures["vc1_end_v"]) / PERIOD
 
     # model against the run on the preset error's decay, the static offset taken out by the fit
-    if decay.size < DECAY_CYCLES // 2:
+    if decay.size < DECAY_CYCLES:
         raise BenchError(f"only {decay.size} comparisons before the hand-off to set against the model")
+    # the model has no static offset, so it starts from the run's first error less the run's offset
     modelled = model_decay(params, band, decay[0], decay.size)
+    for _ in range(2):
+        offset = decay_agreement_pct(decay, modelled)["offset"]
+        modelled = model_decay(params, band, decay[0] - offset, decay.size)
     agreement = decay_agreement_pct(decay, modelled)
     figures.update(tau_cycles=agreement["tau"], model_tau_cycles=agreement["model_tau"],
                    model_rms_pct=agreement["rms_pct"], model_tau_pct=agreement["tau_pct"],

@@ -211,55 +211,47 @@ def _response(values, name):
     return values
 
 
-def decay_fit(errors_s):
-    """Amplitude, ratio a cycle and offset of errors_s as amplitude * ratio**n + offset.
+def step_ratio(errors_s):
+    """Ratio a cycle of a decaying error, from its cycle-to-cycle steps, so a static offset drops out.
 
-    The ratio of a first-order sampled loop is 1 - a. Errors that do not decay (ratio
-    outside 0 to 1) or that the fit can't follow are an error.
+    The steps of amplitude * ratio**n + offset are amplitude * (ratio - 1) * ratio**n, and the
+    ratio of a first-order sampled loop is 1 - a. Steps that do not shrink (ratio outside 0 to 1)
+    or that the fit can't follow are an error.
     """
     errors = _response(errors_s, "decay")
-    cycles = np.arange(errors.size, dtype=float)
-    scale = float(np.max(np.abs(errors)))
+    steps = np.diff(errors)
+    scale = float(np.max(np.abs(steps)))
     if scale == 0:
-        raise ValueError("decay: the errors are all zero")
-
-    def shape(n, amplitude, ratio, offset):
-        return amplitude * ratio ** n + offset
-
-    # start from the ratio that the first half and the whole give, whichever decays
-    guess = 0.9
-    head = errors[0] - errors[-1]
-    if head != 0:
-        middle = (errors[errors.size // 2] - errors[-1]) / head
-        if 0 < middle < 1:
-            guess = middle ** (1 / (errors.size // 2))
+        raise ValueError("decay: the errors do not move")
+    cycles = np.arange(steps.size, dtype=float)
     try:
-        (amplitude, ratio, offset), _ = curve_fit(shape, cycles, errors / scale, p0=(head / scale, guess, errors[-1] / scale),
-                                                  bounds=((-np.inf, 0.0, -np.inf), (np.inf, 1.0, np.inf)))
+        (_, ratio), _ = curve_fit(lambda n, amplitude, ratio: amplitude * ratio ** n, cycles, steps / scale,
+                                  p0=(steps[0] / scale, 0.9), bounds=((-np.inf, 0.0), (np.inf, 1.0)))
     except (RuntimeError, ValueError) as error:
         raise ValueError(f"decay: no fit ({error})") from None
-    if not 0 < ratio < 0.999 or abs(amplitude) < 0.05:
-        raise ValueError(f"decay: the errors do not decay (ratio {ratio:.4f} a cycle, amplitude {amplitude * scale:.3g})")
-    return amplitude * scale, float(ratio), offset * scale
+    if not 0 < ratio < 0.999:
+        raise ValueError(f"decay: the errors do not decay (ratio {ratio:.4f} a cycle)")
+    return float(ratio)
 
 
 def decay_agreement_pct(measured_s, model_s):
     """Model against a measured decay of the phase error, both from the same first comparison.
 
-    The measured decay keeps its static offset, which its own fit takes out. rms_pct is the
-    RMS difference over the measured decay's amplitude, tau_pct the difference of the fitted
-    time constants (-1/ln ratio) over the model's, and error_pct the larger, so a loop gain off
-    by a factor of 2 fails on tau_pct even where the RMS difference stays small.
+    tau_pct is the difference of the two time constants (-1/ln ratio, from the steps) over the
+    model's, and rms_pct the RMS difference once the measured decay's static offset (its mean
+    distance from the model) is taken out, over the model's first error. error_pct is the larger,
+    so a loop gain off by a factor of 2 fails on tau_pct even where the RMS difference stays small.
     """
     measured = _response(measured_s, "measured")
     modelled = _response(model_s, "model")
     if measured.size != modelled.size:
         raise ValueError(f"decays differ in length: {measured.size} and {modelled.size}")
-    amplitude, ratio, offset = decay_fit(measured)
-    _, model_ratio, _ = decay_fit(modelled)
-    tau, model_tau = -1 / math.log(ratio), -1 / math.log(model_ratio)
-    rms = float(np.sqrt(np.mean((measured - offset - modelled) ** 2)))
-    rms_pct = 100 * rms / abs(amplitude)
+    if modelled[0] == 0:
+        raise ValueError("the model's decay starts at zero")
+    tau = -1 / math.log(step_ratio(measured))
+    model_tau = -1 / math.log(step_ratio(modelled))
+    offset = float(np.mean(measured - modelled))
+    rms_pct = 100 * float(np.sqrt(np.mean((measured - offset - modelled) ** 2))) / abs(modelled[0])
     tau_pct = 100 * abs(tau - model_tau) / model_tau
     return {"tau": tau, "model_tau": model_tau, "offset": offset, "rms_pct": rms_pct, "tau_pct": tau_pct,
             "error_pct": max(rms_pct, tau_pct)}

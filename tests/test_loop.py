@@ -160,7 +160,8 @@ def test_run_figures_correction_sign_and_offset():
     assert figures["preset_error_ps"] == pytest.approx(np.mean(errors[skip:skip + 2]) / PS, abs=0.5)
     assert figures["run_end_offset_ps"] == pytest.approx(-10, abs=0.5)
     assert figures["handoff_step_ps"] == pytest.approx(0, abs=1)
-    assert decay.size == loop.DECAY_CYCLES and decay[0] == pytest.approx(errors[skip], abs=0.5 * PS)
+    # comparisons from START_EDGES up to the hand-off, after edge 45
+    assert decay.size == 46 - skip and decay[0] == pytest.approx(errors[skip], abs=0.5 * PS)
     # the pump running the wrong way, or a late start, is no correction
     wrong = edge_wave(errors, [0.65, 0.7], handoff)
     assert loop.run_figures(wrong, 1.2, loop.sequence(wrong, 1.2))[0]["correction_right_sign"] == 0
@@ -188,3 +189,14 @@ def test_fine_figures_phase_and_duty():
     late = edge_wave(np.full(12, -20 * PS), [0.6, 0.6])
     late["i(vdd)"], late["v(vc1)"] = wave["i(vdd)"], wave["v(vc1)"]
     assert loop.fine_figures(late, 1.2, 10 * PS)["phase_err_ps"] == pytest.approx(20, abs=0.5)
+
+
+def test_model_decay_agrees_with_itself_and_not_with_a_faster_loop():
+    from measure import decay_agreement_pct
+    params = lock_params()
+    band, _, _, _ = loop.corner_plan(params)
+    run = loop.model_decay(params, band, -200 * PS, 40) - 15 * PS
+    assert decay_agreement_pct(run, loop.model_decay(params, band, run[0], 40))["error_pct"] < 3
+    # a run whose error shrinks twice as fast a cycle
+    faster = run[0] * (loop.model_decay(params, band, run[0], 40) / run[0]) ** 2
+    assert decay_agreement_pct(faster, loop.model_decay(params, band, run[0], 40))["error_pct"] > 20

@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (average_power, crossings, decay_agreement_pct, decay_fit, duty_cycles, narrowest_phase, phase_error,
+from measure import (average_power, crossings, decay_agreement_pct, duty_cycles, narrowest_phase, phase_error,
                      pulse_widths,
-                     read_wrdata, tie_pp, worst)
+                     read_wrdata, step_ratio, tie_pp, worst)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 600e6
@@ -216,11 +216,9 @@ def geometric(a, step=33 * PS, cycles=40):
     return step * (1 - a) ** np.arange(cycles)
 
 
-def test_decay_fit_known_answer():
-    amplitude, ratio, offset = decay_fit(geometric(0.1, step=-100 * PS, cycles=30) + 12 * PS)
-    assert ratio == pytest.approx(0.9, abs=1e-4)
-    assert amplitude == pytest.approx(-100 * PS, rel=1e-3)
-    assert offset == pytest.approx(12 * PS, abs=0.05 * PS)
+def test_step_ratio_ignores_the_offset():
+    assert step_ratio(geometric(0.1, step=-100 * PS, cycles=30) + 12 * PS) == pytest.approx(0.9, abs=1e-4)
+    assert step_ratio(geometric(0.2, step=80 * PS, cycles=30) - 30 * PS) == pytest.approx(0.8, abs=1e-4)
 
 
 def test_decay_agreement_same_loop():
@@ -232,9 +230,9 @@ def test_decay_agreement_same_loop():
 
 def test_decay_agreement_fails_a_factor_of_two_either_way():
     model = geometric(0.1, -100 * PS, 30)
-    faster = decay_agreement_pct(geometric(0.2, -100 * PS, 30), model)
-    slower = decay_agreement_pct(geometric(0.05, -100 * PS, 30), model)
-    # time constants 4.48 and 19.5 cycles against 9.49
+    faster = decay_agreement_pct(geometric(0.2, -100 * PS, 30) - 15 * PS, model)
+    slower = decay_agreement_pct(geometric(0.05, -100 * PS, 30) - 15 * PS, model)
+    # time constants 4.48 and 19.50 cycles against 9.49
     assert faster["tau_pct"] == pytest.approx(100 * (9.491 - 4.481) / 9.491, abs=0.5)
     assert slower["tau_pct"] == pytest.approx(100 * (19.50 - 9.491) / 9.491, abs=0.5)
     assert faster["error_pct"] > 20 and slower["error_pct"] > 20
@@ -245,7 +243,9 @@ def test_decay_agreement_fails_a_factor_of_two_either_way():
 
 def test_decay_agreement_catches_a_swapped_sign():
     found = decay_agreement_pct(-geometric(0.1, -100 * PS, 30), geometric(0.1, -100 * PS, 30))
-    assert found["rms_pct"] == pytest.approx(200 * np.sqrt(np.mean(0.81 ** np.arange(30))), rel=1e-3)
+    difference = 200 * 0.9 ** np.arange(30)
+    assert found["rms_pct"] == pytest.approx(np.std(difference), rel=1e-3)
+    assert found["error_pct"] > 20
 
 
 @pytest.mark.parametrize("measured, model", [
@@ -254,6 +254,7 @@ def test_decay_agreement_catches_a_swapped_sign():
     (np.append(geometric(0.1)[:-1], np.nan), geometric(0.1)),
     (np.full(30, 5 * PS), geometric(0.1, cycles=30)),
     (PS * 1.05 ** np.arange(30), geometric(0.1, cycles=30)),
+    (geometric(0.1, cycles=30), np.zeros(30)),
 ])
 def test_decay_agreement_bad_input(measured, model):
     with pytest.raises(ValueError):
