@@ -59,6 +59,9 @@ drives the control inputs from clk_div.
    * - out_en, pwcl_en
      - in
      - output gate open; duty pump running
+   * - miss_clr
+     - in
+     - clears lockdet's miss flag on its rising edge, once a clk_div cycle
    * - missing
      - in
      - holds the output gate shut (the missing-edge flag, not built yet)
@@ -68,9 +71,9 @@ drives the control inputs from clk_div.
    * - early
      - out
      - the first detector event after release came from the feedback
-   * - lock_det
+   * - lock_miss
      - out
-     - detector inputs within one stage delay for the last 8 cycles
+     - a detector comparison fell outside one stage delay since the last clear, or preset is high
    * - vctrl, vc1
      - analog
      - line control and trim voltages, brought out for test
@@ -96,8 +99,10 @@ the band can still absorb the trimmed cell's move and drift.
 Until sel_corr rises, the detector compares the reference with tap 8 through a
 copy of pgen and of htd's set path. That copy has the same delay as clk_corr's
 rising path, so the hand-off to clk_corr moves the phase only by the mismatch
-between the two. out_en and pwcl_en then open the output and start the duty
-loop.
+between the two. The logic counts lock itself from lockdet's miss flag, which
+it samples and clears once a clk_div cycle: two clean cycles hand off, and a
+clean sample taken after the hand-off opens the output and starts the duty
+loop (out_en and pwcl_en).
 
 The line carries one pulse for each rising reference edge: start_ctl passes
 the edge, then holds the line's input high until tap 4 rises and clears it,
