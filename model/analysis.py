@@ -4,12 +4,14 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .core import Core
-from .sequence import lock_cycles
+from .sequence import StartUp, lock_cycles, run
 
 LOCKED = {"preset": False, "cp_en": True, "sel_corr": True, "out_en": True, "pwcl_en": True,
           "arm": True, "missing_clr": False}
 FREQUENCIES = np.linspace(300e6, 600e6, 13)
 DUTIES = (0.3, 0.6)
+# with b = 0.04 the pair's bandwidth at a = 0.24 is 0.048 fref
+GAIN_BUDGET = (0.02, 0.24)
 
 
 class ModelError(RuntimeError):
@@ -143,6 +145,86 @@ def exact_bandwidth(a):
     return float(np.arccos(np.clip(c, -1, 1)) / (2 * np.pi))
 
 
+# both loops together
+
+def pair_matrix(a, b):
+    """Loop matrix of the main loop (gain a) and the duty loop (gain b), a reference cycle.
+
+    The controls are the change u of the line's 8d and v of the trimmed cell's d_t. Both
+    move the rising edge, so u moves the phase error by u and the high time by -u/2, and
+    v moves them by v and -v. Each cycle the controls step by -K times their own change.
+    """
+    return np.array([[a, a], [b / 2, b]], dtype=float)
+
+
+def _check_pair(a, b):
+    if not (np.isfinite(a) and np.isfinite(b)) or a <= 0 or b < 0:
+        raise ModelError(f"loop gains a = {a} and b = {b} must be finite, a positive and b not negative")
+    # with b = 0 the trimmed cell's mode stands still and drops out of the response
+    modes = np.linalg.eigvals(pair_matrix(a, b))
+    if np.any(np.abs(1 - modes[np.abs(modes) > 1e-12]) >= 1):
+        raise ModelError(f"the loops are unstable at a = {a:.4f}, b = {b:.4f}")
+
+
+def pair_response(a, b, theta):
+    """Transfer from the period to the feedback delay at theta, in rad a reference cycle.
+
+    With w = z - 1 the sampled pair gives
+    H = (w (a + b/2) + a b/2) / (w^2 + (a + b) w + a b/2), which is a / (z - 1 + a) for b = 0.
+    """
+    w = np.exp(1j * np.asarray(theta, dtype=float)) - 1
+    return (w * (a + b / 2) + a * b / 2) / (w * w + (a + b) * w + a * b / 2)
+
+
+def pair_bandwidth(a, b):
+    """-3 dB frequency over fref of the pair, the last point where |H| falls through 1/sqrt(2)."""
+    _check_pair(a, b)
+    theta = np.linspace(1e-6, np.pi, 20001)
+    above = np.nonzero(np.abs(pair_response(a, b, theta)) >= 1 / np.sqrt(2))[0]
+    if above.size == 0:
+        raise ModelError(f"the pair has no gain at low frequency (a = {a}, b = {b})")
+    k = above[-1]
+    if k == theta.size - 1:
+        return 0.5
+    crossing = brentq(lambda t: abs(pair_response(a, b, t)) - 1 / np.sqrt(2), theta[k], theta[k + 1], xtol=1e-12)
+    return float(crossing / (2 * np.pi))
+
+
+def pair_time_constants(a, b):
+    """Time constants in reference cycles of the pair's fast and slow modes.
+
+    A mode decays by 1 - lambda a cycle, lambda being an eigenvalue of the loop matrix.
+    With a well above b the slow one is about 2/b cycles.
+    """
+    _check_pair(a, b)
+    if b == 0:
+        return float(-1 / np.log(1 - a)), float("inf")
+    trace, det = a + b, a * b / 2
+    root = np.sqrt(trace * trace - 4 * det)
+    fast, slow = (trace + root) / 2, (trace - root) / 2
+    return float(-1 / np.log(abs(1 - fast))), float(-1 / np.log(1 - slow))
+
+
+def trim_gain(params, vc1, step=1e-3):
+    """K_t = -d(d_t)/d(vc1) in s/V, the slope of the model's own trim curve at vc1."""
+    low, high = params.trim_vc1[0], params.trim_vc1[-1]
+    below, above = max(vc1 - step, low), min(vc1 + step, high)
+    return float((params.trim(below) - params.trim(above)) / (above - below))
+
+
+def duty_gain(params, band, fref, vc1=None):
+    """b = K_t (I_source + I_sink) / C1, the duty loop's own gain a cycle, at vc1 or at its
+    rest point in band at fref.
+
+    A high time longer than T/2 by e moves vc1 by -(I_source + I_sink) e / C1 and d_t by
+    b e, which is 2 K_t I_dp / C1 for a balanced pump.
+    """
+    if vc1 is None:
+        vc1, _ = duty_rest(params, band, fref)
+    source, sink = params.duty_pump(fref, vc1)
+    return trim_gain(params, vc1) * (source + sink) / params.dpump_cap
+
+
 def lock_points(params, frequencies=FREQUENCIES):
     """(fref, band, vc1) for every lock point that the search can choose: the searched band
     with vc1 at vmid (before the duty loop runs) and at its rest point."""
@@ -156,19 +238,66 @@ def lock_points(params, frequencies=FREQUENCIES):
     return points
 
 
-def bandwidth_ratio(params, frequencies=FREQUENCIES, step_fraction=0.002):
-    """Highest -3 dB bandwidth over fref across lock points, from steps of both signs. Each
-    response runs long enough to settle at the lowest pump current of that lock point."""
-    worst = 0.0
+def lock_gains(params, frequencies=FREQUENCIES):
+    """(fref, band, vc1, a, b) at every lock point, once for each pump direction."""
+    found = []
     for fref, band, vc1 in lock_points(params, frequencies):
         vctrl = lock_vctrl(params, band, 1 / fref, vc1)
-        gain = min(params.loop_gain(band, vctrl, up) for up in (True, False)) if vctrl is not None else 0.0
-        # the duty loop's coupling leaves a tail of about a thousand cycles
-        cycles = int(min(20000, max(4000, 10 / max(gain, 1e-4))))
-        for sign in (1, -1):
-            errors = period_step_response(params, fref, band, sign * step_fraction, cycles, vc1=vc1)
-            worst = max(worst, bandwidth_from_response(errors, sign * step_fraction / fref))
-    return worst
+        if vctrl is None:
+            raise ModelError(f"band {band} has no lock point at {fref / 1e6:.1f} MHz with vc1 = {vc1:.3f} V")
+        b = duty_gain(params, band, fref, vc1)
+        found += [(fref, band, vc1, params.loop_gain(band, vctrl, up), b) for up in (True, False)]
+    return found
+
+
+def bandwidth_ratio(params, frequencies=FREQUENCIES):
+    """Highest -3 dB bandwidth over fref of both loops together, over lock points and pump
+    directions."""
+    return max(pair_bandwidth(a, b) for _, _, _, a, b in lock_gains(params, frequencies))
+
+
+def slow_time_constant(params, frequencies=FREQUENCIES):
+    """Longest slow-mode time constant of the pair in reference cycles, over lock points and
+    pump directions."""
+    return max(pair_time_constants(a, b)[1] for _, _, _, a, b in lock_gains(params, frequencies))
+
+
+def gain_range(params, frequencies=FREQUENCIES, budget=GAIN_BUDGET):
+    """Lowest and highest main loop gain over lock points and pump directions. Outside the
+    budget it raises ModelError."""
+    gains = [a for _, _, _, a, _ in lock_gains(params, frequencies)]
+    low, high = min(gains), max(gains)
+    if low < budget[0] or high > budget[1]:
+        raise ModelError(f"the loop gain spans {low:.4f} to {high:.4f}, outside the budget of {budget[0]} to {budget[1]}")
+    return low, high
+
+
+def duty_settling_cycles(params, fref, tolerance=0.002, limit=5000):
+    """Cycles in lock until the output duty comes within tolerance of its rest point for good,
+    with the duty loop started from vmid and the main loop running."""
+    band = search_band(params, 1.0 / fref)
+    if band is None:
+        raise ModelError(f"no band passes the search at {fref / 1e6:.0f} MHz")
+    core, controls = locked_core(params, fref, band, vc1=params.vmid)
+    _, rest = duty_rest(params, band, fref)
+    last_outside = 0
+    for cycle in range(1, limit + 1):
+        core.cycle(controls)
+        if abs(core.duty - rest) > tolerance:
+            last_outside = cycle
+    if last_outside == limit:
+        raise ModelError(f"the duty at {fref / 1e6:.0f} MHz is {core.duty * 100:.2f}% after {limit} cycles "
+                         f"against its rest point of {rest * 100:.2f}%")
+    return last_outside
+
+
+def ready_cycles(params, fref, duty_in=0.3, limit=6000):
+    """Reference cycles from reset to ready, which waits for the duty loop to bring the
+    monitor's duty inside its window for 8 clk_div cycles, or None within limit."""
+    core = Core(params, fref, duty_in)
+    logic = StartUp()
+    cycles, _ = run(core, logic, limit, lambda logic, core: logic.ready or logic.cal_fail)
+    return cycles if logic.ready else None
 
 
 def settled_duty(params, fref, duty_in=0.6, cycles=40000):

@@ -90,6 +90,113 @@ def test_worst_bandwidth_in_both_orders():
     assert forward == backward == pytest.approx(analysis.exact_bandwidth(0.25), rel=0.01)
 
 
+# both loops together
+
+def linear_trim(**options):
+    """The test record with a straight trim curve of 500 ps/V, so b = 2 K_t I / C1 at every vc1."""
+    table = record(**options)
+    table["trim"] = {"vc1": [0.35, 0.85], "delay": [250e-12, 0.1e-12]}
+    return Params(table, "test")
+
+
+@pytest.mark.parametrize("gain", [0.25, 0.1])
+def test_pair_without_duty_loop_is_the_single_loop(gain):
+    assert analysis.pair_bandwidth(gain, 0.0) == pytest.approx(analysis.exact_bandwidth(gain), rel=1e-6)
+
+
+def test_pair_response_hand_checked():
+    # z = j: w = j - 1, w^2 = -2j; numerator -0.2552 + 0.26j, denominator -0.2752 - 1.72j
+    assert abs(analysis.pair_response(0.24, 0.04, np.pi / 2)) == pytest.approx(0.36432 / 1.74187, rel=1e-4)
+
+
+def test_pair_bandwidth_at_the_top_of_the_gain_budget():
+    # b doubled gives 0.0517 and halved 0.0460
+    assert analysis.pair_bandwidth(0.24, 0.04) == pytest.approx(0.0480, abs=2e-4)
+    assert analysis.pair_bandwidth(0.24, 0.04) < 0.05 < analysis.pair_bandwidth(0.25, 0.0625)
+
+
+def test_slow_mode_hand_checked():
+    # eigenvalues of [[a, a], [b/2, b]]: (a + b -+ sqrt((a + b)^2 - 2ab)) / 2
+    slow = (0.088 - np.sqrt(0.088 ** 2 - 2 * 0.053 * 0.035)) / 2
+    assert slow == pytest.approx(0.012243, abs=1e-6)
+    _, found = analysis.pair_time_constants(0.053, 0.035)
+    assert found == pytest.approx(-1 / np.log(1 - slow), rel=1e-6)
+    assert found == pytest.approx(81.2, abs=0.1)
+    assert analysis.pair_time_constants(0.053, 0.0)[1] == np.inf
+
+
+@pytest.mark.parametrize("a, b", [(2.5, 0.04), (0.1, -0.01), (float("nan"), 0.04), (0.0, 0.04)])
+def test_unstable_or_garbled_pair_fails(a, b):
+    with pytest.raises(model.ModelError):
+        analysis.pair_bandwidth(a, b)
+
+
+@pytest.mark.parametrize("fref", [300e6, 500e6])
+def test_core_duty_decays_at_the_pair_slow_mode(fref):
+    corner = linear_trim(gain=0.1, source=40e-6, sink=40e-6)
+    band = model.search_band(corner, 1 / fref)
+    b = analysis.duty_gain(corner, band, fref)
+    assert b == pytest.approx(2 * 499.8e-12 * 40e-6 / 1e-12, rel=1e-6)
+    _, rest = analysis.duty_rest(corner, band, fref)
+    core, controls = analysis.locked_core(corner, fref, band, vc1=corner.vmid)
+    errors = []
+    for _ in range(300):
+        core.cycle(controls)
+        errors.append(core.duty - rest)
+    ratio = errors[250] / errors[249]
+    assert ratio == pytest.approx(np.exp(-1 / analysis.pair_time_constants(0.1, b)[1]), abs=1e-5)
+
+
+@pytest.mark.parametrize("source, sink, vc1, expected", [
+    (10e-6, 10e-6, 0.5, 0.012), (12e-6, 8e-6, 0.5, 0.012), (8e-6, 12e-6, 0.5, 0.012),
+    (10e-6, 10e-6, 0.7, 0.0076), (5e-6, 5e-6, 0.7, 0.0038)])
+def test_duty_gain_hand_checked(source, sink, vc1, expected):
+    # the trim curve falls 600 ps/V below 0.6 V and 380 ps/V above it, C1 is 1 pF
+    corner = params(source=source, sink=sink)
+    assert analysis.duty_gain(corner, 3, FREF, vc1) == pytest.approx(expected, rel=1e-6)
+
+
+def test_pair_bandwidth_worst_in_both_orders():
+    gains = [0.05, 0.05, 0.05, 0.1, 0.05, 0.2, 0.05, 0.05]
+    strong = dict(source=40e-6, sink=40e-6)
+    frequencies = [500e6, 350e6]
+    forward = model.bandwidth_ratio(linear_trim(band_gains=gains, **strong), frequencies)
+    backward = model.bandwidth_ratio(linear_trim(band_gains=gains, **strong), frequencies[::-1])
+    assert forward == backward == pytest.approx(analysis.pair_bandwidth(0.2, 0.04), rel=1e-3)
+    assert forward > analysis.exact_bandwidth(0.2)
+
+
+def test_duty_loop_settles_in_a_few_hundred_cycles():
+    fast = analysis.duty_settling_cycles(linear_trim(gain=0.1, source=40e-6, sink=40e-6), 300e6)
+    slow = analysis.duty_settling_cycles(linear_trim(gain=0.1, source=4e-6, sink=4e-6), 300e6, limit=8000)
+    assert 0 < fast < 300
+    assert slow > 5 * fast
+    with pytest.raises(model.ModelError):
+        analysis.duty_settling_cycles(linear_trim(gain=0.1, source=4e-6, sink=4e-6), 300e6, limit=100)
+
+
+@pytest.mark.parametrize("current, most", [(25e-6, 110), (2.5e-6, 200)])
+def test_ready_waits_for_the_duty_loop(current, most):
+    # vc1 starts at vmid 4.8% off duty at 600 MHz, outside the monitor's window; b is 0.04 and 0.004
+    table = record(gain=0.1, source=current, sink=current)
+    table["trim"] = {"vc1": [0.35, 0.85], "delay": [400e-12, 0.1e-12]}
+    table["output_skew"] = -30e-12
+    corner = Params(table, "test")
+    assert analysis.duty_gain(corner, 2, 600e6) == pytest.approx(current * 1600e-12 / 1e-12, rel=1e-3)
+    extra = analysis.ready_cycles(corner, 600e6) - lock_cycles(corner, 600e6)
+    assert most - 100 < extra <= most
+
+
+@pytest.mark.parametrize("gain, passes", [(0.2, True), (0.25, False), (0.01, False)])
+def test_gain_budget_caps_a_at_0_24(gain, passes):
+    corner = params(gain=gain)
+    if passes:
+        assert analysis.gain_range(corner, [500e6]) == pytest.approx((gain, gain), rel=1e-6)
+    else:
+        with pytest.raises(model.ModelError, match="budget"):
+            analysis.gain_range(corner, [500e6])
+
+
 # start-up sequence
 
 def test_cold_start_hand_checked():

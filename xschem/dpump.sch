@@ -125,19 +125,19 @@ N 1320 150 1320 120 {lab=}
 N 1320 -60 1320 0 {lab=nbn}
 N 1320 0 1320 60 {lab=nbn}
 C {lab_pin.sym} 1320 0 2 0 {name=l44 sig_type=std_logic lab=nbn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -360 0 0 {name=MP11 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -360 0 0 {name=MP11 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -360 0 0 {name=l45 sig_type=std_logic lab=idp}
 C {lab_pin.sym} 1920 -360 2 0 {name=l46 sig_type=std_logic lab=vdd}
-T {one unit, 2 uA} 2050 -372 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -270 0 0 {name=MP12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two units, 4 uA each way} 2050 -372 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -270 0 0 {name=MP12 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -270 0 0 {name=l47 sig_type=std_logic lab=ck2}
 C {lab_pin.sym} 1920 -270 2 0 {name=l48 sig_type=std_logic lab=vdd}
 T {steers to vc1 while clk is low} 2050 -282 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -180 0 0 {name=MP13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -180 0 0 {name=MP13 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -180 0 0 {name=l49 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1920 -180 2 0 {name=l50 sig_type=std_logic lab=vdd}
 T {enable} 2050 -192 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -90 0 0 {name=MP14 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -90 0 0 {name=MP14 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -90 0 0 {name=l51 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1920 -90 2 0 {name=l52 sig_type=std_logic lab=vdd}
 T {cascode, holds 1 percent to 0.35 V from vdd} 2050 -102 0 0 0.2 0.2 {}
@@ -145,19 +145,19 @@ N 1920 -390 1920 -440 {lab=vdd}
 N 1920 -330 1920 -300 {lab=}
 N 1920 -240 1920 -210 {lab=}
 N 1920 -150 1920 -120 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 360 0 0 {name=MN7 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 360 0 0 {name=MN7 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 360 0 0 {name=l53 sig_type=std_logic lab=nbn}
 C {lab_pin.sym} 1920 360 2 0 {name=l54 sig_type=std_logic lab=vss}
-T {one unit} 2050 348 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 270 0 0 {name=MN8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two units} 2050 348 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 270 0 0 {name=MN8 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 270 0 0 {name=l55 sig_type=std_logic lab=ck2}
 C {lab_pin.sym} 1920 270 2 0 {name=l56 sig_type=std_logic lab=vss}
 T {steers to vc1 while clk is high} 2050 258 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 180 0 0 {name=MN9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 180 0 0 {name=MN9 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 180 0 0 {name=l57 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1920 180 2 0 {name=l58 sig_type=std_logic lab=vss}
 T {enable} 2050 168 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 90 0 0 {name=MN10 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 90 0 0 {name=MN10 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 90 0 0 {name=l59 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1920 90 2 0 {name=l60 sig_type=std_logic lab=vss}
 T {cascode, holds 1 percent to 0.35 V} 2050 78 0 0 0.2 0.2 {}
@@ -167,9 +167,9 @@ N 1920 240 1920 210 {lab=}
 N 1920 150 1920 120 {lab=}
 N 1920 -60 1920 0 {lab=vc1}
 N 1920 0 1920 60 {lab=vc1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -270 0 0 {name=MP15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -180 0 0 {name=MP16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -90 0 0 {name=MP17 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -270 0 0 {name=MP15 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -180 0 0 {name=MP16 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -90 0 0 {name=MP17 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -270 0 0 {name=l61 sig_type=std_logic lab=ck1}
 C {lab_pin.sym} 2420 -270 2 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2380 -180 0 0 {name=l63 sig_type=std_logic lab=vss}
@@ -181,10 +181,13 @@ N 2420 -315 2420 -300 {lab=xp}
 N 2420 -240 2420 -210 {lab=}
 N 2420 -150 2420 -120 {lab=}
 C {lab_pin.sym} 2420 -60 3 0 {name=l67 sig_type=std_logic lab=vss}
-T {dump side copies the vc1 side} 2550 -192 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 270 0 0 {name=MN11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 180 0 0 {name=MN12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 90 0 0 {name=MN13 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dump side copies the vc1 side;
+switches and cascodes are two units
+like the mirrors, so each unit sees
+the diode branch's drop} 2550 -192 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 270 0 0 {name=MN11 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 180 0 0 {name=MN12 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 90 0 0 {name=MN13 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 270 0 0 {name=l68 sig_type=std_logic lab=ck3}
 C {lab_pin.sym} 2420 270 2 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 180 0 0 {name=l70 sig_type=std_logic lab=vdd}
@@ -213,8 +216,9 @@ N 2970 150 2970 220 {lab=vmid}
 N 2970 220 2870 220 {lab=vmid}
 C {lab_pin.sym} 2870 220 0 0 {name=l79 sig_type=std_logic lab=vmid}
 T {presets vc1 to vmid while en is low} 3100 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 100 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-N 3500 0 3500 70 {lab=vc1}
-N 3500 130 3500 440 {lab=vss}
-T {1 pF, keeps the duty loop under
-a quarter of the main loop's bandwidth} 3540 150 0 0 0.2 0.2 {}
+T {No capacitor of its own: C1 (about 83 fF) is
+the two trimmed cells' gates, these drains and
+the route, which gives b = 2 K_t I_dp / C1 near
+0.035 to 0.04. A cap_cmim loses 10% at the fast
+corner, where the bias current already rises
+most, and would widen b's spread over corners} 3540 40 0 0 0.2 0.2 {}

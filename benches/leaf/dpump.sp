@@ -1,5 +1,7 @@
-dpump leaf bench: average current against duty, static mismatch, hold at vmid
+dpump leaf bench: average current against duty, static mismatch, hold at vmid, duty loop gain
 .include ../../build/xschem/dpump.spice
+.include ../../build/xschem/bias.spice
+.include ../../build/xschem/tcell.spice
 
 .param tper=1.6667n
 vdd vdd 0 {vdd}
@@ -51,6 +53,30 @@ xdrun clk60 vdd idprun vmid vcrun vdd vss dpump
 iboff idpoff 0 10u
 ibrun idprun 0 10u
 .ic v(vcoff)={vdd/2-0.1} v(vcrun)={vdd/2}
+
+* duty loop gain b = 2 K_t I_dp / C1 at the trimmed cell's duty point. K_t and the duty
+* point's vc1 are typed in from the tcell bench (signoff sim runs of commit 17245b1,
+* schematic), K_t being the slope of a quadratic fit over five points 10 mV apart around
+* the duty point, run with that bench's trim_curve at its lock vctrl. The corner is told
+* by the supply, so a run at another supply takes the typical figures.
+.param kt = {vdd < 1.17 ? 458p : (vdd > 1.23 ? 316p : 357p)}
+.param vduty = {vdd < 1.17 ? 0.5063 : (vdd > 1.23 ? 0.5099 : 0.5178)}
+vhigh high 0 {vdd}
+* K_t in ps/V as a node, so that the control section can read it
+vkt kt_ps 0 {kt * 1e12}
+xbup icpup idpup vpup vsup vmup vdd vss bias
+xbdn icpdn idpdn vpdn vsdn vmdn vdd vss bias
+xbc icpc idpc vpc vsc vmc vdd vss bias
+xgup vss high idpup vmup vgup vdd vss dpump
+xgdn high high idpdn vmdn vgdn vdd vss dpump
+vgup vgup 0 {vduty}
+vgdn vgdn 0 {vduty}
+* C1: the pump enabled and idle, both trimmed cells with tap 8 low, the route's 17 fF
+xgc vss high idpc vmc vc1c vdd vss dpump
+xtc vss tcc vc1c vdd vss tcell
+xtr vss trc vc1c vdd vss tcell
+cwvc1 vc1c vss 17f
+vac vc1c 0 dc {vduty} ac 1
 
 .tran 10p 40n
 
@@ -125,5 +151,37 @@ echo step60_uv = $&step60_uv
 meas tran voff find v(vcoff) at=39n
 let vmid_err_mv = (voff - half) * 1000
 echo vmid_err_mv = $&vmid_err_mv
+
+* b from the bias's own current and the capacitance on vc1; the ac run opens a new plot,
+* so the operating point's vectors are read from op1
+op
+let idp_up = i(vgup)
+let idp_dn = -i(vgdn)
+let kt_ps_per_v = v(kt_ps)
+if idp_up le 0 or idp_dn le 0
+  echo dpump: no current at the duty point
+  quit 1
+end
+ac lin 1 10meg 10meg
+let c1 = -imag(i(vac)) / (2 * pi * 10e6)
+if c1 le 0
+  echo dpump: no capacitance on vc1
+  quit 1
+end
+let c1_ff = c1 * 1e15
+let idp_ua = (op1.idp_up + op1.idp_dn) / 2 * 1e6
+let kt_ps_per_v = op1.kt_ps_per_v
+let b_est = kt_ps_per_v * 1e-12 * (op1.idp_up + op1.idp_dn) / c1
+echo c1_ff = $&c1_ff
+echo idp_ua = $&idp_ua
+echo kt_ps_per_v = $&kt_ps_per_v
+echo b_est = $&b_est
+
+* at 600 MHz part of each phase goes into recharging the switched branch, so the
+* slope against duty falls short of the static currents; b_600 scales b_est by it
+let running = 100 * tran1.gain_na / ((tran1.iup_na + tran1.idn_na) * 1e-9)
+echo running = $&running
+let b_600 = b_est * running
+echo b_600 = $&b_600
 .endc
 .end
