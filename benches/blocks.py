@@ -1,7 +1,6 @@
-"""Block measurements that the phase-domain model takes, and the model bench."""
+#!/usr/bin/env python3
+"""Line and model benches: block measurements at one corner, the band plan and the phase-domain model."""
 
-import fcntl
-import hashlib
 import json
 import re
 import sys
@@ -17,21 +16,23 @@ for folder in (BENCHES, ROOT):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from runner import BenchError, defined_subcircuits, kit_cells, run_ngspice  # noqa: E402
+import line  # noqa: E402
+from runner import CPU_SECONDS, BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
 
 EDGE = 50e-12
 KIT = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_2"]
-PUMP_WINDOW = 6e-9
 DPUMP_FREQUENCIES = (300e6, 600e6)
 DPUMP_DUTIES = (0.4, 0.6)
+# the span holds whole cycles at both frequencies
+DPUMP_START = 8e-9
+DPUMP_SPAN = 20e-9 / 3
 TRIM_POINTS = 5
 AC_FREQUENCY = 10e6
 RESULT = "model_params.json"
-SHARED = ROOT / "build/blocks"
-# everything that the record depends on besides the netlist and the corner's header
-SOURCES = ["benches/blocks.py", "benches/line.py", "benches/tcell.py", "benches/paths.py", "benches/htd.py",
-           "benches/measure.py", "spice/vcdl.sp", "spice/pwcl.sp", "spice/dll_core.sp"]
+LOCK_FREQUENCY = 600e6
+PARALLEL = 2
+PUMP_SWEEP_STEP = 0.01
 
 
 # netlist access
@@ -78,9 +79,12 @@ class Deck:
                 wired.append(f"{port}_{label}")
         self.lines.append(f"x{label} {' '.join(wired)} {cell}")
 
+    def text(self, control):
+        return "\n".join(self.lines + [".control", "set num_threads=1", *control, ".endc", ".end", ""])
+
     def run(self, folder, name, control):
         deck = Path(folder) / f"{name}.sp"
-        deck.write_text("\n".join(self.lines + [".control", "set num_threads=1", *control, ".endc", ".end", ""]))
+        deck.write_text(self.text(control))
         log, _ = run_ngspice(deck, Path(folder) / f"{name}.log")
         return log
 
@@ -114,31 +118,22 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + ")"
 
 
-# main pump: current by band over vctrl, clamp levels
+# main pump: current by band over vctrl, clamp levels, vmid
 
 def pump_levels(vdd):
     return np.round([0.25, 0.35, vdd / 2, vdd - 0.35, vdd - 0.25], 4)
 
 
 def measure_pump(env, folder):
+    """Operating points of the main pump of every band into a held vctrl, sourcing and then
+    sinking, with both clamps and the bias levels."""
     vdd = float(env["vdd"])
     levels = pump_levels(vdd)
     deck = Deck(env, "main pump current by band, clamp levels")
-    deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}")
-    held, up_drive, down_drive = [(0, levels[0])], [(0, 0)], [(0, 0)]
-    for index, level in enumerate(levels):
-        start = 2 * index * PUMP_WINDOW
-        if index:
-            held += [(start - 20e-12, levels[index - 1]), (start, level)]
-        middle = start + PUMP_WINDOW
-        up_drive += [(start + 0.5e-9, 0), (start + 0.5e-9 + EDGE, vdd), (middle - EDGE, vdd), (middle, 0)]
-        down_drive += [(middle + 0.5e-9, 0), (middle + 0.5e-9 + EDGE, vdd), (middle + PUMP_WINDOW - EDGE, vdd),
-                       (middle + PUMP_WINDOW, 0)]
-    stop = 2 * len(levels) * PUMP_WINDOW
-    deck.add(f"vup_s up_s 0 {pwl(up_drive)}", f"vdn_s dn_s 0 {pwl(down_drive)}",
+    deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vup_s up_s 0 0", "vdn_s dn_s 0 0",
              "xbu up up_s vdd 0 sg13g2_buf_2", "xiu upb up vdd 0 sg13g2_inv_2",
              "xbd dn dn_s vdd 0 sg13g2_buf_2", "xid dnb dn vdd 0 sg13g2_inv_2",
-             f"vheld held 0 {pwl(held)}")
+             f"vheld held 0 {levels[0]}")
     for band in range(8):
         label = f"p{band}"
         nets = deck.own_nets("bias", label)
@@ -158,16 +153,19 @@ def measure_pump(env, folder):
                       vctrl=f"vctrl_{label}", **band_nets(0),
                       **{port: nets[port] for port in ("icp", "vpreset", "vsearch") if port in nets})
 
-    control = [f"tran 20p {stop:.5e}"]
-    for index in range(len(levels)):
-        start = 2 * index * PUMP_WINDOW
-        for band in range(8):
-            for direction, offset in (("up", 0), ("down", PUMP_WINDOW)):
-                begin = start + offset + 2.5e-9
-                control += [f"meas tran c{direction}{band}_{index} avg i(vh{band}) from={begin:.5e} to={begin + 3e-9:.5e}",
-                            f"echo {direction}{band} {index} $&c{direction}{band}_{index}"]
-    control += [f"meas tran vpre find v(vctrl_pre) at={stop - 1e-9:.5e}", "echo vpreset 0 $&vpre",
-                f"meas tran vsrch find v(vctrl_srch) at={stop - 1e-9:.5e}", "echo vsearch 0 $&vsrch"]
+    # A pump held on for nanoseconds reads the same as its operating point. Each direction is one
+    # DC sweep of the held vctrl, since a sweep starts every point from the last one.
+    control = []
+    for direction, up, down in (("up", vdd, 0), ("down", 0, vdd)):
+        control += [f"alter vup_s dc={up}", f"alter vdn_s dc={down}",
+                    f"dc vheld {levels[0]:.4f} {levels[-1] + 0.005:.4f} {PUMP_SWEEP_STEP}"]
+        for index, level in enumerate(levels):
+            for band in range(8):
+                name = f"{direction}{band}_{index}"
+                control += [f"meas dc {name} find i(vh{band}) at={level:.4f}", f"echo {direction}{band} {index} $&{name}"]
+    control += ["let level = v(vctrl_pre)[0]", "echo vpreset 0 $&level",
+                "let level = v(vctrl_srch)[0]", "echo vsearch 0 $&level",
+                "let level = v(vmid_pre)[0]", "echo vmid 0 $&level"]
     log = deck.run(folder, "blocks_pump", control)
 
     # the held source sits between held and vctrl, so a pump sourcing into vctrl reads negative
@@ -179,21 +177,34 @@ def measure_pump(env, folder):
     down = np.array(down)
     if np.any(up <= 0) or np.any(down <= 0):
         raise BenchError("a pump current has the wrong sign; see blocks_pump.log")
-    clamps = {name: echoed(log, name).get(0) for name in ("vpreset", "vsearch")}
-    if None in clamps.values():
-        raise BenchError("a clamp level did not measure; see blocks_pump.log")
-    return {"vctrl": levels.tolist(), "up": up.tolist(), "down": down.tolist()}, clamps
+    levels_found = {name: echoed(log, name).get(0) for name in ("vpreset", "vsearch", "vmid")}
+    if None in levels_found.values():
+        raise BenchError("a clamp or bias level did not measure; see blocks_pump.log")
+    if not 0 < levels_found["vmid"] < vdd:
+        raise BenchError(f"vmid of {levels_found['vmid']} V is outside the supply; see blocks_pump.log")
+    return {"vctrl": levels.tolist(), "up": up.tolist(), "down": down.tolist()}, levels_found
 
 
-# capacitance on vctrl and vc1, small signal
+# capacitance on vctrl and vc1, small signal, and the main detector's load on tap 4
 
-def measure_caps(env, folder):
-    """Capacitance on vctrl (pump, line stages, htd and lockdet replicas) and on vc1 (duty pump,
-    both trimmed cells), from the imaginary current of an AC source on each node, plus wires."""
+def charge_capacitance(charge, swing):
+    """Capacitance that takes charge (C) from a source over a swing (V), with the source's sign."""
+    if not np.isfinite(charge) or swing <= 0:
+        raise BenchError(f"charge {charge} C over a swing of {swing} V gives no capacitance")
+    capacitance = -charge / swing
+    if not 0.1e-15 < capacitance < 1e-12:
+        raise BenchError(f"an input capacitance of {capacitance:.3e} F is not plausible")
+    return capacitance
+
+
+def measure_caps(env, folder, vc1=True):
+    """Capacitance on vctrl (pump, line stages, htd and lockdet replicas) and, with vc1, on vc1
+    (duty pump, both trimmed cells), from the imaginary current of an AC source on each node,
+    plus wires. A detector's reset input is then swung once, and the charge it takes stands in
+    for the main detector on tap 4 in the line's decks."""
     vdd = float(env["vdd"])
-    deck = Deck(env, "capacitance on vctrl and vc1")
-    deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}",
-             f"vac1 vctrl 0 dc {vdd / 2:.4f} ac 1", f"vac2 vc1 0 dc {vdd / 2:.4f} ac 1")
+    deck = Deck(env, "capacitance on vctrl and vc1, and htd's reset input")
+    deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vac1 vctrl 0 dc {vdd / 2:.4f} ac 1")
     bias = deck.own_nets("bias", "c")
     deck.instance("bias", "bias", **bias)
     deck.instance("cp", "cp", up=0, upb="high", dn=0, dnb="high", preset=0, cp_en="high", vctrl="vctrl",
@@ -202,23 +213,37 @@ def measure_caps(env, folder):
         deck.instance(f"stage{stage}", "dstage", vctrl="vctrl", **band_nets(0))
     for copy in range(2):
         deck.instance(f"htd{copy}", "htd", set=0, rst=0, force="high", vctrl="vctrl", **band_nets(0))
-    deck.instance("lockdet", "lockdet", ref=0, fb=0, rst="high", vctrl="vctrl", **band_nets(0))
-    deck.instance("dpump", "dpump", clk=0, en="high", vc1="vc1", idp=bias["idp"], vmid=bias["vmid"])
-    for copy in range(2):
-        deck.instance(f"tcell{copy}", "tcell", **{"in": 0}, vc1="vc1", vctrl="vctrl", **band_nets(0))
+    deck.instance("lockdet", "lockdet", ref=0, fb=0, rst="high", clr=0, vctrl="vctrl", **band_nets(0))
     control = [f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}",
-               "let cvctrl = -imag(i(vac1)) / (2 * pi * frequency)",
-               "let cvc1 = -imag(i(vac2)) / (2 * pi * frequency)",
-               "echo cap 0 $&cvctrl", "echo cap 1 $&cvc1"]
+               "let cvctrl = -imag(i(vac1)) / (2 * pi * frequency)", "echo cap 0 $&cvctrl"]
+    if vc1:
+        deck.add(f"vac2 vc1 0 dc {vdd / 2:.4f} ac 1")
+        deck.instance("dpump", "dpump", clk=0, en="high", vc1="vc1", idp=bias["idp"], vmid=bias["vmid"])
+        for copy in range(2):
+            deck.instance(f"tcell{copy}", "tcell", **{"in": 0}, vc1="vc1")
+        control += ["let cvc1 = -imag(i(vac2)) / (2 * pi * frequency)", "echo cap 1 $&cvc1"]
+
     log = deck.run(folder, "blocks_caps", control)
     caps = echoed(log, "cap")
-    if set(caps) != {0, 1}:
+    if set(caps) != ({0, 1} if vc1 else {0}):
         raise BenchError("a node capacitance did not measure; see blocks_caps.log")
-    vctrl, vc1 = abs(caps[0]) + wire_load("vctrl"), abs(caps[1]) + wire_load("vc1")
-    for name, value in (("vctrl", vctrl), ("vc1", vc1)):
+
+    # one detector, whose reset input is swung once
+    deck = Deck(env, "charge into htd's reset input")
+    deck.add(f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vdd / 2:.4f}", f"vrst rst 0 pwl(0 0 0.2n 0 {0.2e-9 + EDGE:.4e} {vdd})")
+    deck.instance("htd", "htd", set=0, rst="rst", force=0, vctrl="vctrl", **band_nets(0))
+    log = deck.run(folder, "blocks_rst", ["tran 2p 1n", "meas tran qrst integ i(vrst) from=0.1n to=1n",
+                                          "echo charge 0 $&qrst"])
+    charge = echoed(log, "charge")
+    if set(charge) != {0}:
+        raise BenchError("the reset input's charge did not measure; see blocks_rst.log")
+    found = {"vctrl": abs(caps[0]) + wire_load("vctrl")}
+    if vc1:
+        found["vc1"] = abs(caps[1]) + wire_load("vc1")
+    for name, value in found.items():
         if not 10e-15 < value < 100e-12:
             raise BenchError(f"capacitance on {name} of {value:.3e} F is not plausible; see blocks_caps.log")
-    return vctrl, vc1
+    return found["vctrl"], found.get("vc1"), charge_capacitance(charge[0], vdd)
 
 
 # duty pump: effective currents with clk_out running
@@ -268,10 +293,9 @@ def measure_dpump(env, folder):
                 deck.instance(f"d{chain}", "dpump", clk=f"out_{label}", en="high", idp=bias["idp"],
                               vmid=bias["vmid"], vc1=f"vc1_{chain}")
                 chains.append((fref, index, chain, label))
-    start, span = 8e-9, 10e-9
-    control = [f"tran 10p {start + span + 0.2e-9:.4e}", "let half = v(vdd)[0] / 2"]
+    start, span = DPUMP_START, DPUMP_SPAN
+    control = [f"tran 20p {start + span + 0.2e-9:.4e}", "let half = v(vdd)[0] / 2"]
     for fref, label in sources:
-        end = start + int(round(span * fref)) / fref
         control += [
             f"meas tran r{label} when v(out_{label})=$&half rise=1 td={start:.5e}",
             f"meas tran f{label} when v(out_{label})=$&half fall=1 td=$&r{label}",
@@ -285,11 +309,9 @@ def measure_dpump(env, folder):
     for number, (fref, index, chain, label) in enumerate(chains):
         end = start + int(round(span * fref)) / fref
         control += [f"meas tran i{number} avg i(vh{chain}) from={start:.5e} to={end:.5e}",
-                    f"echo current {number} $&i{number}",
-                    f"meas tran vmid{number} find v(vmid_{chain}) at={end:.5e}",
-                    f"echo vmid {number} $&vmid{number}"]
+                    f"echo current {number} $&i{number}"]
     log = deck.run(folder, "blocks_dpump", control)
-    current, vmid = echoed(log, "current"), echoed(log, "vmid")
+    current = echoed(log, "current")
     high, high_in = {}, {}
     for name, found in (("high", high), ("high_in", high_in)):
         for label, text in re.findall(rf"(?m)^{name} \d+ (\S+) (\S+)\s*$", log):
@@ -297,7 +319,7 @@ def measure_dpump(env, folder):
                 found[label] = float(text)
             except ValueError:
                 raise BenchError(f"{name} of {label} did not measure ({text})") from None
-    if len(current) != len(chains) or len(vmid) != len(chains) or len(high) != len(sources) or len(high_in) != len(sources):
+    if len(current) != len(chains) or len(high) != len(sources) or len(high_in) != len(sources):
         raise BenchError("a duty pump chain did not measure; see blocks_dpump.log")
 
     # I = source (1 - D) - sink D from the two duties at each frequency and vc1
@@ -313,26 +335,84 @@ def measure_dpump(env, folder):
             except ValueError as error:
                 raise BenchError(f"duty pump at {fref / 1e6:.0f} MHz, vc1 = {levels[index]} V: {error}") from None
     skew = float(np.mean([high[label] - high_in[label] for _, label in sources]))
-    return ({"fref": list(DPUMP_FREQUENCIES), "vc1": levels.tolist(), "source": source.tolist(), "sink": sink.tolist()},
-            skew, float(np.mean(list(vmid.values()))))
+    return {"fref": list(DPUMP_FREQUENCIES), "vc1": levels.tolist(), "source": source.tolist(), "sink": sink.tolist()}, skew
 
 
 # line: feedback delay over vctrl for every band
 
-def measure_line(env, folder, vmid):
-    """Feedback delay for every band over vctrl, from the line bench's deck with vc1 at vmid."""
-    import line as line_bench
+def line_deck(env, band, vmid, t4_load, data):
+    """The line from its gate's input to the replica detector's output, with every tap loaded
+    as in the core. The main detector's output is not used, so only its reset input's charge
+    stays, as a capacitor on tap 4."""
     vdd = float(env["vdd"])
-    paths = {"folder": Path(folder), "header": Path(env["header"]).resolve(), "netlist": Path(env["netlist"]).resolve(),
-             "vcdl": ROOT / "spice/vcdl.sp", "cells": line_bench.KIT_CELLS, "vmid": vmid}
-    try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(line_bench.run, band, vdd, paths) for band in range(8)]
-            delays = [np.asarray(job.result(), dtype=float).tolist() for job in jobs]
-    except (RuntimeError, ValueError) as error:
-        raise BenchError(f"line: {error}") from None
-    return {"vctrl": np.asarray(line_bench.vctrl_points(vdd), dtype=float).tolist(), "delay": delays}
+    corner = env["corner"]
+    starts, periods, counts = line.schedule(band, corner)
+    points = line.vctrl_points(vdd)
 
+    # vctrl starts at the slow end and steps up; the first point starts from the operating point
+    held = [(0.0, points[0])]
+    for index in range(1, len(points)):
+        held += [(starts[index] - 20e-12, points[index - 1]), (starts[index], points[index])]
+    edges, clears = [(0.0, 0.0)], [(0.0, vdd), (0.3e-9, vdd), (0.35e-9, 0.0)]
+    for start, period, count in zip(starts, periods, counts):
+        for edge in range(count):
+            rise = start + (edge + 0.1) * period
+            edges += [(rise, 0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0)]
+            # both detectors are cleared before each edge, as the loop's own reset does in lock
+            if rise > 1e-9:
+                end = rise - 0.03 * period - 30e-12
+                clears += [(end - 360e-12, 0), (end - 330e-12, vdd), (end - 30e-12, vdd), (end, 0)]
+    stop = starts[-1] + counts[-1] * periods[-1] + periods[-1]
+
+    deck = Deck(env, f"feedback delay over vctrl, band {band}")
+    deck.add(f".include {ROOT / 'spice/vcdl.sp'}",
+             f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vvc1 vc1 0 {vmid:.4f}",
+             f"vfrc force 0 {pwl(clears)}", f"vctl vctrl 0 {pwl(held)}",
+             f"vsrc srcv 0 {pwl(edges)}", "rsrc srcv src 200", "xdrv in src vdd 0 sg13g2_buf_2",
+             f"vpre pre 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)")
+    bits = band_nets(band)
+    # start_ctl is released once; the clears before each edge reach only the detectors
+    deck.instance("start", "start_ctl", ref="in", line="in", fb="fbm", t4="t4", preset="pre", line_g="line_g")
+    deck.add("Cwt4s t4 0 5f", "Cwgate line_g 0 4f",
+             f"xline line_g t4 t8 tc tr vctrl vc1 {bits['b0']} {bits['b1']} {bits['b2']} vdd 0 vcdl",
+             "Rwp4 t4 p4 10", "Cwp4 p4 0 3f", f"Cmainrst p4 0 {t4_load:.4e}")
+    deck.instance("pgen8", "pgen", **{"in": "tc"}, out="p8")
+    deck.instance("pgenr", "pgen", **{"in": "tr"}, out="p8r")
+    deck.instance("htdr", "htd", set="p8r", rst="p4", force="force", vctrl="vctrl", out="fb", **bits)
+    deck.add("xgmuxload fbm fb vdd 0 sg13g2_inv_1", "Cwp8 p8 0 4f", "Cwp8r p8r 0 4f", "Cwfb fb 0 12f",
+             f".option trtol={line.TRTOL}")
+    control = [f"tran {line.STEP:.3e} {stop:.5e}", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {data} v(in) v(fb)"]
+    return deck.text(control)
+
+
+def measure_band(env, folder, band, vmid, t4_load):
+    folder = Path(folder)
+    data = folder / f"band{band}.dat"
+    data.unlink(missing_ok=True)
+    deck = folder / f"band{band}.sp"
+    deck.write_text(line_deck(env, band, vmid, t4_load, data.name))
+    log, _ = run_ngspice(deck, folder / f"band{band}.log")
+    found = line.ERROR.search(log)
+    if found:
+        raise BenchError(f"band {band}: {found.group(0).strip()} in band{band}.log")
+    try:
+        return line.feedback_delays(data, band, float(env["vdd"]), env["corner"])
+    except ValueError as error:
+        raise BenchError(f"line: {error}") from None
+
+
+def lock_point(points, delays, period):
+    """vctrl where a falling delay curve meets period, held inside the measured span."""
+    points = np.asarray(points, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if points.shape != delays.shape or points.size < 2 or np.any(np.diff(delays) >= 0):
+        raise BenchError("the line's delays must fall as vctrl rises")
+    # np.interp needs a rising axis, so the falling curve is read backwards
+    return float(np.interp(period, delays[::-1], points[::-1]))
+
+
+# trimmed cell and the pulse-width loop's paths
 
 def handoff_step(corrected, replica, limit=200e-12):
     """clk_corr's last rise minus the replica's rise nearest to it, in s."""
@@ -345,10 +425,10 @@ def handoff_step(corrected, replica, limit=200e-12):
     return float(last - nearest)
 
 
-def measure_trim(env, folder):
-    """The trimmed cell's rising delay over vc1 and the duty point, from benches/tcell.py at the
-    line's 600 MHz lock point in band 0; g, p and q and the hand-off step from the paths deck
-    that it runs, with the replica detector's output added to its waveforms."""
+def measure_trim(env, folder, vctrl):
+    """The trimmed cell's rising delay over vc1 and the duty point, from benches/tcell.py in band 0
+    at vctrl; g, p and q and the hand-off step from the paths deck that it runs, with the replica
+    detector's output added to its waveforms."""
     try:
         import paths
         from tcell import duty_trim
@@ -358,9 +438,11 @@ def measure_trim(env, folder):
     if "v(fb_rep)" not in signals:
         paths.SIGNALS = tuple(signals) + ("v(fb_rep)",)
     try:
-        figures = duty_trim(env, folder, points=TRIM_POINTS)
+        figures = duty_trim(env, folder, vctrl=vctrl, points=TRIM_POINTS)
         wave = read_wrdata(Path(folder) / "paths.txt", paths.SIGNALS)
         delays = paths.path_delays(wave, float(env["vdd"]))
+    except ValueError as error:
+        raise BenchError(f"trimmed cell: {error}") from None
     finally:
         paths.SIGNALS = signals
     vc1, trim = (list(map(float, column)) for column in zip(*figures["curve"]))
@@ -372,42 +454,7 @@ def measure_trim(env, folder):
     return {"vc1": vc1, "delay": trim}, result, step
 
 
-def measure_blocks(env):
-    """Every block parameter of model.Params at the corner of env (the SIGNOFF_ values:
-    dir, header, netlist, vdd, corner), as one record ready for JSON."""
-    folder = Path(env["dir"])
-    vdd = float(env["vdd"])
-    started = time.monotonic()
-    timings = {}
-
-    def timed(name, function):
-        mark = time.monotonic()
-        result = function(env, folder)
-        timings[name] = round(time.monotonic() - mark, 1)
-        return result
-
-    pump, clamps = timed("pump", measure_pump)
-    cap_vctrl, cap_vc1 = timed("caps", measure_caps)
-    dpump, skew, vmid = timed("dpump", measure_dpump)
-    trim, paths, handoff = timed("trim", measure_trim)
-    line = timed("line", lambda env, folder: measure_line(env, folder, vmid))
-    pump["cap"] = cap_vctrl
-    dpump["cap"] = cap_vc1
-    netlist = Path(env["netlist"]).name
-    source = netlist_source(Path(env["netlist"]).read_text())
-    return {
-        "vdd": vdd, "vpreset": clamps["vpreset"], "vsearch": clamps["vsearch"], "vmid": vmid,
-        "window": [0.35, vdd - 0.35],
-        "line": line, "pump": pump, "trim": trim, "dpump": dpump,
-        "paths": paths,
-        "handoff_step": handoff,
-        "output_skew": skew, "lock_window": 0.125, "timeout_periods": 2,
-        "run": {"corner": env["corner"], "command": "signoff sim signoff/dll.toml model --corner " + env["corner"],
-                "netlist": netlist, "source": source,
-                "seconds": timings,
-                "total_seconds": round(time.monotonic() - started, 1)},
-    }
-
+# one set of block measurements
 
 def netlist_source(text):
     """'extracted' when the netlist holds a cell that Magic wrote, else 'schematic'. signoff hands
@@ -415,52 +462,142 @@ def netlist_source(text):
     return "extracted" if re.search(r"(?im)^\*.*file created from \S+\.ext\b", text) else "schematic"
 
 
-def record_key(env):
-    """A digest of what the block record depends on: netlist, corner header, supply and the
-    measuring code."""
-    digest = hashlib.sha256()
-    # signoff heads each bench's copy of the netlist with the bench's name, so comments are left out
-    for path in (env["netlist"], env["header"]):
-        text = Path(path).read_text()
-        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
-    for name in SOURCES:
-        digest.update((ROOT / name).read_bytes())
-    digest.update(f"{env['corner']} {env['vdd']}".encode())
-    return digest.hexdigest()[:16]
+def cpu_seconds(names):
+    missing = [name for name in names if name not in CPU_SECONDS]
+    if missing:
+        raise BenchError(f"no CPU time for {', '.join(missing)}")
+    return sum(CPU_SECONDS[name] for name in names)
 
 
-def shared_blocks(env, measure=None):
-    """The block record of this corner, measured once for the line, model and loop benches.
-    Whichever bench comes first measures under a file lock while the other waits, and a record
-    whose key differs is never read."""
-    measure = measure or measure_blocks
-    SHARED.mkdir(parents=True, exist_ok=True)
-    key = record_key(env)
-    path = SHARED / f"{env['corner']}-{key}.json"
-    with open(SHARED / f"{env['corner']}-{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.is_file():
-            try:
-                record = json.loads(path.read_text())
-            except json.JSONDecodeError as error:
-                raise BenchError(f"{path} is not JSON: {error}") from None
-            return record, True
-        record = measure(env)
-        path.write_text(json.dumps(record, indent=1) + "\n")
-        return record, False
+def measure(env, duty_pump=True, bench="model"):
+    """Block parameters at the corner of env (the SIGNOFF_ values: dir, header, netlist, vdd,
+    corner), as one record ready for JSON. Without duty_pump the duty pump is not measured and
+    the record lacks dpump and output_skew, which the line bench does not use. Decks run two
+    at a time, in env's own folder."""
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+    started = time.monotonic()
+    CPU_SECONDS.clear()
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        pump_job = pool.submit(measure_pump, env, folder)
+        caps_job = pool.submit(measure_caps, env, folder, duty_pump)
+        pump, levels = pump_job.result()
+        cap_vctrl, cap_vc1, t4_load = caps_job.result()
+
+        bands = {band: pool.submit(measure_band, env, folder, band, levels["vmid"], t4_load) for band in (0, 1)}
+        # the trimmed cell runs at band 0's own 600 MHz lock point
+        lock = lock_point(line.vctrl_points(vdd), bands[0].result(), 1 / LOCK_FREQUENCY)
+        trim_job = pool.submit(measure_trim, env, folder, lock)
+        bands.update({band: pool.submit(measure_band, env, folder, band, levels["vmid"], t4_load)
+                      for band in line.BANDS if band not in bands})
+        dpump_job = pool.submit(measure_dpump, env, folder) if duty_pump else None
+        delays = [bands[band].result().tolist() for band in line.BANDS]
+        trim, paths, handoff = trim_job.result()
+
+    cpu = {"pump": cpu_seconds(["blocks_pump"]), "caps": cpu_seconds(["blocks_caps", "blocks_rst"]),
+           "line": cpu_seconds([f"band{band}" for band in line.BANDS]),
+           "trim": cpu_seconds(["tcell", "paths"])}
+    cpu.update({f"line_b{band}": CPU_SECONDS[f"band{band}"] for band in line.BANDS})
+    pump["cap"] = cap_vctrl
+    record = {
+        "vdd": vdd, "vpreset": levels["vpreset"], "vsearch": levels["vsearch"], "vmid": levels["vmid"],
+        "window": [line.WINDOW_MARGIN, vdd - line.WINDOW_MARGIN],
+        "line": {"vctrl": line.vctrl_points(vdd).tolist(), "delay": delays},
+        "pump": pump, "trim": trim, "paths": paths, "handoff_step": handoff,
+        "lock_window": 0.125, "timeout_periods": 2,
+        "trim_vctrl": lock,
+    }
+    if dpump_job is not None:
+        dpump, skew = dpump_job.result()
+        dpump["cap"] = cap_vc1
+        record.update(dpump=dpump, output_skew=skew)
+        cpu["dpump"] = cpu_seconds(["blocks_dpump"])
+    cpu["total"] = sum(value for key, value in cpu.items() if not key.startswith("line_b"))
+    record["run"] = {"corner": env["corner"], "command": f"signoff sim signoff/dll.toml {bench} --corner {env['corner']}",
+                     "netlist": Path(env["netlist"]).name, "source": netlist_source(Path(env["netlist"]).read_text()),
+                     "cpu_seconds": {key: round(value, 1) for key, value in cpu.items()},
+                     "total_seconds": round(time.monotonic() - started, 1)}
+    return record
+
+
+def measure_blocks(env):
+    """Every block parameter of model.Params at the corner of env, measured in env's folder."""
+    return measure(env)
+
+
+# line bench
+
+def line_rows(record):
+    """The line's figures from a block record: (name, value, format) in print order, and the
+    frequencies with no lock point."""
+    from tcell import trim_figures
+    try:
+        vdd = float(record["vdd"])
+        points = np.asarray(record["line"]["vctrl"], dtype=float)
+        delays = np.asarray(record["line"]["delay"], dtype=float)
+        if delays.shape != (len(line.BANDS), points.size):
+            raise ValueError(f"the line table holds {delays.shape} delays, not {len(line.BANDS)} bands of {points.size}")
+        trim = record["trim"]
+        move = trim_figures(trim["vc1"], trim["delay"], vdd, record["paths"]["duty_point"])["move"]
+        curves = [line.tuning(points, values) for values in delays]
+        pump = record["pump"]
+        slews = {direction: np.array([np.interp(record["vsearch"], pump["vctrl"], row) for row in pump[direction]])
+                 / pump["cap"] for direction in ("up", "down")}
+        return line.band_rows(points, delays, curves, slews, record["vsearch"], record["vpreset"], move)
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the block record gives no line figures: {error!r}") from None
+
+
+def print_rows(rows):
+    for name, value, form in rows:
+        print(f"{name} = {value:{form}}")
+
+
+def print_cpu(record):
+    for name, seconds in record["run"]["cpu_seconds"].items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"measure_s = {record['run']['total_seconds']:.1f}")
+
+
+def line_bench(env):
+    record = measure(env, duty_pump=False, bench="line")
+    rows, misses = line_rows(record)
+    print_rows(rows)
+    for frequency, band, shift in misses:
+        print(f"line bench: {frequency * 1e-6:.0f} MHz, trim shift {shift * 1e12:.0f} ps, has no lock point "
+              f"(band {band})", file=sys.stderr)
+    print_cpu(record)
+    line.plot(Path(env["dir"]) / "line_tuning.png", np.asarray(record["line"]["vctrl"]),
+              np.asarray(record["line"]["delay"]), record["vsearch"], env["corner"])
 
 
 # model bench
 
+def worst_ready_cycles(params, frequencies, duties, limit=2000):
+    """Worst cold start to ready in reference cycles; a case that never gets there counts as limit."""
+    from model import sequence
+    worst = 0
+    for fref in frequencies:
+        for duty in duties:
+            cycles = sequence.ready_cycles(params, fref, duty, limit)
+            worst = max(worst, limit if cycles is None else cycles)
+    return worst
+
+
 def model_bench(env):
-    """Measures the blocks, runs the model at this corner and prints its figures."""
+    """Measures the blocks, prints the line's figures, and runs the model at this corner."""
     import model
     from model import analysis
     from model.params import ParameterError
 
+    record = measure_blocks(env)
+    (Path(env["dir"]) / RESULT).write_text(json.dumps(record, indent=1) + "\n")
+    rows, _ = line_rows(record)
+    # the model prints its own loop gains, over lock points with the duty loop settled too
+    print_rows([row for row in rows if not row[0].startswith("gain_")])
+    print_cpu(record)
     try:
-        record, reused = shared_blocks(env, measure_blocks)
-        (Path(env["dir"]) / RESULT).write_text(json.dumps(record, indent=1) + "\n")
         params = model.Params(record, env["corner"])
         started = time.monotonic()
         lock = analysis.worst_lock_cycles(params)
@@ -470,9 +607,8 @@ def model_bench(env):
         bandwidth = analysis.bandwidth_ratio(params)
         duty = {int(fref / 1e6): abs(analysis.settled_duty(params, fref, 0.6) - 0.5) * 100 for fref in (300e6, 600e6)}
         seconds = time.monotonic() - started
-    except (BenchError, ParameterError, analysis.ModelError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    except (ParameterError, analysis.ModelError) as error:
+        raise BenchError(f"model: {error}") from None
 
     print(f"lock_cycles = {lock}")
     print(f"bw_ratio = {bandwidth:.4f}")
@@ -481,14 +617,32 @@ def model_bench(env):
         print(f"duty_err_{mhz}_pct = {error:.3f}")
     print(f"gain_max = {max(gains):.4f}")
     print(f"gain_min = {min(gains):.4f}")
-    print(f"vpreset_v = {record['vpreset']:.4f}")
-    print(f"vsearch_v = {record['vsearch']:.4f}")
     print(f"cap_vctrl_pf = {record['pump']['cap'] * 1e12:.4f}")
     print(f"cap_vc1_pf = {record['dpump']['cap'] * 1e12:.4f}")
     for key in ("g", "p", "q", "duty_point"):
         print(f"{key}_ps = {record['paths'][key] * 1e12:.2f}")
     print(f"output_skew_ps = {record['output_skew'] * 1e12:.2f}")
     print(f"handoff_step_ps = {record['handoff_step'] * 1e12:.2f}")
-    print(f"measure_s = {record['run']['total_seconds']:.1f}")
-    print(f"blocks_reused = {int(reused)}")
     print(f"model_s = {seconds:.1f}")
+    sys.stdout.flush()
+
+    print(f"ready_cycles = {worst_ready_cycles(params, analysis.FREQUENCIES, analysis.DUTIES)}")
+    band = analysis.search_band(params, 1 / LOCK_FREQUENCY)
+    if band is None:
+        raise BenchError(f"no band passes the search at {LOCK_FREQUENCY / 1e6:.0f} MHz")
+    print(f"duty_gain = {analysis.duty_gain(params, band, LOCK_FREQUENCY):.4g}")
+
+
+def main(argv):
+    benches = {"line": line_bench, "model": model_bench}
+    if len(argv) != 1 or argv[0] not in benches:
+        raise SystemExit("usage: python3 benches/blocks.py line|model")
+    benches[argv[0]](environment())
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except BenchError as error:
+        print(f"{sys.argv[1] if len(sys.argv) > 1 else 'blocks'} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

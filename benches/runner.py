@@ -14,6 +14,10 @@ FAILED = re.compile(r"(?m)(simulation\(s\) aborted|Timestep too small|interrupte
                     r"no such command|no such vector|time reversal|[Cc]annot open)")
 
 
+# CPU seconds of every ngspice run of this process, by deck name
+CPU_SECONDS = {}
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -44,14 +48,19 @@ def defined_subcircuits(netlist):
 
 
 def run_ngspice(deck_path, log_path):
-    """Runs one deck in its own folder; returns the log and the wall seconds."""
+    """Runs one deck in its own folder; returns the log and the wall seconds. The run's CPU
+    seconds go into CPU_SECONDS under the deck's name."""
     started = time.monotonic()
     with Path(log_path).open("w") as log_file:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=Path(deck_path).parent,
-                              stdout=log_file, stderr=subprocess.STDOUT)
+        child = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=Path(deck_path).parent,
+                                 stdout=log_file, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own usage, which stays apart from runs in other threads
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
     seconds = time.monotonic() - started
+    CPU_SECONDS[Path(deck_path).stem] = usage.ru_utime + usage.ru_stime
     log = Path(log_path).read_text(errors="replace")
-    if done.returncode != 0 or FAILED.search(log):
+    if child.returncode != 0 or FAILED.search(log):
         tail = "\n".join(log.splitlines()[-15:])
         raise BenchError(f"ngspice failed on {Path(deck_path).name}:\n{tail}")
     return log, seconds

@@ -2,7 +2,11 @@ import os
 
 import pytest
 
-from blocks import Deck, band_nets, echoed, handoff_step, netlist_source, pump_split, subcircuit_ports, wire_load
+import numpy as np
+
+import blocks
+from blocks import (Deck, band_nets, charge_capacitance, echoed, handoff_step, lock_point, netlist_source, pump_split,
+                    subcircuit_ports, wire_load)
 from runner import BenchError
 
 NETLIST = """* two cells
@@ -95,68 +99,119 @@ def corner_env(tmp_path, corner="typ", netlist="* The cells of bench model\n"):
 
 
 def test_model_bench_fails_on_a_failed_or_garbled_measurement(tmp_path, monkeypatch):
-    import blocks
-
     def failed(env):
         raise BenchError("ngspice failed on blocks_pump.sp")
 
-    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
     monkeypatch.setattr(blocks, "measure_blocks", failed)
-    with pytest.raises(SystemExit) as stop:
+    with pytest.raises(BenchError, match="blocks_pump"):
         blocks.model_bench(corner_env(tmp_path))
-    assert stop.value.code == 1
 
     monkeypatch.setattr(blocks, "measure_blocks", lambda env: {"vdd": 1.2, "line": "garbled"})
-    with pytest.raises(SystemExit) as stop:
+    with pytest.raises(BenchError, match="no line figures"):
         blocks.model_bench(corner_env(tmp_path))
-    assert stop.value.code == 1
 
 
-def test_block_record_is_measured_once_a_netlist_and_corner(tmp_path, monkeypatch):
-    import blocks
-
-    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
-    runs = []
-
-    def measure(env):
-        runs.append(env["corner"])
-        return {"corner": env["corner"], "count": len(runs)}
-
-    (tmp_path / "a").mkdir()
-    typ = corner_env(tmp_path / "a")
-    assert blocks.shared_blocks(typ, measure) == ({"corner": "typ", "count": 1}, False)
-    assert blocks.shared_blocks(typ, measure) == ({"corner": "typ", "count": 1}, True)
-    (tmp_path / "b").mkdir()
-    slow = corner_env(tmp_path / "b", corner="slow")
-    assert blocks.shared_blocks(slow, measure) == ({"corner": "slow", "count": 2}, False)
-    (tmp_path / "c").mkdir()
-    changed = corner_env(tmp_path / "c", netlist="* The cells of bench model\nR1 a b 1k\n")
-    assert blocks.shared_blocks(changed, measure)[1] is False
-    assert runs == ["typ", "slow", "typ"]
-    (tmp_path / "d").mkdir()
-    renamed = corner_env(tmp_path / "d", netlist="* The cells of bench loop\n")
-    assert blocks.shared_blocks(renamed, measure) == ({"corner": "typ", "count": 1}, True)
+def test_bench_name_is_required(monkeypatch):
+    with pytest.raises(SystemExit, match="usage"):
+        blocks.main([])
+    with pytest.raises(SystemExit, match="usage"):
+        blocks.main(["loop"])
 
 
-def test_block_record_failed_or_garbled(tmp_path, monkeypatch):
-    import blocks
+def test_no_shared_record():
+    # each bench measures in its own folder, so nothing of the old shared record is left
+    for name in ("shared_blocks", "record_key", "SHARED", "SOURCES"):
+        assert not hasattr(blocks, name)
 
-    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
-    env = corner_env(tmp_path)
 
-    def failed(env):
-        raise BenchError("ngspice failed")
-
+def test_charge_capacitance_known_answer():
+    # 6 fF swung by 1.2 V takes 7.2 fC out of the source, which ngspice reads as negative
+    assert charge_capacitance(-7.2e-15, 1.2) == pytest.approx(6e-15)
     with pytest.raises(BenchError):
-        blocks.shared_blocks(env, failed)
-    record, reused = blocks.shared_blocks(env, lambda env: {"vdd": 1.2})
-    assert reused is False
-    path = next((tmp_path / "shared").glob("typ-*.json"))
-    path.write_text("{garbled")
-    with pytest.raises(BenchError, match="not JSON"):
-        blocks.shared_blocks(env, lambda env: {"vdd": 1.2})
-    with pytest.raises(FileNotFoundError):
-        blocks.shared_blocks(dict(env, netlist=str(tmp_path / "none.spice")), lambda env: {})
+        charge_capacitance(7.2e-15, 1.2)
+    with pytest.raises(BenchError):
+        charge_capacitance(float("nan"), 1.2)
+    with pytest.raises(BenchError):
+        charge_capacitance(-7.2e-15, 0)
+
+
+def test_lock_point_known_answer():
+    points = [0.35, 0.6, 0.85]
+    # 2 ns at 0.35 V falling to 1 ns at 0.85 V; 1/600 MHz sits two thirds of the way from 0.35 to 0.6 V
+    assert lock_point(points, [2e-9, 1.5e-9, 1e-9], 1 / 600e6) == pytest.approx(0.35 + 0.25 * (2 - 1 / 0.6) / 0.5)
+    # held inside the window at either end
+    assert lock_point(points, [2e-9, 1.5e-9, 1e-9], 0.5e-9) == pytest.approx(0.85)
+    assert lock_point(points, [2e-9, 1.5e-9, 1e-9], 3e-9) == pytest.approx(0.35)
+    with pytest.raises(BenchError):
+        lock_point(points, [1e-9, 1.5e-9, 2e-9], 1 / 600e6)
+    with pytest.raises(BenchError):
+        lock_point(points, [2e-9, 1e-9], 1 / 600e6)
+
+
+def test_cpu_seconds_sum_and_missing(monkeypatch):
+    monkeypatch.setattr(blocks, "CPU_SECONDS", {"band0": 10.5, "band1": 20.0})
+    assert blocks.cpu_seconds(["band0", "band1"]) == pytest.approx(30.5)
+    with pytest.raises(BenchError, match="band2"):
+        blocks.cpu_seconds(["band0", "band2"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_ready_cycles_both_orders(monkeypatch, order):
+    from model import sequence
+    answers = dict(zip([(300e6, 0.3), (300e6, 0.6), (600e6, 0.3), (600e6, 0.6)][::order], [400, 700, 650, 500]))
+    monkeypatch.setattr(sequence, "ready_cycles", lambda params, fref, duty, limit: answers[fref, duty], raising=False)
+    assert blocks.worst_ready_cycles(None, [300e6, 600e6], [0.3, 0.6]) == 700
+    answers[600e6, 0.6] = None
+    assert blocks.worst_ready_cycles(None, [300e6, 600e6], [0.3, 0.6], limit=2000) == 2000
+
+
+def record(move_ps=30.0):
+    """A block record whose line is T(v) = 1 ns + 0.5 ns b + 2 ns/V (0.85 - v), with a trimmed
+    cell whose duty point sits move_ps over its vmid delay."""
+    points = blocks.line.vctrl_points(1.2)
+    delays = [(1e-9 + band * 0.5e-9 + 2e-9 * (points[-1] - points)).tolist() for band in range(8)]
+    vc1 = [0.35, 0.475, 0.6, 0.725, 0.85]
+    return {"vdd": 1.2, "vsearch": 0.75, "vpreset": 0.85,
+            "line": {"vctrl": points.tolist(), "delay": delays},
+            "trim": {"vc1": vc1, "delay": [140e-12, 120e-12, 100e-12, 90e-12, 80e-12]},
+            "paths": {"duty_point": 100e-12 + move_ps * 1e-12},
+            "pump": {"vctrl": [0.25, 0.6, 0.95], "up": [[10e-6] * 3] * 8, "down": [[12e-6] * 3] * 8, "cap": 1e-12}}
+
+
+def test_line_rows_known_answer():
+    rows, misses = blocks.line_rows(record())
+    figures = {name: value for name, value, _ in rows}
+    # band 0 spans 1.0 to 2.0 ns and band 7 4.5 to 5.5 ns; the shrink is 30 + 20 = 50 ps, under the 60 ps floor
+    assert figures["shrink_ps"] == pytest.approx(60)
+    assert figures["fmax_mhz"] == pytest.approx(1e3 / 1.06)
+    assert figures["fmin_mhz"] == pytest.approx(1e3 / 5.44)
+    assert figures["trim_move_ps"] == pytest.approx(30)
+    # slews are I/C: 10 uA and 12 uA into 1 pF
+    assert figures["slew_up_b3_vus"] == pytest.approx(10)
+    assert figures["slew_down_b3_vus"] == pytest.approx(12)
+    # Kdl is 2 ns/V everywhere, so a = 2e-9 * 1e7 and 2e-9 * 1.2e7
+    assert figures["gain_min"] == pytest.approx(0.02)
+    assert figures["gain_max"] == pytest.approx(0.024)
+
+
+def test_line_rows_use_the_larger_move_either_way():
+    late = {name: value for name, value, _ in blocks.line_rows(record(move_ps=70.0))[0]}
+    early = {name: value for name, value, _ in blocks.line_rows(record(move_ps=-70.0))[0]}
+    assert late["shrink_ps"] == pytest.approx(90) and early["shrink_ps"] == pytest.approx(90)
+    assert late["trim_move_ps"] == pytest.approx(70) and early["trim_move_ps"] == pytest.approx(-70)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "rising"])
+def test_line_rows_garbled_record_fails(damage):
+    broken = record()
+    if damage == "missing":
+        del broken["pump"]
+    elif damage == "short":
+        broken["line"]["delay"] = broken["line"]["delay"][:7]
+    else:
+        broken["line"]["delay"][2] = broken["line"]["delay"][2][::-1]
+    with pytest.raises(BenchError):
+        blocks.line_rows(broken)
 
 
 def test_netlist_source_from_magic_header():

@@ -129,49 +129,27 @@ def test_lock_points_miss_a_period_shorter_than_every_band():
     assert found == [] and missed[0][1] is None
 
 
-# pump deck output
-
-PUMP_LOG = "\n".join([f"up_{band} = {2e7 / (1 + band / 2):.6e}" for band in range(8)]
-                     + [f"down_{band} = {2.1e7 / (1 + band / 2):.6e}" for band in range(8)]
-                     + ["vsearch = 0.72", "vpreset = 0.84", "vmid = 0.6"])
-
-
-def test_pump_figures_known_answer():
-    slews, levels = line.pump_figures(PUMP_LOG)
-    assert slews["up"][0] == pytest.approx(2e7)
-    assert slews["down"][7] == pytest.approx(2.1e7 / 4.5)
-    assert levels["vsearch"] == pytest.approx(0.72)
-
-
-def test_pump_figures_missing_value_fails():
-    with pytest.raises(ValueError):
-        line.pump_figures(PUMP_LOG.replace("down_3", "dn_3"))
-
-
-def test_pump_figures_wrong_sign_fails():
-    with pytest.raises(ValueError):
-        line.pump_figures(PUMP_LOG.replace("up_2 = ", "up_2 = -"))
-
-
 # feedback delay from waveforms
 
-def edges_file(tmp_path, delay, band=0, points=line.POINTS, swap=False):
-    """Input and feedback edges on the bench's own schedule, the feedback a fixed delay later."""
+def edges_file(tmp_path, delay, band=0, points=line.POINTS, swap=False, settling=0.0):
+    """Input and feedback edges on the bench's own schedule, the feedback a fixed delay later,
+    and settling later on every edge of a point but its last."""
     starts, periods, counts = line.schedule(band, "slow")
     launches = [start + (edge + 0.1) * period for start, period, count in zip(starts[:points], periods[:points], counts)
                 for edge in range(count)]
+    lates = [settling * (edge < count - 1) for count in counts[:points] for edge in range(count)]
     stop = starts[-1] + counts[-1] * periods[-1] + periods[-1]
     time = np.arange(0, stop, 5 * PS)
 
-    def square(offset):
+    def square(offsets):
         corners_t, corners_v = [0.0], [0.0]
-        for rise in launches:
+        for rise, offset in zip(launches, offsets):
             corners_t += [rise + offset, rise + offset + 20 * PS, rise + offset + 0.5 * NS, rise + offset + 0.5 * NS + 20 * PS]
             corners_v += [0.0, VDD, VDD, 0.0]
         return np.interp(time, corners_t, corners_v)
 
-    launch = square(0.0)
-    feedback = square(delay)
+    launch = square([0.0] * len(launches))
+    feedback = square([delay + late for late in lates])
     if swap:
         launch, feedback = feedback, launch
     path = tmp_path / "band.dat"
@@ -182,35 +160,74 @@ def edges_file(tmp_path, delay, band=0, points=line.POINTS, swap=False):
 
 def test_schedule_shortens_the_period_up_the_window():
     starts, periods, counts = line.schedule(3, "slow")
-    assert counts[0] == line.EDGES_PER_POINT + line.LEAD_EDGES
+    assert list(counts) == list(line.EDGES)
     assert periods[0] == pytest.approx(line.input_period(3, "slow"))
     assert periods[-1] == pytest.approx(line.TOP_PERIOD * periods[0])
     assert np.all(np.diff(starts) > 0)
+    assert starts[1] == pytest.approx(counts[0] * periods[0])
 
 
-def test_feedback_delays_known_answer(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
-    delays = line.feedback_delays(edges_file(tmp_path, 1.3 * NS), 0, VDD)
+def test_schedule_scales_with_corner_and_knows_no_other():
+    assert line.input_period(2, "fast") == pytest.approx(0.55 * line.input_period(2, "slow"))
+    with pytest.raises(ValueError):
+        line.input_period(2, "tt")
+
+
+def test_feedback_delays_known_answer(tmp_path):
+    delays = line.feedback_delays(edges_file(tmp_path, 1.3 * NS), 0, VDD, "slow")
     assert delays.shape == (line.POINTS,)
     assert np.allclose(delays, 1.3 * NS, atol=6 * PS)
 
 
-def test_feedback_delays_swapped_signals_fail(tmp_path, monkeypatch):
-    # with input and feedback swapped, the two timed edges of a point pair with
-    # inputs a period apart and then across the step, so they disagree
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
-    with pytest.raises(ValueError):
-        line.feedback_delays(edges_file(tmp_path, 1.3 * NS, swap=True), 0, VDD)
+def test_feedback_delays_take_the_last_edge(tmp_path):
+    # the first edges of each point run 40 ps slow, as the mirrors settle
+    delays = line.feedback_delays(edges_file(tmp_path, 1.3 * NS, settling=40 * PS), 0, VDD, "slow")
+    assert np.allclose(delays, 1.3 * NS, atol=6 * PS)
 
 
-def test_feedback_delays_missing_edges_fail(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+def test_feedback_delays_unsettled_point_fails(tmp_path):
+    with pytest.raises(ValueError, match="not settled"):
+        line.feedback_delays(edges_file(tmp_path, 1.3 * NS, settling=0.3 * NS), 0, VDD, "slow")
+
+
+def test_feedback_delays_swapped_signals_fail(tmp_path):
     with pytest.raises(ValueError):
-        line.feedback_delays(edges_file(tmp_path, 1.3 * NS, points=line.POINTS - 1), 0, VDD)
+        line.feedback_delays(edges_file(tmp_path, 1.3 * NS, swap=True), 0, VDD, "slow")
+
+
+def test_feedback_delays_missing_edges_fail(tmp_path):
+    with pytest.raises(ValueError):
+        line.feedback_delays(edges_file(tmp_path, 1.3 * NS, points=line.POINTS - 1), 0, VDD, "slow")
 
 
 def test_feedback_delays_garbled_file_fails(tmp_path):
     path = tmp_path / "band.dat"
     path.write_text("time v(in)\n1e-9 0.1\n")
     with pytest.raises(ValueError):
-        line.feedback_delays(path, 0, VDD)
+        line.feedback_delays(path, 0, VDD, "slow")
+
+
+# figures of the band plan
+
+def test_band_rows_known_answer():
+    points, curves = linear_curves(bands=8)
+    delays = np.array([curve(points) for curve in curves])
+    slews = {"up": np.full(8, 1e7), "down": np.full(8, 1.5e7)}
+    rows, missed = line.band_rows(points, delays, curves, slews, 0.75, 0.85, 30 * PS)
+    figures = {name: value for name, value, _ in rows}
+    # band 0 runs 1.0 to 2.0 ns and band 7 4.5 to 5.5 ns; bands overlap by half
+    assert figures["fmax_mhz"] == pytest.approx(1e3 / 1.06)
+    assert figures["fmin_mhz"] == pytest.approx(1e3 / 5.44)
+    assert figures["overlap_pct"] == pytest.approx(50)
+    assert figures["gain_min"] == pytest.approx(2e-9 * 1e7)
+    assert figures["gain_max"] == pytest.approx(2e-9 * 1.5e7)
+    assert figures["step_b1"] == pytest.approx(1.7 / 1.2)
+    assert figures["search_misses"] == len(missed)
+
+
+def test_band_rows_with_no_lock_point_fail():
+    points, curves = linear_curves(bands=8, top=4 * NS)
+    delays = np.array([curve(points) for curve in curves])
+    slews = {"up": np.full(8, 1e7), "down": np.full(8, 1e7)}
+    with pytest.raises(ValueError):
+        line.band_rows(points, delays, curves, slews, 0.75, 0.85, 0.0)
