@@ -402,16 +402,6 @@ def measure_band(env, folder, band, vmid, t4_load):
         raise BenchError(f"line: {error}") from None
 
 
-def lock_point(points, delays, period):
-    """vctrl where a falling delay curve meets period, held inside the measured span."""
-    points = np.asarray(points, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if points.shape != delays.shape or points.size < 2 or np.any(np.diff(delays) >= 0):
-        raise BenchError("the line's delays must fall as vctrl rises")
-    # np.interp needs a rising axis, so the falling curve is read backwards
-    return float(np.interp(period, delays[::-1], points[::-1]))
-
-
 # trimmed cell and the pulse-width loop's paths
 
 def handoff_step(corrected, replica, limit=200e-12):
@@ -423,6 +413,13 @@ def handoff_step(corrected, replica, limit=200e-12):
     if abs(last - nearest) > limit:
         raise BenchError(f"no fb_rep rise within {limit:.1e} s of clk_corr's last rise")
     return float(last - nearest)
+
+
+def trim_vctrl(env, folder):
+    """vctrl of band 0 near its 600 MHz lock point, as the tcell bench finds it."""
+    from tcell import lock_vctrl
+    vctrl, _ = lock_vctrl(env, folder, 0)
+    return vctrl
 
 
 def measure_trim(env, folder, vctrl):
@@ -482,22 +479,19 @@ def measure(env, duty_pump=True, bench="model"):
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         pump_job = pool.submit(measure_pump, env, folder)
         caps_job = pool.submit(measure_caps, env, folder, duty_pump)
+        lock_job = pool.submit(trim_vctrl, env, folder)
         pump, levels = pump_job.result()
         cap_vctrl, cap_vc1, t4_load = caps_job.result()
-
-        bands = {band: pool.submit(measure_band, env, folder, band, levels["vmid"], t4_load) for band in (0, 1)}
-        # the trimmed cell runs at band 0's own 600 MHz lock point
-        lock = lock_point(line.vctrl_points(vdd), bands[0].result(), 1 / LOCK_FREQUENCY)
+        bands = {band: pool.submit(measure_band, env, folder, band, levels["vmid"], t4_load) for band in line.BANDS}
+        lock = lock_job.result()
         trim_job = pool.submit(measure_trim, env, folder, lock)
-        bands.update({band: pool.submit(measure_band, env, folder, band, levels["vmid"], t4_load)
-                      for band in line.BANDS if band not in bands})
         dpump_job = pool.submit(measure_dpump, env, folder) if duty_pump else None
         delays = [bands[band].result().tolist() for band in line.BANDS]
         trim, paths, handoff = trim_job.result()
 
     cpu = {"pump": cpu_seconds(["blocks_pump"]), "caps": cpu_seconds(["blocks_caps", "blocks_rst"]),
            "line": cpu_seconds([f"band{band}" for band in line.BANDS]),
-           "trim": cpu_seconds(["tcell", "paths"])}
+           "trim": cpu_seconds(["lock", "tcell", "paths"])}
     cpu.update({f"line_b{band}": CPU_SECONDS[f"band{band}"] for band in line.BANDS})
     pump["cap"] = cap_vctrl
     record = {

@@ -88,7 +88,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - breaks bandwidth
      - a stays within 0.02 to 0.25 (0.046 fref at 0.25), and the model computes
        bandwidth from the sampled response.
-     - line bench, which measures the pump's slew with the bias leaf and prints
+     - line bench, which takes the pump's current with the bias leaf and the
+       capacitance on vctrl and prints
        a = Icp Kdl / C at every lock point the search can choose (``gain_max``,
        ``gain_min``); model bench ``model.bw_ratio`` from the sampled response
    * - DR-8

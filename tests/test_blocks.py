@@ -5,7 +5,7 @@ import pytest
 import numpy as np
 
 import blocks
-from blocks import (Deck, band_nets, charge_capacitance, echoed, handoff_step, lock_point, netlist_source, pump_split,
+from blocks import (Deck, band_nets, charge_capacitance, echoed, handoff_step, netlist_source, pump_split,
                     subcircuit_ports, wire_load)
 from runner import BenchError
 
@@ -133,19 +133,6 @@ def test_charge_capacitance_known_answer():
         charge_capacitance(float("nan"), 1.2)
     with pytest.raises(BenchError):
         charge_capacitance(-7.2e-15, 0)
-
-
-def test_lock_point_known_answer():
-    points = [0.35, 0.6, 0.85]
-    # 2 ns at 0.35 V falling to 1 ns at 0.85 V; 1/600 MHz sits two thirds of the way from 0.35 to 0.6 V
-    assert lock_point(points, [2e-9, 1.5e-9, 1e-9], 1 / 600e6) == pytest.approx(0.35 + 0.25 * (2 - 1 / 0.6) / 0.5)
-    # held inside the window at either end
-    assert lock_point(points, [2e-9, 1.5e-9, 1e-9], 0.5e-9) == pytest.approx(0.85)
-    assert lock_point(points, [2e-9, 1.5e-9, 1e-9], 3e-9) == pytest.approx(0.35)
-    with pytest.raises(BenchError):
-        lock_point(points, [1e-9, 1.5e-9, 2e-9], 1 / 600e6)
-    with pytest.raises(BenchError):
-        lock_point(points, [2e-9, 1e-9], 1 / 600e6)
 
 
 def test_cpu_seconds_sum_and_missing(monkeypatch):

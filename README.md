@@ -98,6 +98,7 @@ Budgets of the plan held as rows of the project's own configuration:
 | lock_hold, lock_det through 30 and 50 ps steps (1) | lockdet bench, schematic | 1 | 1 | 1 | yes |
 | detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench, schematic | 108.0 ps | 149.1 ps | 80.5 ps | yes |
 | duty_pump_match, dpump mismatch (4% or less) | dpump bench, schematic | 0.95% | 1.03% | 1.03% | yes |
+| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, schematic (signoff sim of e16f67f) | | 7.76% | | no |
 | handoff_step (30 ps or less) | loop, settling run | 13.4 ps | 34.0 ps | 15.3 ps | no |
 
 The line bench also gives the loop gain a = Icp Kdl / C at every lock point

@@ -28,10 +28,10 @@ for the first guess from the plan's budgets, which no simulation made.
 
 | Entry | Measured on |
 |---|---|
-| line delay by band and vctrl, vc1 at vmid | the line bench's deck, line input to the replica detector output |
-| pump up and down current by band and vctrl, vpreset, vsearch | cp with its own bias leaf, vctrl held |
+| line delay by band and vctrl, vc1 at vmid | a deck a band, start_ctl's line input to the replica detector's output, with the main detector's reset input as a capacitor on tap 4 |
+| pump up and down current by band and vctrl, vpreset, vsearch, vmid | cp with its own bias leaf, a DC sweep of the held vctrl |
 | capacitance on vctrl and on vc1 | AC current into each node with every block on it, plus the Cw* wire loads |
-| trimmed cell rising delay by vc1, duty point | the tcell bench at the line's 600 MHz lock point in band 0 |
+| trimmed cell rising delay by vc1, duty point | the tcell bench's decks at vctrl where band 0's feedback delay is 1/600 MHz |
 | duty pump source and sink, output skew | dpump on clk_out through outgate and obuf into 200 fF, at 300 and 600 MHz |
 | g, p, q, hand-off step | the paths deck that the tcell bench runs |
 
