@@ -98,7 +98,7 @@ Budgets of the plan held as rows of the project's own configuration:
 | lock_hold, lock_det through 30 and 50 ps steps (1) | lockdet bench, schematic | 1 | 1 | 1 | yes |
 | detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench, schematic | 108.0 ps | 149.1 ps | 80.5 ps | yes |
 | duty_pump_match, dpump mismatch (4% or less) | dpump bench, schematic | 0.95% | 1.03% | 1.03% | yes |
-| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, schematic (signoff sim of e16f67f) | | 7.76% | | no |
+| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, schematic (signoff sim of 701a827) | | 7.76% | | no |
 | handoff_step (30 ps or less) | loop, settling run | 13.4 ps | 34.0 ps | 15.3 ps | no |
 
 The line bench also gives the loop gain a = Icp Kdl / C at every lock point
@@ -115,6 +115,18 @@ loop benches share, 22 to 29 minutes a corner with the line swept two bands at
 a time; the settling run 21 to 29 minutes for 260 cycles; the ten timed cycles
 46 to 64 seconds; each ten-cycle run on transistors 5.5 to 6.5 minutes, after
 the line's own run of about 20 seconds.
+
+The line and model benches now measure their own blocks in their own run
+folders (commit 701a827). One set of block measurements at slow took 19.9
+CPU-minutes in the line bench (`signoff sim`, two decks at a time): 16.0 for
+the eight band decks (82 to 154 seconds each), 3.5 for the trimmed cell's lock,
+curve and path decks, and half a minute for the pump's DC sweeps and the
+capacitances. The model bench adds about one minute for the duty pump. This is
+four times over the plan's 5 CPU-minutes. About half of each band deck's time
+is start_ctl, but a hand run of band 0 at slow with a kit buffer in its place
+read 19 to 41 ps short, since its line pulse clear at tap 4 shapes the next
+edge, so it stays in the decks. The band decks agree with the previous ones
+within 6 ps (bands 0 to 3 at slow).
 
 ## Commands
 
