@@ -4,14 +4,13 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .core import Core
-from .sequence import StartUp, lock_cycles, run
+from .sequence import lock_cycles
 
 LOCKED = {"preset": False, "cp_en": True, "sel_corr": True, "out_en": True, "pwcl_en": True,
           "arm": True, "missing_clr": False}
 FREQUENCIES = np.linspace(300e6, 600e6, 13)
 DUTIES = (0.3, 0.6)
 # with b = 0.04 the pair's bandwidth at a = 0.24 is 0.048 fref
-GAIN_BUDGET = (0.02, 0.24)
 
 
 class ModelError(RuntimeError):
@@ -262,16 +261,6 @@ def slow_time_constant(params, frequencies=FREQUENCIES):
     return max(pair_time_constants(a, b)[1] for _, _, _, a, b in lock_gains(params, frequencies))
 
 
-def gain_range(params, frequencies=FREQUENCIES, budget=GAIN_BUDGET):
-    """Lowest and highest main loop gain over lock points and pump directions. Outside the
-    budget it raises ModelError."""
-    gains = [a for _, _, _, a, _ in lock_gains(params, frequencies)]
-    low, high = min(gains), max(gains)
-    if low < budget[0] or high > budget[1]:
-        raise ModelError(f"the loop gain spans {low:.4f} to {high:.4f}, outside the budget of {budget[0]} to {budget[1]}")
-    return low, high
-
-
 def duty_settling_cycles(params, fref, tolerance=0.002, limit=5000):
     """Cycles in lock until the output duty comes within tolerance of its rest point for good,
     with the duty loop started from vmid and the main loop running."""
@@ -289,15 +278,6 @@ def duty_settling_cycles(params, fref, tolerance=0.002, limit=5000):
         raise ModelError(f"the duty at {fref / 1e6:.0f} MHz is {core.duty * 100:.2f}% after {limit} cycles "
                          f"against its rest point of {rest * 100:.2f}%")
     return last_outside
-
-
-def ready_cycles(params, fref, duty_in=0.3, limit=6000):
-    """Reference cycles from reset to ready, which waits for the duty loop to bring the
-    monitor's duty inside its window for 8 clk_div cycles, or None within limit."""
-    core = Core(params, fref, duty_in)
-    logic = StartUp()
-    cycles, _ = run(core, logic, limit, lambda logic, core: logic.ready or logic.cal_fail)
-    return cycles if logic.ready else None
 
 
 def settled_duty(params, fref, duty_in=0.6, cycles=40000):

@@ -2,7 +2,6 @@ import os
 
 import pytest
 
-import numpy as np
 
 import blocks
 from blocks import (Deck, band_nets, charge_capacitance, echoed, handoff_step, netlist_source, pump_split,

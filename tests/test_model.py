@@ -183,18 +183,8 @@ def test_ready_waits_for_the_duty_loop(current, most):
     table["output_skew"] = -30e-12
     corner = Params(table, "test")
     assert analysis.duty_gain(corner, 2, 600e6) == pytest.approx(current * 1600e-12 / 1e-12, rel=1e-3)
-    extra = analysis.ready_cycles(corner, 600e6) - lock_cycles(corner, 600e6)
+    extra = ready_cycles(corner, 600e6) - lock_cycles(corner, 600e6)
     assert most - 100 < extra <= most
-
-
-@pytest.mark.parametrize("gain, passes", [(0.2, True), (0.25, False), (0.01, False)])
-def test_gain_budget_caps_a_at_0_24(gain, passes):
-    corner = params(gain=gain)
-    if passes:
-        assert analysis.gain_range(corner, [500e6]) == pytest.approx((gain, gain), rel=1e-6)
-    else:
-        with pytest.raises(model.ModelError, match="budget"):
-            analysis.gain_range(corner, [500e6])
 
 
 # start-up sequence
