@@ -23,7 +23,8 @@ ref_in -> rx -+-> gmux (matched) -> start_ctl ------------------> pfd ref
                                   +--------------------------------> ^                               |
                                                 tap 8 -> tcell copy -> pgen -> htd replica ---- in 0-+
               clk_corr -> outgate -> obuf -> clk_out (200 fF) -> dpump -> vc1
-rx -> div8 (TSPC) -> clk_div -> dll_logic (band, preset, cp_en, sel_corr, out_en, pwcl_en)
+rx -> div8 (TSPC) -> clk_div -> dll_logic (band, preset, cp_en, sel_corr, out_en, pwcl_en, miss_clr)
+ref_g, fb_g -> lockdet (window T/8, sticky miss flag) -> lock_miss -> dll_logic
 ```
 
 In lock the feedback delay is g + 8d + d_t + p = T and the output is at 50%
@@ -131,7 +132,7 @@ within 6 ps (bands 0 to 3 at slow).
 ## Commands
 
 ```
-make loop     # the loop bench at the typical corner: settling run, then transistors in lock
+make loop     # the loop bench at the typical corner: the transistor loop from a preset error
 make check    # the measurement tests and signoff run on every configuration
 ```
 
@@ -156,7 +157,7 @@ cocotb.
 |---|---|
 | `xschem/` | leaf schematics, one block a file |
 | `spice/` | `vcdl`, `pwcl` and `dll_core`, which connect the leaves and add wire loads |
-| `benches/` | the line, detector, trimmed-cell, model and loop benches, the fitted line and divider of the settling run (`fitted.py`), the measurement code, leaf benches in `leaf/`, the d_cosim wrapper in `cosim/`, the behavioural loop in `behavioural/` |
+| `benches/` | the line and model bench (`blocks.py`), the detector, trimmed-cell and loop benches, the ngspice runner (`runner.py`), the measurement code, leaf benches in `leaf/`, the d_cosim wrapper in `cosim/`, the behavioural loop in `behavioural/` |
 | `model/` | phase-domain model and its corner table |
 | `rtl/`, `tb/` | SystemVerilog logic and its cocotb bench |
 | `signoff/` | `dll.toml`, `vcdl.toml`, the locked limits copies, `pending`, and the crossings configuration |
@@ -171,54 +172,59 @@ bit on the third clk_div edge after release, then presets to vpreset, the
 fastest line setting, and releases. The start-control flip-flops open the line
 one falling edge after release and the detector's reference input one cycle
 later, so the first detector event is a feedback edge and the loop can only
-move up from below one period. Once lock_det has been high for two samples the
-logic hands off to clk_corr, and eight clk_div cycles later it opens the output
-and starts the duty loop. Bands switch a binary cap_cmim load on every stage and
+move up from below one period. The logic counts lock itself from lockdet's
+sticky miss flag, which it samples through two flops and clears once a clk_div
+cycle. It discards the three samples after each release and each hand-off,
+which still carry the state from before, hands off to clk_corr after two clean
+samples and opens the output and the duty loop once a sample taken after the
+hand-off is clean. Four samples with a miss drop lock. Bands switch a binary cap_cmim load on every stage and
 on the replicas in htd and the lock detector, and scale the pump current, so
 the hold-off, the lock window and the loop gain track the stage delay.
 
-The loop bench runs in the specification's two-run form. A single run would
-have to wait for the duty loop, which the model puts at 1100 to 3000 cycles
-from vmid to its rest point, against the 290 cycles that fit in 30 minutes a
-corner. The bench takes the block record of its corner, which the line, model
-and loop benches share (it is measured once, by whichever bench starts first),
-picks the band with the model's search and the duty loop's rest point for vc1,
-and times ten cycles of the whole transistor loop with the logic.
+The loop bench is one run of the whole transistor loop with the logic in
+d_cosim, 600 MHz and a 30% reference, started from preset codes and voltages
+with a phase error. The bench first measures the blocks it needs in its own
+run folder, picks the band with the model's search at vsearch, and sets vctrl
+where its own line measurement puts the replica path 100 ps fast of one
+period, with vc1 at the trimmed cell's duty point. The d_cosim wrapper
+(`benches/cosim/dll_logic_cosim.sv`) holds the logic in acquisition with that
+band written, and a boot input holds preset through the operating point and
+for 0.15 ns after it, which clears start_ctl and the detectors but is far too
+short for the pump's clamp to pull vctrl to vpreset. The registers take over
+at the first falling clk_div edge, so the next rising edge is the first after
+release, as in the real sequence. Note that dpump presets vc1 to vmid while
+pwcl_en is low, so the acquisition runs at vmid whatever vc1 the run starts
+from, and the duty loop moves vc1 only once the output opens.
 
-The settling run has the logic in d_cosim with that band written to its
-manual-band register, every block on transistors except the line and the
-divider. The line is eight slewing behavioural stages and two trimmed stages,
-whose slew tables are calibrated so that the stage delay matches the line
-bench's feedback delay less g, p and the trimmed cell at vmid, and the trimmed
-stage matches the trimmed cell's curve. It presents the transistor line's
-capacitance on vctrl, vc1 and its input. The divider is three XSPICE toggle
-flip-flops. The reference runs at 588 MHz (1.7 ns) through the preset, lock and
-hand-off, steps onto 600 MHz at reference cycle 220, a period 33 ps shorter,
-and the run goes on for 40 cycles at up to 33 ps a step. The hand-off step,
-lock_det, the narrowest pulse at the hand-off and the step response come from
-this run.
+The run goes on for 130 reference cycles at up to 33 ps a step: the first
+detector event is a feedback edge, the preset error decays, the logic counts
+its clean samples, hands off to clk_corr and opens the output, and both loops
+settle. It stops 0.15 T after a reference edge, where clk_corr has been set
+and no reset is under way, and echoes every node's voltage. Ten cycles at an
+8 ps step then continue from that state, with the logic's outputs held at
+their levels and the reference source starting high, as it was. The duty,
+phase error, jitter and power figures come from these ten cycles;
+`loop.continuation_jump_ps` shows that their first edges carry on the run's
+phase error. `loop.locked` needs the logic to have handed off and opened the
+output with no miss after, no miss and no edge off by T/16 in the ten cycles,
+the preset error removed with the right sign (the feedback starts early and
+vctrl falls) and the feedback delay that the bench measured, at the final vctrl and vc1,
+within 10% of one period (`loop.delay_periods`), so the loop holds one period
+and not two. The reference stop will end the run once the missing-edge
+detector exists.
 
-Ten cycles on transistors alone then start in lock from the settling run's last
-node voltages, with the logic's outputs held and an 8 ps step (200 steps a
-cycle). vc1 starts at its rest point from the block benches, and vctrl is moved
-to keep the feedback delay that the settling run ended with. This run gives the
-duty, phase error, jitter, power and lock figures. A second ten-cycle run starts
-with the line 30 ps slow and must show the feedback late, vctrl rising and the
-error shrinking (`loop.correction_right_sign`). `loop.delay_periods`, the line
-bench's feedback delay at the final vctrl and vc1 over T, shows that the loop
-holds one period and not two.
-
-`loop.model_err_pct` compares the settling run with the phase-domain model on
-that period step. For each of the 40 reference edges after the step the
-bench takes the detector's phase error (fb_g minus ref_g) less the static
-offset averaged over the 10 cycles before the step. The model gives the same
-sequence at the parameters measured at that corner, for the band the run used
-and from the settling run's vc1 at the step, since the duty loop is still
-moving.
-`model_err_pct` is the RMS of the cycle-by-cycle difference of the two sequences
-divided by the step (33 ps), in percent. A step of the reference's phase would
-pass the line within one period and leave almost nothing to compare, which is
-why a period step is used.
+`loop.model_err_pct` compares the phase-domain model with the run on the decay
+of the preset error, from the fourth comparison up to the hand-off (the line's
+first pulse after preset is slow, see `doc/failures.rst`). The model starts
+from the run's first error less the run's static offset, with the parameters
+that the bench measured. Each decay's time constant is fitted to its
+cycle-to-cycle steps, so the run's static offset drops out. The figure is the
+larger of the difference of the two time constants over the model's and the
+RMS difference of the two decays, once the run's mean offset from the model is
+taken out, over the model's first error. A loop gain off by a factor of 2
+either way moves the time constant by 50 to 100% and fails it
+(`tests/test_measure.py`). Acquisition from vpreset, the band search and the
+duty loop from vmid are the model's and the logic bench's.
 
 Wire loads before layout are capacitors named `Cw*`, 0.2 fF per um of expected
 route plus 1 fF a fanout.
