@@ -337,3 +337,48 @@ Crossings
   and tap 8, so the trimmed cell never rises. The bench's choice of operating
   point is the first suspect, and whether the line itself loses the pulse there
   is not settled.
+
+Slow-corner paths of the pulse-width loop
+-----------------------------------------
+- q at slow went from 168.0 to 180.6 ps when start_ctl began clearing the
+  line pulse at tap 4, yet the clear's own inverter and route cost only
+  3.3 ps. The rest came from the lock point. Before the clear, the 50% pulse
+  died in the line below about 0.6 V at slow, so the detector bench's lock
+  search paired the wrong edges (3.0 ns at 0.57 V) and settled at 0.748 V.
+  With the clear it finds the true 600 MHz point, 0.553 V, where tap 4 rises
+  in 632 ps (10 to 90%) instead of 450 ps. Hand runs of the paths deck at
+  slow, schematic: 168.0 ps (old start_ctl) and 171.3 ps (new) at 0.748 V,
+  180.7 ps at 0.553 V. We cut the squaring inverter's load (htd's reset
+  pmos from 7 to 5 um) and widened pgen's input nmos from 1.6 to 2 um, so the
+  duty point g + 2q - p stays put: q 174.1 ps and p 242.6 ps at 0.553 V.
+  The detector bench (signoff sim, schematic) then gives q of 174.3, 127.5
+  and 65.8 ps at slow, typ and fast. Its duty point at fast, taken at the
+  300 MHz lock point, fell from 26.3 to 9.7 ps, below the trimmed cell's
+  shortest delay there, which is worth about 0.3% of duty at 300 MHz.
+  A wider squaring nmos (4 um) gave q 163.6 ps, but its load on tap 4 slowed
+  the line by 11.6 ps, so it was left out.
+- The hand-off step is 34.8 ps at slow in a steady 600 MHz run at the lock
+  point with the detectors loaded as in the core (hand run, schematic). The
+  main set pulse p8 carries 5 fF of route in pwcl and the replica's p8r
+  carries none in dll_core, and pgen drives a slow edge into the set stack,
+  so those 5 fF alone cost 32.6 ps (2.2 ps without them). outgate's input on
+  clk_corr, with nothing like it on fb_rep, adds 5.6 ps. The fix is a matched
+  route estimate on p8r (and a copy of outgate's input load on fb_rep) in the
+  core netlist, which is not done yet. The paths deck also loads clk_corr with
+  five inverters and fb_rep with three cells, unlike the core.
+- start_ctl's clear is slow at slow. Tap 4's slow rise takes 232 ps to flip
+  the small inverter, the nor2 takes 113 ps and the pull-down 86 ps, so the
+  line pulse ends 431 ps after tap 4 and is 0.64 T wide at 600 MHz. In a
+  steady 600 MHz run at the lock point its low gap shrinks to about 150 ps at
+  the trimmed cell, and pgen drops the set pulse after two cycles. An n-heavy
+  inverter (0.22/0.6 um) brought the clear to 340 ps, and a series pull-down
+  gated by tap 4 and arm to 345 ps (1 um) and 228 ps (2 um); with the
+  narrower pulse the line then ran 130 ps slower, so none was kept. Still open.
+- The line bench's band 0 at slow gives 1.49 ns at the top of the window
+  (646.9 MHz after the 60 ps shrink, 7.8% margin), and q does not enter it,
+  since the shrink sits at its floor and the bench times g + 8d + d_t + p.
+  Stage 4 takes about 200 ps against about 105 ps for its neighbours,
+  because tap 4 carries both squaring inverters, start_ctl's inverter and
+  21 fF of route. Three attempts, band 0 of the bench's deck by hand: the
+  wider squaring nmos with a faster set path (7.57%), a stronger pgen output
+  (7.78%) and the change above (8.24%).

@@ -34,9 +34,9 @@ C {lab_pin.sym} 320 -220 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -250 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -220 0 0 {name=l18 sig_type=std_logic lab=k}
 T {arm, wide so the stack stays fast} 280 -298 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=Mp2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=Mp2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -100 0 0 {name=l19 sig_type=std_logic lab=vdd}
-T {reset, next to xb} 280 -178 0 0 0.18 0.18 {}
+T {reset, next to xb and small, as it loads the squaring inverter} 280 -178 0 0 0.18 0.18 {}
 N 320 -190 320 -130 {}
 N 20 -100 160 -100 {}
 N 160 -100 280 -100 {}

@@ -13,7 +13,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Map l=0.13u w=1.0u ng=1 m=1 model
 C {lab_pin.sym} 20 -60 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -90 0 0 {name=l6 sig_type=std_logic lab=vdd}
 T {small p keeps the tap load low} -20 -138 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Man l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Man l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 60 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 90 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {n-heavy, trips early on a slow tap} -20 108 0 0 0.18 0.18 {}
