@@ -32,6 +32,8 @@ Cwcorr clk_corr vss 10f
 * feedback replica of pgen and the htd set path, after the trimmed cell's copy; it sits
 * beside the main detector on tap 4, so fb_rep carries the route to the multiplexer
 xpgenr tr p8r vdd vss pgen
+* the same set-pulse route as p8 in pwcl, so the hand-off step stays replica mismatch
+Cwp8r p8r vss 5f
 xhtdr p8r p4 preset vctrl b0 b1 b2 fb_rep vdd vss htd
 Cwfbrep fb_rep vss 12f
 xgmux fb_rep clk_corr sel_corr fbm vdd vss gmux
