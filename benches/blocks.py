@@ -24,9 +24,10 @@ EDGE = 50e-12
 KIT = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_2"]
 DPUMP_FREQUENCIES = (300e6, 600e6)
 DPUMP_DUTIES = (0.4, 0.6)
-# the span holds whole cycles at both frequencies
+# a 20 ps step or a shorter span reads the pumps' mismatch up to 2 points high
 DPUMP_START = 8e-9
-DPUMP_SPAN = 20e-9 / 3
+DPUMP_SPAN = 10e-9
+DPUMP_STEP = 10e-12
 TRIM_POINTS = 5
 AC_FREQUENCY = 10e6
 RESULT = "model_params.json"
@@ -294,7 +295,7 @@ def measure_dpump(env, folder):
                               vmid=bias["vmid"], vc1=f"vc1_{chain}")
                 chains.append((fref, index, chain, label))
     start, span = DPUMP_START, DPUMP_SPAN
-    control = [f"tran 20p {start + span + 0.2e-9:.4e}", "let half = v(vdd)[0] / 2"]
+    control = [f"tran {DPUMP_STEP:.0e} {start + span + 0.2e-9:.4e}", "let half = v(vdd)[0] / 2"]
     for fref, label in sources:
         control += [
             f"meas tran r{label} when v(out_{label})=$&half rise=1 td={start:.5e}",
