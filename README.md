@@ -121,7 +121,7 @@ folders (commit 701a827). One set of block measurements at slow took 19.9
 CPU-minutes in the line bench (`signoff sim`, two decks at a time): 16.0 for
 the eight band decks (82 to 154 seconds each), 3.5 for the trimmed cell's lock,
 curve and path decks, and half a minute for the pump's DC sweeps and the
-capacitances. The model bench adds about one minute for the duty pump. This is
+capacitances. The model bench adds one and a half minutes for the duty pump. This is
 four times over the plan's 5 CPU-minutes. About half of each band deck's time
 is start_ctl, but a hand run of band 0 at slow with a kit buffer in its place
 read 19 to 41 ps short, since its line pulse clear at tap 4 shapes the next
