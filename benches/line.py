@@ -62,19 +62,6 @@ def vctrl_points(vdd, points=POINTS):
     return np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, points)
 
 
-def tap_loads():
-    """The line's taps loaded as in the core: set pulses after both trimmed cells, and tap 4
-    resetting both detectors through a short stub, as in pwcl. The replica detector's output fb
-    drives gmux input 0; the detectors' preset is the net force."""
-    return ["Rwp4 t4 p4 10",
-            "xpgen8 tc p8 vdd 0 pgen",
-            "xpgenr tr p8r vdd 0 pgen",
-            "xhtdr p8r p4 force vctrl b0 b1 b2 fb vdd 0 htd",
-            "xhtdm p8 p4 force vctrl b0 b1 b2 corr vdd 0 htd",
-            "xgmuxload fbm fb vdd 0 sg13g2_inv_1",
-            "Cwp4 p4 0 3f", "Cwp8 p8 0 4f", "Cwp8r p8r 0 4f", "Cwfb fb 0 12f", "Cwcorr corr 0 10f"]
-
-
 def feedback_delays(path, band, vdd, corner, edges=EDGES):
     """Delay from a rising line input to the next rising feedback edge at the last edge of
     every vctrl point, one value a point."""
