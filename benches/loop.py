@@ -414,13 +414,17 @@ def run_loop(env, params, folder):
         raise BenchError(f"only {decay.size} comparisons before the hand-off to set against the model")
     # the model has no static offset, so it starts from the run's first error less the run's offset
     modelled = model_decay(params, band, decay[0], decay.size)
-    for _ in range(2):
-        offset = decay_agreement_pct(decay, modelled)["offset"]
-        modelled = model_decay(params, band, decay[0] - offset, decay.size)
-    agreement = decay_agreement_pct(decay, modelled)
-    figures.update(tau_cycles=agreement["tau"], model_tau_cycles=agreement["model_tau"],
-                   model_rms_pct=agreement["rms_pct"], model_tau_pct=agreement["tau_pct"],
-                   model_err_pct=agreement["error_pct"])
+    try:
+        for _ in range(2):
+            offset = decay_agreement_pct(decay, modelled)["offset"]
+            modelled = model_decay(params, band, decay[0] - offset, decay.size)
+        agreement = decay_agreement_pct(decay, modelled)
+        figures.update(tau_cycles=agreement["tau"], model_tau_cycles=agreement["model_tau"],
+                       model_rms_pct=agreement["rms_pct"], model_tau_pct=agreement["tau_pct"],
+                       model_err_pct=agreement["error_pct"])
+    except ValueError as error:
+        # the other figures of the run stand; model_err_pct stays unprinted, so its row fails
+        print(f"loop bench: no model comparison: {error}", file=sys.stderr)
     (folder / "decay.txt").write_text("".join(f"{a:.4e} {b:.4e}\n" for a, b in zip(decay, modelled)))
 
     figures["locked"] = int(figures["lock_flagged"] and not figures.get("miss_after_handoff", 1)
