@@ -404,10 +404,10 @@ Slow-corner paths of the pulse-width loop
   main set pulse p8 carries 5 fF of route in pwcl and the replica's p8r
   carries none in dll_core, and pgen drives a slow edge into the set stack,
   so those 5 fF alone cost 32.6 ps (2.2 ps without them). outgate's input on
-  clk_corr, with nothing like it on fb_rep, adds 5.6 ps. The fix is a matched
-  route estimate on p8r (and a copy of outgate's input load on fb_rep) in the
-  core netlist, which is not done yet. The paths deck also loads clk_corr with
-  five inverters and fb_rep with three cells, unlike the core.
+  clk_corr, with nothing like it on fb_rep, adds 5.6 ps. dll_core now puts
+  the same 5 fF estimate on p8r. outgate's input load is not copied onto
+  fb_rep yet. The paths deck also loads clk_corr with five inverters and
+  fb_rep with three cells, unlike the core.
 - start_ctl's clear is slow at slow. Tap 4's slow rise takes 232 ps to flip
   the small inverter, the nor2 takes 113 ps and the pull-down 86 ps, so the
   line pulse ends 431 ps after tap 4 and is 0.64 T wide at 600 MHz. In a
@@ -424,3 +424,17 @@ Slow-corner paths of the pulse-width loop
   21 fF of route. Three attempts, band 0 of the bench's deck by hand: the
   wider squaring nmos with a faster set path (7.57%), a stronger pgen output
   (7.78%) and the change above (8.24%).
+
+Duty pump gain over corners
+---------------------------
+The first duty pump put 2 uA into about 1.1 pF, a gain b of about 0.0014 a
+cycle, so the duty loop needed thousands of cycles from vmid. The pump now
+steers two units of idp (4.1 uA at typ) into the trimmed cells' gates, its
+own drains and the route, about 83 fF, with no cap_cmim. From the dpump leaf
+bench's static currents b is 0.0352 at typ, 0.0370 at slow and 0.0410 at
+fast, against 0.035 to 0.04. Cause of the miss at fast: the bias's idp rises
+to 1.37 times its typ value there while the trimmed cell's slope falls only to
+0.885. A wider constant-gm core, a copy of the trimmed cell's current set by
+vc1, the icp branch and a source follower from vmid into rsil all rose more at
+fast. At 600 MHz the pump's slope against duty is 85 to 91% of its static
+currents, and the cause of that is not found.

@@ -40,7 +40,8 @@ for the first guess from the plan's budgets, which no simulation made.
 | Figure | How the model gets it |
 |---|---|
 | lock_cycles | reset to the run state with `StartUp`, worst over 300 to 600 MHz in 25 MHz steps and 30 and 60% input |
-| bw_ratio | -3 dB point of the transfer from period to feedback delay, taken from a sampled period step of either sign at every lock point that the search picks, vc1 at vmid and at its rest point |
+| bw_ratio | exact -3 dB point of the two loops together (the sampled loop matrix [[a, a], [b/2, b]] with b the duty loop's own gain), worst over the lock points that the search picks and both pump directions |
+| ready_cycles | reset to ready with `StartUp`, which waits for 8 clk_div cycles of duty_flag low after the output opens, worst over the same frequencies and duties as lock_cycles |
 | duty_err_pct | output duty after the duty loop settles from vmid, at 300 and 600 MHz, checked against the static rest point |
 
 Only rising reference edges reach the line, so the input duty changes nothing
