@@ -464,6 +464,8 @@ def plot_lock(wave, fine, decay, modelled, vdd, path, corner):
     axes[0].legend(["vctrl", "vc1"], loc="best", fontsize=8)
     axes[0].set_ylabel("V")
     axes[1].set_ylabel("fb - ref (ps)")
+    # the first comparisons after release carry the line's slow first pulse, off this scale
+    axes[1].set_ylim(-300, 300)
     axes[1].set_xlabel("time (ns)")
     times = sequence(wave, vdd)
     for mark in (times["handoff"], times["enable"], shift):
