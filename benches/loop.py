@@ -187,7 +187,8 @@ def build_logic(folder, band):
 
 def node_names(log):
     """Node voltages that display lists, leaving out device-internal nodes (with a #)."""
-    names = re.findall(r"(?m)^\s+(\S+)\s+: voltage, real", log)
+    # a name as long as display's column has no space before its colon
+    names = re.findall(r"(?m)^\s+(\S+?)\s*: voltage, real", log)
     names = [name for name in names if "#" not in name]
     if len(names) < 50:
         raise BenchError(f"display listed only {len(names)} node voltages")
@@ -223,22 +224,32 @@ def cycle_of(time_s):
 
 
 def sequence(wave, vdd):
-    """Hand-off and output enable, as times or None."""
+    """Last release from preset, hand-off and output enable, as times or None, the drops after
+    them, and the logic's retries (presets after the boot's)."""
     t = wave["time"]
-    events = {"handoff": crossings(t, wave["v(sel_corr)"], vdd / 2, "rise"),
-              "enable": crossings(t, wave["v(out_en)"], vdd / 2, "rise"),
-              "handoff_drop": crossings(t, wave["v(sel_corr)"], vdd / 2, "fall"),
-              "enable_drop": crossings(t, wave["v(out_en)"], vdd / 2, "fall"),
-              "preset_again": crossings(t, wave["v(preset)"], vdd / 2, "rise")}
-    return {name: float(edges[0]) if edges.size else None for name, edges in events.items()}
+    level = vdd / 2
+    presets = crossings(t, wave["v(preset)"], level, "rise")
+    releases = crossings(t, wave["v(preset)"], level, "fall")
+    handoffs = crossings(t, wave["v(sel_corr)"], level, "rise")
+    enables = crossings(t, wave["v(out_en)"], level, "rise")
+
+    def last(edges):
+        return float(edges[-1]) if edges.size else None
+
+    handoff, enable = last(handoffs), last(enables)
+    after = max(handoff or 0.0, enable or 0.0)
+    drops = [edges[edges > after] for edges in (crossings(t, wave["v(sel_corr)"], level, "fall"),
+                                                crossings(t, wave["v(out_en)"], level, "fall"), presets)]
+    return {"release": last(releases), "handoff": handoff, "enable": enable, "retries": int(presets.size),
+            "dropped": any(edges.size for edges in drops)}
 
 
-def edge_errors(wave, vdd):
+def edge_errors(wave, vdd, least=10):
     """Reference edges at the detector and fb - ref at each, against the nearest feedback edge."""
     t = wave["time"]
     ref = crossings(t, wave["v(xdll.ref_g)"], vdd / 2, "rise")
     fb = crossings(t, wave["v(xdll.fb_g)"], vdd / 2, "rise")
-    if ref.size < 10 or fb.size < 10:
+    if ref.size < least or fb.size < least:
         raise BenchError(f"the run has {ref.size} reference and {fb.size} feedback edges at the detector")
     return ref, fb, nearest_offsets(ref, fb)
 
@@ -248,11 +259,16 @@ def run_figures(wave, vdd, times):
     t = wave["time"]
     level = vdd / 2
     ref, fb, errors = edge_errors(wave, vdd)
-    ref, errors = ref[START_EDGES:], errors[START_EDGES:]
+    # a retry (the first attempt failed) restarts the count from its own release
+    release = times["release"] or 0.0
+    fresh = ref > release
+    ref, errors = ref[fresh][START_EDGES:], errors[fresh][START_EDGES:]
+    if ref.size < DECAY_CYCLES:
+        raise BenchError(f"only {ref.size} comparisons after the last release at {release * 1e9:.2f} ns")
     handoff, enable = times["handoff"], times["enable"]
-    flagged = (handoff is not None and enable is not None and times["handoff_drop"] is None
-               and times["enable_drop"] is None and times["preset_again"] is None)
-    figures = {"lock_flagged": int(flagged), "handoff_cycle": cycle_of(handoff) if handoff else -1,
+    flagged = handoff is not None and enable is not None and handoff > release and not times["dropped"]
+    figures = {"lock_flagged": int(flagged), "retries": times["retries"],
+               "handoff_cycle": cycle_of(handoff) if handoff else -1,
                "enable_cycle": cycle_of(enable) if enable else -1}
 
     # the preset error: the feedback must start early, vctrl must fall and the error shrink
@@ -271,9 +287,12 @@ def run_figures(wave, vdd, times):
     if handoff:
         around = (t >= handoff - 5 * PERIOD) & (t <= handoff + 10 * PERIOD)
         narrowest.append(narrowest_phase(t[around], wave["v(xdll.fbm)"][around], level, period_at))
-        before_handoff = within(ref, handoff - 8 * PERIOD, handoff - PERIOD)
-        after_handoff = within(ref, handoff + 3 * PERIOD, handoff + 11 * PERIOD)
-        step = np.mean(nearest_offsets(after_handoff, fb)) - np.mean(nearest_offsets(before_handoff, fb))
+        # the error is still decaying at the hand-off, so each side's trend is carried to the hand-off
+        def at_handoff(edges):
+            slope, offset = np.polyfit(edges - handoff, nearest_offsets(edges, fb), 1)
+            return offset
+        step = at_handoff(within(ref, handoff + 3 * PERIOD, handoff + 11 * PERIOD)) - at_handoff(
+            within(ref, handoff - 8 * PERIOD, handoff - PERIOD))
         around_edges = within(ref, handoff - 2 * PERIOD, handoff + 4 * PERIOD)
         figures["handoff_step_ps"] = float(step) * 1e12
         figures["handoff_missed_edges"] = int(np.sum(np.abs(nearest_offsets(around_edges, fb)) > PERIOD / 2))
@@ -297,7 +316,7 @@ def fine_figures(wave, vdd, run_end_offset):
     """Figures of the ten fine cycles, which continue the run."""
     t = wave["time"]
     level = vdd / 2
-    ref, fb, errors = edge_errors(wave, vdd)
+    ref, fb, errors = edge_errors(wave, vdd, FINE_CYCLES - 2)
     settled = ref > t[0] + PERIOD
     offsets = errors[settled]
     out = wave["v(clk_out)"]
@@ -412,13 +431,12 @@ def run_loop(env, params, folder):
     # model against the run on the preset error's decay, the static offset taken out by the fit
     if decay.size < DECAY_CYCLES:
         raise BenchError(f"only {decay.size} comparisons before the hand-off to set against the model")
-    # the model has no static offset, so it starts from the run's first error less the run's offset
-    modelled = model_decay(params, band, decay[0], decay.size)
+    # the model has no static offset: the run's own, before the hand-off, is its settled error
+    # less the hand-off step
+    offset = (figures["run_end_offset_ps"] - figures.get("handoff_step_ps", 0.0)) * 1e-12
+    modelled = model_decay(params, band, decay[0] - offset, decay.size)
     try:
-        for _ in range(2):
-            offset = decay_agreement_pct(decay, modelled)["offset"]
-            modelled = model_decay(params, band, decay[0] - offset, decay.size)
-        agreement = decay_agreement_pct(decay, modelled)
+        agreement = decay_agreement_pct(decay, modelled, offset)
         figures.update(tau_cycles=agreement["tau"], model_tau_cycles=agreement["model_tau"],
                        model_rms_pct=agreement["rms_pct"], model_tau_pct=agreement["tau_pct"],
                        model_err_pct=agreement["error_pct"])
@@ -457,7 +475,7 @@ def plot_lock(wave, fine, decay, modelled, vdd, path, corner):
     shift = main_stop()
     for data, offset in ((wave, 0.0), (fine, shift)):
         t = data["time"] + offset
-        ref, _, errors = edge_errors(data, vdd)
+        ref, _, errors = edge_errors(data, vdd, FINE_CYCLES - 2)
         axes[0].plot(t * 1e9, data["v(vctrl)"], color="C0")
         axes[0].plot(t * 1e9, data["v(vc1)"], color="C1")
         axes[1].plot((ref + offset) * 1e9, errors * 1e12, ".", color="C0" if not offset else "C3", markersize=3)

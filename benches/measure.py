@@ -211,49 +211,43 @@ def _response(values, name):
     return values
 
 
-def step_ratio(errors_s):
-    """Ratio a cycle of a decaying error, from its cycle-to-cycle steps, so a static offset drops out.
-
-    The steps of amplitude * ratio**n + offset are amplitude * (ratio - 1) * ratio**n, and the
-    ratio of a first-order sampled loop is 1 - a. Steps that do not shrink (ratio outside 0 to 1)
-    or that the fit can't follow are an error.
-    """
+def decay_ratio(errors_s):
+    """Ratio a cycle of errors_s fitted as amplitude * ratio**n, the ratio of a first-order
+    sampled loop being 1 - a. Errors that do not decay (ratio outside 0 to 1) or that the fit
+    can't follow are an error."""
     errors = _response(errors_s, "decay")
-    steps = np.diff(errors)
-    scale = float(np.max(np.abs(steps)))
-    if scale == 0:
-        raise ValueError("decay: the errors do not move")
-    cycles = np.arange(steps.size, dtype=float)
+    if errors[0] == 0:
+        raise ValueError("decay: the first error is zero")
+    cycles = np.arange(errors.size, dtype=float)
+    scaled = errors / abs(errors[0])
     try:
-        (_, ratio), _ = curve_fit(lambda n, amplitude, ratio: amplitude * ratio ** n, cycles, steps / scale,
-                                  p0=(steps[0] / scale, 0.9), bounds=((-np.inf, 0.0), (np.inf, 1.0)))
+        (amplitude, ratio), _ = curve_fit(lambda n, amplitude, ratio: amplitude * ratio ** n, cycles, scaled,
+                                          p0=(np.sign(errors[0]), 0.9), bounds=((-np.inf, 0.0), (np.inf, 1.0)))
     except (RuntimeError, ValueError) as error:
         raise ValueError(f"decay: no fit ({error})") from None
-    if not 0 < ratio < 0.999:
+    if not 0 < ratio < 0.999 or amplitude * np.sign(errors[0]) < 0.5:
         raise ValueError(f"decay: the errors do not decay (ratio {ratio:.4f} a cycle)")
     return float(ratio)
 
 
-def decay_agreement_pct(measured_s, model_s):
+def decay_agreement_pct(measured_s, model_s, offset_s):
     """Model against a measured decay of the phase error, both from the same first comparison.
 
-    tau_pct is the difference of the two time constants (-1/ln ratio, from the steps) over the
-    model's, and rms_pct the RMS difference once the measured decay's static offset (its mean
-    distance from the model) is taken out, over the model's first error. error_pct is the larger,
-    so a loop gain off by a factor of 2 fails on tau_pct even where the RMS difference stays small.
+    offset_s is the measured loop's static error, which the model lacks and which comes from
+    the same run once it has settled. tau_pct is the difference of the two fitted time constants
+    (-1/ln ratio) over the model's, and rms_pct the RMS difference over the model's first error.
+    error_pct is the larger, so a loop gain off by a factor of 2 fails on tau_pct even where the
+    RMS difference stays small.
     """
-    measured = _response(measured_s, "measured")
+    measured = _response(measured_s, "measured") - float(offset_s)
     modelled = _response(model_s, "model")
     if measured.size != modelled.size:
         raise ValueError(f"decays differ in length: {measured.size} and {modelled.size}")
-    if modelled[0] == 0:
-        raise ValueError("the model's decay starts at zero")
-    tau = -1 / math.log(step_ratio(measured))
-    model_tau = -1 / math.log(step_ratio(modelled))
-    offset = float(np.mean(measured - modelled))
-    rms_pct = 100 * float(np.sqrt(np.mean((measured - offset - modelled) ** 2))) / abs(modelled[0])
+    tau = -1 / math.log(decay_ratio(measured))
+    model_tau = -1 / math.log(decay_ratio(modelled))
+    rms_pct = 100 * float(np.sqrt(np.mean((measured - modelled) ** 2))) / abs(modelled[0])
     tau_pct = 100 * abs(tau - model_tau) / model_tau
-    return {"tau": tau, "model_tau": model_tau, "offset": offset, "rms_pct": rms_pct, "tau_pct": tau_pct,
+    return {"tau": tau, "model_tau": model_tau, "rms_pct": rms_pct, "tau_pct": tau_pct,
             "error_pct": max(rms_pct, tau_pct)}
 
 

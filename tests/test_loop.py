@@ -49,12 +49,14 @@ LOG = """Here are the vectors currently active:
     n.xdll.xm1.nsg13_lv_nmos#gp : voltage, real, 955 long
     time                : time, real, 955 long [default scale]
     vdd#branch          : current, real, 955 long
+    xdll.xlock.xflag.net12: voltage, real, 62 long
 """ + "".join(f"    xdll.n{index}             : voltage, real, 955 long\n" for index in range(60))
 
 
 def test_node_names_leave_out_internal_nodes():
     names = loop.node_names(LOG)
-    assert names[0] == "clk_out" and len(names) == 61
+    assert names[0] == "clk_out" and len(names) == 62
+    assert "xdll.xlock.xflag.net12" in names
     assert not any("#" in name for name in names)
 
 
@@ -195,8 +197,20 @@ def test_model_decay_agrees_with_itself_and_not_with_a_faster_loop():
     from measure import decay_agreement_pct
     params = lock_params()
     band, _, _, _ = loop.corner_plan(params)
-    run = loop.model_decay(params, band, -200 * PS, 40) - 15 * PS
-    assert decay_agreement_pct(run, loop.model_decay(params, band, run[0], 40))["error_pct"] < 3
+    model = loop.model_decay(params, band, -200 * PS, 40)
+    assert decay_agreement_pct(model - 15 * PS, model, -15 * PS)["error_pct"] < 1
     # a run whose error shrinks twice as fast a cycle
-    faster = run[0] * (loop.model_decay(params, band, run[0], 40) / run[0]) ** 2
-    assert decay_agreement_pct(faster, loop.model_decay(params, band, run[0], 40))["error_pct"] > 20
+    faster = model[0] * (model / model[0]) ** 2
+    assert decay_agreement_pct(faster, model, 0.0)["error_pct"] > 20
+
+
+def test_handoff_step_carries_each_side_to_the_handoff():
+    cycles = np.arange(60)
+    errors = -100 * PS * 0.9 ** cycles + np.where(cycles >= 46, 20 * PS, 0.0)
+    handoff = 1e-9 + 45.5 * loop.PERIOD
+    wave = edge_wave(errors, [0.7, 0.65], handoff)
+    figures, _ = loop.run_figures(wave, 1.2, loop.sequence(wave, 1.2))
+    # a mean of each window would add the decay between them, about 13 ps here
+    assert figures["handoff_step_ps"] == pytest.approx(20, abs=1.5)
+    flat = edge_wave(-100 * PS * 0.9 ** cycles, [0.7, 0.65], handoff)
+    assert loop.run_figures(flat, 1.2, loop.sequence(flat, 1.2))[0]["handoff_step_ps"] == pytest.approx(0, abs=1.5)

@@ -5,7 +5,7 @@ import pytest
 
 from measure import (average_power, crossings, decay_agreement_pct, duty_cycles, narrowest_phase, phase_error,
                      pulse_widths,
-                     read_wrdata, step_ratio, tie_pp, worst)
+                     read_wrdata, decay_ratio, tie_pp, worst)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 600e6
@@ -216,36 +216,36 @@ def geometric(a, step=33 * PS, cycles=40):
     return step * (1 - a) ** np.arange(cycles)
 
 
-def test_step_ratio_ignores_the_offset():
-    assert step_ratio(geometric(0.1, step=-100 * PS, cycles=30) + 12 * PS) == pytest.approx(0.9, abs=1e-4)
-    assert step_ratio(geometric(0.2, step=80 * PS, cycles=30) - 30 * PS) == pytest.approx(0.8, abs=1e-4)
+def test_decay_ratio_known_answer():
+    assert decay_ratio(geometric(0.1, step=-100 * PS, cycles=30)) == pytest.approx(0.9, abs=1e-6)
+    assert decay_ratio(geometric(0.2, step=80 * PS, cycles=30)) == pytest.approx(0.8, abs=1e-6)
 
 
 def test_decay_agreement_same_loop():
-    found = decay_agreement_pct(geometric(0.1, -100 * PS, 30) - 15 * PS, geometric(0.1, -100 * PS, 30))
-    assert found["tau"] == pytest.approx(-1 / np.log(0.9), rel=1e-3)
-    assert found["offset"] == pytest.approx(-15 * PS, abs=0.05 * PS)
-    assert found["error_pct"] < 0.5
+    found = decay_agreement_pct(geometric(0.1, -100 * PS, 30) - 15 * PS, geometric(0.1, -100 * PS, 30), -15 * PS)
+    assert found["tau"] == pytest.approx(-1 / np.log(0.9), rel=1e-4)
+    assert found["error_pct"] < 0.1
+    # the wrong offset shows in the RMS
+    assert decay_agreement_pct(geometric(0.1, -100 * PS, 30) - 15 * PS, geometric(0.1, -100 * PS, 30),
+                               0.0)["rms_pct"] > 10
 
 
 def test_decay_agreement_fails_a_factor_of_two_either_way():
     model = geometric(0.1, -100 * PS, 30)
-    faster = decay_agreement_pct(geometric(0.2, -100 * PS, 30) - 15 * PS, model)
-    slower = decay_agreement_pct(geometric(0.05, -100 * PS, 30) - 15 * PS, model)
+    faster = decay_agreement_pct(geometric(0.2, -100 * PS, 30) - 15 * PS, model, -15 * PS)
+    slower = decay_agreement_pct(geometric(0.05, -100 * PS, 30) - 15 * PS, model, -15 * PS)
     # time constants 4.48 and 19.50 cycles against 9.49
     assert faster["tau_pct"] == pytest.approx(100 * (9.491 - 4.481) / 9.491, abs=0.5)
     assert slower["tau_pct"] == pytest.approx(100 * (19.50 - 9.491) / 9.491, abs=0.5)
     assert faster["error_pct"] > 20 and slower["error_pct"] > 20
     # the same pair the other way round is judged against the other model
-    assert decay_agreement_pct(model, geometric(0.2, -100 * PS, 30))["tau_pct"] == pytest.approx(
+    assert decay_agreement_pct(model, geometric(0.2, -100 * PS, 30), 0.0)["tau_pct"] == pytest.approx(
         100 * (9.491 - 4.481) / 4.481, abs=1)
 
 
 def test_decay_agreement_catches_a_swapped_sign():
-    found = decay_agreement_pct(-geometric(0.1, -100 * PS, 30), geometric(0.1, -100 * PS, 30))
-    difference = 200 * 0.9 ** np.arange(30)
-    assert found["rms_pct"] == pytest.approx(np.std(difference), rel=1e-3)
-    assert found["error_pct"] > 20
+    found = decay_agreement_pct(-geometric(0.1, -100 * PS, 30), geometric(0.1, -100 * PS, 30), 0.0)
+    assert found["rms_pct"] == pytest.approx(200 * np.sqrt(np.mean(0.81 ** np.arange(30))), rel=1e-3)
 
 
 @pytest.mark.parametrize("measured, model", [
@@ -258,7 +258,7 @@ def test_decay_agreement_catches_a_swapped_sign():
 ])
 def test_decay_agreement_bad_input(measured, model):
     with pytest.raises(ValueError):
-        decay_agreement_pct(measured, model)
+        decay_agreement_pct(measured, model, 0.0)
 
 
 # narrowest phase
