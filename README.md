@@ -196,7 +196,7 @@ release, as in the real sequence. Note that dpump presets vc1 to vmid while
 pwcl_en is low, so the acquisition runs at vmid whatever vc1 the run starts
 from, and the duty loop moves vc1 only once the output opens.
 
-The run goes on for 130 reference cycles at up to 33 ps a step: the first
+The run goes on for 170 reference cycles at up to 33 ps a step: the first
 detector event is a feedback edge, the preset error decays, the logic counts
 its clean samples, hands off to clk_corr and opens the output, and both loops
 settle. It stops 0.15 T after a reference edge, where clk_corr has been set
