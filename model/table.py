@@ -71,7 +71,7 @@ def estimate():
     }
 
 
-def collect(runs=RUNS):
+def collect(runs=RUNS, source=None):
     corners = {}
     for name in CORNERS:
         path = Path(runs) / f"{name}.json"
@@ -93,7 +93,8 @@ def collect(runs=RUNS):
         "estimate": False,
         "schematic": sources == {"schematic"},
         "note": "Measured by the model bench (signoff sim signoff/dll.toml model) at each corner; "
-                "the run of each corner is recorded under its own key run.",
+                "the run of each corner is recorded under its own key run."
+                + (f" The records were taken from {source}." if source else ""),
         "corners": corners,
     }
 
@@ -103,8 +104,10 @@ def main(argv):
         table = estimate()
     elif argv == ["collect"]:
         table = collect()
+    elif len(argv) == 2 and argv[0] == "collect":
+        table = collect(source=argv[1])
     else:
-        raise SystemExit("usage: python3 -m model.table collect|estimate")
+        raise SystemExit("usage: python3 -m model.table collect [where the records came from] | estimate")
     for name, record in table["corners"].items():
         Params(record, name)
     TABLE.write_text(json.dumps(table, indent=1) + "\n")
