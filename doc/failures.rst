@@ -438,3 +438,24 @@ to 1.37 times its typ value there while the trimmed cell's slope falls only to
 vc1, the icp branch and a source follower from vmid into rsil all rose more at
 fast. At 600 MHz the pump's slope against duty is 85 to 91% of its static
 currents, and the cause of that is not found.
+
+Duty pump kick at the output enable
+-----------------------------------
+In the loop run at slow (signoff run of commit 6aa6f60, schematic), vc1 rose
+from 0.57 V to about 0.75 V within a few cycles of pwcl_en and out_en rising,
+and the duty loop then pulled it back over tens of cycles. Cause: the faster
+duty pump puts its 3 to 6 uA into about 83 fF, and it starts integrating as
+soon as pwcl_en rises, while outgate opens only once clk_corr is low, so the
+pump sees clk_out low for the first cycles and runs up at its full current.
+Not fixed yet. Starting the pump one output pulse after outgate opens, or a
+larger C1 with a larger current, would remove it.
+
+First attempt at slow fails on early
+------------------------------------
+In the same run at slow, the logic's first acquisition after the bench's
+preset failed its early check (the line's first pulse after preset came after
+the first gated reference edge, see "Line's first pulse after preset"), so it
+flushed, preset to vpreset and acquired again, and locked on that retry. The
+loop bench counts such a retry (``loop.retries``), takes the decay and the
+lock from the last release, and runs 170 cycles so that the retry still
+settles. The cause is the line's slow first pulse, which is not fixed.
