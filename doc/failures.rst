@@ -448,7 +448,7 @@ duty pump puts its 3 to 6 uA into about 83 fF, and it starts integrating as
 soon as pwcl_en rises, while outgate opens only once clk_corr is low, so the
 pump sees clk_out low for the first cycles and runs up at its full current.
 Not fixed yet. Starting the pump one output pulse after outgate opens, or a
-larger C1 with a larger current, would remove it.
+larger C1 with a larger current, are the fixes to try.
 
 First attempt at slow fails on early
 ------------------------------------
