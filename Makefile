@@ -35,8 +35,9 @@ logic:
 	signoff sim signoff/dll.toml logic
 
 # plots for doc/, from the typical-corner runs
-plots: line
+plots: line loop
 	cp build/signoff/dll.sim.line/spec/line/typ/line_tuning.png doc/line_tuning.png
+	cp build/signoff/dll.sim.loop/spec/loop/typ/loop_lock.png doc/loop_lock.png
 
 # development loop with behavioural blocks, no kit models
 behavioural:

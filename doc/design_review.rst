@@ -106,13 +106,11 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        about 970 cycles, 6 to 23 minutes a corner, which puts the 30-minute CI
        at risk.
      - degrades CI margin
-     - The loop bench uses the specification's two-run form. The settling run
-       (line and divider fitted to their benches) covers preset, lock, hand-off
-       and the period step in 260 cycles. Ten cycles on transistors alone then
-       start in lock with vc1 at its rest point from the block benches, and a
-       second ten start with the line 30 ps slow.
-     - loop bench (``loop.ten_cycles_s``, ``loop.duty_settling_cycles``,
-       ``loop.settle_s``, ``loop.locked_s``); run times in the README
+     - Superseded by DR-23: the loop bench is one transistor run from preset
+       codes and voltages with a phase error, 170 cycles and ten fine cycles,
+       and the duty loop from vmid is the model's.
+     - loop bench (``loop.main_minutes``, ``loop.fine_minutes``); run times in
+       the README
    * - SR-1
      - The band search keeps a band whose loop delay at vpreset is just under T
        (slow, 2.00 ns against 1.99 ns). The duty loop then slows the trimmed
@@ -134,7 +132,7 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - The live output controls htd, pfd and the pumps. The sticky flag only
        holds outgate shut, and is cleared after re-lock and before out_en
        rises. In dll_core the ``missing`` input already reaches only outgate.
-     - logic bench: sticky flag cleared after lock_det returns and before
+     - logic bench: sticky flag cleared after lock is seen again and before
        out_en rises; the missing-edge detector itself is pending
    * - SR-3
      - After a stop at 300 MHz the reference returns at 600 MHz. Re-acquisition

@@ -450,11 +450,12 @@ pump sees clk_out low for the first cycles and runs up at its full current.
 Not fixed yet. Starting the pump one output pulse after outgate opens, or a
 larger C1 with a larger current, are the fixes to try.
 
-First attempt at slow fails on early
-------------------------------------
-In the same run at slow, the logic's first acquisition after the bench's
-preset failed its early check (the line's first pulse after preset came after
-the first gated reference edge, see "Line's first pulse after preset"), so it
+First attempt at slow and fast fails on early
+---------------------------------------------
+In the same run at slow, and in the runs of commit 0d7ed59 at slow and fast,
+the logic's first acquisition after the bench's preset failed its early
+check (the line's first pulse after preset came after the first gated
+reference edge, see "Line's first pulse after preset"), so it
 flushed, preset to vpreset and acquired again, and locked on that retry. The
 loop bench counts such a retry (``loop.retries``), takes the decay and the
 lock from the last release, and runs 170 cycles so that the retry still

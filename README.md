@@ -45,89 +45,78 @@ and the 30% reference at 600 MHz (about 2.4 d) died in the line before tap 8
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. This revision
 ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 
-All figures are from the schematic with estimated wire loads (no layout is
-drawn yet). Line, model and loop figures come from CI's run of commit 49aea1d
-(`.ci/run` on a clean clone); its loop figures equal those of the `signoff sim`
-runs of commit d22bc4a, which the pending list names. The detector bench's
-figures come from `signoff sim` runs of the same circuits: slow from d22bc4a,
-typ with the bench's longer lock search of commit 306ca8e, and fast from
-306ca8e, whose tap-4 inverter in start_ctl was at the minimum size (0c203d2
-put it back); CI's run gave 134.1, 180.6 and 77.2 ps for q.
+Every figure below comes from the schematic with estimated wire loads (no
+layout is drawn yet), from `.ci/run` on a clean clone of commit 0d7ed59, which
+runs `signoff run signoff/dll.toml`. Model figures are the phase-domain
+model's, at the parameters that its own bench measured at that corner. Loop
+figures come from the one transistor run of the loop bench and its ten fine
+cycles.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_fmax, highest locked frequency (600 MHz or more) | line bench | 921 MHz | 647 MHz | 1272 MHz | yes |
-| band_fmin, lowest locked frequency (300 MHz or less) | line bench | 125 MHz | 79 MHz | 198 MHz | yes |
-| band_overlap (10% or more) | line bench | 55.1% | 47.0% | 60.0% | yes |
-| lock_time, cold start with the search (512 cycles or less) | model | 248 | 288 | 248 | yes |
-| bandwidth over fref (0.05 or less) | model | 0.025 | 0.024 | 0.027 | yes |
-| duty_model, 60% input (2% or less) | model | 0.24% | 1.04% | 0.34% | yes |
-| lock_typ, lock_corners (locked) | loop, runs in lock | 0 | 0 | 0 | no |
-| duty (2% or less) | loop, transistors in lock | 2.88% | 2.33% | 0.09% | no |
-| phase_error (50 ps or less) | loop, transistors in lock | 126.1 ps | 96.0 ps | 91.0 ps | no |
-| jitter, peak to peak (20 ps or less) | loop, transistors in lock | 6.8 ps | 13.6 ps | 2.7 ps | yes |
-| min_pulse at the hand-off (40% or more) | loop, settling run | 47.4% | 45.8% | 48.1% | yes |
-| power at typ (8 mW or less) | loop, transistors in lock | 3.14 mW | | | yes |
-| model_agreement on the period step (20% or less) | loop, settling run | 16.6% | 11.4% | 16.2% | yes |
+| band_fmax, highest locked frequency (600 MHz or more) | line bench | 925.5 MHz | 649.4 MHz | 1283.1 MHz | yes |
+| band_fmin, lowest locked frequency (300 MHz or less) | line bench | 124.7 MHz | 79.3 MHz | 198.4 MHz | yes |
+| band_overlap (10% or more) | line bench | 55.1% | 46.7% | 59.9% | yes |
+| lock_time, cold start with the search (512 cycles or less) | model | 208 | 248 | 208 | yes |
+| bandwidth over fref, both loops together (0.05 or less) | model | 0.0253 | 0.0257 | 0.0275 | yes |
+| duty_model, 60% input at 300 and 600 MHz (2% or less) | model | 0.31% | 0.92% | 0.35% | yes |
+| lock_typ, lock_corners (locked) | loop run | 1 | 1 (after one retry) | 1 (after one retry) | yes |
+| duty, output duty minus 50% (2% or less) | loop run, fine cycles | 0.15% | 1.38% | 1.02% | yes |
+| phase_error at the detector (50 ps or less) | loop run, fine cycles | 11.0 ps | 34.4 ps | 9.5 ps | yes |
+| jitter, peak to peak at the buffer (20 ps or less) | loop run, fine cycles | 2.8 ps | 9.6 ps | 1.6 ps | yes |
+| min_pulse at the hand-off and on the output (40% or more) | loop run | 48.4% | 47.9% | 48.5% | yes |
+| power at typ (8 mW or less) | loop run, fine cycles | 2.87 mW | | | yes |
+| model_agreement on the preset error's decay (20% or less) | loop run and model | 5.2% | 10.2% | 19.3% | yes |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
-The settling run locks, hands off without losing a feedback edge and holds
-lock_det through the hand-off and the period step at every corner; it holds
--13.2 ps (typ), -24.6 ps (slow) and -13.1 ps (fast) at the detector before the
-step. The ten transistor cycles that follow start from the line's own state
-and lose no edge, but the restart instant falls on clk_corr's fall, inside the
-detector's hold-off, so the first set is missed, the pump runs up for one
-period and the feedback then comes 93 to 147 ps early and recovers at about
-5 ps a cycle. The duty, phase error and lock figures above describe that
-recovery, not a settled loop. A hand run at typ that stops the settling run
-0.15 T after a reference edge instead, with clk_corr set and no reset under
-way, starts cleanly (dev script outside the project, same benches and
-circuits): phase error 46.1 ps, duty error 0.58%, jitter 3.4 ps, lock_det held
-and tail_locked 1; its correction run still starts 61 ps early, since the
-transistor line restarts about 40 ps faster than the fitted one. The bench
-does not do this yet.
+The loop run at typ hands off at reference cycle 50 and opens the output at
+cycle 74. The preset error (-212 ps at the fourth comparison, after the
+line's slow first pulse) decays with a time constant of 13.3 cycles against
+the model's 14.1. At slow and fast the first attempt fails its early check,
+because the line's first pulse after preset is late, so the logic presets to
+vpreset and acquires again. That attempt hands off at cycle 98 and opens the
+output at cycle 122 at slow (decay 22.7 cycles against the model's 20.6), and
+at cycles 106 and 130 at fast (15.1 against 18.7). The ten fine cycles
+continue the run's phase error within 3 ps of its last cycles. The lock
+detector's miss flag stays low from the hand-off on at every corner. Note that the duty loop has not settled when the fine cycles are taken, at
+any corner: the duty pump kicks vc1 up when the output opens (see
+`doc/failures.rst`) and then pulls it down over about a hundred cycles, so
+the duty figures are those of a loop still moving (vc1 0.50, 0.71 and 0.76 V
+at the end at typ, slow and fast).
+
+![Loop run at the typical corner (.ci/run of 0d7ed59): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
 
 Budgets of the plan held as rows of the project's own configuration:
 
 | Row (budget of the plan) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| reset_path, q (180 ps or less at slow) | htd bench, schematic | 134.1 ps | 180.6 ps | 77.4 ps | no |
-| line_gate, g (40 ps or less at slow) | htd bench, schematic | 20.2 ps | 28.7 ps | 14.9 ps | yes |
-| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench, schematic | 46.1% | 49.3% | 42.5% | yes |
-| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench, schematic | 20.3 ps | 21.3 ps | 24.6 ps | yes |
-| lock_hold, lock_det through 30 and 50 ps steps (1) | lockdet bench, schematic | 1 | 1 | 1 | yes |
-| detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench, schematic | 108.0 ps | 149.1 ps | 80.5 ps | yes |
-| duty_pump_match, dpump mismatch (4% or less) | dpump bench, schematic | 0.95% | 1.03% | 1.03% | yes |
-| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, schematic (signoff sim of 701a827) | | 7.76% | | no |
-| handoff_step (30 ps or less) | loop, settling run | 13.4 ps | 34.0 ps | 15.3 ps | no |
+| reset_path, q (180 ps or less at slow) | htd bench | | 174.3 ps | | yes |
+| line_gate, g (40 ps or less at slow) | htd bench | | 28.7 ps | | yes |
+| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench | 46.1% | 49.4% | 42.5% | yes |
+| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench | 20.5 ps | 22.0 ps | 19.6 ps | yes |
+| lock_hold, lock_release, lock_offset, lock_kept (1, 1, 2, 1) | lockdet bench | 1, 1, 2, 1 | 1, 1, 2, 1 | 1, 1, 2, 1 | yes |
+| lock_edges, slowest edge at a flip-flop pin (60 ps or less) | lockdet bench | 28.9 ps | 38.5 ps | 21.4 ps | yes |
+| detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench | 108.0 ps | 149.1 ps | 80.5 ps | yes |
+| duty_pump_match, dpump mismatch (4% or less) | dpump bench | 0.95% | 1.03% | 1.03% | yes |
+| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.056 to 0.139 | 0.053 to 0.136 | 0.046 to 0.150 | yes |
+| handoff_step, feedback step at the hand-off (30 ps or less) | loop run | 8.9 ps | 12.9 ps | 3.1 ps | yes |
+| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench | | 8.24% | | no |
 
-The line bench also gives the loop gain a = Icp Kdl / C at every lock point
-that the band search picks (CI's run of 49aea1d): 0.057 to 0.169 at typ, 0.053
-to 0.155 at slow and 0.054 to 0.177 at fast, inside the plan's 0.02 to 0.25. The duty point g + 2q - p
-of the detector bench is 107.6 ps at typ, 138.6 ps at slow and 26.3 ps at fast
-(signoff sim of 306ca8e).
+The model bench also gives the duty loop's gain b at the 600 MHz lock point
+(0.025, 0.027 and 0.028 at typ, slow and fast, against the plan's 0.035 to
+0.04; the dpump leaf bench's own estimate is 0.035, 0.037 and 0.041) and the
+cycles from a cold start to ready (304, 344 and 304).
 
 ![Line tuning, typical corner](doc/line_tuning.png)
 
-Run times of the `signoff sim` runs of d22bc4a, three corners at once on eight
-cores beside two other benches: the block record, which the line, model and
-loop benches share, 22 to 29 minutes a corner with the line swept two bands at
-a time; the settling run 21 to 29 minutes for 260 cycles; the ten timed cycles
-46 to 64 seconds; each ten-cycle run on transistors 5.5 to 6.5 minutes, after
-the line's own run of about 20 seconds.
-
-The line and model benches now measure their own blocks in their own run
-folders (commit 701a827). One set of block measurements at slow took 19.9
-CPU-minutes in the line bench (`signoff sim`, two decks at a time): 16.0 for
-the eight band decks (82 to 154 seconds each), 3.5 for the trimmed cell's lock,
-curve and path decks, and half a minute for the pump's DC sweeps and the
-capacitances. The model bench adds one and a half minutes for the duty pump. This is
-four times over the plan's 5 CPU-minutes. About half of each band deck's time
-is start_ctl, but a hand run of band 0 at slow with a kit buffer in its place
-read 19 to 41 ps short, since its line pulse clear at tap 4 shapes the next
-edge, so it stays in the decks. The band decks agree with the previous ones
-within 6 ps (bands 0 to 3 at slow).
+Run times in that `.ci/run`, eight cores, every bench at once: `make check`
+took 52 minutes of wall time and 290 CPU-minutes. One set of block
+measurements takes 16.5 to 21.4 CPU-minutes a corner, and the line, model and
+loop benches each make their own. The loop run took 14.3 minutes at typ, 12.4
+at slow and 18.5 at fast for 170 cycles, and the ten fine cycles 1.6 to
+2.0 minutes. Both budgets (45 minutes and 130 CPU-minutes) are missed;
+see `signoff/pending`.
 
 ## Commands
 
