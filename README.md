@@ -71,19 +71,21 @@ cycles.
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
 The loop run at typ hands off at reference cycle 50 and opens the output at
-cycle 74. The preset error (-212 ps at the fourth comparison, after the
-line's slow first pulse) decays with a time constant of 13.3 cycles against
-the model's 14.1. At slow and fast the first attempt fails its early check,
+cycle 74. The preset error (-212 ps at the fourth comparison, after the line's
+slow first pulse) decays with a time constant of 13.3 cycles against the
+model's 14.1. At slow and fast the first attempt fails its early check,
 because the line's first pulse after preset is late, so the logic presets to
 vpreset and acquires again. That attempt hands off at cycle 98 and opens the
 output at cycle 122 at slow (decay 22.7 cycles against the model's 20.6), and
 at cycles 106 and 130 at fast (15.1 against 18.7). The ten fine cycles
 continue the run's phase error within 3 ps of its last cycles. The lock
-detector's miss flag stays low from the hand-off on at every corner. Note that the duty loop has not settled when the fine cycles are taken, at
-any corner: the duty pump kicks vc1 up when the output opens (see
-`doc/failures.rst`) and then pulls it down over about a hundred cycles, so
-the duty figures are those of a loop still moving (vc1 0.50, 0.71 and 0.76 V
-at the end at typ, slow and fast).
+detector's miss flag stays low from the hand-off on at every corner.
+
+Note that the duty loop has not settled when the fine cycles are taken, at any
+corner: the duty pump kicks vc1 up when the output opens (see
+`doc/failures.rst`) and then pulls it down over about a hundred cycles, so the
+duty figures are those of a loop still moving (vc1 0.50, 0.71 and 0.76 V at
+the end at typ, slow and fast).
 
 ![Loop run at the typical corner (.ci/run of 0d7ed59): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
 
