@@ -203,11 +203,6 @@ def final_states(log, names):
     return {name: float(found[name]) for name in names}
 
 
-def cpu_seconds(log):
-    found = re.findall(r"(?m)^Total (?:analysis|elapsed) time \(seconds\) = (\S+)", log)
-    return float(found[-1]) if found else float("nan")
-
-
 # figures
 
 def nearest_offsets(ref_edges, fb_edges):
@@ -289,8 +284,7 @@ def run_figures(wave, vdd, times):
         narrowest.append(narrowest_phase(t[around], wave["v(xdll.fbm)"][around], level, period_at))
         # the error is still decaying at the hand-off, so each side's trend is carried to the hand-off
         def at_handoff(edges):
-            slope, offset = np.polyfit(edges - handoff, nearest_offsets(edges, fb), 1)
-            return offset
+            return np.polyfit(edges - handoff, nearest_offsets(edges, fb), 1)[1]
         step = at_handoff(within(ref, handoff + 3 * PERIOD, handoff + 11 * PERIOD)) - at_handoff(
             within(ref, handoff - 8 * PERIOD, handoff - PERIOD))
         around_edges = within(ref, handoff - 2 * PERIOD, handoff + 4 * PERIOD)
