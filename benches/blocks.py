@@ -34,6 +34,8 @@ RESULT = "model_params.json"
 LOCK_FREQUENCY = 600e6
 PARALLEL = 2
 PUMP_SWEEP_STEP = 0.01
+# line gate g and the replica detector's set path, about, to find band 0's 600 MHz lock point
+GATE_AND_SET = 0.13e-9
 
 
 # netlist access
@@ -186,6 +188,28 @@ def measure_pump(env, folder):
     return {"vctrl": levels.tolist(), "up": up.tolist(), "down": down.tolist()}, levels_found
 
 
+def bias_levels(env, folder):
+    """vpreset, vsearch and vmid at the bias cell's operating point, in V."""
+    vdd = float(env["vdd"])
+    deck = Deck(env, "bias levels")
+    nets = deck.own_nets("bias", "b")
+    deck.add(f"vdd vdd 0 {vdd}", f"ridp {nets['idp']} vdd 60k", f"ricp {nets['icp']} vdd 60k")
+    deck.instance("bias", "bias", **nets)
+    control = ["op"]
+    for name in ("vpreset", "vsearch", "vmid"):
+        control += [f"let {name} = v({nets[name]})", f"echo level {name} $&{name}"]
+    log = deck.run(folder, "blocks_bias", control)
+    levels = {}
+    for name, text in re.findall(r"(?m)^level (\w+) (\S+)\s*$", log):
+        try:
+            levels[name] = float(text)
+        except ValueError:
+            raise BenchError(f"the bias level {name} did not measure ({text}); see blocks_bias.log") from None
+    if set(levels) != {"vpreset", "vsearch", "vmid"} or not all(0 < value < vdd for value in levels.values()):
+        raise BenchError(f"the bias levels are missing or outside the supply ({levels}); see blocks_bias.log")
+    return levels
+
+
 # capacitance on vctrl and vc1, small signal, and the main detector's load on tap 4
 
 def charge_capacitance(charge, swing):
@@ -201,17 +225,16 @@ def charge_capacitance(charge, swing):
 def measure_caps(env, folder, vc1=True):
     """Capacitance on vctrl (pump, line stages, htd and lockdet replicas) and, with vc1, on vc1
     (duty pump, both trimmed cells), from the imaginary current of an AC source on each node,
-    plus wires. A detector's reset input is then swung once, and the charge it takes stands in
-    for the main detector on tap 4 in the line's decks."""
+    plus wires."""
     vdd = float(env["vdd"])
-    deck = Deck(env, "capacitance on vctrl and vc1, and htd's reset input")
+    deck = Deck(env, "capacitance on vctrl and vc1")
     deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vac1 vctrl 0 dc {vdd / 2:.4f} ac 1")
     bias = deck.own_nets("bias", "c")
     deck.instance("bias", "bias", **bias)
     deck.instance("cp", "cp", up=0, upb="high", dn=0, dnb="high", preset=0, cp_en="high", vctrl="vctrl",
                   **band_nets(0), **{port: bias[port] for port in ("icp", "vpreset", "vsearch") if port in bias})
     for stage in range(8):
-        deck.instance(f"stage{stage}", "dstage", vctrl="vctrl", **band_nets(0))
+        deck.instance(f"stage{stage}", "dstage", **{"in": 0}, vctrl="vctrl", **band_nets(0))
     for copy in range(2):
         deck.instance(f"htd{copy}", "htd", set=0, rst=0, force="high", vctrl="vctrl", **band_nets(0))
     deck.instance("lockdet", "lockdet", ref=0, fb=0, rst="high", clr=0, vctrl="vctrl", **band_nets(0))
@@ -223,28 +246,68 @@ def measure_caps(env, folder, vc1=True):
         for copy in range(2):
             deck.instance(f"tcell{copy}", "tcell", **{"in": 0}, vc1="vc1")
         control += ["let cvc1 = -imag(i(vac2)) / (2 * pi * frequency)", "echo cap 1 $&cvc1"]
-
     log = deck.run(folder, "blocks_caps", control)
     caps = echoed(log, "cap")
     if set(caps) != ({0, 1} if vc1 else {0}):
         raise BenchError("a node capacitance did not measure; see blocks_caps.log")
-
-    # one detector, whose reset input is swung once
-    deck = Deck(env, "charge into htd's reset input")
-    deck.add(f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vdd / 2:.4f}", f"vrst rst 0 pwl(0 0 0.2n 0 {0.2e-9 + EDGE:.4e} {vdd})")
-    deck.instance("htd", "htd", set=0, rst="rst", force=0, vctrl="vctrl", **band_nets(0))
-    log = deck.run(folder, "blocks_rst", ["tran 2p 1n", "meas tran qrst integ i(vrst) from=0.1n to=1n",
-                                          "echo charge 0 $&qrst"])
-    charge = echoed(log, "charge")
-    if set(charge) != {0}:
-        raise BenchError("the reset input's charge did not measure; see blocks_rst.log")
     found = {"vctrl": abs(caps[0]) + wire_load("vctrl")}
     if vc1:
         found["vc1"] = abs(caps[1]) + wire_load("vc1")
     for name, value in found.items():
         if not 10e-15 < value < 100e-12:
             raise BenchError(f"capacitance on {name} of {value:.3e} F is not plausible; see blocks_caps.log")
-    return found["vctrl"], found.get("vc1"), charge_capacitance(charge[0], vdd)
+    return found["vctrl"], found.get("vc1")
+
+
+def line_loads(env, folder):
+    """Loads that stand for start_ctl and the detectors in the line's decks: start_ctl's
+    capacitance on line_g and on tap 4, and the charge that a detector's reset and set inputs
+    take when swung once, as capacitors."""
+    vdd = float(env["vdd"])
+    # start_ctl held in preset, one copy for each of its two line nodes, in a deck of its own:
+    # in the node capacitances' deck its flip-flops made the operating point five times slower.
+    # The transmission gate to line_g is then off, and its channel side sits on the quiet line
+    # input either way.
+    # Both nodes drive logic gates, which at mid-supply would read their gain as capacitance,
+    # so each is taken low and then high, and the two are averaged.
+    deck = Deck(env, "start_ctl's load on line_g and tap 4")
+    deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vgate gate 0 dc 0 ac 1", "vtap tap 0 dc 0 ac 1")
+    deck.instance("startg", "start_ctl", ref=0, line=0, fb=0, t4=0, preset="high", line_g="gate")
+    deck.instance("startt", "start_ctl", ref=0, line=0, fb=0, t4="tap", preset="high")
+    control = []
+    for level in (0, vdd):
+        control += [f"alter vgate dc = {level}", f"alter vtap dc = {level}",
+                    f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}"]
+        for node, source in ((0, "vgate"), (1, "vtap")):
+            control += [f"let c{node} = -imag(i({source})) / (2 * pi * frequency)", f"echo load {node} $&c{node}"]
+    log = deck.run(folder, "blocks_start", control)
+    found = re.findall(r"(?m)^load ([01]) (\S+)\s*$", log)
+    try:
+        start = {node: [abs(float(value)) for each, value in found if each == node] for node in "01"}
+    except ValueError:
+        raise BenchError("start_ctl's load did not measure; see blocks_start.log") from None
+    if any(len(values) != 2 for values in start.values()):
+        raise BenchError("start_ctl's load did not measure at both levels; see blocks_start.log")
+
+    # one detector whose reset input is swung once, and one whose set input is, with its
+    # hold-off ready as in lock
+    deck = Deck(env, "charge into htd's reset and set inputs")
+    rise = f"pwl(0 0 0.2n 0 {0.2e-9 + EDGE:.4e} {vdd})"
+    deck.add(f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vdd / 2:.4f}", f"vrst rst 0 {rise}", f"vset set 0 {rise}")
+    deck.instance("htdr", "htd", set=0, rst="rst", force=0, vctrl="vctrl", **band_nets(0))
+    deck.instance("htds", "htd", set="set", rst=0, force=0, vctrl="vctrl", **band_nets(0))
+    log = deck.run(folder, "blocks_rst", ["tran 2p 1n", "meas tran qrst integ i(vrst) from=0.1n to=1n",
+                                          "meas tran qset integ i(vset) from=0.1n to=1n",
+                                          "echo charge 0 $&qrst", "echo charge 1 $&qset"])
+    charge = echoed(log, "charge")
+    if set(charge) != {0, 1}:
+        raise BenchError("an input's charge did not measure; see blocks_rst.log")
+    loads = {"htd_rst": charge_capacitance(charge[0], vdd), "htd_set": charge_capacitance(charge[1], vdd)}
+    for name, node in (("start_line_g", "0"), ("start_t4", "1")):
+        loads[name] = sum(start[node]) / 2
+        if not 0.1e-15 < loads[name] < 1e-12:
+            raise BenchError(f"start_ctl's load on {name[6:]} of {loads[name]:.3e} F is not plausible; see blocks_start.log")
+    return loads
 
 
 # duty pump: effective currents with clk_out running
@@ -339,12 +402,14 @@ def measure_dpump(env, folder):
     return {"fref": list(DPUMP_FREQUENCIES), "vc1": levels.tolist(), "source": source.tolist(), "sink": sink.tolist()}, skew
 
 
-# line: feedback delay over vctrl for every band
+# line: delay over vctrl for every band
 
-def line_deck(env, band, vmid, t4_load, data):
-    """The line from its gate's input to the replica detector's output, with every tap loaded
-    as in the core. The main detector's output is not used, so only its reset input's charge
-    stays, as a capacitor on tap 4."""
+def line_deck(env, band, vmid, loads, data, arrival="v(p8r)"):
+    """The line from its input to the replica pulse generator's output, with every tap loaded
+    as in the core. start_ctl and both detectors are left out, since each costs more than the
+    line to simulate: their loads on line_g, tap 4 and the set pulses stand as capacitors,
+    from measure_caps, and the gate and the detector's set path are timed once, in the paths
+    deck, and added to every point."""
     vdd = float(env["vdd"])
     corner = env["corner"]
     starts, periods, counts = line.schedule(band, corner)
@@ -354,51 +419,45 @@ def line_deck(env, band, vmid, t4_load, data):
     held = [(0.0, points[0])]
     for index in range(1, len(points)):
         held += [(starts[index] - 20e-12, points[index - 1]), (starts[index], points[index])]
-    edges, clears = [(0.0, 0.0)], [(0.0, vdd), (0.3e-9, vdd), (0.35e-9, 0.0)]
+    edges = [(0.0, 0.0)]
     for start, period, count in zip(starts, periods, counts):
         for edge in range(count):
             rise = start + (edge + 0.1) * period
             edges += [(rise, 0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0)]
-            # both detectors are cleared before each edge, as the loop's own reset does in lock
-            if rise > 1e-9:
-                end = rise - 0.03 * period - 30e-12
-                clears += [(end - 360e-12, 0), (end - 330e-12, vdd), (end - 30e-12, vdd), (end, 0)]
     stop = starts[-1] + counts[-1] * periods[-1] + periods[-1]
 
-    deck = Deck(env, f"feedback delay over vctrl, band {band}")
-    deck.add(f".include {ROOT / 'spice/vcdl.sp'}",
-             f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vvc1 vc1 0 {vmid:.4f}",
-             f"vfrc force 0 {pwl(clears)}", f"vctl vctrl 0 {pwl(held)}",
-             f"vsrc srcv 0 {pwl(edges)}", "rsrc srcv src 200", "xdrv in src vdd 0 sg13g2_buf_2",
-             f"vpre pre 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)")
+    deck = Deck(env, f"line delay over vctrl, band {band}")
     bits = band_nets(band)
-    # start_ctl is released once; the clears before each edge reach only the detectors
-    deck.instance("start", "start_ctl", ref="in", line="in", fb="fbm", t4="t4", preset="pre", line_g="line_g")
-    deck.add("Cwt4s t4 0 5f", "Cwgate line_g 0 4f",
+    deck.add(f".include {ROOT / 'spice/vcdl.sp'}",
+             f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vvc1 vc1 0 {vmid:.4f}", f"vctl vctrl 0 {pwl(held)}",
+             f"vsrc srcv 0 {pwl(edges)}", "rsrc srcv src 200", "xdrv line_g src vdd 0 sg13g2_buf_1",
+             f"Cstartg line_g 0 {loads['start_line_g']:.4e}",
              f"xline line_g t4 t8 tc tr vctrl vc1 {bits['b0']} {bits['b1']} {bits['b2']} vdd 0 vcdl",
-             "Rwp4 t4 p4 10", "Cwp4 p4 0 3f", f"Cmainrst p4 0 {t4_load:.4e}")
+             # tap 4: start_ctl, the main detector's reset, and the replica's reset at the end of its route
+             "Cwt4s t4 0 5f", f"Cstartt4 t4 0 {loads['start_t4']:.4e}", f"Cmainrst t4 0 {loads['htd_rst']:.4e}",
+             "Rwp4 t4 p4 10", "Cwp4 p4 0 3f", f"Creprst p4 0 {loads['htd_rst']:.4e}")
     deck.instance("pgen8", "pgen", **{"in": "tc"}, out="p8")
     deck.instance("pgenr", "pgen", **{"in": "tr"}, out="p8r")
-    deck.instance("htdr", "htd", set="p8r", rst="p4", force="force", vctrl="vctrl", out="fb", **bits)
-    deck.add("xgmuxload fbm fb vdd 0 sg13g2_inv_1", "Cwp8 p8 0 4f", "Cwp8r p8r 0 4f", "Cwfb fb 0 12f",
-             f".option trtol={line.TRTOL}")
+    deck.add("Cwp8 p8 0 5f", "Cwp8r p8r 0 5f", f"Cmainset p8 0 {loads['htd_set']:.4e}",
+             f"Creplset p8r 0 {loads['htd_set']:.4e}", f".option trtol={line.TRTOL}")
     control = [f"tran {line.STEP:.3e} {stop:.5e}", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {data} v(in) v(fb)"]
+               f"wrdata {data} v(line_g) {arrival}"]
     return deck.text(control)
 
 
-def measure_band(env, folder, band, vmid, t4_load):
+def measure_band(env, folder, band, vmid, loads, arrival="v(p8r)"):
+    """Line input to the replica's set pulse (or to arrival), at every vctrl point of the band."""
     folder = Path(folder)
     data = folder / f"band{band}.dat"
     data.unlink(missing_ok=True)
     deck = folder / f"band{band}.sp"
-    deck.write_text(line_deck(env, band, vmid, t4_load, data.name))
+    deck.write_text(line_deck(env, band, vmid, loads, data.name, arrival))
     log, _ = run_ngspice(deck, folder / f"band{band}.log")
     found = line.ERROR.search(log)
     if found:
         raise BenchError(f"band {band}: {found.group(0).strip()} in band{band}.log")
     try:
-        return line.feedback_delays(data, band, float(env["vdd"]), env["corner"])
+        return line.chain_delays(data, band, float(env["vdd"]), env["corner"], arrival=arrival)
     except ValueError as error:
         raise BenchError(f"line: {error}") from None
 
@@ -416,27 +475,36 @@ def handoff_step(corrected, replica, limit=200e-12):
     return float(last - nearest)
 
 
-def trim_vctrl(env, folder):
-    """vctrl of band 0 near its 600 MHz lock point, as the tcell bench finds it."""
-    from tcell import lock_vctrl
-    vctrl, _ = lock_vctrl(env, folder, 0)
-    return vctrl
+def trim_point(vdd, chains, vsearch):
+    """Band and vctrl of the 600 MHz lock point, where the trimmed cell and the paths are
+    measured: the band that the loop's search takes at vsearch, from the line delays (line
+    input to the replica's set pulse) with the gate and the detector's set path allowed for."""
+    points = line.vctrl_points(vdd)
+    period = 1 / LOCK_FREQUENCY
+    try:
+        curves = [line.tuning(points, np.asarray(chain, dtype=float) + GATE_AND_SET) for chain in chains]
+    except ValueError as error:
+        raise BenchError(f"line: {error}") from None
+    band = line.search_band(curves, vsearch, period)
+    vctrl = None if band is None else line.lock_vctrl(curves[band], period, points[0], points[-1])
+    if vctrl is None:
+        raise BenchError(f"no band locks {LOCK_FREQUENCY / 1e6:.0f} MHz inside the window, so the trimmed cell has no operating point")
+    return band, vctrl
 
 
-def measure_trim(env, folder, vctrl):
-    """The trimmed cell's rising delay over vc1 and the duty point, from benches/tcell.py in band 0
-    at vctrl; g, p and q and the hand-off step from the paths deck that it runs, with the replica
-    detector's output added to its waveforms."""
+def measure_trim(env, folder, band, vctrl):
+    """The trimmed cell's rising delay over vc1 and the duty point, from benches/tcell.py in band
+    at vctrl; g, p and q, the replica's set path and the hand-off step from the paths deck that
+    it runs, with the replica detector's input and output added to its waveforms."""
     try:
         import paths
         from tcell import duty_trim
     except ImportError as error:
         raise BenchError(f"the trimmed cell or path bench is missing ({error})") from None
     signals = paths.SIGNALS
-    if "v(fb_rep)" not in signals:
-        paths.SIGNALS = tuple(signals) + ("v(fb_rep)",)
+    paths.SIGNALS = tuple(signals) + tuple(name for name in ("v(fb_rep)", "v(p8r)") if name not in signals)
     try:
-        figures = duty_trim(env, folder, vctrl=vctrl, points=TRIM_POINTS)
+        figures = duty_trim(env, folder, band=band, vctrl=vctrl, points=TRIM_POINTS)
         wave = read_wrdata(Path(folder) / "paths.txt", paths.SIGNALS)
         delays = paths.path_delays(wave, float(env["vdd"]))
     except ValueError as error:
@@ -448,8 +516,24 @@ def measure_trim(env, folder, vctrl):
     result["duty_point"] = float(figures["duty_point"])
 
     vdd = float(env["vdd"])
-    step = handoff_step(*(crossings(wave["time"], wave[name], vdd / 2, "rise") for name in ("v(clk_corr)", "v(fb_rep)")))
+    rises = {name: crossings(wave["time"], wave[name], vdd / 2, "rise") for name in ("v(line_g)", "v(p8r)", "v(fb_rep)", "v(clk_corr)")}
+    step = handoff_step(rises["v(clk_corr)"], rises["v(fb_rep)"])
+    result["set_path"] = set_path(rises["v(line_g)"], rises["v(p8r)"], rises["v(fb_rep)"])
     return {"vc1": vc1, "delay": trim}, result, step
+
+
+def set_path(gate, pulse, replica, limit=400e-12):
+    """The replica detector's set pulse to its output, in s, at the third line edge of the
+    paths deck, the first after the detectors are let go."""
+    if len(gate) < 3:
+        raise BenchError(f"line_g rose {len(gate)} times in the paths deck, need 3")
+    pulse = np.asarray(pulse)[np.asarray(pulse) > gate[2]]
+    if pulse.size == 0:
+        raise BenchError("no replica set pulse after line_g's third edge")
+    replica = np.asarray(replica)[np.asarray(replica) > pulse[0]]
+    if replica.size == 0 or not 0 < replica[0] - pulse[0] < limit:
+        raise BenchError(f"no fb_rep rise within {limit:.1e} s of the replica's set pulse")
+    return float(replica[0] - pulse[0])
 
 
 # one set of block measurements
@@ -480,28 +564,32 @@ def measure(env, duty_pump=True, bench="model"):
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         pump_job = pool.submit(measure_pump, env, folder)
         caps_job = pool.submit(measure_caps, env, folder, duty_pump)
-        lock_job = pool.submit(trim_vctrl, env, folder)
+        loads_job = pool.submit(line_loads, env, folder)
         pump, levels = pump_job.result()
-        cap_vctrl, cap_vc1, t4_load = caps_job.result()
-        bands = {band: pool.submit(measure_band, env, folder, band, levels["vmid"], t4_load) for band in line.BANDS}
-        lock = lock_job.result()
-        trim_job = pool.submit(measure_trim, env, folder, lock)
+        cap_vctrl, cap_vc1 = caps_job.result()
+        loads = loads_job.result()
+        bands = {band: pool.submit(measure_band, env, folder, band, levels["vmid"], loads) for band in line.BANDS}
         dpump_job = pool.submit(measure_dpump, env, folder) if duty_pump else None
-        delays = [bands[band].result().tolist() for band in line.BANDS]
-        trim, paths, handoff = trim_job.result()
+        chains = np.array([bands[band].result() for band in line.BANDS])
+        # the trimmed cell is measured at the 600 MHz lock point, once every band is known
+        lock = trim_point(vdd, chains, levels["vsearch"])
+        trim, paths, handoff = measure_trim(env, folder, *lock)
 
-    cpu = {"pump": cpu_seconds(["blocks_pump"]), "caps": cpu_seconds(["blocks_caps", "blocks_rst"]),
+    # line input to the replica's set pulse, plus the gate before it and the set path after it
+    fixed = paths["g"] + paths["set_path"]
+    cpu = {"pump": cpu_seconds(["blocks_pump"]), "caps": cpu_seconds(["blocks_caps", "blocks_start", "blocks_rst"]),
            "line": cpu_seconds([f"band{band}" for band in line.BANDS]),
-           "trim": cpu_seconds(["lock", "tcell", "paths"])}
+           "trim": cpu_seconds(["tcell", "paths"])}
     cpu.update({f"line_b{band}": CPU_SECONDS[f"band{band}"] for band in line.BANDS})
     pump["cap"] = cap_vctrl
     record = {
         "vdd": vdd, "vpreset": levels["vpreset"], "vsearch": levels["vsearch"], "vmid": levels["vmid"],
         "window": [line.WINDOW_MARGIN, vdd - line.WINDOW_MARGIN],
-        "line": {"vctrl": line.vctrl_points(vdd).tolist(), "delay": delays},
+        "line": {"vctrl": line.vctrl_points(vdd).tolist(), "delay": (chains + fixed).tolist(),
+                 "chain": chains.tolist(), "gate_and_set": fixed},
         "pump": pump, "trim": trim, "paths": paths, "handoff_step": handoff,
         "lock_window": 0.125, "timeout_periods": 2,
-        "trim_vctrl": lock,
+        "trim_band": lock[0], "trim_vctrl": lock[1], "loads": loads,
     }
     if dpump_job is not None:
         dpump, skew = dpump_job.result()

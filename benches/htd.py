@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Detector bench: g, q and p at a lock point, and the narrowest clk_corr phase when the reference misbehaves."""
 
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+from blocks import bias_levels, line_loads, measure_band  # noqa: E402
 from runner import BenchError, defined_subcircuits, kit_cells, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
 from paths import (EDGE, LOAD_CELLS, ROOT, band_levels, environment, front_lines,  # noqa: E402
@@ -15,10 +16,12 @@ from paths import (EDGE, LOAD_CELLS, ROOT, band_levels, environment, front_lines
 
 # 300 MHz is the worst case for a hold-off that must stay under T/2, 600 MHz for one over 0.4 T
 FREQUENCIES = {"typ": (600e6, 300e6), "slow": (600e6,), "fast": (300e6,)}
-BANDS = {600e6: (0, 1, 2, 3), 300e6: (5, 6, 4, 7, 3)}
+# where the band search starts looking for the loop's own band
+FIRST_BAND = {600e6: 1, 300e6: 5}
 # a 30% pulse can die in a slow line at 300 MHz, which is the line bench's to show, so the cases use a square clock
 DUTY_IN = 0.5
-SEARCH_CYCLES = 2
+# line gate g and set path p at typ, about, to find the first lock point
+GATE_AND_SET_PATH = 0.2e-9
 # reference stops, as fractions of T after the last normal rising edge
 PARKS = (0.55, 0.7, 0.9)
 RUNT_AT, RUNT_WIDTH = 0.6, 0.1
@@ -56,99 +59,37 @@ def header(env, title):
 
 # lock search
 
-def search_deck(env, period, points, vc1):
-    """Line delay, line_g to the trimmed cell, at each (band, vctrl) on a steady clock.
+def lock_point(env, folder, frequency, loads, curves, allowance, vsearch):
+    """Band and vctrl where g + line + p is one period, with allowance standing for g + p, in
+    the band that the loop's search takes: the slowest band that is faster than the period at
+    vsearch, so that it locks below vsearch.
 
-    Every line_g edge gives one trimmed-cell edge, so edges are paired by count
-    and a line longer than the period still measures.
+    The line's delay from line_g to the trimmed cell is measured over the vctrl window, in
+    the line decks of the line and model benches (no start_ctl or detectors), for the bands
+    that the search passes through; curves keeps those measured so far.
     """
     vdd = float(env["vdd"])
-    source = f"pulse(0 {vdd} 0.2n {EDGE} {EDGE} {DUTY_IN * period - EDGE:.4e} {period:.4e})"
-    lines = header(env, "* lock search for the detector bench") + [
-        ".param vc=0.6 bz=0 bo=0 bt=0",
-        f"vdd vdd 0 {vdd}",
-        "vctrl vctrl 0 {vc}",
-        f"vvc1 vc1 0 {vc1:.4f}",
-        "vb0 b0 0 {bz}",
-        "vb1 b1 0 {bo}",
-        "vb2 b2 0 {bt}",
-        f"vpre pres 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)",
-        "xpre preset pres vdd 0 sg13g2_buf_1",
-        "vfb fbm 0 0",
-        *front_lines(vdd, source),
-        "xpg8 tc p8 vdd 0 pgen",
-        "Cwp8 p8 0 5f",
-        "xpgr tr p8r vdd 0 pgen",
-        "Cwp8r p8r 0 5f",
-        ".control",
-        "set num_threads=1",
-    ]
-    # start_ctl lets a reference edge pass only once tap 4 has cleared the line's input, so a line
-    # slower than two periods skips every other edge while its mirrors settle from the operating
-    # point; edges still pair by count, and the run leaves room for two skipped edges
-    stop = 0.2e-9 + (SEARCH_CYCLES + 4.5) * period
-    for index, (band, vctrl) in enumerate(points):
-        b0, b1, b2 = band_levels(band, vdd)
-        lines += [
-            f"alterparam vc={vctrl:.4f}", f"alterparam bz={b0}", f"alterparam bo={b1}", f"alterparam bt={b2}",
-            "reset",
-            f"tran 10p {stop:.4e}",
-            f"meas tran tgate{index} when v(line_g)={vdd / 2} rise={SEARCH_CYCLES}",
-            f"meas tran tout{index} when v(tc)={vdd / 2} rise={SEARCH_CYCLES}",
-            f"echo point {index} $&tgate{index} $&tout{index}",
-        ]
-    return "\n".join(lines + [".endc", ".end"])
+    target = 1 / frequency - allowance
+    points = line.vctrl_points(vdd)
 
+    def locked(band):
+        if band not in curves:
+            curves[band] = measure_band(env, folder, band, vdd / 2, loads, arrival="v(tc)")
+        delays = curves[band]
+        if not delays.min() <= target <= delays.max():
+            return None
+        vctrl = line.lock_vctrl(line.tuning(points, delays), target, points[0], points[-1])
+        return vctrl if vctrl is not None and vctrl < vsearch else None
 
-def line_delays(env, folder, period, points, vc1, name):
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(search_deck(env, period, points, vc1))
-    log, _ = run_ngspice(deck, Path(folder) / f"{name}.log")
-    delays = {}
-    for index, gate, out in re.findall(r"(?m)^point (\d+) (\S+) (\S+)", log):
-        try:
-            delays[int(index)] = float(out) - float(gate)
-        except ValueError:
-            continue
-    return [delays.get(index) for index in range(len(points))]
-
-
-def lock_point(env, folder, frequency, paths):
-    """Band and vctrl where g + line + p is one period.
-
-    Three vctrl points find the band whose window holds the period, then two
-    steps refine vctrl by interpolating line speed, which is closer to linear
-    in vctrl than delay is near the slow end.
-    """
-    vdd = float(env["vdd"])
-    period = 1 / frequency
-    low, high = 0.35, vdd - 0.35
-    target = period - paths["g"] - paths["p"]
-    mhz = int(frequency / 1e6)
-    bracket = None
-    for band in BANDS[frequency]:
-        points = [(band, float(v)) for v in np.linspace(low, high, 3)]
-        delays = line_delays(env, folder, period, points, vdd / 2, f"search_{mhz}_b{band}")
-        rows = [(v, d) for (_, v), d in zip(points, delays) if d is not None]
-        for (v1, d1), (v2, d2) in zip(rows, rows[1:]):
-            if d2 <= target <= d1:
-                bracket = (band, (v1, d1), (v2, d2))
-        if bracket:
-            break
-    if not bracket:
-        raise BenchError(f"no band locks {mhz} MHz; see the search logs")
-    band, (v1, d1), (v2, d2) = bracket
-    for step in range(2):
-        vctrl = v1 + (1 / target - 1 / d1) / (1 / d2 - 1 / d1) * (v2 - v1)
-        delay = line_delays(env, folder, period, [(band, vctrl)], vdd / 2, f"search_{mhz}_step{step}")[0]
-        if delay is None:
-            raise BenchError(f"refining vctrl in band {band} at {mhz} MHz failed; see search_{mhz}_step{step}.log")
-        if delay > target:
-            v1, d1 = vctrl, delay
-        else:
-            v2, d2 = vctrl, delay
-    vctrl = v1 + (1 / target - 1 / d1) / (1 / d2 - 1 / d1) * (v2 - v1)
-    return band, float(vctrl)
+    band = FIRST_BAND[frequency]
+    # faster bands until one locks below vsearch, then slower ones while they still do
+    while locked(band) is None:
+        band -= 1
+        if band < 0:
+            raise BenchError(f"no band locks {frequency / 1e6:.0f} MHz below vsearch; see the band logs")
+    while band < 7 and locked(band + 1) is not None:
+        band += 1
+    return band, locked(band)
 
 
 # reference faults
@@ -243,22 +184,23 @@ def main():
     corner = env["corner"]
     frequencies = FREQUENCIES.get(corner, FREQUENCIES["typ"])
     worst = None
-    # g and p hardly move with the line, so one estimate in band 0 serves the search
-    vdd = float(env["vdd"])
-    line = line_delays(env, folder, 1 / 600e6, [(0, vdd / 2)], vdd / 2, "search_start")[0]
-    if line is None:
-        raise BenchError("the line did not run in band 0; see search_start.log")
-    first = measure_pqg(env, folder, lock_period=line + 0.2e-9, name="paths_start")
+    loads = line_loads(env, folder)
+    vsearch = bias_levels(env, folder)["vsearch"]
+    curves = {}
+    # g and p hardly move with the line, so an estimate finds the first lock point, the paths
+    # are measured there, and their sum then places every lock point
+    allowance = GATE_AND_SET_PATH
     for frequency in frequencies:
         mhz = int(frequency / 1e6)
-        band, vctrl = lock_point(env, folder, frequency, first)
-        print(f"band_{mhz} = {band}")
-        print(f"vctrl_{mhz} = {vctrl:.3f}")
-        # the paths are gate delays, so the first lock point alone keeps the run under ten minutes
+        band, vctrl = lock_point(env, folder, frequency, loads, curves, allowance, vsearch)
         if frequency == frequencies[0]:
             paths = measure_pqg(env, folder, band=band, vctrl=vctrl, lock_period=1 / frequency, name=f"paths_{mhz}")
             for key in ("g", "q", "p", "duty_point"):
                 print(f"{key}_ps = {paths[key] * 1e12:.1f}")
+            allowance = paths["g"] + paths["p"]
+            band, vctrl = lock_point(env, folder, frequency, loads, curves, allowance, vsearch)
+        print(f"band_{mhz} = {band}")
+        print(f"vctrl_{mhz} = {vctrl:.3f}")
         phases = run_cases(env, folder, band, vctrl, frequency)
         for case, share in phases.items():
             print(f"min_phase_pct_{case}_{mhz} = {share * 100:.1f}")

@@ -11,11 +11,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 BANDS = range(8)
-# Edges at each vctrl point, the last one timed. The first edge after a vctrl step runs up to
-# 90 ps slow and the next is within 5 ps (10 ps at the second point of band 0), so every point
-# gets one edge to settle and the second point two. The first point also waits for start_ctl's
-# release and the operating point.
-EDGES = (6, 3, 2, 2, 2, 2, 2, 2)
+# Edges at each vctrl point, the last one timed. The first edge after a vctrl step runs slow
+# (up to 35 ps in band 0 at typ), so every point gets one edge to settle. From the operating
+# point, the off band capacitors of the stages whose outputs rest high take the whole
+# capacitor on the first falling edges (doc/failures.rst, the line's first pulse): band 0 at
+# the slow end loses its first pulse and comes within 5% after three more edges (2.12, 1.88,
+# 1.82 ns at typ), so the first point gets six.
+EDGES = (6, 2, 2, 2, 2, 2, 2, 2)
 TOP_PERIOD = 0.55
 WINDOW_MARGIN = 0.35
 SHRINK_FLOOR = 60e-12
@@ -62,29 +64,29 @@ def vctrl_points(vdd, points=POINTS):
     return np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, points)
 
 
-def feedback_delays(path, band, vdd, corner, edges=EDGES):
-    """Delay from a rising line input to the next rising feedback edge at the last edge of
+def chain_delays(path, band, vdd, corner, edges=EDGES, launch="v(line_g)", arrival="v(p8r)"):
+    """Delay from a rising launch edge to the next rising arrival edge at the last edge of
     every vctrl point, one value a point."""
-    trace = measure.read_wrdata(path, ["v(in)", "v(fb)"])
+    trace = measure.read_wrdata(path, [launch, arrival])
     starts, periods, counts = schedule(band, corner, edges)
-    launches = measure.crossings(trace["time"], trace["v(in)"], vdd / 2, "rise")
+    launches = measure.crossings(trace["time"], trace[launch], vdd / 2, "rise")
     launches = launches[launches < starts[-1] + counts[-1] * periods[-1]]
-    arrivals = measure.crossings(trace["time"], trace["v(fb)"], vdd / 2, "rise")
+    arrivals = measure.crossings(trace["time"], trace[arrival], vdd / 2, "rise")
     expected = int(counts.sum())
     if launches.size != expected:
-        raise ValueError(f"band {band}: {launches.size} input edges, expected {expected}")
+        raise ValueError(f"band {band}: {launches.size} edges at {launch}, expected {expected}")
     if arrivals.size == 0 or arrivals[0] < launches[0]:
-        raise ValueError(f"band {band}: the feedback rose before the first input edge, or never")
+        raise ValueError(f"band {band}: {arrival} rose before the first edge at {launch}, or never")
     ends = np.cumsum(counts)
 
     delays = []
     for point, period in enumerate(periods):
         taken = []
-        for launch in launches[ends[point] - 2:ends[point]]:
-            later = arrivals[arrivals > launch]
-            if later.size == 0 or later[0] - launch > 0.9 * period:
-                raise ValueError(f"band {band}: no feedback edge within {0.9 * period:.3e} s of the input at {launch:.4e} s")
-            taken.append(later[0] - launch)
+        for start in launches[ends[point] - 2:ends[point]]:
+            later = arrivals[arrivals > start]
+            if later.size == 0 or later[0] - start > 0.9 * period:
+                raise ValueError(f"band {band}: no {arrival} edge within {0.9 * period:.3e} s of {launch} at {start:.4e} s")
+            taken.append(later[0] - start)
         if abs(taken[0] - taken[1]) > SETTLED * taken[1]:
             raise ValueError(f"band {band}: the last two edges at point {point} differ by "
                              f"{abs(taken[0] - taken[1]):.3e} s, so the line has not settled")

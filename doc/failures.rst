@@ -359,12 +359,44 @@ In the first runs of that bench at typ (band 1, line started 100 ps fast), the
 first pulse after release took 1.62 ns from line_g to tap 8 against 1.21 ns
 for the pulses after it. The replica detector then held its high phase for
 the hold-off, so its low-phase hold-off dropped the second set pulse, and the
-main pump ran up for one period (vctrl +60 mV). The first suspect is the
-stages' starve nodes, which the line bench already lets settle for two edges
-after each vctrl step; the cause is not confirmed. The loop recovers in the
-cycles after, and the logic discards those samples anyway, but the product
-does the same after every release from preset. Not fixed yet; the bench's
-decay comparison starts after the first three comparisons.
+main pump ran up for one period (vctrl +60 mV).
+
+Cause (found with the line decks of the block measurements, band 0 at
+vctrl = 0.35 V, typ, schematic): the band capacitors of a band that is off
+hang from the stage output with their bottom plates on an nmos switch that is
+off, so the bottom plate floats. While an odd stage's output rests high
+through the preset, its bottom plates leak to ground, 1.2 V below the top.
+The first falling edge then drives them to -0.62 V, which turns the off switch
+on from its source side, and the stage pulls down the whole capacitor once.
+The next edges take them to -0.44 and -0.39 V as the plates pump up to about
++0.8 V with the output high, and the delay settles within three or four edges
+(a lost first pulse, then 2.12, 1.88 and 1.82 ns). The even stages, whose
+outputs rest low, show no such step. The fix proposed for the drawn line is a
+weak device from each bottom plate to the stage output, on only while its
+band bit is off, so that the plate rests at the output's level; it is not
+built, and the bench's decay comparison starts after the first three
+comparisons.
+
+Block measurements over their budget
+------------------------------------
+One set of block measurements took 16.5 to 21.4 CPU-minutes a corner (CI of
+0d7ed59) against the plan's 5, 15 to 16 of them in the eight band decks, and
+the line, model and loop benches each make a set. Each band deck carried
+start_ctl (206 MOSFETs, its flip-flops evaluated at every time step) and the
+replica detector (74) around a line of 100, so 410 devices ran for every
+point of the line. The band decks now hold the line, both trimmed cells and
+both pulse generators alone, driven by a kit buffer whose edge at line_g is
+about the one that the receiver gives through start_ctl's gate. start_ctl's
+loads on line_g and tap 4 and the detectors' reset and set inputs stand as
+capacitors measured in their own small decks, and the line gate g and the
+replica's set path (the set pulse to fb_rep, 93 ps at typ and flat over vctrl
+within 2 ps) are timed once in the paths deck at the 600 MHz lock point and
+added to every point. A band deck takes 13 to 22 CPU-seconds. Two things were
+found on the way: putting start_ctl in the capacitance deck made its
+operating point five times slower (it has a deck of its own now), and the
+transmission gate's side of line_g read 344 fF at mid-supply, where the
+gates on it amplify, so start_ctl's loads are taken low and high and averaged
+(20 fF on line_g).
 
 Crossings
 ---------

@@ -5,7 +5,7 @@ import pytest
 
 import blocks
 from blocks import (Deck, band_nets, charge_capacitance, echoed, handoff_step, netlist_source, pump_split,
-                    subcircuit_ports, wire_load)
+                    set_path, subcircuit_ports, trim_point, wire_load)
 from runner import BenchError
 
 NETLIST = """* two cells
@@ -205,3 +205,54 @@ def test_netlist_source_from_magic_header():
     assert netlist_source("** sch_path: /x/dstage.sch\n.subckt dstage in out\n") == "schematic"
     # the words in a device comment are not Magic's header
     assert netlist_source(".subckt a x\nM1 x x 0 0 n w=1u * file created from a.ext\n") == "schematic"
+
+
+# the replica's set path and band 0's lock point
+
+def test_set_path_known_answer_at_the_third_edge():
+    ns = 1e-9
+    gate = [1 * ns, 4 * ns, 7 * ns]
+    pulse = [2.5 * ns, 5.5 * ns, 8.5 * ns]
+    replica = [2.6 * ns, 5.62 * ns, 8.593 * ns]
+    assert set_path(gate, pulse, replica) == pytest.approx(93e-12, abs=1e-15)
+
+
+def test_set_path_needs_three_edges_and_a_replica_after_the_pulse():
+    ns = 1e-9
+    with pytest.raises(BenchError, match="need 3"):
+        set_path([1 * ns, 4 * ns], [8.5 * ns], [8.6 * ns])
+    with pytest.raises(BenchError, match="no replica set pulse"):
+        set_path([1 * ns, 4 * ns, 7 * ns], [2.5 * ns, 5.5 * ns], [8.6 * ns])
+    # swapped signals: the replica's edge comes before the pulse, so the next one is a period late
+    with pytest.raises(BenchError, match="no fb_rep rise"):
+        set_path([1 * ns, 4 * ns, 7 * ns], [2.6 * ns, 5.6 * ns, 8.6 * ns], [2.5 * ns, 5.5 * ns, 8.5 * ns, 11.5 * ns])
+
+
+def test_trim_point_takes_the_searched_band_and_its_lock_point():
+    vdd = 1.2
+    points = blocks.line.vctrl_points(vdd)
+    period = 1 / blocks.LOCK_FREQUENCY
+    vsearch = 0.72
+
+    def bands(bottom):
+        # band b: bottom + 0.4 b ns at the bottom of the window, falling 1 ns a volt
+        return [(bottom + 0.4e-9 * band) - 1.0e-9 * (points - points[0]) for band in range(8)]
+
+    # with the allowance, band 1 reads 1.36 ns at vsearch and band 2 1.76 ns, so band 1 it is
+    band, vctrl = trim_point(vdd, bands(1.2e-9), vsearch)
+    assert band == 1
+    assert vctrl == pytest.approx(points[0] + (1.6e-9 + blocks.GATE_AND_SET - period) / 1.0e-9, abs=1e-4)
+    # half a nanosecond slower, band 1 is slower than the period at vsearch and band 0 locks
+    band, vctrl = trim_point(vdd, bands(1.7e-9), vsearch)
+    assert band == 0
+    assert vctrl == pytest.approx(points[0] + (1.7e-9 + blocks.GATE_AND_SET - period) / 1.0e-9, abs=1e-4)
+
+
+def test_trim_point_fails_without_a_lock_point():
+    vdd = 1.2
+    points = blocks.line.vctrl_points(vdd)
+    slow = [5e-9 - 1.0e-9 * (points - points[0])] * 8
+    with pytest.raises(BenchError, match="no band locks"):
+        trim_point(vdd, slow, 0.72)
+    with pytest.raises(BenchError, match="does not fall"):
+        trim_point(vdd, [chain[::-1] for chain in slow], 0.72)

@@ -129,7 +129,7 @@ def test_lock_points_miss_a_period_shorter_than_every_band():
     assert found == [] and missed[0][1] is None
 
 
-# feedback delay from waveforms
+# line delay from waveforms
 
 def edges_file(tmp_path, delay, band=0, points=line.POINTS, swap=False, settling=0.0):
     """Input and feedback edges on the bench's own schedule, the feedback a fixed delay later,
@@ -154,7 +154,7 @@ def edges_file(tmp_path, delay, band=0, points=line.POINTS, swap=False, settling
         launch, feedback = feedback, launch
     path = tmp_path / "band.dat"
     rows = "\n".join(f"{t:.6e} {a:.4f} {b:.4f}" for t, a, b in zip(time, launch, feedback))
-    path.write_text("time v(in) v(fb)\n" + rows + "\n")
+    path.write_text("time v(line_g) v(p8r)\n" + rows + "\n")
     return path
 
 
@@ -173,38 +173,38 @@ def test_schedule_scales_with_corner_and_knows_no_other():
         line.input_period(2, "tt")
 
 
-def test_feedback_delays_known_answer(tmp_path):
-    delays = line.feedback_delays(edges_file(tmp_path, 1.3 * NS), 0, VDD, "slow")
+def test_chain_delays_known_answer(tmp_path):
+    delays = line.chain_delays(edges_file(tmp_path, 1.3 * NS), 0, VDD, "slow")
     assert delays.shape == (line.POINTS,)
     assert np.allclose(delays, 1.3 * NS, atol=6 * PS)
 
 
-def test_feedback_delays_take_the_last_edge(tmp_path):
+def test_chain_delays_take_the_last_edge(tmp_path):
     # the first edges of each point run 40 ps slow, as the mirrors settle
-    delays = line.feedback_delays(edges_file(tmp_path, 1.3 * NS, settling=40 * PS), 0, VDD, "slow")
+    delays = line.chain_delays(edges_file(tmp_path, 1.3 * NS, settling=40 * PS), 0, VDD, "slow")
     assert np.allclose(delays, 1.3 * NS, atol=6 * PS)
 
 
-def test_feedback_delays_unsettled_point_fails(tmp_path):
+def test_chain_delays_unsettled_point_fails(tmp_path):
     with pytest.raises(ValueError, match="not settled"):
-        line.feedback_delays(edges_file(tmp_path, 1.3 * NS, settling=0.3 * NS), 0, VDD, "slow")
+        line.chain_delays(edges_file(tmp_path, 1.3 * NS, settling=0.3 * NS), 0, VDD, "slow")
 
 
-def test_feedback_delays_swapped_signals_fail(tmp_path):
+def test_chain_delays_swapped_signals_fail(tmp_path):
     with pytest.raises(ValueError):
-        line.feedback_delays(edges_file(tmp_path, 1.3 * NS, swap=True), 0, VDD, "slow")
+        line.chain_delays(edges_file(tmp_path, 1.3 * NS, swap=True), 0, VDD, "slow")
 
 
-def test_feedback_delays_missing_edges_fail(tmp_path):
+def test_chain_delays_missing_edges_fail(tmp_path):
     with pytest.raises(ValueError):
-        line.feedback_delays(edges_file(tmp_path, 1.3 * NS, points=line.POINTS - 1), 0, VDD, "slow")
+        line.chain_delays(edges_file(tmp_path, 1.3 * NS, points=line.POINTS - 1), 0, VDD, "slow")
 
 
-def test_feedback_delays_garbled_file_fails(tmp_path):
+def test_chain_delays_garbled_file_fails(tmp_path):
     path = tmp_path / "band.dat"
-    path.write_text("time v(in)\n1e-9 0.1\n")
+    path.write_text("time v(line_g)\n1e-9 0.1\n")
     with pytest.raises(ValueError):
-        line.feedback_delays(path, 0, VDD, "slow")
+        line.chain_delays(path, 0, VDD, "slow")
 
 
 # figures of the band plan
@@ -231,3 +231,13 @@ def test_band_rows_with_no_lock_point_fail():
     slews = {"up": np.full(8, 1e7), "down": np.full(8, 1e7)}
     with pytest.raises(ValueError):
         line.band_rows(points, delays, curves, slews, 0.75, 0.85, 0.0)
+
+
+def test_chain_delays_read_another_arrival(tmp_path):
+    path = edges_file(tmp_path, 1.1 * NS)
+    path.write_text(path.read_text().replace("v(p8r)", "v(tc)", 1))
+    delays = line.chain_delays(path, 0, VDD, "slow", arrival="v(tc)")
+    assert np.allclose(delays, 1.1 * NS, atol=6 * PS)
+    # the default arrival is the replica's set pulse, which this file lacks
+    with pytest.raises(ValueError):
+        line.chain_delays(path, 0, VDD, "slow")

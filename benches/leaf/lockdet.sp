@@ -55,7 +55,9 @@ Cwc clr 0 40f
 xdut ref fb vctrl b0 b1 b2 rst clr miss vdd 0 lockdet
 xload miss_n miss vdd 0 sg13g2_inv_1
 
-.tran 5p 't0+72.6*t600'
+* a 10 ps ceiling on the time step reads every flag and time as a 5 ps one does, and the
+* squared edges within 1 ps, in four fifths of the time
+.tran 5p 't0+72.6*t600' 0 10p
 
 * preset: flag high through preset and up to the first clear, low after it
 .meas tran miss_pre min v(miss) from=0.5n to='t0+8*t600'

@@ -172,6 +172,25 @@ hand-off is clean. Four samples with a miss drop lock. Bands switch a binary cap
 on the replicas in htd and the lock detector, and scale the pump current, so
 the hold-off, the lock window and the loop gain track the stage delay.
 
+The line, model and loop benches each measure the blocks they need in their
+own run folder (`benches/blocks.py`), and no bench reads another's files: the
+main pump's current by band over vctrl (one DC sweep each way), the
+capacitance on vctrl and vc1, the duty pump's currents through the output
+path, the line's delay at eight vctrl points in every band, and the trimmed
+cell's delay over vc1 with the line gate, reset and set paths at the 600 MHz
+lock point that the band search takes. A band deck holds only the line with
+its two trimmed cells and pulse generators, driven by a kit buffer whose edge
+at line_g is about the receiver's through start_ctl's gate (145 against
+125 ps, 20 to 80%, at typ). start_ctl's loads on line_g and tap 4 and the
+detectors' reset and set inputs stand as capacitors, each measured in a small
+deck of its own, and the line gate g and the replica's set path, timed once in
+the paths deck, are added to every point, so the table holds the feedback
+delay from the receiver's output to the replica detector's. Each band deck
+gives every point one edge to settle after its vctrl step, and the first
+point five (see "Line's first pulse after preset" in `doc/failures.rst`). The
+detector bench finds its lock points with the same decks, in the band that
+the loop's search would take.
+
 The loop bench is one run of the whole transistor loop with the logic in
 d_cosim, 600 MHz and a 30% reference, started from preset codes and voltages
 with a phase error. The bench first measures the blocks it needs in its own
