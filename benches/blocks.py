@@ -34,7 +34,8 @@ RESULT = "model_params.json"
 LOCK_FREQUENCY = 600e6
 PARALLEL = 2
 PUMP_SWEEP_STEP = 0.01
-# line gate g and the replica detector's set path, about, to find band 0's 600 MHz lock point
+# line gate g and the replica detector's set path (its set pulse to fb_rep), about, to find the
+# 600 MHz lock point before the paths deck has timed them
 GATE_AND_SET = 0.13e-9
 
 
@@ -408,8 +409,8 @@ def line_deck(env, band, vmid, loads, data, arrival="v(p8r)"):
     """The line from its input to the replica pulse generator's output, with every tap loaded
     as in the core. start_ctl and both detectors are left out, since each costs more than the
     line to simulate: their loads on line_g, tap 4 and the set pulses stand as capacitors,
-    from measure_caps, and the gate and the detector's set path are timed once, in the paths
-    deck, and added to every point."""
+    from line_loads, and the gate and the replica detector's set path are timed once, in the
+    paths deck, and added to every point."""
     vdd = float(env["vdd"])
     corner = env["corner"]
     starts, periods, counts = line.schedule(band, corner)

@@ -20,7 +20,8 @@ FREQUENCIES = {"typ": (600e6, 300e6), "slow": (600e6,), "fast": (300e6,)}
 FIRST_BAND = {600e6: 1, 300e6: 5}
 # a 30% pulse can die in a slow line at 300 MHz, which is the line bench's to show, so the cases use a square clock
 DUTY_IN = 0.5
-# line gate g and set path p at typ, about, to find the first lock point
+# line gate g and the set path p after the trimmed cell (the plan's g and p) at typ, about, to
+# find the first lock point before the paths deck has timed them
 GATE_AND_SET_PATH = 0.2e-9
 # reference stops, as fractions of T after the last normal rising edge
 PARKS = (0.55, 0.7, 0.9)

@@ -51,9 +51,10 @@ vclr clr_s 0 pwl(0 {vdd} 8n {vdd} 8.05n 0)
 xbc clr clr_s vdd 0 sg13g2_buf_2
 xg ra fb clr upg dng rstg vcg vdd pst vmid case
 
-* the 2 ps print step with a 20 ps ceiling on the time step reads the pulse widths within
-* 2.5 ps and the reset pulse within 0.5 ps of a 2 ps ceiling, in a third of the time
-.tran 2p 20n 0 20p
+* the 2 ps print step with a 10 ps ceiling on the time step reads the reset pulse within
+* 0.2 ps and the pulse widths within 1 ps of a 2 ps ceiling (fast corner), in under a third
+* of the time; a 20 ps ceiling read the reset pulse 1.3 ps short at fast
+.tran 2p 20n 0 10p
 
 * lock, cycle 6 onward
 .meas tran up_lock trig v(upa) val={vdd/2} rise=6 targ v(upa) val={vdd/2} fall=6
