@@ -110,10 +110,10 @@ so the pulse is about T/2 wide for any reference duty from 30 to 60%, and the
 line never sees the reference's falling edge. A reference that parks high
 leaves the line's input low once tap 4 has cleared it.
 
-Example (detector bench, signoff sim at typ, schematic): at 600 MHz the set
-path p is about 181 ps, the reset path q about 134 ps and the line gate g
-about 20 ps, so the trimmed cell's duty point g + 2q - p is about 108 ps. The
-line then runs at about 170 ps a stage, and the trimmed cell only has to
+Example (detector bench in the .ci/run of af63cca, typ, schematic, band 1 at
+vctrl = 0.609 V): at 600 MHz the set path p is 175.1 ps, the reset path q
+127.0 ps and the line gate g 20.2 ps, so the trimmed cell's duty point
+g + 2q - p is 99.1 ps. The line then runs at about 170 ps a stage, and the trimmed cell only has to
 cover the few tens of picoseconds by which its delay at vmid differs from
 that point.
 

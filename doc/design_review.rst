@@ -34,8 +34,10 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - Input 0 of gmux is tap 8 through a copy of pgen and of htd's set path, so
        search, acquisition and lock see one feedback delay and the hand-off step
        is replica mismatch only.
-     - line bench (whole feedback path, band_fmax and band_fmin); loop bench
-       figure ``loop.handoff_step_ps``
+     - line bench (the whole feedback path: the line with its pulse generators
+       in the band decks, the gate and the replica's set path from the paths
+       deck; band_fmax and band_fmin); loop bench figure
+       ``loop.handoff_step_ps``
    * - DR-2
      - With a fixed cell on tap 8 and the trimmed cell on tap 4, 50% duty needs
        the trimmed cell at 0.1 to 0.5 of its neighbours, but a series starving

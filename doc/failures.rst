@@ -396,7 +396,21 @@ found on the way: putting start_ctl in the capacitance deck made its
 operating point five times slower (it has a deck of its own now), and the
 transmission gate's side of line_g read 344 fF at mid-supply, where the
 gates on it amplify, so start_ctl's loads are taken low and high and averaged
-(20 fF on line_g).
+(20 fF on line_g). A whole set now takes 4.2 to 5.7 CPU-minutes a corner,
+depending on the machine's load and speed.
+
+Step ceilings on the short benches
+----------------------------------
+To keep CI inside its budget, the paths, trimmed-cell, lock detector and
+detector-reset decks got a ceiling on ngspice's time step above their print
+step, each checked against the finer step first. The pfd deck's first choice,
+20 ps, read the reset pulse 1.3 ps short at fast (79.1 ps), which failed
+detector_reset there in CI; 10 ps reads it within 0.2 ps of a 2 ps ceiling and
+stays. The detector bench's reference-fault deck was tried at a 20 ps step
+too: its runt case then read the narrowest clk_corr phase as 7.8% at typ
+against 48.2% at 10 ps, with the other cases within 0.3%. That deck keeps its
+10 ps step. The runt case therefore sits near a race between the runt and the
+hold-off, which has not been looked into.
 
 Crossings
 ---------

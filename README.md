@@ -46,7 +46,7 @@ Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. This revision
 ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 
 Every figure below comes from the schematic with estimated wire loads (no
-layout is drawn yet), from `.ci/run` on a clean clone of commit 0d7ed59, which
+layout is drawn yet), from `.ci/run` on a clean clone of commit af63cca, which
 runs `signoff run signoff/dll.toml`. Model figures are the phase-domain
 model's, at the parameters that its own bench measured at that corner. Loop
 figures come from the one transistor run of the loop bench and its ten fine
@@ -54,31 +54,32 @@ cycles.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_fmax, highest locked frequency (600 MHz or more) | line bench | 925.5 MHz | 649.4 MHz | 1283.1 MHz | yes |
-| band_fmin, lowest locked frequency (300 MHz or less) | line bench | 124.7 MHz | 79.3 MHz | 198.4 MHz | yes |
-| band_overlap (10% or more) | line bench | 55.1% | 46.7% | 59.9% | yes |
+| band_fmax, highest locked frequency (600 MHz or more) | line bench | 935.4 MHz | 653.4 MHz | 1290.5 MHz | yes |
+| band_fmin, lowest locked frequency (300 MHz or less) | line bench | 125.0 MHz | 79.5 MHz | 198.8 MHz | yes |
+| band_overlap (10% or more) | line bench | 56.1% | 47.4% | 60.9% | yes |
 | lock_time, cold start with the search (512 cycles or less) | model | 208 | 248 | 208 | yes |
-| bandwidth over fref, both loops together (0.05 or less) | model | 0.0253 | 0.0257 | 0.0275 | yes |
-| duty_model, 60% input at 300 and 600 MHz (2% or less) | model | 0.31% | 0.92% | 0.35% | yes |
+| bandwidth over fref, both loops together (0.05 or less) | model | 0.0264 | 0.0272 | 0.0276 | yes |
+| duty_model, 60% input at 300 and 600 MHz (2% or less) | model | 0.35% | 1.07% | 0.36% | yes |
 | lock_typ, lock_corners (locked) | loop run | 1 | 1 (after one retry) | 1 (after one retry) | yes |
-| duty, output duty minus 50% (2% or less) | loop run, fine cycles | 0.15% | 1.38% | 1.02% | yes |
-| phase_error at the detector (50 ps or less) | loop run, fine cycles | 11.0 ps | 34.4 ps | 9.5 ps | yes |
-| jitter, peak to peak at the buffer (20 ps or less) | loop run, fine cycles | 2.8 ps | 9.6 ps | 1.6 ps | yes |
-| min_pulse at the hand-off and on the output (40% or more) | loop run | 48.4% | 47.9% | 48.5% | yes |
+| duty, output duty minus 50% (2% or less) | loop run, fine cycles | 0.15% | 1.38% | 1.01% | yes |
+| phase_error at the detector (50 ps or less) | loop run, fine cycles | 11.0 ps | 34.6 ps | 9.9 ps | yes |
+| jitter, peak to peak at the buffer (20 ps or less) | loop run, fine cycles | 2.8 ps | 8.8 ps | 1.5 ps | yes |
+| min_pulse at the hand-off and on the output (40% or more) | loop run | 48.4% | 48.3% | 48.5% | yes |
 | power at typ (8 mW or less) | loop run, fine cycles | 2.87 mW | | | yes |
-| model_agreement on the preset error's decay (20% or less) | loop run and model | 5.2% | 10.2% | 19.3% | yes |
+| model_agreement on the preset error's decay (20% or less) | loop run and model | 3.9% | 17.6% | 12.2% | yes |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
 The loop run at typ hands off at reference cycle 50 and opens the output at
-cycle 74. The preset error (-212 ps at the fourth comparison, after the line's
+cycle 74. The preset error (-202 ps at the fourth comparison, after the line's
 slow first pulse) decays with a time constant of 13.3 cycles against the
-model's 14.1. At slow and fast the first attempt fails its early check,
-because the line's first pulse after preset is late, so the logic presets to
+model's 12.9. At slow and fast the first attempt fails its early check,
+because the line's first pulse after preset is late (the off band capacitors'
+floating bottom plates, see `doc/failures.rst`), so the logic presets to
 vpreset and acquires again. That attempt hands off at cycle 98 and opens the
-output at cycle 122 at slow (decay 22.7 cycles against the model's 20.6), and
-at cycles 106 and 130 at fast (15.1 against 18.7). The ten fine cycles
-continue the run's phase error within 3 ps of its last cycles. The lock
+output at cycle 122 at slow (decay 22.6 cycles against the model's 19.2), and
+at cycles 106 and 130 at fast (15.1 against 17.2). The ten fine cycles
+continue the run's phase error within 3.5 ps of its last cycles. The lock
 detector's miss flag stays low from the hand-off on at every corner.
 
 Note that the duty loop has not settled when the fine cycles are taken, at any
@@ -87,38 +88,43 @@ corner: the duty pump kicks vc1 up when the output opens (see
 duty figures are those of a loop still moving (vc1 0.50, 0.71 and 0.76 V at
 the end at typ, slow and fast).
 
-![Loop run at the typical corner (.ci/run of 0d7ed59): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
+![Loop run at the typical corner (.ci/run of af63cca): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
 
 Budgets of the plan held as rows of the project's own configuration:
 
 | Row (budget of the plan) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| reset_path, q (180 ps or less at slow) | htd bench | | 174.3 ps | | yes |
-| line_gate, g (40 ps or less at slow) | htd bench | | 28.7 ps | | yes |
-| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench | 46.1% | 49.4% | 42.5% | yes |
-| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench | 20.5 ps | 22.0 ps | 19.6 ps | yes |
+| reset_path, q (180 ps or less at slow) | htd bench | | 173.1 ps | | yes |
+| line_gate, g (40 ps or less at slow) | htd bench | | 28.6 ps | | yes |
+| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench | 44.2% | 47.5% | 43.8% | yes |
+| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench | 19.7 ps | 21.4 ps | 19.2 ps | yes |
 | lock_hold, lock_release, lock_offset, lock_kept (1, 1, 2, 1) | lockdet bench | 1, 1, 2, 1 | 1, 1, 2, 1 | 1, 1, 2, 1 | yes |
-| lock_edges, slowest edge at a flip-flop pin (60 ps or less) | lockdet bench | 28.9 ps | 38.5 ps | 21.4 ps | yes |
-| detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench | 108.0 ps | 149.1 ps | 80.5 ps | yes |
+| lock_edges, slowest edge at a flip-flop pin (60 ps or less) | lockdet bench | 29.9 ps | 40.2 ps | 23.6 ps | yes |
+| detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench | 108.1 ps | 149.3 ps | 80.6 ps | yes |
 | duty_pump_match, dpump mismatch (4% or less) | dpump bench | 0.95% | 1.03% | 1.03% | yes |
-| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.056 to 0.139 | 0.053 to 0.136 | 0.046 to 0.150 | yes |
-| handoff_step, feedback step at the hand-off (30 ps or less) | loop run | 8.9 ps | 12.9 ps | 3.1 ps | yes |
-| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench | | 8.24% | | no |
+| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.058 to 0.143 | 0.055 to 0.144 | 0.043 to 0.150 | yes |
+| handoff_step, feedback step at the hand-off (30 ps or less) | loop run | 7.5 ps | 12.9 ps | 3.2 ps | yes |
+| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench | | 8.9% | | no |
 
 The model bench also gives the duty loop's gain b at the 600 MHz lock point
-(0.025, 0.027 and 0.028 at typ, slow and fast, against the plan's 0.035 to
+(0.030, 0.029 and 0.036 at typ, slow and fast, against the plan's 0.035 to
 0.04; the dpump leaf bench's own estimate is 0.035, 0.037 and 0.041) and the
 cycles from a cold start to ready (304, 344 and 304).
 
 ![Line tuning, typical corner](doc/line_tuning.png)
 
 Run times in that `.ci/run`, eight cores, every bench at once: `make check`
-took 52 minutes of wall time and 290 CPU-minutes. One set of block
-measurements takes 16.5 to 21.4 CPU-minutes a corner, and the line, model and
-loop benches each make their own. The loop run took 14.3 minutes at typ, 12.4
-at slow and 18.5 at fast for 170 cycles, and the ten fine cycles 1.6 to
-2.0 minutes. Both budgets (45 minutes and 130 CPU-minutes) are missed;
-see `signoff/pending`.
+took 32 minutes of wall time and 142.9 CPU-minutes, inside the plan's 45
+minutes but not its 130 CPU-minutes. The `.ci/run` of the commit before it,
+with the same benches but for the pfd deck's time step, took 27 minutes and
+121.1 CPU-minutes on the same machine; every bench took 10 to 25% more CPU time
+in the later run, so the machine's speed varies by about that much. One set of
+block measurements took 5.6 to 5.7 CPU-minutes a corner in the model bench
+(4.9 to 5.1 in the earlier run, and 4.2 to 4.6 in `signoff sim` runs with
+three other benches running), and the line, model and loop benches each make
+their own. The loop run took 17.3 minutes at typ, 15.4 at slow and 20.2 at
+fast for 170 cycles (13.6, 11.5 and 16.5 in the earlier run), and the ten fine
+cycles 1.9 to 2.0 minutes. See `signoff/pending` for both budgets.
 
 ## Commands
 

@@ -28,12 +28,12 @@ for the first guess from the plan's budgets, which no simulation made.
 
 | Entry | Measured on |
 |---|---|
-| line delay by band and vctrl, vc1 at vmid | a deck a band, start_ctl's line input to the replica detector's output, with the main detector's reset input as a capacitor on tap 4 |
+| line delay by band and vctrl, vc1 at vmid | a deck a band, line_g to the replica's set pulse with the line, both trimmed cells and both pulse generators alone, start_ctl's and the detectors' inputs as measured capacitors; the line gate g and the replica detector's set path from the paths deck are added to every point, so the entry runs from the receiver's output to fb_rep |
 | pump up and down current by band and vctrl, vpreset, vsearch, vmid | cp with its own bias leaf, a DC sweep of the held vctrl |
 | capacitance on vctrl and on vc1 | AC current into each node with every block on it, plus the Cw* wire loads |
-| trimmed cell rising delay by vc1, duty point | the tcell bench's decks at vctrl where band 0's feedback delay is 1/600 MHz |
+| trimmed cell rising delay by vc1, duty point | the tcell bench's decks at the 600 MHz lock point of the band that the search takes at vsearch |
 | duty pump source and sink, output skew | dpump on clk_out through outgate and obuf into 200 fF, at 300 and 600 MHz |
-| g, p, q, hand-off step | the paths deck that the tcell bench runs |
+| g, p, q, hand-off step, replica set path | the paths deck that the tcell bench runs, at that lock point |
 
 ## Figures
 
