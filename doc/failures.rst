@@ -375,7 +375,13 @@ outputs rest low, show no such step. The fix proposed for the drawn line is a
 weak device from each bottom plate to the stage output, on only while its
 band bit is off, so that the plate rests at the output's level; it is not
 built, and the bench's decay comparison starts after the first three
-comparisons.
+comparisons. One trial, by hand on a copy of the netlist (a 0.15/0.5 um pmos
+from each bottom plate to the output, gate on its band bit, band 0 deck at
+typ): the first pulse came 15 ps fast of the settled ones instead of being
+lost, and the plates stayed above -0.02 V, but the settled line ran 7% slower
+(1.81 against 1.68 ns at the slow end, 0.95 against 0.89 ns at the top),
+which would take most of the slow corner's speed margin. The slowdown is not
+understood yet, so the trial waits for the line's redrawing.
 
 Block measurements over their budget
 ------------------------------------
