@@ -115,16 +115,17 @@ cycles from a cold start to ready (304, 344 and 304).
 
 Run times in that `.ci/run`, eight cores, every bench at once: `make check`
 took 32 minutes of wall time and 142.9 CPU-minutes, inside the plan's 45
-minutes but not its 130 CPU-minutes. The `.ci/run` of the commit before it,
-with the same benches but for the pfd deck's time step, took 27 minutes and
-121.1 CPU-minutes on the same machine; every bench took 10 to 25% more CPU time
-in the later run, so the machine's speed varies by about that much. One set of
-block measurements took 5.6 to 5.7 CPU-minutes a corner in the model bench
-(4.9 to 5.1 in the earlier run, and 4.2 to 4.6 in `signoff sim` runs with
-three other benches running), and the line, model and loop benches each make
-their own. The loop run took 17.3 minutes at typ, 15.4 at slow and 20.2 at
-fast for 170 cycles (13.6, 11.5 and 16.5 in the earlier run), and the ten fine
-cycles 1.9 to 2.0 minutes. See `signoff/pending` for both budgets.
+minutes but not its 130 CPU-minutes. On the same machine the `.ci/run` of the
+commit before it (the same benches but for the pfd deck's time step) took
+27 minutes and 121.1 CPU-minutes, and that of commit 52ef046, which changed
+only documents and gave the same figures, 30 minutes and 137.2 CPU-minutes;
+every bench's CPU time moved by 10 to 25% from run to run. One set of block
+measurements took 4.9 to 5.7 CPU-minutes a corner in the model bench across
+those runs (4.2 to 4.6 in `signoff sim` runs with three other benches
+running), and the line, model and loop benches each make their own. The loop
+run took 13.3 to 17.3 minutes at typ and slow and 16.5 to 20.2 at fast for
+170 cycles, and the ten fine cycles 1.7 to 2.0 minutes. See `signoff/pending`
+for both budgets.
 
 ## Commands
 
