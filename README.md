@@ -120,7 +120,7 @@ commit before it (the same benches but for the pfd deck's time step) took
 27 minutes and 121.1 CPU-minutes, and that of commit 52ef046, which changed
 only documents and gave the same figures, 30 minutes and 137.2 CPU-minutes;
 every bench's CPU time moved by 10 to 25% from run to run. One set of block
-measurements took 4.9 to 5.7 CPU-minutes a corner in the model bench across
+measurements took 4.9 to 5.8 CPU-minutes a corner in the model bench across
 those runs (4.2 to 4.6 in `signoff sim` runs with three other benches
 running), and the line, model and loop benches each make their own. The loop
 run took 13.3 to 17.3 minutes at typ and slow and 16.5 to 20.2 at fast for
