@@ -196,17 +196,13 @@ def bias_levels(env, folder):
     nets = deck.own_nets("bias", "b")
     deck.add(f"vdd vdd 0 {vdd}", f"ridp {nets['idp']} vdd 60k", f"ricp {nets['icp']} vdd 60k")
     deck.instance("bias", "bias", **nets)
+    names = ("vpreset", "vsearch", "vmid")
     control = ["op"]
-    for name in ("vpreset", "vsearch", "vmid"):
-        control += [f"let {name} = v({nets[name]})", f"echo level {name} $&{name}"]
+    for name in names:
+        control += [f"let {name} = v({nets[name]})", f"echo {name} 0 $&{name}"]
     log = deck.run(folder, "blocks_bias", control)
-    levels = {}
-    for name, text in re.findall(r"(?m)^level (\w+) (\S+)\s*$", log):
-        try:
-            levels[name] = float(text)
-        except ValueError:
-            raise BenchError(f"the bias level {name} did not measure ({text}); see blocks_bias.log") from None
-    if set(levels) != {"vpreset", "vsearch", "vmid"} or not all(0 < value < vdd for value in levels.values()):
+    levels = {name: echoed(log, name).get(0) for name in names}
+    if None in levels.values() or not all(0 < value < vdd for value in levels.values()):
         raise BenchError(f"the bias levels are missing or outside the supply ({levels}); see blocks_bias.log")
     return levels
 
@@ -279,15 +275,12 @@ def line_loads(env, folder):
     for level in (0, vdd):
         control += [f"alter vgate dc = {level}", f"alter vtap dc = {level}",
                     f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}"]
-        for node, source in ((0, "vgate"), (1, "vtap")):
-            control += [f"let c{node} = -imag(i({source})) / (2 * pi * frequency)", f"echo load {node} $&c{node}"]
+        for node, source in (("gate", "vgate"), ("tap", "vtap")):
+            control += [f"let c{node} = -imag(i({source})) / (2 * pi * frequency)",
+                        f"echo {node} {0 if level == 0 else 1} $&c{node}"]
     log = deck.run(folder, "blocks_start", control)
-    found = re.findall(r"(?m)^load ([01]) (\S+)\s*$", log)
-    try:
-        start = {node: [abs(float(value)) for each, value in found if each == node] for node in "01"}
-    except ValueError:
-        raise BenchError("start_ctl's load did not measure; see blocks_start.log") from None
-    if any(len(values) != 2 for values in start.values()):
+    start = {node: echoed(log, node) for node in ("gate", "tap")}
+    if any(set(values) != {0, 1} for values in start.values()):
         raise BenchError("start_ctl's load did not measure at both levels; see blocks_start.log")
 
     # one detector whose reset input is swung once, and one whose set input is, with its
@@ -304,8 +297,8 @@ def line_loads(env, folder):
     if set(charge) != {0, 1}:
         raise BenchError("an input's charge did not measure; see blocks_rst.log")
     loads = {"htd_rst": charge_capacitance(charge[0], vdd), "htd_set": charge_capacitance(charge[1], vdd)}
-    for name, node in (("start_line_g", "0"), ("start_t4", "1")):
-        loads[name] = sum(start[node]) / 2
+    for name, node in (("start_line_g", "gate"), ("start_t4", "tap")):
+        loads[name] = sum(abs(value) for value in start[node].values()) / 2
         if not 0.1e-15 < loads[name] < 1e-12:
             raise BenchError(f"start_ctl's load on {name[6:]} of {loads[name]:.3e} F is not plausible; see blocks_start.log")
     return loads
