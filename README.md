@@ -118,8 +118,10 @@ took 32 minutes of wall time and 142.9 CPU-minutes, inside the plan's 45
 minutes but not its 130 CPU-minutes. On the same machine the `.ci/run` of the
 commit before it (the same benches but for the pfd deck's time step) took
 27 minutes and 121.1 CPU-minutes, and that of commit 52ef046, which changed
-only documents and gave the same figures, 30 minutes and 137.2 CPU-minutes;
-every bench's CPU time moved by 10 to 25% from run to run. One set of block
+only documents and gave the same figures, 30 minutes and 137.2 CPU-minutes,
+and that of commit cdc8997 (a parsing change in the block measurements, same
+figures again) 27 minutes and 124.7 CPU-minutes; every bench's CPU time moved
+by 10 to 25% from run to run. One set of block
 measurements took 4.9 to 5.8 CPU-minutes a corner in the model bench across
 those runs (4.2 to 4.6 in `signoff sim` runs with three other benches
 running), and the line, model and loop benches each make their own. The loop
