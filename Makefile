@@ -7,9 +7,12 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists loop line logic plots behavioural check test signoff leaf crossings model-table clean
+.PHONY: all design netlists layout loop line logic plots behavioural check test signoff leaf crossings model-table clean
 
-all: netlists
+all: design
+
+# netlists and the drawn line, which every transistor bench simulates as extracted
+design: netlists layout
 
 netlists: $(NETLISTS) build/vcdl/vcdl.spice
 
@@ -19,15 +22,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
-# the line's schematic netlist for its analog configuration, leaves first
-build/vcdl/vcdl.spice: build/xschem/dstage.spice build/xschem/tcell.spice spice/vcdl.sp
+# the line's schematic netlist, leaves first
+build/vcdl/vcdl.spice: build/xschem/dstage.spice build/xschem/dstagek.spice build/xschem/tcell.spice spice/vcdl.sp
 	@mkdir -p build/vcdl
 	cat $^ >$@
 
-loop: netlists
+# the drawn line; Magic starts from an empty folder so that no old cell is read back
+layout: build/layout/vcdl.gds
+
+build/layout/vcdl.gds: layout/vcdl.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/vcdl.tcl >magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no GDS"; cat build/layout/magic.log; exit 1; }
+
+loop: design
 	signoff sim signoff/dll.toml loop --corner typ
 
-line: netlists
+line: design
 	signoff sim signoff/dll.toml line --corner typ
 
 # logic around the model, once, with no transistor corner
@@ -44,12 +55,17 @@ behavioural:
 	cd benches/behavioural && ngspice -b loop.sp
 
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
-crossings: netlists
+crossings: design
 	$(PYTHON) benches/crossings.py
+
+# the line bench on the drawn line at two crossings, outside CI; writes doc/crossings_drawn.rst
+.PHONY: crossings-drawn
+crossings-drawn: design
+	$(PYTHON) benches/crossings.py --drawn
 
 # model/corners.json from the model bench at every corner; each record is copied out
 # at once because the next signoff sim empties the run folder
-model-table: netlists
+model-table: design
 	@mkdir -p build/model
 	@for corner in typ slow fast; do \
 	  signoff sim signoff/dll.toml model --corner $$corner || exit 1; \
@@ -58,13 +74,13 @@ model-table: netlists
 	$(PYTHON) -m model.table collect
 
 # one leaf bench at typ: make leaf BENCH=pfd
-leaf: netlists
+leaf: design
 	signoff sim signoff/dll.toml $(BENCH) --corner $(or $(CORNER),typ)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: design
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff

@@ -17,7 +17,8 @@ for folder in (BENCHES, ROOT):
         sys.path.insert(0, str(folder))
 
 import line  # noqa: E402
-from runner import CPU_SECONDS, BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
+from runner import (CPU_SECONDS, BenchError, defined_subcircuits, environment, kit_cells, line_routes,  # noqa: E402
+                    run_ngspice)
 from measure import crossings, read_wrdata  # noqa: E402
 
 EDGE = 50e-12
@@ -220,9 +221,9 @@ def charge_capacitance(charge, swing):
 
 
 def measure_caps(env, folder, vc1=True):
-    """Capacitance on vctrl (pump, line stages, htd and lockdet replicas) and, with vc1, on vc1
-    (duty pump, both trimmed cells), from the imaginary current of an AC source on each node,
-    plus wires."""
+    """Capacitance on vctrl (pump, the drawn line, htd and lockdet replicas) and, with vc1, on
+    vc1 (duty pump, the line's two trimmed cells), from the imaginary current of an AC source
+    on each node, plus the wires of the levels above."""
     vdd = float(env["vdd"])
     deck = Deck(env, "capacitance on vctrl and vc1")
     deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vac1 vctrl 0 dc {vdd / 2:.4f} ac 1")
@@ -230,8 +231,9 @@ def measure_caps(env, folder, vc1=True):
     deck.instance("bias", "bias", **bias)
     deck.instance("cp", "cp", up=0, upb="high", dn=0, dnb="high", preset=0, cp_en="high", vctrl="vctrl",
                   **band_nets(0), **{port: bias[port] for port in ("icp", "vpreset", "vsearch") if port in bias})
-    for stage in range(8):
-        deck.instance(f"stage{stage}", "dstage", **{"in": 0}, vctrl="vctrl", **band_nets(0))
+    # the drawn line on vctrl, with its vc1 held; a second copy below puts vc1 on its own source
+    deck.add(f"vquiet quiet 0 {vdd / 2:.4f}")
+    deck.instance("line", "vcdl", **{"in": 0}, vctrl="vctrl", vc1="quiet", **band_nets(0))
     for copy in range(2):
         deck.instance(f"htd{copy}", "htd", set=0, rst=0, force="high", vctrl="vctrl", **band_nets(0))
     deck.instance("lockdet", "lockdet", ref=0, fb=0, rst="high", clr=0, vctrl="vctrl", **band_nets(0))
@@ -240,8 +242,7 @@ def measure_caps(env, folder, vc1=True):
     if vc1:
         deck.add(f"vac2 vc1 0 dc {vdd / 2:.4f} ac 1")
         deck.instance("dpump", "dpump", clk=0, en="high", vc1="vc1", idp=bias["idp"], vmid=bias["vmid"])
-        for copy in range(2):
-            deck.instance(f"tcell{copy}", "tcell", **{"in": 0}, vc1="vc1")
+        deck.instance("linevc1", "vcdl", **{"in": 0}, vctrl="quiet", vc1="vc1", **band_nets(0))
         control += ["let cvc1 = -imag(i(vac2)) / (2 * pi * frequency)", "echo cap 1 $&cvc1"]
     log = deck.run(folder, "blocks_caps", control)
     caps = echoed(log, "cap")
@@ -422,11 +423,11 @@ def line_deck(env, band, vmid, loads, data, arrival="v(p8r)"):
 
     deck = Deck(env, f"line delay over vctrl, band {band}")
     bits = band_nets(band)
-    deck.add(f".include {ROOT / 'spice/vcdl.sp'}",
-             f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vvc1 vc1 0 {vmid:.4f}", f"vctl vctrl 0 {pwl(held)}",
+    deck.add(f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vvc1 vc1 0 {vmid:.4f}", f"vctl vctrl 0 {pwl(held)}",
              f"vsrc srcv 0 {pwl(edges)}", "rsrc srcv src 200", "xdrv line_g src vdd 0 sg13g2_buf_1",
              f"Cstartg line_g 0 {loads['start_line_g']:.4e}",
              f"xline line_g t4 t8 tc tr vctrl vc1 {bits['b0']} {bits['b1']} {bits['b2']} vdd 0 vcdl",
+             *line_routes({"in": "line_g"}),
              # tap 4: start_ctl, the main detector's reset, and the replica's reset at the end of its route
              "Cwt4s t4 0 5f", f"Cstartt4 t4 0 {loads['start_t4']:.4e}", f"Cmainrst t4 0 {loads['htd_rst']:.4e}",
              "Rwp4 t4 p4 10", "Cwp4 p4 0 3f", f"Creprst p4 0 {loads['htd_rst']:.4e}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench at the crossings of the specification's ranges; writes doc/crossings.rst."""
+"""Each block's shortest bench at the crossings of the specification's ranges, and the drawn line's bench at two."""
 
 import math
 import re
@@ -25,6 +25,14 @@ OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SHOWN = re.compile(rf"[A-Za-z_]\w*=(?:none|{NUMBER}(?:\.\.{NUMBER}(?:\(sigma \S+\))?)?)")
+
+# the line bench on the extracted line, at two crossings
+DRAWN_BENCH = "line"
+DRAWN_CELL = "vcdl"
+DRAWN_CROSSINGS = ["slow_cold", "fast_hot_low"]
+DRAWN_ROWS = {"band_fmax": "fmax_mhz", "band_fmin": "fmin_mhz", "band_overlap": "overlap_pct",
+              "line_margin": "fmax_margin_pct"}
+DRAWN_DOC = Path("doc/crossings_drawn.rst")
 
 
 def summary(printed, bench, corner):
@@ -87,20 +95,46 @@ def order(benches):
     return [(bench, corner) for bench in ranked for corner in CROSSINGS]
 
 
-def run(bench, corner):
-    folder = OUT / f"{bench}.{corner}"
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic",
-                           "--out", str(folder)], capture_output=True, text=True)
+def stem(bench, corner, drawn=False):
+    """Name of a run's folder under build/crossings; a drawn run never shares one with a schematic run."""
+    return f"{bench}.{corner}" + ".drawn" * drawn
+
+
+def command(bench, corner, drawn=False):
+    schematic = [] if drawn else ["--schematic"]
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, *schematic, "--out", str(OUT / stem(bench, corner, drawn))]
+
+
+def run(bench, corner, drawn=False):
+    done = subprocess.run(command(bench, corner, drawn), capture_output=True, text=True)
 
     # signoff empties the run folder first, so its printout is kept beside it
-    (OUT / f"{bench}.{corner}.txt").write_text(done.stdout + done.stderr)
-    return collect(bench, corner)
+    (OUT / f"{stem(bench, corner, drawn)}.txt").write_text(done.stdout + done.stderr)
+    return collect(bench, corner, drawn)
 
 
-def collect(bench, corner):
+def extracted(netlist, cell):
+    """True where a bench's netlist holds the cell as signoff extracted it."""
+    return re.search(rf"^\* {cell}, extracted by ", netlist, re.M) is not None
+
+
+def check_drawn(folder, bench, corner, figures, rows):
+    """A drawn run counts only with the extracted line in its netlist and every row of the line judged."""
+    netlist = folder / "spec" / bench / corner / "cells.spice"
+    if not netlist.exists():
+        raise ValueError(f"no netlist in {netlist.parent}")
+    if not extracted(netlist.read_text(errors="replace"), DRAWN_CELL):
+        raise ValueError(f"{DRAWN_CELL} was not simulated from its extraction ({netlist})")
+    judged = [row for row, _, _ in rows]
+    lost = [row for row in DRAWN_ROWS if row not in judged] + [name for name in DRAWN_ROWS.values() if name not in figures]
+    if lost:
+        raise ValueError(f"the run judged or printed no {', '.join(lost)}")
+
+
+def collect(bench, corner, drawn=False):
     """Figures and rows of one saved run, or why it did not run."""
-    folder = OUT / f"{bench}.{corner}"
-    printed = OUT / f"{bench}.{corner}.txt"
+    folder = OUT / stem(bench, corner, drawn)
+    printed = OUT / f"{stem(bench, corner, drawn)}.txt"
     if not printed.exists():
         return {"error": "not run"}
     try:
@@ -115,6 +149,8 @@ def collect(bench, corner):
             raise ValueError(f"no log in {folder / 'spec' / bench / corner}")
         figures = parse_figures(log.read_text(errors="replace"))
         rows = parse_rows(text)
+        if drawn:
+            check_drawn(folder, bench, corner, figures, rows)
     except (ValueError, OSError) as error:
         return {"error": str(error)}
     return {"figures": figures, "rows": rows}
@@ -140,6 +176,8 @@ def report(results):
         "``signoff sim signoff/crossings/dll.toml BENCH --corner CROSSING --schematic`` for every bench",
         "and crossing, so it is not edited by hand. It is not part of CI. ``benches/crossings.py --report``",
         "writes it again from the saved runs in build/crossings/ without running them.",
+        "The line bench on the drawn line, at two of these crossings, has a page of its own",
+        "(``doc/crossings_drawn.rst``).",
         "",
         "Every row that the sign-off configuration holds on a bench's figures is judged at each crossing,",
         "the rows set at the slow corner alone included, because ``--corner`` takes the place of a row's",
@@ -192,25 +230,132 @@ def report(results):
     return "\n".join(lines) + "\n"
 
 
-def main(arguments):
-    benches = [name for name in arguments if name != "--report"]
+def report_drawn(results):
+    lines = [
+        "The drawn line",
+        "==============",
+        "",
+        "The line bench (``benches/blocks.py line``) runs here on the drawn delay line, at two of the",
+        "crossings listed in ``doc/crossings.rst``. The line (vcdl) is simulated from the extraction of",
+        "build/layout/vcdl.gds, while the bench's other blocks stay on their schematics, so signoff",
+        "still writes \"on the schematic\" after each row's status.",
+        "",
+        "This page is generated by ``make crossings-drawn`` (``benches/crossings.py --drawn``), which runs",
+        "``signoff sim signoff/crossings/dll.toml line --corner CROSSING --out build/crossings/line.CROSSING.drawn``",
+        "for each crossing, one at a time and without ``--schematic``, so it is not edited by hand. It is not",
+        "part of CI. ``benches/crossings.py --drawn --report`` writes it again from the saved runs without",
+        "running them.",
+        "",
+        "Each row is judged at both crossings, line_margin included, because ``--corner`` takes the place",
+        "of a row's own corners. A run counts as completed only when its netlist holds the extracted line",
+        "and it judged " + ", ".join(DRAWN_ROWS) + ".",
+    ]
+
+    broken = [(corner, result["error"]) for corner, result in results.items() if "error" in result]
+    misses = [(corner, f"{row} {what}") for corner, result in results.items() if "rows" in result
+              for row, status, what in result["rows"] if missed(status)]
+    lines += ["", "Summary", "-------", "",
+              f"Of {len(results)} runs, {len(results) - len(broken)} completed."]
+    if not broken and not misses:
+        lines += ["Every row judged on the drawn line was met."]
+    if broken:
+        lines += ["", "Runs that did not complete:", ""]
+        lines += [f"- ``{corner}``: {error}" for corner, error in broken]
+    if misses:
+        lines += ["", "Rows missed:", ""]
+        lines += [f"- ``{corner}``: {text}" for corner, text in misses]
+
+    lines += [
+        "",
+        "Results",
+        "-------",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+        "     - fmax (MHz)",
+        "     - fmin (MHz)",
+        "     - Overlap (%)",
+        "     - Margin (%)",
+        "     - Rows",
+    ]
+    for corner, result in results.items():
+        judged, _ = describe(result)
+        figures = result.get("figures", {})
+        shown = ["none" if math.isnan(figures.get(name, math.nan)) else f"{figures[name]:.4g}" for name in DRAWN_ROWS.values()]
+        lines += [f"   * - ``{corner}``"] + [f"     - {value}" for value in shown] + [f"     - {judged}"]
+
+    lines += [
+        "",
+        "Every figure that the bench printed, the last value of each:",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+        "     - Figures",
+    ]
+    for corner, result in results.items():
+        lines += [f"   * - ``{corner}``", "     - " + ("none" if "error" in result else describe(result)[1])]
+    return "\n".join(lines) + "\n"
+
+
+def choose(arguments):
+    """The schematic benches to run, whether to run the drawn line, and the pages to write."""
+    options = [word for word in arguments if word.startswith("--")]
+    benches = [word for word in arguments if not word.startswith("--")]
+    wrong = [word for word in options if word not in ("--report", "--drawn")]
+    if wrong:
+        raise ValueError(f"no such option: {', '.join(wrong)}")
     unknown = [bench for bench in benches if bench not in BENCHES]
     if unknown:
-        sys.exit(f"crossings: no such bench: {', '.join(unknown)}")
+        raise ValueError(f"no such bench: {', '.join(unknown)}")
 
-    # --report rewrites the page from the saved runs alone
-    if "--report" not in arguments:
+    reporting = "--report" in options
+    if "--drawn" in options:
+        if benches:
+            raise ValueError("--drawn runs the line bench alone and takes no bench name")
+        return [], not reporting, ["drawn"]
+    if reporting:
+        return [], False, ["schematic", "drawn"]
+    return benches or BENCHES, False, ["schematic"]
+
+
+def main(arguments):
+    try:
+        benches, drawn, pages = choose(arguments)
+    except ValueError as error:
+        sys.exit(f"crossings: {error}")
+
+    if benches:
         OUT.mkdir(parents=True, exist_ok=True)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            futures = {key: pool.submit(run, *key) for key in order(benches or BENCHES)}
+            futures = {key: pool.submit(run, *key) for key in order(benches)}
             for (bench, corner), future in futures.items():
                 judged, shown = describe(future.result())
                 print(f"{bench} {corner}: {judged}: {shown}", flush=True)
 
-    results = {key: collect(*key) for key in order(BENCHES)}
-    DOC.write_text(report(results))
-    failed = [key for key, result in results.items() if "error" in result]
-    print(f"crossings: {len(results) - len(failed)} runs, {len(failed)} failed to run or not run")
+    # one drawn run at a time, because the line bench already runs two decks at once
+    if drawn:
+        OUT.mkdir(parents=True, exist_ok=True)
+        for corner in DRAWN_CROSSINGS:
+            judged, shown = describe(run(DRAWN_BENCH, corner, drawn=True))
+            print(f"{DRAWN_BENCH} {corner} drawn: {judged}: {shown}", flush=True)
+
+    failed = []
+    if "schematic" in pages:
+        results = {key: collect(*key) for key in order(BENCHES)}
+        DOC.write_text(report(results))
+        broken = [key for key, result in results.items() if "error" in result]
+        print(f"crossings: {len(results) - len(broken)} runs, {len(broken)} failed to run or not run")
+        failed += broken
+    if "drawn" in pages:
+        results = {corner: collect(DRAWN_BENCH, corner, drawn=True) for corner in DRAWN_CROSSINGS}
+        DRAWN_DOC.write_text(report_drawn(results))
+        broken = [corner for corner, result in results.items() if "error" in result]
+        print(f"crossings, drawn line: {len(results) - len(broken)} runs, {len(broken)} failed to run or not run")
+        failed += broken
     return 1 if failed else 0
 
 

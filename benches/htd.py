@@ -53,7 +53,6 @@ def header(env, title):
         title,
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {ROOT / 'spice/vcdl.sp'}",
         kit_cells(LOAD_CELLS + ["sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_dfrbp_1"], defined),
     ]
 

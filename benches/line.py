@@ -34,8 +34,10 @@ TRTOL = 1
 # the timed edge and the one before it may differ by this share of the delay
 SETTLED = 0.05
 
-# input period scale against the slow corner, where the line is slowest
-PERIOD_SCALE = {"slow": 1.0, "typ": 0.75, "fast": 0.55}
+# input period scale against the slow corner, where the line is slowest; the crossings of
+# benches/crossings.py too, with room for a cold starved line
+PERIOD_SCALE = {"slow": 1.0, "typ": 0.75, "fast": 0.55, "slow_cold": 1.25, "fast_hot_low": 0.8,
+                "slow_fast_passives": 1.0, "fast_slow_passives": 0.6}
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
                    r"undefined parameter|too (few|many) parameters for subcircuit", re.I | re.M)

@@ -11,8 +11,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (average_power, crossings, decay_agreement_pct, duty_cycles, narrowest_phase,  # noqa: E402
-                     read_wrdata, tie_pp)
+from measure import (average_power, crossings, decay_agreement_pct, decay_offset, duty_cycles,  # noqa: E402
+                     narrowest_phase, read_wrdata, tie_pp)
 from runner import ROOT, BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
 
 LOGIC_SOURCES = ["benches/cosim/dll_logic_cosim.sv", "rtl/sync2.sv", "rtl/dll_logic.sv"]
@@ -82,7 +82,6 @@ def core_lines(env, vdd, sources):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'spice/pwcl.sp'}",
-        f".include {ROOT / 'spice/vcdl.sp'}",
         f".include {ROOT / 'spice/dll_core.sp'}",
         kit_cells(["sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_buf_1", "sg13g2_or2_1"], defined),
         f"vdd vdd 0 {vdd}",
@@ -428,9 +427,13 @@ def run_loop(env, params, folder):
     # model against the run on the preset error's decay, the static offset taken out by the fit
     if decay.size < DECAY_CYCLES:
         raise BenchError(f"only {decay.size} comparisons before the hand-off to set against the model")
-    # the model has no static offset: the run's own, before the hand-off, is its settled error
-    # less the hand-off step
-    offset = (figures["run_end_offset_ps"] - figures.get("handoff_step_ps", 0.0)) * 1e-12
+    # the model has no static offset, and the run flags lock before its error has settled, so
+    # the level that the run decays to before the hand-off comes from the decay's own fit
+    try:
+        offset = decay_offset(decay)
+    except ValueError as error:
+        raise BenchError(f"preset error's decay: {error}") from None
+    figures["decay_offset_ps"] = offset * 1e12
     modelled = model_decay(params, band, decay[0] - offset, decay.size)
     try:
         agreement = decay_agreement_pct(decay, modelled, offset)

@@ -230,6 +230,33 @@ def decay_ratio(errors_s):
     return float(ratio)
 
 
+def decay_offset(errors_s):
+    """Static offset of a decay, in s, from errors_s fitted as offset + amplitude * ratio**n.
+
+    A loop that flags lock before its error has settled hands off while the decay is still
+    under way, so the level it decays to is taken from the decay itself. A decay that spans
+    less than one time constant can't tell its offset from its amplitude and is an error.
+    """
+    errors = _response(errors_s, "decay")
+    scale = float(np.max(np.abs(errors)))
+    if scale == 0:
+        raise ValueError("decay: every error is zero")
+    cycles = np.arange(errors.size, dtype=float)
+    scaled = errors / scale
+    start = (scaled[0] - scaled[-1], 0.9, scaled[-1])
+    try:
+        (amplitude, ratio, offset), _ = curve_fit(
+            lambda n, amplitude, ratio, offset: offset + amplitude * ratio ** n, cycles, scaled,
+            p0=start, bounds=((-np.inf, 0.0, -np.inf), (np.inf, 1.0, np.inf)))
+    except (RuntimeError, ValueError) as error:
+        raise ValueError(f"decay: no fit with an offset ({error})") from None
+    if not 0 < ratio < 0.999 or abs(amplitude) < 0.1:
+        raise ValueError(f"decay: the errors do not decay to a level (ratio {ratio:.4f} a cycle)")
+    if ratio ** (errors.size - 1) > math.exp(-1):
+        raise ValueError(f"decay: {errors.size} cycles are less than one time constant")
+    return float(offset) * scale
+
+
 def decay_agreement_pct(measured_s, model_s, offset_s):
     """Model against a measured decay of the phase error, both from the same first comparison.
 

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from runner import BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
+from runner import BenchError, defined_subcircuits, environment, kit_cells, line_routes, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
@@ -63,6 +63,7 @@ def front_lines(vdd, source):
         "Cwfbg fb_g 0 8f",
         "Cwt4s t4 0 5f",
         "xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl",
+        *line_routes({"in": "line_g"}),
     ]
 
 
@@ -80,13 +81,13 @@ def pqg_deck(env, data_file, band, vctrl, vc1, lock_period):
     period = 1.5 * lock_period
     start = 0.2e-9
     release = start + 2 * period
-    stop = start + 3 * period + lock_period
+    # the receiver and the gate come before the line, so the last cycle runs past one lock period
+    stop = start + 3 * period + 1.3 * lock_period
     source = f"pulse(0 {vdd} {start:.4e} {EDGE} {EDGE} {lock_period / 2 - EDGE:.4e} {period:.4e})"
     return "\n".join([
         "* line gate, reset and set paths of the pulse-width loop",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {ROOT / 'spice/vcdl.sp'}",
         kit_cells(LOAD_CELLS + ["sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_dfrbp_1"], defined),
         f"vdd vdd 0 {vdd}",
         f"vctrl vctrl 0 {vctrl:.4f}",

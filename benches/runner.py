@@ -29,6 +29,17 @@ def environment():
         raise BenchError(f"not run by signoff: {missing} is not set") from None
 
 
+# routes from the drawn line to the circuits around it, as in dll_core and pwcl: 20 um from the
+# line gate, and 40 um from tap 4, tc and tr to the detectors and pulse generators
+LINE_ROUTES = {"in": 4e-15, "t4": 8e-15, "tc": 8e-15, "tr": 8e-15}
+
+
+def line_routes(nets=None):
+    """Route capacitors of the line's ports, named as the deck names them."""
+    nets = {port: port for port in LINE_ROUTES} | (nets or {})
+    return [f"Cr{port} {nets[port]} 0 {value * 1e15:g}f" for port, value in LINE_ROUTES.items()]
+
+
 def kit_cells(names, defined):
     """Subcircuits of the kit's standard cells that the deck uses and the netlist lacks."""
     text = KIT_CELLS.read_text()

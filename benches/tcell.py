@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from runner import BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
+from runner import BenchError, defined_subcircuits, environment, kit_cells, line_routes, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
 from paths import band_levels, measure_pqg  # noqa: E402
 
@@ -39,7 +39,6 @@ def trim_deck(env, points, band, files):
         "* trimmed cell delay against vc1, driven by the line",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {ROOT / 'spice/vcdl.sp'}",
         kit_cells(["sg13g2_buf_4"], defined_subcircuits(env["netlist"])),
         ".param vt=0.6 vc=0.6",
         f"vdd vdd 0 {vdd}",
@@ -54,6 +53,7 @@ def trim_deck(env, points, band, files):
         "Rvc1 vcs vc1 1k",
         "Cvc1 vc1 0 1p",
         "xline lin t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl",
+        *line_routes({"in": "lin"}),
         "xpg4 t4 p4 vdd 0 pgen",
         "xpg8 tc p8 vdd 0 pgen",
         "xpgr tr p8r vdd 0 pgen",

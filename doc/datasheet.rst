@@ -101,8 +101,8 @@ copy of pgen and of htd's set path. That copy has the same delay as clk_corr's
 rising path, so the hand-off to clk_corr moves the phase only by the mismatch
 between the two. The logic counts lock itself from lockdet's miss flag, which
 it samples and clears once a clk_div cycle: two clean cycles hand off, and a
-clean sample taken after the hand-off opens the output and starts the duty
-loop (out_en and pwcl_en).
+clean sample taken after the hand-off opens the output (out_en), and the duty
+loop (pwcl_en) starts one clk_div cycle later, once the output is running.
 
 The line carries one pulse for each rising reference edge: start_ctl passes
 the edge, then holds the line's input high until tap 4 rises and clears it,

@@ -359,7 +359,8 @@ In the first runs of that bench at typ (band 1, line started 100 ps fast), the
 first pulse after release took 1.62 ns from line_g to tap 8 against 1.21 ns
 for the pulses after it. The replica detector then held its high phase for
 the hold-off, so its low-phase hold-off dropped the second set pulse, and the
-main pump ran up for one period (vctrl +60 mV).
+main pump ran up for one period (vctrl +60 mV). At slow and fast the logic's
+first acquisition failed its early check and locked only on a retry.
 
 Cause (found with the line decks of the block measurements, band 0 at
 vctrl = 0.35 V, typ, schematic): the band capacitors of a band that is off
@@ -369,19 +370,41 @@ through the preset, its bottom plates leak to ground, 1.2 V below the top.
 The first falling edge then drives them to -0.62 V, which turns the off switch
 on from its source side, and the stage pulls down the whole capacitor once.
 The next edges take them to -0.44 and -0.39 V as the plates pump up to about
-+0.8 V with the output high, and the delay settles within three or four edges
-(a lost first pulse, then 2.12, 1.88 and 1.82 ns). The even stages, whose
-outputs rest low, show no such step. The fix proposed for the drawn line is a
-weak device from each bottom plate to the stage output, on only while its
-band bit is off, so that the plate rests at the output's level; it is not
-built, and the bench's decay comparison starts after the first three
-comparisons. One trial, by hand on a copy of the netlist (a 0.15/0.5 um pmos
-from each bottom plate to the output, gate on its band bit, band 0 deck at
-typ): the first pulse came 15 ps fast of the settled ones instead of being
-lost, and the plates stayed above -0.02 V, but the settled line ran 7% slower
-(1.81 against 1.68 ns at the slow end, 0.95 against 0.89 ns at the top),
-which would take most of the slow corner's speed margin. The slowdown is not
-understood yet, so the trial waits for the line's redrawing.
++0.8 V with the output high, and the delay settles within three or four edges.
+The even stages, whose outputs rest low, show no such step.
+
+Fix: each bottom plate of an odd stage gets a minimum pmos to the stage
+output, gated by its band bit, so an off plate rests at the output's level
+(dstagek). The line rests low whenever start_ctl holds line_g low, so only the
+odd stages rest high. Hand runs of the band 0 deck at typ compared three forms
+(delay from line_g to p8r at the slow and fast ends of the window, settled):
+
+============================================  ==========  ==========  ===========
+Form                                          slow end    fast end    first pulse
+============================================  ==========  ==========  ===========
+no keeper                                     1683 ps     885 ps      2367 ps
+0.15/0.5 um keeper on every stage             1811 ps     947 ps      1796 ps
+0.15/0.13 um keeper on every stage            1740 ps     913 ps      1724 ps
+the same keeper held off (gate at vdd)        1733 ps     908 ps      2328 ps
+0.15/0.13 um keeper on the odd stages only    1710 ps     900 ps      1693 ps
+============================================  ==========  ==========  ===========
+
+The cost is the keepers' junctions on the stage output, not their channel
+(the form held off is as slow as the one switched on). The odd-stage form
+costs 1.6% of line delay, and the line bench's fmax_margin_pct at slow fell
+from 8.9% to 7.5%. The dstagek leaf bench rests the stage high for 200 ns and
+shows its first falling edge within 0.1 ps of the settled ones, with the plate
+above -0.05 V. In the loop runs of this change the first attempt locks at
+every corner with no retry, and the hand-off comes at cycle 42 at typ and slow.
+
+Paths deck cut short
+--------------------
+With the keepers the paths deck failed at typ and slow: the replica's set
+pulse after line_g's third edge came after the deck had stopped. Cause: the
+deck stopped one lock period after the last source edge, but the receiver and
+the line gate come before the line, so the chain to p8r took 1.83 ns of a
+1.78 ns allowance at slow and had passed only by a few ps before. Fix: the
+last cycle runs 1.3 lock periods.
 
 Block measurements over their budget
 ------------------------------------
@@ -499,16 +522,61 @@ and the duty loop then pulled it back over tens of cycles. Cause: the faster
 duty pump puts its 3 to 6 uA into about 83 fF, and it starts integrating as
 soon as pwcl_en rises, while outgate opens only once clk_corr is low, so the
 pump sees clk_out low for the first cycles and runs up at its full current.
-Not fixed yet. Starting the pump one output pulse after outgate opens, or a
-larger C1 with a larger current, are the fixes to try.
+Above about 0.6 V the trimmed cell hardly moves with vc1 at slow, so the duty
+loop crawled back at about 1.5 mV a cycle and the duty error at the end of the
+run grew with the run's length (1.99% at cycle 170 in a run with the plate
+keepers, vc1 still at 0.60 V). Fix: the logic raises pwcl_en one clk_div cycle
+after out_en, once clk_out is running. In the same run at slow with that
+change, vc1 starts from vmid, falls to 0.49 V by cycle 170, and the duty error
+of the fine cycles is 1.34% (schematic, hand runs of the loop bench).
 
 First attempt at slow and fast fails on early
 ---------------------------------------------
 In the same run at slow, and in the runs of commit 0d7ed59 at slow and fast,
 the logic's first acquisition after the bench's preset failed its early
 check (the line's first pulse after preset came after the first gated
-reference edge, see "Line's first pulse after preset"), so it
-flushed, preset to vpreset and acquired again, and locked on that retry. The
-loop bench counts such a retry (``loop.retries``), takes the decay and the
-lock from the last release, and runs 170 cycles so that the retry still
-settles. The cause is the line's slow first pulse, which is not fixed.
+reference edge), so it flushed, preset to vpreset and acquired again, and
+locked on that retry. The cause was the line's slow first pulse, fixed by the
+plate keepers (see "Line's first pulse after preset"). The loop bench still
+counts retries (``loop.retries``) and takes the decay and the lock from the
+last release.
+
+Drawn line too slow at slow
+---------------------------
+The first drawing of the line (stages at 15.5 um pitch, band capacitors in two
+rows above the transistors) put 7.8 to 8.6 fF of extracted capacitance on each
+stage output, where the schematic had assumed 4 fF of wire. About 4.5 fF of it
+is the cap_cmim units' own plate parasitics, which the kit's model leaves to
+extraction and which no layout of seven units per stage avoids. The line bench
+then found no band that locks 600 MHz at slow: band 0's delay from line_g to
+the replica's set pulse was 1652 ps at the top of the window, against 1490 ps
+on the schematic. Hand runs of the band 0 deck on the extracted netlist at
+slow, with the starving devices and the inverter scaled, gave 1501 ps with the
+starving pair 1.33 times wider, 1466 ps at 1.5 times, 1366 ps at 2 times, and
+1379 ps at 1.5 times with the inverter 1.33 times wider. Fix: M3 and M7 are
+1.5 times wider (three fingers each) and M1 and M2 1.33 times, and the line is
+drawn again at the same pitch. The redrawn outputs carry 8.1 to 9.0 fF, since
+the wider inverter's gate adds to the stage before.
+
+Starving mirror slow after a vctrl step
+---------------------------------------
+With only M3 and M7 widened, the mirror's input devices (M5, M6) fed a third
+more gate on vp at 1/24 of the stage current, and the band decks of the loop
+bench failed their settling check at typ and fast: the first edge after a
+vctrl step to 0.42 V was 69 to 93 ps slower than the next. Fix: M5 and M6 grew
+with them, back to about 1/16 of M3 and M7 (0.23 and 0.46 um, the nearest
+widths on the 10 nm grid that the kit's device generator needs below 0.3 um).
+
+Lock detector lost the early offset
+-----------------------------------
+With the faster stage, the lockdet bench stopped flagging a feedback edge
+0.2 T early at every corner (lock_offset 1 of 2), and a miss between a sample
+and its clear was no longer kept (lock_kept 0). At fast the window's delayed
+feedback edge reached the early flip-flop 102 ps after the arming gate had
+let it out of reset, which is inside the kit flip-flop's recovery time, so the
+flip-flop ignored the edge. Cause: the arming gate took its inputs after three
+inverters, so it left reset late, and the window, which is one line stage, is
+now shorter. Fix: the arming gate takes the first inverter's outputs (ref_n,
+fb_n), about two gate delays earlier, and the bench's five rows are met at
+typ, slow and fast again (hand runs of the lockdet bench, schematic).
+

@@ -32,9 +32,10 @@ outside the lock window (±T/8) sets and which is held set while ``preset`` is
 high. We clear it with ``miss_clr`` just after every sample, so each
 synchronized sample tells whether the whole cycle before it had a miss. Once 2
 samples in a row show no miss, ``sel_corr`` rises and the detector's feedback
-moves to the corrected clock. The output (``out_en``, ``pwcl_en`` and ``arm``)
-opens on the third edge after that, provided the sample seen there is clean,
-and ``ready`` follows once ``duty_flag`` has been low on 8 samples in a row.
+moves to the corrected clock. The output (``out_en`` and ``arm``) opens on the
+third edge after that, provided the sample seen there is clean, and the duty
+pump (``pwcl_en``) starts one edge later, once ``clk_out`` is running, so that
+it never integrates the closed output. ``ready`` follows once ``duty_flag`` has been low on 8 samples in a row.
 ``ready`` then stays high until the output closes.
 
 The synchronizer still carries samples from before a release or a hand-off for
@@ -246,7 +247,7 @@ clean lock.
      - ``cp_en``, ``sel_corr``
    * - 7
      - run
-     - ``cp_en``, ``sel_corr``, ``out_en``, ``pwcl_en``, ``arm``
+     - ``cp_en``, ``sel_corr``, ``out_en``, ``arm``, and ``pwcl_en`` from the second cycle
    * - 8
      - drop
      - ``cp_en``, ``sel_corr``
@@ -299,8 +300,8 @@ first.
        start checks
    * - miss after the hand-off (``lock_miss`` forced high in the first cycle
        after ``sel_corr`` rose, typ 450 MHz)
-     - ``out_en``, ``pwcl_en`` and ``arm`` rise one edge later than usual, on a
-       clean sample, and the hand-off is kept
+     - ``out_en`` and ``arm`` rise one edge later than usual, on a clean
+       sample, ``pwcl_en`` one edge after them, and the hand-off is kept
    * - loss of lock (``lock_miss`` forced high)
      - ``out_en`` and ``ready`` fall after 4 to 6 edges, ``preset`` after them,
        full search and a new lock

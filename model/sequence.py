@@ -132,7 +132,7 @@ class StartUp:
             "cp_en": state_next in ("acquire_preset", "acquire", "handoff", "run", "drop"),
             "sel_corr": state_next in ("handoff", "run", "drop"),
             "out_en": state_next == "run",
-            "pwcl_en": state_next == "run",
+            "pwcl_en": state == "run" and state_next == "run",
             "arm": state_next == "run",
             "missing_clr": clear,
             "miss_clr": self.clearing,

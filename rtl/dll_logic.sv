@@ -263,7 +263,8 @@ module dll_logic (
                      state_next == RUN || state_next == DROP;
       sel_corr    <= state_next == HANDOFF || state_next == RUN || state_next == DROP;
       out_en      <= state_next == RUN;
-      pwcl_en     <= state_next == RUN;
+      // the duty pump starts a cycle after the output gate, once clk_out is running
+      pwcl_en     <= state == RUN && state_next == RUN;
       arm         <= state_next == RUN;
       missing_clr <= state == ACQUIRE && state_next == HANDOFF && missing_s;
       ready       <= state_next == RUN && (ready || quiet_next == 4'd8);

@@ -1,5 +1,6 @@
 * dll_core: the whole loop, leaves connected
-* Wire loads are estimates (0.2 fF/um of route plus 1 fF a fanout) until the line is drawn.
+* Wire loads are estimates (0.2 fF/um of route plus 1 fF a fanout); the drawn line carries
+* its own.
 
 .subckt dll_core ref_in clk_out clk_div preset cp_en sel_corr out_en pwcl_en miss_clr missing b0 b1 b2
 + early lock_miss vctrl vc1 clk_corr vdd vss
@@ -26,6 +27,9 @@ Cwvctrl vctrl vss 40f
 
 * line and pulse-width loop
 xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd vss vcdl
+* line gate to the line, 20 um; tr to the replica's pulse generator, 40 um
+Cwlin line_g vss 4f
+Cwtr tr vss 8f
 xpwcl t4 tc preset vctrl b0 b1 b2 clk_out pwcl_en idp vmid vc1 clk_corr p4 vdd vss pwcl
 Cwcorr clk_corr vss 10f
 

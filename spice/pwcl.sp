@@ -5,10 +5,12 @@
 
 * tap 4 resets both detectors directly. The replica detector sits beside this one, since a
 * starved tap can't drive a long route, and its output runs to the multiplexer instead.
+Cwt4 t4 vss 8f
 Rwp4 t4 p4 10
 Cwp4 p4 vss 3f
 
-* set pulse from the trimmed cell
+* set pulse from the trimmed cell, 40 um away at the end of the row
+Cwtc tc vss 8f
 xpg8 tc p8 vdd vss pgen
 Cwp8 p8 vss 5f
 

@@ -117,8 +117,8 @@ def check_sequence(loop, misses, start, label, search=True):
     misses.check(enable - lock == HANDOFF_EDGES,
                  f"{label}: out_en rose {enable - lock} edges after sel_corr, not {HANDOFF_EDGES}")
     misses.check(not seen(loop, enable), f"{label}: out_en rose on a sample with a miss in the model")
-    for name in ("pwcl_en", "arm"):
-        misses.check(loop.first_rise(name, start) == enable, f"{label}: {name} did not rise with out_en")
+    misses.check(loop.first_rise("arm", start) == enable, f"{label}: arm did not rise with out_en")
+    misses.check(loop.first_rise("pwcl_en", start) == enable + 1, f"{label}: pwcl_en did not rise an edge after out_en")
     misses.check(all(edge.sel_corr for edge in edges[lock:enable + 1]), f"{label}: sel_corr fell during hand-off")
     if not misses.check(ready is not None, f"{label}: ready never rose"):
         return lock, enable, None
@@ -337,8 +337,9 @@ async def miss_after_handoff(dut):
         misses.check(enable == lock + HANDOFF_EDGES + 1,
                      f"{label}: out_en rose {enable - lock} edges after sel_corr, not {HANDOFF_EDGES + 1}")
         misses.check(not seen(loop, enable), f"{label}: out_en rose on a sample with a miss")
-        for name in ("pwcl_en", "arm"):
-            misses.check(loop.first_rise(name, lock) == enable, f"{label}: {name} did not rise with out_en")
+        misses.check(loop.first_rise("arm", lock) == enable, f"{label}: arm did not rise with out_en")
+        misses.check(loop.first_rise("pwcl_en", lock) == enable + 1,
+                     f"{label}: pwcl_en did not rise an edge after out_en")
     misses.check(all(edge.sel_corr and not edge.preset for edge in edges[lock:]), f"{label}: the hand-off was dropped")
     misses.check(edges[-1].ready and edges[-1].out_en, f"{label}: ready or out_en low at the end")
     check_preset_after_out_en(loop, misses)

@@ -256,3 +256,12 @@ def test_trim_point_fails_without_a_lock_point():
         trim_point(vdd, slow, 0.72)
     with pytest.raises(BenchError, match="does not fall"):
         trim_point(vdd, [chain[::-1] for chain in slow], 0.72)
+
+
+def test_line_routes_match_the_levels_above():
+    from runner import LINE_ROUTES, line_routes
+    found = {"in": wire_load("line_g"), "t4": wire_load("t4") - 5e-15, "tc": wire_load("tc"), "tr": wire_load("tr")}
+    # tap 4 also runs 5 fF back to start_ctl in dll_core, which the line decks carry apart
+    assert found == pytest.approx(LINE_ROUTES, abs=1e-18)
+    assert line_routes({"in": "lin"})[0] == "Crin lin 0 4f"
+    assert "Crtr tr 0 8f" in line_routes()

@@ -155,3 +155,135 @@ def test_saved_fault_carries_the_hint(tmp_path, monkeypatch):
     saved(tmp_path, "pfd slow_cold: the command exited with 1: Error: no such vector v(rxo)\n",
           "pfd bench failed: ngspice failed on paths.sp:\n")
     assert crossings.collect("pfd", "slow_cold")["error"].endswith("(log: pfd bench failed: ngspice failed on paths.sp:)")
+
+
+# the line bench on the drawn line
+
+DRAWN_PRINTED = """line slow_cold: fmax_mhz=655.2, fmin_mhz=251.7, overlap_pct=18.3, fmax_margin_pct=9.2 and 14 more
+row band_fmax, met on the schematic: 655.2 MHz (at least 600) at slow_cold
+row band_fmin, met on the schematic: 251.7 MHz (at most 300) at slow_cold
+row band_overlap, met on the schematic: 18.3 % (at least 10) at slow_cold
+row line_margin, missed on the schematic: 9.2 % (at least 10) at slow_cold
+Not a sign-off. Schematic of rx, start_ctl, cp, dstage, pgen and 3 more; runs in build/crossings/line.slow_cold.drawn/spec
+"""
+
+DRAWN_LOG = """fmax_mhz = 655.2
+fmin_mhz = 251.7
+overlap_pct = 18.3
+fmax_margin_pct = 9.2
+measure_s = 301.4
+"""
+
+EXTRACTED = "* The cells of bench line\n* vcdl, extracted by Magic\n.subckt vcdl in t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd vss\n"
+SCHEMATIC = "* The cells of bench line\n* vcdl\n.subckt vcdl in t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd vss\n"
+
+
+def saved_drawn(tmp_path, printed=DRAWN_PRINTED, log=DRAWN_LOG, netlist=EXTRACTED, corner="slow_cold"):
+    folder = tmp_path / f"line.{corner}.drawn" / "spec" / "line" / corner
+    folder.mkdir(parents=True)
+    (tmp_path / f"line.{corner}.drawn.txt").write_text(printed)
+    (folder / "command.log").write_text(log)
+    if netlist is not None:
+        (folder / "cells.spice").write_text(netlist)
+
+
+def test_drawn_run_has_its_own_folder():
+    assert crossings.stem("line", "slow_cold", drawn=True) == "line.slow_cold.drawn"
+    assert crossings.stem("line", "slow_cold") == "line.slow_cold"
+
+
+def test_drawn_command_simulates_the_extraction():
+    drawn = crossings.command("line", "fast_hot_low", drawn=True)
+    assert "--schematic" not in drawn
+    assert drawn[-2:] == ["--out", str(crossings.OUT / "line.fast_hot_low.drawn")]
+    assert "--schematic" in crossings.command("rx", "slow_cold")
+
+
+def test_extracted_line_is_recognised():
+    assert crossings.extracted(EXTRACTED, "vcdl")
+    assert crossings.extracted("* vcdl, extracted by the project\n", "vcdl")
+    assert not crossings.extracted(SCHEMATIC, "vcdl")
+    assert not crossings.extracted("** vcdl, extracted by Magic\n", "vcdl")
+    assert not crossings.extracted(EXTRACTED, "dstage")
+
+
+def test_saved_drawn_run_is_read(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    saved_drawn(tmp_path)
+    result = crossings.collect("line", "slow_cold", drawn=True)
+    assert result["figures"]["fmax_mhz"] == 655.2
+    assert [row for row, _, _ in result["rows"]] == list(crossings.DRAWN_ROWS)
+
+
+def test_drawn_run_on_the_schematic_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    saved_drawn(tmp_path, netlist=SCHEMATIC)
+    assert "not simulated from its extraction" in crossings.collect("line", "slow_cold", drawn=True)["error"]
+
+
+def test_drawn_run_without_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    saved_drawn(tmp_path, netlist=None)
+    assert crossings.collect("line", "slow_cold", drawn=True)["error"].startswith("no netlist")
+
+
+def test_drawn_run_without_every_row_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    saved_drawn(tmp_path, printed=DRAWN_PRINTED.replace("row band_fmin", "band_fmin"),
+                log=DRAWN_LOG.replace("overlap_pct = 18.3", "overlap_pct = nan"))
+    error = crossings.collect("line", "slow_cold", drawn=True)["error"]
+    assert "band_fmin" in error and "overlap_pct" in error
+
+
+def test_drawn_and_schematic_runs_stay_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    saved_drawn(tmp_path)
+    assert crossings.collect("line", "slow_cold") == {"error": "not run"}
+    assert crossings.collect("line", "fast_hot_low", drawn=True) == {"error": "not run"}
+
+
+def test_command_line_choices():
+    assert crossings.choose([]) == (crossings.BENCHES, False, ["schematic"])
+    assert crossings.choose(["rx", "pfd"]) == (["rx", "pfd"], False, ["schematic"])
+    assert crossings.choose(["--report"]) == ([], False, ["schematic", "drawn"])
+    assert crossings.choose(["--drawn"]) == ([], True, ["drawn"])
+    assert crossings.choose(["--drawn", "--report"]) == ([], False, ["drawn"])
+
+
+@pytest.mark.parametrize("arguments", [["--drawn", "rx"], ["--draw"], ["line"], ["--report", "nobench"]])
+def test_wrong_command_line_fails(arguments):
+    with pytest.raises(ValueError):
+        crossings.choose(arguments)
+
+
+def test_drawn_page_of_a_finished_and_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    saved_drawn(tmp_path)
+    results = {corner: crossings.collect("line", corner, drawn=True) for corner in crossings.DRAWN_CROSSINGS}
+    page = crossings.report_drawn(results)
+    assert "Of 2 runs, 1 completed." in page
+    assert "- ``fast_hot_low``: not run" in page
+    assert "- ``slow_cold``: line_margin 9.2 % (at least 10) at slow_cold" in page
+    assert "     - 655.2\n     - 251.7\n     - 18.3\n     - 9.2\n" in page
+    assert "was met" not in page
+    assert "make crossings-drawn" in page and "--schematic" in page
+
+
+def test_drawn_page_of_met_runs():
+    met = {"figures": {name: 1.0 for name in crossings.DRAWN_ROWS.values()},
+           "rows": [(row, "met on the schematic", "") for row in crossings.DRAWN_ROWS]}
+    page = crossings.report_drawn({corner: met for corner in crossings.DRAWN_CROSSINGS})
+    assert "Every row judged on the drawn line was met." in page
+    assert "did not" not in page and "Rows missed" not in page
+
+
+def test_drawn_report_leaves_the_schematic_page(tmp_path, monkeypatch):
+    schematic_page = tmp_path / "crossings.rst"
+    schematic_page.write_text("committed\n")
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    monkeypatch.setattr(crossings, "DOC", schematic_page)
+    monkeypatch.setattr(crossings, "DRAWN_DOC", tmp_path / "crossings_drawn.rst")
+    saved_drawn(tmp_path)
+    assert crossings.main(["--drawn", "--report"]) == 1
+    assert schematic_page.read_text() == "committed\n"
+    assert "Of 2 runs, 1 completed." in (tmp_path / "crossings_drawn.rst").read_text()

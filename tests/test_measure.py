@@ -5,7 +5,7 @@ import pytest
 
 from measure import (average_power, crossings, decay_agreement_pct, duty_cycles, narrowest_phase, phase_error,
                      pulse_widths,
-                     read_wrdata, decay_ratio, tie_pp, worst)
+                     read_wrdata, decay_ratio, decay_offset, tie_pp, worst)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 600e6
@@ -219,6 +219,31 @@ def geometric(a, step=33 * PS, cycles=40):
 def test_decay_ratio_known_answer():
     assert decay_ratio(geometric(0.1, step=-100 * PS, cycles=30)) == pytest.approx(0.9, abs=1e-6)
     assert decay_ratio(geometric(0.2, step=80 * PS, cycles=30)) == pytest.approx(0.8, abs=1e-6)
+
+
+def test_decay_offset_known_answer():
+    # offsets of either sign, and decays from either side of them
+    assert decay_offset(geometric(0.1, -70 * PS, 36) - 27 * PS) == pytest.approx(-27 * PS, abs=0.01 * PS)
+    assert decay_offset(geometric(0.05, 60 * PS, 40) + 12 * PS) == pytest.approx(12 * PS, abs=0.01 * PS)
+    assert decay_offset(geometric(0.08, 90 * PS, 40) - 30 * PS) == pytest.approx(-30 * PS, abs=0.01 * PS)
+    # the offset found lets the decay's own time constant through: half the gain reads twice tau
+    slow = decay_agreement_pct(geometric(0.05, -70 * PS, 40) - 20 * PS, geometric(0.1, -70 * PS, 40),
+                               decay_offset(geometric(0.05, -70 * PS, 40) - 20 * PS))
+    assert slow["tau"] == pytest.approx(-1 / np.log(0.95), rel=1e-3)
+    assert slow["error_pct"] > 80
+
+
+def test_decay_offset_bad_input():
+    with pytest.raises(ValueError, match="less than one time constant"):
+        decay_offset(geometric(0.02, -70 * PS, 20) - 20 * PS)
+    with pytest.raises(ValueError, match="do not decay|no fit"):
+        decay_offset(np.linspace(-70, 10, 30) * PS * np.linspace(1, 2, 30))
+    with pytest.raises(ValueError, match="every error is zero"):
+        decay_offset(np.zeros(30))
+    with pytest.raises(ValueError, match="non-finite"):
+        decay_offset(np.array([-70, -60, np.nan, -50, -45]) * PS)
+    with pytest.raises(ValueError, match="at least 4"):
+        decay_offset(np.array([-70, -60]) * PS)
 
 
 def test_decay_agreement_same_loop():

@@ -12,8 +12,8 @@ C {ipin.sym} -560 460 0 0 {name=p5 lab=b1}
 C {ipin.sym} -560 500 0 0 {name=p6 lab=b2}
 C {iopin.sym} -560 -480 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -560 620 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 1 {name=M6 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 160 0 1 {name=M5 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 1 {name=M6 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 160 0 1 {name=M5 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -400 -270 -400 130 {}
 N -400 -330 -400 -420 {}
 N -400 190 -400 280 {}
@@ -26,7 +26,8 @@ C {lab_pin.sym} -400 -150 0 0 {name=l3 lab=vp}
 N -560 200 -360 200 {}
 N -360 200 -360 160 {}
 T {1/16 of M7: the PMOS starve
-gate follows vctrl} -520 -340 0 0 0.25 0.25 {}
+gate follows vctrl; a smaller
+mirror lags a vctrl step} -520 -340 0 0 0.25 0.25 {}
 T {1/16 of M3} -520 220 0 0 0.25 0.25 {}
 N -400 -420 200 -420 {}
 C {lab_pin.sym} -400 -420 2 0 {name=l4 lab=vdd}
@@ -34,11 +35,11 @@ N -560 -480 -520 -480 {}
 C {lab_pin.sym} -520 -480 0 0 {name=l5 lab=vdd}
 N -560 620 -520 620 {}
 C {lab_pin.sym} -520 620 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M7 l=0.26u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M7 l=0.26u w=9.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=M8 l=1u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M3 l=0.26u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M3 l=0.26u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 150 0 0 {name=M4 l=1u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -330 20 -420 {}
 N 180 -330 180 -420 {}
@@ -77,8 +78,9 @@ T {} -200 60 0 0 0.25 0.25 {}
 T {floor: long and narrow,
 a small current that
 sets the slow end} 200 300 0 0 0.25 0.25 {}
-T {2x min L for flicker; width sets
-band 0 at 105 ps a stage at slow} -120 300 0 0 0.25 0.25 {}
+T {2x min L for flicker; with M7 and
+the pair, sets band 0 fast enough
+for 600 MHz at slow once drawn} -120 300 0 0 0.25 0.25 {}
 N 20 -120 20 -75 {}
 N 20 -75 1160 -75 {}
 C {sg13g2_pr/cap_cmim.sym} 340 20 0 0 {name=C1 model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}

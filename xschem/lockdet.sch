@@ -66,7 +66,7 @@ C {lab_wire.sym} 360 -500 0 0 {name=l1 lab=ref_q}
 C {lab_pin.sym} 520 -500 0 1 {name=l32 lab=ref_qb}
 T {inv_2 pair: sharp copies, since the first
 inverter's edge is too slow, and the second
-drives a sample and the arming gate} 600 -515 0 0 0.2 0.2 {}
+drives a sample} 600 -515 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 280 -300 0 0 {name=xiref3 VDD=vdd VSS=vss prefix=sg13g2_ }
 T {inv_4: drives the
 stage's 4u/2u input} 240 -220 0 0 0.2 0.2 {}
@@ -126,8 +126,8 @@ the flip-flop's setup time. Every flip-flop input
 is a squared edge: with 300 ps edges a sample
 could sit in the master for 300 ps before resolving.} 300 -110 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1000 0 0 0 {name=xarm VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 940 -20 0 0 {name=l34 lab=ref_qb}
-C {lab_pin.sym} 940 20 0 0 {name=l35 lab=fb_qb}
+C {lab_pin.sym} 940 -20 0 0 {name=l34 lab=ref_n}
+C {lab_pin.sym} 940 20 0 0 {name=l35 lab=fb_n}
 C {lab_pin.sym} 1060 0 0 1 {name=l36 lab=armed}
 T {While ref and fb are both
 low, both samples reset
@@ -154,3 +154,8 @@ T {Only the rising edge of clr clears the flag. A miss
 holds RESET_B low from its comparison until ref and
 fb are both low (about 0.4 T), so a clear in that
 time leaves the flag set, and rst holds it set.} 1300 130 0 0 0.2 0.2 {}
+C {lab_wire.sym} 180 -300 0 0 {name=l60 lab=ref_n}
+C {lab_wire.sym} 180 300 0 0 {name=l61 lab=fb_n}
+T {armed from the first inverters: at the
+shortest window (fast, band 0) the flip-flops
+must leave reset well before the delayed edge} 900 40 0 0 0.2 0.2 {}

@@ -176,8 +176,8 @@ move up from below one period. The logic counts lock itself from lockdet's
 sticky miss flag, which it samples through two flops and clears once a clk_div
 cycle. It discards the three samples after each release and each hand-off,
 which still carry the state from before, hands off to clk_corr after two clean
-samples and opens the output and the duty loop once a sample taken after the
-hand-off is clean. Four samples with a miss drop lock. Bands switch a binary cap_cmim load on every stage and
+samples and opens the output once a sample taken after the hand-off is clean.
+The duty loop starts one clk_div cycle later, once the output is running. Four samples with a miss drop lock. Bands switch a binary cap_cmim load on every stage and
 on the replicas in htd and the lock detector, and scale the pump current, so
 the hold-off, the lock window and the loop gain track the stage delay.
 
@@ -233,17 +233,33 @@ and not two. The reference stop will end the run once the missing-edge
 detector exists.
 
 `loop.model_err_pct` compares the phase-domain model with the run on the decay
-of the preset error, from the fourth comparison up to the hand-off (the line's
-first pulse after preset is slow, see `doc/failures.rst`). The model starts
-from the run's first error less the run's static offset, with the parameters
-that the bench measured. Each decay's time constant is fitted to its
-cycle-to-cycle steps, so the run's static offset drops out. The figure is the
-larger of the difference of the two time constants over the model's and the
-RMS difference of the two decays, once the run's mean offset from the model is
-taken out, over the model's first error. A loop gain off by a factor of 2
-either way moves the time constant by 50 to 100% and fails it
-(`tests/test_measure.py`). Acquisition from vpreset, the band search and the
-duty loop from vmid are the model's and the logic bench's.
+of the preset error, from the fourth comparison up to the hand-off. The logic
+flags lock before the error has settled, so the level that the run decays to
+is fitted with the decay itself (offset plus amplitude times a ratio to the
+power of the cycle, `measure.decay_offset`), and the model starts from the
+run's first error less that offset, with the parameters that the bench
+measured. The figure is the larger of the difference of the two fitted time
+constants over the model's and the RMS difference of the two decays over the
+model's first error. A loop gain off by a factor of 2 either way moves the
+time constant by 50 to 100% and fails it (`tests/test_measure.py`).
+Acquisition from vpreset, the band search and the duty loop from vmid are the
+model's and the logic bench's.
 
-Wire loads before layout are capacitors named `Cw*`, 0.2 fF per um of expected
-route plus 1 fF a fanout.
+The line is drawn (`layout/vcdl.tcl`, a Magic script that places the kit's
+devices and wires them by hand), and every bench that uses the line simulates
+its extraction, capacitance only: eight stages in a row at 15.5 um pitch with
+their seven band capacitors in two rows above the transistors, and the two
+trimmed cells at the end. The stage outputs carry 8.1 to 9.0 fF of extracted
+wiring and plate parasitics against the 4 fF that the schematic had assumed,
+and the line ran 23% slower at the top of band 0 at slow than its schematic,
+so the starving pair and the inverter were widened (M3 and M7 by 1.5, M1 and
+M2 by 1.33) and the line drawn again. Routes from the line to the circuits
+around it are still estimates, capacitors named `Cw*` (0.2 fF per um of
+expected route plus 1 fF a fanout) in `spice/dll_core.sp` and `spice/pwcl.sp`,
+and the same values stand in the benches' own decks (`runner.LINE_ROUTES`).
+
+The odd stages rest high while the line rests low, so their band capacitors'
+bottom plates would leak to ground and load the stage once on the first edge
+after a release. Those stages (`dstagek`) carry a minimum pmos from each
+bottom plate to the output, on while its band is off, and the line's first
+pulse is as fast as the rest (`doc/failures.rst`).
