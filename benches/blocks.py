@@ -434,7 +434,9 @@ def line_deck(env, band, vmid, loads, data, arrival="v(p8r)"):
     deck.instance("pgen8", "pgen", **{"in": "tc"}, out="p8")
     deck.instance("pgenr", "pgen", **{"in": "tr"}, out="p8r")
     deck.add("Cwp8 p8 0 5f", "Cwp8r p8r 0 5f", f"Cmainset p8 0 {loads['htd_set']:.4e}",
-             f"Creplset p8r 0 {loads['htd_set']:.4e}", f".option trtol={line.TRTOL}")
+             f"Creplset p8r 0 {loads['htd_set']:.4e}",
+             # KLU gave band 0 at slow the same edges in 6% less time
+             f".option trtol={line.TRTOL} klu")
     control = [f"tran {line.STEP:.3e} {stop:.5e}", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {data} v(line_g) {arrival}"]
     return deck.text(control)
@@ -536,7 +538,8 @@ def set_path(gate, pulse, replica, limit=400e-12):
 def netlist_source(text):
     """'extracted' when the netlist holds a cell that Magic wrote, else 'schematic'. signoff hands
     every bench one merged file, so its name does not tell."""
-    return "extracted" if re.search(r"(?im)^\*.*file created from \S+\.ext\b", text) else "schematic"
+    written = r"(?im)^\*.*file created from \S+\.ext\b|^\* \S+, extracted by Magic\s*$"
+    return "extracted" if re.search(written, text) else "schematic"
 
 
 def cpu_seconds(names):

@@ -137,6 +137,8 @@ def case_deck(env, data_file, band, vctrl, period):
         f"vsrc src 0 pwl({pwl})",
         *front_lines(vdd, "0")[1:],
         *pwcl_lines(),
+        # KLU, as in the line decks
+        ".option klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -12,12 +12,11 @@ import measure  # noqa: E402
 
 BANDS = range(8)
 # Edges at each vctrl point, the last one timed. The first edge after a vctrl step runs slow
-# (up to 35 ps in band 0 at typ), so every point gets one edge to settle. From the operating
-# point, the off band capacitors of the stages whose outputs rest high take the whole
-# capacitor on the first falling edges (doc/failures.rst, the line's first pulse): band 0 at
-# the slow end loses its first pulse and comes within 5% after three more edges (2.12, 1.88,
-# 1.82 ns at typ), so the first point gets six.
-EDGES = (6, 2, 2, 2, 2, 2, 2, 2)
+# while the stages' starving nodes settle, most at the low end of the window (86 ps in band 0
+# at typ after the step to the second point, and 127 ps at the third point cold, on the drawn
+# line), so every point gets one edge to settle and the three lowest points two. The first
+# point starts from the operating point.
+EDGES = (3, 3, 3, 2, 2, 2, 2, 2)
 TOP_PERIOD = 0.55
 WINDOW_MARGIN = 0.35
 SHRINK_FLOOR = 60e-12

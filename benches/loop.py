@@ -28,7 +28,7 @@ FIRST_EDGE = 0.5e-9
 # the line starts this much fast, so the first detector event is a feedback edge (early)
 PRESET_ERROR = 100e-12
 
-MAIN_CYCLES = 170
+MAIN_CYCLES = 150
 FINE_CYCLES = 10
 MAIN_STEP = 33e-12
 FINE_STEP = 8e-12

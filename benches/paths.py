@@ -104,6 +104,8 @@ def pqg_deck(env, data_file, band, vctrl, vc1, lock_period):
         "xfrc force frcs vdd 0 sg13g2_buf_1",
         *front_lines(vdd, source),
         *pwcl_lines(),
+        # KLU, as in the line decks
+        ".option klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -60,6 +60,8 @@ def trim_deck(env, points, band, files):
         "Cwp4 p4 0 14f",
         "Cwp8 p8 0 10f",
         "Cwp8r p8r 0 10f",
+        # KLU, as in the line decks
+        ".option klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

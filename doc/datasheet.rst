@@ -117,9 +117,23 @@ g + 2q - p is 99.1 ps. The line then runs at about 170 ps a stage, and the trimm
 cover the few tens of picoseconds by which its delay at vmid differs from
 that point.
 
+Drawn line
+----------
+
+The line (vcdl: eight stages, their band capacitors and the two trimmed cells)
+is drawn in Magic from ``layout/vcdl.tcl`` and takes 141.0 by 9.9 um
+(1396 um2). The stages sit in a row at 15.5 um pitch with their seven
+capacitor units in two rows above the transistors, and tap 4, tap 8, tc and tr
+leave at the lower edge. Every bench that uses the line simulates its
+extraction (capacitance only, 321 fF of wiring in all, about 8 to 9 fF on each
+stage output).
+
+.. image:: vcdl_layout.png
+   :alt: The drawn line, in two halves: stages 1 to 4 above, stages 5 to 8 and the trimmed cells below
+
 Known limits of this revision
 -----------------------------
 
-The missing-edge detector, duty monitor and layout are not built, and the
-logic has not been through the flow. Their rows, and every row still missed,
+The missing-edge detector and duty monitor are not built, and the logic has
+not been through the flow. Their rows, and every row still missed,
 stand in ``signoff/pending`` with the best figure so far.

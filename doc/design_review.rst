@@ -109,7 +109,7 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        at risk.
      - degrades CI margin
      - Superseded by DR-23: the loop bench is one transistor run from preset
-       codes and voltages with a phase error, 170 cycles and ten fine cycles,
+       codes and voltages with a phase error, 150 cycles and ten fine cycles,
        and the duty loop from vmid is the model's.
      - loop bench (``loop.main_minutes``, ``loop.fine_minutes``); run times in
        the README
@@ -222,8 +222,9 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        factor of 2 passed.
      - breaks model_agreement in substance
      - The model is compared with the transistor run on the decay of its preset
-       error. The figure is the larger of the RMS difference over the decay's
-       amplitude and the difference of the fitted time constants.
+       error, from the level that the run's decay is fitted to settle at. The
+       figure is the larger of the RMS difference over the decay's amplitude
+       and the difference of the fitted time constants.
      - ``loop.model_err_pct``; ``tests/test_measure.py`` (factor of 2 either
        way fails, swapped sign fails)
    * - DR-18

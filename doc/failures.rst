@@ -553,10 +553,16 @@ the replica's set pulse was 1652 ps at the top of the window, against 1490 ps
 on the schematic. Hand runs of the band 0 deck on the extracted netlist at
 slow, with the starving devices and the inverter scaled, gave 1501 ps with the
 starving pair 1.33 times wider, 1466 ps at 1.5 times, 1366 ps at 2 times, and
-1379 ps at 1.5 times with the inverter 1.33 times wider. Fix: M3 and M7 are
-1.5 times wider (three fingers each) and M1 and M2 1.33 times, and the line is
-drawn again at the same pitch. The redrawn outputs carry 8.1 to 9.0 fF, since
-the wider inverter's gate adds to the stage before.
+1379 ps at 1.5 times with the inverter 1.33 times wider. First fix: M3 and M7
+1.5 times wider (three units each) and M1 and M2 1.33 times, drawn again at
+the same pitch. The redrawn outputs carry 8.1 to 9.0 fF, since the wider
+inverter's gate adds to the stage before, and the line bench then gave
+618.7 MHz at slow, 3.1% over 600 MHz, which left band 0 slower than one period
+at vsearch: the loop and model benches found no band for the search at slow
+(a signoff run of that first drawing, which was never committed). Second fix:
+M3 and M7 twice their schematic widths of the first drawing (four units), in
+taller fingers at the same pitch, which a hand run on that extraction put at
+1320 against 1415 ps at the top of band 0.
 
 Starving mirror slow after a vctrl step
 ---------------------------------------

@@ -203,6 +203,9 @@ def test_line_rows_garbled_record_fails(damage):
 def test_netlist_source_from_magic_header():
     assert netlist_source("* NGSPICE file created from vcdl.ext - technology: ihp-sg13g2\n.subckt vcdl a\n") == "extracted"
     assert netlist_source("** sch_path: /x/dstage.sch\n.subckt dstage in out\n") == "schematic"
+    # signoff's merged netlist names the extracted cell in a comment of its own
+    assert netlist_source("* The cells of bench line\n* vcdl, extracted by Magic\n.subckt vcdl in\n") == "extracted"
+    assert netlist_source("* vcdl, drawn but not extracted by Magic yet\n") == "schematic"
     # the words in a device comment are not Magic's header
     assert netlist_source(".subckt a x\nM1 x x 0 0 n w=1u * file created from a.ext\n") == "schematic"
 

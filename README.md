@@ -195,8 +195,8 @@ detectors' reset and set inputs stand as capacitors, each measured in a small
 deck of its own, and the line gate g and the replica's set path, timed once in
 the paths deck, are added to every point, so the table holds the feedback
 delay from the receiver's output to the replica detector's. Each band deck
-gives every point one edge to settle after its vctrl step, and the first
-point five (see "Line's first pulse after preset" in `doc/failures.rst`). The
+gives every point one edge to settle after its vctrl step, and the first two
+points two (the starving nodes settle slowest at the low end of the window). The
 detector bench finds its lock points with the same decks, in the band that
 the loop's search would take.
 
@@ -215,7 +215,7 @@ release, as in the real sequence. Note that dpump presets vc1 to vmid while
 pwcl_en is low, so the acquisition runs at vmid whatever vc1 the run starts
 from, and the duty loop moves vc1 only once the output opens.
 
-The run goes on for 170 reference cycles at up to 33 ps a step: the first
+The run goes on for 150 reference cycles at up to 33 ps a step: the first
 detector event is a feedback edge, the preset error decays, the logic counts
 its clean samples, hands off to clk_corr and opens the output, and both loops
 settle. It stops 0.15 T after a reference edge, where clk_corr has been set
@@ -252,8 +252,8 @@ their seven band capacitors in two rows above the transistors, and the two
 trimmed cells at the end. The stage outputs carry 8.1 to 9.0 fF of extracted
 wiring and plate parasitics against the 4 fF that the schematic had assumed,
 and the line ran 23% slower at the top of band 0 at slow than its schematic,
-so the starving pair and the inverter were widened (M3 and M7 by 1.5, M1 and
-M2 by 1.33) and the line drawn again. Routes from the line to the circuits
+so the starving pair and the inverter were widened (M3 and M7 to twice their
+width, M1 and M2 by 1.33) and the line drawn again at the same pitch. Routes from the line to the circuits
 around it are still estimates, capacitors named `Cw*` (0.2 fF per um of
 expected route plus 1 fF a fanout) in `spice/dll_core.sp` and `spice/pwcl.sp`,
 and the same values stand in the benches' own decks (`runner.LINE_ROUTES`).
