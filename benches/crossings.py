@@ -156,6 +156,21 @@ def collect(bench, corner, drawn=False):
     return {"figures": figures, "rows": rows}
 
 
+def summary_lines(results, all_met):
+    """The page's summary: runs that did not complete and rows missed, each under its label."""
+    broken = [(label, result["error"]) for label, result in results.items() if "error" in result]
+    misses = [(label, f"{row} {what}") for label, result in results.items() if "rows" in result
+              for row, status, what in result["rows"] if missed(status)]
+    lines = ["", "Summary", "-------", "", f"Of {len(results)} runs, {len(results) - len(broken)} completed."]
+    if not broken and not misses:
+        lines += [all_met]
+    if broken:
+        lines += ["", "Runs that did not complete:", ""] + [f"- {label}: {error}" for label, error in broken]
+    if misses:
+        lines += ["", "Rows missed:", ""] + [f"- {label}: {text}" for label, text in misses]
+    return lines
+
+
 def describe(result):
     if "error" in result:
         return "did not run", result["error"]
@@ -195,19 +210,8 @@ def report(results):
     for corner, (process, vdd, temp, passives) in CROSSINGS.items():
         lines += [f"   * - ``{corner}``", f"     - {process}", f"     - {vdd}", f"     - {temp}", f"     - {passives}"]
 
-    broken = [(key, result["error"]) for key, result in results.items() if "error" in result]
-    misses = [(key, f"{row} {what}") for key, result in results.items() if "rows" in result
-              for row, status, what in result["rows"] if missed(status)]
-    lines += ["", "Summary", "-------", "",
-              f"Of {len(results)} runs, {len(results) - len(broken)} completed."]
-    if not broken and not misses:
-        lines += ["Every row judged at a crossing was met."]
-    if broken:
-        lines += ["", "Runs that did not complete:", ""]
-        lines += [f"- {bench} at ``{corner}``: {error}" for (bench, corner), error in broken]
-    if misses:
-        lines += ["", "Rows missed:", ""]
-        lines += [f"- {bench} at ``{corner}``: {text}" for (bench, corner), text in misses]
+    lines += summary_lines({f"{bench} at ``{corner}``": result for (bench, corner), result in results.items()},
+                           "Every row judged at a crossing was met.")
 
     lines += [
         "",
@@ -251,19 +255,8 @@ def report_drawn(results):
         "and it judged " + ", ".join(DRAWN_ROWS) + ".",
     ]
 
-    broken = [(corner, result["error"]) for corner, result in results.items() if "error" in result]
-    misses = [(corner, f"{row} {what}") for corner, result in results.items() if "rows" in result
-              for row, status, what in result["rows"] if missed(status)]
-    lines += ["", "Summary", "-------", "",
-              f"Of {len(results)} runs, {len(results) - len(broken)} completed."]
-    if not broken and not misses:
-        lines += ["Every row judged on the drawn line was met."]
-    if broken:
-        lines += ["", "Runs that did not complete:", ""]
-        lines += [f"- ``{corner}``: {error}" for corner, error in broken]
-    if misses:
-        lines += ["", "Rows missed:", ""]
-        lines += [f"- ``{corner}``: {text}" for corner, text in misses]
+    lines += summary_lines({f"``{corner}``": result for corner, result in results.items()},
+                           "Every row judged on the drawn line was met.")
 
     lines += [
         "",

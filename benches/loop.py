@@ -371,6 +371,20 @@ def duty_point_vc1(params):
     return float(np.interp(params.duty_point, delay[::-1], vc1[::-1]))
 
 
+def decay_level(decay, settled, step):
+    """The level that the preset error decays to before the hand-off, in s, and whether it was
+    fitted. The model has no static offset, and the logic flags lock before the error has
+    settled, so the level comes from the decay's own fit. A decay that spans less than one time
+    constant (a slow band at fast) can't tell its level from its amplitude, and then the run's
+    settled error less the hand-off step stands in."""
+    try:
+        return decay_offset(decay), True
+    except ValueError as error:
+        if "less than one time constant" not in str(error):
+            raise BenchError(f"preset error's decay: {error}") from None
+        return settled - step, False
+
+
 def model_decay(params, band, first_error, cycles):
     """The model's phase error over the acquisition from a start whose first comparison is
     first_error, pumps and vc1 as in the run before the hand-off."""
@@ -427,13 +441,9 @@ def run_loop(env, params, folder):
     # model against the run on the preset error's decay, the static offset taken out by the fit
     if decay.size < DECAY_CYCLES:
         raise BenchError(f"only {decay.size} comparisons before the hand-off to set against the model")
-    # the model has no static offset, and the run flags lock before its error has settled, so
-    # the level that the run decays to before the hand-off comes from the decay's own fit
-    try:
-        offset = decay_offset(decay)
-    except ValueError as error:
-        raise BenchError(f"preset error's decay: {error}") from None
+    offset, fitted = decay_level(decay, figures["run_end_offset_ps"] * 1e-12, figures.get("handoff_step_ps", 0.0) * 1e-12)
     figures["decay_offset_ps"] = offset * 1e12
+    figures["decay_offset_fitted"] = int(fitted)
     modelled = model_decay(params, band, decay[0] - offset, decay.size)
     try:
         agreement = decay_agreement_pct(decay, modelled, offset)

@@ -214,3 +214,19 @@ def test_handoff_step_carries_each_side_to_the_handoff():
     assert figures["handoff_step_ps"] == pytest.approx(20, abs=1.5)
     flat = edge_wave(-100 * PS * 0.9 ** cycles, [0.7, 0.65], handoff)
     assert loop.run_figures(flat, 1.2, loop.sequence(flat, 1.2))[0]["handoff_step_ps"] == pytest.approx(0, abs=1.5)
+
+
+def test_decay_level_fitted_or_settled():
+    # a decay over three time constants gives its own level, not the settled one
+    decay = -70 * PS * 0.9 ** np.arange(37) - 27 * PS
+    level, fitted = loop.decay_level(decay, -10 * PS, 5 * PS)
+    assert fitted and level == pytest.approx(-27 * PS, abs=0.05 * PS)
+    # under one time constant, the settled error less the hand-off step stands in
+    slow = -70 * PS * 0.98 ** np.arange(37) - 27 * PS
+    level, fitted = loop.decay_level(slow, -30 * PS, 4 * PS)
+    assert not fitted and level == pytest.approx(-34 * PS)
+    level, fitted = loop.decay_level(slow, -30 * PS, -4 * PS)
+    assert level == pytest.approx(-26 * PS)
+    # a garbled decay fails the bench
+    with pytest.raises(loop.BenchError, match="non-finite"):
+        loop.decay_level(np.array([-70, np.nan, -50, -40, -35]) * PS, -30 * PS, 0.0)

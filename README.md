@@ -236,7 +236,10 @@ detector exists.
 of the preset error, from the fourth comparison up to the hand-off. The logic
 flags lock before the error has settled, so the level that the run decays to
 is fitted with the decay itself (offset plus amplitude times a ratio to the
-power of the cycle, `measure.decay_offset`), and the model starts from the
+power of the cycle, `measure.decay_offset`). Where the decay before the
+hand-off spans less than one time constant, as in a slow band at fast, the fit
+can't tell the level from the amplitude, and the run's settled error less the
+hand-off step stands in (`loop.decay_offset_fitted` is then 0). The model starts from the
 run's first error less that offset, with the parameters that the bench
 measured. The figure is the larger of the difference of the two fitted time
 constants over the model's and the RMS difference of the two decays over the
