@@ -586,3 +586,15 @@ now shorter. Fix: the arming gate takes the first inverter's outputs (ref_n,
 fb_n), about two gate delays earlier, and the bench's five rows are met at
 typ, slow and fast again (hand runs of the lockdet bench, schematic).
 
+
+Decay too short to fit its level at fast
+----------------------------------------
+On the drawn line the search takes band 5 at fast, where the main loop's gain
+is low (a about 0.03), and the preset error decays with a time constant of
+about 35 cycles. The logic hands off at cycle 42, so the 37 comparisons before
+the hand-off span about one time constant, and the fit of the decay's level
+could not tell the level from the amplitude. The loop bench stopped there, and
+CI's loop rows at fast gave no value (.ci/run of commit 4915635). Fix: where
+the decay spans less than one time constant, the run's settled error less the
+hand-off step stands in for the level, as it did before the fit, and the bench
+prints which it used (``loop.decay_offset_fitted``).

@@ -43,91 +43,86 @@ and the 30% reference at 600 MHz (about 2.4 d) died in the line before tap 8
 ## Results
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. This revision
-ends SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
+ends SIGNOFF OPEN for the whole loop (`signoff/dll.toml`), with every unmet or
+unbuilt row in `signoff/pending`, and SIGNOFF PASS for the drawn line
+alone (`signoff/vcdl.toml`).
 
-Every figure below comes from the schematic with estimated wire loads (no
-layout is drawn yet), from `.ci/run` on a clean clone of commit af63cca, which
-runs `signoff run signoff/dll.toml`. Model figures are the phase-domain
-model's, at the parameters that its own bench measured at that corner. Loop
-figures come from the one transistor run of the loop bench and its ten fine
-cycles.
+Every figure below comes from `.ci/run` on a clean clone of commit 9f61631. The
+line is simulated from the extraction of its layout (capacitance only) in every
+bench that uses it; the other blocks are schematics, with estimated wire loads
+on the routes between them. Model figures are the phase-domain model's, at the
+parameters that its own bench measured at that corner. Loop figures come from
+the one transistor run of the loop bench and its ten fine cycles.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_fmax, highest locked frequency (600 MHz or more) | line bench | 935.4 MHz | 653.4 MHz | 1290.5 MHz | yes |
-| band_fmin, lowest locked frequency (300 MHz or less) | line bench | 125.0 MHz | 79.5 MHz | 198.8 MHz | yes |
-| band_overlap (10% or more) | line bench | 56.1% | 47.4% | 60.9% | yes |
-| lock_time, cold start with the search (512 cycles or less) | model | 208 | 248 | 208 | yes |
-| bandwidth over fref, both loops together (0.05 or less) | model | 0.0264 | 0.0272 | 0.0276 | yes |
-| duty_model, 60% input at 300 and 600 MHz (2% or less) | model | 0.35% | 1.07% | 0.36% | yes |
-| lock_typ, lock_corners (locked) | loop run | 1 | 1 (after one retry) | 1 (after one retry) | yes |
-| duty, output duty minus 50% (2% or less) | loop run, fine cycles | 0.15% | 1.38% | 1.01% | yes |
-| phase_error at the detector (50 ps or less) | loop run, fine cycles | 11.0 ps | 34.6 ps | 9.9 ps | yes |
-| jitter, peak to peak at the buffer (20 ps or less) | loop run, fine cycles | 2.8 ps | 8.8 ps | 1.5 ps | yes |
-| min_pulse at the hand-off and on the output (40% or more) | loop run | 48.4% | 48.3% | 48.5% | yes |
-| power at typ (8 mW or less) | loop run, fine cycles | 2.87 mW | | | yes |
-| model_agreement on the preset error's decay (20% or less) | loop run and model | 3.9% | 17.6% | 12.2% | yes |
+| band_fmax, highest locked frequency (600 MHz or more) | line bench, extracted line | 960.5 MHz | 666.0 MHz | 1333.1 MHz | yes |
+| band_fmin, lowest locked frequency (300 MHz or less) | line bench, extracted line | 136.2 MHz | 89.4 MHz | 214.3 MHz | yes |
+| band_overlap (10% or more) | line bench, extracted line | 80.7% | 76.7% | 83.5% | yes |
+| stage_range, stage delay span 208 to 417 ps covered (100%) | vcdl bench, extracted line alone | 100% | 100% | 100% | yes |
+| lock_time, cold start with the search (512 cycles or less) | model | 208 | 248 | 216 | yes |
+| bandwidth over fref, both loops together (0.05 or less) | model | 0.0145 | 0.0197 | 0.0410 | yes |
+| duty_model, 60% input at 300 and 600 MHz (2% or less) | model | 0.33% | 1.00% | 0.36% | yes |
+| lock_typ, lock_corners (locked) | loop run, extracted line | 1 | 1 | 1 | yes |
+| duty, output duty minus 50% (2% or less) | loop run, fine cycles | 0.71% | 1.06% | 1.33% | yes |
+| phase_error at the detector (50 ps or less) | loop run, fine cycles | 8.2 ps | 27.1 ps | 6.5 ps | yes |
+| jitter, peak to peak at the buffer (20 ps or less) | loop run, fine cycles | 3.6 ps | 2.1 ps | 1.6 ps | yes |
+| min_pulse at the hand-off and on the output (40% or more) | loop run | 48.8% | 47.5% | 48.4% | yes |
+| power at typ (8 mW or less) | loop run, fine cycles | 3.42 mW | | | yes |
+| model_agreement on the preset error's decay (20% or less) | loop run and model | 5.7% | 27.3% | 21.3% | no (slow, fast) |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
-The loop run at typ hands off at reference cycle 50 and opens the output at
-cycle 74. The preset error (-202 ps at the fourth comparison, after the line's
-slow first pulse) decays with a time constant of 13.3 cycles against the
-model's 12.9. At slow and fast the first attempt fails its early check,
-because the line's first pulse after preset is late (the off band capacitors'
-floating bottom plates, see `doc/failures.rst`), so the logic presets to
-vpreset and acquires again. That attempt hands off at cycle 98 and opens the
-output at cycle 122 at slow (decay 22.6 cycles against the model's 19.2), and
-at cycles 106 and 130 at fast (15.1 against 17.2). The ten fine cycles
-continue the run's phase error within 3.5 ps of its last cycles. The lock
-detector's miss flag stays low from the hand-off on at every corner.
+The loop run hands off at reference cycle 42 and opens the output at cycle 66
+at every corner, on the first attempt: the line's first pulse after preset is
+now as fast as the rest. At typ the search takes band 2 (the line is faster
+than before it was drawn and widened) and the preset error of -91 ps decays
+with a time constant of 20.4 cycles against the model's 21.6. At slow, band 0,
+the run's decay is 12.2 cycles against the model's 16.7, because the pump
+moves vctrl a third further for each picosecond of error in the loop than its
+DC current gives the model (`signoff/pending`). At fast the search takes band 5, where the main loop's gain is low, and the decay before the hand-off spans less than one time constant, so its level is taken from the settled error less the hand-off step; the run's 17.3 cycles stand against the model's 21.9. Note that model_agreement is therefore missed at slow and fast. The ten fine
+cycles continue the run's phase error within 1.6 ps, and the lock detector's
+miss flag stays low from the hand-off on.
 
-Note that the duty loop has not settled when the fine cycles are taken, at any
-corner: the duty pump kicks vc1 up when the output opens (see
-`doc/failures.rst`) and then pulls it down over about a hundred cycles, so the
-duty figures are those of a loop still moving (vc1 0.50, 0.71 and 0.76 V at
-the end at typ, slow and fast).
-
-![Loop run at the typical corner (.ci/run of af63cca): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
+![Loop run at the typical corner (.ci/run of 9f61631): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
 
 Budgets of the plan held as rows of the project's own configuration:
 
 | Row (budget of the plan) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| reset_path, q (180 ps or less at slow) | htd bench | | 173.1 ps | | yes |
-| line_gate, g (40 ps or less at slow) | htd bench | | 28.6 ps | | yes |
-| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench | 44.2% | 47.5% | 43.8% | yes |
-| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench | 19.7 ps | 21.4 ps | 19.2 ps | yes |
+| reset_path, q (180 ps or less at slow) | htd bench | | 167.6 ps | | yes |
+| line_gate, g (40 ps or less at slow) | htd bench | | 28.0 ps | | yes |
+| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench | 41.7% | 42.7% | 43.6% | yes |
+| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench | 23.1 ps | 10.5 ps | 22.0 ps | yes |
 | lock_hold, lock_release, lock_offset, lock_kept (1, 1, 2, 1) | lockdet bench | 1, 1, 2, 1 | 1, 1, 2, 1 | 1, 1, 2, 1 | yes |
-| lock_edges, slowest edge at a flip-flop pin (60 ps or less) | lockdet bench | 29.9 ps | 40.2 ps | 23.6 ps | yes |
+| lock_edges, slowest edge at a flip-flop pin (60 ps or less) | lockdet bench | 23.9 ps | 30.9 ps | 18.6 ps | yes |
 | detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench | 108.1 ps | 149.3 ps | 80.6 ps | yes |
 | duty_pump_match, dpump mismatch (4% or less) | dpump bench | 0.95% | 1.03% | 1.03% | yes |
-| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.058 to 0.143 | 0.055 to 0.144 | 0.043 to 0.150 | yes |
-| handoff_step, feedback step at the hand-off (30 ps or less) | loop run | 7.5 ps | 12.9 ps | 3.2 ps | yes |
-| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench | | 8.9% | | no |
+| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.036 to 0.078 | 0.044 to 0.104 | 0.030 to 0.214 | yes |
+| handoff_step, feedback step at the hand-off (30 ps or less) | loop run | 1.4 ps | 3.6 ps | 2.9 ps | yes |
+| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, extracted line | | 11.0% | | yes |
 
 The model bench also gives the duty loop's gain b at the 600 MHz lock point
-(0.030, 0.029 and 0.036 at typ, slow and fast, against the plan's 0.035 to
-0.04; the dpump leaf bench's own estimate is 0.035, 0.037 and 0.041) and the
-cycles from a cold start to ready (304, 344 and 304).
+(0.024, 0.031 and 0.031 at typ, slow and fast, against the plan's 0.035 to
+0.04) and the cycles from a cold start to ready (304, 344 and 312). The drawn
+line takes 1396 um2 and carries 321 fF of extracted wiring (`signoff run
+signoff/vcdl.toml`); at the crossings slow and cold and fast and hot at low
+supply, the line bench on the extracted line gives 664.1 and 1030 MHz at the
+top and 92.8 and 204.2 MHz at the bottom (`doc/crossings_drawn.rst`, runs of
+commit 4915635's tree).
 
 ![Line tuning, typical corner](doc/line_tuning.png)
 
 Run times in that `.ci/run`, eight cores, every bench at once: `make check`
-took 32 minutes of wall time and 142.9 CPU-minutes, inside the plan's 45
-minutes but not its 130 CPU-minutes. On the same machine the `.ci/run` of the
-commit before it (the same benches but for the pfd deck's time step) took
-27 minutes and 121.1 CPU-minutes, and that of commit 52ef046, which changed
-only documents and gave the same figures, 30 minutes and 137.2 CPU-minutes,
-and that of commit cdc8997 (a parsing change in the block measurements, same
-figures again) 27 minutes and 124.7 CPU-minutes; every bench's CPU time moved
-by 10 to 25% from run to run. One set of block
-measurements took 4.9 to 5.8 CPU-minutes a corner in the model bench across
-those runs (4.2 to 4.6 in `signoff sim` runs with three other benches
-running), and the line, model and loop benches each make their own. The loop
-run took 13.3 to 17.3 minutes at typ and slow and 16.5 to 20.2 at fast for
-170 cycles, and the ten fine cycles 1.7 to 2.0 minutes. See `signoff/pending`
-for both budgets.
+took 39 minutes 52 seconds of wall time and 198.9 CPU-minutes, inside the
+plan's 45 minutes but over both its 130 CPU-minutes and the 160 that CI may
+use; a 2-core machine would need about 100 of its 120 minutes. The extracted
+line doubled the cost of every line deck (29 to 38 CPU-seconds a band against
+13 to 22 on the schematic), and one set of block measurements now takes 7 to
+9 CPU-minutes a corner, which the line, model and loop benches each make. The
+loop run took 14.4 to 19.1 minutes for 150 cycles and the ten fine cycles 2.4
+to 2.7 minutes. The planted faults took 8.3 minutes, most of it the model
+bench at fast. See `signoff/pending` for both budgets.
 
 ## Commands
 
@@ -147,7 +142,7 @@ prints `signoff/pending`.
 
 The project needs these tools on the machine: `signoff` (the sign-off command;
 only its last line `SIGNOFF PASS` is signed off), ngspice 45 with OSDI and
-XSPICE d_cosim, Icarus Verilog 13, xschem, the IHP SG13G2 kit under
+XSPICE d_cosim, Icarus Verilog 13, xschem, Magic, KLayout and netgen, the IHP SG13G2 kit under
 `PDK_ROOT`, GNU make and Python 3 with NumPy, SciPy, Matplotlib, pytest and
 cocotb.
 
@@ -156,7 +151,8 @@ cocotb.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, one block a file |
-| `spice/` | `vcdl`, `pwcl` and `dll_core`, which connect the leaves and add wire loads |
+| `spice/` | `vcdl`, `pwcl` and `dll_core`, which connect the leaves and add wire loads on the routes between them |
+| `layout/` | the Magic script that draws the line (`make layout`) and the script for its picture |
 | `benches/` | the line and model bench (`blocks.py`), the detector, trimmed-cell and loop benches, the ngspice runner (`runner.py`), the measurement code, leaf benches in `leaf/`, the d_cosim wrapper in `cosim/`, the behavioural loop in `behavioural/` |
 | `model/` | phase-domain model and its corner table |
 | `rtl/`, `tb/` | SystemVerilog logic and its cocotb bench |
