@@ -11,8 +11,8 @@ import line  # noqa: E402
 from blocks import bias_levels, line_loads, measure_band  # noqa: E402
 from runner import BenchError, defined_subcircuits, kit_cells, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
-from paths import (EDGE, LOAD_CELLS, ROOT, band_levels, environment, front_lines,  # noqa: E402
-                   measure_pqg, pwcl_lines)
+from paths import (EDGE, LOAD_CELLS, band_levels, environment, front_lines, measure_pqg,  # noqa: E402
+                   pwcl_lines)
 
 # 300 MHz is the worst case for a hold-off that must stay under T/2, 600 MHz for one over 0.4 T
 FREQUENCIES = {"typ": (600e6, 300e6), "slow": (600e6,), "fast": (300e6,)}

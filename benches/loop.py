@@ -11,8 +11,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (average_power, crossings, decay_agreement_pct, decay_offset, duty_cycles,  # noqa: E402
-                     narrowest_phase, read_wrdata, tie_pp)
+from measure import (ShortDecay, average_power, crossings, decay_agreement_pct, decay_offset,  # noqa: E402
+                     duty_cycles, narrowest_phase, read_wrdata, tie_pp)
 from runner import ROOT, BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
 
 LOGIC_SOURCES = ["benches/cosim/dll_logic_cosim.sv", "rtl/sync2.sv", "rtl/dll_logic.sv"]
@@ -379,10 +379,10 @@ def decay_level(decay, settled, step):
     settled error less the hand-off step stands in."""
     try:
         return decay_offset(decay), True
-    except ValueError as error:
-        if "less than one time constant" not in str(error):
-            raise BenchError(f"preset error's decay: {error}") from None
+    except ShortDecay:
         return settled - step, False
+    except ValueError as error:
+        raise BenchError(f"preset error's decay: {error}") from None
 
 
 def model_decay(params, band, first_error, cycles):
@@ -441,7 +441,8 @@ def run_loop(env, params, folder):
     # model against the run on the preset error's decay, the static offset taken out by the fit
     if decay.size < DECAY_CYCLES:
         raise BenchError(f"only {decay.size} comparisons before the hand-off to set against the model")
-    offset, fitted = decay_level(decay, figures["run_end_offset_ps"] * 1e-12, figures.get("handoff_step_ps", 0.0) * 1e-12)
+    settled = figures["run_end_offset_ps"] * 1e-12
+    offset, fitted = decay_level(decay, settled, figures.get("handoff_step_ps", 0.0) * 1e-12)
     figures["decay_offset_ps"] = offset * 1e12
     figures["decay_offset_fitted"] = int(fitted)
     modelled = model_decay(params, band, decay[0] - offset, decay.size)

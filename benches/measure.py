@@ -230,6 +230,10 @@ def decay_ratio(errors_s):
     return float(ratio)
 
 
+class ShortDecay(ValueError):
+    """A decay too short to tell its level from its amplitude."""
+
+
 def decay_offset(errors_s):
     """Static offset of a decay, in s, from errors_s fitted as offset + amplitude * ratio**n.
 
@@ -253,7 +257,7 @@ def decay_offset(errors_s):
     if not 0 < ratio < 0.999 or abs(amplitude) < 0.1:
         raise ValueError(f"decay: the errors do not decay to a level (ratio {ratio:.4f} a cycle)")
     if ratio ** (errors.size - 1) > math.exp(-1):
-        raise ValueError(f"decay: {errors.size} cycles are less than one time constant")
+        raise ShortDecay(f"decay: {errors.size} cycles are less than one time constant")
     return float(offset) * scale
 
 

@@ -7,7 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from runner import BenchError, defined_subcircuits, environment, kit_cells, line_routes, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
 
-ROOT = Path.cwd()
 EDGE = 50e-12
 LOCK_PERIOD = 1 / 600e6
 SIGNALS = ("v(rxo)", "v(line_g)", "v(t4)", "v(tc)", "v(clk_corr)")

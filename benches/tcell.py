@@ -11,7 +11,6 @@ from runner import BenchError, defined_subcircuits, environment, kit_cells, line
 from measure import crossings, read_wrdata  # noqa: E402
 from paths import band_levels, measure_pqg  # noqa: E402
 
-ROOT = Path.cwd()
 EDGE = 50e-12
 PERIOD = 3e-9
 WINDOW_EDGE = 0.35
