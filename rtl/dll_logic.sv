@@ -246,9 +246,11 @@ module dll_logic (
 
   // registered outputs
   // preset comes up one cycle after out_en falls (DROP), so the output gate is shut before the line is cleared.
+  // rst_n sets it at once and it stays up through the flush, because clk_div may not run at all
+  // before the reference arrives and the core must not start from whatever the supply ramp left.
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
-      preset      <= 1'b0;
+      preset      <= 1'b1;
       cp_en       <= 1'b0;
       sel_corr    <= 1'b0;
       out_en      <= 1'b0;

@@ -49,7 +49,7 @@ Cwmclr miss_clr vss 21f
 Cwlmiss lock_miss vss 21f
 
 * output
-xgate clk_corr out_en missing gated vdd vss outgate
+xgate clk_corr out_en missing preset gated vdd vss outgate
 xobuf gated clk_out vdd vss obuf
 
 * divider for the logic

@@ -16,6 +16,7 @@ sys.path[:0] = [str(ROOT / "tb"), str(ROOT)]
 SOURCES = [ROOT / "rtl" / "sync2.sv", ROOT / "rtl" / "dll_logic.sv"]
 CASES = [
     "reset_known",
+    "reset_holds_preset",
     "cold_start_typ_300",
     "cold_start_typ_450",
     "cold_start_typ_600",

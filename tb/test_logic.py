@@ -3,10 +3,10 @@
 import copy
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import FallingEdge, Timer
 
 import model
-from closed_loop import DIVIDE, INPUTS, ClosedLoop
+from closed_loop import DIVIDE, HALF_NS, INPUTS, ClosedLoop
 from record import record
 
 OUTPUTS = ("rdata", "band", "preset", "cp_en", "sel_corr", "out_en", "pwcl_en", "arm", "missing_clr", "miss_clr",
@@ -18,6 +18,7 @@ CLEAN_SAMPLES = 2
 READY_SAMPLES = 8
 LOSS_SAMPLES = 4
 SYNC_EDGES = 2
+FLUSH_EDGES = 2
 CONTROL, STATUS, SELF_TEST, DEBUG = range(4)
 SELF_TEST_START = 0x10
 SELF_TEST_EDGES = 24
@@ -66,11 +67,12 @@ def trials(loop, start=0, stop=None):
             and not (index and edges[index - 1].preset and not edges[index - 1].cp_en and edges[index - 1].band == 4)]
 
 
-def check_preset_after_out_en(loop, misses):
-    """out_en is low before preset rises, and the two are never high together."""
+def check_preset_after_out_en(loop, misses, resets=()):
+    """out_en is low before preset rises, and the two are never high together. At the edges listed
+    in resets, rst_n fell in operation and raises preset as it clears out_en."""
     for index, edge in enumerate(loop.edges):
         misses.check(not (edge.preset and edge.out_en), f"preset and out_en both high at edge {index}")
-        if index and edge.preset and not loop.edges[index - 1].preset:
+        if index and index not in resets and edge.preset and not loop.edges[index - 1].preset:
             misses.check(not loop.edges[index - 1].out_en, f"preset rose at edge {index} while out_en was high")
 
 
@@ -196,6 +198,65 @@ async def reset_known(dut):
         dut._log.error("unknown after reset: %s", name)
     record("unknown_outputs", len(unknown))
     assert not unknown, f"{len(unknown)} output bits unknown"
+
+
+@cocotb.test()
+async def reset_holds_preset(dut):
+    """preset rises with rst_n low and the clock stopped, as before the reference arrives, and stays
+    high through reset and the flush until the band search releases it."""
+    misses = Misses(dut)
+    loop = ClosedLoop(dut, "typ", 600e6)
+    dut.rst_n.value = 1
+    dut.clk_div.value = 0
+    for name in INPUTS:
+        getattr(dut, name).value = 0
+    dut.addr.value = STATUS
+    dut.wdata.value = 0
+    dut.we.value = 0
+    await Timer(1, unit="ns")
+
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    misses.check(dut.preset.value == 1, "preset not set by rst_n with clk_div stopped")
+    falls = []
+
+    async def watch():
+        while True:
+            await FallingEdge(dut.preset)
+            falls.append(len(loop.edges))
+
+    cocotb.start_soon(watch())
+
+    # a long reset with no clock, then clock edges while rst_n is still low
+    await Timer(1, unit="us")
+    misses.check(dut.preset.value == 1, "preset fell during a reset with clk_div stopped")
+    for _ in range(4):
+        dut.clk_div.value = 1
+        await Timer(HALF_NS, unit="ns")
+        dut.clk_div.value = 0
+        await Timer(HALF_NS, unit="ns")
+    misses.check(dut.preset.value == 1, "preset fell on clk_div edges during reset")
+
+    # released with no clock yet
+    dut.rst_n.value = 1
+    await Timer(1, unit="us")
+    misses.check(dut.preset.value == 1, "preset fell after reset before the first clk_div edge")
+
+    await loop.run(LOCK_LIMIT, until=lambda edge: not edge.preset)
+    edges = loop.edges
+    first = trials(loop)
+    release = first[0] + 1 if first else None
+    if misses.check(release is not None and release < len(edges), "no band search released preset"):
+        misses.check(first[0] == FLUSH_EDGES, f"the search started at clk_div edge {first[0] + 1}, "
+                     f"not after the {FLUSH_EDGES} edges of the flush")
+        misses.check(all(edge.preset for edge in edges[:release]), "preset fell before the search released it")
+        misses.check(not edges[release].preset, "preset did not fall at the release")
+    misses.check(falls == [release], f"preset fell at clk_div edges {[index + 1 for index in falls]}, "
+                 f"not only at the release, edge {release + 1 if release is not None else None}")
+    found = await lock_and_hold(loop, misses, "after a reset with clk_div stopped", search=False)
+    check_preset_after_out_en(loop, misses)
+    record("cycles", {"cold start after a reset with clk_div stopped, typ 600 MHz": cycles_of(loop, found, 0)})
+    misses.done()
 
 
 # cold start, every corner at 300, 450 and 600 MHz
@@ -389,12 +450,13 @@ async def reset_in_operation(dut):
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
     values = loop.outputs()
+    misses.check(values.pop("preset") == 1, "preset not set by rst_n")
     misses.check(not any(values.values()), f"outputs not cleared by rst_n: {values}")
     misses.check(await loop.read(STATUS) == 0, "status not cleared by rst_n")
     start = len(loop.edges)
     await loop.reset(cycles=3 * DIVIDE)
     found = await lock_and_hold(loop, misses, "after reset")
-    check_preset_after_out_en(loop, misses)
+    check_preset_after_out_en(loop, misses, resets=(start,))
     cycles = cycles_of(loop, found, loop.reset_cycle)
     misses.check(cycles.get("enable", LOCK_LIMIT + 1) <= LOCK_LIMIT,
                  f"output enabled {cycles.get('enable')} reference cycles after reset, over {LOCK_LIMIT}")
@@ -465,8 +527,8 @@ async def manual_band(dut):
     loop.write(CONTROL, band << 1 | 1)
     found = await lock_and_hold(loop, misses, "manual band", search=False)
     misses.check(await loop.read(CONTROL) == band << 1 | 1, "control register did not read back")
-    searches = sum(1 for edge in loop.edges if edge.preset and not edge.cp_en)
-    misses.check(searches == 2, f"{searches} edges of preset with cp_en low, not the 2 of the flush alone")
+    searches = sum(1 for edge in loop.edges[1:] if edge.preset and not edge.cp_en)
+    misses.check(searches == 2, f"{searches} clk_div edges of preset with cp_en low, not the 2 of the flush alone")
     misses.check(all(edge.band == band for edge in loop.edges[3:]), f"band left the manual band {band}")
     misses.check(status_band(loop.edges[-1].status) == band, "status shows another band")
     record("cycles", {f"manual band {band}, typ 450 MHz": cycles_of(loop, found, loop.reset_cycle)})

@@ -3,7 +3,8 @@
 // dll_logic as the loop bench loads it into d_cosim. The run starts near lock, so the core is held in
 // acquisition with the band written from time 0 and preset is high while rst_n is low. The registers
 // take over at the first falling clk_div edge after that, so the next rising edge is the first one
-// after release, as when ACQ_PRESET ends.
+// after release, as when ACQ_PRESET ends. The core's own preset, which its reset sets, is held low
+// until then, so preset falls with rst_n here and not at the first clk_div edge.
 module dll_logic_cosim #(parameter int BAND = 0) (
   input  logic clk_div, rst_n, early, lock_miss,
   output logic preset, cp_en, sel_corr, out_en, pwcl_en, miss_clr, band0, band1, band2, ready
@@ -32,6 +33,7 @@ module dll_logic_cosim #(parameter int BAND = 0) (
     force logic_core.manual_band = 3'(BAND);
     force logic_core.cp_en       = 1'b1;
     force logic_core.count       = '0;
+    force logic_core.preset      = 1'b0;
     wait (rst_n === 1'b1);
     core_rst_n = 1'b1;
     @(negedge clk_div);
@@ -41,6 +43,7 @@ module dll_logic_cosim #(parameter int BAND = 0) (
     release logic_core.manual_band;
     release logic_core.cp_en;
     release logic_core.count;
+    release logic_core.preset;
   end
 
   assign preset = core_preset | !core_rst_n;

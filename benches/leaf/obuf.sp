@@ -8,7 +8,7 @@ vss vss 0 0
 * clock through a kit buffer and the output gate, held open
 vclk c0 0 pulse(0 {vdd} 0.2n 50p 50p 783.35p 1.6667n)
 xbc clk c0 vdd vss sg13g2_buf_2
-xgate clk vdd vss in vdd vss outgate
+xgate clk vdd vss vss in vdd vss outgate
 
 xdut in out vdd vss obuf
 cload out 0 200f
