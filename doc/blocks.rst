@@ -76,9 +76,10 @@ cell faster.
        (0.70 vdd) is the fastest line control used, ``vsearch`` (0.60 vdd) the
        band search's, ``vmid`` is ``vdd/2``
    * - outgate
-     - ``clk en force out vdd vss``
-     - retimed gate: ``en`` is taken only while ``clk`` is low; ``force`` high
-       holds ``out`` low at once
+     - ``clk en force preset out vdd vss``
+     - retimed gate: ``en`` is taken only while ``clk`` is low; ``force``
+       (``missing``) or ``preset`` high holds ``out`` low at once and clears the
+       flip-flop, so the gate opens again only on a falling ``clk`` edge
    * - obuf
      - ``in out vdd vss``
      - tapered inverter chain, non-inverting, into 200 fF

@@ -12,9 +12,14 @@ cycles unless they say otherwise.
 Operation
 ---------
 
-While ``rst_n`` is low every output is low. The first edge after reset starts
-the flush, which holds ``preset`` for 2 cycles with ``cp_en`` low so the line
-empties. The band search then tries each bit from the MSB. A trial sets the bit,
+While ``rst_n`` is low, ``preset`` is high and every other output is low.
+``preset`` rises as soon as ``rst_n`` falls, without a clock edge, because
+``clk_div`` only runs once the reference arrives. Until then the core is held
+cleared: ``start_ctl``, ``htd`` and ``pfd`` are reset and the output gate is
+shut, so the strobe path never sees what the supply ramp left in them. The
+first edge after reset starts the flush, which keeps ``preset`` high for 2 more
+cycles with ``cp_en`` low so the line empties, and ``preset`` falls for the
+first time at the release of the first trial. The band search then tries each bit from the MSB. A trial sets the bit,
 holds ``preset`` for one cycle with ``cp_en`` low (``vctrl`` clamped to
 ``vsearch``), releases ``preset`` with ``cp_en`` still low and keeps the bit if
 ``early`` is high on the third edge after the release. We can't decide on the
@@ -70,7 +75,7 @@ release (R) and from the edge where ``sel_corr`` rises (H).
        lock
 
 For example, at 450 MHz with the typical corner's parameters the search keeps
-band 3, ``sel_corr`` rises 176 reference cycles after reset, ``out_en`` at 200
+band 4, ``sel_corr`` rises 176 reference cycles after reset, ``out_en`` at 200
 and ``ready`` at 296. The model's ``sequence.StartUp`` follows the same rules,
 and ``sequence.lock_cycles`` and ``sequence.ready_cycles`` give the cycles from
 reset to the output's opening and to ``ready``.
@@ -98,7 +103,9 @@ Loss of lock and a missing reference
 During the hand-off (from H+4) or in lock, 4 samples in a row with a miss
 close the output. In lock, the sticky ``missing`` flag does the same. ``out_en``, ``pwcl_en``,
 ``arm`` and ``ready`` fall on one edge, and ``preset`` rises on the next, so the
-output gate is always shut before the line is cleared. The logic then flushes
+output gate is always shut before the line is cleared. A reset in operation is
+the exception, since ``rst_n`` raises ``preset`` and clears ``out_en`` at the
+same moment and can cut the output pulse in flight. The logic then flushes
 and runs the whole search again, because a reference that comes back may have
 another frequency and the band that it held can be too fast or too slow.
 
@@ -164,7 +171,8 @@ Ports
      - load band of the line and its replicas
    * - ``preset``
      - out
-     - clamp ``vctrl``, gate the line and the detector
+     - clamp ``vctrl``, gate the line and the detector, shut the output gate;
+       high from reset
    * - ``cp_en``
      - out
      - main pump on; low clamps ``vctrl`` to ``vsearch``
@@ -226,7 +234,7 @@ clean lock.
      - Outputs high
    * - 0
      - start (reset)
-     - none
+     - ``preset``
    * - 1
      - flush
      - ``preset``
@@ -281,6 +289,12 @@ first.
      - Checks
    * - reset
      - every output bit known during and after reset
+   * - preset through reset (typ 600 MHz)
+     - ``preset`` high 1 ns after ``rst_n`` falls with ``clk_div`` stopped,
+       through 1 µs of reset without a clock, 4 ``clk_div`` edges with
+       ``rst_n`` low and 1 µs after the release without a clock, then no fall
+       until the release of the first trial, which follows the 2 edges of the
+       flush, and the cold start checks from there
    * - cold start, typ, slow and fast at 300, 450 and 600 MHz
      - search before lock, the band that the search must pick from the model's
        delays at ``vsearch``, ``sel_corr`` only on two clean samples taken
@@ -289,7 +303,7 @@ first.
        after 8 quiet samples, a ``miss_clr`` pulse on every edge from the
        second and none while ``clk_div`` is low, output enabled within 512
        reference cycles of reset, lock held for 512 more
-   * - calibration too slow (128 MHz) and too fast (1157 MHz)
+   * - calibration too slow (104 MHz) and too fast (1274 MHz)
      - exactly two searches, then ``cal_fail`` held, and no ``sel_corr``,
        ``out_en``, ``ready`` or lock status at any time
    * - acquisition at a loop gain of 0.02 from 400 ps early (600 MHz, typ with
@@ -306,7 +320,8 @@ first.
      - ``out_en`` and ``ready`` fall after 4 to 6 edges, ``preset`` after them,
        full search and a new lock
    * - reset in operation
-     - outputs and status cleared at once, then a full cold start
+     - ``preset`` set and every other output and the status cleared at once,
+       then a full cold start
    * - reference stops at 600 MHz and returns at 300 MHz, and the reverse
      - no ``clk_div`` edge while stopped, output closed, full search, one
        ``missing_clr`` pulse after two clean samples and before ``out_en``,
@@ -319,11 +334,12 @@ first.
        own bit
 
 Every case also checks that ``preset`` and ``out_en`` are never high together
-and that ``out_en`` is low on the edge before ``preset`` rises.
+and that ``out_en`` is low on the edge before ``preset`` rises, except where
+``rst_n`` falls in operation.
 
 The figures below come from the logic bench (``signoff sim signoff/dll.toml
-logic``) at commit ecb8070, around the model's committed corner table, which is
-still the estimate from the plan's budgets and not a schematic measurement.
+logic``) at commit a55eb56, around the model's committed corner table, which the
+model bench made from block measurements with the drawn line at each corner.
 
 .. list-table:: Reference cycles from reset or from the reference's return
    :header-rows: 1
@@ -334,12 +350,12 @@ still the estimate from the plan's budgets and not a schematic measurement.
      - ``out_en``
      - ``ready``
    * - typ 300 MHz
-     - 5
-     - 176
-     - 200
-     - 296
+     - 7
+     - 184
+     - 208
+     - 304
    * - typ 450 MHz
-     - 3
+     - 4
      - 176
      - 200
      - 296
@@ -349,15 +365,15 @@ still the estimate from the plan's budgets and not a schematic measurement.
      - 200
      - 296
    * - slow 300 MHz
-     - 4
-     - 176
-     - 200
-     - 296
+     - 3
+     - 192
+     - 216
+     - 312
    * - slow 450 MHz
      - 1
-     - 176
-     - 200
-     - 296
+     - 184
+     - 208
+     - 304
    * - slow 600 MHz
      - 0
      - 208
@@ -365,16 +381,21 @@ still the estimate from the plan's budgets and not a schematic measurement.
      - 328
    * - fast 300 MHz
      - 7
-     - 176
-     - 200
-     - 296
+     - 192
+     - 216
+     - 312
    * - fast 450 MHz
+     - 7
+     - 192
+     - 216
+     - 312
+   * - fast 600 MHz
      - 5
      - 176
      - 200
      - 296
-   * - fast 600 MHz
-     - 3
+   * - typ 600 MHz after a reset with ``clk_div`` stopped
+     - 2
      - 176
      - 200
      - 296
@@ -382,17 +403,17 @@ still the estimate from the plan's budgets and not a schematic measurement.
      - 3
      - 208
      - 232
-     - 328
+     - 320
    * - miss after the hand-off, typ 450 MHz
-     - 3
+     - 4
      - 176
      - 208
      - 304
    * - return at 300 MHz after 600 MHz (typ)
-     - 5
-     - 200
-     - 224
-     - 320
+     - 7
+     - 208
+     - 232
+     - 328
    * - return at 600 MHz after 300 MHz (typ)
      - 2
      - 200
