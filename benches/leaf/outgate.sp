@@ -28,7 +28,9 @@ xbf force f0 vdd vss sg13g2_buf_2
 
 * preset with en high: up in a low phase and down in a high one (a), up in a high
 * phase and down in a low one (b), down 20 ps before a falling edge (c); then with
-* en low, as the logic drives it (d)
+* en low, as the logic drives it (d). The logic raises preset a cycle after out_en
+* falls, so only rst_n in operation can cut a pulse as (b) does, and htd then cuts
+* clk_corr at the same moment.
 vpreset p0 0 pwl(0 0
 + {28*tper+1.45n} 0 {28*tper+1.5n} {vdd} {32*tper+0.6n} {vdd} {32*tper+0.65n} 0
 + {35*tper+0.6n} 0 {35*tper+0.65n} {vdd} {37*tper+1.45n} {vdd} {37*tper+1.5n} 0
