@@ -341,7 +341,7 @@ def measure_dpump(env, folder):
             deck.add(f"v{label} src_{label} 0 pulse(0 {vdd} 0.5n {EDGE} {EDGE} {duty * period - EDGE:.5e} {period:.5e})",
                      f"r{label} src_{label} drv_{label} 200",
                      f"xb{label} clk_{label} drv_{label} vdd 0 sg13g2_buf_4")
-            deck.instance(f"g{label}", "outgate", clk=f"clk_{label}", en="high", force=0, out=f"gated_{label}")
+            deck.instance(f"g{label}", "outgate", clk=f"clk_{label}", en="high", force=0, preset=0, out=f"gated_{label}")
             deck.instance(f"o{label}", "obuf", **{"in": f"gated_{label}"}, out=f"out_{label}")
             deck.add(f"cl{label} out_{label} 0 200f")
             for index, level in enumerate(levels):

@@ -598,3 +598,13 @@ CI's loop rows at fast gave no value (.ci/run of commit 4915635). Fix: where
 the decay spans less than one time constant, the run's settled error less the
 hand-off step stands in for the level, as it did before the fit, and the bench
 prints which it used (``loop.decay_offset_fitted``).
+
+Outgate's preset pin left floating in the duty pump deck
+--------------------------------------------------------
+
+Once outgate gained its preset pin, the block measurements' duty pump deck still
+built outgate without naming it, so each copy got a floating preset net and some
+stayed shut ("a duty pump chain did not measure" in the loop bench at typ). The
+deck now ties preset low, as it ties force. The loop bench at typ on a copy with
+that fix locked, handed off at cycle 42 and opened the output at cycle 66, with
+min_pulse 48.8% and duty error 0.69% (hand run, extracted line).
