@@ -608,3 +608,56 @@ stayed shut ("a duty pump chain did not measure" in the loop bench at typ). The
 deck now ties preset low, as it ties force. The loop bench at typ on a copy with
 that fix locked, handed off at cycle 42 and opened the output at cycle 66, with
 min_pulse 48.8% and duty error 0.69% (hand run, extracted line).
+
+The line's second half slower than its first
+---------------------------------------------
+
+On the loop runs' rising edges, tap 4 to tap 8 took 29 ps (600 MHz, typ) to
+206 ps (300 MHz, fast) longer than line_g to tap 4, so the trimmed cell's duty
+point fell in proportion to d and at 300 MHz below the cell's shortest delay.
+A hand deck of the line with its loads (extracted line of c3465e9, typ 300 MHz)
+put it on stage 1: it takes line_g's sharp edge, 260 ps against 426 ps for
+stage 5, which answers tap 4's slow ramp. Stage 8, with both trimmed cells on
+tap 8, was 17 ps faster than stage 4. A plain buffer after tap 4 gained nothing,
+since it switched only near 0.86 V. An n-heavy squarer (0.6/3 um, then 2.4/1.2
+um) between tap 4 and stage 5 brings the difference to about -30 ps, nearly
+fixed, with the drawn line still signing off. It is on a branch and not merged:
+with it the trimmed cell covers no rest point at slow 600 MHz and fast 300 MHz,
+so the cell must be resized first.
+
+The duty pump's rest point follows its dump phases
+--------------------------------------------------
+
+With the core's edges in its bench (buf_4, outgate, obuf into 200 fF), dpump
+rests -31.3 ps of high time from 50% at fast and +18.6 ps at slow (600 MHz).
+Current probes on each switch put the error on the steering pairs around the
+clock edges: at fast the sink pair's dump on ck3 leaves the sink on one
+inverter delay too long, and at slow the source pair's dump on ck1 dominates.
+The cascode sources run in weak inversion with time constants near T/3, so
+each switch's feedthrough stays on them. Every trial (both dumps on ck1 or on
+ck3, the sink dump split, half-width switches) missed 8.3 ps at one corner. The
+best, half-width switches with the source dump on ck3 and the sink dump split,
+gave -10.9 and +2.5 ps and is not committed. Not fixed.
+
+The pump's charge per ps from a transient
+-----------------------------------------
+
+The third model-agreement attempt timed pfd into cp into the vctrl capacitor
+with real edges at the lock point. It gave 0.78 to 0.93 of the DC current, so a
+model scaled by it lengthens its time constant (22.3 against 19.0 cycles at
+slow, against the run's 12.2) and moves away from every run. The vctrl
+capacitance with the line running matched the AC figure within 1%. The model
+keeps the DC current. A separate deck with an ideal 10 uA pump current gave 1.4
+to 1.5 times DC for each ps, which fits the loop's 1.33 but not the real-bias
+transient, so the cause is still open.
+
+No operating point at slow and cold
+-----------------------------------
+
+At ss, -40 C and 1.14 V the core found no operating point. Shunts of 1 TOhm and
+10 GOhm on every node moved only the nodes between off devices: stack nodes of
+kit cells, pfd, cp, div8 and dpump's cascode sources. Their leakage falls below
+what the solver pivots on, so the cause is numerical. A core operating-point
+deck with option rshunt=1e12 (at most 1.2 pA a node) converges at both
+crossings in all five enable states (branch dpump). The loop deck does not
+carry the option yet.
