@@ -11,7 +11,9 @@ The plan was revised, with the trimmed cell moved between tap 8 and its pulse
 generator, and read again by a reviewer who had no part in it. That reading
 added DR-10 to DR-14. The loop bench's first runs at three corners were then
 read as a review, which added DR-15 to DR-20, and a reading of the second
-revision of the plan added DR-21 to DR-25.
+revision of the plan added DR-21 to DR-25. The runs on the drawn line,
+continued with the logic held and repeated at 300 MHz, added DR-26 to DR-32,
+and a reading of the third revision added DR-33 to DR-37.
 
 "Pending" in the last column means the part that covers the case is not built
 yet and stands in ``signoff/pending`` with the rule it must follow.
@@ -295,3 +297,108 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        from both loops together.
      - model bench ``model.bw_ratio`` and ``model.ready_cycles`` at every
        corner; dpump leaf bench
+   * - DR-26
+     - dpump clamps vc1 to vmid until pwcl_en (about cycle 74), and the duty
+       loop's slow mode (about 2/a + 2/b, over 100 cycles) outlasts the run, so
+       the fine cycles read a duty still on its way. Run on with the logic held,
+       vc1 settled after about 200 cycles at typ and slow and climbed without
+       end at fast, with the trimmed cell near its fastest.
+     - duty and duty_tight read a transient and can hide a rail
+     - The duty is read only at rest, as DR-34 sets out.
+     - loop bench: ``loop.vc1_drift``, ``loop.dpump_err_pct`` and the duty at
+       rest at 600 and 300 MHz
+   * - DR-27
+     - At 300 MHz with a 60% reference the loop locks, but vc1 rails and the
+       duty sits 1.3% (typ) and 2.4% (fast) low. The second half of the line is
+       slower than the first (29 to 206 ps), so the duty point g + 2q - p +
+       (D1 - D2) falls with d and drops below the trimmed cell's shortest delay.
+       dpump's own rest point is 2% off at fast.
+     - breaks duty over 300 to 600 MHz
+     - The halves are made equal, the trimmed cell covers the loop's rest point
+       with 30% margin each side at both lock points, dpump rests within 0.5%
+       of its input, and the model takes the cell and paths at each frequency.
+     - loop bench at 300 MHz (project rows); tcell bench at both lock points;
+       dpump leaf bench; model bench ``model.duty_err_300_pct``
+   * - DR-28
+     - The phase error was read between the detector's inputs, where the loop
+       removes it. Between rxo and clk_corr, the specification's quantity, it
+       was 15 to 16 ps larger (43 ps at slow), from the reference path's
+       heavier and unequal loads.
+     - phase_error read in the wrong place
+     - ``loop.phase_err_ps`` is clk_corr against rxo, with the detector's offset
+       printed beside it, and the two paths' loads are matched.
+     - loop bench ``loop.phase_err_ps`` and ``loop.phase_det_ps``; path deck
+   * - DR-29
+     - Reset left preset low and outgate's flip-flop uncleared, so a runt or a
+       stuck-high output could leave the core through reset or before the first
+       clk_div edge.
+     - breaks min_pulse and the clean output at reset
+     - preset is high while rst_n is low, and outgate is shut by preset or
+       missing.
+     - logic bench case ``reset_holds_preset``; outgate leaf bench under preset
+   * - DR-30
+     - model_agreement missed at slow and fast with two attempts: the run's
+       vctrl moved a third more for each ps of error than the DC pump current
+       gives the model.
+     - breaks model_agreement
+     - A third attempt takes the pump's charge per ps from a transient of the
+       detector and the pump. It gave 0.78 to 0.93 of the DC figure and moved
+       the model away from the runs, so the model keeps the DC current and the
+       row stays open with its best figure.
+     - loop bench ``loop.model_err_pct``; ``signoff/pending``
+   * - DR-31
+     - CI figures recorded with helpers on the machine were about twice the
+       idle figures.
+     - misleads the CI budget
+     - CI's time is recorded from a run on an idle machine.
+     - ``.ci/run``'s printed wall and CPU time
+   * - DR-32
+     - At slow and cold the loop deck found no operating point, and at fast and
+       hot at low supply the duty sat 1.8% low with vc1 climbing.
+     - the loop unverified over part of the specified range
+     - The cause is numerical (leakage-only stack nodes), so the loop decks
+       carry a 1 TOhm shunt on every node; the loop runs at both crossings
+       outside CI with its figures recorded.
+     - core operating-point deck; ``make crossings-loop``
+   * - DR-33
+     - Starting the duty loop at its rest point cannot be done with the
+       product's enables: vc1 is clamped until pwcl_en, and a vc1 set alone
+       leaves vctrl locked for vmid.
+     - duty at rest; lock and min_pulse at the hand-off
+     - Rest is found inside the run (DR-34).
+     - loop bench
+   * - DR-34
+     - A rest test of vc1's drift times the trimmed cell's slope reads zero
+       where the cell is flat, and a short window hides most of a slow mode.
+     - duty at both ends of the range
+     - The error dpump still integrates is measured as its net charge a cycle
+       over 2 I_dp, in high time. Rest is under 0.1% of T with vc1 not heading
+       for a rail. Where the run cannot reach rest, the duty at rest is the fine
+       cycles' duty less that error.
+     - loop bench ``loop.dpump_err_pct`` and ``loop.vc1_drift``
+   * - DR-35
+     - A vc1 sweep at fixed vctrl finds a point halfway to where the loop
+       rests, since the main loop takes back half of each trim move.
+     - the range check passes while the loop rails
+     - The trim range is checked at the loop's rest point, with the output path
+       and dpump in place and the main loop closed, at both lock points.
+       dpump's rest budget is 8.3 ps of high time at 600 MHz and 16.7 ps at
+       300 MHz.
+     - tcell bench; dpump leaf bench
+   * - DR-36
+     - Loading the line's first half to match the second costs 2 ps of period
+       a ps at slow and shrinks the hold-off.
+     - would break line_margin and holdoff_phase
+     - The second half is lightened instead, any per-stage load goes into
+       every replica, and line_margin and holdoff_phase are rerun at 300 MHz
+       fast.
+     - line and htd benches
+   * - DR-37
+     - The two loop runs at full length would need 135 to 193 CPU-minutes
+       against 160 for all of CI.
+     - CI time
+     - The runs with the logic end a few cycles after the output enable and go
+       on with it held, the 300 MHz run steps at 66 ps, and rest is read as in
+       DR-34. A chain that still does not fit runs outside CI with its figures
+       recorded and a pending row.
+     - ``.ci/run``'s printed times
