@@ -33,10 +33,15 @@ TRIM_POINTS = 5
 AC_FREQUENCY = 10e6
 RESULT = "model_params.json"
 LOCK_FREQUENCY = 600e6
+# lock points where the trimmed cell and the paths are measured, with their input duty: the
+# specification's 600 MHz run and the low end of the input range
+LOCK_POINTS = ((600e6, 0.3), (300e6, 0.6))
+# vsearch decks of the reduced record: the line settles at one vctrl from its operating point
+SEARCH_EDGES = (2,)
 PARALLEL = 2
 PUMP_SWEEP_STEP = 0.01
 # line gate g and the replica detector's set path (its set pulse to fb_rep), about, to find the
-# 600 MHz lock point before the paths deck has timed them
+# lock points before the paths deck has timed them
 GATE_AND_SET = 0.13e-9
 
 
@@ -399,7 +404,7 @@ def measure_dpump(env, folder):
 
 # line: delay over vctrl for every band
 
-def line_deck(env, band, vmid, loads, data, arrival="v(p8r)"):
+def line_deck(env, band, vmid, loads, data, arrival="v(p8r)", points=None, edges=line.EDGES):
     """The line from its input to the replica pulse generator's output, with every tap loaded
     as in the core. start_ctl and both detectors are left out, since each costs more than the
     line to simulate: their loads on line_g, tap 4 and the set pulses stand as capacitors,
@@ -407,8 +412,10 @@ def line_deck(env, band, vmid, loads, data, arrival="v(p8r)"):
     paths deck, and added to every point."""
     vdd = float(env["vdd"])
     corner = env["corner"]
-    starts, periods, counts = line.schedule(band, corner)
-    points = line.vctrl_points(vdd)
+    starts, periods, counts = line.schedule(band, corner, edges)
+    points = line.vctrl_points(vdd) if points is None else np.asarray(points, dtype=float)
+    if points.size != len(edges):
+        raise BenchError(f"{points.size} vctrl points for {len(edges)} edge counts")
 
     # vctrl starts at the slow end and steps up; the first point starts from the operating point
     held = [(0.0, points[0])]
@@ -442,21 +449,29 @@ def line_deck(env, band, vmid, loads, data, arrival="v(p8r)"):
     return deck.text(control)
 
 
-def measure_band(env, folder, band, vmid, loads, arrival="v(p8r)"):
+def measure_band(env, folder, band, vmid, loads, arrival="v(p8r)", points=None, edges=line.EDGES, name=None):
     """Line input to the replica's set pulse (or to arrival), at every vctrl point of the band."""
     folder = Path(folder)
-    data = folder / f"band{band}.dat"
+    name = name or f"band{band}"
+    data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
-    deck = folder / f"band{band}.sp"
-    deck.write_text(line_deck(env, band, vmid, loads, data.name, arrival))
-    log, _ = run_ngspice(deck, folder / f"band{band}.log")
+    deck = folder / f"{name}.sp"
+    deck.write_text(line_deck(env, band, vmid, loads, data.name, arrival, points, edges))
+    log, _ = run_ngspice(deck, folder / f"{name}.log")
     found = line.ERROR.search(log)
     if found:
-        raise BenchError(f"band {band}: {found.group(0).strip()} in band{band}.log")
+        raise BenchError(f"band {band}: {found.group(0).strip()} in {name}.log")
     try:
-        return line.chain_delays(data, band, float(env["vdd"]), env["corner"], arrival=arrival)
+        return line.chain_delays(data, band, float(env["vdd"]), env["corner"], edges=edges, arrival=arrival)
     except ValueError as error:
         raise BenchError(f"line: {error}") from None
+
+
+def measure_search(env, folder, band, vsearch, vmid, loads):
+    """Line input to the replica's set pulse with vctrl held at vsearch, where the band search
+    decides, in a short deck of its own."""
+    return float(measure_band(env, folder, band, vmid, loads, points=[vsearch], edges=SEARCH_EDGES,
+                              name=f"search{band}")[0])
 
 
 # trimmed cell and the pulse-width loop's paths
@@ -472,51 +487,104 @@ def handoff_step(corrected, replica, limit=200e-12):
     return float(last - nearest)
 
 
-def trim_point(vdd, chains, vsearch):
-    """Band and vctrl of the 600 MHz lock point, where the trimmed cell and the paths are
+def trim_point(vdd, chains, vsearch, fref=LOCK_FREQUENCY, search=None):
+    """Band and vctrl of the lock point at fref, where the trimmed cell and the paths are
     measured: the band that the loop's search takes at vsearch, from the line delays (line
-    input to the replica's set pulse) with the gate and the detector's set path allowed for."""
+    input to the replica's set pulse) with the gate and the detector's set path allowed for.
+    chains holds the measured bands' curves, by band or as a list of all eight; search, where
+    given, the eight bands' delays measured at vsearch, which then choose the band."""
+    chains = dict(enumerate(chains)) if isinstance(chains, (list, tuple, np.ndarray)) else dict(chains)
     points = line.vctrl_points(vdd)
-    period = 1 / LOCK_FREQUENCY
+    period = 1 / fref
     try:
-        curves = [line.tuning(points, np.asarray(chain, dtype=float) + GATE_AND_SET) for chain in chains]
+        curves = {band: line.tuning(points, np.asarray(chain, dtype=float) + GATE_AND_SET) for band, chain in chains.items()}
     except ValueError as error:
         raise BenchError(f"line: {error}") from None
-    band = line.search_band(curves, vsearch, period)
+    if search is not None:
+        band = search_choice(search, fref)
+    elif set(curves) == set(line.BANDS):
+        band = line.search_band([curves[band] for band in line.BANDS], vsearch, period)
+    else:
+        raise BenchError(f"only bands {sorted(curves)} were measured, so the search can't be followed")
+    if band is not None and band not in curves:
+        raise BenchError(f"the search takes band {band} at {fref / 1e6:.0f} MHz, which was not measured")
     vctrl = None if band is None else line.lock_vctrl(curves[band], period, points[0], points[-1])
     if vctrl is None:
-        raise BenchError(f"no band locks {LOCK_FREQUENCY / 1e6:.0f} MHz inside the window, so the trimmed cell has no operating point")
+        raise BenchError(f"no band locks {fref / 1e6:.0f} MHz inside the window, so the trimmed cell has no operating point")
     return band, vctrl
 
 
-def measure_trim(env, folder, band, vctrl):
-    """The trimmed cell's rising delay over vc1 and the duty point, from benches/tcell.py in band
-    at vctrl; g, p and q, the replica's set path and the hand-off step from the paths deck that
-    it runs, with the replica detector's input and output added to its waveforms."""
+def trim_deck(env, band, vctrl, vc1_points, period, files):
+    """The tcell bench's deck with the line run at period: the trimmed cell's rise after tap 8,
+    one run a vc1 point. At 300 MHz the cell's fall comes after the tcell bench's own 3 ns
+    deck has ended."""
+    from tcell import SIGNALS, TIMED_EDGE
+    vdd = float(env["vdd"])
+    bits = band_nets(band)
+    stop = 0.2e-9 + (TIMED_EDGE + 1.6) * period
+    lines = [
+        "* trimmed cell delay against vc1 at a lock point",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        kit_cells(["sg13g2_buf_4"], defined_subcircuits(env["netlist"])),
+        ".param vt=0.6",
+        f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}",
+        f"vsrc src 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})",
+        "xdrv lin src vdd 0 sg13g2_buf_4",
+        f"vctrl vctrl 0 {vctrl:.4f}",
+        # vc1 is the duty pump's capacitor node, so both cells kick a real 1 pF
+        "vvc1 vcs 0 {vt}", "Rvc1 vcs vc1 1k", "Cvc1 vc1 0 1p",
+        f"xline lin t4 t8 tc tr vctrl vc1 {bits['b0']} {bits['b1']} {bits['b2']} vdd 0 vcdl",
+        *line_routes({"in": "lin"}),
+        "xpg4 t4 p4 vdd 0 pgen", "xpg8 tc p8 vdd 0 pgen", "xpgr tr p8r vdd 0 pgen",
+        "Cwp4 p4 0 14f", "Cwp8 p8 0 10f", "Cwp8r p8r 0 10f",
+        ".option klu",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    ]
+    for vc1, name in zip(vc1_points, files):
+        # a 20 ps ceiling on the step keeps the delays within 0.5 ps of a 5 ps one
+        lines += [f"alterparam vt={vc1:.4f}", "reset", f"tran 5p {stop:.4e} 0 20p", f"wrdata {name} " + " ".join(SIGNALS)]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def trim_delays(env, folder, band, vctrl, vc1_points, period, name):
+    """The trimmed cell's rising delay at each vc1 point, in s, from trim_deck."""
+    from tcell import SIGNALS, edge_delays
+    folder = Path(folder)
+    files = [f"{name}_{index}.txt" for index in range(len(vc1_points))]
+    for file in files:
+        (folder / file).unlink(missing_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(trim_deck(env, band, vctrl, vc1_points, period, files))
+    run_ngspice(deck, folder / f"{name}.log")
+    return [float(edge_delays(read_wrdata(folder / file, SIGNALS), float(env["vdd"]))[0]) for file in files]
+
+
+def measure_trim(env, folder, band, vctrl, fref=LOCK_FREQUENCY, duty_in=0.3):
+    """The trimmed cell's rising delay over vc1 from the tcell bench's deck in band at vctrl,
+    the lock point of fref; g, p, q, the duty point, the replica's set path and the hand-off
+    step from the paths deck at the same point, with the input duty_in wide."""
     try:
         import paths
-        from tcell import duty_trim
+        from tcell import window
     except ImportError as error:
         raise BenchError(f"the trimmed cell or path bench is missing ({error})") from None
-    signals = paths.SIGNALS
-    paths.SIGNALS = tuple(signals) + tuple(name for name in ("v(fb_rep)", "v(p8r)") if name not in signals)
-    try:
-        figures = duty_trim(env, folder, band=band, vctrl=vctrl, points=TRIM_POINTS)
-        wave = read_wrdata(Path(folder) / "paths.txt", paths.SIGNALS)
-        delays = paths.path_delays(wave, float(env["vdd"]))
-    except ValueError as error:
-        raise BenchError(f"trimmed cell: {error}") from None
-    finally:
-        paths.SIGNALS = signals
-    vc1, trim = (list(map(float, column)) for column in zip(*figures["curve"]))
-    result = {key: float(delays[key]) for key in ("g", "p", "q")}
-    result["duty_point"] = float(figures["duty_point"])
-
     vdd = float(env["vdd"])
+    label = f"{fref / 1e6:.0f}"
+    vc1 = [float(level) for level in window(vdd, TRIM_POINTS)]
+    try:
+        trim = trim_delays(env, folder, band, vctrl, vc1, 1 / fref, f"tcell{label}")
+        wave = paths.run_paths(env, folder, band, vctrl, lock_period=1 / fref, duty_in=duty_in, name=f"paths{label}")
+        delays = paths.path_delays(wave, vdd)
+    except ValueError as error:
+        raise BenchError(f"trimmed cell at {label} MHz: {error}") from None
+    result = {key: float(delays[key]) for key in ("g", "p", "q", "duty_point")}
+
     rises = {name: crossings(wave["time"], wave[name], vdd / 2, "rise") for name in ("v(line_g)", "v(p8r)", "v(fb_rep)", "v(clk_corr)")}
     step = handoff_step(rises["v(clk_corr)"], rises["v(fb_rep)"])
     result["set_path"] = set_path(rises["v(line_g)"], rises["v(p8r)"], rises["v(fb_rep)"])
-    return {"vc1": vc1, "delay": trim}, result, step
+    return {"fref": fref, "duty_in": duty_in, "band": band, "vctrl": vctrl, "trim": {"vc1": vc1, "delay": trim},
+            "paths": result, "handoff_step": step}
 
 
 def set_path(gate, pulse, replica, limit=400e-12):
@@ -549,45 +617,78 @@ def cpu_seconds(names):
     return sum(CPU_SECONDS[name] for name in names)
 
 
-def measure(env, duty_pump=True, bench="model"):
+def measure(env, duty_pump=True, bench="model", lock_points=LOCK_POINTS, reduced=False):
     """Block parameters at the corner of env (the SIGNOFF_ values: dir, header, netlist, vdd,
-    corner), as one record ready for JSON. Without duty_pump the duty pump is not measured and
-    the record lacks dpump and output_skew, which the line bench does not use. Decks run two
+    corner), as one record ready for JSON, with the trimmed cell and the paths at each of
+    lock_points, (fref, input duty) pairs. Without duty_pump the duty pump is not measured and
+    the record lacks dpump and output_skew, which the line bench does not use. A reduced
+    record measures every band at vsearch alone, which is where the search decides, and the
+    whole curve only of the bands that the search takes at the lock points. Decks run two
     at a time, in env's own folder."""
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
     started = time.monotonic()
     CPU_SECONDS.clear()
+    if LOCK_FREQUENCY not in [fref for fref, _ in lock_points]:
+        raise BenchError(f"the line table needs the {LOCK_FREQUENCY / 1e6:.0f} MHz lock point's gate and set path")
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         pump_job = pool.submit(measure_pump, env, folder)
         caps_job = pool.submit(measure_caps, env, folder, duty_pump)
         loads_job = pool.submit(line_loads, env, folder)
+        dpump_job = pool.submit(measure_dpump, env, folder) if duty_pump else None
         pump, levels = pump_job.result()
         cap_vctrl, cap_vc1 = caps_job.result()
         loads = loads_job.result()
-        bands = {band: pool.submit(measure_band, env, folder, band, levels["vmid"], loads) for band in line.BANDS}
-        dpump_job = pool.submit(measure_dpump, env, folder) if duty_pump else None
-        chains = np.array([bands[band].result() for band in line.BANDS])
-        # the trimmed cell is measured at the 600 MHz lock point, once every band is known
-        lock = trim_point(vdd, chains, levels["vsearch"])
-        trim, paths, handoff = measure_trim(env, folder, *lock)
+        search = None
+        if reduced:
+            jobs = [pool.submit(measure_search, env, folder, band, levels["vsearch"], levels["vmid"], loads)
+                    for band in line.BANDS]
+            search = [job.result() for job in jobs]
+            wanted = sorted({search_choice(search, fref) for fref, _ in lock_points} - {None})
+        else:
+            wanted = list(line.BANDS)
+        bands = {band: pool.submit(measure_band, env, folder, band, levels["vmid"], loads) for band in wanted}
+        chains = {band: np.asarray(job.result()) for band, job in bands.items()}
+        # the trimmed cell is measured at each lock point once its band is known
+        points = [trim_point(vdd, chains, levels["vsearch"], fref, search) for fref, _ in lock_points]
+        trims = [pool.submit(measure_trim, env, folder, band, vctrl, fref, duty)
+                 for (band, vctrl), (fref, duty) in zip(points, lock_points)]
+        measured = [job.result() for job in trims]
 
-    # line input to the replica's set pulse, plus the gate before it and the set path after it
-    fixed = paths["g"] + paths["set_path"]
+        # line input to the replica's set pulse, plus the gate before it and the set path after it,
+        # both timed at the 600 MHz lock point
+        paths = next(point["paths"] for point in measured if point["fref"] == LOCK_FREQUENCY)
+        fixed = paths["g"] + paths["set_path"]
+        if search is not None:
+            # the model's search adds the measured gate and set path, which may move a band
+            # lying within their difference from the allowance of the period
+            missing = {search_choice(search, fref, fixed) for fref, _ in lock_points} - {None} - set(chains)
+            extra = {band: pool.submit(measure_band, env, folder, band, levels["vmid"], loads) for band in sorted(missing)}
+            chains.update({band: np.asarray(job.result()) for band, job in extra.items()})
+            wanted = sorted(chains)
     cpu = {"pump": cpu_seconds(["blocks_pump"]), "caps": cpu_seconds(["blocks_caps", "blocks_start", "blocks_rst"]),
-           "line": cpu_seconds([f"band{band}" for band in line.BANDS]),
-           "trim": cpu_seconds(["tcell", "paths"])}
-    cpu.update({f"line_b{band}": CPU_SECONDS[f"band{band}"] for band in line.BANDS})
+           "line": cpu_seconds([f"band{band}" for band in wanted])}
+    if reduced:
+        cpu["search"] = cpu_seconds([f"search{band}" for band in line.BANDS])
+    for fref, _ in lock_points:
+        label = f"{fref / 1e6:.0f}"
+        cpu[f"trim_{label}"] = cpu_seconds([f"tcell{label}", f"paths{label}"])
+    cpu.update({f"line_b{band}": CPU_SECONDS[f"band{band}"] for band in wanted})
     pump["cap"] = cap_vctrl
+    table = {
+        "vctrl": line.vctrl_points(vdd).tolist(),
+        "delay": [(chains[band] + fixed).tolist() if band in chains else None for band in line.BANDS],
+        "chain": [chains[band].tolist() if band in chains else None for band in line.BANDS],
+        "gate_and_set": fixed,
+    }
+    if search is not None:
+        table["search"] = {"vctrl": levels["vsearch"], "delay": [delay + fixed for delay in search], "chain": search}
     record = {
         "vdd": vdd, "vpreset": levels["vpreset"], "vsearch": levels["vsearch"], "vmid": levels["vmid"],
         "window": [line.WINDOW_MARGIN, vdd - line.WINDOW_MARGIN],
-        "line": {"vctrl": line.vctrl_points(vdd).tolist(), "delay": (chains + fixed).tolist(),
-                 "chain": chains.tolist(), "gate_and_set": fixed},
-        "pump": pump, "trim": trim, "paths": paths, "handoff_step": handoff,
-        "lock_window": 0.125, "timeout_periods": 2,
-        "trim_band": lock[0], "trim_vctrl": lock[1], "loads": loads,
+        "line": table, "pump": pump, "lock_points": measured,
+        "lock_window": 0.125, "timeout_periods": 2, "loads": loads,
     }
     if dpump_job is not None:
         dpump, skew = dpump_job.result()
@@ -597,14 +698,32 @@ def measure(env, duty_pump=True, bench="model"):
     cpu["total"] = sum(value for key, value in cpu.items() if not key.startswith("line_b"))
     record["run"] = {"corner": env["corner"], "command": f"signoff sim signoff/dll.toml {bench} --corner {env['corner']}",
                      "netlist": Path(env["netlist"]).name, "source": netlist_source(Path(env["netlist"]).read_text()),
-                     "cpu_seconds": {key: round(value, 1) for key, value in cpu.items()},
+                     "reduced": reduced, "cpu_seconds": {key: round(value, 1) for key, value in cpu.items()},
                      "total_seconds": round(time.monotonic() - started, 1)}
     return record
 
 
-def measure_blocks(env):
-    """Every block parameter of model.Params at the corner of env, measured in env's folder."""
-    return measure(env)
+def search_choice(search, fref, allowance=GATE_AND_SET):
+    """The band that the search takes at fref from the line's delays at vsearch, with the gate
+    and set path allowed for, or None."""
+    passed = [band for band, delay in enumerate(search) if delay + allowance < 1 / fref]
+    return passed[-1] if passed else None
+
+
+def measure_blocks(env, reduced=False):
+    """Every block parameter of model.Params at the corner of env, measured in env's folder,
+    at the 600 and 300 MHz lock points. reduced measures only what the loop bench uses: the
+    whole line curve of the band that the search takes at each lock point, with every band's
+    delay at vsearch, which confirms the search."""
+    return measure(env, reduced=reduced, bench="loop" if reduced else "model")
+
+
+def lock_point(record, fref):
+    """The record's measurements at the lock point of fref."""
+    try:
+        return next(point for point in record["lock_points"] if abs(point["fref"] - fref) <= 0.005 * fref)
+    except (KeyError, TypeError, StopIteration):
+        raise BenchError(f"the block record has no lock point at {fref / 1e6:.0f} MHz") from None
 
 
 # line bench
@@ -619,14 +738,14 @@ def line_rows(record):
         delays = np.asarray(record["line"]["delay"], dtype=float)
         if delays.shape != (len(line.BANDS), points.size):
             raise ValueError(f"the line table holds {delays.shape} delays, not {len(line.BANDS)} bands of {points.size}")
-        trim = record["trim"]
-        move = trim_figures(trim["vc1"], trim["delay"], vdd, record["paths"]["duty_point"])["move"]
+        point = lock_point(record, LOCK_FREQUENCY)
+        move = trim_figures(point["trim"]["vc1"], point["trim"]["delay"], vdd, point["paths"]["duty_point"])["move"]
         curves = [line.tuning(points, values) for values in delays]
         pump = record["pump"]
         slews = {direction: np.array([np.interp(record["vsearch"], pump["vctrl"], row) for row in pump[direction]])
                  / pump["cap"] for direction in ("up", "down")}
         return line.band_rows(points, delays, curves, slews, record["vsearch"], record["vpreset"], move)
-    except (KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError, BenchError) as error:
         raise BenchError(f"the block record gives no line figures: {error!r}") from None
 
 
@@ -639,10 +758,13 @@ def print_cpu(record):
     for name, seconds in record["run"]["cpu_seconds"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"measure_s = {record['run']['total_seconds']:.1f}")
+    print(f"blocks_minutes = {record['run']['total_seconds'] / 60:.2f}")
+    print(f"blocks_cpu_minutes = {record['run']['cpu_seconds']['total'] / 60:.2f}")
 
 
 def line_bench(env):
-    record = measure(env, duty_pump=False, bench="line")
+    # the band plan takes the trimmed cell's move at 600 MHz only
+    record = measure(env, duty_pump=False, bench="line", lock_points=LOCK_POINTS[:1])
     rows, misses = line_rows(record)
     print_rows(rows)
     for frequency, band, shift in misses:
@@ -666,11 +788,18 @@ def worst_ready_cycles(params, frequencies, duties, limit=2000):
     return worst
 
 
+def frequency_worst(corners, frequencies, figure):
+    """figure(params, [fref]) at every fref, with each lock point's parameters that bracket it,
+    as a list."""
+    from model.params import bracket
+    return [figure(params, [fref]) for fref in frequencies for params in bracket(corners, fref)]
+
+
 def model_bench(env):
     """Measures the blocks, prints the line's figures, and runs the model at this corner."""
     import model
     from model import analysis
-    from model.params import ParameterError
+    from model.params import ParameterError, by_frequency
 
     record = measure_blocks(env)
     (Path(env["dir"]) / RESULT).write_text(json.dumps(record, indent=1) + "\n")
@@ -679,39 +808,54 @@ def model_bench(env):
     print_rows([row for row in rows if not row[0].startswith("gain_")])
     print_cpu(record)
     try:
-        params = model.Params(record, env["corner"])
+        corners = by_frequency(record, env["corner"])
         started = time.monotonic()
-        lock = analysis.worst_lock_cycles(params)
-        points = analysis.lock_points(params)
-        gains = [params.loop_gain(band, analysis.lock_vctrl(params, band, 1 / fref, vc1), up)
-                 for fref, band, vc1 in points for up in (True, False)]
-        bandwidth = analysis.bandwidth_ratio(params)
-        duty = {int(fref / 1e6): abs(analysis.settled_duty(params, fref, 0.6) - 0.5) * 100 for fref in (300e6, 600e6)}
+        lock = max(frequency_worst(corners, analysis.FREQUENCIES, analysis.worst_lock_cycles))
+
+        def gains(params, frequencies):
+            return [params.loop_gain(band, analysis.lock_vctrl(params, band, 1 / fref, vc1), up)
+                    for fref, band, vc1 in analysis.lock_points(params, frequencies) for up in (True, False)]
+        every_gain = sum(frequency_worst(corners, analysis.FREQUENCIES, gains), [])
+        bandwidth = max(frequency_worst(corners, analysis.FREQUENCIES, analysis.bandwidth_ratio))
+        duty = {fref: abs(analysis.settled_duty(params, fref, 0.6) - 0.5) * 100 for fref, params in corners.items()}
         seconds = time.monotonic() - started
     except (ParameterError, analysis.ModelError) as error:
         raise BenchError(f"model: {error}") from None
 
     print(f"lock_cycles = {lock}")
     print(f"bw_ratio = {bandwidth:.4f}")
+    # the specification's row holds at 60% input and at 300 MHz, so it takes the worse of both ends
     print(f"duty_err_pct = {max(duty.values()):.3f}")
-    for mhz, error in duty.items():
-        print(f"duty_err_{mhz}_pct = {error:.3f}")
-    print(f"gain_max = {max(gains):.4f}")
-    print(f"gain_min = {min(gains):.4f}")
+    for fref, error in sorted(duty.items()):
+        print(f"duty_err_{fref / 1e6:.0f}_pct = {error:.3f}")
+    print(f"gain_max = {max(every_gain):.4f}")
+    print(f"gain_min = {min(every_gain):.4f}")
     print(f"cap_vctrl_pf = {record['pump']['cap'] * 1e12:.4f}")
     print(f"cap_vc1_pf = {record['dpump']['cap'] * 1e12:.4f}")
-    for key in ("g", "p", "q", "duty_point"):
-        print(f"{key}_ps = {record['paths'][key] * 1e12:.2f}")
+    for fref in sorted(corners, reverse=True):
+        point = lock_point(record, fref)
+        suffix = "" if fref == LOCK_FREQUENCY else f"_{fref / 1e6:.0f}"
+        print(f"trim_band{suffix} = {point['band']}")
+        print(f"trim_vctrl{suffix}_v = {point['vctrl']:.4f}")
+        for key in ("g", "p", "q", "duty_point", "set_path"):
+            print(f"{key}{suffix}_ps = {point['paths'][key] * 1e12:.2f}")
+        print(f"handoff_step{suffix}_ps = {point['handoff_step'] * 1e12:.2f}")
     print(f"output_skew_ps = {record['output_skew'] * 1e12:.2f}")
-    print(f"handoff_step_ps = {record['handoff_step'] * 1e12:.2f}")
     print(f"model_s = {seconds:.1f}")
     sys.stdout.flush()
 
-    print(f"ready_cycles = {worst_ready_cycles(params, analysis.FREQUENCIES, analysis.DUTIES)}")
-    band = analysis.search_band(params, 1 / LOCK_FREQUENCY)
-    if band is None:
-        raise BenchError(f"no band passes the search at {LOCK_FREQUENCY / 1e6:.0f} MHz")
-    print(f"duty_gain = {analysis.duty_gain(params, band, LOCK_FREQUENCY):.4g}")
+    ready = frequency_worst(corners, analysis.FREQUENCIES,
+                            lambda params, frequencies: worst_ready_cycles(params, frequencies, analysis.DUTIES))
+    print(f"ready_cycles = {max(ready)}")
+    for fref, params in sorted(corners.items(), reverse=True):
+        band = analysis.search_band(params, 1 / fref)
+        if band is None:
+            raise BenchError(f"no band passes the search at {fref / 1e6:.0f} MHz")
+        suffix = "" if fref == LOCK_FREQUENCY else f"_{fref / 1e6:.0f}"
+        try:
+            print(f"duty_gain{suffix} = {analysis.duty_gain(params, band, fref):.4g}")
+        except analysis.ModelError as error:
+            raise BenchError(f"model: {error}") from None
 
 
 def main(argv):

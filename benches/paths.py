@@ -1,16 +1,23 @@
 """Gate delays of the pulse-width loop: line gate g, reset path q and set path p."""
 
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from runner import BenchError, defined_subcircuits, environment, kit_cells, line_routes, run_ngspice  # noqa: E402
+from runner import BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
 from measure import crossings, read_wrdata  # noqa: E402
 
 EDGE = 50e-12
 LOCK_PERIOD = 1 / 600e6
 SIGNALS = ("v(rxo)", "v(line_g)", "v(t4)", "v(tc)", "v(clk_corr)")
+# the replica detector's set pulse and output, for the set path and the hand-off step
+REPLICA_SIGNALS = ("v(p8r)", "v(fb_rep)")
 LOAD_CELLS = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1"]
+LEVELS = tuple(Path(__file__).resolve().parent.parent / "spice" / name for name in ("dll_core.sp", "pwcl.sp"))
+# nets of the front (receiver, start_ctl, the line's ports) and of the detectors after the line
+FRONT_NETS = ("rxo", "refm", "ref_g", "fb_g", "line_g", "t4", "t8", "tc", "tr")
+BACK_NETS = ("p4", "p8", "p8r", "clk_corr", "fb_rep", "fbm")
 
 
 def band_levels(band, vdd):
@@ -19,34 +26,62 @@ def band_levels(band, vdd):
     return [vdd if band >> bit & 1 else 0.0 for bit in range(3)]
 
 
+def wire_lines(nets, rename=None, levels=LEVELS):
+    """The route resistors and capacitors (Rw* and Cw*) of the SPICE levels on the given nets,
+    read from the levels themselves so that the decks follow every change there. A net of a
+    level is named by rename when it is named differently in the deck, and vss is ground."""
+    rename = rename or {}
+    lines = []
+    for path in levels:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise BenchError(f"the wire loads can't be read: {error}") from None
+        for line in text.splitlines():
+            if not re.match(r"(?i)^[CR]w", line):
+                continue
+            found = re.match(r"(?i)^([CR]w\S*)\s+(\S+)\s+(\S+)\s+(\d+(?:\.\d+)?(?:[fpnum]|e-?\d+)?)\s*(?:\*.*)?$", line)
+            if not found:
+                raise BenchError(f"{Path(path).name}: a wire load the decks can't read: {line!r}")
+            name, first, second, value = found.groups()
+            ends = ["0" if node.lower() in ("vss", "0") else rename.get(node, node) for node in (first, second)]
+            if name[0].upper() == "C" and ends[1] == "0" and ends[0] in nets:
+                lines.append(f"{name}_{Path(path).stem} {ends[0]} 0 {value}")
+            elif name[0].upper() == "R" and ends[1] in nets:
+                lines.append(f"{name}_{Path(path).stem} {ends[0]} {ends[1]} {value}")
+    return lines
+
+
 def pwcl_lines(force="force"):
     """Pulse generators and both detectors with the loop's own wire loads, as pwcl and dll_core place them."""
+    loads = wire_lines(BACK_NETS + (force,), {"force": force})
+    for net in ("p8", "p8r", "clk_corr", "fb_rep"):
+        if not any(line.split()[1] == net for line in loads if line.startswith("C")):
+            raise BenchError(f"no wire load on {net} in {', '.join(Path(level).name for level in LEVELS)}")
     return [
-        "Rwp4 t4 p4 10",
-        "Cwp4 p4 0 3f",
         "xpg8 tc p8 vdd 0 pgen",
         "xpgr tr p8r vdd 0 pgen",
-        "Cwp8 p8 0 5f",
-        "Cwp8r p8r 0 5f",
         f"xhtd p8 t4 {force} vctrl b0 b1 b2 clk_corr vdd 0 htd",
         f"xhtdr p8r p4 {force} vctrl b0 b1 b2 fb_rep vdd 0 htd",
-        f"Cwforce {force} 0 9f",
         # clk_corr drives gmux and outgate, fb_rep the other gmux input
         "xlc1 lc1 clk_corr vdd 0 sg13g2_inv_1",
         "xlc2 lc2 clk_corr vdd 0 sg13g2_inv_1",
         "xlc3 lc3 clk_corr vdd 0 sg13g2_inv_1",
         "xlc4 lc4 clk_corr vdd 0 sg13g2_inv_1",
         "xlc5 lc5 clk_corr vdd 0 sg13g2_inv_1",
-        "Cwcorr clk_corr 0 10f",
         "xlf1 lf1 fb_rep vdd 0 sg13g2_inv_1",
         "xlf2 lf2 fb_rep vdd 0 sg13g2_inv_1",
         "xlf3 fbm fb_rep vdd 0 sg13g2_buf_1",
-        "Cwfbm fbm 0 8f",
+        *loads,
     ]
 
 
 def front_lines(vdd, source):
     """Receiver, its loads, start control and the line, as in dll_core."""
+    loads = wire_lines(FRONT_NETS)
+    for net in ("rxo", "line_g", "t4", "tc", "tr"):
+        if not any(line.split()[1] == net for line in loads):
+            raise BenchError(f"no wire load on {net} in {', '.join(Path(level).name for level in LEVELS)}")
     return [
         f"vsrc src 0 {source}",
         "xdrv rin src vdd 0 sg13g2_buf_4",
@@ -56,23 +91,20 @@ def front_lines(vdd, source):
         "xlr2 lr2 rxo vdd 0 sg13g2_inv_1",
         "xlr3 lr3 rxo vdd 0 sg13g2_inv_1",
         "xlr4 refm rxo vdd 0 sg13g2_buf_1",
-        "Cwrxo rxo 0 14f",
         "xstart refm rxo fbm t4 preset ref_g line_g fb_g early vdd 0 start_ctl",
-        "Cwrefg ref_g 0 8f",
-        "Cwfbg fb_g 0 8f",
-        "Cwt4s t4 0 5f",
         "xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd 0 vcdl",
-        *line_routes({"in": "line_g"}),
+        *loads,
     ]
 
 
-def pqg_deck(env, data_file, band, vctrl, vc1, lock_period):
-    """Three line cycles at 1.5 times the lock period, with an input pulse half the lock period wide.
+def pqg_deck(env, data_file, band, vctrl, vc1, lock_period, duty_in=0.5):
+    """Three line cycles at 1.5 times the lock period, with an input pulse duty_in of the lock
+    period wide.
 
     The detectors are held low through the first cycle, whose edges are slower
     than the rest, and let go as the second begins. Its trimmed-cell edge then
     sets clk_corr whatever the hold-off, and the third tap 4 edge resets it.
-    The narrow pulse brings tap 4 low again before the reset is armed.
+    The input pulse brings tap 4 low again before the reset is armed.
     """
     vdd = float(env["vdd"])
     b0, b1, b2 = band_levels(band, vdd)
@@ -82,7 +114,7 @@ def pqg_deck(env, data_file, band, vctrl, vc1, lock_period):
     release = start + 2 * period
     # the receiver and the gate come before the line, so the last cycle runs past one lock period
     stop = start + 3 * period + 1.3 * lock_period
-    source = f"pulse(0 {vdd} {start:.4e} {EDGE} {EDGE} {lock_period / 2 - EDGE:.4e} {period:.4e})"
+    source = f"pulse(0 {vdd} {start:.4e} {EDGE} {EDGE} {duty_in * lock_period - EDGE:.4e} {period:.4e})"
     return "\n".join([
         "* line gate, reset and set paths of the pulse-width loop",
         f".include {env['header']}",
@@ -111,7 +143,7 @@ def pqg_deck(env, data_file, band, vctrl, vc1, lock_period):
         "set wr_vecnames",
         # a 10 ps ceiling on the step keeps g, q and p within 1 ps of a 4 ps one, at half the time
         f"tran 4p {stop:.4e} 0 10p",
-        f"wrdata {data_file} " + " ".join(SIGNALS),
+        f"wrdata {data_file} " + " ".join(SIGNALS + REPLICA_SIGNALS),
         ".endc",
         ".end",
     ])
@@ -167,8 +199,8 @@ def path_delays(wave, vdd, limit=1e-9):
     return delays
 
 
-def measure_pqg(env, folder, band=0, vctrl=None, vc1=None, lock_period=LOCK_PERIOD, name="paths"):
-    """Build and run one deck and return g, q, p and the duty point g + 2q - p in seconds.
+def run_paths(env, folder, band=0, vctrl=None, vc1=None, lock_period=LOCK_PERIOD, duty_in=0.5, name="paths"):
+    """Build and run one deck and return its waveforms, replica detector included.
 
     env holds header, netlist and vdd (the SIGNOFF_ values). The line runs at
     band and vctrl (mid-supply unless given) with the trimmed cell at vc1
@@ -186,9 +218,15 @@ def measure_pqg(env, folder, band=0, vctrl=None, vc1=None, lock_period=LOCK_PERI
     data = folder / f"{name}.txt"
     if data.exists():
         data.unlink()
-    deck.write_text(pqg_deck(env, data.name, band, vctrl, vc1, lock_period))
+    deck.write_text(pqg_deck(env, data.name, band, vctrl, vc1, lock_period, duty_in))
     run_ngspice(deck, folder / f"{name}.log")
-    return path_delays(read_wrdata(data, SIGNALS), vdd)
+    return read_wrdata(data, SIGNALS + REPLICA_SIGNALS)
+
+
+def measure_pqg(env, folder, band=0, vctrl=None, vc1=None, lock_period=LOCK_PERIOD, duty_in=0.5, name="paths"):
+    """g, q, p and the duty point g + 2q - p in seconds, from run_paths."""
+    wave = run_paths(env, folder, band, vctrl, vc1, lock_period, duty_in, name)
+    return path_delays(wave, float(env["vdd"]))
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ def search_band(params, period):
     """The band that the search keeps: the slowest whose loop delay at vsearch is below T, or None."""
     chosen = None
     for band in range(8):
-        if params.feedback_delay(band, params.vsearch, params.vmid) < period:
+        if params.search_delay(band) < period:
             chosen = band
     return chosen
 

@@ -69,25 +69,32 @@ def _group(record, key, where):
 
 
 class Params:
-    """Measured blocks of one corner, in SI units, with the curves that the model reads.
+    """Measured blocks of one corner at one of its lock points, in SI units, with the curves
+    that the model reads.
 
     The record holds:
 
     - vdd, vpreset, vsearch, vmid, window (the pumps' compliance window, low and high) in V;
-    - line: vctrl (V) and delay (s, one row a band), the feedback delay from the line
-      input to gmux input 0 with vc1 at vmid, which is g + 8d + d_t + p;
+    - line: vctrl (V) and delay (s, one row a band, null for a band not measured), the
+      feedback delay from the receiver's output to fb_rep with vc1 at vmid, which is
+      g + 8d + d_t + p plus the replica's set path, with g and the set path of the 600 MHz
+      lock point; and search, where the line was measured at vsearch alone in every band:
+      vctrl (V) and delay (s, one a band);
     - pump: vctrl (V), up and down (A, one row a band), the main pump's current into and
       out of vctrl, and cap (F), everything on vctrl;
-    - trim: vc1 (V) and delay (s), the trimmed cell's rising-edge delay;
     - dpump: fref (Hz), vc1 (V), source and sink (A, one row a frequency), the duty pump's
       effective currents with clk_out running, and cap (F) on vc1;
-    - paths: g, p, q and duty_point (s), duty_point being the trimmed cell's delay for 50%;
-    - handoff_step (s), clk_corr's rising path minus its replica's;
+    - lock_points: one entry a measured lock point, with fref (Hz), duty_in, band, vctrl
+      (V), trim (vc1 in V and delay in s, the trimmed cell's rising-edge delay), paths
+      (g, p, q and duty_point in s, duty_point being the trimmed cell's delay for 50%) and
+      handoff_step (s, clk_corr's rising path minus its replica's);
     - output_skew (s), the high time that outgate and obuf add;
     - lock_window (a fraction of T) and timeout_periods (reference periods).
+
+    fref picks the lock point whose trimmed cell and paths the model uses.
     """
 
-    def __init__(self, record, name="corner"):
+    def __init__(self, record, name="corner", fref=600e6):
         if not isinstance(record, dict):
             raise ParameterError(f"{name}: not a table of parameters")
         self.name = name
@@ -100,7 +107,6 @@ class Params:
         if not 0 <= window[0] < window[1] <= self.vdd:
             raise ParameterError(f"{name}: window {window} is not inside 0 to vdd")
         self.window = (float(window[0]), float(window[1]))
-        self.handoff_step = _number(record, "handoff_step", name, -1e-9, 1e-9)
         self.output_skew = _number(record, "output_skew", name, -1e-9, 1e-9)
         self.lock_window = _number(record, "lock_window", name, 0.01, 0.5)
         self.timeout_periods = int(_number(record, "timeout_periods", name, 1, 100))
@@ -108,18 +114,36 @@ class Params:
         where = f"{name}.line"
         line = _group(record, "line", name)
         self.line_vctrl = _axis(line, "vctrl", where)
-        delay = np.asarray(line.get("delay", []), dtype=float) if isinstance(line.get("delay"), list) else None
-        if delay is None or delay.shape != (BANDS, self.line_vctrl.size) or not np.all(np.isfinite(delay)) or np.any(delay <= 0):
+        rows = line.get("delay")
+        if not isinstance(rows, list) or len(rows) != BANDS:
             raise ParameterError(f"{where}: delay must hold {BANDS} rows of {self.line_vctrl.size} positive delays")
-        if np.any(np.diff(delay, axis=1) >= 0):
-            raise ParameterError(f"{where}: delay must fall as vctrl rises in every band")
-        self.line_delay = delay
+        self.bands = tuple(band for band, row in enumerate(rows) if row is not None)
+        if not self.bands:
+            raise ParameterError(f"{where}: no band was measured")
         # a dense table of the monotone cubic keeps each cycle of the model cheap
         grid = np.linspace(self.line_vctrl[0], self.line_vctrl[-1], 4001)
-        curves = [PchipInterpolator(self.line_vctrl, row) for row in delay]
         self._grid = grid.tolist()
-        self._line = [curve(grid).tolist() for curve in curves]
-        self._line_slope = [curve.derivative()(grid).tolist() for curve in curves]
+        self._line = [None] * BANDS
+        self._line_slope = [None] * BANDS
+        for band in self.bands:
+            try:
+                row = np.asarray(rows[band], dtype=float)
+            except (TypeError, ValueError):
+                row = None
+            if row is None or row.shape != self.line_vctrl.shape or not np.all(np.isfinite(row)) or np.any(row <= 0):
+                raise ParameterError(f"{where}: delay must hold {BANDS} rows of {self.line_vctrl.size} positive delays")
+            if np.any(np.diff(row) >= 0):
+                raise ParameterError(f"{where}: delay must fall as vctrl rises in every band")
+            curve = PchipInterpolator(self.line_vctrl, row)
+            self._line[band] = curve(grid).tolist()
+            self._line_slope[band] = curve.derivative()(grid).tolist()
+        self._search = None
+        if "search" in line:
+            search = _group(line, "search", where)
+            level = _number(search, "vctrl", f"{where}.search", 0.0, self.vdd)
+            if abs(level - self.vsearch) > 1e-3:
+                raise ParameterError(f"{where}.search: measured at {level} V, not at vsearch ({self.vsearch} V)")
+            self._search = _vector(search, "delay", f"{where}.search", BANDS, positive=True).tolist()
 
         where = f"{name}.pump"
         pump = _group(record, "pump", name)
@@ -127,13 +151,6 @@ class Params:
         self.pump_up = self._rows(pump, "up", where, BANDS, self.pump_vctrl.size)
         self.pump_down = self._rows(pump, "down", where, BANDS, self.pump_vctrl.size)
         self.cap = _number(pump, "cap", where, 1e-15, 1e-9)
-
-        where = f"{name}.trim"
-        trim = _group(record, "trim", name)
-        self.trim_vc1 = _axis(trim, "vc1", where)
-        self.trim_delay = _vector(trim, "delay", where, self.trim_vc1.size, positive=True)
-        if np.any(np.diff(self.trim_delay) >= 0):
-            raise ParameterError(f"{where}: delay must fall as vc1 rises")
 
         where = f"{name}.dpump"
         dpump = _group(record, "dpump", name)
@@ -143,10 +160,21 @@ class Params:
         self.dpump_sink = self._rows(dpump, "sink", where, self.dpump_fref.size, self.dpump_vc1.size)
         self.dpump_cap = _number(dpump, "cap", where, 1e-15, 1e-9)
 
-        where = f"{name}.paths"
-        paths = _group(record, "paths", name)
-        self.g, self.p, self.q = (_number(paths, key, where, 0, 2e-9) for key in ("g", "p", "q"))
-        self.duty_point = _number(paths, "duty_point", where, -2e-9, 2e-9)
+        point = lock_point(record, fref, name)
+        where = f"{name}.lock_points[{point['fref'] / 1e6:.0f} MHz]"
+        self.fref = float(point["fref"])
+        self.duty_in = _number(point, "duty_in", where, 0.0, 1.0)
+        self.trim_band = int(_number(point, "band", where, 0, BANDS - 1))
+        self.trim_vctrl = _number(point, "vctrl", where, 0.0, self.vdd)
+        self.handoff_step = _number(point, "handoff_step", where, -1e-9, 1e-9)
+        trim = _group(point, "trim", where)
+        self.trim_vc1 = _axis(trim, "vc1", f"{where}.trim")
+        self.trim_delay = _vector(trim, "delay", f"{where}.trim", self.trim_vc1.size, positive=True)
+        if np.any(np.diff(self.trim_delay) >= 0):
+            raise ParameterError(f"{where}.trim: delay must fall as vc1 rises")
+        paths = _group(point, "paths", where)
+        self.g, self.p, self.q = (_number(paths, key, f"{where}.paths", 0, 2e-9) for key in ("g", "p", "q"))
+        self.duty_point = _number(paths, "duty_point", f"{where}.paths", -2e-9, 2e-9)
 
         self._lists = {name: getattr(self, name).tolist() for name in (
             "trim_vc1", "trim_delay", "pump_vctrl", "pump_up", "pump_down",
@@ -166,15 +194,29 @@ class Params:
 
     # line
 
+    def _band(self, table, band):
+        curve = table[band]
+        if curve is None:
+            raise ParameterError(f"{self.name}: band {band} was not measured")
+        return curve
+
     def line(self, band, vctrl):
         """Feedback delay with vc1 at vmid. Outside the measured vctrl range the end value holds."""
-        return interpolate(vctrl, self._grid, self._line[band])
+        return interpolate(vctrl, self._grid, self._band(self._line, band))
 
     def kdl(self, band, vctrl):
         """-dT/dvctrl in s/V, zero outside the measured range."""
+        slope = self._band(self._line_slope, band)
         if not self.line_vctrl[0] <= vctrl <= self.line_vctrl[-1]:
             return 0.0
-        return -interpolate(vctrl, self._grid, self._line_slope[band])
+        return -interpolate(vctrl, self._grid, slope)
+
+    def search_delay(self, band):
+        """Feedback delay at vsearch with vc1 at vmid, which the band search compares with T;
+        measured there directly where the record has it."""
+        if self._search is not None:
+            return self._search[band]
+        return self.line(band, self.vsearch)
 
     def trim(self, vc1):
         return interpolate(vc1, self._lists["trim_vc1"], self._lists["trim_delay"])
@@ -203,6 +245,48 @@ class Params:
         return self.icp(band, vctrl, up) * self.kdl(band, vctrl) / self.cap
 
 
+def lock_point(record, fref, name="corner"):
+    """The entry of record's lock_points measured at fref, within 0.5%."""
+    points = record.get("lock_points")
+    if not isinstance(points, list) or not points:
+        raise ParameterError(f"{name}: lock_points is missing")
+    for index, point in enumerate(points):
+        _number(point if isinstance(point, dict) else {}, "fref", f"{name}.lock_points[{index}]", 1e6, 1e10)
+    found = [point for point in points if abs(float(point["fref"]) - fref) <= 0.005 * fref]
+    if not found:
+        measured = ", ".join(f"{float(point['fref']) / 1e6:.0f}" for point in points)
+        raise ParameterError(f"{name}: no lock point at {fref / 1e6:.0f} MHz (measured at {measured} MHz)")
+    return found[0]
+
+
+def lock_frequencies(record):
+    """Reference frequencies of the record's lock points, lowest first."""
+    points = record.get("lock_points") if isinstance(record, dict) else None
+    if not isinstance(points, list) or not points:
+        raise ParameterError("the record has no lock_points")
+    try:
+        return sorted(float(point["fref"]) for point in points)
+    except (KeyError, TypeError, ValueError):
+        raise ParameterError("a lock point has no frequency") from None
+
+
+def by_frequency(record, name="corner"):
+    """Params at every lock point of the record, by reference frequency."""
+    return {fref: Params(record, name, fref) for fref in lock_frequencies(record)}
+
+
+def bracket(corners, fref):
+    """The Params measured at fref, or else those of the lock points on either side of it,
+    whose worst the sweeps over frequency take."""
+    measured = sorted(corners)
+    exact = [point for point in measured if abs(point - fref) <= 0.005 * fref]
+    if exact:
+        return [corners[exact[0]]]
+    below = [point for point in measured if point < fref][-1:]
+    above = [point for point in measured if point > fref][:1]
+    return [corners[point] for point in below + above]
+
+
 def load_table(path=None):
     path = Path(path) if path else TABLE
     try:
@@ -216,9 +300,10 @@ def load_table(path=None):
     return table
 
 
-def load_corner(name, path=None):
-    """Parameters of one corner (typ, slow or fast) from model/corners.json, as Params."""
+def load_corner(name, path=None, fref=600e6):
+    """Parameters of one corner (typ, slow or fast) from model/corners.json, as Params at the
+    lock point of fref."""
     table = load_table(path)
     if name not in table["corners"]:
         raise ParameterError(f"{path or TABLE} has no corner {name}")
-    return Params(table["corners"][name], name)
+    return Params(table["corners"][name], name, fref)

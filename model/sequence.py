@@ -42,7 +42,8 @@ class StartUp:
         self.quiet_count = 0
         self.ready = False
         self.clearing = False
-        self.controls = {"band": 0, "preset": False, "cp_en": False, "sel_corr": False, "out_en": False,
+        # reset holds preset high, as rst_n does in the RTL
+        self.controls = {"band": 0, "preset": True, "cp_en": False, "sel_corr": False, "out_en": False,
                          "pwcl_en": False, "arm": False, "missing_clr": False, "miss_clr": False}
 
     @property

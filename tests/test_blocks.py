@@ -159,8 +159,8 @@ def record(move_ps=30.0):
     vc1 = [0.35, 0.475, 0.6, 0.725, 0.85]
     return {"vdd": 1.2, "vsearch": 0.75, "vpreset": 0.85,
             "line": {"vctrl": points.tolist(), "delay": delays},
-            "trim": {"vc1": vc1, "delay": [140e-12, 120e-12, 100e-12, 90e-12, 80e-12]},
-            "paths": {"duty_point": 100e-12 + move_ps * 1e-12},
+            "lock_points": [{"fref": 600e6, "trim": {"vc1": vc1, "delay": [140e-12, 120e-12, 100e-12, 90e-12, 80e-12]},
+                             "paths": {"duty_point": 100e-12 + move_ps * 1e-12}}],
             "pump": {"vctrl": [0.25, 0.6, 0.95], "up": [[10e-6] * 3] * 8, "down": [[12e-6] * 3] * 8, "cap": 1e-12}}
 
 
@@ -187,11 +187,13 @@ def test_line_rows_use_the_larger_move_either_way():
     assert late["trim_move_ps"] == pytest.approx(70) and early["trim_move_ps"] == pytest.approx(-70)
 
 
-@pytest.mark.parametrize("damage", ["missing", "short", "rising"])
+@pytest.mark.parametrize("damage", ["missing", "short", "rising", "no 600 MHz"])
 def test_line_rows_garbled_record_fails(damage):
     broken = record()
     if damage == "missing":
         del broken["pump"]
+    elif damage == "no 600 MHz":
+        broken["lock_points"][0]["fref"] = 300e6
     elif damage == "short":
         broken["line"]["delay"] = broken["line"]["delay"][:7]
     else:
@@ -268,3 +270,118 @@ def test_line_routes_match_the_levels_above():
     assert found == pytest.approx(LINE_ROUTES, abs=1e-18)
     assert line_routes({"in": "lin"})[0] == "Crin lin 0 4f"
     assert "Crtr tr 0 8f" in line_routes()
+
+
+# the reduced record
+
+def test_search_choice_known_answer():
+    # with 0.13 ns allowed, band 2 reads 1.53 ns and band 3 1.78 ns against 1.667 ns at 600 MHz
+    search = [0.9e-9 + 0.25e-9 * band for band in range(8)]
+    assert blocks.search_choice(search, 600e6) == 2
+    assert blocks.search_choice(search, 600e6, allowance=0.0) == 3
+    assert blocks.search_choice(search, 600e6, allowance=0.05e-9) == 2
+    assert blocks.search_choice(search, 300e6) == 7
+    assert blocks.search_choice(search, 1e9) is None
+
+
+def test_trim_point_from_the_delays_at_vsearch():
+    vdd = 1.2
+    points = blocks.line.vctrl_points(vdd)
+    chains = {band: (1.2e-9 + 0.4e-9 * band) - 1.0e-9 * (points - points[0]) for band in (1, 2)}
+    # the delays at vsearch put band 2 under the period and band 3 over it
+    band, vctrl = trim_point(vdd, chains, 0.72, 600e6, [0.9e-9 + 0.25e-9 * band for band in range(8)])
+    assert band == 2
+    assert vctrl == pytest.approx(points[0] + (2.0e-9 + blocks.GATE_AND_SET - 1 / 600e6) / 1.0e-9, abs=1e-4)
+    with pytest.raises(BenchError, match="band 3 .* not measured"):
+        trim_point(vdd, chains, 0.72, 600e6, [0.75e-9 + 0.25e-9 * band for band in range(8)])
+    with pytest.raises(BenchError, match="can't be followed"):
+        trim_point(vdd, chains, 0.72, 600e6)
+
+
+def fake_measurements(monkeypatch, search, gate_and_set=0.13e-9):
+    """Block measurements with no simulator: band b runs 1.0 + 0.5 b ns at the bottom of the
+    window and falls 2 ns a volt, and search holds the delays at vsearch. Returns the bands
+    whose whole curve was measured."""
+    points = blocks.line.vctrl_points(1.2)
+    measured = []
+
+    def band(env, folder, number, vmid, loads, **options):
+        measured.append(number)
+        blocks.CPU_SECONDS[f"band{number}"] = 1.0
+        return (1.0e-9 + 0.5e-9 * number) - 2.0e-9 * (points - points[0])
+
+    def probe(env, folder, number, vsearch, vmid, loads):
+        blocks.CPU_SECONDS[f"search{number}"] = 0.1
+        return search[number]
+
+    def trim(env, folder, number, vctrl, fref, duty):
+        label = f"{fref / 1e6:.0f}"
+        blocks.CPU_SECONDS.update({f"tcell{label}": 2.0, f"paths{label}": 3.0})
+        return {"fref": fref, "duty_in": duty, "band": number, "vctrl": vctrl, "handoff_step": 1e-12,
+                "trim": {"vc1": [0.35, 0.6, 0.85], "delay": [150e-12, 100e-12, 60e-12]},
+                "paths": {"g": 20e-12, "p": 170e-12, "q": 120e-12, "duty_point": 90e-12,
+                          "set_path": gate_and_set - 20e-12}}
+
+    def cpu(name):
+        def measured_deck(*args):
+            blocks.CPU_SECONDS[name] = 1.0
+            return {
+                "blocks_pump": ({"vctrl": [0.25, 0.6, 0.95], "up": [[1e-5] * 3] * 8, "down": [[1e-5] * 3] * 8},
+                                {"vpreset": 0.84, "vsearch": 0.72, "vmid": 0.6}),
+                "blocks_caps": (0.7e-12, 1.0e-12),
+                "blocks_dpump": ({"fref": [300e6, 600e6], "vc1": [0.35, 0.85], "source": [[2e-6] * 2] * 2,
+                                  "sink": [[2e-6] * 2] * 2}, 5e-12),
+            }.get(name, {"htd_rst": 1e-15})
+        return measured_deck
+
+    monkeypatch.setattr(blocks, "measure_pump", cpu("blocks_pump"))
+    monkeypatch.setattr(blocks, "measure_caps", cpu("blocks_caps"))
+    monkeypatch.setattr(blocks, "line_loads", lambda *args: [blocks.CPU_SECONDS.update(blocks_start=1.0, blocks_rst=1.0), {}][1])
+    monkeypatch.setattr(blocks, "measure_dpump", cpu("blocks_dpump"))
+    monkeypatch.setattr(blocks, "measure_band", band)
+    monkeypatch.setattr(blocks, "measure_search", probe)
+    monkeypatch.setattr(blocks, "measure_trim", trim)
+    return measured
+
+
+def test_reduced_record_measures_the_searched_bands(tmp_path, monkeypatch):
+    from model import Params
+    # at vsearch (0.72 V) band b reads 0.26 + 0.5 b ns, so with 0.13 ns allowed 600 MHz keeps
+    # band 2 and 300 MHz band 5
+    search = [0.26e-9 + 0.5e-9 * band for band in range(8)]
+    measured = fake_measurements(monkeypatch, search)
+    record = blocks.measure(corner_env(tmp_path), reduced=True)
+    assert sorted(measured) == [2, 5]
+    assert [row is not None for row in record["line"]["delay"]] == [band in (2, 5) for band in range(8)]
+    assert record["line"]["search"]["delay"][3] == pytest.approx(search[3] + 0.13e-9)
+    assert [point["band"] for point in record["lock_points"]] == [2, 5]
+    assert record["run"]["reduced"] is True
+    assert record["run"]["cpu_seconds"]["search"] == pytest.approx(0.8)
+    assert Params(record, "typ").bands == (2, 5)
+    assert Params(record, "typ", 300e6).trim_band == 5
+
+
+def test_reduced_record_follows_the_measured_gate_and_set(tmp_path, monkeypatch):
+    # band 3 reads 1.58 ns at vsearch, over 600 MHz's period with the 0.13 ns allowed when the
+    # bands are picked and under it with the 0.05 ns measured; 300 MHz moves to band 6 likewise
+    search = [0.26e-9 + 0.5e-9 * band - (0.18e-9 if band == 3 else 0.0) for band in range(8)]
+    measured = fake_measurements(monkeypatch, search, gate_and_set=0.05e-9)
+    blocks.measure(corner_env(tmp_path), reduced=True)
+    assert sorted(measured) == [2, 3, 5, 6]
+
+
+def test_full_record_measures_every_band(tmp_path, monkeypatch):
+    measured = fake_measurements(monkeypatch, [0.0] * 8)
+    record = blocks.measure(corner_env(tmp_path))
+    assert sorted(measured) == list(range(8))
+    assert "search" not in record["line"] and record["run"]["reduced"] is False
+    assert [point["fref"] for point in record["lock_points"]] == [600e6, 300e6]
+
+
+def test_lock_point_lookup():
+    found = blocks.lock_point({"lock_points": [{"fref": 600e6}, {"fref": 300e6, "band": 6}]}, 300e6)
+    assert found["band"] == 6
+    with pytest.raises(BenchError, match="no lock point at 450 MHz"):
+        blocks.lock_point({"lock_points": [{"fref": 600e6}]}, 450e6)
+    with pytest.raises(BenchError):
+        blocks.lock_point({}, 600e6)

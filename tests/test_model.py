@@ -32,12 +32,22 @@ def record(gain=0.25, band_gains=None, source=10e-6, sink=10e-6, preset_error=-0
         "vdd": VDD, "vpreset": 0.85, "vsearch": 0.75, "vmid": 0.6, "window": [0.35, 0.85],
         "line": {"vctrl": VCTRL.tolist(), "delay": delay},
         "pump": {"vctrl": VCTRL.tolist(), "up": currents, "down": currents, "cap": CAP},
-        "trim": {"vc1": [0.35, 0.6, 0.85], "delay": [250e-12, 100e-12, 5e-12]},
         "dpump": {"fref": [300e6, 600e6], "vc1": [0.35, 0.85], "source": [[source] * 2] * 2,
                   "sink": [[sink] * 2] * 2, "cap": 1e-12},
-        "paths": {"g": 30e-12, "p": 150e-12, "q": 110e-12, "duty_point": 100e-12},
-        "handoff_step": 0.0, "output_skew": 0.0, "lock_window": 0.125, "timeout_periods": 2,
+        "lock_points": [lock_point(600e6)],
+        "output_skew": 0.0, "lock_window": 0.125, "timeout_periods": 2,
     }
+
+
+def lock_point(fref, duty_point=100e-12):
+    return {"fref": fref, "duty_in": 0.3, "band": 3, "vctrl": 0.6, "handoff_step": 0.0,
+            "trim": {"vc1": [0.35, 0.6, 0.85], "delay": [250e-12, 100e-12, 5e-12]},
+            "paths": {"g": 30e-12, "p": 150e-12, "q": 110e-12, "duty_point": duty_point}}
+
+
+def set_trim(table, vc1, delay):
+    for point in table["lock_points"]:
+        point["trim"] = {"vc1": vc1, "delay": delay}
 
 
 def params(**options):
@@ -95,7 +105,7 @@ def test_worst_bandwidth_in_both_orders():
 def linear_trim(**options):
     """The test record with a straight trim curve of 500 ps/V, so b = 2 K_t I / C1 at every vc1."""
     table = record(**options)
-    table["trim"] = {"vc1": [0.35, 0.85], "delay": [250e-12, 0.1e-12]}
+    set_trim(table, [0.35, 0.85], [250e-12, 0.1e-12])
     return Params(table, "test")
 
 
@@ -179,7 +189,7 @@ def test_duty_loop_settles_in_a_few_hundred_cycles():
 def test_ready_waits_for_the_duty_loop(current, most):
     # vc1 starts at vmid 4.8% off duty at 600 MHz, outside the monitor's window; b is 0.04 and 0.004
     table = record(gain=0.1, source=current, sink=current)
-    table["trim"] = {"vc1": [0.35, 0.85], "delay": [400e-12, 0.1e-12]}
+    set_trim(table, [0.35, 0.85], [400e-12, 0.1e-12])
     table["output_skew"] = -30e-12
     corner = Params(table, "test")
     assert analysis.duty_gain(corner, 2, 600e6) == pytest.approx(current * 1600e-12 / 1e-12, rel=1e-3)
@@ -424,9 +434,14 @@ def test_missing_or_garbled_table_fails(tmp_path):
     (lambda r: r["line"]["delay"][2].__setitem__(1, float("nan")), "8 rows"),
     (lambda r: r["line"]["delay"][2].reverse(), "fall as vctrl rises"),
     (lambda r: r["pump"]["up"][0].__setitem__(0, -1e-6), "positive"),
-    (lambda r: r["trim"].__setitem__("delay", "fast"), "not a list"),
+    (lambda r: r["lock_points"][0]["trim"].__setitem__("delay", "fast"), "not a list"),
+    (lambda r: r["lock_points"][0].pop("trim"), "trim is missing"),
+    (lambda r: r.pop("lock_points"), "lock_points is missing"),
+    (lambda r: r["lock_points"][0].pop("fref"), "fref is missing"),
+    (lambda r: r["line"]["delay"].__setitem__(4, "slow"), "8 rows"),
+    (lambda r: r["line"].__setitem__("delay", [None] * 8), "no band"),
     (lambda r: r.__setitem__("vsearch", 2.0), "outside"),
-    (lambda r: r["paths"].__setitem__("q", None), "not a number"),
+    (lambda r: r["lock_points"][0]["paths"].__setitem__("q", None), "not a number"),
 ])
 def test_garbled_corner_fails(change, message):
     broken = copy.deepcopy(record())
@@ -451,3 +466,87 @@ def test_collect_needs_every_corner_from_its_own_run(tmp_path):
     (tmp_path / "slow.json").unlink()
     with pytest.raises(ParameterError, match="missing"):
         collect(tmp_path)
+
+
+# lock points and reduced records
+
+def two_points():
+    table = record()
+    table["lock_points"] = [lock_point(600e6, duty_point=100e-12), lock_point(300e6, duty_point=40e-12)]
+    table["lock_points"][1]["handoff_step"] = 7e-12
+    return table
+
+
+def test_params_take_the_lock_point_of_their_frequency():
+    table = two_points()
+    assert Params(table, "test").duty_point == pytest.approx(100e-12)
+    low = Params(table, "test", 300e6)
+    assert (low.fref, low.duty_point, low.handoff_step) == (300e6, pytest.approx(40e-12), pytest.approx(7e-12))
+    assert Params(table, "test", 301e6).fref == 300e6
+    with pytest.raises(ParameterError, match="no lock point at 450 MHz"):
+        Params(table, "test", 450e6)
+
+
+def test_rest_point_follows_the_lock_point():
+    # In lock the high time is T/2 + (duty_point - d_t - handoff_step)/2, and the trim table
+    # falls 380 ps/V above vmid: 300 MHz's point wants d_t = 40 - 7 ps, 67 ps under vmid's.
+    corners = model.params.by_frequency(two_points(), "test")
+    high, _ = analysis.duty_rest(corners[600e6], 6, 300e6)
+    low, _ = analysis.duty_rest(corners[300e6], 6, 300e6)
+    assert high == pytest.approx(0.6, abs=1e-4)
+    assert low == pytest.approx(0.6 + 67e-12 / 380e-12, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_in_both_orders(order):
+    table = two_points()
+    corners = dict(list(model.params.by_frequency(table, "test").items())[::order])
+    assert [p.fref for p in model.params.bracket(corners, 600e6)] == [600e6]
+    assert [p.fref for p in model.params.bracket(corners, 450e6)] == [300e6, 600e6]
+    assert [p.fref for p in model.params.bracket(corners, 250e6)] == [300e6]
+    assert [p.fref for p in model.params.bracket(corners, 700e6)] == [600e6]
+
+
+def reduced(search_band=3):
+    """The test record with bands 3 and 4 measured whole and every band at vsearch; at vsearch
+    (0.75 V) band b reads T - 0.1 ns + 0.4 ns (b - search_band)."""
+    table = record()
+    table["line"]["delay"] = [row if band in (3, 4) else None for band, row in enumerate(table["line"]["delay"])]
+    table["line"]["search"] = {"vctrl": 0.75, "delay": [PERIOD - 0.1e-9 + 0.4e-9 * (band - search_band)
+                                                        for band in range(8)]}
+    return table
+
+
+def test_reduced_record_searches_on_its_own_delays():
+    corner = Params(reduced(), "test")
+    assert corner.bands == (3, 4)
+    assert model.search_band(corner, PERIOD) == 3
+    # the whole curves alone would keep band 3 too, but the delays at vsearch decide
+    assert model.search_band(Params(reduced(search_band=4), "test"), PERIOD) == 4
+    assert corner.search_delay(5) == pytest.approx(PERIOD + 0.7e-9)
+    assert analysis.lock_vctrl(corner, 3, PERIOD, corner.vmid) is not None
+
+
+def test_reduced_record_has_no_other_band():
+    corner = Params(reduced(), "test")
+    with pytest.raises(ParameterError, match="band 2 was not measured"):
+        corner.line(2, 0.6)
+    with pytest.raises(ParameterError, match="band 6 was not measured"):
+        corner.kdl(6, 0.6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r["line"]["search"].__setitem__("vctrl", 0.6), "not at vsearch"),
+    (lambda r: r["line"]["search"]["delay"].pop(), "list of 8"),
+    (lambda r: r["line"]["search"]["delay"].__setitem__(0, -1e-9), "non-positive"),
+])
+def test_garbled_search_fails(change, message):
+    broken = reduced()
+    change(broken)
+    with pytest.raises(ParameterError, match=message):
+        Params(broken, "test")
+
+
+def test_reset_holds_preset():
+    logic = StartUp()
+    assert logic.controls["preset"] and not logic.controls["cp_en"] and not logic.controls["out_en"]

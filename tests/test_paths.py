@@ -118,3 +118,43 @@ def test_reference_cases_in_time_order():
     assert np.all(np.diff(times) > 0)
     assert [name for name, _, _ in windows] == [f"park{round(park * 100)}" for park in PARKS] + ["runt"]
     assert stop >= windows[-1][2] > windows[0][1]
+
+
+# wire loads read from the SPICE levels
+
+def levels(tmp_path, core, cell):
+    (tmp_path / "core.sp").write_text(core)
+    (tmp_path / "cell.sp").write_text(cell)
+    return (tmp_path / "core.sp", tmp_path / "cell.sp")
+
+
+def test_wire_lines_known_answer(tmp_path):
+    from paths import wire_lines
+    found = wire_lines(("clk_corr", "p4", "f"), {"force": "f"}, levels(
+        tmp_path, "* core\nCwcorr clk_corr vss 15f\nCwvctrl vctrl vss 40f\nxa a b c\n",
+        "Rwp4 t4 p4 10\nCwp4 p4 vss 3.5f\nCwforce force vss 9f * route\n"))
+    assert found == ["Cwcorr_core clk_corr 0 15f", "Rwp4_cell t4 p4 10", "Cwp4_cell p4 0 3.5f", "Cwforce_cell f 0 9f"]
+
+
+def test_unreadable_wire_load_fails(tmp_path):
+    from paths import wire_lines
+    with pytest.raises(BenchError, match="can't read"):
+        wire_lines(("clk_corr",), levels=levels(tmp_path, "Cwcorr clk_corr vss {load}\n", ""))
+    with pytest.raises(BenchError, match="can't be read"):
+        wire_lines(("clk_corr",), levels=(tmp_path / "none.sp",))
+
+
+def test_decks_carry_the_core_loads():
+    from blocks import wire_load
+    from paths import front_lines, pwcl_lines
+
+    def total(lines, net):
+        values = [line.split()[3] for line in lines if line.startswith("Cw") and line.split()[1] == net]
+        return sum(float(value.rstrip("f")) * 1e-15 for value in values)
+
+    deck = front_lines(VDD, "0") + pwcl_lines()
+    # every route on these nets of dll_core and pwcl, once
+    for net in ("rxo", "ref_g", "fb_g", "line_g", "t4", "tc", "tr", "p8", "p8r", "clk_corr", "fb_rep", "fbm"):
+        assert total(deck, net) == pytest.approx(wire_load(net), abs=1e-18), net
+    assert total(deck, "fb_rep") > 0
+    assert total(deck, "force") == pytest.approx(wire_load("force"))
