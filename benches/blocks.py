@@ -576,9 +576,13 @@ def measure_trim(env, folder, band, vctrl, fref=LOCK_FREQUENCY, duty_in=0.3):
         trim = trim_delays(env, folder, band, vctrl, vc1, 1 / fref, f"tcell{label}")
         wave = paths.run_paths(env, folder, band, vctrl, lock_period=1 / fref, duty_in=duty_in, name=f"paths{label}")
         delays = paths.path_delays(wave, vdd)
+        first, second = paths.line_halves(wave, vdd)
     except ValueError as error:
         raise BenchError(f"trimmed cell at {label} MHz: {error}") from None
-    result = {key: float(delays[key]) for key in ("g", "p", "q", "duty_point")}
+    result = {key: float(delays[key]) for key in ("g", "p", "q")}
+    # In lock clk_corr is high for T + q - D2 - d_t - p, and T = g + D1 + D2 + d_t + p, so 50%
+    # needs d_t = g + 2q - p + D1 - D2: a slower second half lowers the duty point.
+    result.update(first_half=first, second_half=second, duty_point=float(delays["duty_point"]) + first - second)
 
     rises = {name: crossings(wave["time"], wave[name], vdd / 2, "rise") for name in ("v(line_g)", "v(p8r)", "v(fb_rep)", "v(clk_corr)")}
     step = handoff_step(rises["v(clk_corr)"], rises["v(fb_rep)"])
@@ -837,7 +841,7 @@ def model_bench(env):
         suffix = "" if fref == LOCK_FREQUENCY else f"_{fref / 1e6:.0f}"
         print(f"trim_band{suffix} = {point['band']}")
         print(f"trim_vctrl{suffix}_v = {point['vctrl']:.4f}")
-        for key in ("g", "p", "q", "duty_point", "set_path"):
+        for key in ("g", "p", "q", "first_half", "second_half", "duty_point", "set_path"):
             print(f"{key}{suffix}_ps = {point['paths'][key] * 1e12:.2f}")
         print(f"handoff_step{suffix}_ps = {point['handoff_step'] * 1e12:.2f}")
     print(f"output_skew_ps = {record['output_skew'] * 1e12:.2f}")

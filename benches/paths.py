@@ -11,8 +11,9 @@ from measure import crossings, read_wrdata  # noqa: E402
 EDGE = 50e-12
 LOCK_PERIOD = 1 / 600e6
 SIGNALS = ("v(rxo)", "v(line_g)", "v(t4)", "v(tc)", "v(clk_corr)")
-# the replica detector's set pulse and output, for the set path and the hand-off step
-REPLICA_SIGNALS = ("v(p8r)", "v(fb_rep)")
+# the replica detector's set pulse and output, for the set path and the hand-off step, and
+# tap 8 for the line's two halves
+REPLICA_SIGNALS = ("v(p8r)", "v(fb_rep)", "v(t8)")
 LOAD_CELLS = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1"]
 LEVELS = tuple(Path(__file__).resolve().parent.parent / "spice" / name for name in ("dll_core.sp", "pwcl.sp"))
 # nets of the front (receiver, start_ctl, the line's ports) and of the detectors after the line
@@ -197,6 +198,25 @@ def path_delays(wave, vdd, limit=1e-9):
             raise BenchError(f"{name} = {value:.4e} s is outside 0 to {limit:.1e} s")
     delays["duty_point"] = delays["g"] + 2 * delays["q"] - delays["p"]
     return delays
+
+
+def line_halves(wave, vdd, limit=5e-9):
+    """Line input to tap 4 and tap 4 to tap 8 at line_g's third rising edge, in s, the edge
+    that path_delays times g and q on."""
+    level = vdd / 2
+    missing = [name for name in ("time", "v(line_g)", "v(t4)", "v(t8)") if name not in wave]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in the waveforms")
+    gates = crossings(wave["time"], wave["v(line_g)"], level, "rise")
+    if gates.size < 3:
+        raise BenchError(f"line_g rose {gates.size} times, need 3")
+    tap = first_after(crossings(wave["time"], wave["v(t4)"], level, "rise"), gates[2], "tap 4 rise")
+    end = first_after(crossings(wave["time"], wave["v(t8)"], level, "rise"), tap, "tap 8 rise")
+    first, second = tap - float(gates[2]), end - tap
+    for name, value in (("line_g to tap 4", first), ("tap 4 to tap 8", second)):
+        if not 0 < value < limit:
+            raise BenchError(f"{name} takes {value:.4e} s, outside 0 to {limit:.1e} s")
+    return first, second
 
 
 def run_paths(env, folder, band=0, vctrl=None, vc1=None, lock_period=LOCK_PERIOD, duty_in=0.5, name="paths"):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .params import CORNERS, TABLE, ParameterError, Params
+from .params import CORNERS, TABLE, ParameterError, by_frequency
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/model"
@@ -42,16 +42,17 @@ def estimate_corner(scale, vdd):
     down = [list(icp0 / 1.25 ** band * compliance * 1.03) for band in range(8)]
     vc1 = list(np.linspace(window[0], window[1], 5))
     trim = [140e-12 * scale, 110e-12 * scale, 90e-12 * scale, 78e-12 * scale, 70e-12 * scale]
+    paths = {"g": 35e-12 * scale, "p": 150e-12 * scale, "q": 110e-12 * scale, "duty_point": 85e-12 * scale}
+    points = [{"fref": fref, "duty_in": duty, "band": band, "vctrl": vdd / 2, "trim": {"vc1": vc1, "delay": trim},
+               "paths": paths, "handoff_step": 5e-12} for fref, duty, band in ((600e6, 0.3, 2), (300e6, 0.6, 6))]
     return {
         "vdd": vdd, "vpreset": window[1], "vsearch": window[1] - 0.1, "vmid": vdd / 2, "window": list(window),
         "line": {"vctrl": list(vctrl), "delay": [list(row) for row in delay]},
         "pump": {"vctrl": list(vctrl), "up": up, "down": down, "cap": cap},
-        "trim": {"vc1": vc1, "delay": trim},
         "dpump": {"fref": [300e6, 600e6], "vc1": vc1,
                   "source": [[1.88e-6, 1.87e-6, 1.85e-6, 1.83e-6, 1.80e-6]] * 2,
                   "sink": [[1.74e-6, 1.80e-6, 1.85e-6, 1.90e-6, 1.95e-6]] * 2, "cap": 1.05e-12},
-        "paths": {"g": 35e-12 * scale, "p": 150e-12 * scale, "q": 110e-12 * scale, "duty_point": 85e-12 * scale},
-        "handoff_step": 5e-12, "output_skew": 0.0, "lock_window": 0.125, "timeout_periods": 2,
+        "lock_points": points, "output_skew": 0.0, "lock_window": 0.125, "timeout_periods": 2,
         "run": {"source": "estimate"},
     }
 
@@ -81,7 +82,7 @@ def collect(runs=RUNS, source=None):
             raise ParameterError(f"{path} is missing; make model-table runs the model bench at every corner") from None
         except json.JSONDecodeError as error:
             raise ParameterError(f"{path} is not JSON: {error}") from None
-        Params(record, name)
+        by_frequency(record, name)
         if record.get("run", {}).get("corner") != name:
             raise ParameterError(f"{path} was written by a run at another corner")
         corners[name] = record
@@ -109,7 +110,7 @@ def main(argv):
     else:
         raise SystemExit("usage: python3 -m model.table collect [where the records came from] | estimate")
     for name, record in table["corners"].items():
-        Params(record, name)
+        by_frequency(record, name)
     TABLE.write_text(json.dumps(table, indent=1) + "\n")
     print(f"wrote {TABLE}")
 

@@ -158,3 +158,24 @@ def test_decks_carry_the_core_loads():
         assert total(deck, net) == pytest.approx(wire_load(net), abs=1e-18), net
     assert total(deck, "fb_rep") > 0
     assert total(deck, "force") == pytest.approx(wire_load("force"))
+
+
+def test_line_halves_known_answer():
+    from paths import line_halves
+    wave = waves()
+    # the fixture's taps come 500 ps after line_g; tap 8 another 620 ps on
+    gate = [0.2e-9 + k * PERIOD + 30 * PS for k in range(1, 4)]
+    wave["v(t8)"] = pulses([t + 1120 * PS for t in gate], 0.6e-9)[1]
+    first, second = line_halves(wave, VDD)
+    assert first == pytest.approx(500 * PS, abs=1 * PS)
+    assert second == pytest.approx(620 * PS, abs=1 * PS)
+
+
+def test_line_halves_need_tap_8_after_tap_4():
+    from paths import line_halves
+    wave = waves()
+    with pytest.raises(BenchError, match="t8"):
+        line_halves(wave, VDD)
+    wave["v(t8)"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError, match="tap 8"):
+        line_halves(wave, VDD)
