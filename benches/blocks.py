@@ -514,14 +514,16 @@ def trim_point(vdd, chains, vsearch, fref=LOCK_FREQUENCY, search=None):
     return band, vctrl
 
 
+TRIM_SIGNALS = ("v(lin)", "v(t4)", "v(t8)", "v(tc)")
+
+
 def trim_deck(env, band, vctrl, vc1_points, period, files):
-    """The tcell bench's deck with the line run at period: the trimmed cell's rise after tap 8,
-    one run a vc1 point. At 300 MHz the cell's fall comes after the tcell bench's own 3 ns
-    deck has ended."""
-    from tcell import SIGNALS, TIMED_EDGE
+    """The tcell bench's deck with the line run at period, one run a vc1 point. At 300 MHz the
+    cell's fall comes after the tcell bench's own 3 ns deck has ended."""
+    from tcell import TIMED_EDGE
     vdd = float(env["vdd"])
     bits = band_nets(band)
-    stop = 0.2e-9 + (TIMED_EDGE + 1.6) * period
+    stop = 0.2e-9 + (TIMED_EDGE + 2) * period
     lines = [
         "* trimmed cell delay against vc1 at a lock point",
         f".include {env['header']}",
@@ -543,13 +545,36 @@ def trim_deck(env, band, vctrl, vc1_points, period, files):
     ]
     for vc1, name in zip(vc1_points, files):
         # a 20 ps ceiling on the step keeps the delays within 0.5 ps of a 5 ps one
-        lines += [f"alterparam vt={vc1:.4f}", "reset", f"tran 5p {stop:.4e} 0 20p", f"wrdata {name} " + " ".join(SIGNALS)]
+        lines += [f"alterparam vt={vc1:.4f}", "reset", f"tran 5p {stop:.4e} 0 20p",
+                  f"wrdata {name} " + " ".join(TRIM_SIGNALS)]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def trim_rise(wave, vdd, timed_edge):
+    """Tap 4's rise to the trimmed cell's rise at one line edge, in s. The cell must rise before
+    tap 8 falls again, or it swallowed the pulse."""
+    level = vdd / 2
+    time_s = wave["time"]
+    taps = crossings(time_s, wave["v(t4)"], level, "rise")
+    if taps.size <= timed_edge:
+        raise BenchError(f"tap 4 rose {taps.size} times, the timed edge is number {timed_edge}")
+    start = taps[timed_edge]
+    ends = crossings(time_s, wave["v(t8)"], level, "rise")
+    ends = ends[ends > start]
+    falls = crossings(time_s, wave["v(t8)"], level, "fall")
+    outputs = crossings(time_s, wave["v(tc)"], level, "rise")
+    outputs = outputs[outputs > start]
+    if ends.size == 0 or outputs.size == 0:
+        raise BenchError("no tap 8 or trimmed cell rise after the timed tap 4 edge")
+    falls = falls[falls > ends[0]]
+    if falls.size == 0 or outputs[0] >= falls[0]:
+        raise BenchError("the trimmed cell does not rise before tap 8 falls")
+    return float(outputs[0] - start)
+
+
 def trim_delays(env, folder, band, vctrl, vc1_points, period, name):
-    """The trimmed cell's rising delay at each vc1 point, in s, from trim_deck."""
-    from tcell import SIGNALS, edge_delays
+    """Tap 4 to the trimmed cell's output, rising, at each vc1 point, in s, from trim_deck."""
+    from tcell import TIMED_EDGE
     folder = Path(folder)
     files = [f"{name}_{index}.txt" for index in range(len(vc1_points))]
     for file in files:
@@ -557,13 +582,14 @@ def trim_delays(env, folder, band, vctrl, vc1_points, period, name):
     deck = folder / f"{name}.sp"
     deck.write_text(trim_deck(env, band, vctrl, vc1_points, period, files))
     run_ngspice(deck, folder / f"{name}.log")
-    return [float(edge_delays(read_wrdata(folder / file, SIGNALS), float(env["vdd"]))[0]) for file in files]
+    return [trim_rise(read_wrdata(folder / file, TRIM_SIGNALS), float(env["vdd"]), TIMED_EDGE) for file in files]
 
 
 def measure_trim(env, folder, band, vctrl, fref=LOCK_FREQUENCY, duty_in=0.3):
-    """The trimmed cell's rising delay over vc1 from the tcell bench's deck in band at vctrl,
-    the lock point of fref; g, p, q, the duty point, the replica's set path and the hand-off
-    step from the paths deck at the same point, with the input duty_in wide."""
+    """The trimmed cell's rise after tap 4 over vc1 from the tcell bench's deck in band at
+    vctrl, the lock point of fref; g, p, q, the line's halves, the duty point, the replica's
+    set path and the hand-off step from the paths deck at the same point, with the input
+    duty_in wide."""
     try:
         import paths
         from tcell import window
@@ -581,8 +607,9 @@ def measure_trim(env, folder, band, vctrl, fref=LOCK_FREQUENCY, duty_in=0.3):
         raise BenchError(f"trimmed cell at {label} MHz: {error}") from None
     result = {key: float(delays[key]) for key in ("g", "p", "q")}
     # In lock clk_corr is high for T + q - D2 - d_t - p, and T = g + D1 + D2 + d_t + p, so 50%
-    # needs d_t = g + 2q - p + D1 - D2: a slower second half lowers the duty point.
-    result.update(first_half=first, second_half=second, duty_point=float(delays["duty_point"]) + first - second)
+    # needs D2 + d_t = g + 2q - p + D1. The trimmed cell is timed from tap 4 for that reason:
+    # at 300 MHz and fast its output crosses mid-supply before tap 8's slow ramp does.
+    result.update(first_half=first, second_half=second, duty_point=float(delays["duty_point"]) + first)
 
     rises = {name: crossings(wave["time"], wave[name], vdd / 2, "rise") for name in ("v(line_g)", "v(p8r)", "v(fb_rep)", "v(clk_corr)")}
     step = handoff_step(rises["v(clk_corr)"], rises["v(fb_rep)"])

@@ -85,9 +85,10 @@ class Params:
     - dpump: fref (Hz), vc1 (V), source and sink (A, one row a frequency), the duty pump's
       effective currents with clk_out running, and cap (F) on vc1;
     - lock_points: one entry a measured lock point, with fref (Hz), duty_in, band, vctrl
-      (V), trim (vc1 in V and delay in s, the trimmed cell's rising-edge delay), paths
-      (g, p, q and duty_point in s, duty_point being the trimmed cell's delay for 50%) and
-      handoff_step (s, clk_corr's rising path minus its replica's);
+      (V), trim (vc1 in V and delay in s, tap 4's rise to the trimmed cell's, which holds
+      the line's second half D2), paths (g, p, q, the line's halves first_half and
+      second_half, and duty_point, in s, duty_point being the trim delay for 50%,
+      g + 2q - p + D1) and handoff_step (s, clk_corr's rising path minus its replica's);
     - output_skew (s), the high time that outgate and obuf add;
     - lock_window (a fraction of T) and timeout_periods (reference periods).
 

@@ -385,3 +385,35 @@ def test_lock_point_lookup():
         blocks.lock_point({"lock_points": [{"fref": 600e6}]}, 450e6)
     with pytest.raises(BenchError):
         blocks.lock_point({}, 600e6)
+
+
+def trim_wave(tap4, tap8, cell, width=0.8e-9, ramp=300e-12, stop=10e-9):
+    """Linear ramps of the given rise times and width, the taps slow and the cell sharp."""
+    import numpy as np
+    time = np.arange(0, stop, 2e-12)
+
+    def pulse(rises, edge):
+        points_t, points_v = [0.0], [0.0]
+        for rise in rises:
+            points_t += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+            points_v += [0.0, 1.2, 1.2, 0.0]
+        return np.interp(time, points_t, points_v)
+    return {"time": time, "v(t4)": pulse(tap4, ramp), "v(t8)": pulse(tap8, ramp), "v(tc)": pulse(cell, 40e-12)}
+
+
+def test_trim_rise_from_tap_4():
+    ns = 1e-9
+    wave = trim_wave([1 * ns, 4 * ns, 7 * ns], [2.6 * ns, 5.6 * ns, 8.6 * ns], [2.7 * ns, 5.7 * ns, 8.67 * ns])
+    assert blocks.trim_rise(wave, 1.2, 2) == pytest.approx(1.67e-9, abs=2e-12)
+    # the cell crossing mid-supply before tap 8's slow ramp still reads from tap 4
+    wave = trim_wave([1 * ns, 4 * ns, 7 * ns], [2.6 * ns, 5.6 * ns, 8.6 * ns], [2.55 * ns, 5.55 * ns, 8.55 * ns])
+    assert blocks.trim_rise(wave, 1.2, 2) == pytest.approx(1.55e-9, abs=2e-12)
+
+
+def test_trim_rise_fails_on_a_swallowed_pulse_or_too_few_edges():
+    ns = 1e-9
+    late = trim_wave([1 * ns, 4 * ns, 7 * ns], [2.6 * ns, 5.6 * ns, 8.6 * ns], [2.7 * ns, 5.7 * ns, 9.5 * ns])
+    with pytest.raises(BenchError, match="before tap 8 falls"):
+        blocks.trim_rise(late, 1.2, 2)
+    with pytest.raises(BenchError, match="timed edge"):
+        blocks.trim_rise(late, 1.2, 3)
