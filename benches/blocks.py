@@ -551,8 +551,9 @@ def trim_deck(env, band, vctrl, vc1_points, period, files):
 
 
 def trim_rise(wave, vdd, timed_edge):
-    """Tap 4's rise to the trimmed cell's rise at one line edge, in s. The cell must rise before
-    tap 8 falls again, or it swallowed the pulse."""
+    """Tap 8's rise to the trimmed cell's rise at one line edge, in s, negative where the cell
+    crosses mid-supply first. The cell's rise is the first after tap 4's, and it must come
+    before tap 8 falls again, or the cell swallowed the pulse."""
     level = vdd / 2
     time_s = wave["time"]
     taps = crossings(time_s, wave["v(t4)"], level, "rise")
@@ -569,11 +570,11 @@ def trim_rise(wave, vdd, timed_edge):
     falls = falls[falls > ends[0]]
     if falls.size == 0 or outputs[0] >= falls[0]:
         raise BenchError("the trimmed cell does not rise before tap 8 falls")
-    return float(outputs[0] - start)
+    return float(outputs[0] - ends[0])
 
 
 def trim_delays(env, folder, band, vctrl, vc1_points, period, name):
-    """Tap 4 to the trimmed cell's output, rising, at each vc1 point, in s, from trim_deck."""
+    """Tap 8 to the trimmed cell's output, rising, at each vc1 point, in s, from trim_deck."""
     from tcell import TIMED_EDGE
     folder = Path(folder)
     files = [f"{name}_{index}.txt" for index in range(len(vc1_points))]
@@ -607,9 +608,12 @@ def measure_trim(env, folder, band, vctrl, fref=LOCK_FREQUENCY, duty_in=0.3):
         raise BenchError(f"trimmed cell at {label} MHz: {error}") from None
     result = {key: float(delays[key]) for key in ("g", "p", "q")}
     # In lock clk_corr is high for T + q - D2 - d_t - p, and T = g + D1 + D2 + d_t + p, so 50%
-    # needs D2 + d_t = g + 2q - p + D1. The trimmed cell is timed from tap 4 for that reason:
-    # at 300 MHz and fast its output crosses mid-supply before tap 8's slow ramp does.
+    # needs D2 + d_t = g + 2q - p + D1. The trim curve is D2 + d_t, from tap 4: at 300 MHz and
+    # fast the cell crosses mid-supply before tap 8's slow ramp does, so d_t alone goes
+    # negative. The trim deck's own halves run up to 27 ps apart from the paths deck's, while
+    # d_t agrees within 0.1 ps, so D1 and D2 both come from the paths deck.
     result.update(first_half=first, second_half=second, duty_point=float(delays["duty_point"]) + first)
+    trim = [second + delay for delay in trim]
 
     rises = {name: crossings(wave["time"], wave[name], vdd / 2, "rise") for name in ("v(line_g)", "v(p8r)", "v(fb_rep)", "v(clk_corr)")}
     step = handoff_step(rises["v(clk_corr)"], rises["v(fb_rep)"])

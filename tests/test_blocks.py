@@ -401,13 +401,13 @@ def trim_wave(tap4, tap8, cell, width=0.8e-9, ramp=300e-12, stop=10e-9):
     return {"time": time, "v(t4)": pulse(tap4, ramp), "v(t8)": pulse(tap8, ramp), "v(tc)": pulse(cell, 40e-12)}
 
 
-def test_trim_rise_from_tap_4():
+def test_trim_rise_after_tap_8_either_side():
     ns = 1e-9
     wave = trim_wave([1 * ns, 4 * ns, 7 * ns], [2.6 * ns, 5.6 * ns, 8.6 * ns], [2.7 * ns, 5.7 * ns, 8.67 * ns])
-    assert blocks.trim_rise(wave, 1.2, 2) == pytest.approx(1.67e-9, abs=2e-12)
-    # the cell crossing mid-supply before tap 8's slow ramp still reads from tap 4
+    assert blocks.trim_rise(wave, 1.2, 2) == pytest.approx(70e-12, abs=2e-12)
+    # the cell crossing mid-supply before tap 8's slow ramp reads negative
     wave = trim_wave([1 * ns, 4 * ns, 7 * ns], [2.6 * ns, 5.6 * ns, 8.6 * ns], [2.55 * ns, 5.55 * ns, 8.55 * ns])
-    assert blocks.trim_rise(wave, 1.2, 2) == pytest.approx(1.55e-9, abs=2e-12)
+    assert blocks.trim_rise(wave, 1.2, 2) == pytest.approx(-50e-12, abs=2e-12)
 
 
 def test_trim_rise_fails_on_a_swallowed_pulse_or_too_few_edges():

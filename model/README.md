@@ -12,8 +12,9 @@ slope of the feedback delay against vctrl. The duty loop moves vc1 by the duty
 pump's net current times T over its capacitance. With the line locked, clk_corr's
 high time is T + q - D2 - d_t - p, D1 and D2 being the line's halves (line input to
 tap 4 and tap 4 to tap 8), so the duty is 50% where D2 + d_t equals g + 2q - p + D1.
-The trim curve is therefore timed from tap 4's rise to the trimmed cell's, and the
-duty point is g + 2q - p + D1. In lock the model's high time is
+The trim curve is therefore D2 + d_t, tap 4's rise to the trimmed cell's, and the
+duty point is g + 2q - p + D1. D1 and D2 come from the paths deck, whose line runs
+from the receiver and start_ctl as in the core, and d_t from the trim deck. In lock the model's high time is
 T/2 + (duty_point - trim(vc1))/2, the hand-off step and the output skew aside, which
 is exact at the lock point where the duty point was measured. Timing the cell from
 tap 8 instead fails at 300 MHz and fast, where its output crosses mid-supply before
@@ -44,7 +45,7 @@ frequency take, at each frequency, the worse of the two lock points on either si
 | line delay by band and vctrl, vc1 at vmid | a deck a band, line_g to the replica's set pulse with the line, both trimmed cells and both pulse generators alone, start_ctl's and the detectors' inputs as measured capacitors; the line gate g and the replica detector's set path at the 600 MHz lock point are added to every point, so the entry runs from the receiver's output to fb_rep |
 | pump up and down current by band and vctrl, vpreset, vsearch, vmid | cp with its own bias leaf, a DC sweep of the held vctrl |
 | capacitance on vctrl and on vc1 | AC current into each node with every block on it, plus the Cw* wire loads |
-| trim delay by vc1 (tap 4's rise to the trimmed cell's) | the tcell bench's deck run at the lock point's band, vctrl and period |
+| trim delay by vc1 (tap 4's rise to the trimmed cell's) | D2 from the paths deck plus tap 8 to the cell's output from the tcell bench's deck, run at the lock point's band, vctrl and period |
 | g, p, q, D1, D2, duty point, hand-off step, replica set path | the paths deck at the lock point, with the lock point's input duty and the wire loads of dll_core and pwcl |
 | duty pump source and sink, output skew | dpump on clk_out through outgate and obuf into 200 fF, at 300 and 600 MHz |
 
