@@ -514,7 +514,7 @@ def trim_point(vdd, chains, vsearch, fref=LOCK_FREQUENCY, search=None):
     return band, vctrl
 
 
-TRIM_SIGNALS = ("v(lin)", "v(t4)", "v(t8)", "v(tc)")
+TRIM_SIGNALS = ("v(t4)", "v(t8)", "v(tc)")
 
 
 def trim_deck(env, band, vctrl, vc1_points, period, files):
