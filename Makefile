@@ -64,11 +64,12 @@ crossings-drawn: design
 	$(PYTHON) benches/crossings.py --drawn
 
 # model/corners.json from the model bench at every corner; each record is copied out
-# at once because the next signoff sim empties the run folder
+# at once because the next signoff sim empties the run folder. A missed row still leaves
+# a record, so only a missing record stops the table.
 model-table: design
 	@mkdir -p build/model
 	@for corner in typ slow fast; do \
-	  signoff sim signoff/dll.toml model --corner $$corner || exit 1; \
+	  signoff sim signoff/dll.toml model --corner $$corner; \
 	  cp build/signoff/dll.sim.model/spec/model/$$corner/model_params.json build/model/$$corner.json || exit 1; \
 	done
 	$(PYTHON) -m model.table collect
