@@ -1,4 +1,4 @@
-dpump leaf bench: average current against duty, static mismatch, hold at vmid, duty loop gain
+dpump leaf bench: rest point through the output path, static mismatch, hold at vmid, duty loop gain
 .include ../../build/xschem/dpump.spice
 .include ../../build/xschem/bias.spice
 .include ../../build/xschem/tcell.spice
