@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole DLL on transistors with its logic in d_cosim, 600 MHz and 30% input, started near lock."""
+"""Loop bench: the whole DLL on transistors with its logic in d_cosim, started near lock, at 600 MHz with a 30% input and 300 MHz with a 60% one."""
 
 import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,14 +14,33 @@ from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (ShortDecay, average_power, crossings, decay_agreement_pct, decay_offset,  # noqa: E402
-                     duty_cycles, narrowest_phase, read_wrdata, tie_pp)
-from runner import ROOT, BenchError, defined_subcircuits, environment, kit_cells, run_ngspice  # noqa: E402
+                     decay_ratio, duty_cycles, narrowest_phase, phase_error, pump_rest_error, read_wrdata,
+                     sampled_drift, tie_pp)
+from runner import (CPU_SECONDS, ROOT, BenchError, defined_subcircuits, environment, kit_cells,  # noqa: E402
+                    run_ngspice)
 
 LOGIC_SOURCES = ["benches/cosim/dll_logic_cosim.sv", "rtl/sync2.sv", "rtl/dll_logic.sv"]
 
-FREF = 600e6
-PERIOD = 1 / FREF
-DUTY_IN = 0.30
+
+@dataclass(frozen=True)
+class Run:
+    fref: float
+    duty_in: float
+    step: float
+    suffix: str = ""
+
+    @property
+    def period(self):
+        return 1 / self.fref
+
+    @property
+    def label(self):
+        return f"{self.fref / 1e6:.0f} MHz, {self.duty_in * 100:.0f}% input"
+
+
+# the specification's rows at 600 MHz; the project's own rows at 300 MHz, at 50 steps a cycle too
+RUNS = {"600": Run(600e6, 0.30, 33e-12), "300": Run(300e6, 0.60, 66e-12, "_300")}
+
 EDGE = 50e-12
 # preset clears start_ctl and the detectors until RELEASE, before the first reference edge and
 # too short for the pump's clamp to move vctrl far
@@ -28,11 +49,14 @@ FIRST_EDGE = 0.5e-9
 # the line starts this much fast, so the first detector event is a feedback edge (early)
 PRESET_ERROR = 100e-12
 
-MAIN_CYCLES = 150
+# The logic hands off near cycle 42, opens the output near 66 and sets pwcl_en near 74. The run
+# with the logic stops a few cycles later, and the run with its outputs held goes on to three
+# main-loop time constants (13 to 21 cycles) past pwcl_en before the fine cycles.
+LOGIC_CYCLES = 80
+HELD_CYCLES = 60
 FINE_CYCLES = 10
-MAIN_STEP = 33e-12
 FINE_STEP = 8e-12
-# the run stops with the reference high, where the continuation's source can pick it up
+# each run stops with the reference high, where the next one's source can pick it up
 STOP_PHASE = 0.15
 # The line's first pulse after preset is slow by several stage delays, and the replica detector's
 # hold-off then drops the next set pulse. The decay that the model is compared on starts after those
@@ -41,28 +65,38 @@ START_EDGES = 3
 DECAY_CYCLES = 20
 SETTLED_CYCLES = 10
 
-WAVES = ["v(xdll.ref_g)", "v(xdll.fb_g)", "v(xdll.fbm)", "v(clk_out)", "v(clk_corr)", "v(vctrl)", "v(vc1)",
-         "v(lock_miss)", "v(early)", "i(vdd)", "v(preset)", "v(cp_en)", "v(sel_corr)", "v(out_en)", "v(clk_div)",
-         "v(miss_clr)", "v(xdll.line_g)", "v(xdll.fb_rep)"]
+# rest: what dpump still integrates, in high time, and the cycles within which vc1 must not reach
+# its window's edge at its present drift (the duty loop's slow mode takes 100 to 200 cycles)
+REST_LIMIT = 0.001
+RAIL_HORIZON = 300
+SETTLING_CONSTANTS = 3
+
+WAVES = ["v(xdll.ref_g)", "v(xdll.fb_g)", "v(xdll.fbm)", "v(xdll.rxo)", "v(clk_out)", "v(clk_corr)", "v(vctrl)",
+         "v(vc1)", "v(lock_miss)", "v(early)", "i(vdd)", "v(preset)", "v(cp_en)", "v(sel_corr)", "v(out_en)",
+         "v(pwcl_en)", "v(clk_div)", "v(miss_clr)", "v(xdll.line_g)", "v(xdll.fb_rep)"]
+
+UNITS = {"pct", "ps", "v", "mw", "minutes", "cycles", "periods"}
 
 # logic outputs, their nodes after the bridge and the core pins their kit buffers drive
 CONTROLS = [("preset", "pre_s"), ("cp_en", "cpen_s"), ("sel_corr", "sel_s"), ("out_en", "oe_s"),
             ("pwcl_en", "pe_s"), ("miss_clr", "clr_s"), ("b0", "b0_s"), ("b1", "b1_s"), ("b2", "b2_s")]
 DRIVEN = {"vdd", "vddx", "src", "mis_s", "rst", "rdy_s", "boot", *(node for _, node in CONTROLS)}
+# nodes of the logic's deck that the held decks lack
+LOGIC_ONLY = {"rst", "rdy_s"}
 
 
 # reference
 
-def reference_edges(cycles):
-    return FIRST_EDGE + PERIOD * np.arange(cycles + 1)
+def reference_edges(run, cycles):
+    return FIRST_EDGE + run.period * np.arange(cycles + 1)
 
 
-def reference_source(edges, vdd, start=0.0):
-    """The reference as a PWL of 50 ps edges and 30% duty, seen from start on. The source
+def reference_source(run, edges, vdd, start=0.0):
+    """The reference as a PWL of 50 ps edges at the run's duty, seen from start on. The source
     begins at the level that the reference has at start."""
     waves = [(0.0, 0.0)]
     for rise in edges:
-        high = DUTY_IN * PERIOD
+        high = run.duty_in * run.period
         waves += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
     times = np.array([t for t, _ in waves])
     levels = np.array([v for _, v in waves])
@@ -72,6 +106,14 @@ def reference_source(edges, vdd, start=0.0):
             points.append((t - start, v))
     body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
     return f"vref src 0 pwl({body})"
+
+
+def logic_stop(run):
+    return reference_edges(run, LOGIC_CYCLES)[-1] + STOP_PHASE * run.period
+
+
+def held_stop(run):
+    return logic_stop(run) + HELD_CYCLES * run.period
 
 
 # decks
@@ -97,6 +139,9 @@ def core_lines(env, vdd, sources):
         "+ early lock_miss vctrl vc1 clk_corr vdd 0 dll_core",
         "Cload clk_out 0 200f",
         "Cdiv clk_div 0 10f",
+        # Stack nodes between off devices carry only leakage, and at slow and cold the operating
+        # point fails on them; 1e12 ohm to ground adds at most 1.2 pA a node.
+        ".option rshunt=1e12",
     ]
 
 
@@ -118,20 +163,8 @@ def logic_sources(vdd, vvp):
     ]
 
 
-def main_stop():
-    return reference_edges(MAIN_CYCLES)[-1] + STOP_PHASE * PERIOD
-
-
-def main_deck(env, vdd, vvp, vctrl, vc1, data_file, names=None):
-    """The run with the logic from its short preset. Without node names it stops after two steps
-    and lists the nodes; with them it echoes each one's last value for the continuation."""
-    stop = main_stop() if names is not None else 2 * MAIN_STEP
-    lines = [
-        "* DLL loop with its logic on transistors, 600 MHz, 30% input, started near lock",
-        *core_lines(env, vdd, [reference_source(reference_edges(MAIN_CYCLES + 1), vdd), *logic_sources(vdd, vvp)]),
-        # the operating point is taken under preset with these two held, so every other node
-        # starts from its own DC level
-        f".ic v(vctrl)={vctrl:.5f} v(vc1)={vc1:.5f}",
+def control_lines(step, stop):
+    return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -139,46 +172,60 @@ def main_deck(env, vdd, vvp, vctrl, vc1, data_file, names=None):
         "option method=trap",
         # KLU ran the fine cycles 11% faster than the default solver, with the same edges to 1 fs
         "option klu",
-        f"tran {MAIN_STEP * 1e12:.0f}p {stop:.6e}",
+        f"tran {step * 1e12:.0f}p {stop:.6e}",
         "rusage all",
+    ]
+
+
+def echo_lines(names):
+    lines = ["let last = length(time) - 1"]
+    for name in names:
+        lines += [f"let final = v({name})[last]", f"echo state {name} $&final"]
+    return lines
+
+
+def logic_deck(env, vdd, vvp, run, vctrl, vc1, data_file, names=None):
+    """The run with the logic from its short preset. Without node names it stops after two steps
+    and lists the nodes; with them it echoes each one's last value for the continuation."""
+    stop = logic_stop(run) if names is not None else 2 * run.step
+    lines = [
+        f"* DLL loop with its logic on transistors, {run.label}, started near lock",
+        *core_lines(env, vdd, [reference_source(run, reference_edges(run, LOGIC_CYCLES + 1), vdd),
+                               *logic_sources(vdd, vvp)]),
+        # the operating point is taken under preset with these two held, so every other node
+        # starts from its own DC level
+        f".ic v(vctrl)={vctrl:.5f} v(vc1)={vc1:.5f}",
+        *control_lines(run.step, stop),
     ]
     if names is None:
         lines.append("display")
     else:
-        lines += [f"wrdata {data_file} {' '.join(WAVES)}", "let last = length(time) - 1"]
-        for name in names:
-            lines += [f"let final = v({name})[last]", f"echo state {name} $&final"]
+        lines += [f"wrdata {data_file} {' '.join(WAVES)}", *echo_lines(names)]
     return "\n".join(lines + [".endc", ".end"])
 
 
-def fine_deck(env, vdd, states, data_file):
-    """FINE_CYCLES more cycles at an 8 ps step, from every node of the run's last state, with the
-    logic's outputs held at their levels and the reference going on from where it was."""
+def held_deck(env, vdd, run, states, start, cycles, step, data_file, names=None):
+    """cycles more of the run from every node of an earlier run's last state, with the logic's
+    outputs held at their levels and the reference going on from where it was. With node names
+    it echoes each one's last value."""
     held = [f"v{node} {node} 0 {round(states[node] / vdd) * vdd:g}" for _, node in CONTROLS]
     values = {name: value for name, value in states.items() if name not in DRIVEN}
-    start = main_stop()
-    edges = reference_edges(MAIN_CYCLES + FINE_CYCLES + 2)
+    edges = reference_edges(run, int(np.ceil((start - FIRST_EDGE) / run.period)) + cycles + 2)
     lines = [
-        "* DLL loop on transistors, ten cycles at a fine step continued from the run with the logic",
-        *core_lines(env, vdd, [reference_source(edges[edges > start - PERIOD], vdd, start), *held, "vboot boot 0 0"]),
+        f"* DLL loop on transistors, {run.label}, continued with the logic's outputs held",
+        *core_lines(env, vdd, [reference_source(run, edges[edges > start - run.period], vdd, start), *held,
+                               "vboot boot 0 0"]),
         ".ic", *(f"+ v({name})={value:.6g}" for name, value in values.items()),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=trap",
-        "option klu",
-        f"tran {FINE_STEP * 1e12:.0f}p {FINE_CYCLES * PERIOD:.6e}",
-        "rusage all",
+        *control_lines(step, cycles * run.period),
         f"wrdata {data_file} {' '.join(WAVES)}",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines)
+    if names is not None:
+        lines += echo_lines(names)
+    return "\n".join(lines + [".endc", ".end"])
 
 
-def build_logic(folder, band):
-    vvp = folder / "logic.vvp"
+def build_logic(folder, band, name):
+    vvp = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", "dll_logic_cosim", f"-Pdll_logic_cosim.BAND={band}", "-o", str(vvp),
                *(str(ROOT / source) for source in LOGIC_SOURCES)]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -205,6 +252,13 @@ def final_states(log, names):
     return {name: float(found[name]) for name in names}
 
 
+def read_run(path, start):
+    """A run's waves with its time moved to the whole run's time base."""
+    wave = read_wrdata(path, WAVES)
+    wave["time"] = wave["time"] + start
+    return wave
+
+
 # figures
 
 def nearest_offsets(ref_edges, fb_edges):
@@ -216,19 +270,20 @@ def within(edges, low, high):
     return edges[(edges >= low) & (edges <= high)]
 
 
-def cycle_of(time_s):
-    return int(np.searchsorted(reference_edges(MAIN_CYCLES + FINE_CYCLES + 10), time_s))
+def cycle_of(run, time_s):
+    return int(np.searchsorted(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES + FINE_CYCLES + 10), time_s))
 
 
 def sequence(wave, vdd):
-    """Last release from preset, hand-off and output enable, as times or None, the drops after
-    them, and the logic's retries (presets after the boot's)."""
+    """Last release from preset, hand-off, output enable and pwcl_en, as times or None, the drops
+    after them, and the logic's retries (presets after the boot's)."""
     t = wave["time"]
     level = vdd / 2
     presets = crossings(t, wave["v(preset)"], level, "rise")
     releases = crossings(t, wave["v(preset)"], level, "fall")
     handoffs = crossings(t, wave["v(sel_corr)"], level, "rise")
     enables = crossings(t, wave["v(out_en)"], level, "rise")
+    pumps = crossings(t, wave["v(pwcl_en)"], level, "rise")
 
     def last(edges):
         return float(edges[-1]) if edges.size else None
@@ -237,8 +292,8 @@ def sequence(wave, vdd):
     after = max(handoff or 0.0, enable or 0.0)
     drops = [edges[edges > after] for edges in (crossings(t, wave["v(sel_corr)"], level, "fall"),
                                                 crossings(t, wave["v(out_en)"], level, "fall"), presets)]
-    return {"release": last(releases), "handoff": handoff, "enable": enable, "retries": int(presets.size),
-            "dropped": any(edges.size for edges in drops)}
+    return {"release": last(releases), "handoff": handoff, "enable": enable, "pwcl": last(pumps),
+            "retries": int(presets.size), "dropped": any(edges.size for edges in drops)}
 
 
 def edge_errors(wave, vdd, least=10):
@@ -251,10 +306,11 @@ def edge_errors(wave, vdd, least=10):
     return ref, fb, nearest_offsets(ref, fb)
 
 
-def run_figures(wave, vdd, times):
-    """Lock, hand-off, correction and settling from the run with the logic."""
+def run_figures(wave, vdd, run, times):
+    """Lock, hand-off and correction from the run with the logic, and the decay before the hand-off."""
     t = wave["time"]
     level = vdd / 2
+    period = run.period
     ref, fb, errors = edge_errors(wave, vdd)
     # a retry (the first attempt failed) restarts the count from its own release
     release = times["release"] or 0.0
@@ -265,8 +321,9 @@ def run_figures(wave, vdd, times):
     handoff, enable = times["handoff"], times["enable"]
     flagged = handoff is not None and enable is not None and handoff > release and not times["dropped"]
     figures = {"lock_flagged": int(flagged), "retries": times["retries"],
-               "handoff_cycle": cycle_of(handoff) if handoff else -1,
-               "enable_cycle": cycle_of(enable) if enable else -1}
+               "handoff_cycle": cycle_of(run, handoff) if handoff else -1,
+               "enable_cycle": cycle_of(run, enable) if enable else -1,
+               "pwcl_cycle": cycle_of(run, times["pwcl"]) if times["pwcl"] else -1}
 
     # the preset error: the feedback must start early, vctrl must fall and the error shrink
     first = errors[:2]
@@ -279,96 +336,158 @@ def run_figures(wave, vdd, times):
 
     # narrowest pulse at the hand-off (feedback into the detector) and on the output once enabled
     def period_at(times_s):
-        return np.full(np.shape(times_s), PERIOD)
+        return np.full(np.shape(times_s), period)
     narrowest = []
     if handoff:
-        around = (t >= handoff - 5 * PERIOD) & (t <= handoff + 10 * PERIOD)
+        around = (t >= handoff - 5 * period) & (t <= handoff + 10 * period)
         narrowest.append(narrowest_phase(t[around], wave["v(xdll.fbm)"][around], level, period_at))
         # the error is still decaying at the hand-off, so each side's trend is carried to the hand-off
         def at_handoff(edges):
             return np.polyfit(edges - handoff, nearest_offsets(edges, fb), 1)[1]
-        step = at_handoff(within(ref, handoff + 3 * PERIOD, handoff + 11 * PERIOD)) - at_handoff(
-            within(ref, handoff - 8 * PERIOD, handoff - PERIOD))
-        around_edges = within(ref, handoff - 2 * PERIOD, handoff + 4 * PERIOD)
+        after_edges = within(ref, handoff + 3 * period, handoff + 11 * period)
+        if after_edges.size < 4:
+            raise BenchError(f"the run with the logic ends {after_edges.size} comparisons after the hand-off")
+        step = at_handoff(after_edges) - at_handoff(within(ref, handoff - 8 * period, handoff - period))
+        around_edges = within(ref, handoff - 2 * period, handoff + 4 * period)
         figures["handoff_step_ps"] = float(step) * 1e12
-        figures["handoff_missed_edges"] = int(np.sum(np.abs(nearest_offsets(around_edges, fb)) > PERIOD / 2))
+        figures["handoff_missed_edges"] = int(np.sum(np.abs(nearest_offsets(around_edges, fb)) > period / 2))
+        late = t > handoff + 4 * period
+        figures["miss_after_handoff"] = int(bool(np.any(wave["v(lock_miss)"][late] > level)))
     if enable:
         after_enable = t >= enable
-        narrowest.append(narrowest_phase(t[after_enable], wave["v(clk_out)"][after_enable], level, period_at))
+        if crossings(t[after_enable], wave["v(clk_out)"][after_enable], level, "rise").size >= 2:
+            narrowest.append(narrowest_phase(t[after_enable], wave["v(clk_out)"][after_enable], level, period_at))
     figures["min_pulse_pct"] = min(narrowest) * 100 if narrowest else 0.0
-
-    # misses seen after the hand-off, and the error over the run's last cycles
-    if handoff:
-        late = t > handoff + 4 * PERIOD
-        figures["miss_after_handoff"] = int(bool(np.any(wave["v(lock_miss)"][late] > level)))
-    last = errors[-SETTLED_CYCLES:]
-    figures["run_end_offset_ps"] = float(np.mean(last)) * 1e12
-    figures["settled_spread_ps"] = float(np.ptp(last)) * 1e12
     figures["decay_edges"] = int(np.sum(before))
     return figures, errors[before]
 
 
-def fine_figures(wave, vdd, run_end_offset):
-    """Figures of the ten fine cycles, which continue the run."""
+def held_figures(wave, vdd, run):
+    """Figures of the run with the logic's outputs held: the output's narrowest phase, misses,
+    and the phase error and vc1's drift over its last cycles."""
+    t = wave["time"]
+    level = vdd / 2
+    _, _, errors = edge_errors(wave, vdd)
+    last = errors[-SETTLED_CYCLES:]
+    edges = within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES), t[0], t[-1])[-SETTLED_CYCLES:]
+    return {
+        "held_min_pulse_pct": narrowest_phase(t, wave["v(clk_out)"], level,
+                                              lambda times: np.full(np.shape(times), run.period)) * 100,
+        "held_miss": int(bool(np.any(wave["v(lock_miss)"] > level))),
+        "run_end_offset_ps": float(np.mean(last)) * 1e12,
+        "settled_spread_ps": float(np.ptp(last)) * 1e12,
+        "vc1_drift_held": sampled_drift(t, wave["v(vc1)"], edges),
+    }
+
+
+def fine_figures(wave, vdd, run, run_end_offset):
+    """Figures of the ten fine cycles, which continue the run. The phase error is clk_corr's rising
+    edge against the receiver output's, and the detector's own offset stands beside it."""
     t = wave["time"]
     level = vdd / 2
     ref, fb, errors = edge_errors(wave, vdd, FINE_CYCLES - 2)
-    settled = ref > t[0] + PERIOD
+    settled = ref > t[0] + run.period
     offsets = errors[settled]
     out = wave["v(clk_out)"]
     window = (ref[settled][0], t[-1])
     mask = (t >= window[0]) & (t <= window[1])
     duty = float(np.mean(duty_cycles(t[mask], out[mask], level)))
-    offset = float(np.mean(offsets))
+    detector = float(np.mean(offsets))
+    try:
+        received = crossings(t, wave["v(xdll.rxo)"], level, "rise")
+        corrected = crossings(t, wave["v(clk_corr)"], level, "rise")
+        offset = phase_error(within(received, *window), within(corrected, *window), run.period)
+    except ValueError as error:
+        raise BenchError(f"clk_corr against rxo: {error}") from None
+    samples = within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES + FINE_CYCLES + 2), t[0], t[-1])
     return {
         "phase_err_ps": abs(offset) * 1e12,
         "phase_offset_ps": offset * 1e12,
+        "phase_det_ps": abs(detector) * 1e12,
+        "phase_det_offset_ps": detector * 1e12,
         "fine_worst_edge_ps": float(np.max(np.abs(offsets))) * 1e12,
         "continuation_jump_ps": (float(errors[0]) - run_end_offset) * 1e12,
-        "duty_pct": duty * 100,
-        "duty_err_pct": abs(duty - 0.5) * 100,
+        "duty_fine_pct": duty * 100,
         "dj_pp_ps": tie_pp(within(crossings(t, out, level, "rise"), *window)) * 1e12,
         "power_mw": average_power(t, wave["i(vdd)"], vdd, *window) * 1e3,
         "fine_miss": int(bool(np.any(wave["v(lock_miss)"] > level))),
         "vctrl_end_v": float(np.mean(wave["v(vctrl)"][mask])),
         "vc1_end_v": float(np.mean(wave["v(vc1)"][mask])),
+        "vc1_drift": sampled_drift(t, wave["v(vc1)"], samples),
     }
+
+
+def rest_figures(params, run, duty, vc1, drift, tau, cycles_after):
+    """The duty at rest from the fine cycles' duty and what dpump still integrates there.
+
+    dpump's net charge a cycle (C1 times vc1's drift) over its source and sink currents is the
+    high time past its rest point. Where that is under REST_LIMIT of T and vc1 keeps inside its
+    window for RAIL_HORIZON cycles, the run is at rest and the fine cycles' duty stands. Elsewhere
+    the trimmed cell must move by twice the error, since the main loop takes half of any move
+    back, and the duty at rest is the fine cycles' duty less the high time that move gives, the
+    cell stopping at the window's end. That reading needs the main loop settled, SETTLING_CONSTANTS
+    of its time constants after pwcl_en; without it no duty is given.
+    """
+    period = run.period
+    source, sink = params.duty_pump(run.fref, vc1)
+    error = pump_rest_error(drift, params.dpump_cap, source, sink)
+    low, high = params.window
+    edge = high if drift > 0 else low
+    margin = abs(edge - vc1)
+    railing = abs(drift) * RAIL_HORIZON >= margin
+    at_rest = abs(error) < REST_LIMIT * period and not railing
+
+    # the cell is slower at a lower vc1
+    delay = params.trim(vc1)
+    shortest, longest = params.trim(high), params.trim(low)
+    target = delay + 2 * error
+    reach = bool(shortest <= target <= longest)
+    moved = float(np.clip(target, shortest, longest)) - delay
+    figures = {
+        "dpump_err_ps": error * 1e12,
+        "dpump_err_pct": error / period * 100,
+        "vc1_margin_v": margin,
+        "at_rest": int(at_rest),
+        "trim_delay_ps": delay * 1e12,
+        "trim_target_ps": target * 1e12,
+        "trim_reach": int(reach),
+        "main_tau_cycles": tau,
+        "rest_read_cycles": cycles_after,
+    }
+    if at_rest:
+        figures["duty_pct"] = duty * 100
+    elif cycles_after >= SETTLING_CONSTANTS * tau:
+        figures["duty_pct"] = (duty - moved / 2 / period) * 100
+    if "duty_pct" in figures:
+        figures["duty_err_pct"] = abs(figures["duty_pct"] - 50)
+    return figures
 
 
 # model
 
-def corner_plan(params):
+def corner_plan(params, run):
     """Band, the lock vctrl with vc1 at vmid (pwcl_en is low until the output opens, and dpump
-    holds vc1 at vmid), the start vctrl PRESET_ERROR fast of it, and vc1 at the duty point."""
+    holds vc1 at vmid), and the start vctrl PRESET_ERROR fast of it."""
     from model import analysis
-    band = analysis.search_band(params, PERIOD)
+    band = analysis.search_band(params, run.period)
     if band is None:
-        raise BenchError("no band is faster than 600 MHz at vsearch in the block measurements")
-    lock = analysis.lock_vctrl(params, band, PERIOD, params.vmid, sel_corr=False)
-    start = vctrl_for_error(params, band, -PRESET_ERROR)
+        raise BenchError(f"no band is faster than {run.fref / 1e6:.0f} MHz at vsearch in the block measurements")
+    lock = analysis.lock_vctrl(params, band, run.period, params.vmid, sel_corr=False)
+    start = vctrl_for_error(params, band, run.period, -PRESET_ERROR)
     if lock is None or start is None:
         raise BenchError(f"band {band} has no lock point, or none {PRESET_ERROR * 1e12:.0f} ps fast of it, in the window")
-    return band, lock, start, duty_point_vc1(params)
+    return band, lock, start
 
 
-def vctrl_for_error(params, band, error):
-    """vctrl at which the replica path's delay with vc1 at vmid is PERIOD + error, or None."""
+def vctrl_for_error(params, band, period, error):
+    """vctrl at which the replica path's delay with vc1 at vmid is period + error, or None."""
     low, high = params.window
 
     def miss(vctrl):
-        return params.feedback_delay(band, vctrl, params.vmid) - PERIOD - error
+        return params.feedback_delay(band, vctrl, params.vmid) - period - error
     if miss(low) * miss(high) > 0:
         return None
     return brentq(miss, low, high, xtol=1e-7)
-
-
-def duty_point_vc1(params):
-    """vc1 at which the trimmed cell's delay is the duty point g + 2q - p."""
-    vc1, delay = params.trim_vc1, params.trim_delay
-    if not delay.min() <= params.duty_point <= delay.max():
-        raise BenchError(f"the duty point {params.duty_point * 1e12:.1f} ps is outside the trimmed cell's range")
-    # delay falls as vc1 rises
-    return float(np.interp(params.duty_point, delay[::-1], vc1[::-1]))
 
 
 def decay_level(decay, settled, step):
@@ -385,14 +504,24 @@ def decay_level(decay, settled, step):
         raise BenchError(f"preset error's decay: {error}") from None
 
 
-def model_decay(params, band, first_error, cycles):
+def decay_tau(decay, level):
+    """The main loop's time constant in cycles, from the decay less its level, or nan where the
+    decay does not fit; no duty is then read off rest."""
+    try:
+        return -1 / np.log(decay_ratio(decay - level))
+    except ValueError as error:
+        print(f"loop bench: no time constant from the decay: {error}", file=sys.stderr)
+        return float("nan")
+
+
+def model_decay(params, band, run, first_error, cycles):
     """The model's phase error over the acquisition from a start whose first comparison is
     first_error, pumps and vc1 as in the run before the hand-off."""
     from model import CONTROLS, Core
-    vctrl = vctrl_for_error(params, band, first_error)
+    vctrl = vctrl_for_error(params, band, run.period, first_error)
     if vctrl is None:
         raise BenchError(f"the model has no vctrl for a first error of {first_error * 1e12:.1f} ps")
-    core = Core(params, FREF, DUTY_IN)
+    core = Core(params, run.fref, run.duty_in)
     controls = {name: False for name in CONTROLS}
     controls.update(band=band, cp_en=True)
     core.vctrl, core.vc1 = vctrl, params.vmid
@@ -408,105 +537,176 @@ def model_decay(params, band, first_error, cycles):
 
 # run
 
-def run_loop(env, params, folder):
-    vdd = float(env["vdd"])
-    band, lock, vctrl, vc1 = corner_plan(params)
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {lock:.4f}")
-    print(f"vctrl_start_v = {vctrl:.4f}")
-    print(f"vc1_start_v = {vc1:.4f}")
-    vvp = build_logic(folder, band)
-
-    (folder / "names.sp").write_text(main_deck(env, vdd, vvp.name, vctrl, vc1, None))
+def list_nodes(env, vdd, params, folder):
+    """Node names of the core, from a deck that stops after two steps."""
+    run = RUNS["600"]
+    band, _, vctrl = corner_plan(params, run)
+    vvp = build_logic(folder, band, "names")
+    (folder / "names.sp").write_text(logic_deck(env, vdd, vvp.name, run, vctrl, params.vmid, None))
     log, _ = run_ngspice(folder / "names.sp", folder / "names.log")
-    names = node_names(log)
+    return node_names(log)
 
-    (folder / "main.sp").write_text(main_deck(env, vdd, vvp.name, vctrl, vc1, "main.txt", names))
-    log, seconds = run_ngspice(folder / "main.sp", folder / "main.log")
-    print(f"main_cycles = {MAIN_CYCLES}")
-    print(f"main_minutes = {seconds / 60:.2f}")
-    wave = read_wrdata(folder / "main.txt", WAVES)
+
+def cpu_minutes(deck):
+    return CPU_SECONDS.get(deck, float("nan")) / 60
+
+
+def run_loop(env, params, folder, run, names):
+    """One run: the logic from a preset error to past pwcl_en, on with its outputs held, then the
+    fine cycles. Returns the figures in print order and what the plot needs."""
+    vdd = float(env["vdd"])
+    name = f"loop{run.fref / 1e6:.0f}"
+    band, lock, vctrl = corner_plan(params, run)
+    figures = {"band": band, "vctrl_lock_v": lock, "vctrl_start_v": vctrl}
+    vvp = build_logic(folder, band, name)
+
+    # with the logic
+    deck = f"{name}_logic"
+    (folder / f"{deck}.sp").write_text(logic_deck(env, vdd, vvp.name, run, vctrl, params.vmid, f"{deck}.txt", names))
+    log, seconds = run_ngspice(folder / f"{deck}.sp", folder / f"{deck}.log")
+    figures.update(main_cycles=LOGIC_CYCLES, main_minutes=seconds / 60, main_cpu_minutes=cpu_minutes(deck))
+    wave = read_run(folder / f"{deck}.txt", 0.0)
     times = sequence(wave, vdd)
-    figures, decay = run_figures(wave, vdd, times)
+    if times["pwcl"] is None:
+        raise BenchError(f"pwcl_en did not rise in the {LOGIC_CYCLES} cycles with the logic at {run.label}")
+    logic, decay = run_figures(wave, vdd, run, times)
+    figures.update(logic)
     states = final_states(log, names)
 
-    (folder / "fine.sp").write_text(fine_deck(env, vdd, states, "fine.txt"))
-    _, seconds = run_ngspice(folder / "fine.sp", folder / "fine.log")
-    print(f"fine_cycles = {FINE_CYCLES}")
-    print(f"fine_minutes = {seconds / 60:.2f}")
-    fine = read_wrdata(folder / "fine.txt", WAVES)
-    figures.update(fine_figures(fine, vdd, figures["run_end_offset_ps"] * 1e-12))
-    figures["delay_periods"] = params.feedback_delay(band, figures["vctrl_end_v"], figures["vc1_end_v"]) / PERIOD
+    # held, at the main step
+    deck = f"{name}_held"
+    kept = [node for node in names if node not in LOGIC_ONLY]
+    (folder / f"{deck}.sp").write_text(held_deck(env, vdd, run, states, logic_stop(run), HELD_CYCLES, run.step,
+                                                 f"{deck}.txt", kept))
+    log, seconds = run_ngspice(folder / f"{deck}.sp", folder / f"{deck}.log")
+    figures.update(held_cycles=HELD_CYCLES, held_minutes=seconds / 60, held_cpu_minutes=cpu_minutes(deck))
+    held = read_run(folder / f"{deck}.txt", logic_stop(run))
+    figures.update(held_figures(held, vdd, run))
+    states = final_states(log, kept)
 
-    # model against the run on the preset error's decay, the static offset taken out by the fit
+    # fine
+    deck = f"{name}_fine"
+    (folder / f"{deck}.sp").write_text(held_deck(env, vdd, run, states, held_stop(run), FINE_CYCLES, FINE_STEP,
+                                                 f"{deck}.txt"))
+    _, seconds = run_ngspice(folder / f"{deck}.sp", folder / f"{deck}.log")
+    figures.update(fine_cycles=FINE_CYCLES, fine_minutes=seconds / 60, fine_cpu_minutes=cpu_minutes(deck))
+    fine = read_run(folder / f"{deck}.txt", held_stop(run))
+    figures.update(fine_figures(fine, vdd, run, figures["run_end_offset_ps"] * 1e-12))
+    figures["delay_periods"] = params.feedback_delay(band, figures["vctrl_end_v"], figures["vc1_end_v"]) / run.period
+
+    # the main loop's time constant from the preset error's decay, and the level it decays to
     if decay.size < DECAY_CYCLES:
-        raise BenchError(f"only {decay.size} comparisons before the hand-off to set against the model")
+        raise BenchError(f"only {decay.size} comparisons before the hand-off")
     settled = figures["run_end_offset_ps"] * 1e-12
     offset, fitted = decay_level(decay, settled, figures.get("handoff_step_ps", 0.0) * 1e-12)
     figures["decay_offset_ps"] = offset * 1e12
     figures["decay_offset_fitted"] = int(fitted)
-    modelled = model_decay(params, band, decay[0] - offset, decay.size)
-    try:
-        agreement = decay_agreement_pct(decay, modelled, offset)
-        figures.update(tau_cycles=agreement["tau"], model_tau_cycles=agreement["model_tau"],
-                       model_rms_pct=agreement["rms_pct"], model_tau_pct=agreement["tau_pct"],
-                       model_err_pct=agreement["error_pct"])
-    except ValueError as error:
-        # the other figures of the run stand; model_err_pct stays unprinted, so its row fails
-        print(f"loop bench: no model comparison: {error}", file=sys.stderr)
-    (folder / "decay.txt").write_text("".join(f"{a:.4e} {b:.4e}\n" for a, b in zip(decay, modelled)))
+    tau = decay_tau(decay, offset)
+    cycles_after = (held_stop(run) + run.period * FINE_CYCLES / 2 - times["pwcl"]) / run.period
+    figures.update(rest_figures(params, run, figures["duty_fine_pct"] / 100, figures["vc1_end_v"],
+                                figures["vc1_drift"], tau, cycles_after))
 
+    # model against the run on the preset error's decay, at 600 MHz only
+    modelled = None
+    if run.suffix == "":
+        modelled = model_decay(params, band, run, decay[0] - offset, decay.size)
+        try:
+            agreement = decay_agreement_pct(decay, modelled, offset)
+            figures.update(tau_cycles=agreement["tau"], model_tau_cycles=agreement["model_tau"],
+                           model_rms_pct=agreement["rms_pct"], model_tau_pct=agreement["tau_pct"],
+                           model_err_pct=agreement["error_pct"])
+        except ValueError as error:
+            # the other figures of the run stand; model_err_pct stays unprinted, so its row fails
+            print(f"loop bench: no model comparison: {error}", file=sys.stderr)
+        (folder / "decay.txt").write_text("".join(f"{a:.4e} {b:.4e}\n" for a, b in zip(decay, modelled)))
+
+    figures["min_pulse_pct"] = min(figures["min_pulse_pct"], figures["held_min_pulse_pct"])
     figures["locked"] = int(figures["lock_flagged"] and not figures.get("miss_after_handoff", 1)
-                            and not figures["fine_miss"] and figures["fine_worst_edge_ps"] < PERIOD / 16 * 1e12
+                            and not figures["held_miss"] and not figures["fine_miss"]
+                            and figures["fine_worst_edge_ps"] < run.period / 16 * 1e12
                             and figures["correction_right_sign"] and 0.9 < figures["delay_periods"] < 1.1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    plot_lock(wave, fine, decay, modelled, vdd, folder / "loop_lock.png", env["corner"])
+    plot_lock(run, (wave, held, fine), decay, modelled, vdd, folder / f"loop_lock{run.suffix}.png", env["corner"])
+    return figures
 
 
-def main():
+def figure_name(name, suffix):
+    """A figure's printed name, the run's suffix before the unit (duty_err_300_pct)."""
+    stem, _, unit = name.rpartition("_")
+    if stem and unit in UNITS:
+        return f"{stem}{suffix}_{unit}"
+    return f"{name}{suffix}"
+
+
+def choose(arguments):
+    """The runs that the arguments name (600, 300), both when none is named."""
+    unknown = [word for word in arguments if word not in RUNS]
+    if unknown:
+        raise BenchError(f"no such run: {', '.join(unknown)} (runs: {', '.join(RUNS)})")
+    return [RUNS[word] for word in (arguments or RUNS)]
+
+
+def main(arguments):
+    runs = choose(arguments)
     env = environment()
     folder = Path(env["dir"])
+    vdd = float(env["vdd"])
     sys.path.insert(0, str(ROOT))
     import model
     from blocks import measure_blocks
 
     started = time.monotonic()
     record = measure_blocks(env)
-    print(f"blocks_minutes = {(time.monotonic() - started) / 60:.2f}")
-    run_loop(env, model.Params(record, env["corner"]), folder)
+    print(f"blocks_minutes = {(time.monotonic() - started) / 60:.2f}", flush=True)
+    params = model.Params(record, env["corner"])
+    names = list_nodes(env, vdd, params, folder)
+
+    # the two runs side by side, one ngspice each
+    failed = []
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = {run: pool.submit(run_loop, env, params, folder, run, names) for run in runs}
+        for run, job in jobs.items():
+            try:
+                figures = job.result()
+            except (BenchError, ValueError) as error:
+                print(f"loop bench, {run.label}: {error}", file=sys.stderr)
+                failed.append(run.label)
+                continue
+            for name, value in figures.items():
+                print(f"{figure_name(name, run.suffix)} = {value:.4g}")
+    if failed:
+        raise BenchError(f"the run at {' and '.join(failed)} failed")
 
 
-def plot_lock(wave, fine, decay, modelled, vdd, path, corner):
+def plot_lock(run, waves, decay, modelled, vdd, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100)
-    shift = main_stop()
-    for data, offset in ((wave, 0.0), (fine, shift)):
-        t = data["time"] + offset
+    for data, color in zip(waves, ("C0", "C0", "C3")):
+        t = data["time"]
         ref, _, errors = edge_errors(data, vdd, FINE_CYCLES - 2)
         axes[0].plot(t * 1e9, data["v(vctrl)"], color="C0")
         axes[0].plot(t * 1e9, data["v(vc1)"], color="C1")
-        axes[1].plot((ref + offset) * 1e9, errors * 1e12, ".", color="C0" if not offset else "C3", markersize=3)
+        axes[1].plot(ref * 1e9, errors * 1e12, ".", color=color, markersize=3)
     axes[0].legend(["vctrl", "vc1"], loc="best", fontsize=8)
     axes[0].set_ylabel("V")
     axes[1].set_ylabel("fb - ref (ps)")
     # the first comparisons after release carry the line's slow first pulse, off this scale
     axes[1].set_ylim(-300, 300)
     axes[1].set_xlabel("time (ns)")
-    times = sequence(wave, vdd)
-    for mark in (times["handoff"], times["enable"], shift):
+    times = sequence(waves[0], vdd)
+    for mark in (times["handoff"], times["enable"], times["pwcl"], logic_stop(run), held_stop(run)):
         if mark is not None:
             for axis in axes:
                 axis.axvline(mark * 1e9, color="grey", linewidth=0.5)
     inset = axes[1].inset_axes([0.55, 0.45, 0.42, 0.5])
     inset.plot(decay * 1e12, ".", color="C0", markersize=3)
-    inset.plot(modelled * 1e12, color="C2", linewidth=1)
-    inset.set_title("decay: run (dots), model", fontsize=7)
+    if modelled is not None:
+        inset.plot(modelled * 1e12, color="C2", linewidth=1)
+    inset.set_title("decay: run (dots)" + (", model" if modelled is not None else ""), fontsize=7)
     inset.tick_params(labelsize=6)
-    axes[0].set_title(f"Transistor loop from a preset error, then ten fine cycles; 600 MHz, 30% input, {corner}",
+    axes[0].set_title(f"Transistor loop from a preset error, held, then ten fine cycles; {run.label}, {corner}",
                       fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
@@ -515,7 +715,7 @@ def plot_lock(wave, fine, decay, modelled, vdd, path, corner):
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -292,3 +292,33 @@ def narrowest_phase(time_s, values, level, period_at):
     lows = rises[1:] - falls
     shares = np.concatenate((highs / period_at(rises[:-1]), lows / period_at(falls)))
     return float(np.min(shares))
+
+
+def sampled_drift(time_s, values, sample_times_s):
+    """Change of values a cycle, from a straight line through the values at sample_times_s
+    (one a cycle, each at the same phase), so the ripple within a cycle drops out."""
+    time_s, values = _trace(time_s, values)
+    samples = np.asarray(sample_times_s, dtype=float)
+    if samples.ndim != 1 or samples.size < 3:
+        raise ValueError(f"need at least three samples for a drift, got {samples.size}")
+    if np.any(np.diff(samples) <= 0):
+        raise ValueError("sample times must rise")
+    if samples[0] < time_s[0] or samples[-1] > time_s[-1]:
+        raise ValueError(f"samples {samples[0]} to {samples[-1]} lie outside the data, {time_s[0]} to {time_s[-1]}")
+    slope, _ = np.polyfit(np.arange(samples.size), np.interp(samples, time_s, values), 1)
+    return float(slope)
+
+
+def pump_rest_error(drift_v, cap_f, source_a, sink_a):
+    """High time over a duty pump's rest point, in s, from its node's drift a cycle.
+
+    The pump adds source (T - h) - sink h a cycle, which is zero at its rest point h0, so the
+    net charge C dV is -(source + sink)(h - h0): a node that climbs means a high time short
+    of the rest point.
+    """
+    values = (drift_v, cap_f, source_a, sink_a)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"non-finite input to the pump's error: {values}")
+    if cap_f <= 0 or source_a <= 0 or sink_a <= 0:
+        raise ValueError(f"capacitance {cap_f} F and currents {source_a}, {sink_a} A must be positive")
+    return -cap_f * drift_v / (source_a + sink_a)
