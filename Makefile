@@ -63,6 +63,11 @@ crossings: design
 crossings-drawn: design
 	$(PYTHON) benches/crossings.py --drawn
 
+# the loop bench on both runs at two crossings, outside CI; writes doc/crossings_loop.rst
+.PHONY: crossings-loop
+crossings-loop: design
+	$(PYTHON) benches/crossings.py --loop
+
 # model/corners.json from the model bench at every corner; each record is copied out
 # at once because the next signoff sim empties the run folder
 model-table: design

@@ -15,33 +15,62 @@ def pwl_points(line):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
-def test_reference_edges_at_600_mhz():
-    edges = loop.reference_edges(5)
-    assert edges[0] == pytest.approx(loop.FIRST_EDGE)
-    assert np.diff(edges) == pytest.approx(np.full(5, 1 / 600e6))
+RUN = loop.RUNS["600"]
+SLOW = loop.RUNS["300"]
 
 
-def test_reference_source_from_the_start_is_low():
-    times, levels = pwl_points(loop.reference_source(loop.reference_edges(4), 1.2))
+def test_reference_edges_at_both_frequencies():
+    assert loop.reference_edges(RUN, 5)[0] == pytest.approx(loop.FIRST_EDGE)
+    assert np.diff(loop.reference_edges(RUN, 5)) == pytest.approx(np.full(5, 1 / 600e6))
+    assert np.diff(loop.reference_edges(SLOW, 5)) == pytest.approx(np.full(5, 1 / 300e6))
+
+
+@pytest.mark.parametrize("run, duty", [(loop.RUNS["600"], 0.3), (loop.RUNS["300"], 0.6)])
+def test_reference_source_from_the_start_is_low(run, duty):
+    times, levels = pwl_points(loop.reference_source(run, loop.reference_edges(run, 4), 1.2))
     assert times[0] == 0 and levels[0] == 0
     assert np.all(np.diff(times) > 0)
-    # 30% of T high at the 50% level
+    # the run's duty, high at the 50% level
     rise = times[1] + loop.EDGE / 2
     fall = times[3] + loop.EDGE / 2
-    assert fall - rise == pytest.approx(0.3 * loop.PERIOD, abs=0.01 * PS)
+    assert fall - rise == pytest.approx(duty * run.period, abs=0.01 * PS)
 
 
 def test_reference_source_continues_high_after_the_stop():
-    edges = loop.reference_edges(20)
-    start = edges[12] + loop.STOP_PHASE * loop.PERIOD
-    times, levels = pwl_points(loop.reference_source(edges[edges > start - loop.PERIOD], 1.2, start))
+    edges = loop.reference_edges(RUN, 20)
+    start = edges[12] + loop.STOP_PHASE * RUN.period
+    times, levels = pwl_points(loop.reference_source(RUN, edges[edges > start - RUN.period], 1.2, start))
     assert times[0] == 0 and levels[0] == pytest.approx(1.2)
     assert np.all(np.diff(times) > 0)
     # high until 30% of T after the edge, then the next rise a period after the edge
-    assert times[1] == pytest.approx((0.3 - loop.STOP_PHASE) * loop.PERIOD, abs=0.01 * PS)
+    assert times[1] == pytest.approx((0.3 - loop.STOP_PHASE) * RUN.period, abs=0.01 * PS)
     assert levels[2] == 0
     rises = times[1:][(levels[1:] == 0)][1::2]
-    assert rises[0] == pytest.approx((1 - loop.STOP_PHASE) * loop.PERIOD, abs=0.01 * PS)
+    assert rises[0] == pytest.approx((1 - loop.STOP_PHASE) * RUN.period, abs=0.01 * PS)
+
+
+def test_runs_stop_at_the_same_phase():
+    for run in loop.RUNS.values():
+        for stop in (loop.logic_stop(run), loop.held_stop(run)):
+            phase = (stop - loop.FIRST_EDGE) / run.period % 1
+            assert phase == pytest.approx(loop.STOP_PHASE, abs=1e-6)
+    assert loop.held_stop(SLOW) - loop.logic_stop(SLOW) == pytest.approx(loop.HELD_CYCLES / 300e6)
+
+
+def test_figure_names_carry_the_suffix_before_the_unit():
+    assert loop.figure_name("duty_err_pct", "_300") == "duty_err_300_pct"
+    assert loop.figure_name("phase_err_ps", "_300") == "phase_err_300_ps"
+    assert loop.figure_name("locked", "_300") == "locked_300"
+    assert loop.figure_name("vc1_drift", "_300") == "vc1_drift_300"
+    assert loop.figure_name("main_minutes", "_300") == "main_300_minutes"
+    assert loop.figure_name("duty_err_pct", "") == "duty_err_pct"
+
+
+def test_choose_runs():
+    assert loop.choose([]) == [RUN, SLOW]
+    assert loop.choose(["300"]) == [SLOW]
+    with pytest.raises(loop.BenchError, match="450"):
+        loop.choose(["450"])
 
 
 LOG = """Here are the vectors currently active:
@@ -87,27 +116,43 @@ def fake_env(tmp_path):
     return {"header": "header.spice", "netlist": str(tmp_path / "cells.spice")}
 
 
-def test_main_deck_lists_then_echoes(tmp_path):
-    listing = loop.main_deck(fake_env(tmp_path), 1.2, "logic.vvp", 0.66, 0.61, None)
+def test_logic_deck_lists_then_echoes(tmp_path):
+    listing = loop.logic_deck(fake_env(tmp_path), 1.2, "logic.vvp", RUN, 0.66, 0.61, None)
     assert "\ndisplay\n" in listing and "tran 33p 6.600000e-11" in listing
     assert ".ic v(vctrl)=0.66000 v(vc1)=0.61000" in listing and " uic" not in listing
-    deck = loop.main_deck(fake_env(tmp_path), 1.2, "logic.vvp", 0.66, 0.61, "main.txt", ["xdll.n1", "vctrl"])
-    assert f"tran 33p {loop.main_stop():.6e}" in deck
+    assert ".option rshunt=1e12" in listing
+    deck = loop.logic_deck(fake_env(tmp_path), 1.2, "logic.vvp", RUN, 0.66, 0.61, "main.txt", ["xdll.n1", "vctrl"])
+    assert f"tran 33p {loop.logic_stop(RUN):.6e}" in deck
     assert "let final = v(xdll.n1)[last]\necho state xdll.n1 $&final" in deck
     assert 'sim_args=["logic.vvp"]' in deck
+    slow = loop.logic_deck(fake_env(tmp_path), 1.2, "logic.vvp", SLOW, 0.66, 0.61, "main.txt", ["vctrl"])
+    assert f"tran 66p {loop.logic_stop(SLOW):.6e}" in slow and "300 MHz, 60% input" in slow
 
 
-def test_fine_deck_starts_from_the_run_state(tmp_path):
-    states = {"vctrl": 0.6, "vc1": 0.7, "xdll.xline.n3": 0.1, "xdll.p4": 0.01, "pre_s": 0.02, "sel_s": 1.19,
-              "b0_s": 1.2, "b1_s": 0.0, "b2_s": 0.0, "cpen_s": 1.2, "oe_s": 1.2, "pe_s": 1.2, "clr_s": 0.01}
-    deck = loop.fine_deck(fake_env(tmp_path), 1.2, states, "fine.txt")
+STATES = {"vctrl": 0.6, "vc1": 0.7, "xdll.xline.n3": 0.1, "xdll.p4": 0.01, "pre_s": 0.02, "sel_s": 1.19,
+          "b0_s": 1.2, "b1_s": 0.0, "b2_s": 0.0, "cpen_s": 1.2, "oe_s": 1.2, "pe_s": 1.2, "clr_s": 0.01}
+
+
+def test_held_deck_starts_from_the_run_state(tmp_path):
+    start = loop.logic_stop(RUN)
+    deck = loop.held_deck(fake_env(tmp_path), 1.2, RUN, STATES, start, loop.HELD_CYCLES, RUN.step, "held.txt",
+                          ["vctrl", "xdll.p4"])
     assert "+ v(vctrl)=0.6\n" in deck and "+ v(vc1)=0.7\n" in deck and "+ v(xdll.xline.n3)=0.1\n" in deck
     # the logic's outputs are held at their levels, not set as initial conditions
     assert "vpre_s pre_s 0 0\n" in deck and "vsel_s sel_s 0 1.2\n" in deck and "vclr_s clr_s 0 0\n" in deck
-    assert "v(sel_s)" not in deck
+    assert "v(sel_s)" not in deck and "d_cosim" not in deck
     times, levels = pwl_points(next(line for line in deck.splitlines() if line.startswith("vref")))
     assert levels[0] == pytest.approx(1.2)
-    assert f"tran 8p {loop.FINE_CYCLES * loop.PERIOD:.6e}" in deck and " uic" not in deck
+    # the next rise comes (1 - STOP_PHASE) T on
+    assert times[levels == 0][1] == pytest.approx((1 - loop.STOP_PHASE) * RUN.period, abs=0.01 * PS)
+    assert f"tran 33p {loop.HELD_CYCLES * RUN.period:.6e}" in deck and " uic" not in deck
+    assert "echo state xdll.p4 $&final" in deck
+
+
+def test_fine_deck_echoes_nothing(tmp_path):
+    deck = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.held_stop(SLOW), loop.FINE_CYCLES,
+                          loop.FINE_STEP, "fine.txt")
+    assert f"tran 8p {loop.FINE_CYCLES * SLOW.period:.6e}" in deck and "echo state" not in deck
 
 
 def lock_params():
@@ -116,104 +161,196 @@ def lock_params():
     return params()
 
 
-def test_corner_plan_starts_early_by_the_preset_error():
+@pytest.mark.parametrize("run", loop.RUNS.values())
+def test_corner_plan_starts_early_by_the_preset_error(run):
     params = lock_params()
-    band, lock, start, vc1 = loop.corner_plan(params)
+    band, lock, start = loop.corner_plan(params, run)
     # the line is faster at a higher vctrl, so an early start sits above the lock point
     assert start > lock
-    fast = params.feedback_delay(band, start, params.vmid) - loop.PERIOD
+    fast = params.feedback_delay(band, start, params.vmid) - run.period
     assert fast == pytest.approx(-loop.PRESET_ERROR, abs=0.5 * PS)
-    assert params.trim(vc1) == pytest.approx(params.duty_point, abs=0.5 * PS)
+    assert params.feedback_delay(band, lock, params.vmid) == pytest.approx(run.period, abs=0.5 * PS)
+
+
+def test_corner_plan_takes_a_slower_band_at_300_mhz():
+    params = lock_params()
+    assert loop.corner_plan(params, SLOW)[0] > loop.corner_plan(params, RUN)[0]
 
 
 def test_model_decay_follows_its_first_error():
     params = lock_params()
-    band, _, _, _ = loop.corner_plan(params)
-    early = loop.model_decay(params, band, -80 * PS, 20)
-    late = loop.model_decay(params, band, 60 * PS, 20)
+    band, _, _ = loop.corner_plan(params, RUN)
+    early = loop.model_decay(params, band, RUN, -80 * PS, 20)
+    late = loop.model_decay(params, band, RUN, 60 * PS, 20)
     assert early[0] == pytest.approx(-80 * PS, abs=1 * PS) and late[0] == pytest.approx(60 * PS, abs=1 * PS)
     assert abs(early[-1]) < 40 * PS and abs(late[-1]) < 30 * PS
     assert np.all(early[:10] < 0) and np.all(late[:10] > 0)
 
 
-def edge_wave(errors, vctrl, handoff=None):
-    """Reference and feedback pulses at the detector with the given fb - ref a cycle."""
-    edges = 1e-9 + np.arange(len(errors)) * loop.PERIOD
-    time = np.arange(0, edges[-1] + 2 * loop.PERIOD, 0.25 * PS)
-    ref = np.zeros_like(time)
-    fb = np.zeros_like(time)
-    for edge, error in zip(edges, errors):
-        ref[(time >= edge) & (time < edge + 0.5 * loop.PERIOD)] = 1.2
-        fb[(time >= edge + error) & (time < edge + error + 0.5 * loop.PERIOD)] = 1.2
+def pulses(time, edges, width):
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave[(time >= edge) & (time < edge + width)] = 1.2
+    return wave
+
+
+def edge_wave(errors, vctrl, handoff=None, corrected=None, run=RUN):
+    """Reference and feedback pulses at the detector with the given fb - ref a cycle, and rxo
+    100 ps ahead of the reference with clk_corr corrected after it (the detector's error when None)."""
+    period = run.period
+    edges = 1e-9 + np.arange(len(errors)) * period
+    time = np.arange(0, edges[-1] + 2 * period, 0.25 * PS)
+    fb = pulses(time, edges + errors, 0.5 * period)
+    rxo = edges - 100 * PS
     sel = np.where(time > handoff, 1.2, 0.0) if handoff else np.zeros_like(time)
-    return {"time": time, "v(xdll.ref_g)": ref, "v(xdll.fb_g)": fb, "v(xdll.fbm)": fb, "v(clk_out)": fb,
+    return {"time": time, "v(xdll.ref_g)": pulses(time, edges, 0.5 * period), "v(xdll.fb_g)": fb, "v(xdll.fbm)": fb,
+            "v(clk_out)": fb, "v(xdll.rxo)": pulses(time, rxo, 0.5 * period),
+            "v(clk_corr)": pulses(time, rxo + (errors if corrected is None else corrected), 0.5 * period),
             "v(vctrl)": np.interp(time, [0, time[-1]], vctrl), "v(lock_miss)": np.zeros_like(time),
-            "v(sel_corr)": sel, "v(out_en)": sel, "v(preset)": np.zeros_like(time)}
+            "v(sel_corr)": sel, "v(out_en)": sel, "v(pwcl_en)": sel, "v(preset)": np.zeros_like(time)}
 
 
 def test_run_figures_correction_sign_and_offset():
     errors = -100 * PS * 0.85 ** np.arange(60) - 10 * PS
-    handoff = 1e-9 + 45.5 * loop.PERIOD
+    handoff = 1e-9 + 45.5 * RUN.period
     wave = edge_wave(errors, [0.7, 0.65], handoff)
-    figures, decay = loop.run_figures(wave, 1.2, loop.sequence(wave, 1.2))
+    figures, decay = loop.run_figures(wave, 1.2, RUN, loop.sequence(wave, 1.2))
     assert figures["correction_right_sign"] == 1 and figures["lock_flagged"] == 1
     # the first START_EDGES comparisons carry the line's first pulse and are left out
     skip = loop.START_EDGES
     assert figures["preset_error_ps"] == pytest.approx(np.mean(errors[skip:skip + 2]) / PS, abs=0.5)
-    assert figures["run_end_offset_ps"] == pytest.approx(-10, abs=0.5)
     assert figures["handoff_step_ps"] == pytest.approx(0, abs=1)
+    assert figures["pwcl_cycle"] == figures["enable_cycle"] == figures["handoff_cycle"]
     # comparisons from START_EDGES up to the hand-off, after edge 45
     assert decay.size == 46 - skip and decay[0] == pytest.approx(errors[skip], abs=0.5 * PS)
     # the pump running the wrong way, or a late start, is no correction
     wrong = edge_wave(errors, [0.65, 0.7], handoff)
-    assert loop.run_figures(wrong, 1.2, loop.sequence(wrong, 1.2))[0]["correction_right_sign"] == 0
+    assert loop.run_figures(wrong, 1.2, RUN, loop.sequence(wrong, 1.2))[0]["correction_right_sign"] == 0
     late = edge_wave(-errors, [0.7, 0.65], handoff)
-    assert loop.run_figures(late, 1.2, loop.sequence(late, 1.2))[0]["correction_right_sign"] == 0
+    assert loop.run_figures(late, 1.2, RUN, loop.sequence(late, 1.2))[0]["correction_right_sign"] == 0
 
 
 def test_run_figures_without_a_handoff_are_not_locked():
     errors = -100 * PS * 0.85 ** np.arange(40)
     wave = edge_wave(errors, [0.7, 0.65])
-    figures, _ = loop.run_figures(wave, 1.2, loop.sequence(wave, 1.2))
+    figures, _ = loop.run_figures(wave, 1.2, RUN, loop.sequence(wave, 1.2))
     assert figures["lock_flagged"] == 0 and figures["handoff_cycle"] == -1
+    assert loop.sequence(wave, 1.2)["pwcl"] is None
 
 
-def test_fine_figures_phase_and_duty():
-    errors = np.full(12, 12 * PS)
-    wave = edge_wave(errors, [0.6, 0.6])
+def fine_wave(detector_ps, corrected_ps, run=RUN, drift=0.0):
+    wave = edge_wave(np.full(12, detector_ps * PS), [0.6, 0.6], corrected=np.full(12, corrected_ps * PS), run=run)
     wave["i(vdd)"] = np.full(wave["time"].size, -2e-3)
-    wave["v(vc1)"] = np.full(wave["time"].size, 0.55)
-    figures = loop.fine_figures(wave, 1.2, 10 * PS)
-    assert figures["phase_offset_ps"] == pytest.approx(12, abs=0.5)
+    # vc1 with a ripple a cycle on its drift
+    cycles = (wave["time"] - 1e-9) / run.period
+    wave["v(vc1)"] = 0.55 + drift * cycles + 2e-3 * np.sin(2 * np.pi * cycles)
+    return wave
+
+
+def test_fine_figures_phase_between_rxo_and_clk_corr():
+    figures = loop.fine_figures(fine_wave(12, -25), 1.2, RUN, 10 * PS)
+    assert figures["phase_offset_ps"] == pytest.approx(-25, abs=0.5)
+    assert figures["phase_err_ps"] == pytest.approx(25, abs=0.5)
+    assert figures["phase_det_offset_ps"] == pytest.approx(12, abs=0.5)
     assert figures["continuation_jump_ps"] == pytest.approx(2, abs=0.5)
-    assert figures["duty_pct"] == pytest.approx(50, abs=0.3)
+    assert figures["duty_fine_pct"] == pytest.approx(50, abs=0.3)
     assert figures["power_mw"] == pytest.approx(2.4, rel=0.01)
-    late = edge_wave(np.full(12, -20 * PS), [0.6, 0.6])
-    late["i(vdd)"], late["v(vc1)"] = wave["i(vdd)"], wave["v(vc1)"]
-    assert loop.fine_figures(late, 1.2, 10 * PS)["phase_err_ps"] == pytest.approx(20, abs=0.5)
+    # the two swapped: a detector error does not stand in for the path's
+    swapped = loop.fine_figures(fine_wave(-25, 12), 1.2, RUN, 10 * PS)
+    assert swapped["phase_offset_ps"] == pytest.approx(12, abs=0.5)
+    assert swapped["phase_det_ps"] == pytest.approx(25, abs=0.5)
+
+
+@pytest.mark.parametrize("drift", [0.4e-3, -0.25e-3])
+def test_fine_figures_vc1_drift_a_cycle(drift):
+    for run in loop.RUNS.values():
+        figures = loop.fine_figures(fine_wave(0, 0, run, drift), 1.2, run, 0.0)
+        assert figures["vc1_drift"] == pytest.approx(drift, abs=2e-6)
+
+
+def test_fine_figures_without_clk_corr_fail():
+    wave = fine_wave(0, 0)
+    wave["v(clk_corr)"] = np.zeros_like(wave["time"])
+    with pytest.raises(loop.BenchError, match="clk_corr"):
+        loop.fine_figures(wave, 1.2, RUN, 0.0)
+
+
+# test params: C1 1 pF, 10 uA each way, the cell 250 ps at 0.35 V, 100 ps at 0.6 V, 5 ps at 0.85 V
+def rest(drift, vc1=0.6, duty=0.49, tau=15.0, after=60.0, run=RUN):
+    return loop.rest_figures(lock_params(), run, duty, vc1, drift, tau, after)
+
+
+def test_rest_from_a_small_drift():
+    # 0.01 mV a cycle is 0.5 ps of high time short of dpump's rest, 0.03% of T
+    figures = rest(1e-5)
+    assert figures["dpump_err_ps"] == pytest.approx(-0.5, abs=1e-3)
+    assert figures["at_rest"] == 1 and figures["duty_pct"] == pytest.approx(49)
+    assert figures["duty_err_pct"] == pytest.approx(1)
+    assert figures["vc1_margin_v"] == pytest.approx(0.25)
+
+
+def test_rest_read_off_the_drift_both_ways():
+    # 0.1 mV a cycle up: 5 ps short of rest, so the cell moves 10 ps faster and the high time 5 ps on
+    up = rest(1e-4)
+    assert up["at_rest"] == 0 and up["trim_reach"] == 1
+    assert up["dpump_err_pct"] == pytest.approx(-5e-12 / RUN.period * 100)
+    assert up["trim_target_ps"] == pytest.approx(90, abs=1e-6)
+    assert up["duty_pct"] == pytest.approx(49 + 5e-12 / RUN.period * 100)
+    down = rest(-1e-4)
+    assert down["trim_target_ps"] == pytest.approx(110, abs=1e-6)
+    assert down["duty_pct"] == pytest.approx(49 - 5e-12 / RUN.period * 100)
+    # the same drift is half the share of a 300 MHz period
+    assert rest(1e-4, run=SLOW)["dpump_err_pct"] == pytest.approx(up["dpump_err_pct"] / 2)
+
+
+def test_rest_past_the_cell_stops_at_the_window():
+    # 1 mV a cycle up asks the cell for 0 ps; it stops at 5 ps, 95 ps faster, 47.5 ps of high time
+    figures = rest(1e-3)
+    assert figures["trim_reach"] == 0
+    assert figures["duty_pct"] == pytest.approx(49 + 47.5e-12 / RUN.period * 100)
+
+
+def test_rest_not_near_a_rail():
+    # a small error, but vc1 reaches the window's top within the horizon
+    figures = rest(1e-5, vc1=0.849)
+    assert figures["at_rest"] == 0 and figures["vc1_margin_v"] == pytest.approx(0.001)
+    assert rest(-1e-5, vc1=0.849)["at_rest"] == 1
+
+
+def test_rest_needs_the_main_loop_settled():
+    assert "duty_pct" not in rest(1e-4, tau=25.0, after=60.0)
+    assert "duty_err_pct" not in rest(1e-4, tau=float("nan"))
+    # at rest, the main loop's settling does not matter
+    assert rest(1e-5, tau=25.0, after=60.0)["duty_pct"] == pytest.approx(49)
 
 
 def test_model_decay_agrees_with_itself_and_not_with_a_faster_loop():
     from measure import decay_agreement_pct
     params = lock_params()
-    band, _, _, _ = loop.corner_plan(params)
-    model = loop.model_decay(params, band, -200 * PS, 40)
+    band, _, _ = loop.corner_plan(params, RUN)
+    model = loop.model_decay(params, band, RUN, -200 * PS, 40)
     assert decay_agreement_pct(model - 15 * PS, model, -15 * PS)["error_pct"] < 1
     # a run whose error shrinks twice as fast a cycle
     faster = model[0] * (model / model[0]) ** 2
     assert decay_agreement_pct(faster, model, 0.0)["error_pct"] > 20
 
 
+def test_decay_tau_of_the_main_loop():
+    decay = -70 * PS * 0.9 ** np.arange(37) - 27 * PS
+    assert loop.decay_tau(decay, -27 * PS) == pytest.approx(-1 / np.log(0.9), rel=1e-3)
+    assert np.isnan(loop.decay_tau(np.full(37, -27 * PS), 0.0))
+
+
 def test_handoff_step_carries_each_side_to_the_handoff():
     cycles = np.arange(60)
     errors = -100 * PS * 0.9 ** cycles + np.where(cycles >= 46, 20 * PS, 0.0)
-    handoff = 1e-9 + 45.5 * loop.PERIOD
+    handoff = 1e-9 + 45.5 * RUN.period
     wave = edge_wave(errors, [0.7, 0.65], handoff)
-    figures, _ = loop.run_figures(wave, 1.2, loop.sequence(wave, 1.2))
+    figures, _ = loop.run_figures(wave, 1.2, RUN, loop.sequence(wave, 1.2))
     # a mean of each window would add the decay between them, about 13 ps here
     assert figures["handoff_step_ps"] == pytest.approx(20, abs=1.5)
     flat = edge_wave(-100 * PS * 0.9 ** cycles, [0.7, 0.65], handoff)
-    assert loop.run_figures(flat, 1.2, loop.sequence(flat, 1.2))[0]["handoff_step_ps"] == pytest.approx(0, abs=1.5)
+    assert loop.run_figures(flat, 1.2, RUN, loop.sequence(flat, 1.2))[0]["handoff_step_ps"] == pytest.approx(0, abs=1.5)
 
 
 def test_decay_level_fitted_or_settled():
@@ -230,3 +367,57 @@ def test_decay_level_fitted_or_settled():
     # a garbled decay fails the bench
     with pytest.raises(loop.BenchError, match="non-finite"):
         loop.decay_level(np.array([-70, np.nan, -50, -40, -35]) * PS, -30 * PS, 0.0)
+
+
+def test_held_figures_over_the_last_cycles():
+    start = loop.logic_stop(RUN)
+    errors = np.concatenate((np.full(40, -30 * PS), np.full(20, -8 * PS)))
+    wave = edge_wave(errors, [0.6, 0.6])
+    # the wave's own edges start at 1 ns; move them onto the held run's reference edges
+    shift = loop.reference_edges(RUN, loop.LOGIC_CYCLES + 1)[-1] - 1e-9
+    wave["time"] = wave["time"] + shift
+    cycles = (wave["time"] - start) / RUN.period
+    wave["v(vc1)"] = 0.6 - 0.2e-3 * cycles
+    figures = loop.held_figures(wave, 1.2, RUN)
+    assert figures["run_end_offset_ps"] == pytest.approx(-8, abs=0.5)
+    assert figures["vc1_drift_held"] == pytest.approx(-0.2e-3, rel=1e-3)
+    assert figures["held_min_pulse_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["held_miss"] == 0
+
+
+# the loop's page at the crossings
+
+def loop_result(locked=1):
+    figures = {"locked": locked, "duty_pct": 49.2, "duty_err_pct": 0.8, "locked_300": 1, "duty_300_pct": 48.1,
+               "duty_err_300_pct": 1.9, "vc1_drift_300": 4e-4, "phase_offset_ps": -22.5}
+    rows = [("lock_corners", "met" if locked else "missed", "1"), ("duty_300", "met", "1.9 %")]
+    return {"figures": figures, "rows": rows, "commit": "f904cc5"}
+
+
+def test_loop_page_shows_both_runs_and_the_commit():
+    import crossings
+    page = crossings.report_loop({"slow_cold": loop_result(), "fast_hot_low": {"error": "not run", "commit": "unknown"}})
+    assert "Of 2 runs, 1 completed." in page and "``fast_hot_low``: not run" in page
+    lines = page.splitlines()
+    first = lines.index("   * - ``slow_cold``")
+    # crossing, run, commit, then the columns in order: locked, duty at rest, the fine cycles' duty
+    assert lines[first + 1:first + 5] == ["     - 600 MHz, 30%", "     - f904cc5", "     - 1", "     - 49.2"]
+    second = lines.index("     - 300 MHz, 60%")
+    assert lines[second + 1:second + 4] == ["     - f904cc5", "     - 1", "     - 48.1"]
+    assert "     - 0.0004" in lines[second:second + 12]
+
+
+def test_loop_page_lists_a_missed_row():
+    import crossings
+    page = crossings.report_loop({"slow_cold": loop_result(locked=0)})
+    assert "- ``slow_cold``: lock_corners 1" in page
+
+
+def test_loop_run_needs_every_row(tmp_path, monkeypatch):
+    import crossings
+    folder = tmp_path / "loop.slow_cold.drawn" / "spec" / "loop" / "slow_cold"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* vcdl, extracted by Magic\n")
+    with pytest.raises(ValueError, match="duty_300"):
+        crossings.check_drawn(tmp_path / "loop.slow_cold.drawn", "loop", "slow_cold",
+                              {"locked": 1}, [("lock_corners", "met", "1")])

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from measure import (average_power, crossings, decay_agreement_pct, duty_cycles, narrowest_phase, phase_error,
+                     pump_rest_error,
                      pulse_widths,
-                     read_wrdata, decay_ratio, decay_offset, tie_pp, worst)
+                     read_wrdata, decay_ratio, decay_offset, sampled_drift, tie_pp, worst)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 600e6
@@ -314,3 +315,51 @@ def test_narrowest_phase_too_short():
     time, values = square(cycles=1)
     with pytest.raises(ValueError):
         narrowest_phase(time, values, 0.6, constant(PERIOD))
+
+
+# drift of a slow node and the duty pump's remaining error
+
+def rippled(drift, cycles=12, start=1e-9, period=PERIOD):
+    """A node that moves drift a cycle, with a ripple of 5 mV a cycle on it."""
+    time = np.arange(0, start + (cycles + 1) * period, 2 * PS)
+    phase = (time - start) / period
+    return time, 0.6 + drift * phase + 5e-3 * np.sin(2 * np.pi * phase) ** 3
+
+
+@pytest.mark.parametrize("drift", [0.6e-3, -0.43e-3, 0.0])
+def test_sampled_drift_known_answer(drift):
+    time, values = rippled(drift)
+    samples = 1e-9 + 0.3 * PERIOD + PERIOD * np.arange(10)
+    assert sampled_drift(time, values, samples) == pytest.approx(drift, abs=1e-7)
+    # the same answer at another phase, and a period twice as long gives the same drift a cycle
+    assert sampled_drift(time, values, samples + 0.45 * PERIOD) == pytest.approx(drift, abs=1e-7)
+    time, values = rippled(drift, period=2 * PERIOD)
+    assert sampled_drift(time, values, 1e-9 + 2 * PERIOD * np.arange(10)) == pytest.approx(drift, abs=1e-7)
+
+
+def test_sampled_drift_bad_input():
+    time, values = rippled(1e-3)
+    with pytest.raises(ValueError, match="three samples"):
+        sampled_drift(time, values, [1e-9, 2e-9])
+    with pytest.raises(ValueError, match="rise"):
+        sampled_drift(time, values, [1e-9, 3e-9, 2e-9])
+    with pytest.raises(ValueError, match="outside"):
+        sampled_drift(time, values, 1e-9 + PERIOD * np.arange(20))
+    with pytest.raises(ValueError, match="shape"):
+        sampled_drift(time, values[:-1], [1e-9, 2e-9, 3e-9])
+
+
+def test_pump_rest_error_known_answer():
+    # 0.6 mV a cycle on 77 fF is 46 aC, over 7.2 uA of source and sink: 6.4 ps short of rest
+    assert pump_rest_error(0.6e-3, 77e-15, 3.6e-6, 3.6e-6) == pytest.approx(-6.417 * PS, abs=0.01 * PS)
+    assert pump_rest_error(-0.6e-3, 77e-15, 3.6e-6, 3.6e-6) == pytest.approx(6.417 * PS, abs=0.01 * PS)
+    # twice the capacitance is twice the error; unequal currents count by their sum, in both orders
+    assert pump_rest_error(0.6e-3, 154e-15, 3.6e-6, 3.6e-6) == pytest.approx(-12.83 * PS, abs=0.01 * PS)
+    assert pump_rest_error(0.6e-3, 77e-15, 2e-6, 5.2e-6) == pump_rest_error(0.6e-3, 77e-15, 5.2e-6, 2e-6)
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 77e-15, 3.6e-6, 3.6e-6), (1e-3, 0.0, 3.6e-6, 3.6e-6),
+                                    (1e-3, 77e-15, -3.6e-6, 3.6e-6), (1e-3, 77e-15, 3.6e-6, float("inf"))])
+def test_pump_rest_error_bad_input(values):
+    with pytest.raises(ValueError):
+        pump_rest_error(*values)
