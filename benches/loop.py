@@ -369,7 +369,7 @@ def held_figures(wave, vdd, run):
     level = vdd / 2
     _, _, errors = edge_errors(wave, vdd)
     last = errors[-SETTLED_CYCLES:]
-    edges = within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES), t[0], t[-1])[-SETTLED_CYCLES:]
+    edges = same_phase(within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES), t[0], t[-1])[-SETTLED_CYCLES - 1:])
     return {
         "held_min_pulse_pct": narrowest_phase(t, wave["v(clk_out)"], level,
                                               lambda times: np.full(np.shape(times), run.period)) * 100,
@@ -399,7 +399,7 @@ def fine_figures(wave, vdd, run, run_end_offset):
         offset = phase_error(within(received, *window), within(corrected, *window), run.period)
     except ValueError as error:
         raise BenchError(f"clk_corr against rxo: {error}") from None
-    samples = within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES + FINE_CYCLES + 2), t[0], t[-1])
+    samples = same_phase(within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES + FINE_CYCLES + 2), t[0], t[-1]))
     return {
         "phase_err_ps": abs(offset) * 1e12,
         "phase_offset_ps": offset * 1e12,
@@ -547,6 +547,12 @@ def list_nodes(env, vdd, params, folder):
     return node_names(log)
 
 
+def same_phase(edges):
+    """Sample times for a drift, an odd number of them, so that a ripple that alternates from one
+    cycle to the next (seen in the run's high times and phase errors) drops out of the fit."""
+    return edges[1:] if edges.size % 2 == 0 else edges
+
+
 def cpu_minutes(deck):
     return CPU_SECONDS.get(deck, float("nan")) / 60
 
@@ -657,6 +663,7 @@ def main(arguments):
     started = time.monotonic()
     record = measure_blocks(env)
     print(f"blocks_minutes = {(time.monotonic() - started) / 60:.2f}", flush=True)
+    print(f"blocks_cpu_minutes = {record['run']['cpu_seconds']['total'] / 60:.2f}", flush=True)
     params = model.Params(record, env["corner"])
     names = list_nodes(env, vdd, params, folder)
 

@@ -421,3 +421,17 @@ def test_loop_run_needs_every_row(tmp_path, monkeypatch):
     with pytest.raises(ValueError, match="duty_300"):
         crossings.check_drawn(tmp_path / "loop.slow_cold.drawn", "loop", "slow_cold",
                               {"locked": 1}, [("lock_corners", "met", "1")])
+
+
+def test_drift_samples_are_odd_in_number():
+    edges = np.arange(10.0)
+    assert loop.same_phase(edges).size == 9 and loop.same_phase(edges)[0] == 1
+    assert loop.same_phase(edges[:9]).size == 9
+
+
+def test_fine_figures_drift_ignores_an_alternating_ripple():
+    wave = fine_wave(0, 0, drift=0.1e-3)
+    cycles = np.floor((wave["time"] - 1e-9) / RUN.period)
+    # every other cycle 0.3 mV higher, as the run's period-two ripple
+    wave["v(vc1)"] = wave["v(vc1)"] + 0.3e-3 * (cycles % 2)
+    assert loop.fine_figures(wave, 1.2, RUN, 0.0)["vc1_drift"] == pytest.approx(0.1e-3, abs=1e-6)
