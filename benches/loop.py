@@ -14,8 +14,8 @@ from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (ShortDecay, average_power, crossings, decay_agreement_pct, decay_offset,  # noqa: E402
-                     decay_ratio, duty_cycles, narrowest_phase, phase_error, pump_rest_error, read_wrdata,
-                     sampled_drift, tie_pp)
+                     cycle_drift, decay_ratio, duty_cycles, narrowest_phase, phase_error, pump_rest_error, read_wrdata,
+                     tie_pp)
 from runner import (CPU_SECONDS, ROOT, BenchError, defined_subcircuits, environment, kit_cells,  # noqa: E402
                     run_ngspice)
 
@@ -369,14 +369,14 @@ def held_figures(wave, vdd, run):
     level = vdd / 2
     _, _, errors = edge_errors(wave, vdd)
     last = errors[-SETTLED_CYCLES:]
-    edges = same_phase(within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES), t[0], t[-1])[-SETTLED_CYCLES - 1:])
+    edges = odd_cycles(within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES), t[0], t[-1])[-SETTLED_CYCLES - 1:])
     return {
         "held_min_pulse_pct": narrowest_phase(t, wave["v(clk_out)"], level,
                                               lambda times: np.full(np.shape(times), run.period)) * 100,
         "held_miss": int(bool(np.any(wave["v(lock_miss)"] > level))),
         "run_end_offset_ps": float(np.mean(last)) * 1e12,
         "settled_spread_ps": float(np.ptp(last)) * 1e12,
-        "vc1_drift_held": sampled_drift(t, wave["v(vc1)"], edges),
+        "vc1_drift_held": cycle_drift(t, wave["v(vc1)"], edges),
     }
 
 
@@ -399,7 +399,7 @@ def fine_figures(wave, vdd, run, run_end_offset):
         offset = phase_error(within(received, *window), within(corrected, *window), run.period)
     except ValueError as error:
         raise BenchError(f"clk_corr against rxo: {error}") from None
-    samples = same_phase(within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES + FINE_CYCLES + 2), t[0], t[-1]))
+    samples = odd_cycles(within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES + FINE_CYCLES + 2), t[0], t[-1]))
     return {
         "phase_err_ps": abs(offset) * 1e12,
         "phase_offset_ps": offset * 1e12,
@@ -413,14 +413,14 @@ def fine_figures(wave, vdd, run, run_end_offset):
         "fine_miss": int(bool(np.any(wave["v(lock_miss)"] > level))),
         "vctrl_end_v": float(np.mean(wave["v(vctrl)"][mask])),
         "vc1_end_v": float(np.mean(wave["v(vc1)"][mask])),
-        "vc1_drift": sampled_drift(t, wave["v(vc1)"], samples),
+        "vc1_drift": cycle_drift(t, wave["v(vc1)"], samples),
     }
 
 
 def rest_figures(params, run, duty, vc1, drift, tau, cycles_after):
     """The duty at rest from the fine cycles' duty and what dpump still integrates there.
 
-    dpump's net charge a cycle (C1 times vc1's drift) over its source and sink currents is the
+    dpump's net charge a cycle (C1 times the drift of vc1's mean over a cycle) over its source and sink currents is the
     high time past its rest point. Where that is under REST_LIMIT of T and vc1 keeps inside its
     window for RAIL_HORIZON cycles, the run is at rest and the fine cycles' duty stands. Elsewhere
     the trimmed cell must move by twice the error, since the main loop takes half of any move
@@ -547,10 +547,11 @@ def list_nodes(env, vdd, params, folder):
     return node_names(log)
 
 
-def same_phase(edges):
-    """Sample times for a drift, an odd number of them, so that a ripple that alternates from one
-    cycle to the next (seen in the run's high times and phase errors) drops out of the fit."""
-    return edges[1:] if edges.size % 2 == 0 else edges
+def odd_cycles(edges):
+    """Cycle edges for a drift over an odd number of cycles, which a straight-line fit weighs so
+    that a ripple alternating from one cycle to the next (seen in the run's high times and phase
+    errors) drops out."""
+    return edges[1:] if edges.size % 2 == 1 else edges
 
 
 def cpu_minutes(deck):

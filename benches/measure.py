@@ -294,18 +294,25 @@ def narrowest_phase(time_s, values, level, period_at):
     return float(np.min(shares))
 
 
-def sampled_drift(time_s, values, sample_times_s):
-    """Change of values a cycle, from a straight line through the values at sample_times_s
-    (one a cycle, each at the same phase), so the ripple within a cycle drops out."""
+def cycle_drift(time_s, values, edges_s):
+    """Change of values a cycle, from a straight line through their means over the cycles
+    between edges_s. A mean over a whole cycle takes out the ripple within it, which a sample at
+    one phase reads wherever a switching edge moves."""
     time_s, values = _trace(time_s, values)
-    samples = np.asarray(sample_times_s, dtype=float)
-    if samples.ndim != 1 or samples.size < 3:
-        raise ValueError(f"need at least three samples for a drift, got {samples.size}")
-    if np.any(np.diff(samples) <= 0):
-        raise ValueError("sample times must rise")
-    if samples[0] < time_s[0] or samples[-1] > time_s[-1]:
-        raise ValueError(f"samples {samples[0]} to {samples[-1]} lie outside the data, {time_s[0]} to {time_s[-1]}")
-    slope, _ = np.polyfit(np.arange(samples.size), np.interp(samples, time_s, values), 1)
+    edges = np.asarray(edges_s, dtype=float)
+    if edges.ndim != 1 or edges.size < 4:
+        raise ValueError(f"need at least three cycles for a drift, got {max(edges.size - 1, 0)}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("cycle edges must rise")
+    if edges[0] < time_s[0] or edges[-1] > time_s[-1]:
+        raise ValueError(f"cycles {edges[0]} to {edges[-1]} lie outside the data, {time_s[0]} to {time_s[-1]}")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time_s > start) & (time_s < stop)
+        window = np.concatenate(([start], time_s[inside], [stop]))
+        sampled = np.interp(window, time_s, values)
+        means.append(np.sum(np.diff(window) * (sampled[1:] + sampled[:-1]) / 2) / (stop - start))
+    slope, _ = np.polyfit(np.arange(len(means)), means, 1)
     return float(slope)
 
 

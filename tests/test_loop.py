@@ -423,10 +423,10 @@ def test_loop_run_needs_every_row(tmp_path, monkeypatch):
                               {"locked": 1}, [("lock_corners", "met", "1")])
 
 
-def test_drift_samples_are_odd_in_number():
-    edges = np.arange(10.0)
-    assert loop.same_phase(edges).size == 9 and loop.same_phase(edges)[0] == 1
-    assert loop.same_phase(edges[:9]).size == 9
+def test_drift_over_an_odd_number_of_cycles():
+    edges = np.arange(11.0)
+    assert loop.odd_cycles(edges).size == 10 and loop.odd_cycles(edges)[0] == 1
+    assert loop.odd_cycles(edges[:10]).size == 10
 
 
 def test_fine_figures_drift_ignores_an_alternating_ripple():

@@ -6,7 +6,7 @@ import pytest
 from measure import (average_power, crossings, decay_agreement_pct, duty_cycles, narrowest_phase, phase_error,
                      pump_rest_error,
                      pulse_widths,
-                     read_wrdata, decay_ratio, decay_offset, sampled_drift, tie_pp, worst)
+                     read_wrdata, decay_ratio, decay_offset, cycle_drift, tie_pp, worst)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 600e6
@@ -327,26 +327,37 @@ def rippled(drift, cycles=12, start=1e-9, period=PERIOD):
 
 
 @pytest.mark.parametrize("drift", [0.6e-3, -0.43e-3, 0.0])
-def test_sampled_drift_known_answer(drift):
+def test_cycle_drift_known_answer(drift):
     time, values = rippled(drift)
-    samples = 1e-9 + 0.3 * PERIOD + PERIOD * np.arange(10)
-    assert sampled_drift(time, values, samples) == pytest.approx(drift, abs=1e-7)
-    # the same answer at another phase, and a period twice as long gives the same drift a cycle
-    assert sampled_drift(time, values, samples + 0.45 * PERIOD) == pytest.approx(drift, abs=1e-7)
+    edges = 1e-9 + 0.3 * PERIOD + PERIOD * np.arange(11)
+    assert cycle_drift(time, values, edges) == pytest.approx(drift, abs=1e-7)
+    # cycles at another phase, and a period twice as long, give the same drift a cycle
+    assert cycle_drift(time, values, edges + 0.45 * PERIOD) == pytest.approx(drift, abs=1e-7)
     time, values = rippled(drift, period=2 * PERIOD)
-    assert sampled_drift(time, values, 1e-9 + 2 * PERIOD * np.arange(10)) == pytest.approx(drift, abs=1e-7)
+    assert cycle_drift(time, values, 1e-9 + 2 * PERIOD * np.arange(11)) == pytest.approx(drift, abs=1e-7)
 
 
-def test_sampled_drift_bad_input():
+def test_cycle_drift_ignores_a_spike_that_wanders():
+    time, values = rippled(0.2e-3)
+    edges = 1e-9 + PERIOD * np.arange(11)
+    # a 20 mV, 30 ps spike near each cycle's start that lands on the edge in every other cycle
+    for cycle, edge in enumerate(edges[:-1]):
+        start = edge - (10 * PS if cycle % 2 == 0 else -40 * PS)
+        spike = (time >= start) & (time < start + 30 * PS)
+        values[spike] += 20e-3
+    assert cycle_drift(time, values, edges) == pytest.approx(0.2e-3, abs=2e-6)
+
+
+def test_cycle_drift_bad_input():
     time, values = rippled(1e-3)
-    with pytest.raises(ValueError, match="three samples"):
-        sampled_drift(time, values, [1e-9, 2e-9])
+    with pytest.raises(ValueError, match="three cycles"):
+        cycle_drift(time, values, [1e-9, 2e-9, 3e-9])
     with pytest.raises(ValueError, match="rise"):
-        sampled_drift(time, values, [1e-9, 3e-9, 2e-9])
+        cycle_drift(time, values, [1e-9, 3e-9, 2e-9, 4e-9])
     with pytest.raises(ValueError, match="outside"):
-        sampled_drift(time, values, 1e-9 + PERIOD * np.arange(20))
+        cycle_drift(time, values, 1e-9 + PERIOD * np.arange(20))
     with pytest.raises(ValueError, match="shape"):
-        sampled_drift(time, values[:-1], [1e-9, 2e-9, 3e-9])
+        cycle_drift(time, values[:-1], [1e-9, 2e-9, 3e-9, 4e-9])
 
 
 def test_pump_rest_error_known_answer():
