@@ -28,6 +28,7 @@ class Run:
     duty_in: float
     step: float
     suffix: str = ""
+    logic_step: float = 33e-12
 
     @property
     def period(self):
@@ -38,7 +39,9 @@ class Run:
         return f"{self.fref / 1e6:.0f} MHz, {self.duty_in * 100:.0f}% input"
 
 
-# the specification's rows at 600 MHz; the project's own rows at 300 MHz, at 50 steps a cycle too
+# The specification's rows at 600 MHz; the project's own rows at 300 MHz, at 50 steps a cycle too
+# once the logic is held. The set pulses are about 70 ps wide at fast, and at a 66 ps step the first
+# one after preset was lost (fast, 300 MHz), so every run with the logic steps at up to 33 ps.
 RUNS = {"600": Run(600e6, 0.30, 33e-12), "300": Run(300e6, 0.60, 66e-12, "_300")}
 
 EDGE = 50e-12
@@ -187,7 +190,7 @@ def echo_lines(names):
 def logic_deck(env, vdd, vvp, run, vctrl, vc1, data_file, names=None):
     """The run with the logic from its short preset. Without node names it stops after two steps
     and lists the nodes; with them it echoes each one's last value for the continuation."""
-    stop = logic_stop(run) if names is not None else 2 * run.step
+    stop = logic_stop(run) if names is not None else 2 * run.logic_step
     lines = [
         f"* DLL loop with its logic on transistors, {run.label}, started near lock",
         *core_lines(env, vdd, [reference_source(run, reference_edges(run, LOGIC_CYCLES + 1), vdd),
@@ -201,7 +204,7 @@ def logic_deck(env, vdd, vvp, run, vctrl, vc1, data_file, names=None):
         f"vhold hold 0 {vctrl:.5f}",
         "shold vctrl hold preset 0 holding",
         f".model holding sw(vt={vdd / 2} ron=10 roff=1e12)",
-        *control_lines(run.step, stop),
+        *control_lines(run.logic_step, stop),
     ]
     if names is None:
         lines.append("display")

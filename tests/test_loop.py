@@ -128,7 +128,8 @@ def test_logic_deck_lists_then_echoes(tmp_path):
     assert "let final = v(xdll.n1)[last]\necho state xdll.n1 $&final" in deck
     assert 'sim_args=["logic.vvp"]' in deck
     slow = loop.logic_deck(fake_env(tmp_path), 1.2, "logic.vvp", SLOW, 0.66, 0.61, "main.txt", ["vctrl"])
-    assert f"tran 66p {loop.logic_stop(SLOW):.6e}" in slow and "300 MHz, 60% input" in slow
+    # with the logic, both runs step at up to 33 ps
+    assert f"tran 33p {loop.logic_stop(SLOW):.6e}" in slow and "300 MHz, 60% input" in slow
 
 
 STATES = {"vctrl": 0.6, "vc1": 0.7, "xdll.xline.n3": 0.1, "xdll.p4": 0.01, "pre_s": 0.02, "sel_s": 1.19,
@@ -148,6 +149,9 @@ def test_held_deck_starts_from_the_run_state(tmp_path):
     # the next rise comes (1 - STOP_PHASE) T on
     assert times[levels == 0][1] == pytest.approx((1 - loop.STOP_PHASE) * RUN.period, abs=0.01 * PS)
     assert f"tran 33p {loop.HELD_CYCLES * RUN.period:.6e}" in deck and " uic" not in deck
+    slow = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.logic_stop(SLOW), loop.HELD_CYCLES, SLOW.step,
+                          "held.txt")
+    assert f"tran 66p {loop.HELD_CYCLES * SLOW.period:.6e}" in slow
     assert "echo state xdll.p4 $&final" in deck
 
 
