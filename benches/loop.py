@@ -441,8 +441,8 @@ def rest_figures(params, run, duty, vc1, drift, tau, cycles_after):
     source, sink = params.duty_pump(run.fref, vc1)
     error = pump_rest_error(drift, params.dpump_cap, source, sink)
     low, high = params.window
-    edge = high if drift > 0 else low
-    margin = abs(edge - vc1)
+    # negative once vc1 is past the edge it moves toward
+    margin = high - vc1 if drift > 0 else vc1 - low
     railing = abs(drift) * RAIL_HORIZON >= margin
     at_rest = abs(error) < REST_LIMIT * period and not railing
 

@@ -321,6 +321,9 @@ def test_rest_not_near_a_rail():
     figures = rest(1e-5, vc1=0.849)
     assert figures["at_rest"] == 0 and figures["vc1_margin_v"] == pytest.approx(0.001)
     assert rest(-1e-5, vc1=0.849)["at_rest"] == 1
+    # past the window's top and still climbing
+    past = rest(1e-5, vc1=0.9)
+    assert past["vc1_margin_v"] == pytest.approx(-0.05) and past["at_rest"] == 0
 
 
 def test_rest_needs_the_main_loop_settled():
