@@ -324,7 +324,15 @@ def run_loop(corner):
 
 
 def collect_loop(corner):
+    """A loop run as collect gives it, with the figures of its log kept where it failed, since one
+    of its two runs may have completed."""
     result = collect(LOOP_BENCH, corner, drawn=True)
+    log = OUT / stem(LOOP_BENCH, corner, True) / "spec" / LOOP_BENCH / corner / "command.log"
+    if "error" in result and log.exists():
+        try:
+            result["figures"] = parse_figures(log.read_text(errors="replace"))
+        except ValueError:
+            pass
     made = OUT / f"{stem(LOOP_BENCH, corner, True)}.commit"
     result["commit"] = made.read_text().strip() if made.exists() else "unknown"
     return result

@@ -444,3 +444,17 @@ def test_fine_figures_drift_ignores_an_alternating_ripple():
     # every other cycle 0.3 mV higher, as the run's period-two ripple
     wave["v(vc1)"] = wave["v(vc1)"] + 0.3e-3 * (cycles % 2)
     assert loop.fine_figures(wave, 1.2, RUN, 0.0)["vc1_drift"] == pytest.approx(0.1e-3, abs=1e-6)
+
+
+def test_failed_loop_run_keeps_its_figures(tmp_path, monkeypatch):
+    import crossings
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    folder = tmp_path / "loop.slow_cold.drawn" / "spec" / "loop" / "slow_cold"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("locked = 1\nduty_pct = 49.1\nloop bench failed: the run at 300 MHz failed\n")
+    (tmp_path / "loop.slow_cold.drawn.txt").write_text("loop slow_cold: the command of bench loop exited with 1\n")
+    (tmp_path / "loop.slow_cold.drawn.commit").write_text("16438df\n")
+    result = crossings.collect_loop("slow_cold")
+    assert "exited with 1" in result["error"] and result["figures"]["duty_pct"] == pytest.approx(49.1)
+    assert result["commit"] == "16438df"
+    assert crossings.collect_loop("fast_hot_low") == {"error": "not run", "commit": "unknown"}
