@@ -198,12 +198,6 @@ def logic_deck(env, vdd, vvp, run, vctrl, vc1, data_file, names=None):
         # the operating point is taken under preset with these two held, so every other node
         # starts from its own DC level
         f".ic v(vctrl)={vctrl:.5f} v(vc1)={vc1:.5f}",
-        # The pump's preset clamp pulls vctrl toward vpreset until preset has fallen inside the
-        # core, 52 mV at fast (400 ps of line delay in band 7 at 300 MHz), so vctrl is held at its
-        # start until then.
-        f"vhold hold 0 {vctrl:.5f}",
-        "shold vctrl hold preset 0 holding",
-        f".model holding sw(vt={vdd / 2} ron=10 roff=1e12)",
         *control_lines(run.logic_step, stop),
     ]
     if names is None:

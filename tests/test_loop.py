@@ -121,8 +121,6 @@ def test_logic_deck_lists_then_echoes(tmp_path):
     assert "\ndisplay\n" in listing and "tran 33p 6.600000e-11" in listing
     assert ".ic v(vctrl)=0.66000 v(vc1)=0.61000" in listing and " uic" not in listing
     assert ".option rshunt=1e12" in listing
-    # vctrl held at its start while the core's preset is high
-    assert "vhold hold 0 0.66000" in listing and "shold vctrl hold preset 0 holding" in listing
     deck = loop.logic_deck(fake_env(tmp_path), 1.2, "logic.vvp", RUN, 0.66, 0.61, "main.txt", ["xdll.n1", "vctrl"])
     assert f"tran 33p {loop.logic_stop(RUN):.6e}" in deck
     assert "let final = v(xdll.n1)[last]\necho state xdll.n1 $&final" in deck
