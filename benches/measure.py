@@ -292,3 +292,40 @@ def narrowest_phase(time_s, values, level, period_at):
     lows = rises[1:] - falls
     shares = np.concatenate((highs / period_at(rises[:-1]), lows / period_at(falls)))
     return float(np.min(shares))
+
+
+def cycle_drift(time_s, values, edges_s):
+    """Change of values a cycle, from a straight line through their means over the cycles
+    between edges_s. A mean over a whole cycle takes out the ripple within it, which a sample at
+    one phase reads wherever a switching edge moves."""
+    time_s, values = _trace(time_s, values)
+    edges = np.asarray(edges_s, dtype=float)
+    if edges.ndim != 1 or edges.size < 4:
+        raise ValueError(f"need at least three cycles for a drift, got {max(edges.size - 1, 0)}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("cycle edges must rise")
+    if edges[0] < time_s[0] or edges[-1] > time_s[-1]:
+        raise ValueError(f"cycles {edges[0]} to {edges[-1]} lie outside the data, {time_s[0]} to {time_s[-1]}")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time_s > start) & (time_s < stop)
+        window = np.concatenate(([start], time_s[inside], [stop]))
+        sampled = np.interp(window, time_s, values)
+        means.append(np.sum(np.diff(window) * (sampled[1:] + sampled[:-1]) / 2) / (stop - start))
+    slope, _ = np.polyfit(np.arange(len(means)), means, 1)
+    return float(slope)
+
+
+def pump_rest_error(drift_v, cap_f, source_a, sink_a):
+    """High time over a duty pump's rest point, in s, from its node's drift a cycle.
+
+    The pump adds source (T - h) - sink h a cycle, which is zero at its rest point h0, so the
+    net charge C dV is -(source + sink)(h - h0): a node that climbs means a high time short
+    of the rest point.
+    """
+    values = (drift_v, cap_f, source_a, sink_a)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"non-finite input to the pump's error: {values}")
+    if cap_f <= 0 or source_a <= 0 or sink_a <= 0:
+        raise ValueError(f"capacitance {cap_f} F and currents {source_a}, {sink_a} A must be positive")
+    return -cap_f * drift_v / (source_a + sink_a)
