@@ -665,16 +665,17 @@ def main(arguments):
     from blocks import measure_blocks
 
     started = time.monotonic()
-    record = measure_blocks(env)
+    record = measure_blocks(env, reduced=True)
     print(f"blocks_minutes = {(time.monotonic() - started) / 60:.2f}", flush=True)
     print(f"blocks_cpu_minutes = {record['run']['cpu_seconds']['total'] / 60:.2f}", flush=True)
-    params = model.Params(record, env["corner"])
-    names = list_nodes(env, vdd, params, folder)
+    # each run takes the trimmed cell and paths of its own lock point
+    params = {run: model.Params(record, env["corner"], fref=run.fref) for run in runs}
+    names = list_nodes(env, vdd, model.Params(record, env["corner"], fref=RUNS["600"].fref), folder)
 
     # the two runs side by side, one ngspice each
     failed = []
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = {run: pool.submit(run_loop, env, params, folder, run, names) for run in runs}
+        jobs = {run: pool.submit(run_loop, env, params[run], folder, run, names) for run in runs}
         for run, job in jobs.items():
             try:
                 figures = job.result()
