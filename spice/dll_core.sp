@@ -12,10 +12,10 @@ xbias icp idp vpreset vsearch vmid vdd vss bias
 xrx ref_in rxo vdd vss rx
 Cwrxo rxo vss 14f
 
-* reference path: matched mux, start gate. Both multiplexers sit beside start_ctl, so refm
-* and fbm are equal short stubs and the route from the pulse-width loop is on gmux's inputs.
+* reference path: matched mux, start gate. Each multiplexer sits beside its driver, so refm
+* and fbm carry equal routes to start_ctl.
 xgmuxd rxo rxo vss refm vdd vss gmux
-Cwrefm refm vss 3f
+Cwrefm refm vss 8f
 xstart refm rxo fbm t4 preset ref_g line_g fb_g early vdd vss start_ctl
 Cwrefg ref_g vss 8f
 Cwfbg fb_g vss 8f
@@ -33,19 +33,18 @@ xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd vss vcdl
 Cwlin line_g vss 4f
 Cwtr tr vss 8f
 xpwcl t4 tc preset vctrl b0 b1 b2 clk_out pwcl_en idp vmid vc1 clk_corr p4 vdd vss pwcl
-* clk_corr runs back to gmux beside start_ctl and to outgate
-Cwcorr clk_corr vss 15f
+* clk_corr to gmux beside the replica and to outgate
+Cwcorr clk_corr vss 10f
 
 * feedback replica of pgen and the htd set path, after the trimmed cell's copy; it sits
-* beside the main detector on tap 4, so fb_rep carries clk_corr's route to the multiplexer
-* and 10 um more
+* beside the main detector on tap 4, so fb_rep carries the route to the multiplexer
 xpgenr tr p8r vdd vss pgen
 * the same set-pulse route as p8 in pwcl, so the hand-off step stays replica mismatch
 Cwp8r p8r vss 5f
 xhtdr p8r p4 preset vctrl b0 b1 b2 fb_rep vdd vss htd
-Cwfbrep fb_rep vss 17f
+Cwfbrep fb_rep vss 12f
 xgmux fb_rep clk_corr sel_corr fbm vdd vss gmux
-Cwfbm fbm vss 3f
+Cwfbm fbm vss 8f
 
 * lock detector, with miss_clr and lock_miss routed about 100 um to the logic
 xlock ref_g fb_g vctrl b0 b1 b2 preset miss_clr lock_miss vdd vss lockdet
