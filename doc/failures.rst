@@ -661,3 +661,103 @@ what the solver pivots on, so the cause is numerical. A core operating-point
 deck with option rshunt=1e12 (at most 1.2 pA a node) converges at both
 crossings in all five enable states (branch dpump). The loop deck does not
 carry the option yet.
+
+The squarer's halves do not stay equal over frequency
+-----------------------------------------------------
+
+A squarer between tap 4 and stage 5 (P 1.0/N 2.4 um, then P 2.4/N 1.2 um)
+brought D2 - D1 from +53.5 to +3.1 ps at 600 MHz and from +136 to +39 ps at
+300 MHz (typ, hand deck near lock). About 25 ps stays between the two lock
+points: the squarer costs about 80 ps, stage 5 gains about 40 ps from its sharp
+edge, and tap 4 is heavier than tap 8 by an amount that falls from 36 to 55 ps in
+bands 1 and 2 to about 20 ps in bands 5 to 7. Six sizings and a 10 fF dummy on
+tap 8 moved the two figures together (from +3/+39 to -67/+16 ps) but never
+flattened them. With the squarer, htd dropped every other set pulse at 300 MHz
+fast with vc1 at vmid, so it is on a branch and not merged.
+
+The trimmed cell's rest point moves between lock points
+-------------------------------------------------------
+
+Found with the main loop closed for each vc1 (tcell bench on branch line, typ),
+the rest point was 115.7 ps at 600 MHz and 43.8 ps at 300 MHz. A cell at 7 um
+centred the 600 MHz point but made the line bench's band plan slower, and
+line_margin fell to 8.03% at slow, so the cell stayed at 14 um.
+
+The pump's up pair let go of dump too early
+-------------------------------------------
+
+Once upb came from an inverter after up, the up pair opened its dump switch one
+inverter before the vctrl switch closed. The current piled up on the up source
+and reached vctrl as extra up charge each cycle, a detector offset of -24 to
+-33 ps in the worst case. The dump switch now follows upb through its own
+inverter, as on the down side, and the worst offset is -8.7 to -14.9 ps (pfd
+bench, schematic, on a branch with the path fix below, not merged). Driving it later (two inverters after up, or up gated by the
+inverted upb) moved the zero to +15 ps and past +30 ps. What remains, at band 5
+and high vctrl, is a fixed charge that swings with vctrl.
+
+The reference path was heavier than the feedback path
+-----------------------------------------------------
+
+rxo drives about 107 fF on a rising edge (start_ctl's open gate with the line
+input behind it, the dummy multiplexer, its route and div8), and only fbm had a
+route after its multiplexer. rxo to ref_g ran 12 to 20 ps behind clk_corr to
+fb_g. rx's output pair grew by a third, and each multiplexer now sits beside its
+driver with an equal 8 fF route to start_ctl on refm and fbm. The paths bench
+reads +2.9, +2.5 and +0.2 ps (typ, slow, fast, commit dd9911a). A first
+placement with both multiplexers beside start_ctl put the route on gmux's
+inputs (clk_corr 15 fF, fb_rep 17 fF); it matched the paths within 1.5 ps but
+slowed the replica's set path, and line_margin fell to 9.92% at slow. With
+either placement the 600 MHz loop run at slow then lost one feedback edge in
+gmux at the hand-off: sel_corr rose in fbm's high phase, as before, but fbm
+stayed low for a cycle and a half, the lock miss delayed the output enable to
+cycle 74 and pwcl_en did not rise in the run with the logic. Runs at slow with
+and without the pump change below failed alike, and one without both passed, so
+the larger receiver moves the hand-off into gmux's hazard (see gmux-far in the
+pending list). The fix is on a branch and not merged.
+
+The duty pump's corner spread came from its dump phases
+-------------------------------------------------------
+
+With ideal, zero-skew switch drive the rest point was +9 to +19 ps at every
+corner, so the 47 ps spread between fast and slow came from the dump phases,
+each one inverter off ck2. A cross-coupled complement with half-width steering
+switches brings the rest to +5.8, -2.3 and +9.9 ps (600 MHz, schematic). Static
+mismatch rose to 3.5% at slow because the reference legs' replica switches are
+still full width. Stiffer bias nodes, dumping into vmid, narrower cascodes and
+dummy switches did not reduce the spread. In the loop at fast (600 MHz), the
+pump then asked the trimmed cell for 28.6 ps less than its floor, and the duty
+at rest fell from 48.95% to 47.93%, over the specification's 2%: the old pump's
+own offset had been hiding that the duty point lies below the cell's range. The
+rework stays on its branch until the line's halves are equal.
+
+The first set pulse was lost at a 66 ps step
+--------------------------------------------
+
+At 300 MHz fast the set pulse on p8r is 69 ps wide, and at a 66 ps step htd
+dropped the first one after preset, so the detector slipped a cycle. A 20 ps
+step kept it with and without the node shunts, so the cause is numerical. The
+runs with the logic now step at up to 33 ps; the held runs keep 66 ps at 300 MHz.
+
+Holding vctrl through preset moved the decay
+--------------------------------------------
+
+The pump's preset clamp pulls vctrl about 52 mV toward vpreset before preset
+falls, which is why the 300 MHz fast run starts 355 ps off rather than 100 ps.
+A hold on vctrl through preset moved the decay the model is compared on
+(model_err_pct 20.6% against 6.2% at typ) and was taken out.
+
+The loop at slow and cold has no room for a retry
+-------------------------------------------------
+
+With the node shunts the operating point at slow_cold converges, but the first
+feedback edge arrives 1.5 ns (600 MHz) and 3.1 ns (300 MHz) late, early is never
+flagged, and the logic retries at cycle 25. The 80 cycles with the logic leave no
+room for the retry, so pwcl_en never rises and the run gives no figures. Not
+fixed: the run with the logic could end on pwcl_en instead of a fixed count.
+
+The paths deck had lost fb_rep's load
+-------------------------------------
+
+benches/paths.py copied the core's wire loads and had lost fb_rep's 12 fF. It
+now reads every Rw and Cw of spice/dll_core.sp and spice/pwcl.sp, which moved
+the set path from 142 to 154 ps at slow and line_margin from 10.99% to 10.13%.

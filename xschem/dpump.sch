@@ -12,32 +12,22 @@ C {iopin.sym} 3650 0 0 0 {name=p5 lab=vc1}
 C {iopin.sym} -760 -440 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -760 440 0 0 {name=p7 lab=vss}
 N -760 -440 3650 -440 {lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -640 -560 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -680 -560 0 0 {name=l80 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -600 -560 2 0 {name=l81 sig_type=std_logic lab=ckn}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -440 -560 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -480 -560 0 0 {name=l82 sig_type=std_logic lab=ck2}
-C {lab_pin.sym} -400 -560 2 0 {name=l83 sig_type=std_logic lab=ckn}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -240 -560 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -280 -560 0 0 {name=l84 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} -200 -560 2 0 {name=l85 sig_type=std_logic lab=ck2}
-T {weak latch between ck2 and ckn} -300 -620 0 0 0.2 0.2 {}
 N -760 440 3650 440 {lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} -640 -300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} -480 -300 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -640 -300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -480 -300 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -640 -100 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 N -760 -300 -680 -300 {lab=clk}
 N -600 -300 -520 -300 {lab=ck1}
 C {lab_pin.sym} -560 -300 3 0 {name=l8 sig_type=std_logic lab=ck1}
-N -440 -300 -400 -300 {lab=ck2}
+N -440 -300 -360 -300 {lab=ck2}
 C {lab_pin.sym} -400 -300 3 0 {name=l9 sig_type=std_logic lab=ck2}
-T {x5 and the cross-coupled x6 and x7 make ckn, the
-complement of ck2 crossing with it. A dump phase one
-inverter off ck2 moved the rest point by 25 ps at fast
-and the other way at slow} -500 -240 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -320 -300 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -280 -300 2 0 {name=l10 sig_type=std_logic lab=ck3}
+T {x2 strong and x4 small keep ck2 sharp. With
+an inv_4 on ck2 the rest point sat 0.4% higher} -500 -240 0 0 0.2 0.2 {}
 N -760 -100 -680 -100 {lab=en}
 C {lab_pin.sym} -600 -100 2 0 {name=l11 sig_type=std_logic lab=enb}
-T {ck2 and ckn clock both steering pairs,
+T {x1 and x2 clock both steering pairs,
 so up and down switch on the same edges} -760 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=MP1 l=2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -360 0 0 {name=l12 sig_type=std_logic lab=idp}
@@ -139,11 +129,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -360 0 0 {name=MP11 l=2u w=16u ng=2 m=1 mode
 C {lab_pin.sym} 1880 -360 0 0 {name=l45 sig_type=std_logic lab=idp}
 C {lab_pin.sym} 1920 -360 2 0 {name=l46 sig_type=std_logic lab=vdd}
 T {two units, 4 uA each way} 2050 -372 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -270 0 0 {name=MP12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -270 0 0 {name=MP12 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -270 0 0 {name=l47 sig_type=std_logic lab=ck2}
 C {lab_pin.sym} 1920 -270 2 0 {name=l48 sig_type=std_logic lab=vdd}
-T {steers to vc1 while clk is low; one narrow finger
-for a small channel charge} 2050 -282 0 0 0.2 0.2 {}
+T {steers to vc1 while clk is low} 2050 -282 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -180 0 0 {name=MP13 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -180 0 0 {name=l49 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1920 -180 2 0 {name=l50 sig_type=std_logic lab=vdd}
@@ -160,11 +149,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1900 360 0 0 {name=MN7 l=4u w=4u ng=2 m=1 model=s
 C {lab_pin.sym} 1880 360 0 0 {name=l53 sig_type=std_logic lab=nbn}
 C {lab_pin.sym} 1920 360 2 0 {name=l54 sig_type=std_logic lab=vss}
 T {two units} 2050 348 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 270 0 0 {name=MN8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 270 0 0 {name=MN8 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 270 0 0 {name=l55 sig_type=std_logic lab=ck2}
 C {lab_pin.sym} 1920 270 2 0 {name=l56 sig_type=std_logic lab=vss}
-T {steers to vc1 while clk is high; one narrow finger
-for a small channel charge} 2050 258 0 0 0.2 0.2 {}
+T {steers to vc1 while clk is high} 2050 258 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 180 0 0 {name=MN9 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 180 0 0 {name=l57 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1920 180 2 0 {name=l58 sig_type=std_logic lab=vss}
@@ -179,10 +167,10 @@ N 1920 240 1920 210 {lab=}
 N 1920 150 1920 120 {lab=}
 N 1920 -60 1920 0 {lab=vc1}
 N 1920 0 1920 60 {lab=vc1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -270 0 0 {name=MP15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -270 0 0 {name=MP15 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -180 0 0 {name=MP16 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -90 0 0 {name=MP17 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 -270 0 0 {name=l61 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 2380 -270 0 0 {name=l61 sig_type=std_logic lab=ck1}
 C {lab_pin.sym} 2420 -270 2 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2380 -180 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 -180 2 0 {name=l64 sig_type=std_logic lab=vdd}
@@ -197,10 +185,10 @@ T {dump side copies the vc1 side;
 switches and cascodes are two units
 like the mirrors, so each unit sees
 the diode branch's drop} 2550 -192 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 270 0 0 {name=MN11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 270 0 0 {name=MN11 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 180 0 0 {name=MN12 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 90 0 0 {name=MN13 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 270 0 0 {name=l68 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 2380 270 0 0 {name=l68 sig_type=std_logic lab=ck3}
 C {lab_pin.sym} 2420 270 2 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 180 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 180 2 0 {name=l71 sig_type=std_logic lab=vss}
