@@ -54,9 +54,10 @@ PRESET_ERROR = 100e-12
 
 # The logic hands off near cycle 42, opens the output near 66 and sets pwcl_en near 74. The run
 # with the logic stops a few cycles later, and the run with its outputs held goes on to three
-# main-loop time constants (13 to 21 cycles) past pwcl_en before the fine cycles.
+# main-loop time constants past pwcl_en before the fine cycles. The typical corner's decay took
+# 26.2 cycles a time constant in CI, where 60 held cycles left its duty unread, so 80 cover up to 30.
 LOGIC_CYCLES = 80
-HELD_CYCLES = 60
+HELD_CYCLES = 80
 FINE_CYCLES = 10
 FINE_STEP = 8e-12
 # each run stops with the reference high, where the next one's source can pick it up

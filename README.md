@@ -47,44 +47,63 @@ ends SIGNOFF OPEN for the whole loop (`signoff/dll.toml`), with every unmet or
 unbuilt row in `signoff/pending`, and SIGNOFF PASS for the drawn line
 alone (`signoff/vcdl.toml`).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 9f61631. The
-line is simulated from the extraction of its layout (capacitance only) in every
-bench that uses it; the other blocks are schematics, with estimated wire loads
-on the routes between them. Model figures are the phase-domain model's, at the
-parameters that its own bench measured at that corner. Loop figures come from
-the one transistor run of the loop bench and its ten fine cycles.
+Every figure below comes from `.ci/run` on a clean clone of commit efca447,
+unless a row says otherwise. The line is simulated from the extraction of its
+layout (capacitance only) in every bench that uses it; the other blocks are
+schematics, with estimated wire loads on the routes between them. Model
+figures are the phase-domain model's, at the parameters that its own bench
+measured at that corner. Loop figures come from the transistor runs of the loop
+bench: the duty at rest, and the phase error, jitter and power from the ten fine
+cycles. That CI ended SIGNOFF FAIL on one item: at typ the 600 MHz run's decay
+took 26.2 cycles a time constant, so 60 held cycles were under three of them and
+no duty at rest was printed. The held run is 80 cycles since; its typ figures
+are TYPNOTE
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_fmax, highest locked frequency (600 MHz or more) | line bench, extracted line | 960.5 MHz | 666.0 MHz | 1333.1 MHz | yes |
-| band_fmin, lowest locked frequency (300 MHz or less) | line bench, extracted line | 136.2 MHz | 89.4 MHz | 214.3 MHz | yes |
+| band_fmax, highest locked frequency (600 MHz or more) | line bench, extracted line | 952.7 MHz | 660.8 MHz | 1306.0 MHz | yes |
+| band_fmin, lowest locked frequency (300 MHz or less) | line bench, extracted line | 136.0 MHz | 89.3 MHz | 214.3 MHz | yes |
 | band_overlap (10% or more) | line bench, extracted line | 80.7% | 76.7% | 83.5% | yes |
-| stage_range, stage delay span 208 to 417 ps covered (100%) | vcdl bench, extracted line alone | 100% | 100% | 100% | yes |
-| lock_time, cold start with the search (512 cycles or less) | model | 208 | 248 | 216 | yes |
-| bandwidth over fref, both loops together (0.05 or less) | model | 0.0145 | 0.0197 | 0.0410 | yes |
-| duty_model, 60% input at 300 and 600 MHz (2% or less) | model | 0.33% | 1.00% | 0.36% | yes |
-| lock_typ, lock_corners (locked) | loop run, extracted line | 1 | 1 | 1 | yes |
-| duty, output duty minus 50% (2% or less) | loop run, fine cycles | 0.71% | 1.06% | 1.33% | yes |
-| phase_error at the detector (50 ps or less) | loop run, fine cycles | 8.2 ps | 27.1 ps | 6.5 ps | yes |
-| jitter, peak to peak at the buffer (20 ps or less) | loop run, fine cycles | 3.6 ps | 2.1 ps | 1.6 ps | yes |
-| min_pulse at the hand-off and on the output (40% or more) | loop run | 48.8% | 47.5% | 48.4% | yes |
-| power at typ (8 mW or less) | loop run, fine cycles | 3.42 mW | | | yes |
-| model_agreement on the preset error's decay (20% or less) | loop run and model | 5.7% | 27.3% | 21.3% | no (slow, fast) |
+| lock_time, cold start with the search (512 cycles or less) | model | 216 | 248 | 216 | yes |
+| bandwidth over fref, both loops together (0.05 or less) | model | 0.0182 | 0.0197 | 0.0412 | yes |
+| duty_model, 60% input at 300 and 600 MHz (2% or less) | model, each lock point's own measurements | 1.03% | 1.04% | 2.00% | no (fast) |
+| lock_typ, lock_corners (locked) | loop run, 600 MHz | 1 | 1 | 1 | yes |
+| duty at rest (2% or less) | loop run, 600 MHz | TYPDUTY | 0.78% | 1.07% | yes |
+| phase_error, clk_corr against rxo (50 ps or less) | loop run, 600 MHz | 21.5 ps | 41.6 ps | 20.3 ps | yes |
+| phase error at the detector, for reference | loop run, 600 MHz | 7.6 ps | 27.1 ps | 6.5 ps | |
+| jitter, peak to peak at the buffer (20 ps or less) | loop run, 600 MHz | 2.4 ps | 3.5 ps | 1.6 ps | yes |
+| min_pulse at the hand-off and on the output (40% or more) | loop run, 600 MHz | 48.8% | 47.4% | 48.4% | yes |
+| power at typ (8 mW or less) | loop run, 600 MHz | 3.42 mW | | | yes |
+| model_agreement on the preset error's decay (20% or less) | loop run and model | 13.7% | 23.5% | 22.4% | no (slow, fast) |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
-The loop run hands off at reference cycle 42 and opens the output at cycle 66
-at every corner, on the first attempt: the line's first pulse after preset is
-now as fast as the rest. At typ the search takes band 2 (the line is faster
-than before it was drawn and widened) and the preset error of -91 ps decays
-with a time constant of 20.4 cycles against the model's 21.6. At slow, band 0,
-the run's decay is 12.2 cycles against the model's 16.7, because the pump
-moves vctrl a third further for each picosecond of error in the loop than its
-DC current gives the model (`signoff/pending`). At fast the search takes band 5, where the main loop's gain is low, and the decay before the hand-off spans less than one time constant, so its level is taken from the settled error less the hand-off step; the run's 17.3 cycles stand against the model's 21.9. Note that model_agreement is therefore missed at slow and fast. The ten fine
-cycles continue the run's phase error within 1.6 ps, and the lock detector's
-miss flag stays low from the hand-off on.
+The 300 MHz run with a 60% reference, rows of the project's own configuration
+with the specification's limits (same CI):
 
-![Loop run at the typical corner (.ci/run of 9f61631): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
+| Row | typ | slow | fast | Met |
+|---|---|---|---|---|
+| lock_300 | 1 | 1 | 1 | yes |
+| duty_300, duty at rest (2% or less) | 1.24% | 0.67% | 2.42% | no (fast) |
+| phase_error_300, clk_corr against rxo (50 ps or less) | 29.5 ps | 50.9 ps | 20.2 ps | no (slow) |
+| min_pulse_300 (40% or more) | 48.3% | 48.2% | 47.1% | yes |
+
+At 300 MHz the trimmed cell cannot reach the delay that the duty point asks for
+at any corner, since the second half of the line is slower than the first, and
+at slow the phase error carries the detector's own 28.7 ps and the reference
+path's heavier load. Fixes for both, and for the duty pump's rest point, were
+built on branches and not merged, for the reasons that `signoff/pending` and
+`doc/failures.rst` give.
+
+The loop runs hand off at reference cycle 42 and open the output at cycle 66
+at every corner and both frequencies, on the first attempt. At typ the preset
+error of -94.7 ps decays with a time constant of 26.2 cycles against the
+model's 23.1. At slow the run's decay is 13.5 cycles against the model's 17.7
+and at fast 18.2 against 23.5, because the pump moves vctrl further for each
+picosecond of error in the loop than its DC current gives the model
+(`signoff/pending`), so model_agreement is missed at slow and fast.
+
+![Loop run at the typical corner (.ci/run of 9f61631, before this revision's bench): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
 
 Budgets of the plan held as rows of the project's own configuration:
 
@@ -182,8 +201,9 @@ own run folder (`benches/blocks.py`), and no bench reads another's files: the
 main pump's current by band over vctrl (one DC sweep each way), the
 capacitance on vctrl and vc1, the duty pump's currents through the output
 path, the line's delay at eight vctrl points in every band, and the trimmed
-cell's delay over vc1 with the line gate, reset and set paths at the 600 MHz
-lock point that the band search takes. A band deck holds only the line with
+cell's delay over vc1 with the line gate, reset and set paths and the line's
+two halves (line_g to tap 4 and tap 4 to tap 8) at the 600 MHz (30% input) and
+300 MHz (60% input) lock points that the band search takes. A band deck holds only the line with
 its two trimmed cells and pulse generators, driven by a kit buffer whose edge
 at line_g is about the receiver's through start_ctl's gate (145 against
 125 ps, 20 to 80%, at typ). start_ctl's loads on line_g and tap 4 and the
@@ -196,40 +216,58 @@ points two (the starving nodes settle slowest at the low end of the window). The
 detector bench finds its lock points with the same decks, in the band that
 the loop's search would take.
 
-The loop bench is one run of the whole transistor loop with the logic in
-d_cosim, 600 MHz and a 30% reference, started from preset codes and voltages
-with a phase error. The bench first measures the blocks it needs in its own
-run folder, picks the band with the model's search at vsearch, and sets vctrl
-where its own line measurement puts the replica path 100 ps fast of one
-period, with vc1 at the trimmed cell's duty point. The d_cosim wrapper
-(`benches/cosim/dll_logic_cosim.sv`) holds the logic in acquisition with that
-band written, and a boot input holds preset through the operating point and
-for 0.15 ns after it, which clears start_ctl and the detectors but is far too
-short for the pump's clamp to pull vctrl to vpreset. The registers take over
-at the first falling clk_div edge, so the next rising edge is the first after
-release, as in the real sequence. Note that dpump presets vc1 to vmid while
-pwcl_en is low, so the acquisition runs at vmid whatever vc1 the run starts
-from, and the duty loop moves vc1 only once the output opens.
+The loop bench runs the whole transistor loop with the logic in d_cosim at
+both ends of the input range, after one set of block measurements: 600 MHz with
+a 30% reference for the specification's rows, and 300 MHz with a 60% reference
+for rows of the project's own configuration (`lock_300`, `duty_300`,
+`phase_error_300`, `min_pulse_300`, whose figures carry a `_300` suffix). The two
+runs go side by side, one ngspice each. The block record is a reduced one: every
+band's delay at vsearch, which confirms the search, and the whole curve of the
+band that the search takes, with the trimmed cell and the paths at each lock
+point. Each run takes the model parameters of its own lock point.
 
-The run goes on for 150 reference cycles at up to 33 ps a step: the first
-detector event is a feedback edge, the preset error decays, the logic counts
-its clean samples, hands off to clk_corr and opens the output, and both loops
-settle. It stops 0.15 T after a reference edge, where clk_corr has been set
-and no reset is under way, and echoes every node's voltage. Ten cycles at an
-8 ps step then continue from that state, with the logic's outputs held at
-their levels and the reference source starting high, as it was. The duty,
-phase error, jitter and power figures come from these ten cycles;
-`loop.continuation_jump_ps` shows that their first edges carry on the run's
-phase error. `loop.locked` needs the logic to have handed off and opened the
-output with no miss after, no miss and no edge off by T/16 in the ten cycles,
-the preset error removed with the right sign (the feedback starts early and
-vctrl falls) and the feedback delay that the bench measured, at the final vctrl and vc1,
-within 10% of one period (`loop.delay_periods`), so the loop holds one period
-and not two. The reference stop will end the run once the missing-edge
-detector exists.
+Each run starts from preset codes and voltages with a phase error. The bench
+picks the band with the model's search at vsearch and sets vctrl where its own
+line measurement puts the replica path 100 ps fast of one period. The d_cosim
+wrapper (`benches/cosim/dll_logic_cosim.sv`) holds the logic in acquisition
+with that band written, and a boot input holds preset through the operating
+point and for 0.15 ns after it, which clears start_ctl and the detectors but is
+far too short for the pump's clamp to pull vctrl to vpreset. dpump clamps vc1 to
+vmid until pwcl_en, so the acquisition runs at vmid and the duty loop starts
+from there once the output is open.
+
+A run has three parts. The logic runs for 80 reference cycles at up to 33 ps a
+step: the preset error decays, the logic hands off to clk_corr near cycle 42,
+opens the output near cycle 66 and sets pwcl_en near cycle 74. From every
+node's last state, 60 more cycles go on with the logic's outputs held (33 ps a
+step at 600 MHz, 66 ps at 300 MHz), and then ten cycles at an 8 ps step, from
+which the phase error, jitter and power are read. The decks carry a 1 TOhm
+shunt on every node (`option rshunt`), since stack nodes between off devices
+hold only leakage and left the solver singular at slow and cold.
+
+The duty loop's slow mode lasts longer than the run, so the duty is read at
+rest. The bench measures what dpump still integrates: vc1's drift, as the
+slope of its mean over each cycle, times vc1's capacitance, over dpump's
+source and sink currents, gives the high time by which clk_out is still off
+dpump's own rest point (`loop.dpump_err_pct`). Where that is under 0.1% of T
+and vc1 is not heading for a rail, the fine cycles' duty stands. Elsewhere the
+duty at rest is the fine cycles' duty less that error, read at least three
+main-loop time constants after pwcl_en, and `loop.trim_reach` says whether the
+trimmed cell can reach the delay it needs inside its window. The phase error is
+clk_corr's rising edge against rxo's (`loop.phase_err_ps`), and the detector's
+own offset (ref_g against fb_g) is printed beside it (`loop.phase_det_ps`).
+
+`loop.locked` needs the logic to have handed off and opened the output with no
+miss after, no miss and no edge off by T/16 in the held and fine cycles, the
+preset error removed with the right sign (the feedback starts early and vctrl
+falls) and the feedback delay that the bench measured, at the final vctrl and
+vc1, within 10% of one period (`loop.delay_periods`), so the loop holds one
+period and not two. The reference stop will end the run once the missing-edge
+detector exists. `make crossings-loop` runs the same bench at the two crossings
+of the specified range, outside CI, and writes `doc/crossings_loop.rst`.
 
 `loop.model_err_pct` compares the phase-domain model with the run on the decay
-of the preset error, from the fourth comparison up to the hand-off. The logic
+of the preset error in the 600 MHz run, from the fourth comparison up to the hand-off. The logic
 flags lock before the error has settled, so the level that the run decays to
 is fitted with the decay itself (offset plus amplitude times a ratio to the
 power of the cycle, `measure.decay_offset`). Where the decay before the
