@@ -56,8 +56,10 @@ measured at that corner. Loop figures come from the transistor runs of the loop
 bench: the duty at rest, and the phase error, jitter and power from the ten fine
 cycles. That CI ended SIGNOFF FAIL on one item: at typ the 600 MHz run's decay
 took 26.2 cycles a time constant, so 60 held cycles were under three of them and
-no duty at rest was printed. The held run is 80 cycles since; its typ figures
-are TYPNOTE
+no duty at rest was printed. The held run is 80 cycles since, and a loop bench
+run at typ on commit af168a0 (`signoff sim signoff/dll.toml loop --corner typ`)
+gives a duty at rest of 49.56% (0.44%), with its phase error and jitter within 0.5 ps
+of the CI's.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -68,7 +70,7 @@ are TYPNOTE
 | bandwidth over fref, both loops together (0.05 or less) | model | 0.0182 | 0.0197 | 0.0412 | yes |
 | duty_model, 60% input at 300 and 600 MHz (2% or less) | model, each lock point's own measurements | 1.03% | 1.04% | 2.00% | no (fast) |
 | lock_typ, lock_corners (locked) | loop run, 600 MHz | 1 | 1 | 1 | yes |
-| duty at rest (2% or less) | loop run, 600 MHz | TYPDUTY | 0.78% | 1.07% | yes |
+| duty at rest (2% or less) | loop run, 600 MHz | 0.44% (af168a0) | 0.78% | 1.07% | yes |
 | phase_error, clk_corr against rxo (50 ps or less) | loop run, 600 MHz | 21.5 ps | 41.6 ps | 20.3 ps | yes |
 | phase error at the detector, for reference | loop run, 600 MHz | 7.6 ps | 27.1 ps | 6.5 ps | |
 | jitter, peak to peak at the buffer (20 ps or less) | loop run, 600 MHz | 2.4 ps | 3.5 ps | 1.6 ps | yes |
