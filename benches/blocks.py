@@ -517,39 +517,6 @@ def trim_point(vdd, chains, vsearch, fref=LOCK_FREQUENCY, search=None):
 TRIM_SIGNALS = ("v(t4)", "v(t8)", "v(tc)")
 
 
-def trim_deck(env, band, vctrl, vc1_points, period, files):
-    """The tcell bench's deck with the line run at period, one run a vc1 point. At 300 MHz the
-    cell's fall comes after the tcell bench's own 3 ns deck has ended."""
-    from tcell import TIMED_EDGE
-    vdd = float(env["vdd"])
-    bits = band_nets(band)
-    stop = 0.2e-9 + (TIMED_EDGE + 2) * period
-    lines = [
-        "* trimmed cell delay against vc1 at a lock point",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        kit_cells(["sg13g2_buf_4"], defined_subcircuits(env["netlist"])),
-        ".param vt=0.6",
-        f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}",
-        f"vsrc src 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})",
-        "xdrv lin src vdd 0 sg13g2_buf_4",
-        f"vctrl vctrl 0 {vctrl:.4f}",
-        # vc1 is the duty pump's capacitor node, so both cells kick a real 1 pF
-        "vvc1 vcs 0 {vt}", "Rvc1 vcs vc1 1k", "Cvc1 vc1 0 1p",
-        f"xline lin t4 t8 tc tr vctrl vc1 {bits['b0']} {bits['b1']} {bits['b2']} vdd 0 vcdl",
-        *line_routes({"in": "lin"}),
-        "xpg4 t4 p4 vdd 0 pgen", "xpg8 tc p8 vdd 0 pgen", "xpgr tr p8r vdd 0 pgen",
-        "Cwp4 p4 0 14f", "Cwp8 p8 0 10f", "Cwp8r p8r 0 10f",
-        ".option klu",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-    ]
-    for vc1, name in zip(vc1_points, files):
-        # a 20 ps ceiling on the step keeps the delays within 0.5 ps of a 5 ps one
-        lines += [f"alterparam vt={vc1:.4f}", "reset", f"tran 5p {stop:.4e} 0 20p",
-                  f"wrdata {name} " + " ".join(TRIM_SIGNALS)]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
 def trim_rise(wave, vdd, timed_edge):
     """Tap 8's rise to the trimmed cell's rise at one line edge, in s, negative where the cell
     crosses mid-supply first. The cell's rise is the first after tap 4's, and it must come
@@ -575,13 +542,16 @@ def trim_rise(wave, vdd, timed_edge):
 
 def trim_delays(env, folder, band, vctrl, vc1_points, period, name):
     """Tap 8 to the trimmed cell's output, rising, at each vc1 point, in s, from trim_deck."""
-    from tcell import TIMED_EDGE
+    from tcell import TIMED_EDGE, trim_deck
     folder = Path(folder)
     files = [f"{name}_{index}.txt" for index in range(len(vc1_points))]
     for file in files:
         (folder / file).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(trim_deck(env, band, vctrl, vc1_points, period, files))
+    # At 300 MHz the cell's fall comes after the tcell bench's own 3 ns deck has ended, so the
+    # line runs at the lock point's period.
+    deck.write_text(trim_deck(env, [(vctrl, vc1) for vc1 in vc1_points], band, files, period=period, cycles=2,
+                              signals=TRIM_SIGNALS))
     run_ngspice(deck, folder / f"{name}.log")
     return [trim_rise(read_wrdata(folder / file, TRIM_SIGNALS), float(env["vdd"]), TIMED_EDGE) for file in files]
 

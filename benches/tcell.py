@@ -29,11 +29,12 @@ def window(vdd, points=POINTS):
     return list(np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, points))
 
 
-def trim_deck(env, points, band, files):
-    """One run a (vctrl, vc1) point."""
+def trim_deck(env, points, band, files, period=PERIOD, cycles=1.6, signals=SIGNALS):
+    """One run a (vctrl, vc1) point, the line driven at period and each run ending cycles
+    periods after the timed edge."""
     vdd = float(env["vdd"])
     b0, b1, b2 = band_levels(band, vdd)
-    stop = 0.2e-9 + (TIMED_EDGE + 1.6) * PERIOD
+    stop = 0.2e-9 + (TIMED_EDGE + cycles) * period
     lines = [
         "* trimmed cell delay against vc1, driven by the line",
         f".include {env['header']}",
@@ -41,7 +42,7 @@ def trim_deck(env, points, band, files):
         kit_cells(["sg13g2_buf_4"], defined_subcircuits(env["netlist"])),
         ".param vt=0.6 vc=0.6",
         f"vdd vdd 0 {vdd}",
-        f"vsrc src 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        f"vsrc src 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})",
         "xdrv lin src vdd 0 sg13g2_buf_4",
         "vctrl vctrl 0 {vc}",
         f"vb0 b0 0 {b0}",
@@ -73,7 +74,7 @@ def trim_deck(env, points, band, files):
             "reset",
             # a 20 ps ceiling on the step keeps the delays within 0.5 ps of a 5 ps one, in 40% of the time
             f"tran 5p {stop:.4e} 0 20p",
-            f"wrdata {name} " + " ".join(SIGNALS),
+            f"wrdata {name} " + " ".join(signals),
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines)
