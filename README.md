@@ -47,19 +47,14 @@ ends SIGNOFF OPEN for the whole loop (`signoff/dll.toml`), with every unmet or
 unbuilt row in `signoff/pending`, and SIGNOFF PASS for the drawn line
 alone (`signoff/vcdl.toml`).
 
-Every figure below comes from `.ci/run` on a clean clone of commit efca447,
-unless a row says otherwise. The line is simulated from the extraction of its
-layout (capacitance only) in every bench that uses it; the other blocks are
-schematics, with estimated wire loads on the routes between them. Model
-figures are the phase-domain model's, at the parameters that its own bench
-measured at that corner. Loop figures come from the transistor runs of the loop
-bench: the duty at rest, and the phase error, jitter and power from the ten fine
-cycles. That CI ended SIGNOFF FAIL on one item: at typ the 600 MHz run's decay
-took 26.2 cycles a time constant, so 60 held cycles were under three of them and
-no duty at rest was printed. The held run is 80 cycles since, and a loop bench
-run at typ on commit af168a0 (`signoff sim signoff/dll.toml loop --corner typ`)
-gives a duty at rest of 49.56% (0.44%), with its phase error and jitter within 0.5 ps
-of the CI's.
+Every figure below comes from `.ci/run` on a clean clone of commit 5b24be7
+(shared/ beside it, an empty HOME, nothing else running). The line is simulated
+from the extraction of its layout (capacitance only) in every bench that uses
+it; the other blocks are schematics, with estimated wire loads on the routes
+between them. Model figures are the phase-domain model's, at the parameters
+that its own bench measured at that corner. Loop figures come from the
+transistor runs of the loop bench: the duty at rest, and the phase error, jitter
+and power from the ten fine cycles.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -70,13 +65,13 @@ of the CI's.
 | bandwidth over fref, both loops together (0.05 or less) | model | 0.0182 | 0.0197 | 0.0412 | yes |
 | duty_model, 60% input at 300 and 600 MHz (2% or less) | model, each lock point's own measurements | 1.03% | 1.04% | 2.00% | no (fast) |
 | lock_typ, lock_corners (locked) | loop run, 600 MHz | 1 | 1 | 1 | yes |
-| duty at rest (2% or less) | loop run, 600 MHz | 0.44% (af168a0) | 0.78% | 1.07% | yes |
-| phase_error, clk_corr against rxo (50 ps or less) | loop run, 600 MHz | 21.5 ps | 41.6 ps | 20.3 ps | yes |
-| phase error at the detector, for reference | loop run, 600 MHz | 7.6 ps | 27.1 ps | 6.5 ps | |
-| jitter, peak to peak at the buffer (20 ps or less) | loop run, 600 MHz | 2.4 ps | 3.5 ps | 1.6 ps | yes |
+| duty at rest (2% or less) | loop run, 600 MHz | 0.44% | 0.79% | 1.07% | yes |
+| phase_error, clk_corr against rxo (50 ps or less) | loop run, 600 MHz | 22.0 ps | 41.5 ps | 20.3 ps | yes |
+| phase error at the detector, for reference | loop run, 600 MHz | 8.1 ps | 26.8 ps | 6.6 ps | |
+| jitter, peak to peak at the buffer (20 ps or less) | loop run, 600 MHz | 2.5 ps | 3.7 ps | 1.6 ps | yes |
 | min_pulse at the hand-off and on the output (40% or more) | loop run, 600 MHz | 48.8% | 47.4% | 48.4% | yes |
-| power at typ (8 mW or less) | loop run, 600 MHz | 3.42 mW | | | yes |
-| model_agreement on the preset error's decay (20% or less) | loop run and model | 13.7% | 23.5% | 22.4% | no (slow, fast) |
+| power at typ (8 mW or less) | loop run, 600 MHz | 3.43 mW | | | yes |
+| model_agreement on the preset error's decay (20% or less) | loop run and model | 13.7% | 23.5% | 21.6% | no (slow, fast) |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
@@ -86,13 +81,13 @@ with the specification's limits (same CI):
 | Row | typ | slow | fast | Met |
 |---|---|---|---|---|
 | lock_300 | 1 | 1 | 1 | yes |
-| duty_300, duty at rest (2% or less) | 1.24% | 0.67% | 2.42% | no (fast) |
-| phase_error_300, clk_corr against rxo (50 ps or less) | 29.5 ps | 50.9 ps | 20.2 ps | no (slow) |
+| duty_300, duty at rest (2% or less) | 1.25% | 0.70% | 2.42% | no (fast) |
+| phase_error_300, clk_corr against rxo (50 ps or less) | 29.3 ps | 50.1 ps | 20.2 ps | no (slow) |
 | min_pulse_300 (40% or more) | 48.3% | 48.2% | 47.1% | yes |
 
 At 300 MHz the trimmed cell cannot reach the delay that the duty point asks for
 at any corner, since the second half of the line is slower than the first, and
-at slow the phase error carries the detector's own 28.7 ps and the reference
+at slow the phase error carries the detector's own 28.0 ps and the reference
 path's heavier load. Fixes for both, and for the duty pump's rest point, were
 built on branches and not merged, for the reasons that `signoff/pending` and
 `doc/failures.rst` give.
@@ -101,13 +96,13 @@ The loop runs hand off at reference cycle 42 and open the output at cycle 66
 at every corner and both frequencies, on the first attempt. At typ the preset
 error of -94.7 ps decays with a time constant of 26.2 cycles against the
 model's 23.1. At slow the run's decay is 13.5 cycles against the model's 17.7
-and at fast 18.2 against 23.5, because the pump moves vctrl further for each
+and at fast 18.5 against 23.6, because the pump moves vctrl further for each
 picosecond of error in the loop than its DC current gives the model
 (`signoff/pending`), so model_agreement is missed at slow and fast.
 
 ![Loop run at the typical corner (.ci/run of 9f61631, before this revision's bench): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
 
-Budgets of the plan held as rows of the project's own configuration:
+Budgets of the plan held as rows of the project's own configuration (same CI, schematic leaves, extracted line):
 
 | Row (budget of the plan) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -119,9 +114,9 @@ Budgets of the plan held as rows of the project's own configuration:
 | lock_edges, slowest edge at a flip-flop pin (60 ps or less) | lockdet bench | 23.9 ps | 30.9 ps | 18.6 ps | yes |
 | detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench | 108.1 ps | 149.3 ps | 80.6 ps | yes |
 | duty_pump_match, dpump mismatch (4% or less) | dpump bench | 0.95% | 1.03% | 1.03% | yes |
-| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.036 to 0.078 | 0.044 to 0.104 | 0.030 to 0.214 | yes |
-| handoff_step, feedback step at the hand-off (30 ps or less) | loop run | 1.4 ps | 3.6 ps | 2.9 ps | yes |
-| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, extracted line | | 11.0% | | yes |
+| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.045 to 0.100 | 0.043 to 0.107 | 0.035 to 0.215 | yes |
+| handoff_step, feedback step at the hand-off (30 ps or less) | loop run, 600 MHz | -5.5 ps | 4.5 ps | 3.0 ps | yes |
+| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, extracted line | | 10.1% | | yes |
 
 The model bench also gives the duty loop's gain b at the 600 MHz lock point
 (0.024, 0.031 and 0.031 at typ, slow and fast, against the plan's 0.035 to
@@ -135,15 +130,12 @@ commit 4915635's tree).
 ![Line tuning, typical corner](doc/line_tuning.png)
 
 Run times in that `.ci/run`, eight cores, every bench at once: `make check`
-took 39 minutes 52 seconds of wall time and 198.9 CPU-minutes, inside the
-plan's 45 minutes but over both its 130 CPU-minutes and the 160 that CI may
-use; a 2-core machine would need about 100 of its 120 minutes. The extracted
-line doubled the cost of every line deck (29 to 38 CPU-seconds a band against
-13 to 22 on the schematic), and one set of block measurements now takes 7 to
-9 CPU-minutes a corner, which the line, model and loop benches each make. The
-loop run took 14.4 to 19.1 minutes for 150 cycles and the ten fine cycles 2.4
-to 2.7 minutes. The planted faults took 8.3 minutes, most of it the model
-bench at fast. See `signoff/pending` for both budgets.
+took 23 minutes 16 seconds of wall time and 126.9 CPU-minutes, inside the
+plan's 45 minutes and the 160 CPU-minutes that CI may use. A 2-core machine
+would need about 64 minutes of CPU a core, inside its 120. The loop bench,
+which runs both frequencies at every corner, is the longest part: its reduced
+block record takes 2.9 to 3.0 CPU-minutes a corner, and each run 3.9 to 6.7
+minutes with the logic, 3.4 to 5.1 held and 0.9 to 1.6 for the fine cycles.
 
 ## Commands
 
@@ -241,7 +233,7 @@ from there once the output is open.
 A run has three parts. The logic runs for 80 reference cycles at up to 33 ps a
 step: the preset error decays, the logic hands off to clk_corr near cycle 42,
 opens the output near cycle 66 and sets pwcl_en near cycle 74. From every
-node's last state, 60 more cycles go on with the logic's outputs held (33 ps a
+node's last state, 80 more cycles go on with the logic's outputs held (33 ps a
 step at 600 MHz, 66 ps at 300 MHz), and then ten cycles at an 8 ps step, from
 which the phase error, jitter and power are read. The decks carry a 1 TOhm
 shunt on every node (`option rshunt`), since stack nodes between off devices
