@@ -12,8 +12,10 @@ xbias icp idp vpreset vsearch vmid vdd vss bias
 xrx ref_in rxo vdd vss rx
 Cwrxo rxo vss 14f
 
-* reference path: matched mux, start gate
+* reference path: matched mux, start gate. Each multiplexer sits beside its driver, so refm
+* and fbm carry equal routes to start_ctl.
 xgmuxd rxo rxo vss refm vdd vss gmux
+Cwrefm refm vss 8f
 xstart refm rxo fbm t4 preset ref_g line_g fb_g early vdd vss start_ctl
 Cwrefg ref_g vss 8f
 Cwfbg fb_g vss 8f
@@ -31,6 +33,7 @@ xline line_g t4 t8 tc tr vctrl vc1 b0 b1 b2 vdd vss vcdl
 Cwlin line_g vss 4f
 Cwtr tr vss 8f
 xpwcl t4 tc preset vctrl b0 b1 b2 clk_out pwcl_en idp vmid vc1 clk_corr p4 vdd vss pwcl
+* clk_corr to gmux beside the replica and to outgate
 Cwcorr clk_corr vss 10f
 
 * feedback replica of pgen and the htd set path, after the trimmed cell's copy; it sits

@@ -30,7 +30,7 @@ N 540 180 560 180 {}
 N 740 -200 760 -200 {}
 N 740 200 760 200 {}
 N 740 -220 870 -220 {}
-N 740 220 870 220 {}
+N 740 220 780 220 {}
 N 850 -260 870 -260 {}
 N 850 -180 870 -180 {}
 N 850 -140 870 -140 {}
@@ -67,12 +67,13 @@ C {lab_wire.sym} 520 -200 0 0 {name=l6 lab=d0}
 C {lab_wire.sym} 520 200 0 0 {name=l7 lab=d1}
 C {lab_pin.sym} 540 -180 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 540 180 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 760 -200 0 1 {name=l10 lab=en0b}
-C {lab_pin.sym} 760 200 0 1 {name=l11 lab=en1b}
+C {lab_pin.sym} 760 -200 0 1 {name=l10 lab=en1}
+C {lab_pin.sym} 760 200 0 1 {name=l11 lab=spare_qb}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 950 -200 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 950 240 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_wire.sym} 820 -220 0 0 {name=l12 lab=en0}
-C {lab_wire.sym} 820 220 0 0 {name=l13 lab=en1}
+C {lab_pin.sym} 780 220 0 1 {name=l13 lab=spare_q}
+C {lab_pin.sym} 870 220 0 0 {name=l23 lab=en1}
 C {lab_pin.sym} 850 -260 0 0 {name=l14 lab=in0}
 C {lab_pin.sym} 850 -180 0 0 {name=l15 lab=en1}
 C {lab_pin.sym} 850 -140 0 0 {name=l16 lab=in1}
@@ -90,9 +91,11 @@ sel is slow} 110 35 0 0 0.2 0.2 {}
 T {minimum, enable path
 has the common low phase} 400 -150 0 0 0.2 0.2 {}
 
-T {both enables move together while
-both inputs are low, so no edge is lost} 570 -280 0 0 0.2 0.2 {}
-T {en1 follows sel} 570 255 0 0 0.2 0.2 {}
+T {both enables come from this flop, so they
+move together while both inputs are low and
+can never disagree when sel moves at the edge} 570 -300 0 0 0.2 0.2 {}
+T {load copy only: ck1 and d1 see what
+ck0 and d0 see, its outputs are open} 570 255 0 0 0.2 0.2 {}
 T {swapped copies in parallel, so
 each clock sees the same stacks} 880 -320 0 0 0.2 0.2 {}
 T {swapped copies in parallel, so
