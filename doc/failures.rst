@@ -691,7 +691,7 @@ inverter before the vctrl switch closed. The current piled up on the up source
 and reached vctrl as extra up charge each cycle, a detector offset of -24 to
 -33 ps in the worst case. The dump switch now follows upb through its own
 inverter, as on the down side, and the worst offset is -8.7 to -14.9 ps (pfd
-bench, schematic, on a branch with the path fix below, not merged). Driving it later (two inverters after up, or up gated by the
+bench, schematic, commit 69b1b77). Driving it later (two inverters after up, or up gated by the
 inverted upb) moved the zero to +15 ps and past +30 ps. What remains, at band 5
 and high vctrl, is a fixed charge that swings with vctrl.
 
@@ -712,8 +712,22 @@ gmux at the hand-off: sel_corr rose in fbm's high phase, as before, but fbm
 stayed low for a cycle and a half, the lock miss delayed the output enable to
 cycle 74 and pwcl_en did not rise in the run with the logic. Runs at slow with
 and without the pump change below failed alike, and one without both passed, so
-the larger receiver moves the hand-off into gmux's hazard (see gmux-far in the
-pending list). The fix is on a branch and not merged.
+the larger receiver moved the hand-off into a hazard of gmux, described next.
+
+gmux's two enables could disagree
+---------------------------------
+
+Each enable came from its own flip-flop, and the flip-flops took sel through
+different gates, one of them after sel's inverter. When sel moved within that
+gate's delay of the inputs' common falling edge, the flip-flop for the old input
+let go while the one for the new input still held its old value, so both
+enables were off for a whole cycle. The gmux bench now moves sel in 10 ps steps
+across 300 ps of that edge, with the inputs 40 ps apart as at the hand-off. With
+two flip-flops the longest output period read 202.6% of T over 75 ps of sel's
+phase at slow. Both enables now come from one flip-flop's Q and Q_N, and the
+second stays as a load copy, so each input still sees the same gates. The sweep
+reads 102.2% at typ, slow and fast, and the slow 600 MHz loop run hands off at
+cycle 42 with no edge lost and the larger receiver in place (commit 52fc084).
 
 The duty pump's corner spread came from its dump phases
 -------------------------------------------------------
