@@ -691,7 +691,9 @@ inverter before the vctrl switch closed. The current piled up on the up source
 and reached vctrl as extra up charge each cycle, a detector offset of -24 to
 -33 ps in the worst case. The dump switch now follows upb through its own
 inverter, as on the down side, and the worst offset is -8.7 to -14.9 ps (pfd
-bench, schematic, commit 69b1b77). Driving it later (two inverters after up, or up gated by the
+bench, schematic, commit 69b1b77, branch phase). It is not merged: in the 600 MHz loop
+run at fast it moved the duty at rest from 48.42% to 47.94%, over the
+specification's 2%, with the trimmed cell at its floor (loop bench, commit 52fc084). Driving it later (two inverters after up, or up gated by the
 inverted upb) moved the zero to +15 ps and past +30 ps. What remains, at band 5
 and high vctrl, is a fixed charge that swings with vctrl.
 
@@ -728,6 +730,8 @@ phase at slow. Both enables now come from one flip-flop's Q and Q_N, and the
 second stays as a load copy, so each input still sees the same gates. The sweep
 reads 102.2% at typ, slow and fast, and the slow 600 MHz loop run hands off at
 cycle 42 with no edge lost and the larger receiver in place (commit 52fc084).
+The phase error at slow fell from 41.5 to 26.6 ps at 600 MHz and from 50.1 to
+32.6 ps at 300 MHz (loop bench without the pump change above).
 
 The duty pump's corner spread came from its dump phases
 -------------------------------------------------------

@@ -7,7 +7,6 @@ E {}
 C {ipin.sym} -700 -600 0 0 {name=p1 lab=up}
 N -700 -600 -540 -600 {}
 C {lab_pin.sym} -540 -600 0 0 {name=l1 lab=up}
-T {unused: the up switches follow upb} -700 -640 0 0 0.2 0.2 {}
 C {ipin.sym} -700 -560 0 0 {name=p2 lab=upb}
 N -700 -560 -540 -560 {}
 C {lab_pin.sym} -540 -560 0 0 {name=l2 lab=upb}
@@ -199,7 +198,7 @@ N 2020 -140 2180 -140 {}
 N 2180 -140 2180 -110 {}
 C {lab_pin.sym} 1940 -80 2 0 {name=l76 lab=upb}
 C {lab_pin.sym} 1980 -80 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 2140 -80 2 0 {name=l78 lab=upd}
+C {lab_pin.sym} 2140 -80 2 0 {name=l78 lab=up}
 C {lab_pin.sym} 2180 -80 0 0 {name=l79 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 120 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 120 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -233,25 +232,6 @@ N 2180 220 2060 220 {}
 T {steering: 2u/1u, small enough
 for little charge, wide enough
 for headroom at the window ends} 2220 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 300 0 0 {name=M38 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 270 0 0 {name=l128 lab=vdd}
-C {lab_pin.sym} 2320 300 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 2280 300 2 0 {name=l130 lab=upb}
-C {lab_pin.sym} 2320 330 0 0 {name=l131 lab=upd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 370 0 0 {name=l132 lab=upd}
-C {lab_pin.sym} 2320 400 0 0 {name=l133 lab=vss}
-C {lab_pin.sym} 2280 400 2 0 {name=l134 lab=upb}
-C {lab_pin.sym} 2320 430 0 0 {name=l135 lab=vss}
-T {M21 lets go of dump one
-inverter after M20 takes
-vctrl, as M26 after M27: a
-gap between them would store
-the current on uc and hand
-it to vctrl as extra up charge} 2380 180 0 0 0.2 0.2 {}
-T {sized as pfd's dnb
-inverter, so both
-overlaps are alike} 2380 380 0 0 0.2 0.2 {}
 T {dump follower} 2500 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -400 0 0 {name=M33 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -400 0 0 {name=l91 lab=vdd}

@@ -1,8 +1,6 @@
-* pfd leaf bench: pulse widths in lock and at a phase offset, reset pulse, clear, and the
-* detector's offset with its pump
+* pfd leaf bench: pulse widths in lock and at a phase offset, reset pulse, clear
 .include ../../build/xschem/pfd.spice
 .include ../../build/xschem/cp.spice
-.include ../../build/xschem/bias.spice
 
 .param t600=1.6667n
 .param t900=1.1111n
@@ -53,36 +51,6 @@ vclr clr_s 0 pwl(0 {vdd} 8n {vdd} 8.05n 0)
 xbc clr clr_s vdd 0 sg13g2_buf_2
 xg ra fb clr upg dng rstg vcg vdd pst vmid case
 
-* offset: pfd and pump into vctrl's own capacitor, fed as in the core (start_ctl's gates and
-* their wire on the inputs, the bias block's icp, the core's vctrl wire), fb 30 ps before
-* and 30 ps after ref. vctrl is preset to its level until 2 ns and then floats. Bands 0 and 5
-* span the pump currents that the 600 MHz lock points take, at vctrl half way and at 0.6 vdd,
-* near vsearch, under which the band search puts every lock point.
-.subckt pump vctrl level b0 b1 b2 vdd clr pst params: phase=0
-vr r_s 0 pulse(0 {vdd} 1n {edge} {edge} {t600/2-edge} {t600})
-vf f_s 0 pulse(0 {vdd} {1n+phase} {edge} {edge} {t600/2-edge} {t600})
-xgr ref r_s vdd vdd 0 sg13g2_and2_1
-xgf fb f_s vdd vdd 0 sg13g2_and2_1
-cwr ref 0 8f
-cwf fb 0 8f
-xpfd ref fb clr up upb dn dnb vdd 0 pfd
-xbias icp idp vpreset vsearch vmid vdd 0 bias
-xidp idp idp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xcp up upb dn dnb icp pst vdd level vsearch b0 b1 b2 vctrl vdd 0 cp
-cw vctrl 0 40f
-.ends
-
-vhalf half 0 {0.5*vdd}
-vhigh high 0 {0.6*vdd}
-xm_o0h m_o0h half 0 0 0 vdd clr0 pst pump phase=-30p
-xp_o0h p_o0h half 0 0 0 vdd clr0 pst pump phase=30p
-xm_o0g m_o0g high 0 0 0 vdd clr0 pst pump phase=-30p
-xp_o0g p_o0g high 0 0 0 vdd clr0 pst pump phase=30p
-xm_o5h m_o5h half vdd 0 vdd vdd clr0 pst pump phase=-30p
-xp_o5h p_o5h half vdd 0 vdd vdd clr0 pst pump phase=30p
-xm_o5g m_o5g high vdd 0 vdd vdd clr0 pst pump phase=-30p
-xp_o5g p_o5g high vdd 0 vdd vdd clr0 pst pump phase=30p
-
 * the 2 ps print step with a 10 ps ceiling on the time step reads the reset pulse within
 * 0.2 ps and the pulse widths within 1 ps of a 2 ps ceiling (fast corner), in under a third
 * of the time; a 20 ps ceiling read the reset pulse 1.3 ps short at fast
@@ -96,6 +64,11 @@ xp_o5g p_o5g high vdd 0 vdd vdd clr0 pst pump phase=30p
 .meas tran up_ps param='up_lock*1e12'
 .meas tran dn_ps param='dn_lock*1e12'
 .meas tran reset_ps param='rst_lock*1e12'
+
+* vctrl drift in lock gives the net charge of each cycle
+.meas tran vca_6 find v(vca) at=9.5n
+.meas tran vca_12 find v(vca) at=19.5n
+.meas tran offset_ps param='(vca_12-vca_6)/6*0.5e-12/10e-6*1e12'
 
 * 100 ps offsets
 .meas tran up_lead trig v(upb) val={vdd/2} rise=6 targ v(upb) val={vdd/2} fall=6
@@ -128,33 +101,4 @@ xp_o5g p_o5g high vdd 0 vdd vdd clr0 pst pump phase=30p
 .meas tran clr_max_mv param='max(clr_up_max, clr_dn_max)*1000'
 .meas tran up_after trig v(upg) val={vdd/2} rise=2 targ v(upg) val={vdd/2} fall=2
 .meas tran up_ps_after_clr param='up_after*1e12'
-
-* net charge a cycle as vctrl's drift from cycle 4 to cycle 11, read 0.3 T before a ref edge
-* where both switches are off. The pump is close to linear in phase over these +-30 ps (a case
-* at 0 ps lay within 1.5 ps of the line through the ends at every corner), so the offset is
-* where that line crosses zero; fb later than ref is positive
-.meas tran m_o0h_4 find v(m_o0h) at={1n+3.7*t600}
-.meas tran m_o0h_11 find v(m_o0h) at={1n+10.7*t600}
-.meas tran p_o0h_4 find v(p_o0h) at={1n+3.7*t600}
-.meas tran p_o0h_11 find v(p_o0h) at={1n+10.7*t600}
-.meas tran offset_ps_o0h param='-30+60*(m_o0h_4-m_o0h_11)/(p_o0h_11-p_o0h_4-m_o0h_11+m_o0h_4)'
-.meas tran m_o0g_4 find v(m_o0g) at={1n+3.7*t600}
-.meas tran m_o0g_11 find v(m_o0g) at={1n+10.7*t600}
-.meas tran p_o0g_4 find v(p_o0g) at={1n+3.7*t600}
-.meas tran p_o0g_11 find v(p_o0g) at={1n+10.7*t600}
-.meas tran offset_ps_o0g param='-30+60*(m_o0g_4-m_o0g_11)/(p_o0g_11-p_o0g_4-m_o0g_11+m_o0g_4)'
-.meas tran m_o5h_4 find v(m_o5h) at={1n+3.7*t600}
-.meas tran m_o5h_11 find v(m_o5h) at={1n+10.7*t600}
-.meas tran p_o5h_4 find v(p_o5h) at={1n+3.7*t600}
-.meas tran p_o5h_11 find v(p_o5h) at={1n+10.7*t600}
-.meas tran offset_ps_o5h param='-30+60*(m_o5h_4-m_o5h_11)/(p_o5h_11-p_o5h_4-m_o5h_11+m_o5h_4)'
-.meas tran m_o5g_4 find v(m_o5g) at={1n+3.7*t600}
-.meas tran m_o5g_11 find v(m_o5g) at={1n+10.7*t600}
-.meas tran p_o5g_4 find v(p_o5g) at={1n+3.7*t600}
-.meas tran p_o5g_11 find v(p_o5g) at={1n+10.7*t600}
-.meas tran offset_ps_o5g param='-30+60*(m_o5g_4-m_o5g_11)/(p_o5g_11-p_o5g_4-m_o5g_11+m_o5g_4)'
-* the worst of the four, with its sign
-.meas tran offset_b0 param='abs(offset_ps_o0h) > abs(offset_ps_o0g) ? offset_ps_o0h : offset_ps_o0g'
-.meas tran offset_b5 param='abs(offset_ps_o5h) > abs(offset_ps_o5g) ? offset_ps_o5h : offset_ps_o5g'
-.meas tran offset_ps param='abs(offset_b0) > abs(offset_b5) ? offset_b0 : offset_b5'
 .end
