@@ -52,11 +52,14 @@ FIRST_EDGE = 0.5e-9
 # the line starts this much fast, so the first detector event is a feedback edge (early)
 PRESET_ERROR = 100e-12
 
-# The logic hands off near cycle 42, opens the output near 66 and sets pwcl_en near 74. The run
-# with the logic stops a few cycles later, and the run with its outputs held goes on to three
-# main-loop time constants past pwcl_en before the fine cycles. The typical corner's decay took
-# 26.2 cycles a time constant in CI, where 60 held cycles left its duty unread, so 80 cover up to 30.
-LOGIC_CYCLES = 80
+# The logic hands off near cycle 42, opens the output near 66 and sets pwcl_en near 74, and the run
+# with the logic stops AFTER_PWCL cycles after pwcl_en (cycle 80). A first attempt that fails, as at
+# slow and cold, is retried from a new preset, so the run goes on up to LOGIC_LIMIT cycles and fails
+# without pwcl_en by then. The run with the outputs held goes on to three main-loop time constants
+# past pwcl_en before the fine cycles. The typical corner's decay took 26.2 cycles a time constant
+# in CI, where 60 held cycles left its duty unread, so 80 cover up to 30.
+AFTER_PWCL = 6
+LOGIC_LIMIT = 400
 HELD_CYCLES = 80
 FINE_CYCLES = 10
 FINE_STEP = 8e-12
@@ -112,12 +115,27 @@ def reference_source(run, edges, vdd, start=0.0):
     return f"vref src 0 pwl({body})"
 
 
-def logic_stop(run):
-    return reference_edges(run, LOGIC_CYCLES)[-1] + STOP_PHASE * run.period
+def edges_until(run, time_s):
+    """Reference edges from the first one to past time_s."""
+    return reference_edges(run, max(int((time_s - FIRST_EDGE) / run.period), 0) + 2)
 
 
-def held_stop(run):
-    return logic_stop(run) + HELD_CYCLES * run.period
+def cycle_end(run, cycle):
+    """Where a run that ends in the given cycle stops, STOP_PHASE past that cycle's edge."""
+    return FIRST_EDGE + (cycle + STOP_PHASE) * run.period
+
+
+def logic_limit(run):
+    return cycle_end(run, LOGIC_LIMIT)
+
+
+def logic_end(run, pwcl):
+    """Where the run with the logic stops once pwcl_en rose at pwcl, the limit at the latest."""
+    return min(cycle_end(run, cycle_of(run, pwcl) + AFTER_PWCL), logic_limit(run))
+
+
+def held_end(run, start):
+    return start + HELD_CYCLES * run.period
 
 
 # decks
@@ -167,7 +185,7 @@ def logic_sources(vdd, vvp):
     ]
 
 
-def control_lines(step, stop):
+def control_lines(step, stop, transient=None):
     return [
         ".control",
         "set num_threads=1",
@@ -176,8 +194,28 @@ def control_lines(step, stop):
         "option method=trap",
         # KLU ran the fine cycles 11% faster than the default solver, with the same edges to 1 fs
         "option klu",
-        f"tran {step * 1e12:.0f}p {stop:.6e}",
+        *(transient or [f"tran {step * 1e12:.0f}p {stop:.6e}"]),
         "rusage all",
+    ]
+
+
+def logic_transient(run, vdd):
+    """The run with the logic up to LOGIC_LIMIT, paused where pwcl_en rises and resumed up to
+    AFTER_PWCL cycles on, as logic_end gives."""
+    level = f"{vdd / 2:g}"
+    period = f"{run.period:.9e}"
+    first = f"{FIRST_EDGE:.9e}"
+    return [
+        f"stop when v(pwcl_en) > {level}",
+        f"tran {run.logic_step * 1e12:.0f}p {logic_limit(run):.6e}",
+        "let last = length(time) - 1",
+        f"if v(pwcl_en)[last] > {level}",
+        f"  let end = {first} + (ceil((time[last] - {first}) / {period}) + {AFTER_PWCL + STOP_PHASE}) * {period}",
+        "  delete all",
+        # past the limit this never holds, and the run ends at the limit
+        "  stop when time > $&end",
+        "  resume",
+        "end",
     ]
 
 
@@ -191,15 +229,15 @@ def echo_lines(names):
 def logic_deck(env, vdd, vvp, run, vctrl, vc1, data_file, names=None):
     """The run with the logic from its short preset. Without node names it stops after two steps
     and lists the nodes; with them it echoes each one's last value for the continuation."""
-    stop = logic_stop(run) if names is not None else 2 * run.logic_step
+    transient = logic_transient(run, vdd) if names is not None else None
     lines = [
         f"* DLL loop with its logic on transistors, {run.label}, started near lock",
-        *core_lines(env, vdd, [reference_source(run, reference_edges(run, LOGIC_CYCLES + 1), vdd),
+        *core_lines(env, vdd, [reference_source(run, reference_edges(run, LOGIC_LIMIT + 1), vdd),
                                *logic_sources(vdd, vvp)]),
         # the operating point is taken under preset with these two held, so every other node
         # starts from its own DC level
         f".ic v(vctrl)={vctrl:.5f} v(vc1)={vc1:.5f}",
-        *control_lines(run.logic_step, stop),
+        *control_lines(run.logic_step, 2 * run.logic_step, transient),
     ]
     if names is None:
         lines.append("display")
@@ -275,7 +313,8 @@ def within(edges, low, high):
 
 
 def cycle_of(run, time_s):
-    return int(np.searchsorted(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES + FINE_CYCLES + 10), time_s))
+    """The reference cycle whose edge is the first at or after time_s."""
+    return int(np.searchsorted(edges_until(run, time_s), time_s))
 
 
 def sequence(wave, vdd):
@@ -373,7 +412,7 @@ def held_figures(wave, vdd, run):
     level = vdd / 2
     _, _, errors = edge_errors(wave, vdd)
     last = errors[-SETTLED_CYCLES:]
-    edges = odd_cycles(within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES), t[0], t[-1])[-SETTLED_CYCLES - 1:])
+    edges = odd_cycles(within(edges_until(run, t[-1]), t[0], t[-1])[-SETTLED_CYCLES - 1:])
     return {
         "held_min_pulse_pct": narrowest_phase(t, wave["v(clk_out)"], level,
                                               lambda times: np.full(np.shape(times), run.period)) * 100,
@@ -403,7 +442,7 @@ def fine_figures(wave, vdd, run, run_end_offset):
         offset = phase_error(within(received, *window), within(corrected, *window), run.period)
     except ValueError as error:
         raise BenchError(f"clk_corr against rxo: {error}") from None
-    samples = odd_cycles(within(reference_edges(run, LOGIC_CYCLES + HELD_CYCLES + FINE_CYCLES + 2), t[0], t[-1]))
+    samples = odd_cycles(within(edges_until(run, t[-1]), t[0], t[-1]))
     return {
         "phase_err_ps": abs(offset) * 1e12,
         "phase_offset_ps": offset * 1e12,
@@ -575,11 +614,16 @@ def run_loop(env, params, folder, run, names):
     deck = f"{name}_logic"
     (folder / f"{deck}.sp").write_text(logic_deck(env, vdd, vvp.name, run, vctrl, params.vmid, f"{deck}.txt", names))
     log, seconds = run_ngspice(folder / f"{deck}.sp", folder / f"{deck}.log")
-    figures.update(main_cycles=LOGIC_CYCLES, main_minutes=seconds / 60, main_cpu_minutes=cpu_minutes(deck))
     wave = read_run(folder / f"{deck}.txt", 0.0)
     times = sequence(wave, vdd)
     if times["pwcl"] is None:
-        raise BenchError(f"pwcl_en did not rise in the {LOGIC_CYCLES} cycles with the logic at {run.label}")
+        raise BenchError(f"pwcl_en did not rise in the {LOGIC_LIMIT} cycles with the logic at {run.label}")
+    # the held run starts where this one stopped, which is one step past the planned end at most
+    start = float(wave["time"][-1])
+    planned = logic_end(run, times["pwcl"])
+    if not 0 <= start - planned <= 2 * run.logic_step:
+        raise BenchError(f"the run with the logic stopped at {start * 1e9:.3f} ns, not at {planned * 1e9:.3f} ns")
+    figures.update(main_cycles=cycle_of(run, start) - 1, main_minutes=seconds / 60, main_cpu_minutes=cpu_minutes(deck))
     logic, decay = run_figures(wave, vdd, run, times)
     figures.update(logic)
     states = final_states(log, names)
@@ -587,21 +631,21 @@ def run_loop(env, params, folder, run, names):
     # held, at the main step
     deck = f"{name}_held"
     kept = [node for node in names if node not in LOGIC_ONLY]
-    (folder / f"{deck}.sp").write_text(held_deck(env, vdd, run, states, logic_stop(run), HELD_CYCLES, run.step,
+    (folder / f"{deck}.sp").write_text(held_deck(env, vdd, run, states, start, HELD_CYCLES, run.step,
                                                  f"{deck}.txt", kept))
     log, seconds = run_ngspice(folder / f"{deck}.sp", folder / f"{deck}.log")
     figures.update(held_cycles=HELD_CYCLES, held_minutes=seconds / 60, held_cpu_minutes=cpu_minutes(deck))
-    held = read_run(folder / f"{deck}.txt", logic_stop(run))
+    held = read_run(folder / f"{deck}.txt", start)
     figures.update(held_figures(held, vdd, run))
     states = final_states(log, kept)
 
     # fine
     deck = f"{name}_fine"
-    (folder / f"{deck}.sp").write_text(held_deck(env, vdd, run, states, held_stop(run), FINE_CYCLES, FINE_STEP,
-                                                 f"{deck}.txt"))
+    stop = held_end(run, start)
+    (folder / f"{deck}.sp").write_text(held_deck(env, vdd, run, states, stop, FINE_CYCLES, FINE_STEP, f"{deck}.txt"))
     _, seconds = run_ngspice(folder / f"{deck}.sp", folder / f"{deck}.log")
     figures.update(fine_cycles=FINE_CYCLES, fine_minutes=seconds / 60, fine_cpu_minutes=cpu_minutes(deck))
-    fine = read_run(folder / f"{deck}.txt", held_stop(run))
+    fine = read_run(folder / f"{deck}.txt", stop)
     figures.update(fine_figures(fine, vdd, run, figures["run_end_offset_ps"] * 1e-12))
     figures["delay_periods"] = params.feedback_delay(band, figures["vctrl_end_v"], figures["vc1_end_v"]) / run.period
 
@@ -613,7 +657,7 @@ def run_loop(env, params, folder, run, names):
     figures["decay_offset_ps"] = offset * 1e12
     figures["decay_offset_fitted"] = int(fitted)
     tau = decay_tau(decay, offset)
-    cycles_after = (held_stop(run) + run.period * FINE_CYCLES / 2 - times["pwcl"]) / run.period
+    cycles_after = (stop + run.period * FINE_CYCLES / 2 - times["pwcl"]) / run.period
     figures.update(rest_figures(params, run, figures["duty_fine_pct"] / 100, figures["vc1_end_v"],
                                 figures["vc1_drift"], tau, cycles_after))
 
@@ -709,7 +753,7 @@ def plot_lock(run, waves, decay, modelled, vdd, path, corner):
     axes[1].set_ylim(-300, 300)
     axes[1].set_xlabel("time (ns)")
     times = sequence(waves[0], vdd)
-    for mark in (times["handoff"], times["enable"], times["pwcl"], logic_stop(run), held_stop(run)):
+    for mark in (times["handoff"], times["enable"], times["pwcl"], waves[1]["time"][0], waves[2]["time"][0]):
         if mark is not None:
             for axis in axes:
                 axis.axvline(mark * 1e9, color="grey", linewidth=0.5)

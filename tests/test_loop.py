@@ -51,10 +51,48 @@ def test_reference_source_continues_high_after_the_stop():
 
 def test_runs_stop_at_the_same_phase():
     for run in loop.RUNS.values():
-        for stop in (loop.logic_stop(run), loop.held_stop(run)):
+        start = loop.logic_end(run, loop.reference_edges(run, 74)[-1] - 0.3e-9)
+        for stop in (start, loop.held_end(run, start), loop.logic_limit(run)):
             phase = (stop - loop.FIRST_EDGE) / run.period % 1
             assert phase == pytest.approx(loop.STOP_PHASE, abs=1e-6)
-    assert loop.held_stop(SLOW) - loop.logic_stop(SLOW) == pytest.approx(loop.HELD_CYCLES / 300e6)
+    assert loop.held_end(SLOW, 1e-6) - 1e-6 == pytest.approx(loop.HELD_CYCLES / 300e6)
+
+
+@pytest.mark.parametrize("run", loop.RUNS.values())
+def test_logic_run_ends_after_pwcl_en(run):
+    edges = loop.reference_edges(run, loop.LOGIC_LIMIT + 5)
+    # pwcl_en between edges 73 and 74 counts as cycle 74, and the run stops in cycle 80
+    assert loop.cycle_of(run, edges[73] + 0.4 * run.period) == 74
+    assert loop.cycle_of(run, edges[74]) == 74
+    assert loop.logic_end(run, edges[73] + 0.4 * run.period) == pytest.approx(edges[80] + loop.STOP_PHASE * run.period)
+    # a retry's pwcl_en, later, moves the stop with it
+    assert loop.logic_end(run, edges[230] + 0.2 * run.period) == pytest.approx(edges[237] + loop.STOP_PHASE * run.period)
+    # never past the limit
+    assert loop.logic_end(run, edges[loop.LOGIC_LIMIT - 2]) == pytest.approx(loop.logic_limit(run))
+    assert loop.logic_limit(run) == pytest.approx(edges[loop.LOGIC_LIMIT] + loop.STOP_PHASE * run.period)
+
+
+def transient_deck(tmp_path, run, rise):
+    """The run with the logic's transient lines on a deck of two sources: pwcl_en rising at rise
+    (or never) and a slow reference edge."""
+    source = f"vpe pwcl_en 0 pwl(0 0 {rise:.6e} 0 {rise + 50e-12:.6e} 1.2)" if rise else "vpe pwcl_en 0 0"
+    lines = ["* pwcl_en stop", source, "r1 pwcl_en 0 1k", *loop.control_lines(None, None, loop.logic_transient(run, 1.2)),
+             "wrdata stop.txt v(pwcl_en)", ".endc", ".end"]
+    deck = tmp_path / "stop.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    loop.run_ngspice(deck, tmp_path / "stop.log")
+    return float(loop.read_wrdata(tmp_path / "stop.txt")["time"][-1])
+
+
+@pytest.mark.parametrize("run", loop.RUNS.values())
+def test_logic_transient_stops_where_logic_end_says(tmp_path, run):
+    edges = loop.reference_edges(run, loop.LOGIC_LIMIT)
+    for rise in (edges[73] + 0.4 * run.period, edges[150] + 0.7 * run.period):
+        stopped = transient_deck(tmp_path, run, rise)
+        planned = loop.logic_end(run, rise + 25e-12)
+        assert planned - 6 * PS <= stopped <= planned + run.logic_step
+    # without pwcl_en the run goes to the limit
+    assert transient_deck(tmp_path, run, None) == pytest.approx(loop.logic_limit(run), abs=1 * PS)
 
 
 def test_figure_names_carry_the_suffix_before_the_unit():
@@ -122,12 +160,12 @@ def test_logic_deck_lists_then_echoes(tmp_path):
     assert ".ic v(vctrl)=0.66000 v(vc1)=0.61000" in listing and " uic" not in listing
     assert ".option rshunt=1e12" in listing
     deck = loop.logic_deck(fake_env(tmp_path), 1.2, "logic.vvp", RUN, 0.66, 0.61, "main.txt", ["xdll.n1", "vctrl"])
-    assert f"tran 33p {loop.logic_stop(RUN):.6e}" in deck
+    assert f"tran 33p {loop.logic_limit(RUN):.6e}" in deck and "stop when v(pwcl_en) > 0.6\n" in deck
     assert "let final = v(xdll.n1)[last]\necho state xdll.n1 $&final" in deck
     assert 'sim_args=["logic.vvp"]' in deck
     slow = loop.logic_deck(fake_env(tmp_path), 1.2, "logic.vvp", SLOW, 0.66, 0.61, "main.txt", ["vctrl"])
     # with the logic, both runs step at up to 33 ps
-    assert f"tran 33p {loop.logic_stop(SLOW):.6e}" in slow and "300 MHz, 60% input" in slow
+    assert f"tran 33p {loop.logic_limit(SLOW):.6e}" in slow and "300 MHz, 60% input" in slow
 
 
 STATES = {"vctrl": 0.6, "vc1": 0.7, "xdll.xline.n3": 0.1, "xdll.p4": 0.01, "pre_s": 0.02, "sel_s": 1.19,
@@ -135,7 +173,7 @@ STATES = {"vctrl": 0.6, "vc1": 0.7, "xdll.xline.n3": 0.1, "xdll.p4": 0.01, "pre_
 
 
 def test_held_deck_starts_from_the_run_state(tmp_path):
-    start = loop.logic_stop(RUN)
+    start = loop.cycle_end(RUN, 80)
     deck = loop.held_deck(fake_env(tmp_path), 1.2, RUN, STATES, start, loop.HELD_CYCLES, RUN.step, "held.txt",
                           ["vctrl", "xdll.p4"])
     assert "+ v(vctrl)=0.6\n" in deck and "+ v(vc1)=0.7\n" in deck and "+ v(xdll.xline.n3)=0.1\n" in deck
@@ -147,14 +185,14 @@ def test_held_deck_starts_from_the_run_state(tmp_path):
     # the next rise comes (1 - STOP_PHASE) T on
     assert times[levels == 0][1] == pytest.approx((1 - loop.STOP_PHASE) * RUN.period, abs=0.01 * PS)
     assert f"tran 33p {loop.HELD_CYCLES * RUN.period:.6e}" in deck and " uic" not in deck
-    slow = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.logic_stop(SLOW), loop.HELD_CYCLES, SLOW.step,
+    slow = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.cycle_end(SLOW, 80), loop.HELD_CYCLES, SLOW.step,
                           "held.txt")
     assert f"tran 66p {loop.HELD_CYCLES * SLOW.period:.6e}" in slow
     assert "echo state xdll.p4 $&final" in deck
 
 
 def test_fine_deck_echoes_nothing(tmp_path):
-    deck = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.held_stop(SLOW), loop.FINE_CYCLES,
+    deck = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.cycle_end(SLOW, 160), loop.FINE_CYCLES,
                           loop.FINE_STEP, "fine.txt")
     assert f"tran 8p {loop.FINE_CYCLES * SLOW.period:.6e}" in deck and "echo state" not in deck
 
@@ -377,11 +415,11 @@ def test_decay_level_fitted_or_settled():
 
 
 def test_held_figures_over_the_last_cycles():
-    start = loop.logic_stop(RUN)
+    start = loop.cycle_end(RUN, 80)
     errors = np.concatenate((np.full(40, -30 * PS), np.full(20, -8 * PS)))
     wave = edge_wave(errors, [0.6, 0.6])
     # the wave's own edges start at 1 ns; move them onto the held run's reference edges
-    shift = loop.reference_edges(RUN, loop.LOGIC_CYCLES + 1)[-1] - 1e-9
+    shift = loop.reference_edges(RUN, 81)[-1] - 1e-9
     wave["time"] = wave["time"] + shift
     cycles = (wave["time"] - start) / RUN.period
     wave["v(vc1)"] = 0.6 - 0.2e-3 * cycles
