@@ -437,9 +437,13 @@ def fine_figures(wave, vdd, run, run_end_offset):
     duty = float(np.mean(duty_cycles(t[mask], out[mask], level)))
     detector = float(np.mean(offsets))
     try:
-        received = crossings(t, wave["v(xdll.rxo)"], level, "rise")
-        corrected = crossings(t, wave["v(clk_corr)"], level, "rise")
-        offset = phase_error(within(received, *window), within(corrected, *window), run.period)
+        received = within(crossings(t, wave["v(xdll.rxo)"], level, "rise"), *window)
+        corrected = within(crossings(t, wave["v(clk_corr)"], level, "rise"), *window)
+        # At slow and cold the receiver takes longer than STOP_PHASE, so the last clk_corr edge can
+        # come before the stop and its rxo edge after it; that edge is left unpaired.
+        if received.size:
+            corrected = corrected[corrected <= received[-1] + run.period / 2]
+        offset = phase_error(received, corrected, run.period)
     except ValueError as error:
         raise BenchError(f"clk_corr against rxo: {error}") from None
     samples = odd_cycles(within(edges_until(run, t[-1]), t[0], t[-1]))

@@ -310,6 +310,21 @@ def test_fine_figures_vc1_drift_a_cycle(drift):
         assert figures["vc1_drift"] == pytest.approx(drift, abs=2e-6)
 
 
+def test_fine_figures_leave_out_a_clk_corr_edge_whose_rxo_edge_is_past_the_stop():
+    wave = fine_wave(12, -25)
+    rxo = wave["v(xdll.rxo)"]
+    rises = np.flatnonzero(np.diff((rxo > 0.6).astype(int)) == 1)
+    # the run stops between the last clk_corr edge and its rxo edge
+    end = rises[-1] - 1
+    cut = {name: values[:end] for name, values in wave.items()}
+    assert loop.fine_figures(cut, 1.2, RUN, 10 * PS)["phase_offset_ps"] == pytest.approx(-25, abs=0.5)
+    # an rxo edge missing inside the run still fails
+    gap = wave["v(xdll.rxo)"].copy()
+    gap[rises[5] - 10:rises[5] + int(0.6 * RUN.period / (0.25 * PS))] = 0.0
+    with pytest.raises(loop.BenchError, match="clk_corr against rxo"):
+        loop.fine_figures(wave | {"v(xdll.rxo)": gap}, 1.2, RUN, 10 * PS)
+
+
 def test_fine_figures_without_clk_corr_fail():
     wave = fine_wave(0, 0)
     wave["v(clk_corr)"] = np.zeros_like(wave["time"])
@@ -450,6 +465,22 @@ def test_loop_page_shows_both_runs_and_the_commit():
     second = lines.index("     - 300 MHz, 60%")
     assert lines[second + 1:second + 4] == ["     - f904cc5", "     - 1", "     - 48.1"]
     assert "     - 0.0004" in lines[second:second + 12]
+
+
+def test_loop_page_shows_a_retry_and_the_model_at_600_mhz_only():
+    import crossings
+    result = loop_result()
+    result["figures"].update(retries=1, pwcl_cycle=213, main_cycles=219, model_err_pct=12.5, retries_300=0,
+                             pwcl_cycle_300=74, main_300_cycles=80)
+    lines = crossings.report_loop({"slow_cold": result}).splitlines()
+    headings = [heading for heading, _ in crossings.LOOP_COLUMNS]
+    first = lines.index("   * - ``slow_cold``") + 3
+    second = lines.index("     - 300 MHz, 60%") + 2
+    shown = dict(zip(headings, [line.removeprefix("     - ") for line in lines[first:first + len(headings)]]))
+    assert shown["Retries"] == "1" and shown["pwcl_en cycle"] == "213" and shown["Cycles with the logic"] == "219"
+    assert shown["Model error (%)"] == "12.5"
+    shown = dict(zip(headings, [line.removeprefix("     - ") for line in lines[second:second + len(headings)]]))
+    assert shown["Retries"] == "0" and shown["pwcl_en cycle"] == "74" and shown["Model error (%)"] == "none"
 
 
 def test_loop_page_lists_a_missed_row():
