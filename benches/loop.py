@@ -582,6 +582,28 @@ def model_decay(params, band, run, first_error, cycles):
     return np.array(errors)
 
 
+def model_comparison(params, band, run, decay, offset, retried):
+    """The model's decay from the run's first error and how far the run's decay is from it, or no
+    figures where they can't be compared; model_err_pct then stays unprinted and its row fails. After
+    a retry the decay starts from vpreset, which can lie past the model's window, so only then does
+    a start the model can't take leave the other figures standing."""
+    try:
+        modelled = model_decay(params, band, run, decay[0] - offset, decay.size)
+    except BenchError as error:
+        if not retried:
+            raise
+        print(f"loop bench: no model comparison after the retry: {error}", file=sys.stderr)
+        return {}, None
+    try:
+        agreement = decay_agreement_pct(decay, modelled, offset)
+    except ValueError as error:
+        print(f"loop bench: no model comparison: {error}", file=sys.stderr)
+        return {}, modelled
+    return {"tau_cycles": agreement["tau"], "model_tau_cycles": agreement["model_tau"],
+            "model_rms_pct": agreement["rms_pct"], "model_tau_pct": agreement["tau_pct"],
+            "model_err_pct": agreement["error_pct"]}, modelled
+
+
 # run
 
 def list_nodes(env, vdd, params, folder):
@@ -668,16 +690,10 @@ def run_loop(env, params, folder, run, names):
     # model against the run on the preset error's decay, at 600 MHz only
     modelled = None
     if run.suffix == "":
-        modelled = model_decay(params, band, run, decay[0] - offset, decay.size)
-        try:
-            agreement = decay_agreement_pct(decay, modelled, offset)
-            figures.update(tau_cycles=agreement["tau"], model_tau_cycles=agreement["model_tau"],
-                           model_rms_pct=agreement["rms_pct"], model_tau_pct=agreement["tau_pct"],
-                           model_err_pct=agreement["error_pct"])
-        except ValueError as error:
-            # the other figures of the run stand; model_err_pct stays unprinted, so its row fails
-            print(f"loop bench: no model comparison: {error}", file=sys.stderr)
-        (folder / "decay.txt").write_text("".join(f"{a:.4e} {b:.4e}\n" for a, b in zip(decay, modelled)))
+        comparison, modelled = model_comparison(params, band, run, decay, offset, figures["retries"] > 0)
+        figures.update(comparison)
+        if modelled is not None:
+            (folder / "decay.txt").write_text("".join(f"{a:.4e} {b:.4e}\n" for a, b in zip(decay, modelled)))
 
     figures["min_pulse_pct"] = min(figures["min_pulse_pct"], figures["held_min_pulse_pct"])
     figures["locked"] = int(figures["lock_flagged"] and not figures.get("miss_after_handoff", 1)

@@ -395,6 +395,24 @@ def test_model_decay_agrees_with_itself_and_not_with_a_faster_loop():
     assert decay_agreement_pct(faster, model, 0.0)["error_pct"] > 20
 
 
+def test_model_comparison_from_the_run_first_error():
+    params = lock_params()
+    band, _, _ = loop.corner_plan(params, RUN)
+    model = loop.model_decay(params, band, RUN, -200 * PS, 40)
+    figures, modelled = loop.model_comparison(params, band, RUN, model - 15 * PS, -15 * PS, False)
+    assert figures["model_err_pct"] < 1 and modelled[0] == pytest.approx(-200 * PS, abs=1 * PS)
+    # a start past the model's window fails the bench, and after a retry only the comparison
+    far = np.full(40, -5e-9)
+    with pytest.raises(loop.BenchError, match="no vctrl"):
+        loop.model_comparison(params, band, RUN, far, 0.0, False)
+    assert loop.model_comparison(params, band, RUN, far, 0.0, True) == ({}, None)
+    # a garbled decay gives no figures either way
+    garbled = model.copy()
+    garbled[3] = np.nan
+    figures, _ = loop.model_comparison(params, band, RUN, garbled, 0.0, False)
+    assert "model_err_pct" not in figures
+
+
 def test_decay_tau_of_the_main_loop():
     decay = -70 * PS * 0.9 ** np.arange(37) - 27 * PS
     assert loop.decay_tau(decay, -27 * PS) == pytest.approx(-1 / np.log(0.9), rel=1e-3)
