@@ -134,6 +134,15 @@ def logic_end(run, pwcl):
     return min(cycle_end(run, cycle_of(run, pwcl) + AFTER_PWCL), logic_limit(run))
 
 
+def logic_stopped(run, stop, pwcl):
+    """Where the run with the logic stopped, which the held run starts from. ngspice stops one step
+    past the planned end at most, and a few ps short of it where it rounds the end to six digits."""
+    planned = logic_end(run, pwcl)
+    if not -run.logic_step <= stop - planned <= 2 * run.logic_step:
+        raise BenchError(f"the run with the logic stopped at {stop * 1e9:.3f} ns, not at {planned * 1e9:.3f} ns")
+    return stop
+
+
 def held_end(run, start):
     return start + HELD_CYCLES * run.period
 
@@ -644,11 +653,7 @@ def run_loop(env, params, folder, run, names):
     times = sequence(wave, vdd)
     if times["pwcl"] is None:
         raise BenchError(f"pwcl_en did not rise in the {LOGIC_LIMIT} cycles with the logic at {run.label}")
-    # the held run starts where this one stopped, which is one step past the planned end at most
-    start = float(wave["time"][-1])
-    planned = logic_end(run, times["pwcl"])
-    if not 0 <= start - planned <= 2 * run.logic_step:
-        raise BenchError(f"the run with the logic stopped at {start * 1e9:.3f} ns, not at {planned * 1e9:.3f} ns")
+    start = logic_stopped(run, float(wave["time"][-1]), times["pwcl"])
     figures.update(main_cycles=cycle_of(run, start) - 1, main_minutes=seconds / 60, main_cpu_minutes=cpu_minutes(deck))
     logic, decay = run_figures(wave, vdd, run, times)
     figures.update(logic)

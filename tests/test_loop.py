@@ -72,6 +72,16 @@ def test_logic_run_ends_after_pwcl_en(run):
     assert loop.logic_limit(run) == pytest.approx(edges[loop.LOGIC_LIMIT] + loop.STOP_PHASE * run.period)
 
 
+def test_logic_run_must_stop_where_planned():
+    pwcl = loop.reference_edges(RUN, 74)[-1] - 0.3e-9
+    planned = loop.logic_end(RUN, pwcl)
+    assert loop.logic_stopped(RUN, planned + 20 * PS, pwcl) == planned + 20 * PS
+    # a cycle early or late, as a pause that never came or a wrong cycle count would leave it
+    for stop in (planned - RUN.period, planned + RUN.period):
+        with pytest.raises(loop.BenchError, match="stopped at"):
+            loop.logic_stopped(RUN, stop, pwcl)
+
+
 def transient_deck(tmp_path, run, rise):
     """The run with the logic's transient lines on a deck of two sources: pwcl_en rising at rise
     (or never) and a slow reference edge."""
