@@ -51,10 +51,58 @@ def test_reference_source_continues_high_after_the_stop():
 
 def test_runs_stop_at_the_same_phase():
     for run in loop.RUNS.values():
-        for stop in (loop.logic_stop(run), loop.held_stop(run)):
+        start = loop.logic_end(run, loop.reference_edges(run, 74)[-1] - 0.3e-9)
+        for stop in (start, loop.held_end(run, start), loop.logic_limit(run)):
             phase = (stop - loop.FIRST_EDGE) / run.period % 1
             assert phase == pytest.approx(loop.STOP_PHASE, abs=1e-6)
-    assert loop.held_stop(SLOW) - loop.logic_stop(SLOW) == pytest.approx(loop.HELD_CYCLES / 300e6)
+    assert loop.held_end(SLOW, 1e-6) - 1e-6 == pytest.approx(loop.HELD_CYCLES / 300e6)
+
+
+@pytest.mark.parametrize("run", loop.RUNS.values())
+def test_logic_run_ends_after_pwcl_en(run):
+    edges = loop.reference_edges(run, loop.LOGIC_LIMIT + 5)
+    # pwcl_en between edges 73 and 74 counts as cycle 74, and the run stops in cycle 80
+    assert loop.cycle_of(run, edges[73] + 0.4 * run.period) == 74
+    assert loop.cycle_of(run, edges[74]) == 74
+    assert loop.logic_end(run, edges[73] + 0.4 * run.period) == pytest.approx(edges[80] + loop.STOP_PHASE * run.period)
+    # a retry's pwcl_en, later, moves the stop with it
+    assert loop.logic_end(run, edges[230] + 0.2 * run.period) == pytest.approx(edges[237] + loop.STOP_PHASE * run.period)
+    # never past the limit
+    assert loop.logic_end(run, edges[loop.LOGIC_LIMIT - 2]) == pytest.approx(loop.logic_limit(run))
+    assert loop.logic_limit(run) == pytest.approx(edges[loop.LOGIC_LIMIT] + loop.STOP_PHASE * run.period)
+
+
+def test_logic_run_must_stop_where_planned():
+    pwcl = loop.reference_edges(RUN, 74)[-1] - 0.3e-9
+    planned = loop.logic_end(RUN, pwcl)
+    assert loop.logic_stopped(RUN, planned + 20 * PS, pwcl) == planned + 20 * PS
+    # a cycle early or late, as a pause that never came or a wrong cycle count would leave it
+    for stop in (planned - RUN.period, planned + RUN.period):
+        with pytest.raises(loop.BenchError, match="stopped at"):
+            loop.logic_stopped(RUN, stop, pwcl)
+
+
+def transient_deck(tmp_path, run, rise):
+    """The run with the logic's transient lines on a deck of two sources: pwcl_en rising at rise
+    (or never) and a slow reference edge."""
+    source = f"vpe pwcl_en 0 pwl(0 0 {rise:.6e} 0 {rise + 50e-12:.6e} 1.2)" if rise else "vpe pwcl_en 0 0"
+    lines = ["* pwcl_en stop", source, "r1 pwcl_en 0 1k", *loop.control_lines(None, None, loop.logic_transient(run, 1.2)),
+             "wrdata stop.txt v(pwcl_en)", ".endc", ".end"]
+    deck = tmp_path / "stop.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    loop.run_ngspice(deck, tmp_path / "stop.log")
+    return float(loop.read_wrdata(tmp_path / "stop.txt")["time"][-1])
+
+
+@pytest.mark.parametrize("run", loop.RUNS.values())
+def test_logic_transient_stops_where_logic_end_says(tmp_path, run):
+    edges = loop.reference_edges(run, loop.LOGIC_LIMIT)
+    for rise in (edges[73] + 0.4 * run.period, edges[150] + 0.7 * run.period):
+        stopped = transient_deck(tmp_path, run, rise)
+        planned = loop.logic_end(run, rise + 25e-12)
+        assert planned - 6 * PS <= stopped <= planned + run.logic_step
+    # without pwcl_en the run goes to the limit
+    assert transient_deck(tmp_path, run, None) == pytest.approx(loop.logic_limit(run), abs=1 * PS)
 
 
 def test_figure_names_carry_the_suffix_before_the_unit():
@@ -122,12 +170,12 @@ def test_logic_deck_lists_then_echoes(tmp_path):
     assert ".ic v(vctrl)=0.66000 v(vc1)=0.61000" in listing and " uic" not in listing
     assert ".option rshunt=1e12" in listing
     deck = loop.logic_deck(fake_env(tmp_path), 1.2, "logic.vvp", RUN, 0.66, 0.61, "main.txt", ["xdll.n1", "vctrl"])
-    assert f"tran 33p {loop.logic_stop(RUN):.6e}" in deck
+    assert f"tran 33p {loop.logic_limit(RUN):.6e}" in deck and "stop when v(pwcl_en) > 0.6\n" in deck
     assert "let final = v(xdll.n1)[last]\necho state xdll.n1 $&final" in deck
     assert 'sim_args=["logic.vvp"]' in deck
     slow = loop.logic_deck(fake_env(tmp_path), 1.2, "logic.vvp", SLOW, 0.66, 0.61, "main.txt", ["vctrl"])
     # with the logic, both runs step at up to 33 ps
-    assert f"tran 33p {loop.logic_stop(SLOW):.6e}" in slow and "300 MHz, 60% input" in slow
+    assert f"tran 33p {loop.logic_limit(SLOW):.6e}" in slow and "300 MHz, 60% input" in slow
 
 
 STATES = {"vctrl": 0.6, "vc1": 0.7, "xdll.xline.n3": 0.1, "xdll.p4": 0.01, "pre_s": 0.02, "sel_s": 1.19,
@@ -135,7 +183,7 @@ STATES = {"vctrl": 0.6, "vc1": 0.7, "xdll.xline.n3": 0.1, "xdll.p4": 0.01, "pre_
 
 
 def test_held_deck_starts_from_the_run_state(tmp_path):
-    start = loop.logic_stop(RUN)
+    start = loop.cycle_end(RUN, 80)
     deck = loop.held_deck(fake_env(tmp_path), 1.2, RUN, STATES, start, loop.HELD_CYCLES, RUN.step, "held.txt",
                           ["vctrl", "xdll.p4"])
     assert "+ v(vctrl)=0.6\n" in deck and "+ v(vc1)=0.7\n" in deck and "+ v(xdll.xline.n3)=0.1\n" in deck
@@ -147,14 +195,14 @@ def test_held_deck_starts_from_the_run_state(tmp_path):
     # the next rise comes (1 - STOP_PHASE) T on
     assert times[levels == 0][1] == pytest.approx((1 - loop.STOP_PHASE) * RUN.period, abs=0.01 * PS)
     assert f"tran 33p {loop.HELD_CYCLES * RUN.period:.6e}" in deck and " uic" not in deck
-    slow = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.logic_stop(SLOW), loop.HELD_CYCLES, SLOW.step,
+    slow = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.cycle_end(SLOW, 80), loop.HELD_CYCLES, SLOW.step,
                           "held.txt")
     assert f"tran 66p {loop.HELD_CYCLES * SLOW.period:.6e}" in slow
     assert "echo state xdll.p4 $&final" in deck
 
 
 def test_fine_deck_echoes_nothing(tmp_path):
-    deck = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.held_stop(SLOW), loop.FINE_CYCLES,
+    deck = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.cycle_end(SLOW, 160), loop.FINE_CYCLES,
                           loop.FINE_STEP, "fine.txt")
     assert f"tran 8p {loop.FINE_CYCLES * SLOW.period:.6e}" in deck and "echo state" not in deck
 
@@ -272,6 +320,21 @@ def test_fine_figures_vc1_drift_a_cycle(drift):
         assert figures["vc1_drift"] == pytest.approx(drift, abs=2e-6)
 
 
+def test_fine_figures_leave_out_a_clk_corr_edge_whose_rxo_edge_is_past_the_stop():
+    wave = fine_wave(12, -25)
+    rxo = wave["v(xdll.rxo)"]
+    rises = np.flatnonzero(np.diff((rxo > 0.6).astype(int)) == 1)
+    # the run stops between the last clk_corr edge and its rxo edge
+    end = rises[-1] - 1
+    cut = {name: values[:end] for name, values in wave.items()}
+    assert loop.fine_figures(cut, 1.2, RUN, 10 * PS)["phase_offset_ps"] == pytest.approx(-25, abs=0.5)
+    # an rxo edge missing inside the run still fails
+    gap = wave["v(xdll.rxo)"].copy()
+    gap[rises[5] - 10:rises[5] + int(0.6 * RUN.period / (0.25 * PS))] = 0.0
+    with pytest.raises(loop.BenchError, match="clk_corr against rxo"):
+        loop.fine_figures(wave | {"v(xdll.rxo)": gap}, 1.2, RUN, 10 * PS)
+
+
 def test_fine_figures_without_clk_corr_fail():
     wave = fine_wave(0, 0)
     wave["v(clk_corr)"] = np.zeros_like(wave["time"])
@@ -342,6 +405,24 @@ def test_model_decay_agrees_with_itself_and_not_with_a_faster_loop():
     assert decay_agreement_pct(faster, model, 0.0)["error_pct"] > 20
 
 
+def test_model_comparison_from_the_run_first_error():
+    params = lock_params()
+    band, _, _ = loop.corner_plan(params, RUN)
+    model = loop.model_decay(params, band, RUN, -200 * PS, 40)
+    figures, modelled = loop.model_comparison(params, band, RUN, model - 15 * PS, -15 * PS, False)
+    assert figures["model_err_pct"] < 1 and modelled[0] == pytest.approx(-200 * PS, abs=1 * PS)
+    # a start past the model's window fails the bench, and after a retry only the comparison
+    far = np.full(40, -5e-9)
+    with pytest.raises(loop.BenchError, match="no vctrl"):
+        loop.model_comparison(params, band, RUN, far, 0.0, False)
+    assert loop.model_comparison(params, band, RUN, far, 0.0, True) == ({}, None)
+    # a garbled decay gives no figures either way
+    garbled = model.copy()
+    garbled[3] = np.nan
+    figures, _ = loop.model_comparison(params, band, RUN, garbled, 0.0, False)
+    assert "model_err_pct" not in figures
+
+
 def test_decay_tau_of_the_main_loop():
     decay = -70 * PS * 0.9 ** np.arange(37) - 27 * PS
     assert loop.decay_tau(decay, -27 * PS) == pytest.approx(-1 / np.log(0.9), rel=1e-3)
@@ -377,11 +458,11 @@ def test_decay_level_fitted_or_settled():
 
 
 def test_held_figures_over_the_last_cycles():
-    start = loop.logic_stop(RUN)
+    start = loop.cycle_end(RUN, 80)
     errors = np.concatenate((np.full(40, -30 * PS), np.full(20, -8 * PS)))
     wave = edge_wave(errors, [0.6, 0.6])
     # the wave's own edges start at 1 ns; move them onto the held run's reference edges
-    shift = loop.reference_edges(RUN, loop.LOGIC_CYCLES + 1)[-1] - 1e-9
+    shift = loop.reference_edges(RUN, 81)[-1] - 1e-9
     wave["time"] = wave["time"] + shift
     cycles = (wave["time"] - start) / RUN.period
     wave["v(vc1)"] = 0.6 - 0.2e-3 * cycles
@@ -412,6 +493,22 @@ def test_loop_page_shows_both_runs_and_the_commit():
     second = lines.index("     - 300 MHz, 60%")
     assert lines[second + 1:second + 4] == ["     - f904cc5", "     - 1", "     - 48.1"]
     assert "     - 0.0004" in lines[second:second + 12]
+
+
+def test_loop_page_shows_a_retry_and_the_model_at_600_mhz_only():
+    import crossings
+    result = loop_result()
+    result["figures"].update(retries=1, pwcl_cycle=213, main_cycles=219, model_err_pct=12.5, retries_300=0,
+                             pwcl_cycle_300=74, main_300_cycles=80)
+    lines = crossings.report_loop({"slow_cold": result}).splitlines()
+    headings = [heading for heading, _ in crossings.LOOP_COLUMNS]
+    first = lines.index("   * - ``slow_cold``") + 3
+    second = lines.index("     - 300 MHz, 60%") + 2
+    shown = dict(zip(headings, [line.removeprefix("     - ") for line in lines[first:first + len(headings)]]))
+    assert shown["Retries"] == "1" and shown["pwcl_en cycle"] == "213" and shown["Cycles with the logic"] == "219"
+    assert shown["Model error (%)"] == "12.5"
+    shown = dict(zip(headings, [line.removeprefix("     - ") for line in lines[second:second + len(headings)]]))
+    assert shown["Retries"] == "0" and shown["pwcl_en cycle"] == "74" and shown["Model error (%)"] == "none"
 
 
 def test_loop_page_lists_a_missed_row():
