@@ -764,14 +764,30 @@ falls, which is why the 300 MHz fast run starts 355 ps off rather than 100 ps.
 A hold on vctrl through preset moved the decay the model is compared on
 (model_err_pct 20.6% against 6.2% at typ) and was taken out.
 
-The loop at slow and cold has no room for a retry
--------------------------------------------------
+The first set pulse after preset is weak at slow and cold
+---------------------------------------------------------
 
-With the node shunts the operating point at slow_cold converges, but the first
-feedback edge arrives 1.5 ns (600 MHz) and 3.1 ns (300 MHz) late, early is never
-flagged, and the logic retries at cycle 25. The 80 cycles with the logic leave no
-room for the retry, so pwcl_en never rises and the run gives no figures. Not
-fixed: the run with the logic could end on pwcl_en instead of a fixed count.
+At slow_cold the 600 MHz run's first acquisition failed. In a hand deck at a
+10 ps step, pgen's pmos stack node sits at 0.20 V before the first pulse after
+preset (its operating-point level) against 0.57 V before later ones, so the
+first p8 peaks at 0.98 V instead of 1.06 V and htd's output hangs between 0.6
+and 0.8 V for about 250 ps. The first feedback edge reaches the detector 209 ps
+later than the ones after it, 71 ps after the first gated reference edge
+although the run starts 100 ps fast, and early was flagged only through a race
+in start_ctl's early flip-flop. At the loop bench's 33 ps step that set pulse is
+lost, early is not flagged and the logic retries at cycle 25. The retry
+presets to vpreset and locks (hand-off at cycle 97, pwcl_en at 129). The run
+with the logic now stops six cycles after pwcl_en, up to 400 cycles, so the
+retry is recorded. Not checked: the band search decides on the same first
+edge, so at slow and cold it may keep a band one step fast.
+
+The phase error lost its last pair at slow and cold
+---------------------------------------------------
+
+The receiver takes about 0.26 ns at slow_cold, longer than the 0.15 T at which
+each run stops, so the fine cycles' last clk_corr edge came before the stop and
+its rxo edge after it, and the phase error failed on an unpaired edge. That
+edge is now left out.
 
 The paths deck had lost fb_rep's load
 -------------------------------------
