@@ -275,6 +275,43 @@ proc stage {n x0 keepers} {
     rect m6 [expr {$x0 + 3.17}] $ya [expr {$x0 + 4.81}] $yb
 }
 
+# Squarer at x0 between tap 4 and stage 5: two inverters on the rails, each drawn like the
+# stage's inverter (two fingers around a shared drain), wired in on the line's Metal2 track.
+proc squarer {x0 width} {
+    global top_n bottom_p track_y out_y rail_a rail_vdd sq_size
+    set vss_low [mid $rail_a]
+    set vdd_y [mid $rail_vdd]
+    foreach name {a b} offset {0.0 2.6} {
+        set gate_x [expr {$x0 + $offset + 0.4}]
+        set drain_x [expr {$x0 + $offset + 1.255}]
+        lassign $sq_size($name) wp wn
+        mos xsq${name}_p sg13_lv_pmos $drain_x $bottom_p [expr {$wp / 2.0}] 0.13 2 b
+        mos xsq${name}_n sg13_lv_nmos $drain_x [expr {$top_n - $wn / 2.0}] [expr {$wn / 2.0}] 0.13 2 t
+
+        # gates
+        rect m1 [expr {$gate_x - 0.08}] [expr {$top_n + 0.14}] [expr {$drain_x - 0.125}] [expr {$top_n + 0.3}]
+        rect m1 [expr {$gate_x - 0.08}] [expr {$bottom_p - 0.3}] [expr {$drain_x - 0.125}] [expr {$bottom_p - 0.14}]
+        rect m1 [expr {$gate_x - 0.08}] [expr {$top_n + 0.14}] [expr {$gate_x + 0.08}] [expr {$bottom_p - 0.14}]
+        via 1 $gate_x $track_y
+
+        # drains
+        set drain_n [expr {$top_n - 0.3}]
+        set drain_p [expr {$bottom_p + 0.3}]
+        rect m2 [expr {$drain_x - 0.1}] $drain_n [expr {$drain_x + 0.1}] $drain_p
+        via 1 $drain_x $drain_n {0.26 0.3}
+        via 1 $drain_x $drain_p {0.26 0.3}
+
+        # sources to the rails
+        foreach x {-0.51 0.51} {
+            rect m1 [expr {$drain_x + $x - 0.13}] $vss_low [expr {$drain_x + $x + 0.13}] [expr {$top_n - 0.1}]
+            rect m1 [expr {$drain_x + $x - 0.13}] [expr {$bottom_p + 0.1}] [expr {$drain_x + $x + 0.13}] $vdd_y
+        }
+    }
+    # a's drain to b's gate, b's drain on to the next stage's gate column
+    rect m2 [expr {$x0 + 1.155}] [expr {$track_y - 0.1}] [expr {$x0 + 3.1}] [expr {$track_y + 0.1}]
+    rect m2 [expr {$x0 + 3.755}] [expr {$track_y - 0.1}] [expr {$x0 + $width + 0.4}] [expr {$track_y + 0.1}]
+}
+
 proc pin {name layer x y} {
     box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
     label $name c $layer
@@ -284,15 +321,15 @@ proc pin {name layer x y} {
 }
 
 # Trimmed cell at x0, its input taken from the Metal3 line at in_y. M4 (14 um) is drawn
-# as four 3.5 um fingers so that it fits below the cell's own well; netgen adds the
+# as four fingers so that it fits below the cell's own well; netgen adds the
 # widths of parallel fingers.
 proc tcell {name x0 in_y out} {
-    global rail_a rail_vdd
+    global rail_a rail_vdd tc_m4_w
     set vss_low [mid $rail_a]
     set vdd_y [mid $rail_vdd]
     set t 4.25
     set p 5.2
-    mos ${name}_m4 sg13_lv_nmos [expr {$x0 + 1.5}] [expr {$t - 3.5}] 3.5 0.13 4 t
+    mos ${name}_m4 sg13_lv_nmos [expr {$x0 + 1.5}] [expr {$t - $tc_m4_w}] $tc_m4_w 0.13 4 t
     mos ${name}_m3 sg13_lv_nmos [expr {$x0 + 3.4}] [expr {$t - 0.4}] 0.4 0.3 1 t
     mos ${name}_m2 sg13_lv_nmos [expr {$x0 + 4.9}] [expr {$t - 3.5}] 3.5 0.13 2 t
     mos ${name}_m6 sg13_lv_nmos [expr {$x0 + 6.5}] [expr {$t - 0.6}] 0.6 0.13 1 t
@@ -302,7 +339,8 @@ proc tcell {name x0 in_y out} {
     welltap [expr {$x0 + 4.5}] [expr {$x0 + 7.15}] $vdd_y
 
     # vss and vdd
-    foreach x {0.48 1.5 2.52 3.74 6.245} top {1.0 1.0 1.0 4.0 3.8} {
+    set m4_low [expr {$t - $tc_m4_w + 0.25}]
+    foreach x {0.48 1.5 2.52 3.74 6.245} top [list $m4_low $m4_low $m4_low 4.0 3.8] {
         rect m1 [expr {$x0 + $x - 0.13}] $vss_low [expr {$x0 + $x + 0.13}] $top
     }
     foreach x {4.645 6.5} {
@@ -354,21 +392,32 @@ load vcdl -silent
 tech unlock *
 units microns
 
+# squarer widths, p and n in um (see spice/vcdl.sp)
+array set sq_size {a {1.0 2.4} b {2.4 1.2}}
+set sq_width 5.2
+
+# the second half of the row starts after the squarer
 set stages 8
-for {set i 1} {$i <= $stages} {incr i} {
-    stage $i [expr {($i - 1) * $pitch}] [expr {$i % 2}]
+proc stage_x {i} {
+    global pitch sq_width
+    return [expr {($i - 1) * $pitch + ($i > 4 ? $sq_width : 0.0)}]
 }
+for {set i 1} {$i <= $stages} {incr i} {
+    stage $i [stage_x $i] [expr {$i % 2}]
+}
+squarer [expr {4 * $pitch}] $sq_width
 set left -0.5
-set line_end [expr {$stages * $pitch}]
+set line_end [expr {[stage_x $stages] + $pitch}]
 
 # taps out to the lower edge
 foreach stage {4 8} name {t4 t8} {
-    set x [expr {($stage - 1) * $pitch + 15.0}]
+    set x [expr {[stage_x $stage] + 15.0}]
     rect m2 [expr {$x - 0.1}] 0.0 [expr {$x + 0.1}] $track_y
     pin $name metal2 $x 0.1
 }
 
-# trimmed cells, fed from tap 8 on Metal3
+# trimmed cells, fed from tap 8 on Metal3; M4's finger width (see xschem/tcell.sch)
+set tc_m4_w 3.5
 set cells_x [expr {$line_end + 0.5}]
 set in_y 4.65
 tcell xtc $cells_x $in_y tc

@@ -10,7 +10,15 @@ x1 in n1 vctrl b0 b1 b2 vdd vss dstagek
 x2 n1 n2 vctrl b0 b1 b2 vdd vss dstage
 x3 n2 n3 vctrl b0 b1 b2 vdd vss dstagek
 x4 n3 t4 vctrl b0 b1 b2 vdd vss dstage
-x5 t4 n5 vctrl b0 b1 b2 vdd vss dstagek
+
+* squarer: stage 5 gets a sharp edge, as stage 1 gets from the line gate, where tap 4's
+* own ramp made it 1.6 times slower; only the rising edge on tap 4 is timed
+XMsap s4 t4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2 m=1
+XMsan s4 t4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 m=1
+XMsbp t4s s4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1
+XMsbn t4s s4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=1
+
+x5 t4s n5 vctrl b0 b1 b2 vdd vss dstagek
 x6 n5 n6 vctrl b0 b1 b2 vdd vss dstage
 x7 n6 n7 vctrl b0 b1 b2 vdd vss dstagek
 x8 n7 t8 vctrl b0 b1 b2 vdd vss dstage
