@@ -26,14 +26,14 @@ C {lab_pin.sym} -60 0 0 1 {name=l9 sig_type=std_logic lab=in}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=Md1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -60 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 -90 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=Md1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=Md1n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 60 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 90 0 0 {name=l13 sig_type=std_logic lab=vss}
 N 300 -60 300 0 {}
 N 300 0 300 60 {}
 N 340 -30 340 0 {}
 N 340 0 340 30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -60 0 0 {name=Md2p l=0.17u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -60 0 0 {name=Md2p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -60 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -90 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=Md2n l=0.17u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -48,7 +48,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=Md3p l=0.13u w=0.8u ng=1 m=1 mo
 C {lab_pin.sym} 820 -60 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -90 0 0 {name=l19 sig_type=std_logic lab=vdd}
 T {wide p, early end} 780 -138 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=Md3n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=Md3n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 60 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 90 0 0 {name=l21 sig_type=std_logic lab=vss}
 N 780 -60 780 0 {}
