@@ -76,6 +76,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M10 l=0.13u w=1.0u ng=1 m=1 mo
 C {lab_pin.sym} 1320 100 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 130 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {d3 ends the pulse} 1280 148 0 0 0.18 0.18 {}
+T {wide n: re-arms within a short low phase} 300 108 0 0 0.18 0.18 {}
+T {wide p: re-arms fast} 540 -138 0 0 0.18 0.18 {}
+T {wide n: re-arms fast} 780 108 0 0 0.18 0.18 {}
 N 1120 -30 1120 30 {}
 N 1120 30 1120 70 {}
 N 1120 30 1320 30 {}
