@@ -393,7 +393,7 @@ tech unlock *
 units microns
 
 # squarer widths, p and n in um (see spice/vcdl.sp)
-array set sq_size {a {1.0 2.4} b {2.4 1.2}}
+array set sq_size {a {1.6 1.6} b {2.4 1.2}}
 set sq_width 5.2
 
 # the second half of the row starts after the squarer

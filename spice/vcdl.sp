@@ -12,9 +12,12 @@ x3 n2 n3 vctrl b0 b1 b2 vdd vss dstagek
 x4 n3 t4 vctrl b0 b1 b2 vdd vss dstage
 
 * squarer: stage 5 gets a sharp edge, as stage 1 gets from the line gate, where tap 4's
-* own ramp made it 1.6 times slower; only the rising edge on tap 4 is timed
-XMsap s4 t4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2 m=1
-XMsan s4 t4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 m=1
+* own ramp made it 1.6 times slower; only the rising edge on tap 4 is timed.
+* The first inverter is balanced: an n-heavy one tripped early on tap 4's rise but late
+* on its fall, and the stretched high phase left a 40% low phase to die in the second
+* half at 300 MHz fast. The second is p-heavy for a sharp rise into stage 5.
+XMsap s4 t4 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 m=1
+XMsan s4 t4 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 m=1
 XMsbp t4s s4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1
 XMsbn t4s s4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 m=1
 

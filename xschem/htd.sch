@@ -104,7 +104,7 @@ N 600 250 560 250 {}
 C {lab_pin.sym} 560 250 0 1 {name=l45 sig_type=std_logic lab=out}
 N 640 250 680 250 {}
 C {lab_pin.sym} 680 250 0 0 {name=l46 sig_type=std_logic lab=xb}
-T {Hold-off: copies of the line gate, three and a half line stages and the squaring inverter, T/2 - d/2 in lock} -560 380 0 0 0.3 0.3 {}
+T {Hold-off: copies of the line gate and two line stages, then two stages at double drive; 0.35 T (600 MHz, slow) to 0.41 T (300 MHz, fast) in lock} -560 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=Mtp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 440 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 410 0 0 {name=l48 sig_type=std_logic lab=out}
@@ -169,15 +169,15 @@ N 1100 530 1100 620 {}
 N 1100 620 1060 620 {}
 C {sg13g2_pr/cap_cmim.sym} 100 730 0 0 {name=Cw0 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 760 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {route of the line} 120 725 0 0 0.2 0.2 {}
+T {route of a drawn line stage} 120 725 0 0 0.2 0.2 {}
 N 100 500 100 700 {}
-C {sg13g2_pr/cap_cmim.sym} 360 730 0 0 {name=Cw1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 730 0 0 {name=Cw1 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 760 0 0 {name=l84 sig_type=std_logic lab=vss}
 N 360 500 360 700 {}
-C {sg13g2_pr/cap_cmim.sym} 600 730 0 0 {name=Cw2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 730 0 0 {name=Cw2 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 760 0 0 {name=l85 sig_type=std_logic lab=vss}
 N 600 500 600 700 {}
-C {sg13g2_pr/cap_cmim.sym} 860 730 0 0 {name=Cw3 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 730 0 0 {name=Cw3 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 760 0 0 {name=l86 sig_type=std_logic lab=vss}
 N 860 620 860 700 {}
 C {lab_pin.sym} 100 500 0 0 {name=l87 sig_type=std_logic lab=c0}
@@ -185,16 +185,16 @@ C {lab_pin.sym} 360 500 0 0 {name=l88 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 600 500 0 0 {name=l89 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 860 500 0 0 {name=l90 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 1100 530 0 0 {name=l91 sig_type=std_logic lab=c4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 420 0 0 {name=Mqp1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 420 0 0 {name=Mqp1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 420 0 0 {name=l92 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 390 0 0 {name=l93 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 520 0 0 {name=Mqp2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 520 0 0 {name=Mqp2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 520 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 520 0 0 {name=l95 sig_type=std_logic lab=force}
 T {force disarms the set} 1220 442 0 0 0.18 0.18 {}
-T {wide pair: k rises fast,
-so a set just after
-the hold-off is kept} 1300 300 0 0 0.18 0.18 {}
+T {p-heavy pair: k rises early
+on the slow c4 edge, so a set
+just after the hold-off is kept} 1300 300 0 0 0.18 0.18 {}
 N 1260 450 1260 490 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 660 0 0 {name=Mqn1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 660 0 0 {name=l96 sig_type=std_logic lab=vss}
@@ -214,3 +214,13 @@ N 1180 420 1220 420 {}
 N 1180 530 1180 660 {}
 N 1180 660 1220 660 {}
 C {lab_pin.sym} 1400 590 0 0 {name=l101 sig_type=std_logic lab=k}
+C {xschem/dstage.sym} 720 620 0 0 {name=x3b}
+C {lab_pin.sym} 640 620 0 0 {name=l102 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 800 620 0 1 {name=l103 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 680 680 0 0 {name=l104 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 707 680 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 733 680 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 680 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 560 0 0 {name=l108 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 560 0 1 {name=l109 sig_type=std_logic lab=vss}
+T {band loads off: double drive} 680 690 0 0 0.2 0.2 {}
