@@ -13,7 +13,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Map l=0.13u w=1.0u ng=1 m=1 model
 C {lab_pin.sym} 20 -60 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -90 0 0 {name=l6 sig_type=std_logic lab=vdd}
 T {small p keeps the tap load low} -20 -138 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Man l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Man l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 60 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 90 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {n-heavy, trips early on a slow tap} -20 108 0 0 0.18 0.18 {}
@@ -23,7 +23,7 @@ N 20 -30 20 0 {}
 N 20 0 20 30 {}
 N -20 0 -60 0 {}
 C {lab_pin.sym} -60 0 0 1 {name=l9 sig_type=std_logic lab=in}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=Md1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=Md1p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -60 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 -90 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=Md1n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -36,7 +36,7 @@ N 340 0 340 30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -60 0 0 {name=Md2p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -60 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -90 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=Md2n l=0.17u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=Md2n l=0.17u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 60 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 90 0 0 {name=l17 sig_type=std_logic lab=vss}
 T {l=0.17 sets the pulse width} 540 108 0 0 0.18 0.18 {}
@@ -44,7 +44,7 @@ N 540 -60 540 0 {}
 N 540 0 540 60 {}
 N 580 -30 580 0 {}
 N 580 0 580 30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=Md3p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=Md3p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -60 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -90 0 0 {name=l19 sig_type=std_logic lab=vdd}
 T {wide p, early end} 780 -138 0 0 0.18 0.18 {}
@@ -76,7 +76,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M10 l=0.13u w=1.0u ng=1 m=1 mo
 C {lab_pin.sym} 1320 100 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 130 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {d3 ends the pulse} 1280 148 0 0 0.18 0.18 {}
-T {wide n: re-arms within a short low phase} 300 108 0 0 0.18 0.18 {}
+T {wide n: re-arms within a short low gap} 300 108 0 0 0.18 0.18 {}
 T {wide p: re-arms fast} 540 -138 0 0 0.18 0.18 {}
 T {wide n: re-arms fast} 780 108 0 0 0.18 0.18 {}
 N 1120 -30 1120 30 {}

@@ -29,6 +29,13 @@ Cwp p vss 5f
 vfrc force 0 {vdd}
 xhtd p vss force vctrl b0 b1 b2 corr vdd vss htd
 
+* re-arm: a 250 ps low gap at 600 MHz with the trimmed cell's slow fall, as a stretched
+* line pulse leaves it at slow
+vgap gap 0 pulse({vdd} 0 8.5n 150p 40p 155p {1/600e6})
+xpgg gap pg vdd vss pgen
+Cwpg pg vss 5f
+xhtdg pg vss force vctrl b0 b1 b2 corrg vdd vss htd
+
 .control
 let min_width = 1
 let max_width = 0
@@ -64,6 +71,14 @@ foreach band 0 7
     if tedge > 0
       meas tran delay trig v(tap) val=$&half rise=1 td=8.3n targ v(p) val=$&half rise=1 td=8.3n
       meas tran width trig v(p) val=$&half rise=1 td=8.3n targ v(p) val=$&half fall=1 td=8.3n
+    end
+    let gap_peak = -1
+    let gap_width = -1
+    meas tran gap_peak max v(pg) from=10.2n to=12.5n
+    meas tran gap_width trig v(pg) val=$&half rise=1 td=10.2n targ v(pg) val=$&half fall=1 td=10.2n
+    if gap_peak < 0.8*vddv or gap_width < 60p
+      echo "error: short gap left a runt, band $band, vctrl $vname: peak $&gap_peak V"
+      let failed = failed + 1
     end
     if tedge < 0 or delay < 0 or width < 0
       echo "error: no pulse, band $band, vctrl $vname"
