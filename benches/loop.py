@@ -29,6 +29,7 @@ class Run:
     step: float
     suffix: str = ""
     logic_step: float = 33e-12
+    held_cycles: int = 80
 
     @property
     def period(self):
@@ -42,7 +43,9 @@ class Run:
 # The specification's rows at 600 MHz; the project's own rows at 300 MHz, at 50 steps a cycle too
 # once the logic is held. The set pulses are about 70 ps wide at fast, and at a 66 ps step the first
 # one after preset was lost (fast, 300 MHz), so every run with the logic steps at up to 33 ps.
-RUNS = {"600": Run(600e6, 0.30, 33e-12), "300": Run(300e6, 0.60, 66e-12, "_300")}
+# At fast the 600 MHz decay took 30.6 to 35.3 cycles a time constant with the squarer in the line,
+# so that run holds 110 cycles and reads its duty up to 40 cycles a constant after pwcl_en.
+RUNS = {"600": Run(600e6, 0.30, 33e-12, held_cycles=110), "300": Run(300e6, 0.60, 66e-12, "_300")}
 
 EDGE = 50e-12
 # preset clears start_ctl and the detectors until RELEASE, before the first reference edge and
@@ -56,11 +59,9 @@ PRESET_ERROR = 100e-12
 # with the logic stops AFTER_PWCL cycles after pwcl_en (cycle 80). A first attempt that fails, as at
 # slow and cold, is retried from a new preset, so the run goes on up to LOGIC_LIMIT cycles and fails
 # without pwcl_en by then. The run with the outputs held goes on to three main-loop time constants
-# past pwcl_en before the fine cycles. The typical corner's decay took 26.2 cycles a time constant
-# in CI, where 60 held cycles left its duty unread, so 80 cover up to 30.
+# past pwcl_en before the fine cycles (each run's held_cycles).
 AFTER_PWCL = 6
 LOGIC_LIMIT = 400
-HELD_CYCLES = 80
 FINE_CYCLES = 10
 FINE_STEP = 8e-12
 # each run stops with the reference high, where the next one's source can pick it up
@@ -144,7 +145,7 @@ def logic_stopped(run, stop, pwcl):
 
 
 def held_end(run, start):
-    return start + HELD_CYCLES * run.period
+    return start + run.held_cycles * run.period
 
 
 # decks
@@ -662,10 +663,10 @@ def run_loop(env, params, folder, run, names):
     # held, at the main step
     deck = f"{name}_held"
     kept = [node for node in names if node not in LOGIC_ONLY]
-    (folder / f"{deck}.sp").write_text(held_deck(env, vdd, run, states, start, HELD_CYCLES, run.step,
+    (folder / f"{deck}.sp").write_text(held_deck(env, vdd, run, states, start, run.held_cycles, run.step,
                                                  f"{deck}.txt", kept))
     log, seconds = run_ngspice(folder / f"{deck}.sp", folder / f"{deck}.log")
-    figures.update(held_cycles=HELD_CYCLES, held_minutes=seconds / 60, held_cpu_minutes=cpu_minutes(deck))
+    figures.update(held_cycles=run.held_cycles, held_minutes=seconds / 60, held_cpu_minutes=cpu_minutes(deck))
     held = read_run(folder / f"{deck}.txt", start)
     figures.update(held_figures(held, vdd, run))
     states = final_states(log, kept)

@@ -55,7 +55,7 @@ def test_runs_stop_at_the_same_phase():
         for stop in (start, loop.held_end(run, start), loop.logic_limit(run)):
             phase = (stop - loop.FIRST_EDGE) / run.period % 1
             assert phase == pytest.approx(loop.STOP_PHASE, abs=1e-6)
-    assert loop.held_end(SLOW, 1e-6) - 1e-6 == pytest.approx(loop.HELD_CYCLES / 300e6)
+    assert loop.held_end(SLOW, 1e-6) - 1e-6 == pytest.approx(SLOW.held_cycles / 300e6)
 
 
 @pytest.mark.parametrize("run", loop.RUNS.values())
@@ -184,7 +184,7 @@ STATES = {"vctrl": 0.6, "vc1": 0.7, "xdll.xline.n3": 0.1, "xdll.p4": 0.01, "pre_
 
 def test_held_deck_starts_from_the_run_state(tmp_path):
     start = loop.cycle_end(RUN, 80)
-    deck = loop.held_deck(fake_env(tmp_path), 1.2, RUN, STATES, start, loop.HELD_CYCLES, RUN.step, "held.txt",
+    deck = loop.held_deck(fake_env(tmp_path), 1.2, RUN, STATES, start, RUN.held_cycles, RUN.step, "held.txt",
                           ["vctrl", "xdll.p4"])
     assert "+ v(vctrl)=0.6\n" in deck and "+ v(vc1)=0.7\n" in deck and "+ v(xdll.xline.n3)=0.1\n" in deck
     # the logic's outputs are held at their levels, not set as initial conditions
@@ -194,10 +194,10 @@ def test_held_deck_starts_from_the_run_state(tmp_path):
     assert levels[0] == pytest.approx(1.2)
     # the next rise comes (1 - STOP_PHASE) T on
     assert times[levels == 0][1] == pytest.approx((1 - loop.STOP_PHASE) * RUN.period, abs=0.01 * PS)
-    assert f"tran 33p {loop.HELD_CYCLES * RUN.period:.6e}" in deck and " uic" not in deck
-    slow = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.cycle_end(SLOW, 80), loop.HELD_CYCLES, SLOW.step,
+    assert f"tran 33p {RUN.held_cycles * RUN.period:.6e}" in deck and " uic" not in deck
+    slow = loop.held_deck(fake_env(tmp_path), 1.2, SLOW, STATES, loop.cycle_end(SLOW, 80), SLOW.held_cycles, SLOW.step,
                           "held.txt")
-    assert f"tran 66p {loop.HELD_CYCLES * SLOW.period:.6e}" in slow
+    assert f"tran 66p {SLOW.held_cycles * SLOW.period:.6e}" in slow
     assert "echo state xdll.p4 $&final" in deck
 
 
