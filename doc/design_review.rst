@@ -314,11 +314,14 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        (D1 - D2) falls with d and drops below the trimmed cell's shortest delay.
        dpump's own rest point is 2% off at fast.
      - breaks duty over 300 to 600 MHz
-     - The halves are made equal, the trimmed cell covers the loop's rest point
-       with 30% margin each side at both lock points, dpump rests within 0.5%
-       of its input, and the model takes the cell and paths at each frequency.
-     - loop bench at 300 MHz (project rows); tcell bench at both lock points;
-       dpump leaf bench; model bench ``model.duty_err_300_pct``
+     - A squarer between tap 4 and stage 5 gives stage 5 the sharp edge that
+       stage 1 gets from the line gate, and the hold-off replica copies it. The
+       trimmed cell is to cover the loop's rest point with 30% margin each side
+       at both lock points, dpump to rest within 0.5% of its input, and the
+       model takes the cell and paths at each frequency.
+     - loop bench at 300 MHz (project rows, ``loop.trim_reach_300``); model
+       bench ``model.duty_err_300_pct``; the rest-point check and dpump's rest
+       are pending
    * - DR-28
      - The phase error was read between the detector's inputs, where the loop
        removes it. Between rxo and clk_corr, the specification's quantity, it
@@ -327,7 +330,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - phase_error read in the wrong place
      - ``loop.phase_err_ps`` is clk_corr against rxo, with the detector's offset
        printed beside it, and the two paths' loads are matched.
-     - loop bench ``loop.phase_err_ps`` and ``loop.phase_det_ps``; path deck
+     - loop bench ``loop.phase_err_ps`` and ``loop.phase_det_ps``; paths bench
+       ``paths.mismatch_ps`` (row path_match)
    * - DR-29
      - Reset left preset low and outgate's flip-flop uncleared, so a runt or a
        stuck-high output could leave the core through reset or before the first

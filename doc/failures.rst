@@ -795,3 +795,37 @@ The paths deck had lost fb_rep's load
 benches/paths.py copied the core's wire loads and had lost fb_rep's 12 fF. It
 now reads every Rw and Cw of spice/dll_core.sp and spice/pwcl.sp, which moved
 the set path from 142 to 154 ps at slow and line_margin from 10.99% to 10.13%.
+
+The pulse generator could not re-arm in a short low phase
+---------------------------------------------------------
+
+At 600 MHz slow the line stretches its pulse (line_g 61% high, tap 8 66%), so
+the trimmed cell's output was low for only 276 ps. pgen's delay chain could not
+re-arm in that gap, the set pulse was a 0.4 V runt, htd's xb was pulled only to
+0.65 V and clk_corr stopped rising. The chain's falling-input side is now wider
+(1.2, 1.5 and 1.2 um) and its pulse side was widened to match. The pgen bench
+gained a 250 ps low-gap case, where the old generator gives a 0.31 V runt and
+fails and the new one gives 1.21 V and 191 ps (commit 16a297e). The line still
+carries about 0.64 T at slow, and the set pulse now reaches 187 to 225 ps there.
+
+An n-heavy squarer stretched the line's high phase
+--------------------------------------------------
+
+The first squarer inverter (P 1.0/N 2.4 um) tripped early on tap 4's rise and
+late on its fall. At 300 MHz fast with a 60% input the line's low phase died
+before the loop delay reached a period, and the duty at vmid was 52.5%. The
+first inverter is now balanced (P 1.6/N 1.6 um) and the line locks there with
+49.7% at vmid (hand deck, extracted line).
+
+htd's hold-off replica did not follow the drawn line
+----------------------------------------------------
+
+The replica's nodes carried 3.8 fF against 8 to 9 fF on the extracted line, its
+half stage was worth 0.65 of a stage and its k inverter took 118 to 135 ps on a
+slow ramp. The hold-off after clk_corr falls ran 0.33 T at 600 MHz slow and 0.46
+to 0.49 T at 300 MHz fast, where it ate the set pulse arriving 0.45 T after the
+fall. The replica nodes now carry 8.6 fF, the third stage has an unloaded copy
+in parallel and the k inverter is p-heavy. Hand decks at lock give 0.35 T at
+600 MHz slow and 0.41 T at 300 MHz fast, with every set pulse taken. A weak k
+pull-down moved the duty to 52.9%, and doubling two stages with a 15 fF route
+left the hold-off at 0.38 T, under 0.4 T, so neither was kept.
