@@ -693,7 +693,12 @@ and reached vctrl as extra up charge each cycle, a detector offset of -24 to
 inverter, as on the down side, and the worst offset is -8.7 to -14.9 ps (pfd
 bench, schematic, commit 69b1b77, branch phase). It is not merged: in the 600 MHz loop
 run at fast it moved the duty at rest from 48.42% to 47.94%, over the
-specification's 2%, with the trimmed cell at its floor (loop bench, commit 52fc084). Driving it later (two inverters after up, or up gated by the
+specification's 2%, with the trimmed cell at its floor (loop bench, commit 52fc084). Tried
+again with the squarer in the line (branch cp2 on 7ac19e3's circuits), it met
+every 600 MHz row at slow (phase error 10.4 ps, model_err 17.4%) and the pfd
+bench's worst offset was -14.9 ps, but the 300 MHz decay at slow slowed to 31.7
+cycles a time constant, so the duty there was still unread 91.8 cycles after
+pwcl_en. The change stays out of the product for now. Driving it later (two inverters after up, or up gated by the
 inverted upb) moved the zero to +15 ps and past +30 ps. What remains, at band 5
 and high vctrl, is a fixed charge that swings with vctrl.
 

@@ -17,7 +17,7 @@ search, lock and loss of lock, the hand-off and a register block.
 ref_in -> rx -+-> gmux (matched) -> start_ctl ------------------> pfd ref
               |                                    pfd fb <----- start_ctl (matched gate) <- gmux <-+
               |                    pfd -> cp -> vctrl (cap_cmim) -> every stage                     |
-              +-> start_ctl -> dstage x8 (band b[2:0])                                               |
+              +-> start_ctl -> dstage x4 -> squarer -> dstage x4 (band b[2:0])                       |
                    ^ cleared by tap 4 | tap 4   | tap 8                                              |
                                  pgen          tcell (vc1) -> pgen -> htd -> clk_corr --------- in 1 |
                                   +--------------------------------> ^                               |
@@ -230,12 +230,15 @@ far too short for the pump's clamp to pull vctrl to vpreset. dpump clamps vc1 to
 vmid until pwcl_en, so the acquisition runs at vmid and the duty loop starts
 from there once the output is open.
 
-A run has three parts. The logic runs for 80 reference cycles at up to 33 ps a
-step: the preset error decays, the logic hands off to clk_corr near cycle 42,
-opens the output near cycle 66 and sets pwcl_en near cycle 74. From every
-node's last state, 80 more cycles go on with the logic's outputs held (33 ps a
-step at 600 MHz, 66 ps at 300 MHz), and then ten cycles at an 8 ps step, from
-which the phase error, jitter and power are read. The decks carry a 1 TOhm
+A run has three parts. The logic runs at up to 33 ps a step until six
+reference cycles after pwcl_en rises, and 400 cycles at most: the preset error
+decays, the logic hands off to clk_corr near cycle 42, opens the output near
+cycle 66 and sets pwcl_en near cycle 74, so the run stops near cycle 80 unless a
+first acquisition fails and the logic retries. From every node's last state,
+the run goes on with the logic's outputs held (110 cycles at 33 ps a step at
+600 MHz, 80 cycles at 66 ps at 300 MHz), and then ten cycles at an 8 ps step,
+from which the phase error, jitter and power are read. A run with no pwcl_en
+by cycle 400 fails. The decks carry a 1 TOhm
 shunt on every node (`option rshunt`), since stack nodes between off devices
 hold only leakage and left the solver singular at slow and cold.
 
@@ -288,6 +291,14 @@ width, M1 and M2 by 1.33) and the line drawn again at the same pitch. Routes fro
 around it are still estimates, capacitors named `Cw*` (0.2 fF per um of
 expected route plus 1 fF a fanout) in `spice/dll_core.sp` and `spice/pwcl.sp`,
 and the same values stand in the benches' own decks (`runner.LINE_ROUTES`).
+
+Stage 1 takes line_g's sharp edge, while stage 5 took tap 4's slow ramp, so
+the second half of the line ran up to 206 ps slower than the first and the
+trimmed cell could not reach the duty at 300 MHz. A squarer (two inverters,
+P 1.6/N 1.6 um and P 2.4/N 1.2 um) between tap 4 and stage 5 gives stage 5 a
+sharp edge as well, and htd's hold-off replica copies it. At the hand-off gmux
+takes both of its enables from one flip-flop, clocked while both inputs are
+low, so the two enables can never disagree when sel_corr moves at that edge.
 
 The odd stages rest high while the line rests low, so their band capacitors'
 bottom plates would leak to ground and load the stage once on the first edge
