@@ -47,7 +47,7 @@ ends SIGNOFF OPEN for the whole loop (`signoff/dll.toml`), with every unmet or
 unbuilt row in `signoff/pending`, and SIGNOFF PASS for the drawn line
 alone (`signoff/vcdl.toml`).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 5b24be7
+Every figure below comes from `.ci/run` on a clean clone of commit efc892c
 (shared/ beside it, an empty HOME, nothing else running). The line is simulated
 from the extraction of its layout (capacitance only) in every bench that uses
 it; the other blocks are schematics, with estimated wire loads on the routes
@@ -58,20 +58,20 @@ and power from the ten fine cycles.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_fmax, highest locked frequency (600 MHz or more) | line bench, extracted line | 952.7 MHz | 660.8 MHz | 1306.0 MHz | yes |
-| band_fmin, lowest locked frequency (300 MHz or less) | line bench, extracted line | 136.0 MHz | 89.3 MHz | 214.3 MHz | yes |
-| band_overlap (10% or more) | line bench, extracted line | 80.7% | 76.7% | 83.5% | yes |
+| band_fmax, highest locked frequency (600 MHz or more) | line bench, extracted line | 957.1 MHz | 662.5 MHz | 1337.0 MHz | yes |
+| band_fmin, lowest locked frequency (300 MHz or less) | line bench, extracted line | 143.9 MHz | 94.0 MHz | 226.8 MHz | yes |
+| band_overlap (10% or more) | line bench, extracted line | 80.7% | 77.0% | 83.4% | yes |
 | lock_time, cold start with the search (512 cycles or less) | model | 216 | 248 | 216 | yes |
-| bandwidth over fref, both loops together (0.05 or less) | model | 0.0182 | 0.0197 | 0.0412 | yes |
-| duty_model, 60% input at 300 and 600 MHz (2% or less) | model, each lock point's own measurements | 1.03% | 1.04% | 2.00% | no (fast) |
+| bandwidth over fref, both loops together (0.05 or less) | model | 0.0156 | 0.0184 | 0.0371 | yes |
+| duty_model, 60% input at 300 and 600 MHz (2% or less) | model, each lock point's own measurements | 0.08% | 0.77% | 0.47% | yes |
 | lock_typ, lock_corners (locked) | loop run, 600 MHz | 1 | 1 | 1 | yes |
-| duty at rest (2% or less) | loop run, 600 MHz | 0.44% | 0.79% | 1.07% | yes |
-| phase_error, clk_corr against rxo (50 ps or less) | loop run, 600 MHz | 22.0 ps | 41.5 ps | 20.3 ps | yes |
-| phase error at the detector, for reference | loop run, 600 MHz | 8.1 ps | 26.8 ps | 6.6 ps | |
-| jitter, peak to peak at the buffer (20 ps or less) | loop run, 600 MHz | 2.5 ps | 3.7 ps | 1.6 ps | yes |
-| min_pulse at the hand-off and on the output (40% or more) | loop run, 600 MHz | 48.8% | 47.4% | 48.4% | yes |
-| power at typ (8 mW or less) | loop run, 600 MHz | 3.43 mW | | | yes |
-| model_agreement on the preset error's decay (20% or less) | loop run and model | 13.7% | 23.5% | 21.6% | no (slow, fast) |
+| duty at rest (2% or less) | loop run, 600 MHz | 0.50% | 0.57% | 0.84% | yes |
+| phase_error, clk_corr against rxo (50 ps or less) | loop run, 600 MHz | 9.6 ps | 21.3 ps | 9.9 ps | yes |
+| phase error at the detector, for reference | loop run, 600 MHz | 21.8 ps | 37.1 ps | 19.0 ps | |
+| jitter, peak to peak at the buffer (20 ps or less) | loop run, 600 MHz | 3.1 ps | 1.7 ps | 2.9 ps | yes |
+| min_pulse at the hand-off and on the output (40% or more) | loop run, 600 MHz | 49.0% | 49.1% | 49.2% | yes |
+| power at typ (8 mW or less) | loop run, 600 MHz | 3.53 mW | | | yes |
+| model_agreement on the preset error's decay (20% or less) | loop run and model | 14.5% | 6.1% | 32.5% | no (fast) |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
@@ -81,24 +81,23 @@ with the specification's limits (same CI):
 | Row | typ | slow | fast | Met |
 |---|---|---|---|---|
 | lock_300 | 1 | 1 | 1 | yes |
-| duty_300, duty at rest (2% or less) | 1.25% | 0.70% | 2.42% | no (fast) |
-| phase_error_300, clk_corr against rxo (50 ps or less) | 29.3 ps | 50.1 ps | 20.2 ps | no (slow) |
-| min_pulse_300 (40% or more) | 48.3% | 48.2% | 47.1% | yes |
+| duty_300, duty at rest (2% or less) | 0.31% | 0.10% | 0.41% | yes |
+| phase_error_300, clk_corr against rxo (50 ps or less) | 9.8 ps | 17.3 ps | 0.3 ps | yes |
+| min_pulse_300 (40% or more) | 49.1% | 49.0% | 49.2% | yes |
 
-At 300 MHz the trimmed cell cannot reach the delay that the duty point asks for
-at any corner, since the second half of the line is slower than the first, and
-at slow the phase error carries the detector's own 28.0 ps and the reference
-path's heavier load. Fixes for both, and for the duty pump's rest point, were
-built on branches and not merged, for the reasons that `signoff/pending` and
-`doc/failures.rst` give.
-
-The loop runs hand off at reference cycle 42 and open the output at cycle 66
-at every corner and both frequencies, on the first attempt. At typ the preset
-error of -94.7 ps decays with a time constant of 26.2 cycles against the
-model's 23.1. At slow the run's decay is 13.5 cycles against the model's 17.7
-and at fast 18.5 against 23.6, because the pump moves vctrl further for each
-picosecond of error in the loop than its DC current gives the model
-(`signoff/pending`), so model_agreement is missed at slow and fast.
+With the squarer between tap 4 and stage 5 the trimmed cell reaches the delay
+that the duty point asks for at every corner and both lock points. Both loop
+runs hand off at reference cycle 42, open the output at cycle 66 and set
+pwcl_en at cycle 74 at every corner, on the first attempt. The preset error
+decays with a time constant of 26.8 cycles at typ against the model's 23.4, 21.1
+against 22.5 at slow and 31.6 against 23.8 at fast, where the error falls
+quickly to about -22 ps and then creeps, so model_agreement is missed at fast
+(`signoff/pending`). path_match moved by about 13 ps when the squarer, the pulse
+generator's re-arm and htd's replica were merged, and its cause is not found
+yet. At the crossings (`make crossings-loop`, outside CI, runs of 110232a) the
+loop locks at both frequencies with the duty at rest 49.55 and 49.81% at slow
+and cold and 49.67 and 49.06% at fast and hot at low supply
+(`doc/crossings_loop.rst`).
 
 ![Loop run at the typical corner (.ci/run of 9f61631, before this revision's bench): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
 
@@ -106,22 +105,24 @@ Budgets of the plan held as rows of the project's own configuration (same CI, sc
 
 | Row (budget of the plan) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| reset_path, q (180 ps or less at slow) | htd bench | | 167.6 ps | | yes |
-| line_gate, g (40 ps or less at slow) | htd bench | | 28.0 ps | | yes |
-| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench | 41.7% | 42.7% | 43.6% | yes |
-| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench | 23.1 ps | 10.5 ps | 22.0 ps | yes |
+| reset_path, q (180 ps or less at slow) | htd bench | | 166.9 ps | | yes |
+| line_gate, g (40 ps or less at slow) | htd bench | | 25.6 ps | | yes |
+| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench | 42.1% | 46.0% | 42.9% | yes |
+| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench | 36.0 ps | 27.2 ps | 36.0 ps | yes |
 | lock_hold, lock_release, lock_offset, lock_kept (1, 1, 2, 1) | lockdet bench | 1, 1, 2, 1 | 1, 1, 2, 1 | 1, 1, 2, 1 | yes |
 | lock_edges, slowest edge at a flip-flop pin (60 ps or less) | lockdet bench | 23.9 ps | 30.9 ps | 18.6 ps | yes |
 | detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench | 108.1 ps | 149.3 ps | 80.6 ps | yes |
 | duty_pump_match, dpump mismatch (4% or less) | dpump bench | 0.95% | 1.03% | 1.03% | yes |
-| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.045 to 0.100 | 0.043 to 0.107 | 0.035 to 0.215 | yes |
-| handoff_step, feedback step at the hand-off (30 ps or less) | loop run, 600 MHz | -5.5 ps | 4.5 ps | 3.0 ps | yes |
-| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, extracted line | | 10.1% | | yes |
+| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.038 to 0.083 | 0.044 to 0.100 | 0.042 to 0.193 | yes |
+| handoff_step, feedback step at the hand-off (30 ps or less) | loop run, 600 MHz | 3.4 ps | 3.4 ps | 1.1 ps | yes |
+| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, extracted line | | 10.4% | | yes |
+| handoff_edge, longest gmux output period with sel swept across the edge (150% or less) | gmux bench | 102.2% | 102.2% | 102.2% | yes |
+| path_match, rxo to ref_g less clk_corr to fb_g (10 ps or less) | paths bench | 11.7 ps | 15.1 ps | 8.3 ps | no (typ, slow) |
 
 The model bench also gives the duty loop's gain b at the 600 MHz lock point
-(0.024, 0.031 and 0.031 at typ, slow and fast, against the plan's 0.035 to
-0.04) and the cycles from a cold start to ready (304, 344 and 312). The drawn
-line takes 1396 um2 and carries 321 fF of extracted wiring (`signoff run
+(0.031, 0.0098 and 0.030 at typ, slow and fast, against the plan's 0.035 to
+0.04) and the cycles from a cold start to ready (312, 344 and 312). The drawn
+line takes 1447.4 um2 and carries 326.4 fF of extracted wiring (`signoff run
 signoff/vcdl.toml`); at the crossings slow and cold and fast and hot at low
 supply, the line bench on the extracted line gives 664.1 and 1030 MHz at the
 top and 92.8 and 204.2 MHz at the bottom (`doc/crossings_drawn.rst`, runs of
