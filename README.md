@@ -130,13 +130,12 @@ commit 4915635's tree).
 
 ![Line tuning, typical corner](doc/line_tuning.png)
 
-Run times in that `.ci/run`, eight cores, every bench at once: `make check`
-took 23 minutes 16 seconds of wall time and 126.9 CPU-minutes, inside the
-plan's 45 minutes and the 160 CPU-minutes that CI may use. A 2-core machine
-would need about 64 minutes of CPU a core, inside its 120. The loop bench,
-which runs both frequencies at every corner, is the longest part: its reduced
-block record takes 2.9 to 3.0 CPU-minutes a corner, and each run 3.9 to 6.7
-minutes with the logic, 3.4 to 5.1 held and 0.9 to 1.6 for the fine cycles.
+Run times in that `.ci/run`, eight cores, nothing else running: `make check`
+took 35 minutes 21 seconds of wall time and 201.8 CPU-minutes, over the 160
+CPU-minutes that CI may use, and it ended SIGNOFF FAIL for the loop because the
+planted fault pump_cap_half was not caught (no gain_high item went from pass to
+fail), so make stopped before the line's own sign-off. Both stand in
+`signoff/pending`; this revision's CI is not green.
 
 ## Commands
 
