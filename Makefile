@@ -58,6 +58,11 @@ behavioural:
 crossings: design
 	$(PYTHON) benches/crossings.py
 
+# the loop bench's 300 MHz run at the three corners, outside CI; writes doc/loop_300.rst
+.PHONY: loop-300
+loop-300: design
+	$(PYTHON) benches/loop300.py
+
 # the line bench on the drawn line at two crossings, outside CI; writes doc/crossings_drawn.rst
 .PHONY: crossings-drawn
 crossings-drawn: design

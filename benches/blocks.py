@@ -715,12 +715,14 @@ def search_choice(search, fref, allowance=GATE_AND_SET):
     return passed[-1] if passed else None
 
 
-def measure_blocks(env, reduced=False):
+def measure_blocks(env, reduced=False, frequencies=None):
     """Every block parameter of model.Params at the corner of env, measured in env's folder,
-    at the 600 and 300 MHz lock points. reduced measures only what the loop bench uses: the
-    whole line curve of the band that the search takes at each lock point, with every band's
-    delay at vsearch, which confirms the search."""
-    return measure(env, reduced=reduced, bench="loop" if reduced else "model")
+    at the 600 and 300 MHz lock points, or at those of frequencies (600 MHz always among them).
+    reduced measures only what the loop bench uses: the whole line curve of the band that the
+    search takes at each lock point, with every band's delay at vsearch, which confirms the search."""
+    points = LOCK_POINTS if frequencies is None else tuple(
+        (fref, duty) for fref, duty in LOCK_POINTS if fref in frequencies or fref == LOCK_FREQUENCY)
+    return measure(env, reduced=reduced, bench="loop" if reduced else "model", lock_points=points)
 
 
 def lock_point(record, fref):

@@ -119,7 +119,10 @@ def stem(bench, corner, drawn=False):
 
 def command(bench, corner, drawn=False):
     schematic = [] if drawn else ["--schematic"]
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, *schematic, "--out", str(OUT / stem(bench, corner, drawn))]
+    # CI's configuration runs the loop at 600 MHz alone
+    runs = ["-D", "loop_runs=600 300"] if bench == LOOP_BENCH else []
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, *schematic, *runs,
+            "--out", str(OUT / stem(bench, corner, drawn))]
 
 
 def run(bench, corner, drawn=False):

@@ -736,7 +736,7 @@ def main(arguments):
     from blocks import measure_blocks
 
     started = time.monotonic()
-    record = measure_blocks(env, reduced=True)
+    record = measure_blocks(env, reduced=True, frequencies=[run.fref for run in runs])
     print(f"blocks_minutes = {(time.monotonic() - started) / 60:.2f}", flush=True)
     print(f"blocks_cpu_minutes = {record['run']['cpu_seconds']['total'] / 60:.2f}", flush=True)
     # each run takes the trimmed cell and paths of its own lock point

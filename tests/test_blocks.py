@@ -361,6 +361,19 @@ def test_reduced_record_measures_the_searched_bands(tmp_path, monkeypatch):
     assert Params(record, "typ", 300e6).trim_band == 5
 
 
+def test_loop_record_measures_its_runs_lock_points(tmp_path, monkeypatch):
+    # 600 MHz keeps band 2 and 300 MHz band 5, as above; the 600 MHz point is always measured
+    search = [0.26e-9 + 0.5e-9 * band for band in range(8)]
+    measured = fake_measurements(monkeypatch, search)
+    record = blocks.measure_blocks(corner_env(tmp_path), reduced=True, frequencies=[600e6])
+    assert sorted(measured) == [2]
+    assert [point["fref"] for point in record["lock_points"]] == [600e6]
+    measured.clear()
+    record = blocks.measure_blocks(corner_env(tmp_path), reduced=True, frequencies=[300e6])
+    assert sorted(measured) == [2, 5]
+    assert [point["fref"] for point in record["lock_points"]] == [600e6, 300e6]
+
+
 def test_reduced_record_follows_the_measured_gate_and_set(tmp_path, monkeypatch):
     # band 3 reads 1.58 ns at vsearch, over 600 MHz's period with the 0.13 ns allowed when the
     # bands are picked and under it with the 0.05 ns measured; 300 MHz moves to band 6 likewise

@@ -199,6 +199,12 @@ def test_drawn_command_simulates_the_extraction():
     assert "--schematic" in crossings.command("rx", "slow_cold")
 
 
+def test_loop_command_asks_for_both_runs():
+    loop = crossings.command("loop", "slow_cold", drawn=True)
+    assert loop[loop.index("-D") + 1] == "loop_runs=600 300"
+    assert "-D" not in crossings.command("line", "slow_cold", drawn=True)
+
+
 def test_extracted_line_is_recognised():
     assert crossings.extracted(EXTRACTED, "vcdl")
     assert crossings.extracted("* vcdl, extracted by the project\n", "vcdl")

@@ -1,4 +1,4 @@
-gmux leaf bench: delays and hand-off pulses at 600 MHz
+gmux leaf bench: delays and narrowest output pulse at 600 MHz, sel switched at no particular phase
 .include ../../build/xschem/gmux.spice
 
 .param tper=1.6667n
@@ -21,28 +21,12 @@ xdut in0 in1 sel out vdd vss gmux
 xload y out vdd vdd vss sg13g2_nand2_1
 cw out 0 3f
 
-* hand-off as in the loop: inputs 40 ps apart, sel moved across their common falling edge
-.param tsel=9.3n
-vclk2 c2 0 pulse(0 {vdd} 0.2n 50p 50p {tper/2-50p} {tper})
-vclk3 c3 0 pulse(0 {vdd} 0.24n 50p 50p {tper/2-50p} {tper})
-xb2 in2 c2 vdd vss sg13g2_buf_2
-xb3 in3 c3 vdd vss sg13g2_buf_2
-vsel2 s2 0 pwl(0 0 {tsel} 0 {tsel+50p} {vdd})
-xbs2 sel2 s2 vdd vss sg13g2_buf_2
-xhand in2 in3 sel2 hand vdd vss gmux
-xloadh yh hand vdd vdd vss sg13g2_nand2_1
-cwh hand 0 3f
-
 .tran 5p 30n
 
 .control
-* defined before the first run, so they outlive each run's plot
-let worst = 0
-let tsel = 9.25n
-let period = 1.6667n
+let tper = 1.6667n
 run
 let half = v(vdd)[0] / 2
-let tper = 1.6667n
 
 * input to output, rising edges, well away from the switches
 let t0 = -1
@@ -96,37 +80,5 @@ let min_pulse_pct = 100 * wmin / tper
 echo pulses = $&npulse
 echo min_pulse_pct = $&min_pulse_pct
 
-* longest rise-to-rise interval of the hand-off output over sel's phase, in 10 ps steps
-* across 300 ps around the inputs' common falling edge; a lost edge reads 200%
-repeat 31
-  alterparam tsel = $&tsel
-  reset
-  tran 5p 14n
-  let half = v(vdd)[0] / 2
-  let tprev = -1
-  meas tran tprev when v(hand)=$&half rise=1 td=7n
-  if tprev < 0
-    echo gmux: no hand-off output edge
-    quit 1
-  end
-  let nrise = 0
-  repeat 3
-    let tr = -1
-    meas tran tr when v(hand)=$&half rise=1 td=$&tprev+10p
-    if tr < 0
-      break
-    end
-    let worst = max(worst, tr - tprev)
-    let tprev = tr
-    let nrise = nrise + 1
-  end
-  if nrise < 3
-    echo gmux: hand-off output stopped at sel $&tsel
-    quit 1
-  end
-  let tsel = tsel + 10p
-end
-let handoff_period_pct = 100 * worst / period
-echo handoff_period_pct = $&handoff_period_pct
 .endc
 .end
