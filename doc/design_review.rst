@@ -403,6 +403,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - CI time
      - The runs with the logic end a few cycles after the output enable and go
        on with it held, the 300 MHz run steps at 66 ps, and rest is read as in
-       DR-34. A chain that still does not fit runs outside CI with its figures
-       recorded and a pending row.
-     - ``.ci/run``'s printed times
+       DR-34. With both runs in CI ``make check`` took 201.8 CPU-minutes, so the
+       300 MHz run (about 40 of them) now runs outside CI through
+       ``make loop-300``, with its figures in ``doc/loop_300.rst`` and its four
+       rows pending with those figures.
+     - ``.ci/run``'s printed times; ``make loop-300``

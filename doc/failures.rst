@@ -834,3 +834,16 @@ in parallel and the k inverter is p-heavy. Hand decks at lock give 0.35 T at
 600 MHz slow and 0.41 T at 300 MHz fast, with every set pulse taken. A weak k
 pull-down moved the duty to 52.9%, and doubling two stages with a 15 fF route
 left the hold-off at 0.38 T, under 0.4 T, so neither was kept.
+
+The pump-capacitor fault stopped being caught
+---------------------------------------------
+
+The planted fault that draws C1 at half its area was written when C1 set the main
+loop's capacitance, so it doubled the gain a and gain_high caught it. htd's two
+hold-off replicas now hang their starving gates on vctrl too, and the model
+bench measures 0.73 pF there at fast, of which C1 is about 0.3 pF. Halving C1
+raised gain_max at fast only from 0.193 to 0.238, under the row's 0.24 (.ci/run
+of efc892c), so the fault went uncaught and the sign-off failed. The loop with
+that fault stays inside the row, so nothing in the design is wrong. The case
+stays in as a listed miss in ``signoff/pending``, and its description now says
+what it does.
