@@ -116,7 +116,7 @@ Budgets of the plan held as rows of the project's own configuration (same CI, sc
 | gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.038 to 0.083 | 0.044 to 0.100 | 0.042 to 0.193 | yes |
 | handoff_step, feedback step at the hand-off (30 ps or less) | loop run, 600 MHz | 3.4 ps | 3.4 ps | 1.1 ps | yes |
 | line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, extracted line | | 10.4% | | yes |
-| handoff_edge, longest gmux output period with sel swept across the edge (150% or less) | gmux bench | 102.2% | 102.2% | 102.2% | yes |
+| handoff_edge, longest gmux output period with sel swept across the edge (150% or less) | handoff bench | 102.2% | 102.2% | 102.2% | yes |
 | path_match, rxo to ref_g less clk_corr to fb_g (10 ps or less) | paths bench | 11.7 ps | 15.1 ps | 8.3 ps | no (typ, slow) |
 
 The model bench also gives the duty loop's gain b at the 600 MHz lock point
@@ -143,6 +143,9 @@ fail), so make stopped before the line's own sign-off. Both stand in
 make loop     # the loop bench at the typical corner: the transistor loop from a preset error
 make check    # the measurement tests and signoff run on every configuration
 ```
+
+`make loop-300` runs the loop bench's 300 MHz run at typ, slow and fast, outside
+CI, and writes `doc/loop_300.rst`.
 
 `make line`, `make logic`, `make leaf BENCH=pfd CORNER=slow` and `make plots` run
 single benches. `make model-table` runs the model bench at typ, slow and fast and
@@ -214,11 +217,16 @@ The loop bench runs the whole transistor loop with the logic in d_cosim at
 both ends of the input range, after one set of block measurements: 600 MHz with
 a 30% reference for the specification's rows, and 300 MHz with a 60% reference
 for rows of the project's own configuration (`lock_300`, `duty_300`,
-`phase_error_300`, `min_pulse_300`, whose figures carry a `_300` suffix). The two
-runs go side by side, one ngspice each. The block record is a reduced one: every
-band's delay at vsearch, which confirms the search, and the whole curve of the
-band that the search takes, with the trimmed cell and the paths at each lock
-point. Each run takes the model parameters of its own lock point.
+`phase_error_300`, `min_pulse_300`, whose figures carry a `_300` suffix). The
+configuration's `loop_runs` names the runs. CI runs the 600 MHz run alone, since
+the 300 MHz run adds about 40 CPU-minutes over the three corners, and
+`make loop-300` runs the other one at every corner with `-D loop_runs=300` and
+writes `doc/loop_300.rst`; its four rows stand in `signoff/pending` with those
+figures. With both runs named they go side by side, one ngspice each. The block
+record is a reduced one: every band's delay at vsearch, which confirms the
+search, and the whole curve of the band that the search takes, with the trimmed
+cell and the paths at the lock point of each run named (600 MHz always). Each
+run takes the model parameters of its own lock point.
 
 Each run starts from preset codes and voltages with a phase error. The bench
 picks the band with the model's search at vsearch and sets vctrl where its own
