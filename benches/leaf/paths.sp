@@ -80,9 +80,15 @@ tran 2p $&stop 0 8p
 let half = 0.5 * v(vdd)[0]
 let lock_period = $lock
 let lock_ps = lock_period * 1e12
+let lo = 0.2 * v(vdd)[0]
+let hi = 0.8 * v(vdd)[0]
 let ref_sum = 0
 let fb_sum = 0
 let align_sum = 0
+let refm_sum = 0
+let fbm_sum = 0
+let rxo_edge_sum = 0
+let corr_edge_sum = 0
 let cycle = 4
 while cycle < 7
   let start = 0.5n + (cycle - 0.3) * lock_period
@@ -98,6 +104,35 @@ while cycle < 7
     echo "paths: an edge is missing in cycle $&cycle"
     quit 1
   end
+
+  * the multiplexers' share and the driving edges, printed only
+  let t_refm = -1
+  let t_fbm = -1
+  let rxo_lo = -1
+  let rxo_hi = -1
+  let corr_lo = -1
+  let corr_hi = -1
+  let before_rxo = t_rxo - 0.25 * lock_period
+  let before_corr = t_corr - 0.25 * lock_period
+  meas tran t_refm when v(xdll.refm)=$&half rise=1 td=$&t_rxo
+  meas tran t_fbm when v(xdll.fbm)=$&half rise=1 td=$&t_corr
+  meas tran rxo_lo when v(xdll.rxo)=$&lo rise=1 td=$&before_rxo
+  meas tran rxo_hi when v(xdll.rxo)=$&hi rise=1 td=$&before_rxo
+  meas tran corr_lo when v(clk_corr)=$&lo rise=1 td=$&before_corr
+  meas tran corr_hi when v(clk_corr)=$&hi rise=1 td=$&before_corr
+  if t_refm < 0 or t_refm > t_refg or t_fbm < 0 or t_fbm > t_fbg
+    echo "paths: a multiplexer output is missing in cycle $&cycle"
+    quit 1
+  end
+  if rxo_lo < 0 or rxo_lo > t_rxo or rxo_hi < t_rxo or corr_lo < 0 or corr_lo > t_corr or corr_hi < t_corr
+    echo "paths: a driving edge is out of place in cycle $&cycle"
+    quit 1
+  end
+  let refm_sum = refm_sum + t_refm - t_rxo
+  let fbm_sum = fbm_sum + t_fbm - t_corr
+  let rxo_edge_sum = rxo_edge_sum + rxo_hi - rxo_lo
+  let corr_edge_sum = corr_edge_sum + corr_hi - corr_lo
+
   let ref_sum = ref_sum + t_refg - t_rxo
   let fb_sum = fb_sum + t_fbg - t_corr
   let align_sum = align_sum + t_fbg - t_refg
@@ -115,5 +150,19 @@ echo ref_path_ps = $&ref_ps
 echo fb_path_ps = $&fb_ps
 echo fb_minus_ref_ps = $&align_ps
 echo mismatch_ps = $&mismatch_ps
+
+* pieces: rxo to refm and clk_corr to fbm, the start gates' share, and 20 to 80% rises
+let ref_mux_ps = refm_sum / 3 * 1e12
+let fb_mux_ps = fbm_sum / 3 * 1e12
+let ref_gate_ps = ref_ps - ref_mux_ps
+let fb_gate_ps = fb_ps - fb_mux_ps
+let rxo_rise_ps = rxo_edge_sum / 3 * 1e12
+let corr_rise_ps = corr_edge_sum / 3 * 1e12
+echo ref_mux_ps = $&ref_mux_ps
+echo fb_mux_ps = $&fb_mux_ps
+echo ref_gate_ps = $&ref_gate_ps
+echo fb_gate_ps = $&fb_gate_ps
+echo rxo_rise_ps = $&rxo_rise_ps
+echo corr_rise_ps = $&corr_rise_ps
 .endc
 .end
