@@ -46,8 +46,7 @@ T {drives about 110 fF: start_ctl's
 open gate with the line's input
 behind it, gmuxd, div8 and the route;
 sized so rxo reaches gmuxd with
-clk_corr's edge at gmux (about 87 ps
-20 to 80% at slow, since pgen's set
-pulse got full height)} 505 -150 0 0 0.2 0.2 {}
+clk_corr's edge at gmux (83 against
+87 ps, 20 to 80%, at slow)} 505 -150 0 0 0.2 0.2 {}
 T {M2 and M3 set for equal rise
 and fall delay at every corner} 505 58 0 0 0.2 0.2 {}
