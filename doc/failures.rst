@@ -847,3 +847,18 @@ of efc892c), so the fault went uncaught and the sign-off failed. The loop with
 that fault stays inside the row, so nothing in the design is wrong. The case
 stays in as a listed miss in ``signoff/pending``, and its description now says
 what it does.
+
+The set pulse's full height moved path_match
+--------------------------------------------
+
+The faster-re-arming pulse generator gives htd a full-height set pulse (1.15 V
+peak and a 40 ps rise at slow, against 1.05 V and 54 ps), so clk_corr rose in
+87 ps instead of 113 ps. clk_corr to gmux's output fell from 182.9 to 170.0 ps
+while rxo to the dummy multiplexer's output stayed at 184 ps, and path_match
+read +15.1 ps at slow. The paths bench timed whole paths only, so the cause was
+found with a hand deck. rx's output and input pairs are now 1.5 times wider and
+rxo rises in 82 ps, and the paths bench reads -0.69, +0.07 and +0.61 ps at slow,
+typ and fast (branch pathm, 54e1d7e, schematic). It now prints each piece and
+both edges. The mismatch had hidden part of the detector's offset, so the phase
+error at slow rose from 21.3 to 34.7 ps at 600 MHz and from 17.3 to 32.8 ps at
+300 MHz (loop bench at slow on that branch).
