@@ -47,7 +47,7 @@ ends SIGNOFF OPEN for the whole loop (`signoff/dll.toml`), with every unmet or
 unbuilt row in `signoff/pending`, and SIGNOFF PASS for the drawn line
 alone (`signoff/vcdl.toml`).
 
-Every figure below comes from `.ci/run` on a clean clone of commit efc892c
+Every figure below comes from `.ci/run` on a clean clone of commit 43af768
 (shared/ beside it, an empty HOME, nothing else running). The line is simulated
 from the extraction of its layout (capacitance only) in every bench that uses
 it; the other blocks are schematics, with estimated wire loads on the routes
@@ -58,25 +58,27 @@ and power from the ten fine cycles.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_fmax, highest locked frequency (600 MHz or more) | line bench, extracted line | 957.1 MHz | 662.5 MHz | 1337.0 MHz | yes |
-| band_fmin, lowest locked frequency (300 MHz or less) | line bench, extracted line | 143.9 MHz | 94.0 MHz | 226.8 MHz | yes |
+| band_fmax, highest locked frequency (600 MHz or more) | line bench, extracted line | 958.9 MHz | 663.7 MHz | 1339.1 MHz | yes |
+| band_fmin, lowest locked frequency (300 MHz or less) | line bench, extracted line | 144.0 MHz | 94.0 MHz | 226.9 MHz | yes |
 | band_overlap (10% or more) | line bench, extracted line | 80.7% | 77.0% | 83.4% | yes |
 | lock_time, cold start with the search (512 cycles or less) | model | 216 | 248 | 216 | yes |
-| bandwidth over fref, both loops together (0.05 or less) | model | 0.0156 | 0.0184 | 0.0371 | yes |
-| duty_model, 60% input at 300 and 600 MHz (2% or less) | model, each lock point's own measurements | 0.08% | 0.77% | 0.47% | yes |
+| bandwidth over fref, both loops together (0.05 or less) | model | 0.0157 | 0.0185 | 0.0371 | yes |
+| duty_model, 60% input at 300 and 600 MHz (2% or less) | model, each lock point's own measurements | 0.05% | 0.57% | 0.51% | yes |
 | lock_typ, lock_corners (locked) | loop run, 600 MHz | 1 | 1 | 1 | yes |
-| duty at rest (2% or less) | loop run, 600 MHz | 0.50% | 0.57% | 0.84% | yes |
-| phase_error, clk_corr against rxo (50 ps or less) | loop run, 600 MHz | 9.6 ps | 21.3 ps | 9.9 ps | yes |
-| phase error at the detector, for reference | loop run, 600 MHz | 21.8 ps | 37.1 ps | 19.0 ps | |
-| jitter, peak to peak at the buffer (20 ps or less) | loop run, 600 MHz | 3.1 ps | 1.7 ps | 2.9 ps | yes |
-| min_pulse at the hand-off and on the output (40% or more) | loop run, 600 MHz | 49.0% | 49.1% | 49.2% | yes |
-| power at typ (8 mW or less) | loop run, 600 MHz | 3.53 mW | | | yes |
-| model_agreement on the preset error's decay (20% or less) | loop run and model | 14.5% | 6.1% | 32.5% | no (fast) |
+| duty at rest (2% or less) | loop run, 600 MHz | 0.48% | 0.55% | 0.88% | yes |
+| phase_error, clk_corr against rxo (50 ps or less) | loop run, 600 MHz | 20.2 ps | 34.7 ps | 15.1 ps | yes |
+| phase error at the detector, for reference | loop run, 600 MHz | 20.3 ps | 34.2 ps | 15.7 ps | |
+| jitter, peak to peak at the buffer (20 ps or less) | loop run, 600 MHz | 2.0 ps | 1.0 ps | 1.3 ps | yes |
+| min_pulse at the hand-off and on the output (40% or more) | loop run, 600 MHz | 49.0% | 48.9% | 49.1% | yes |
+| power at typ (8 mW or less) | loop run, 600 MHz | 3.54 mW | | | yes |
+| model_agreement on the preset error's decay (20% or less) | loop run and model | 21.4% | 8.1% | 26.4% | no (typ, fast) |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
 The 300 MHz run with a 60% reference, rows of the project's own configuration
-with the specification's limits (same CI):
+with the specification's limits, runs outside CI (`make loop-300` on RUN300,
+extracted line, `doc/loop_300.rst`); the four rows stand in `signoff/pending`
+with these figures:
 
 | Row | typ | slow | fast | Met |
 |---|---|---|---|---|
@@ -89,35 +91,36 @@ With the squarer between tap 4 and stage 5 the trimmed cell reaches the delay
 that the duty point asks for at every corner and both lock points. Both loop
 runs hand off at reference cycle 42, open the output at cycle 66 and set
 pwcl_en at cycle 74 at every corner, on the first attempt. The preset error
-decays with a time constant of 26.8 cycles at typ against the model's 23.4, 21.1
-against 22.5 at slow and 31.6 against 23.8 at fast, where the error falls
-quickly to about -22 ps and then creeps, so model_agreement is missed at fast
-(`signoff/pending`). path_match moved by about 13 ps when the squarer, the pulse
-generator's re-arm and htd's replica were merged, and its cause is not found
-yet. At the crossings (`make crossings-loop`, outside CI, runs of 110232a) the
-loop locks at both frequencies with the duty at rest 49.55 and 49.81% at slow
-and cold and 49.67 and 49.06% at fast and hot at low supply
-(`doc/crossings_loop.rst`).
+decays with a time constant of 29.2 cycles at typ against the model's 24.0, 20.5
+against 22.4 at slow and 30.7 against 24.3 at fast, where the error falls
+quickly and then creeps, so model_agreement is missed at typ and fast
+(`signoff/pending`). The paths match again since the receiver was widened, and
+the phase error between rxo and clk_corr is now the detector's own offset,
+which the path mismatch had partly hidden (34.7 ps at slow against 21.3 ps
+before). At the crossings (`make crossings-loop`, outside CI, runs of 110232a,
+before the receiver was widened) the loop locks at both frequencies with the
+duty at rest 49.55 and 49.81% at slow and cold and 49.67 and 49.06% at fast and
+hot at low supply (`doc/crossings_loop.rst`).
 
-![Loop run at the typical corner (.ci/run of 9f61631, before this revision's bench): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
+![Loop run at the typical corner, 600 MHz (.ci/run of 43af768, extracted line): vctrl, vc1 and the detector's phase error, with the hand-off, the output enable and the fine cycles marked; the inset is the decay against the model](doc/loop_lock.png)
 
 Budgets of the plan held as rows of the project's own configuration (same CI, schematic leaves, extracted line):
 
 | Row (budget of the plan) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
-| reset_path, q (180 ps or less at slow) | htd bench | | 166.9 ps | | yes |
-| line_gate, g (40 ps or less at slow) | htd bench | | 25.6 ps | | yes |
-| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench | 42.1% | 46.0% | 42.9% | yes |
-| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench | 36.0 ps | 27.2 ps | 36.0 ps | yes |
+| reset_path, q (180 ps or less at slow) | htd bench | | 167.0 ps | | yes |
+| line_gate, g (40 ps or less at slow) | htd bench | | 23.0 ps | | yes |
+| holdoff_phase, narrowest clk_corr phase (40% or more) | htd bench | 42.1% | 46.1% | 42.9% | yes |
+| trim_move, trimmed cell's move to its duty point (40 ps or less) | tcell bench | 33.5 ps | 24.3 ps | 34.0 ps | yes |
 | lock_hold, lock_release, lock_offset, lock_kept (1, 1, 2, 1) | lockdet bench | 1, 1, 2, 1 | 1, 1, 2, 1 | 1, 1, 2, 1 | yes |
 | lock_edges, slowest edge at a flip-flop pin (60 ps or less) | lockdet bench | 23.9 ps | 30.9 ps | 18.6 ps | yes |
 | detector_reset, pfd reset pulse (80 to 150 ps) | pfd bench | 108.1 ps | 149.3 ps | 80.6 ps | yes |
 | duty_pump_match, dpump mismatch (4% or less) | dpump bench | 0.95% | 1.03% | 1.03% | yes |
-| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.038 to 0.083 | 0.044 to 0.100 | 0.042 to 0.193 | yes |
-| handoff_step, feedback step at the hand-off (30 ps or less) | loop run, 600 MHz | 3.4 ps | 3.4 ps | 1.1 ps | yes |
-| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, extracted line | | 10.4% | | yes |
+| gain_high, gain_low, main loop gain a at the lock points (0.02 to 0.24) | model bench | 0.039 to 0.085 | 0.044 to 0.102 | 0.043 to 0.194 | yes |
+| handoff_step, feedback step at the hand-off (30 ps or less) | loop run, 600 MHz | 1.5 ps | 3.2 ps | -0.5 ps | yes |
+| line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, extracted line | | 10.6% | | yes |
 | handoff_edge, longest gmux output period with sel swept across the edge (150% or less) | handoff bench | 102.2% | 102.2% | 102.2% | yes |
-| path_match, rxo to ref_g less clk_corr to fb_g (10 ps or less) | paths bench | 11.7 ps | 15.1 ps | 8.3 ps | no (typ, slow) |
+| path_match, rxo to ref_g less clk_corr to fb_g (10 ps or less) | paths bench | 0.1 ps | -0.7 ps | 0.6 ps | yes |
 
 The model bench also gives the duty loop's gain b at the 600 MHz lock point
 (0.031, 0.0098 and 0.030 at typ, slow and fast, against the plan's 0.035 to
@@ -131,11 +134,10 @@ commit 4915635's tree).
 ![Line tuning, typical corner](doc/line_tuning.png)
 
 Run times in that `.ci/run`, eight cores, nothing else running: `make check`
-took 35 minutes 21 seconds of wall time and 201.8 CPU-minutes, over the 160
-CPU-minutes that CI may use, and it ended SIGNOFF FAIL for the loop because the
-planted fault pump_cap_half was not caught (no gain_high item went from pass to
-fail), so make stopped before the line's own sign-off. Both stand in
-`signoff/pending`; this revision's CI is not green.
+took 26 minutes 19 seconds of wall time and 138.2 CPU-minutes, within the 45
+minutes and 160 CPU-minutes that CI may use. The 300 MHz loop run is outside it
+(above), and the hand-off sweep and dpump's static mismatch have benches of their
+own, so that the planted faults rerun only those.
 
 ## Commands
 
@@ -202,8 +204,11 @@ cell's delay over vc1 with the line gate, reset and set paths and the line's
 two halves (line_g to tap 4 and tap 4 to tap 8) at the 600 MHz (30% input) and
 300 MHz (60% input) lock points that the band search takes. A band deck holds only the line with
 its two trimmed cells and pulse generators, driven by a kit buffer whose edge
-at line_g is about the receiver's through start_ctl's gate (145 against
-125 ps, 20 to 80%, at typ). start_ctl's loads on line_g and tap 4 and the
+at line_g (145 ps, 20 to 80%, at typ) stood for the receiver's through
+start_ctl's gate (125 ps). Since rx was widened to match clk_corr's sharper
+edge, the receiver's takes 85 ps there (paths deck at typ, branch pathm), so
+stage 1 runs a little faster in the loop than in the table, and the stand-in
+has not been timed again. start_ctl's loads on line_g and tap 4 and the
 detectors' reset and set inputs stand as capacitors, each measured in a small
 deck of its own, and the line gate g and the replica's set path, timed once in
 the paths deck, are added to every point, so the table holds the feedback
