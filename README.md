@@ -76,16 +76,16 @@ and power from the ten fine cycles.
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 
 The 300 MHz run with a 60% reference, rows of the project's own configuration
-with the specification's limits, runs outside CI (`make loop-300` on RUN300,
+with the specification's limits, runs outside CI (`make loop-300` on 43af768,
 extracted line, `doc/loop_300.rst`); the four rows stand in `signoff/pending`
 with these figures:
 
 | Row | typ | slow | fast | Met |
 |---|---|---|---|---|
 | lock_300 | 1 | 1 | 1 | yes |
-| duty_300, duty at rest (2% or less) | 0.31% | 0.10% | 0.41% | yes |
-| phase_error_300, clk_corr against rxo (50 ps or less) | 9.8 ps | 17.3 ps | 0.3 ps | yes |
-| min_pulse_300 (40% or more) | 49.1% | 49.0% | 49.2% | yes |
+| duty_300, duty at rest (2% or less) | 0.22% | 0.04% | 0.42% | yes |
+| phase_error_300, clk_corr against rxo (50 ps or less) | 20.5 ps | 32.8 ps | 7.0 ps | yes |
+| min_pulse_300 (40% or more) | 49.0% | 48.8% | 49.2% | yes |
 
 With the squarer between tap 4 and stage 5 the trimmed cell reaches the delay
 that the duty point asks for at every corner and both lock points. Both loop
