@@ -386,15 +386,20 @@ def report_loop(results):
             lines += [f"   * - ``{corner}``", f"     - {run}", f"     - {result['commit']}"]
             lines += [f"     - {value}" for value in shown]
 
-    lines += ["", "Rows judged at each crossing:", "", ".. list-table::", "   :header-rows: 1", "",
-              "   * - Crossing", "     - Rows"]
+    return "\n".join(lines + rows_and_figures(results, "Crossing")) + "\n"
+
+
+def rows_and_figures(results, heading):
+    """Two tables of a page: the rows judged in each run, and every figure that it printed."""
+    lines = ["", f"Rows judged at each {heading.lower()}:", "", ".. list-table::", "   :header-rows: 1", "",
+             f"   * - {heading}", "     - Rows"]
     for corner, result in results.items():
         lines += [f"   * - ``{corner}``", f"     - {describe(result)[0]}"]
     lines += ["", "Every figure that the bench printed, the last value of each:", "",
-              ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Figures"]
+              ".. list-table::", "   :header-rows: 1", "", f"   * - {heading}", "     - Figures"]
     for corner, result in results.items():
         lines += [f"   * - ``{corner}``", "     - " + ("none" if "error" in result else describe(result)[1])]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def loop_main(arguments):

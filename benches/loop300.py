@@ -7,7 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from crossings import LOOP_COLUMNS, commit, describe, parse_figures, parse_rows, ran, summary, summary_lines
+from crossings import (LOOP_COLUMNS, commit, describe, parse_figures, parse_rows, ran, rows_and_figures, summary,
+                       summary_lines)
 from loop import AFTER_PWCL, RUNS, figure_name
 
 CONFIG = "signoff/dll.toml"
@@ -90,16 +91,7 @@ def report(results):
         for _, name in LOOP_COLUMNS:
             value = figures.get(figure_name(name, SUFFIX), math.nan)
             lines.append("     - " + ("none" if math.isnan(value) else f"{value:.4g}"))
-
-    lines += ["", "Rows judged at each corner:", "", ".. list-table::", "   :header-rows: 1", "",
-              "   * - Corner", "     - Rows"]
-    for corner, result in results.items():
-        lines += [f"   * - ``{corner}``", f"     - {describe(result)[0]}"]
-    lines += ["", "Every figure that the bench printed, the last value of each:", "",
-              ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Figures"]
-    for corner, result in results.items():
-        lines += [f"   * - ``{corner}``", "     - " + ("none" if "error" in result else describe(result)[1])]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + rows_and_figures(results, "Corner")) + "\n"
 
 
 def main(arguments):
