@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Figures of the flow bench, read from the reports of one run of flow/run.sh."""
+
+import re
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+CORNERS = ("slow", "fast")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class FlowReportError(Exception):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowReportError(f"missing report {path}")
+    return path.read_text(errors="replace")
+
+
+def figure(text, name, source):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowReportError(f"{source}: expected one line '{name} = N', found {len(found)}")
+    if not re.fullmatch(NUMBER, found[0]):
+        raise FlowReportError(f"{source}: '{name}' is not a number: {found[0]}")
+    return float(found[0])
+
+
+def worst_slack(text, corner, source="figures"):
+    """Worse of the setup and hold slack at one corner, in ns."""
+    setup = figure(text, f"slack {corner} setup", source)
+    hold = figure(text, f"slack {corner} hold", source)
+    return min(setup, hold)
+
+
+def electrical_violations(text, source="figures"):
+    kinds = ("max_slew", "max_capacitance", "max_fanout")
+    counts = [figure(text, f"{kind}_violations", source) for kind in kinds]
+    if any(count < 0 or count != int(count) for count in counts):
+        raise FlowReportError(f"{source}: electrical violation counts are not counts: {counts}")
+    return int(sum(counts))
+
+
+def power_mw(text, source="report_power"):
+    """Total power from OpenSTA's report_power table, in mW."""
+    rows = re.findall(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+100\.0%\s*$",
+                      text, re.MULTILINE)
+    if len(rows) != 1:
+        raise FlowReportError(f"{source}: expected one Total row of report_power, found {len(rows)}")
+    internal, switching, leakage, total = (float(value) for value in rows[0])
+    if total <= 0 or abs(internal + switching + leakage - total) > 0.02 * total:
+        raise FlowReportError(f"{source}: Total row does not add up: {rows[0]}")
+    return total * 1e3
+
+
+def route_violations(text, log, source="detailed route"):
+    """Violations left by the detailed router, from its DRC report and the count in its log."""
+    listed = len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+    counts = re.findall(r"Number of violations = (\d+)", log)
+    if not counts:
+        raise FlowReportError(f"{source}: no violation count in the router's log")
+
+    # The log's last count is the router's final one and must agree with the report.
+    if int(counts[-1]) != listed:
+        raise FlowReportError(f"{source}: log says {counts[-1]} violations, report lists {listed}")
+    return listed
+
+
+def antenna_violations(text, source="check_antennas"):
+    nets = re.findall(r"Found (\d+) net violations", text)
+    pins = re.findall(r"Found (\d+) pin violations", text)
+    if len(nets) != 1 or len(pins) != 1:
+        raise FlowReportError(f"{source}: expected one net and one pin count")
+    return int(nets[0]) + int(pins[0])
+
+
+def klayout_violations(text, source="KLayout DRC"):
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowReportError(f"{source}: unreadable report database: {error}") from error
+    if root.tag != "report-database" or root.find("items") is None:
+        raise FlowReportError(f"{source}: not a report database")
+    return len(root.find("items").findall("item"))
+
+
+def figures(work):
+    work = Path(work)
+    base = Path("ihp-sg13g2/dll_logic/base")
+    reports = work / "reports" / base
+    logs = work / "logs" / base
+
+    timing = read(work / "figures.rpt")
+    result = {f"slack_{corner}_ns": worst_slack(timing, corner) for corner in CORNERS}
+    result["violations"] = (route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
+                            + antenna_violations(read(reports / "drt_antennas.log"))
+                            + klayout_violations(read(reports / "6_drc.lyrdb"))
+                            + electrical_violations(timing))
+    result["power_mw"] = power_mw(timing)
+    return result
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: flow_report.py WORK", file=sys.stderr)
+        return 2
+    try:
+        result = figures(argv[1])
+    except FlowReportError as error:
+        print(f"flow report: {error}", file=sys.stderr)
+        return 1
+    print(f"slack_slow_ns = {result['slack_slow_ns']:.3f}")
+    print(f"slack_fast_ns = {result['slack_fast_ns']:.3f}")
+    print(f"violations = {result['violations']}")
+    print(f"power_mw = {result['power_mw']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
