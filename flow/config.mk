@@ -21,7 +21,7 @@ export PLACE_DENSITY    = 0.6
 # clock tree
 # Liberty's fanout limit of 8 binds the tree too, so leaves get clusters of 8 at most.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # routing
 # The platform's tracks miss the cell grid. Tracks on the cells' own pitch and a milder layer

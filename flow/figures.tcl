@@ -18,12 +18,9 @@ set sta_recovery_removal_checks_enabled 1
 
 set out [open $report w]
 foreach corner {slow fast} {
-  puts $out "slack $corner setup = [sta::worst_slack_corner [sta::find_corner $corner] max]"
-  puts $out "slack $corner hold = [sta::worst_slack_corner [sta::find_corner $corner] min]"
+  puts $out "slack $corner setup = [sta::worst_slack -corner $corner -max]"
+  puts $out "slack $corner hold = [sta::worst_slack -corner $corner -min]"
 }
-puts $out "max_slew_violations = [sta::max_slew_violation_count]"
-puts $out "max_capacitance_violations = [sta::max_capacitance_violation_count]"
-puts $out "max_fanout_violations = [sta::max_fanout_violation_count]"
 close $out
 
 # The flow has no typical corner, so power is read here with the typical Liberty.

@@ -37,12 +37,15 @@ def worst_slack(text, corner, source="figures"):
     return min(setup, hold)
 
 
-def electrical_violations(text, source="figures"):
-    kinds = ("max_slew", "max_capacitance", "max_fanout")
-    counts = [figure(text, f"{kind}_violations", source) for kind in kinds]
-    if any(count < 0 or count != int(count) for count in counts):
-        raise FlowReportError(f"{source}: electrical violation counts are not counts: {counts}")
-    return int(sum(counts))
+def electrical_violations(text, source="6_finish.rpt"):
+    """Slew, capacitance and fanout violators counted by the flow's final report."""
+    total = 0
+    for kind in ("slew", "fanout", "cap"):
+        found = re.findall(rf"^max {kind} violation count (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1 or not found[0].isdigit():
+            raise FlowReportError(f"{source}: expected one 'max {kind} violation count N', found {found}")
+        total += int(found[0])
+    return total
 
 
 def power_mw(text, source="report_power"):
@@ -70,12 +73,13 @@ def route_violations(text, log, source="detailed route"):
     return listed
 
 
-def antenna_violations(text, source="check_antennas"):
-    nets = re.findall(r"Found (\d+) net violations", text)
-    pins = re.findall(r"Found (\d+) pin violations", text)
-    if len(nets) != 1 or len(pins) != 1:
-        raise FlowReportError(f"{source}: expected one net and one pin count")
-    return int(nets[0]) + int(pins[0])
+def antenna_violations(log, source="detailed route log"):
+    """Antenna violations left after the router's repair, from the last check_antennas in its log."""
+    nets = re.findall(r"Found (\d+) net violations", log)
+    pins = re.findall(r"Found (\d+) pin violations", log)
+    if not nets or not pins:
+        raise FlowReportError(f"{source}: no antenna check in the router's log")
+    return int(nets[-1]) + int(pins[-1])
 
 
 def klayout_violations(text, source="KLayout DRC"):
@@ -96,10 +100,11 @@ def figures(work):
 
     timing = read(work / "figures.rpt")
     result = {f"slack_{corner}_ns": worst_slack(timing, corner) for corner in CORNERS}
-    result["violations"] = (route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
-                            + antenna_violations(read(reports / "drt_antennas.log"))
+    route_log = read(logs / "5_2_route.log")
+    result["violations"] = (route_violations(read(reports / "5_route_drc.rpt"), route_log)
+                            + antenna_violations(route_log)
                             + klayout_violations(read(reports / "6_drc.lyrdb"))
-                            + electrical_violations(timing))
+                            + electrical_violations(read(reports / "6_finish.rpt")))
     result["power_mw"] = power_mw(timing)
     return result
 

@@ -23,7 +23,7 @@ flow_make drc >"$work/drc.log" 2>&1 || { tail -20 "$work/drc.log"; echo "DRC run
 # slack per corner and power at typical, from the routed and extracted block
 results="$work/results/ihp-sg13g2/dll_logic/base"
 PROJECT="$project" RESULTS="$results" PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2" \
-  openroad -no_init -exit -threads "$threads" "$project/flow/figures.tcl" >"$work/figures.log" 2>&1 \
+  REPORT="$work/figures.rpt" openroad -no_init -exit -threads "$threads" "$project/flow/figures.tcl" >"$work/figures.log" 2>&1 \
   || { tail -20 "$work/figures.log"; echo "figures session failed, see $work/figures.log"; exit 1; }
 
 python3 "$project/flow/flow_report.py" "$work"

@@ -45,9 +45,9 @@ def test_power_missing_or_garbled_fails(text):
 
 def test_violation_counts_known_answer():
     assert route_violations((CASES / "flow_route_drc.rpt").read_text(), (CASES / "flow_route.log").read_text()) == 2
-    assert antenna_violations((CASES / "flow_antennas.log").read_text()) == 2
+    assert antenna_violations((CASES / "flow_route.log").read_text()) == 2
     assert klayout_violations((CASES / "flow_drc.lyrdb").read_text()) == 3
-    assert electrical_violations(FIGURES) == 3
+    assert electrical_violations((CASES / "flow_finish.rpt").read_text()) == 3
 
 
 def test_clean_route_needs_the_log_count():
@@ -75,7 +75,9 @@ def test_klayout_report_garbled_fails(text):
 
 def test_electrical_count_garbled_fails():
     with pytest.raises(FlowReportError):
-        electrical_violations(FIGURES.replace("max_fanout_violations = 2", "max_fanout_violations = -"))
+        electrical_violations((CASES / "flow_finish.rpt").read_text().replace("fanout violation count 1", "fanout violation count -"))
+    with pytest.raises(FlowReportError):
+        electrical_violations(FIGURES)
 
 
 def work_tree(root):
@@ -85,8 +87,8 @@ def work_tree(root):
     shutil.copy(CASES / "flow_figures.rpt", root / "figures.rpt")
     shutil.copy(CASES / "flow_route_drc.rpt", root / "reports" / base / "5_route_drc.rpt")
     shutil.copy(CASES / "flow_route.log", root / "logs" / base / "5_2_route.log")
-    shutil.copy(CASES / "flow_antennas.log", root / "reports" / base / "drt_antennas.log")
     shutil.copy(CASES / "flow_drc.lyrdb", root / "reports" / base / "6_drc.lyrdb")
+    shutil.copy(CASES / "flow_finish.rpt", root / "reports" / base / "6_finish.rpt")
     return root / "reports" / base
 
 
@@ -99,8 +101,14 @@ def test_figures_add_every_violation(tmp_path):
     assert result["power_mw"] == pytest.approx(0.25, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["5_route_drc.rpt", "drt_antennas.log", "6_drc.lyrdb"])
+@pytest.mark.parametrize("name", ["5_route_drc.rpt", "6_drc.lyrdb", "6_finish.rpt"])
 def test_missing_report_fails(tmp_path, capsys, name):
     (work_tree(tmp_path) / name).unlink()
     assert flow_report.main(["flow_report.py", str(tmp_path)]) == 1
     assert "violations" not in capsys.readouterr().out
+
+
+def test_missing_route_log_fails(tmp_path):
+    (work_tree(tmp_path).parent.parent.parent.parent / "logs/ihp-sg13g2/dll_logic/base/5_2_route.log").unlink()
+    with pytest.raises(FlowReportError):
+        figures(tmp_path)
