@@ -82,14 +82,37 @@ def antenna_violations(log, source="detailed route log"):
     return int(nets[-1]) + int(pins[-1])
 
 
-def klayout_violations(text, source="KLayout DRC"):
+def klayout_markers(text, source="KLayout DRC"):
+    """Markers of the kit's deck as (rule markers, density markers).
+
+    Global density and coverage rules are judged on the finished chip after its fill, as sign-off
+    does for a plain block, so they are counted apart from the other rules.
+    """
     try:
         root = ElementTree.fromstring(text)
     except ElementTree.ParseError as error:
         raise FlowReportError(f"{source}: unreadable report database: {error}") from error
-    if root.tag != "report-database" or root.find("items") is None:
+    if root.tag != "report-database" or root.find("items") is None or root.find("categories") is None:
         raise FlowReportError(f"{source}: not a report database")
-    return len(root.find("items").findall("item"))
+
+    density = set()
+    for category in root.find("categories").iter("category"):
+        name = category.findtext("name", "")
+        about = category.findtext("description", "").lower()
+        if "density" in about or "coverage ratio" in about:
+            density.add(name)
+
+    rules = 0
+    density_markers = 0
+    for item in root.find("items").findall("item"):
+        name = item.findtext("category", "").strip().strip("'")
+        if not name:
+            raise FlowReportError(f"{source}: a marker without a rule")
+        if name in density:
+            density_markers += 1
+        else:
+            rules += 1
+    return rules, density_markers
 
 
 def figures(work):
@@ -101,9 +124,10 @@ def figures(work):
     timing = read(work / "figures.rpt")
     result = {f"slack_{corner}_ns": worst_slack(timing, corner) for corner in CORNERS}
     route_log = read(logs / "5_2_route.log")
+    rules, result["density_markers"] = klayout_markers(read(reports / "6_drc.lyrdb"))
     result["violations"] = (route_violations(read(reports / "5_route_drc.rpt"), route_log)
                             + antenna_violations(route_log)
-                            + klayout_violations(read(reports / "6_drc.lyrdb"))
+                            + rules
                             + electrical_violations(read(reports / "6_finish.rpt")))
     result["power_mw"] = power_mw(timing)
     return result
@@ -121,6 +145,7 @@ def main(argv):
     print(f"slack_slow_ns = {result['slack_slow_ns']:.3f}")
     print(f"slack_fast_ns = {result['slack_fast_ns']:.3f}")
     print(f"violations = {result['violations']}")
+    print(f"density_markers = {result['density_markers']}")
     print(f"power_mw = {result['power_mw']:.4f}")
     return 0
 

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
 
 import flow_report
-from flow_report import (FlowReportError, antenna_violations, electrical_violations, figures, klayout_violations,
+from flow_report import (FlowReportError, antenna_violations, electrical_violations, figures, klayout_markers,
                          power_mw, route_violations, worst_slack)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -46,7 +46,7 @@ def test_power_missing_or_garbled_fails(text):
 def test_violation_counts_known_answer():
     assert route_violations((CASES / "flow_route_drc.rpt").read_text(), (CASES / "flow_route.log").read_text()) == 2
     assert antenna_violations((CASES / "flow_route.log").read_text()) == 2
-    assert klayout_violations((CASES / "flow_drc.lyrdb").read_text()) == 3
+    assert klayout_markers((CASES / "flow_drc.lyrdb").read_text()) == (3, 2)
     assert electrical_violations((CASES / "flow_finish.rpt").read_text()) == 3
 
 
@@ -67,10 +67,11 @@ def test_antenna_report_garbled_fails(text):
         antenna_violations(text)
 
 
-@pytest.mark.parametrize("text", ["", "<report-database><items>", "<other/>"])
+@pytest.mark.parametrize("text", ["", "<report-database><items>", "<other/>", "<report-database><items/></report-database>",
+                                  "<report-database><categories/><items><item/></items></report-database>"])
 def test_klayout_report_garbled_fails(text):
     with pytest.raises(FlowReportError):
-        klayout_violations(text)
+        klayout_markers(text)
 
 
 def test_electrical_count_garbled_fails():
@@ -96,6 +97,7 @@ def test_figures_add_every_violation(tmp_path):
     work_tree(tmp_path)
     result = figures(tmp_path)
     assert result["violations"] == 2 + 2 + 3 + 3
+    assert result["density_markers"] == 2
     assert result["slack_slow_ns"] == pytest.approx(0.183, abs=1e-4)
     assert result["slack_fast_ns"] == pytest.approx(-0.041, abs=1e-4)
     assert result["power_mw"] == pytest.approx(0.25, rel=1e-3)
