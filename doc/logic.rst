@@ -419,3 +419,86 @@ model bench made from block measurements with the drawn line at each corner.
      - 200
      - 224
      - 320
+
+Place and route
+---------------
+
+``flow/run.sh`` takes the two RTL files through the stock OpenROAD flow of the
+ihp-sg13g2 platform at ``$FLOW_HOME``, reading the SystemVerilog with Yosys's
+built-in ``read_slang``. The constraints (``flow/constraint.sdc``) put
+``clk_div`` at 75 MHz, give every other input and output 20% of the period
+outside the block, and derate cells and nets by 5% early and late. The flow
+repairs the slow and the fast corner together (``CORNERS = slow fast``) with
+a hold margin of 100 ps. Everything it writes stays under ``build/flow/``.
+
+A few settings differ from the platform's defaults, each for a trap met on this
+kit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Why
+   * - ``CTS_CLUSTER_SIZE``
+     - 8
+     - Liberty's fanout limit of 8 holds on the clock tree too
+   * - ``CTS_BUF_DISTANCE``
+     - 50
+     - at 100 the root buffer drove 16 sinks
+   * - ``MAKE_TRACKS``
+     - ``flow/make_tracks.tcl``
+     - the platform's tracks miss the cells' grid (0.48 µm by 0.42 µm)
+   * - ``FASTROUTE_TCL``
+     - ``flow/fastroute.tcl``
+     - a layer adjustment of 0.3 with the tracks above
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1 sg13g2_fill_2``
+     - decap cells placed after routing can break M1.b
+
+After the flow we run the kit's KLayout deck on the GDS (``make drc``) and a
+short OpenROAD session (``flow/figures.tcl``) on the routed block with its
+OpenRCX parasitics. That session reads the slow, fast and typical Liberty and
+gives the worst setup and hold slack at slow and fast, recovery and removal on
+``rst_n`` included, and the power at the typical corner, which the flow itself
+doesn't load. ``flow/flow_report.py`` turns the reports into the bench's
+figures and fails when any report is missing or can't be read.
+
+``violations`` adds the detailed router's remaining markers (its DRC report,
+checked against the count in its log), the antenna check after repair, the
+electrical violators of the flow's final report (slew, capacitance, fanout)
+and every marker of the KLayout deck except the global density and coverage
+rules. Those rules are judged on the finished chip after its fill, so a
+170 µm block breaks them on its own. They are printed apart as
+``density_markers``.
+
+``miss_clr`` is ``clk_div`` gated by a register, so it has no output delay.
+Note that the flow's own ``make lvs`` fails as installed, and the script
+doesn't run it.
+
+The bench is run with ``signoff sim signoff/dll.toml flow``. Its figures from
+the routed and extracted layout were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst slack at slow (hold)
+     - 0.272 ns
+   * - worst slack at fast (hold)
+     - 0.115 ns
+   * - worst setup slack (slow, fast)
+     - 3.94 ns, 4.00 ns
+   * - violations
+     - 0
+   * - density markers
+     - 12
+   * - power at typical, 75 MHz, default activities
+     - 0.647 mW
+
+The block has 331 cells after synthesis and a die of 170 µm by 170 µm at 36%
+utilisation. The run takes about 2.4 minutes and 2.9 CPU-minutes with two
+threads. ``flow/layout_png.py`` draws the routed block:
+
+.. image:: logic_layout.png
