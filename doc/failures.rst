@@ -862,3 +862,13 @@ typ and fast (branch pathm, 54e1d7e, schematic). It now prints each piece and
 both edges. The mismatch had hidden part of the detector's offset, so the phase
 error at slow rose from 21.3 to 34.7 ps at 600 MHz and from 17.3 to 32.8 ps at
 300 MHz (loop bench at slow on that branch).
+
+The logic's clock tree root drove 16 sinks
+------------------------------------------
+
+With CTS_BUF_DISTANCE at 100 the flow's clock tree left its root buffer with 16
+sinks, over the kit's fanout limit of 8, and the final report listed one fanout
+violation. At 50 the report has no slew, capacitance or fanout violation
+(branch flow). OpenROAD crashed in its own fanout count when the flow bench
+asked for it in a session of its own, so the counts are read from the flow's
+final report instead.
