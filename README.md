@@ -74,6 +74,9 @@ and power from the ten fine cycles.
 | model_agreement on the preset error's decay (20% or less) | loop run and model | 21.4% | 8.1% | 26.4% | no (typ, fast) |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
+| slack_slow, slack_fast, worst setup or hold slack of the routed logic, 5% derate (0 ns or more) | flow bench, OpenROAD | 0.272 ns at slow, 0.115 ns at fast (both hold) | | | yes |
+| routed, routing and design-rule violations of the routed logic (0) | flow bench, OpenROAD and the kit's KLayout deck | 0 | | | yes |
+| total_power_mw, the loop's power and the logic's (8 mW or less, goal) | loop run and flow bench | 4.19 mW (3.54 + 0.65) | | | yes |
 
 The 300 MHz run with a 60% reference, rows of the project's own configuration
 with the specification's limits, runs outside CI (`make loop-300` on 43af768,
@@ -160,7 +163,8 @@ prints `signoff/pending`.
 
 The project needs these tools on the machine: `signoff` (the sign-off command;
 only its last line `SIGNOFF PASS` is signed off), ngspice 45 with OSDI and
-XSPICE d_cosim, Icarus Verilog 13, xschem, Magic, KLayout and netgen, the IHP SG13G2 kit under
+XSPICE d_cosim, Icarus Verilog 13, xschem, Magic, KLayout and netgen, the stock OpenROAD flow
+under `FLOW_HOME` (Yosys with its built-in `read_slang`), the IHP SG13G2 kit under
 `PDK_ROOT`, GNU make and Python 3 with NumPy, SciPy, Matplotlib, pytest and
 cocotb.
 
@@ -174,6 +178,7 @@ cocotb.
 | `benches/` | the line and model bench (`blocks.py`), the detector, trimmed-cell and loop benches, the ngspice runner (`runner.py`), the measurement code, leaf benches in `leaf/`, the d_cosim wrapper in `cosim/`, the behavioural loop in `behavioural/` |
 | `model/` | phase-domain model and its corner table |
 | `rtl/`, `tb/` | SystemVerilog logic and its cocotb bench |
+| `flow/` | the logic through the stock OpenROAD flow (`flow/run.sh`), its constraints and the reader of its reports |
 | `signoff/` | `dll.toml`, `vcdl.toml`, the locked limits copies, `pending`, and the crossings configuration |
 | `doc/` | block ports, logic, design review, design failures, datasheet, plots |
 | `tests/` | tests of the measurement code and the model; planted faults in `faults/` |
