@@ -29,8 +29,9 @@ xbarm arm arm_s vdd 0 sg13g2_buf_2
 vclr clr 0 0
 
 * References: 60% at 300 MHz, 30% at 600 MHz, the last normal rising edge at cycle 19 and
-* 39. Stops: low after the last high phase, parked high by an edge at 0.6 T, and a 100 ps
-* runt at 0.8 T. Each source is cut where the pulse is low, and 20 ps of RC rounds the cut.
+* 39. Stops: low after the last high phase, parked high by an edge at 0.6 T, a 100 ps runt
+* at 0.8 T, and a 600 MHz stop whose reference returns 5 T after its last edge. Each source
+* is cut where the pulse is low, and 20 ps of RC rounds the cut.
 vp3 p3 0 pulse(0 {vdd} {t0} 30p 30p {0.6*t3-30p} {t3})
 vp6 p6 0 pulse(0 {vdd} {t0} 30p 30p {0.3*t6-30p} {t6})
 .param stop3 = 't0+19.8*t3' stop6 = 't0+39.8*t6' park6 = 't0+39.6*t6'
@@ -38,6 +39,13 @@ bs3 s3 0 v = time < stop3 ? v(p3) : 0
 bs6 s6 0 v = time < stop6 ? v(p6) : 0
 bsp sp 0 v = time < park6 ? v(p6) : vdd
 bsr sr 0 v = time < stop3 ? v(p3) : (time < stop3 + 100p ? vdd : 0)
+.param ret6 = 't0+44*t6'
+bsq sq 0 v = time < stop6 || time > ret6 ? v(p6) : 0
+
+* after the 600 MHz reference returns, the logic clears the flag three cycles on
+vclrq clrq_s 0 pwl(0 0 'ret6+3*t6' 0 'ret6+3*t6+50p' {vdd} 'ret6+4*t6' {vdd} 'ret6+4*t6+50p' 0)
+xbclrq clrq clrq_s vdd 0 sg13g2_buf_2
+
 .subckt drive in out vdd
 rf in f 1k
 cf f 0 20f
@@ -48,17 +56,20 @@ xd3 s3 r3 vdd drive
 xd6 s6 r6 vdd drive
 xdp sp rp vdd drive
 xdr sr rr vdd drive
+xdq sq rq vdd drive
 
 xm3 r3 arm vc3 b30 b31 b32 clr pre vdd 0 live3 flag3 medet
 xm6 r6 arm vc6 b60 b61 b62 clr pre vdd 0 live6 flag6 medet
 xmp rp arm vc6 b60 b61 b62 clr pre vdd 0 livep flagp medet
 xmr rr arm vc3 b30 b31 b32 clr pre vdd 0 liver flagr medet
+xmq rq arm vc6 b60 b61 b62 clrq pre vdd 0 liveq flagq medet
 
 * live fans out to htd, pfd, the pumps and the clock gate
 cl3 live3 0 20f
 cl6 live6 0 20f
 clp livep 0 20f
 clivr liver 0 20f
+clivq liveq 0 20f
 
 .tran 10p 'stop3+14n' 0 10p
 
@@ -92,6 +103,14 @@ clivr liver 0 20f
 .meas tran tliver when v(liver)={vdd/2} rise=1 from='t0+19*t3'
 .meas tran runt_300_ns param='(tliver-last3)*1e9'
 .meas tran runt_high max v(rr) from=stop3 to='stop3+0.5n'
+
+* return: live drops within a few edges, and the clear drops the flag for good
+.meas tran tdrop when v(liveq)={vdd/2} fall=1 from=ret6
+.meas tran return_live_ns param='(tdrop-ret6)*1e9'
+.meas tran flagq_ret find v(flagq) at='ret6+3*t6'
+.meas tran flagq_end find v(flagq) at='stop3+14n'
+.meas tran liveq_end max v(liveq) from='ret6+3*t6' to='stop3+14n'
+.meas tran returned param='flagq_ret > vdd/2 && flagq_end < vdd/2 && liveq_end < vdd/2 ? 1 : 0'
 
 * every flag held at the end
 .meas tran flag3_end find v(flag3) at='stop3+14n'
