@@ -81,7 +81,7 @@ C {lab_wire.sym} 1300 0 0 0 {name=w10 lab=tn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 30 0 0 {name=Msw l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 1120 30 0 1 {name=l14 lab=vss}
-T {about 1/8 of the stage's\nswitch M2, kept in\nthe stack} 880 10 0 0 0.2 0.2 {}
+T {about 1/7 of the stage's\nswitch M2, kept so the\nmirror sees its drop} 880 10 0 0 0.2 0.2 {}
 N 1120 60 1120 90 {}
 C {lab_wire.sym} 1120 75 0 0 {name=w11 lab=sn}
 N 1120 90 1260 90 {}
@@ -98,7 +98,7 @@ T {1/8 of the\nstage's floor M4} 1200 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 40 0 0 {name=Cfix model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 N 1380 0 1380 10 {}
 C {lab_pin.sym} 1380 70 0 1 {name=l21 lab=vss}
-T {0.8 of a unit: stands for the\nstage's fixed load, so band 0\nat slow and band 7 at fast\nboth time out near 2T} 1320 90 0 0 0.2 0.2 {}
+T {0.8 of a unit: stands for the\nstage's fixed load, so band 0\nat slow and band 7 at fast\nboth time out near 2T} 1300 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 40 0 0 {name=Cu1 model=cap_cmim w=5.83u l=5.83u m=1 spiceprefix=X}
 N 1500 0 1500 10 {}
 N 1500 70 1500 70 {}
