@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * Band and lock vctrl of each frequency, typed in from the loop bench; the corner is told by
 * the supply. 300 MHz: band_300 and vctrl_lock_300_v of make loop-300 on 5ab857e (extracted
 * line). 600 MHz: band and vctrl_lock_v of the loop bench at typ and slow in the CI run of
-* af168a0, and at fast in a loop bench run on the main checkout at 43af768.
+* af168a0, and at fast on 110232a.
 .param band3 = {vdd < 1.17 ? 4 : 7}
 .param vc3 = {vdd < 1.17 ? 0.6816 : (vdd > 1.23 ? 0.463 : 0.634)}
 .param band6 = {vdd < 1.17 ? 0 : (vdd > 1.23 ? 5 : 2)}
