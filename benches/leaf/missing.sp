@@ -3,6 +3,8 @@ missing-edge bench: no false gating at 300 MHz, time-out against T at 300 and 60
 
 .param t3=3.3333n t6=1.6667n t0=2n
 vdd vdd 0 {vdd}
+* the 600 MHz detector's own supply, for its power
+vdd6 vdd6 0 {vdd}
 
 * Band and lock vctrl of each frequency, typed in from the loop bench; the corner is told by
 * the supply. 300 MHz: band_300 and vctrl_lock_300_v of make loop-300 on 5ab857e (extracted
@@ -59,7 +61,7 @@ xdr sr rr vdd drive
 xdq sq rq vdd drive
 
 xm3 r3 arm vc3 b30 b31 b32 clr pre vdd 0 live3 flag3 medet
-xm6 r6 arm vc6 b60 b61 b62 clr pre vdd 0 live6 flag6 medet
+xm6 r6 arm vc6 b60 b61 b62 clr pre vdd6 0 live6 flag6 medet
 xmp rp arm vc6 b60 b61 b62 clr pre vdd 0 livep flagp medet
 xmr rr arm vc3 b30 b31 b32 clr pre vdd 0 liver flagr medet
 xmq rq arm vc6 b60 b61 b62 clrq pre vdd 0 liveq flagq medet
@@ -92,6 +94,10 @@ clivq liveq 0 20f
 .meas tran tlive6 when v(live6)={vdd/2} rise=1 from='t0+39*t6'
 .meas tran timeout_600_ns param='(tlive6-last6)*1e9'
 .meas tran timeout_600_periods param='(tlive6-last6)/t6'
+
+* power at 600 MHz, reference running
+.meas tran idd6 avg i(vdd6) from=20n to='t0+39*t6'
+.meas tran power_600_uw param='-idd6*vdd*1e6'
 
 * park high: the odd edge is the last one
 .meas tran lastp when v(rp)={vdd/2} rise=41
