@@ -59,7 +59,7 @@ N 800 -200 840 -200 {}
 N 840 -200 840 -260 {}
 N 840 -260 880 -260 {}
 C {lab_wire.sym} 840 -230 0 0 {name=w8 lab=del5}
-T {two delay gates and three inverters: the refill\npulse lasts about 300 ps at typ, under the\nhigh phase of a 30% reference at 600 MHz} 280 -160 0 0 0.2 0.2 {}
+T {two delay gates and three inverters: the refill\npulse lasts about 340 ps at typ and 470 ps at\nslow, under the 500 ps high phase of a 30%\nreference at 600 MHz} 280 -160 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_a21oi_2.sym} 960 -260 0 0 {name=xpre VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 880 -220 0 0 {name=l9 lab=arm_n}
 T {refill while the pulse is high\nor while disarmed} 900 -340 0 0 0.2 0.2 {}
