@@ -86,6 +86,15 @@ cell faster.
    * - div8
      - ``clk out vdd vss``
      - TSPC divide-by-8
+   * - medet
+     - ``ref arm vctrl b0 b1 b2 clr preset vdd vss live flag``
+     - missing-edge detector: each rising ``ref`` edge refills a timing node,
+       which a 1/8 copy of a stage's pull-down on ``vctrl`` drains into a load
+       switched by the band bits like a stage's, so ``live`` rises about 2T
+       after the last edge (1.8 to 2.1 T at every corner) and drops on the
+       first returning edge; ``arm`` low holds the node full and ``live`` low;
+       ``flag`` is set by ``live`` and cleared by ``clr`` or ``preset``, the
+       clear winning; not yet in ``dll_core``
 
 The SPICE levels above the leaves only connect them and add the estimated wire
 loads (capacitors named ``Cw*``).

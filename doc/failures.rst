@@ -872,3 +872,14 @@ violation. At 50 the report has no slew, capacitance or fanout violation
 (branch flow). OpenROAD crashed in its own fanout count when the flow bench
 asked for it in a session of its own, so the counts are read from the flow's
 final report instead.
+
+The first missing-edge detector gated a running reference
+---------------------------------------------------------
+
+The first medet refilled its timing node through a 4 um PMOS for five gate
+delays, which gave back only 0.06 to 0.15 V an edge, so live rose about 7 ns
+after arm with the 300 MHz reference running (false_gates 4 at typ, schematic).
+A longer pulse from delay gates, an 8 um PMOS and a 1/8 mirror into half the
+capacitance fixed it. With a fixed load of three units the time-out then spread
+from 1.76 T (300 MHz fast) to 2.80 T (600 MHz slow, band 0), and a fixed load of
+0.8 unit brought it to 1.81 to 2.05 T (branch medet).

@@ -8,12 +8,11 @@ vdd6 vdd6 0 {vdd}
 
 * Band and lock vctrl of each frequency, typed in from the loop bench; the corner is told by
 * the supply. 300 MHz: band_300 and vctrl_lock_300_v of make loop-300 on 5ab857e (extracted
-* line). 600 MHz: band and vctrl_lock_v of the loop bench at typ and slow in the CI run of
-* af168a0, and at fast on 110232a.
+* line). 600 MHz: band and vctrl_lock_v of the loop bench in the CI run of 43af768.
 .param band3 = {vdd < 1.17 ? 4 : 7}
 .param vc3 = {vdd < 1.17 ? 0.6816 : (vdd > 1.23 ? 0.463 : 0.634)}
 .param band6 = {vdd < 1.17 ? 0 : (vdd > 1.23 ? 5 : 2)}
-.param vc6 = {vdd < 1.17 ? 0.6262 : (vdd > 1.23 ? 0.6738 : 0.6904)}
+.param vc6 = {vdd < 1.17 ? 0.6206 : (vdd > 1.23 ? 0.6733 : 0.6723)}
 vc3 vc3 0 {vc3}
 vc6 vc6 0 {vc6}
 v30 b30 0 {vdd*(band3 - 2*floor(band3/2))}
