@@ -59,8 +59,9 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - breaks gate_time
      - preset and the missing flag force htd low, and the logic drops out_en
        before it raises preset.
-     - htd bench (``htd.force_low``); the reference stop in the loop run is
-       pending with the missing-edge detector
+     - htd bench (``htd.force_low``); missing bench (live about 2T after a
+       reference parked high at an odd phase or ended in a runt); the reference
+       stop in the loop run is pending until medet is in dll_core
    * - DR-4
      - A reference parked high at an odd phase, or a runt reaching tap 4, puts a
        0.1 T pulse on clk_out long before any missing-edge time-out.
@@ -77,8 +78,9 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - breaks recovery after a reference stop
      - The clock gate follows medet's live output. The sticky flag goes to the
        logic, which drops ready, re-acquires with a full band search and clears it.
-     - logic bench: reference stops and returns; the missing-edge detector and
-       the clock gate on transistors are pending
+     - logic bench: reference stops and returns; missing bench (live drops on
+       the first returning edge, and clr clears the flag); the clock gate on
+       transistors is pending with medet's place in dll_core
    * - DR-6
      - The band search read early through a two-flop synchronizer two clk_div
        edges after release and saw the value from before release, so every
@@ -104,7 +106,8 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
      - breaks gate_time or min_pulse at the crossings
      - medet mirrors the line's starving current into a band-switched copy of the
        stage load, so its time-out tracks T.
-     - pending: missing-edge detector and its bench
+     - missing bench: timeout_300 and timeout_600 (1.4 to 3.0 T) at typ, slow
+       and fast, 1.81 to 2.09 T; not yet run at the crossings
    * - DR-9
      - A continuous transistor run with the duty loop starting from mid-trim needs
        about 970 cycles, 6 to 23 minutes a corner, which puts the 30-minute CI
@@ -137,7 +140,9 @@ yet and stands in ``signoff/pending`` with the rule it must follow.
        holds outgate shut, and is cleared after re-lock and before out_en
        rises. In dll_core the ``missing`` input already reaches only outgate.
      - logic bench: sticky flag cleared after lock is seen again and before
-       out_en rises; the missing-edge detector itself is pending
+       out_en rises; missing bench: live and the flag of the leaf; the wiring
+       of live to htd, pfd and the pumps is pending with medet's place in
+       dll_core
    * - SR-3
      - After a stop at 300 MHz the reference returns at 600 MHz. Re-acquisition
        keeps the band, feedback lands just before the second reference edge and
