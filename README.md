@@ -72,6 +72,7 @@ and power from the ten fine cycles.
 | min_pulse at the hand-off and on the output (40% or more) | loop run, 600 MHz | 49.0% | 48.9% | 49.1% | yes |
 | power at typ (8 mW or less) | loop run, 600 MHz | 3.54 mW | | | yes |
 | model_agreement on the preset error's decay (20% or less) | loop run and model | 21.4% | 8.1% | 26.4% | no (typ, fast) |
+| no_false_gate, missing-edge flags with the reference running at 300 MHz (0) | missing bench, schematic | 0 | 0 | 0 | yes |
 | logic_bench, failed checks (0) | logic bench, Icarus | 0 | | | yes |
 | logic_reset, unknown outputs after reset (0) | logic bench, Icarus | 0 | | | yes |
 | slack_slow, slack_fast, worst setup or hold slack of the routed logic, 5% derate (0 ns or more) | flow bench, OpenROAD | 0.272 ns at slow, 0.115 ns at fast (both hold) | | | yes |
@@ -124,6 +125,7 @@ Budgets of the plan held as rows of the project's own configuration (same CI, sc
 | line_margin, band_fmax over 600 MHz (10% or more at slow) | line bench, extracted line | | 10.6% | | yes |
 | handoff_edge, longest gmux output period with sel swept across the edge (150% or less) | handoff bench | 102.2% | 102.2% | 102.2% | yes |
 | path_match, rxo to ref_g less clk_corr to fb_g (10 ps or less) | paths bench | 0.1 ps | -0.7 ps | 0.6 ps | yes |
+| timeout_300, timeout_600, medet's time-out in periods (1.4 to 3.0 T) | missing bench, schematic | 1.93, 1.96 | 2.05, 2.09 | 1.81, 1.88 | yes |
 
 The model bench also gives the duty loop's gain b at the 600 MHz lock point
 (0.031, 0.0098 and 0.030 at typ, slow and fast, against the plan's 0.035 to
@@ -323,3 +325,21 @@ bottom plates would leak to ground and load the stage once on the first edge
 after a release. Those stages (`dstagek`) carry a minimum pmos from each
 bottom plate to the output, on while its band is off, and the line's first
 pulse is as fast as the rest (`doc/failures.rst`).
+
+The missing-edge detector (`medet`) refills a timing node on each rising
+reference edge and drains it through a 1/8 copy of a stage's pull-down on
+vctrl into a load that the band bits switch like a stage's, so its time-out
+follows the line's speed and stays near 2T (1.81 to 2.09 T over the corners at
+300 and 600 MHz, missing bench). Its live output rises when the node runs out
+and drops on the first returning edge, and its sticky flag holds until the
+logic's missing_clr or preset. It is built and benched as a leaf, but it is
+not yet in `dll_core`, so the loop run does not stop the reference yet.
+
+The logic goes through the stock OpenROAD flow of the ihp-sg13g2 platform
+(`flow/run.sh`, about 2.5 minutes with two threads), with both the slow and
+the fast corner repaired in one run and a 5% derate. The flow bench reads
+slack at each corner, routing and design-rule violations and the logic's
+power from the routed block (`doc/logic.rst`). The flow's own `make lvs`
+fails as installed and is not run. The kit's global density and coverage
+rules are left to the chip after fill, and their 12 markers on the block
+alone are printed apart (`flow.density_markers`).
