@@ -47,8 +47,10 @@ ends SIGNOFF OPEN for the whole loop (`signoff/dll.toml`), with every unmet or
 unbuilt row in `signoff/pending`, and SIGNOFF PASS for the drawn line
 alone (`signoff/vcdl.toml`).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 43af768
-(shared/ beside it, an empty HOME, nothing else running). The line is simulated
+Every figure below comes from `.ci/run` on a clean clone of commit 21e8098
+(shared/ beside it, an empty HOME, nothing else running), whose figures are
+those of the run of 43af768 with the flow's and the missing-edge detector's
+rows added. The line is simulated
 from the extraction of its layout (capacitance only) in every bench that uses
 it; the other blocks are schematics, with estimated wire loads on the routes
 between them. Model figures are the phase-domain model's, at the parameters
@@ -138,11 +140,16 @@ commit 4915635's tree).
 
 ![Line tuning, typical corner](doc/line_tuning.png)
 
-Run times in that `.ci/run`, eight cores, nothing else running: `make check`
-took 26 minutes 19 seconds of wall time and 138.2 CPU-minutes, within the 45
-minutes and 160 CPU-minutes that CI may use. The 300 MHz loop run is outside it
-(above), and the hand-off sweep and dpump's static mismatch have benches of their
-own, so that the planted faults rerun only those.
+Run times, eight cores, nothing else running: `make check` took 26 minutes 19
+seconds of wall time and 138.2 CPU-minutes in the `.ci/run` of 43af768, within
+the 45 minutes and 160 CPU-minutes that CI may use. With the flow and the
+missing bench added, the runs of 21e8098 took 35 minutes 31 seconds and 182.7
+CPU-minutes, and 37 minutes 28 seconds and 189.3 CPU-minutes in a second run. The same loop decks took 18 to 25% more CPU time
+in those runs than in the run of 43af768, so most of the rise is the machine's
+and not the new benches' (about 9 CPU-minutes), but CI is over its CPU budget
+and this stands in `signoff/pending`. The 300 MHz loop run is outside CI
+(above), and the hand-off sweep and dpump's static mismatch have benches of
+their own, so that the planted faults rerun only those.
 
 ## Commands
 
