@@ -25,7 +25,9 @@ cell faster.
        gate opens again once ``line`` is low, so the line carries about T/2
        for any input duty;
        ``fb_g`` is ``fb`` through a matched, always open gate; ``early`` latches
-       a feedback edge that comes first after release and holds until the next preset
+       a feedback edge that comes first after release, or that follows the
+       reference edge by less than the delay of the reference flip-flop and
+       the or gate, and holds until the next preset
    * - pfd
      - ``ref fb clr up upb dn dnb vdd vss``
      - dynamic phase-frequency detector, three-gate reset; ``up`` while ``ref``

@@ -70,7 +70,10 @@ drives the control inputs from clk_div.
      - load band of every line stage and replica
    * - early
      - out
-     - the first detector event after release came from the feedback
+     - the first detector event after release came from the feedback, or a
+       feedback edge followed the reference edge by less than the delay of
+       start_ctl's reference flip-flop and its or gate, so a slightly late
+       feedback reads as early
    * - lock_miss
      - out
      - a detector comparison fell outside one stage delay since the last clear, or preset is high
@@ -93,8 +96,9 @@ on the first falling reference edge and the detector's reference input one
 cycle later, so the first detector event is a feedback edge (early goes high)
 and the loop can only move up from below one period. The logic first searches
 the band from its MSB with vctrl clamped to vsearch, somewhat slower than
-vpreset, and keeps the slowest band whose loop delay there is still below T, so
-the band can still absorb the trimmed cell's move and drift.
+vpreset, and keeps the slowest band whose loop delay there is below T, or above
+T by less than the early flag's window. The loop can then lock with vctrl above
+vsearch, and at the slow corner above vpreset.
 
 Until sel_corr rises, the detector compares the reference with tap 8 through a
 copy of pgen and of htd's set path. That copy has the same delay as clk_corr's
@@ -134,6 +138,7 @@ stage output).
 Known limits of this revision
 -----------------------------
 
-The missing-edge detector and duty monitor are not built, and the logic has
-not been through the flow. Their rows, and every row still missed,
-stand in ``signoff/pending`` with the best figure so far.
+The missing-edge detector is built as a leaf but is not yet wired into
+dll_core. The duty monitor and the self-test's phase-error check are not built.
+Their rows, and every row still missed, stand in ``signoff/pending`` with the
+best figure so far.

@@ -883,3 +883,16 @@ A longer pulse from delay gates, an 8 um PMOS and a 1/8 mirror into half the
 capacitance fixed it. With a fixed load of three units the time-out then spread
 from 1.76 T (300 MHz fast) to 2.80 T (600 MHz slow, band 0), and a fixed load of
 0.8 unit brought it to 1.81 to 2.05 T (branch medet).
+
+The early flag reads a slightly late feedback as early
+------------------------------------------------------
+start_ctl's early flip-flop (x10, clocked by fb_g) takes early or ref_seen_n,
+and ref_seen_n falls only once the reference flip-flop (x8) and the or gate
+(x9) have switched after ref_g rises. A feedback edge that follows the
+reference edge inside that delay still sets early, so the band search can keep
+a band whose loop delay at vsearch is a little longer than T, and the loop can
+then lock with vctrl above vsearch. Cause: the datasheet, the logic and blocks
+documents and the README gave the ideal rule, which the model's search and the
+loop bench also use, and no bench times the flag against the order of the two
+edges. Fix: the documents now give the window. The circuit is unchanged, and
+the window's width has not been measured by any bench of the project.

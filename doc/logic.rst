@@ -24,10 +24,12 @@ holds ``preset`` for one cycle with ``cp_en`` low (``vctrl`` clamped to
 ``vsearch``), releases ``preset`` with ``cp_en`` still low and keeps the bit if
 ``early`` is high on the third edge after the release. We can't decide on the
 second edge, because the synchronizer there still returns ``early`` as it was
-under ``preset``, and every trial would fail. A trial takes 4 cycles, so the
+under ``preset``, and every trial would fail. A trial takes 4 cycles. The
 search picks the slowest band whose loop delay at ``vsearch`` is shorter than
-the reference period. When the result is band 0, one more trial runs on band 0
-itself, and ``early`` low there means that even the fastest band is too slow.
+the reference period, or longer by less than the window in which a late
+feedback edge still sets ``early`` (see Ports). When the result is band 0, one
+more trial runs on band 0 itself, and ``early`` low there means that even the
+fastest band is too slow.
 
 Acquisition holds ``preset`` with ``cp_en`` high for 2 cycles (``vctrl`` at
 ``vpreset``) and releases it. ``early`` is read again on the third edge after
@@ -149,7 +151,10 @@ Ports
      - asynchronous reset, active low
    * - ``early``
      - in
-     - the first detector event after release came from the feedback
+     - the first detector event after release came from the feedback, or a
+       feedback edge followed the reference edge by less than the delay of
+       ``start_ctl``'s reference flip-flop and its or gate, so a slightly late
+       feedback reads as early
    * - ``lock_miss``
      - in
      - a detector comparison fell outside the lock window since the last

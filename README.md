@@ -56,7 +56,10 @@ it; the other blocks are schematics, with estimated wire loads on the routes
 between them. Model figures are the phase-domain model's, at the parameters
 that its own bench measured at that corner. Loop figures come from the
 transistor runs of the loop bench: the duty at rest, and the phase error, jitter
-and power from the ten fine cycles.
+and power from the ten fine cycles. The loop runs start in the band of the
+model's search rule (the slowest band whose loop delay at vsearch is below T),
+and from a cold start the shipped search can keep the next slower band, for
+which these loop figures were not measured.
 
 | Row (limit of the specification) | Source | typ | slow | fast | Met |
 |---|---|---|---|---|---|
