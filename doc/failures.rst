@@ -891,8 +891,9 @@ and ref_seen_n falls only once the reference flip-flop (x8) and the or gate
 (x9) have switched after ref_g rises. A feedback edge that follows the
 reference edge inside that delay still sets early, so the band search can keep
 a band whose loop delay at vsearch is a little longer than T, and the loop can
-then lock with vctrl above vsearch. Cause: the datasheet, the logic and blocks
-documents and the README gave the ideal rule, which the model's search and the
-loop bench also use, and no bench times the flag against the order of the two
-edges. Fix: the documents now give the window. The circuit is unchanged, and
-the window's width has not been measured by any bench of the project.
+then lock with vctrl above vsearch. Cause: the datasheet and the logic and
+blocks documents gave the ideal rule, which the model's search and the loop
+bench also use, the README took the loop bench's band for the one that the
+search keeps, and no bench times the flag against the order of the two edges.
+Fix: the documents now give the window. The circuit is unchanged, and the
+window's width has not been measured by any bench of the project.
